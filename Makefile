@@ -1,0 +1,163 @@
+# Omber characterisation flow
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+LAUNCH ?=
+export LAUNCH
+
+LIBRARY ?= hd
+KIND ?= plain
+CORNER ?= tt_150C_1v80
+CELLS ?= a21oi_2
+TEMPS ?= 125,150
+ROUNDS ?= 3
+SAMPLES ?= 0
+JOBS ?= $(shell nproc)
+
+OMBER := build/bin/omber
+CMAKE_DIR := build/cmake
+PREFIX := sky130_fd_sc_$(LIBRARY)
+SECTION := $(word 1,$(subst _, ,$(CORNER)))
+SUPPLY := $(word 3,$(subst _, ,$(CORNER)))
+RUNS := build/runs/$(LIBRARY)/$(KIND)
+LIB_FILE := build/lib/$(LIBRARY)/omber_$(PREFIX)__$(CORNER).lib
+SAMPLE_FILE := liberty/$(LIBRARY)/omber_$(PREFIX)__$(CORNER).lib
+CELL_DIR := build/lib/$(LIBRARY)/cells/$(CORNER)
+CHECKS := build/checks/$(LIBRARY)/$(CORNER)
+TEMPLATES := $(wildcard templates/*.sp)
+SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
+ROUND_LIST := $(shell seq 0 $$(($(ROUNDS) - 1)))
+
+export OMBER
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+join_commas = $(subst $(space),$(comma),$(strip $(1)))
+
+.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta signoff pending clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: setup
+	$(MAKE) -j $(JOBS) liberty reports
+
+setup:
+	bash scripts/setup
+
+# Program and unit tests
+$(OMBER): $(SOURCES)
+	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
+	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_DIR)/CMakeCache.txt; then \
+	    echo "make: $(CMAKE_DIR) belongs to another checkout, configuring again"; rm -rf $(CMAKE_DIR); fi
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target omber omber_tests
+	install -D $(CMAKE_DIR)/omber $@
+
+unit: $(OMBER)
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	bash tests/cases/sta/run_cases.sh
+
+# Corners, twins and netlists
+build/corners.tsv reports/corners.md &: $(OMBER)
+	$(OMBER) corners --out build/corners.tsv --report reports/corners.md
+
+build/twins.tsv reports/twins.md &: $(OMBER)
+	$(OMBER) twins --out build/twins.tsv --report reports/twins.md
+
+build/netlist/$(LIBRARY)/$(KIND)/%.spice: $(OMBER)
+	$(OMBER) netlist --library $(LIBRARY) --kind $(KIND) --cells $* --out-dir $(@D)
+
+# Leakage, one script per cell, section and supply
+$(RUNS)/%/$(SECTION)_$(SUPPLY)/leakage/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER)
+	$(OMBER) deck leakage --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --temps $(TEMPS) \
+	    --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+# Timing, one script per cell, corner and refinement round
+define timing_round
+$(RUNS)/%/$(CORNER)/timing$(1)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
+    $(foreach r,$(filter-out $(1) $(shell seq $(1) $(ROUNDS)),$(ROUND_LIST)),$(RUNS)/%/$(CORNER)/timing$(r)/done)
+	$(OMBER) deck timing --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(CORNER) --round $(1) \
+	    --previous "$(call join_commas,$(foreach r,$(filter-out $(1) $(shell seq $(1) $(ROUNDS)),$(ROUND_LIST)),$(RUNS)/$$*/$(CORNER)/timing$(r)))" \
+	    --out $$(@D)/deck.sp
+	scripts/run-deck $$(@D)
+	touch $$@
+endef
+$(foreach r,$(ROUND_LIST),$(eval $(call timing_round,$(r))))
+
+# Liberty, one file per cell, merged per corner
+$(CELL_DIR)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/leakage/done \
+    $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(CORNER)/timing$(r)/done)
+	$(OMBER) liberty cell --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
+	    --leakage $(RUNS)/$(PREFIX)__$*/$(SECTION)_$(SUPPLY)/leakage \
+	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$*/$(CORNER)/timing$(r))) \
+	    --out $@ --report reports/$(LIBRARY)/$*.md
+
+CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/$(PREFIX)__$(cell).lib)
+
+$(LIB_FILE): $(CELL_FILES) $(OMBER)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --out $@ $(CELL_FILES)
+
+liberty: $(LIB_FILE)
+
+sample: $(LIB_FILE)
+	install -D -m 644 $(LIB_FILE) $(SAMPLE_FILE)
+
+reports: reports/corners.md reports/twins.md
+
+# Own checks of the written Liberty
+$(CHECKS)/playback/done: $(LIB_FILE) templates/playback.sp
+	$(OMBER) check playback deck --lib $(LIB_FILE) --library $(LIBRARY) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+check-playback: $(CHECKS)/playback/done
+	$(OMBER) check playback compare --lib $(LIB_FILE) --run $(CHECKS)/playback --report $(CHECKS)/playback.md
+
+# State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups, with the full supply across them
+HAND_CELL := $(PREFIX)__a21oi_2
+HAND_ARGS := --model sky130_fd_pr__pfet_01v8_hvt --w 1 --l 0.15 --polarity p
+
+$(CHECKS)/device/done: $(LIB_FILE) templates/device.sp
+	$(OMBER) check device deck --lib $(LIB_FILE) $(HAND_ARGS) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+check-device: $(CHECKS)/device/done
+	$(OMBER) check device compare --lib $(LIB_FILE) --cell $(HAND_CELL) --state '!A1&!A2&B1' --count 2 \
+	    $(HAND_ARGS) --run $(CHECKS)/device --report $(CHECKS)/device.md
+	$(OMBER) check device compare --lib $(LIB_FILE) --cell $(HAND_CELL) --state 'A1&A2&!B1' --count 4 \
+	    $(HAND_ARGS) --run $(CHECKS)/device --report $(CHECKS)/device_listed_miss.md --listed-miss
+
+STA_DUTIES := A1 0.2 A2 0.5 B1 0.7
+
+check-sta: $(LIB_FILE)
+	$(OMBER) check sta design --lib $(LIB_FILE) --cell $(HAND_CELL) --out-dir $(CHECKS)/sta
+	OMBER_LIB=$(LIB_FILE) OMBER_VERILOG=$(CHECKS)/sta/top.v OMBER_TOP=top OMBER_DUTIES="$(STA_DUTIES)" \
+	    sta -no_init -no_splash -exit sta/leakage_power.tcl > $(CHECKS)/sta/sta.log 2>&1 || \
+	    { cat $(CHECKS)/sta/sta.log; exit 1; }
+	$(OMBER) check sta compare --lib $(LIB_FILE) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
+	    --sta-log $(CHECKS)/sta/sta.log --report $(CHECKS)/sta.md
+
+checks: check-playback check-device check-sta
+	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
+	    > reports/$(LIBRARY)/checks_$(CORNER).md
+
+# Sign-off and the list of what is not met yet
+signoff: liberty
+	signoff run signoff/$(LIBRARY).toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# Unit tests, the flow, the own checks and the sign-off; the pending list is printed whatever happens
+test: setup
+	$(MAKE) unit
+	$(MAKE) -j $(JOBS) liberty reports
+	$(MAKE) checks
+	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

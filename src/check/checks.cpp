@@ -1,0 +1,394 @@
+// Own checks of the written Liberty
+#include "check/checks.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+
+#include "common/args.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "common/tsv.hpp"
+#include "corners/corners.hpp"
+#include "corners/kits.hpp"
+#include "deck/decks.hpp"
+#include "deck/template.hpp"
+#include "liberty/header.hpp"
+#include "liberty/parser.hpp"
+#include "netlist/netlist.hpp"
+#include "run/parse.hpp"
+
+namespace omber::check {
+
+LibertyFacts read_liberty_facts(const std::string& text, const std::string& source)
+{
+    const liberty::Group library = liberty::parse_library(text, source);
+    LibertyFacts facts;
+    facts.library_name = library.name();
+    facts.temperature = library.number("nom_temperature");
+    facts.voltage = library.number("nom_voltage");
+    facts.corner = library.simple("default_operating_conditions");
+    const double scale = liberty::unit_scale(library.simple("leakage_power_unit"), "W");
+    for (const auto* cell : library.children("cell")) {
+        LibertyCell entry;
+        entry.name = cell->name();
+        for (const auto* pin : cell->children("pin"))
+            if (pin->simple("direction") == "input") entry.inputs.push_back(pin->name());
+        for (const auto* group : cell->children("leakage_power")) {
+            const std::string when = group->simple("when");
+            entry.leakage.emplace_back(when, group->number("value") * scale);
+        }
+        if (entry.leakage.empty()) throw Error(source + ": cell " + entry.name + " has no leakage_power group");
+        facts.cells.push_back(entry);
+    }
+    if (facts.cells.empty()) throw Error(source + ": no cells");
+    return facts;
+}
+
+double state_probability(const logic::Assignment& state, const std::map<std::string, double>& duties)
+{
+    double probability = 1;
+    for (const auto& [pin, high] : state) {
+        const auto found = duties.find(pin);
+        if (found == duties.end()) throw Error("no duty for " + pin);
+        if (found->second < 0 || found->second > 1) throw Error("duty of " + pin + " is outside 0 to 1");
+        probability *= high ? found->second : 1 - found->second;
+    }
+    return probability;
+}
+
+double weighted_leakage(const LibertyCell& cell, const std::map<std::string, double>& duties)
+{
+    double total = 0, covered = 0;
+    for (const auto& [when, watts] : cell.leakage) {
+        const double probability = state_probability(logic::parse_when(when, cell.inputs), duties);
+        total += probability * watts;
+        covered += probability;
+    }
+    if (std::fabs(covered - 1) > 1e-9)
+        throw Error(cell.name + ": leakage states cover " + format_number(covered) + " of the probability, not all");
+    return total;
+}
+
+namespace {
+
+Comparison compare(const std::string& name, double model, double reference, double allowed)
+{
+    Comparison row;
+    row.name = name;
+    row.model = model;
+    row.reference = reference;
+    row.allowed = allowed;
+    row.passes = std::isfinite(model) && std::isfinite(reference) && std::fabs(model - reference) <= allowed;
+    return row;
+}
+
+}  // namespace
+
+Comparison playback_compare(const std::string& name, double liberty_watts, double simulated_watts, double vdd)
+{
+    return compare(name, liberty_watts, simulated_watts, std::max(0.05 * std::fabs(simulated_watts), 1e-12 * vdd));
+}
+
+Comparison device_compare(const std::string& name, double liberty_watts, double predicted_watts)
+{
+    Comparison row = compare(name, liberty_watts, predicted_watts, 0);
+    const double ratio = liberty_watts / predicted_watts;
+    row.allowed = 0.25 * std::fabs(predicted_watts);
+    row.passes = predicted_watts > 0 && std::isfinite(ratio) && ratio >= 0.8 && ratio <= 1.25;
+    return row;
+}
+
+Comparison sta_compare(const std::string& name, double sta_watts, double expected_watts)
+{
+    return compare(name, sta_watts, expected_watts, 1e-3 * std::fabs(expected_watts));
+}
+
+std::string comparison_table(const std::vector<Comparison>& rows, const std::string& unit, double scale)
+{
+    std::string out = "| item | model (" + unit + ") | reference (" + unit + ") | error | allowed | result |\n";
+    out += "|---|---|---|---|---|---|\n";
+    for (const auto& row : rows) {
+        const double error = row.model - row.reference;
+        const std::string pct = row.reference != 0 ? format_fixed(100.0 * error / row.reference, 2) + "%" : "-";
+        out += "| " + row.name + " | " + format_general(row.model / scale, 5) + " | " +
+               format_general(row.reference / scale, 5) + " | " + pct + " | " + format_general(row.allowed / scale, 3) +
+               " " + unit + " | " + (row.passes ? "pass" : "FAIL") + " |\n";
+    }
+    return out;
+}
+
+namespace {
+
+void write_out(const std::string& path, const std::string& text)
+{
+    write_file_atomic(path, text);
+    std::cerr << "omber: wrote " << path << "\n";
+}
+
+std::string section_of(const LibertyFacts& facts)
+{
+    return parse_corner_name(facts.corner).process;
+}
+
+std::string library_key_of(const std::string& cell)
+{
+    for (const auto& key : library_keys())
+        if (starts_with(cell, library_info(key).prefix + "__")) return key;
+    throw Error("cell " + cell + " belongs to no known library");
+}
+
+// Leakage states of every cell, simulated on the kit's own netlist file
+int playback_deck(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
+    const LibraryInfo library = library_info(args.get("library"));
+    if (library.netlist_format != "spice") throw Error("playback on a CDL netlist is not built yet");
+    const std::string kit_text = read_file(library.netlist);
+    const std::string vdd = format_number(facts.voltage);
+
+    std::string states, expect = "*@ OMBER_PLAY keys=cell,state values=i_vpwr,i_vpb\n";
+    std::string instances;
+    for (size_t c = 0; c < facts.cells.size(); ++c) {
+        const auto& cell = facts.cells[c];
+        const std::string prefix = "c" + std::to_string(c) + "_";
+        const auto ports = netlist::subckt_ports(kit_text, cell.name);
+        std::vector<std::string> nets;
+        for (const auto& port : ports) nets.push_back(prefix + port);
+        instances += "X" + std::to_string(c) + " " + join(nets, " ") + " " + cell.name + "\n";
+        for (const auto& supply : {"VPWR", "VPB"}) instances += "V" + prefix + supply + " " + prefix + supply + " 0 " + vdd + "\n";
+        for (const auto& ground : {"VGND", "VNB"}) instances += "V" + prefix + ground + " " + prefix + ground + " 0 0\n";
+        for (const auto& input : cell.inputs) instances += "V" + prefix + input + " " + prefix + input + " 0 0\n";
+
+        std::vector<std::string> whens;
+        for (const auto& [when, watts] : cell.leakage) {
+            const auto state = logic::parse_when(when, cell.inputs);
+            for (const auto& input : cell.inputs)
+                states += "alter V" + prefix + input + " dc=" + (state.at(input) ? vdd : "0") + "\n";
+            states += "op\necho \"OMBER_PLAY " + cell.name + " " + when + " $&i(V" + prefix + "VPWR) $&i(V" + prefix +
+                      "VPB)\"\ndestroy all\n";
+            whens.push_back(when);
+        }
+        expect += "*@ OMBER_PLAY cell=" + cell.name + " state=" + join(whens, ",") + "\n";
+    }
+    expect.pop_back();
+    if (!states.empty()) states.pop_back();
+
+    const std::string text = deck::fill(deck::load_template("playback.sp"),
+                                        {{"title", "omber playback " + facts.library_name},
+                                         {"expect", expect},
+                                         {"model_library", model_library()},
+                                         {"section", section_of(facts)},
+                                         {"netlist", library.netlist},
+                                         {"temperature", format_number(facts.temperature)},
+                                         {"instances", instances},
+                                         {"states", states}},
+                                        "playback.sp");
+    write_out(args.get("out"), text);
+    return 0;
+}
+
+int playback_compare_command(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
+    const Tsv results = read_tsv(args.get("run") + "/OMBER_PLAY.tsv");
+    std::vector<Comparison> rows;
+    size_t expected = 0;
+    for (const auto& cell : facts.cells) {
+        for (const auto& [when, watts] : cell.leakage) {
+            ++expected;
+            bool found = false;
+            for (size_t r = 0; r < results.rows.size(); ++r) {
+                if (results.at(r, "cell") != cell.name || results.at(r, "state") != when) continue;
+                const double simulated = -(results.number(r, "i_vpwr") + results.number(r, "i_vpb")) * facts.voltage;
+                rows.push_back(playback_compare(cell.name + " " + when, watts, simulated, facts.voltage));
+                found = true;
+            }
+            if (!found) throw Error("no playback result for " + cell.name + " " + when);
+        }
+    }
+    if (rows.size() != expected || results.rows.size() != expected)
+        throw Error("playback results do not match the library's states one to one");
+    bool passes = true;
+    for (const auto& row : rows) passes = passes && row.passes;
+    const std::string table = comparison_table(rows, "nW", 1e-9);
+    std::cout << table;
+    if (!args.get_or("report", "").empty())
+        write_out(args.get("report"),
+                  "## Leakage playback\n\nEvery when string of " + std::filesystem::path(lib).filename().string() +
+                      " turned back into an input vector and simulated on the kit's netlist file as it is, with the "
+                      "plain " + section_of(facts) + " section at " + format_number(facts.temperature) + " C. Bound: 5% "
+                      "or 1 pA at the supply.\n\n" + table + "\n" + (passes ? "All states pass.\n" : "Some states FAIL.\n"));
+    std::cout << (passes ? "playback: all states pass\n" : "playback: FAIL\n");
+    return passes ? 0 : 1;
+}
+
+int device_deck(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
+    const std::string polarity = args.get("polarity");
+    if (polarity != "n" && polarity != "p") throw Error("--polarity must be n or p");
+    const std::string vdd = format_number(facts.voltage);
+    // An off pfet has source and gate at the supply and drain at ground; an nfet the other way round
+    const std::string drain = polarity == "p" ? "0" : vdd;
+    const std::string source = polarity == "p" ? vdd : "0";
+    const std::string text = deck::fill(deck::load_template("device.sp"),
+                                        {{"title", "omber single device " + args.get("model")},
+                                         {"expect", "*@ OMBER_DEVICE keys=name values=i_drain,i_source,i_bulk\n"
+                                                    "*@ OMBER_DEVICE name=off"},
+                                         {"model_library", model_library()},
+                                         {"section", section_of(facts)},
+                                         {"temperature", format_number(facts.temperature)},
+                                         {"model", args.get("model")},
+                                         {"w", format_number(parse_number(args.get("w"), "--w"))},
+                                         {"l", format_number(parse_number(args.get("l"), "--l"))},
+                                         {"drain", drain},
+                                         {"source", source},
+                                         {"bulk", source},
+                                         {"name", "off"}},
+                                        "device.sp");
+    write_out(args.get("out"), text);
+    return 0;
+}
+
+int device_compare_command(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
+    const std::string cell_name = args.get("cell");
+    const std::string when = args.get("state");
+    const long count = parse_integer(args.get("count"), "--count");
+    if (count < 1) throw Error("--count must be at least 1");
+    const Tsv results = read_tsv(args.get("run") + "/OMBER_DEVICE.tsv");
+    if (results.rows.size() != 1) throw Error("device run must hold one row");
+    // Power drawn from the supply side of one device: source and bulk sit at the supply for a pfet
+    const double single = args.get("polarity") == "p"
+                              ? -(results.number(0, "i_source") + results.number(0, "i_bulk")) * facts.voltage
+                              : results.number(0, "i_drain") * facts.voltage;
+    double liberty_watts = NAN;
+    for (const auto& cell : facts.cells)
+        if (cell.name == cell_name)
+            for (const auto& [state, watts] : cell.leakage)
+                if (state == when) liberty_watts = watts;
+    if (std::isnan(liberty_watts)) throw Error(lib + " has no state " + when + " for " + cell_name);
+    const Comparison row = device_compare(cell_name + " " + when, liberty_watts, count * single);
+    const std::string table = comparison_table({row}, "nW", 1e-9);
+    const bool listed_miss = args.flag("listed-miss");
+    std::cout << table;
+    if (!args.get_or("report", "").empty())
+        write_out(args.get("report"),
+                  std::string(listed_miss ? "## Single-device comparison, listed miss\n\n" : "## Single-device comparison\n\n") +
+                      "The reference takes state " + when + " of " + cell_name + " to leak through " +
+                      std::to_string(count) + " parallel off " + args.get("model") + " devices (w = " + args.get("w") +
+                      " um, l = " + args.get("l") + " um) with the full supply across each. One such device was run "
+                      "alone on the plain " + section_of(facts) + " section at " + format_number(facts.temperature) +
+                      " C, and " + std::to_string(count) + " times its power is the reference. The ratio must lie "
+                      "within 0.8 to 1.25.\n\n" + table + "\nSingle device: " + format_general(single * 1e9, 5) +
+                      " nW.\n" +
+                      (listed_miss ? "\nThis case stands in signoff/pending as a listed miss with its reason, and it "
+                                     "does not gate CI.\n"
+                                   : ""));
+    if (listed_miss) {
+        // A listed miss that starts to pass must leave the pending list, so it fails here
+        std::cout << (row.passes ? "device: listed miss now passes; remove it from signoff/pending\n"
+                                 : "device: listed miss, still failing as listed\n");
+        return row.passes ? 1 : 0;
+    }
+    std::cout << (row.passes ? "device: pass\n" : "device: FAIL\n");
+    return row.passes ? 0 : 1;
+}
+
+std::map<std::string, double> parse_duties(const std::string& text)
+{
+    const auto fields = split_whitespace(text);
+    if (fields.empty() || fields.size() % 2) throw Error("duties must be pin and duty pairs");
+    std::map<std::string, double> duties;
+    for (size_t i = 0; i < fields.size(); i += 2)
+        if (!duties.emplace(fields[i], parse_number(fields[i + 1], "duty of " + fields[i])).second)
+            throw Error("duty of " + fields[i] + " given twice");
+    return duties;
+}
+
+const LibertyCell& find_cell(const LibertyFacts& facts, const std::string& name)
+{
+    for (const auto& cell : facts.cells)
+        if (cell.name == name) return cell;
+    throw Error("library has no cell " + name);
+}
+
+int sta_design(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
+    const LibertyCell& cell = find_cell(facts, args.get("cell"));
+    const liberty::Group library = liberty::parse_library(read_file(lib), lib);
+    std::vector<std::string> ports = cell.inputs, connections;
+    std::string output;
+    for (const auto* pin : library.child("cell", cell.name)->children("pin"))
+        if (pin->simple("direction") == "output") output = pin->name();
+    if (output.empty()) throw Error(cell.name + " has no output");
+    ports.push_back(output);
+    for (const auto& port : ports) connections.push_back("." + port + "(" + port + ")");
+    std::string verilog = "// One instance of " + cell.name + ", written by omber check sta design\n";
+    verilog += "module top (" + join(ports, ", ") + ");\n";
+    for (const auto& input : cell.inputs) verilog += "  input " + input + ";\n";
+    verilog += "  output " + output + ";\n";
+    verilog += "  " + cell.name + " u0 (" + join(connections, ", ") + ");\nendmodule\n";
+    write_out(args.get("out-dir") + "/top.v", verilog);
+    return 0;
+}
+
+int sta_compare_command(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
+    const LibertyCell& cell = find_cell(facts, args.get("cell"));
+    const auto duties = parse_duties(args.get("duties"));
+    const double expected = weighted_leakage(cell, duties);
+
+    double reported = NAN;
+    int lines = 0;
+    for (const std::string& line : split_lines(read_file(args.get("sta-log")))) {
+        const auto fields = split_whitespace(line);
+        if (fields.size() == 2 && fields[0] == "OMBER_STA_LEAKAGE") {
+            reported = parse_number(fields[1], "OpenSTA leakage");
+            ++lines;
+        }
+    }
+    if (lines != 1) throw Error(args.get("sta-log") + ": expected one OMBER_STA_LEAKAGE line, found " + std::to_string(lines));
+    const Comparison row = sta_compare(cell.name + " at duties " + args.get("duties"), reported, expected);
+    const std::string table = comparison_table({row}, "nW", 1e-9);
+    std::cout << table;
+    if (!args.get_or("report", "").empty())
+        write_out(args.get("report"),
+                  "## OpenSTA leakage\n\nOpenSTA's report_power on one instance of " + cell.name + " at input duties " +
+                      args.get("duties") + " (toggle density 0), against the sum over the Liberty's leakage_power "
+                      "groups of each state's probability times its value, computed apart. Bound: 0.1%.\n\n" + table);
+    std::cout << (row.passes ? "sta: pass\n" : "sta: FAIL\n");
+    return row.passes ? 0 : 1;
+}
+
+}  // namespace
+
+int command_check(const std::vector<std::string>& words)
+{
+    if (words.size() < 2) throw Error("usage: omber check playback|device|sta ...");
+    const std::vector<std::string> rest(words.begin() + 2, words.end());
+    const std::string what = words[0] + " " + words[1];
+    if (what == "playback deck") return playback_deck(Args(rest, {"lib", "library", "out"}, {}));
+    if (what == "playback compare") return playback_compare_command(Args(rest, {"lib", "run", "report"}, {}));
+    if (what == "device deck")
+        return device_deck(Args(rest, {"lib", "model", "w", "l", "polarity", "out"}, {}));
+    if (what == "device compare")
+        return device_compare_command(
+            Args(rest, {"lib", "cell", "state", "count", "polarity", "model", "w", "l", "run", "report"}, {"listed-miss"}));
+    if (what == "sta design") return sta_design(Args(rest, {"lib", "cell", "out-dir"}, {}));
+    if (what == "sta compare") return sta_compare_command(Args(rest, {"lib", "cell", "duties", "sta-log", "report"}, {}));
+    throw Error("unknown check " + what);
+}
+
+}  // namespace omber::check

@@ -1,0 +1,54 @@
+// Own checks of the written Liberty
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "logic/function.hpp"
+
+namespace omber::check {
+
+struct LibertyCell {
+    std::string name;
+    std::vector<std::string> inputs;
+    std::vector<std::pair<std::string, double>> leakage;  // when, watts
+};
+
+struct LibertyFacts {
+    std::string library_name;
+    std::string corner;
+    double temperature = 0;
+    double voltage = 0;
+    std::vector<LibertyCell> cells;
+};
+
+// Cells, leakage groups and corner of a written library
+LibertyFacts read_liberty_facts(const std::string& text, const std::string& source);
+
+// Probability of a full input vector when each input is 1 with its duty, independently
+double state_probability(const logic::Assignment& state, const std::map<std::string, double>& duties);
+
+// Leakage that report_power must give for one instance at the duties
+double weighted_leakage(const LibertyCell& cell, const std::map<std::string, double>& duties);
+
+struct Comparison {
+    std::string name;
+    double model = 0;
+    double reference = 0;
+    double allowed = 0;
+    bool passes = false;
+};
+
+// Playback bound: 5% of the simulated value or 1 pA at the supply, whichever is larger
+Comparison playback_compare(const std::string& name, double liberty_watts, double simulated_watts, double vdd);
+// Single-device bound: the ratio must lie within 0.8 to 1.25, which a factor of 2 cannot
+Comparison device_compare(const std::string& name, double liberty_watts, double predicted_watts);
+// STA bound: 0.1%, far below a lost VPB part or a factor of 2
+Comparison sta_compare(const std::string& name, double sta_watts, double expected_watts);
+
+std::string comparison_table(const std::vector<Comparison>& rows, const std::string& unit, double scale);
+
+int command_check(const std::vector<std::string>& words);
+
+}  // namespace omber::check

@@ -1,0 +1,14 @@
+// Error type
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+namespace omber {
+
+class Error : public std::runtime_error {
+public:
+    explicit Error(const std::string& message) : std::runtime_error(message) {}
+};
+
+}  // namespace omber

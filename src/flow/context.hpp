@@ -1,0 +1,50 @@
+// Cell and corner context shared by the subcommands
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "corners/corners.hpp"
+#include "corners/kits.hpp"
+#include "deck/decks.hpp"
+#include "liberty/header.hpp"
+#include "liberty/kit_cell.hpp"
+#include "logic/function.hpp"
+#include "timing/model.hpp"
+
+namespace omber::flow {
+
+struct CellContext {
+    LibraryInfo library;
+    std::string kind;       // plain
+    std::string cell;       // full name
+    std::string corner;     // target corner name
+    CornerName corner_name;
+    std::string netlist_path;  // imported netlist
+    std::vector<std::string> ports;
+    liberty::KitCell kit;
+    liberty::HeaderFacts shipped;  // header of the same library and section
+    std::string output;
+    std::string function;
+};
+
+// Netlist path that omber netlist writes for a cell
+std::string imported_netlist(const std::string& library, const std::string& kind, const std::string& cell);
+
+CellContext load_cell(const std::string& library, const std::string& kind, const std::string& cell,
+                      const std::string& corner);
+
+deck::CellSetup cell_setup(const CellContext& context, const std::string& deck_dir, const std::string& title);
+deck::Thresholds thresholds_of(const liberty::HeaderFacts& facts);
+
+// One arc per input and sensitising side state, each with the kit's index of its pin
+std::vector<timing::Arc> cell_arcs(const CellContext& context);
+
+// Grid of each arc after the given number of finished rounds
+std::vector<timing::Grid> grids_after(const std::vector<timing::Arc>& arcs, const timing::Measured& measured,
+                                      size_t rounds, const timing::Limits& limits);
+
+timing::Measured read_measured(const CellContext& context, const std::vector<timing::Arc>& arcs,
+                               const std::vector<std::string>& run_dirs);
+
+}  // namespace omber::flow

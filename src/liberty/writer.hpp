@@ -1,0 +1,68 @@
+// Liberty writer
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "liberty/header.hpp"
+#include "timing/table.hpp"
+
+namespace omber::liberty {
+
+struct LeakageGroup {
+    std::string when;
+    double vpwr = 0;  // watts drawn from VPWR
+    double vpb = 0;   // watts drawn from VPB
+};
+
+struct PinCapacitance {
+    double rise = 0;  // farads
+    double fall = 0;
+};
+
+struct TimingArc {
+    std::string related_pin;
+    std::string when;   // side state, empty where the pin has only one
+    std::string sense;  // positive_unate, negative_unate, non_unate
+    timing::Table2D cell_rise, cell_fall, rise_transition, fall_transition;  // seconds, farads
+};
+
+struct CellModel {
+    std::string name;
+    double area = 0;
+    std::vector<std::string> inputs;
+    std::string output;
+    std::string function;
+    std::vector<LeakageGroup> leakage;
+    std::map<std::string, PinCapacitance> capacitance;
+    std::vector<TimingArc> arcs;
+    double max_transition = 0;   // seconds
+    double max_capacitance = 0;  // farads
+};
+
+std::string template_name(size_t slews, size_t loads);
+
+// One cell group in the units of the header
+std::string write_cell(const CellModel& cell, const HeaderFacts& units);
+
+struct HeaderSpec {
+    HeaderFacts shipped;          // units, thresholds and slew derate come from here
+    std::string library_name;
+    std::string corner;
+    double temperature = 0;
+    double voltage = 0;
+    std::vector<std::pair<size_t, size_t>> template_sizes;
+    std::vector<std::string> comments;
+};
+
+std::string write_header(const HeaderSpec& spec);
+
+// Library text of a header and cell groups
+std::string merge(const HeaderSpec& spec, const std::vector<std::string>& cells);
+
+// Table sizes that the cell groups use
+std::vector<std::pair<size_t, size_t>> template_sizes_in(const std::vector<std::string>& cells);
+
+}  // namespace omber::liberty

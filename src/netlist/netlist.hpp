@@ -1,0 +1,39 @@
+// Cell netlist import
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace omber::netlist {
+
+struct Device {
+    std::string name;                  // X0, or MM0 in CDL
+    std::vector<std::string> nodes;    // drain, gate, source, bulk
+    std::string model;                 // sky130_fd_pr__nfet_01v8
+    std::vector<std::pair<std::string, double>> params;  // w and l in microns, m, mult
+
+    double param(const std::string& key) const;
+    bool has_param(const std::string& key) const;
+    void set_param(const std::string& key, double value);
+};
+
+struct Subckt {
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<Device> devices;
+};
+
+// Subcircuits of a kit SPICE file (hd). The cells named are imported strictly; the others must only
+// open and close properly
+std::map<std::string, Subckt> parse_spice(const std::string& text, const std::string& source,
+                                          const std::vector<std::string>& cells);
+
+// One subcircuit as a SPICE deck fragment that ngspice reads with the combined models
+std::string write_subckt(const Subckt& subckt, const std::string& origin);
+
+// Subcircuit header (ports) read straight from a netlist file without importing its devices
+std::vector<std::string> subckt_ports(const std::string& text, const std::string& name);
+
+}  // namespace omber::netlist

@@ -1,0 +1,126 @@
+// Deck generators
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "common/text.hpp"
+#include "deck/decks.hpp"
+#include "deck/template.hpp"
+#include "helpers.hpp"
+#include "run/parse.hpp"
+
+using namespace omber;
+using Catch::Approx;
+
+namespace {
+
+deck::CellSetup nand_setup()
+{
+    deck::CellSetup setup;
+    setup.title = "test deck";
+    setup.model_library = "/nokit/models.lib";
+    setup.section = "tt";
+    setup.netlist = "cells.spice";
+    setup.cell = "nokit__nand2_1";
+    setup.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    setup.inputs = {"A", "B"};
+    setup.outputs = {"Y"};
+    setup.vdd = 1.8;
+    return setup;
+}
+
+std::string leakage_text()
+{
+    deck::LeakageDeck deck;
+    deck.setup = nand_setup();
+    deck.temperatures = {125, 150};
+    deck.states = logic::all_states({"A", "B"});
+    return deck::leakage_deck(deck);
+}
+
+}  // namespace
+
+TEST_CASE("leakage deck sets options and temperature after every reset", "[deck]")
+{
+    const auto lines = split_lines(leakage_text());
+    size_t resets = 0;
+    for (size_t i = 0; i < lines.size(); ++i) {
+        if (trim(lines[i]) != "reset") continue;
+        ++resets;
+        bool gmin = false, temperature = false;
+        for (size_t j = i + 1; j < lines.size() && trim(lines[j]) != "op"; ++j) {
+            CHECK(trim(lines[j]) != "reset");
+            gmin = gmin || starts_with(trim(lines[j]), "option gmin=1e-15");
+            temperature = temperature || starts_with(trim(lines[j]), "option temp=");
+        }
+        CHECK(gmin);
+        CHECK(temperature);
+    }
+    CHECK(resets >= 1);
+}
+
+TEST_CASE("leakage deck loads the mismatch section, runs the nominal device and destroys every result", "[deck]")
+{
+    const std::string text = leakage_text();
+    CHECK(text.find(".lib \"/nokit/models.lib\" tt_mm") != std::string::npos);
+    CHECK(text.find("alterparam MC_MM_SWITCH=0") < text.find("reset"));
+    CHECK(text.find("set num_threads=1") != std::string::npos);
+    size_t ops = 0, destroys = 0;
+    for (const auto& line : split_lines(text)) {
+        ops += trim(line) == "op";
+        destroys += trim(line) == "destroy all";
+    }
+    CHECK(ops == 4);
+    CHECK(destroys == ops);
+    const auto expectations = run::read_expectations(text);
+    CHECK(expectations.at("OMBER_LEAK").order.size() == 8);
+}
+
+TEST_CASE("leakage deck refuses a state without every input and a missing supply port", "[deck]")
+{
+    deck::LeakageDeck deck;
+    deck.setup = nand_setup();
+    deck.temperatures = {150};
+    deck.states = {{{"A", true}}};
+    CHECK_THROWS_AS(deck::leakage_deck(deck), Error);
+    deck.states = logic::all_states({"A", "B"});
+    deck.setup.ports = {"A", "B", "VGND", "VPB", "VPWR", "Y"};
+    CHECK_THROWS_AS(deck::leakage_deck(deck), Error);
+}
+
+TEST_CASE("ramp time follows the thresholds and the derate", "[deck]")
+{
+    CHECK(deck::ramp_time(0.6e-9, 20, 80, 1.0) == Approx(1.0e-9));
+    CHECK(deck::ramp_time(0.6e-9, 20, 80, 0.75) == Approx(0.75e-9));
+    CHECK(deck::ramp_time(0.8e-9, 10, 90, 1.0) == Approx(1.0e-9));
+    CHECK_THROWS_AS(deck::ramp_time(0.0, 20, 80, 1.0), Error);
+    CHECK_THROWS_AS(deck::ramp_time(1e-9, 80, 20, 1.0), Error);
+}
+
+TEST_CASE("timing deck measures both output edges at the library thresholds", "[deck]")
+{
+    deck::TimingDeck deck;
+    deck.setup = nand_setup();
+    deck.output = "Y";
+    deck.temperature = 150;
+    deck.thresholds.lower_rise = deck.thresholds.lower_fall = 10;
+    deck.thresholds.upper_rise = deck.thresholds.upper_fall = 90;
+    deck.points.push_back({deck::PointKind::Timing, "A", {{"B", true}}, logic::Sense::Negative, 1e-10, 1e-15});
+    const std::string text = deck::timing_deck(deck);
+    CHECK(text.find("option temp=150") > text.find("reset"));
+    // Negative sense: the input rise gives an output fall, timed from 90% to 10% of the swing
+    CHECK(text.find("meas tran d1 trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1") != std::string::npos);
+    CHECK(text.find("meas tran s1 trig v(Y) val=1.62 fall=1 targ v(Y) val=0.18 fall=1") != std::string::npos);
+    CHECK(text.find("alter @VB[pwl] = [ 0 1.8 1 1.8 ]") != std::string::npos);
+    CHECK(run::read_expectations(text).at("OMBER_TIM").order.size() == 1);
+
+    deck.points[0].sense = logic::Sense::None;
+    CHECK_THROWS_AS(deck::timing_deck(deck), Error);
+}
+
+TEST_CASE("templates are filled strictly", "[deck]")
+{
+    CHECK(deck::fill("a {{x}} b", {{"x", "1"}}, "t") == "a 1 b");
+    CHECK_THROWS_AS(deck::fill("a {{x}} b", {}, "t"), Error);
+    CHECK_THROWS_AS(deck::fill("a b", {{"x", "1"}}, "t"), Error);
+    CHECK_THROWS_AS(deck::fill("a {{x b", {{"x", "1"}}, "t"), Error);
+}

@@ -1,0 +1,165 @@
+// Liberty reader, header facts and writer
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "check/checks.hpp"
+#include "common/files.hpp"
+#include "corners/corners.hpp"
+#include "helpers.hpp"
+#include "liberty/header.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+#include "logic/function.hpp"
+
+using namespace omber;
+using Catch::Approx;
+
+TEST_CASE("header facts of a small library", "[liberty]")
+{
+    const auto facts = liberty::read_header(case_path("liberty/header_good.lib"));
+    CHECK(facts.library_name == "nokit_lib__tt_100C_1v80");
+    CHECK(facts.time_unit == "1ns");
+    CHECK(facts.seconds_per_time_unit() == Approx(1e-9));
+    CHECK(facts.farads_per_capacitance_unit() == Approx(1e-12));
+    CHECK(facts.watts_per_leakage_unit() == Approx(1e-9));
+    CHECK(facts.slew_derate_from_library == Approx(0.75));
+    CHECK(facts.thresholds.at("slew_upper_threshold_pct_rise") == Approx(80));
+    CHECK(facts.nom_temperature == Approx(100));
+    CHECK(facts.operating_conditions == "tt_100C_1v80");
+    CHECK(facts.voltage_map.size() == 4);
+}
+
+TEST_CASE("header reader fails on a missing, garbled or unclosed header", "[liberty]")
+{
+    CHECK_THROWS_AS(liberty::read_header(case_path("liberty/header_no_time_unit.lib")), Error);
+    CHECK_THROWS_AS(liberty::read_header(case_path("liberty/header_garbled_number.lib")), Error);
+    CHECK_THROWS_AS(liberty::read_header(case_path("liberty/header_unclosed.lib")), Error);
+    CHECK_THROWS_AS(liberty::read_header(case_path("liberty/no_such_file.lib")), Error);
+}
+
+TEST_CASE("unit scales", "[liberty]")
+{
+    CHECK(liberty::unit_scale("1ns", "s") == Approx(1e-9));
+    CHECK(liberty::unit_scale("1nW", "W") == Approx(1e-9));
+    CHECK(liberty::unit_scale("100ps", "s") == Approx(1e-10));
+    CHECK_THROWS_AS(liberty::unit_scale("1nV", "s"), Error);
+    CHECK_THROWS_AS(liberty::unit_scale("1qs", "s"), Error);
+}
+
+TEST_CASE("kit headers of both libraries", "[liberty][kit]")
+{
+    pdk_root_for_tests();
+    const auto hd = read_shipped_corners("hd");
+    const auto hdll = read_shipped_corners("hdll");
+    CHECK(hd.size() == 16);
+    CHECK(hdll.size() == 3);
+    for (const auto& corner : hdll) CHECK(corner.facts.slew_derate_from_library == Approx(0.75));
+    for (const auto& corner : hd) CHECK(corner.facts.slew_derate_from_library == Approx(1.0));
+}
+
+namespace {
+
+liberty::CellModel small_cell()
+{
+    liberty::CellModel cell;
+    cell.name = "nokit__nand2_1";
+    cell.area = 3.75;
+    cell.inputs = {"A", "B"};
+    cell.output = "Y";
+    cell.function = "!(A&B)";
+    int k = 0;
+    for (const auto& state : logic::all_states(cell.inputs))
+        cell.leakage.push_back({logic::format_when(state, cell.inputs), 1e-9 * (1 + k), 0.1e-9 * (1 + k++)});
+    cell.capacitance["A"] = {2e-15, 2.2e-15};
+    cell.capacitance["B"] = {2.1e-15, 2.3e-15};
+    timing::Table2D table;
+    table.index_1 = {1e-11, 1e-10};
+    table.index_2 = {1e-15, 1e-14};
+    table.values = {{1e-11, 2e-11}, {3e-11, 4e-11}};
+    cell.arcs.push_back({"A", "", "negative_unate", table, table, table, table});
+    cell.arcs.push_back({"B", "A", "negative_unate", table, table, table, table});
+    cell.arcs.push_back({"B", "!A", "negative_unate", table, table, table, table});
+    cell.max_transition = 1e-10;
+    cell.max_capacitance = 1e-14;
+    return cell;
+}
+
+liberty::HeaderSpec target_spec()
+{
+    liberty::HeaderSpec spec;
+    spec.shipped = liberty::read_header(case_path("liberty/header_good.lib"));
+    spec.corner = "tt_150C_1v80";
+    spec.library_name = "nokit_lib__tt_150C_1v80";
+    spec.temperature = 150;
+    spec.voltage = 1.8;
+    spec.comments = {"test library"};
+    return spec;
+}
+
+}  // namespace
+
+TEST_CASE("written library reads back with the target corner and every state", "[liberty]")
+{
+    auto spec = target_spec();
+    const auto cell = small_cell();
+    const std::string cell_text = liberty::write_cell(cell, spec.shipped);
+    spec.template_sizes = liberty::template_sizes_in({cell_text});
+    REQUIRE(spec.template_sizes.size() == 1);
+    const std::string text = liberty::merge(spec, {cell_text});
+
+    const auto library = liberty::parse_library(text, "written");
+    CHECK(library.name() == "nokit_lib__tt_150C_1v80");
+    CHECK(library.number("nom_temperature") == Approx(150));
+    CHECK(library.number("nom_voltage") == Approx(1.8));
+    CHECK(library.simple("default_operating_conditions") == "tt_150C_1v80");
+    CHECK(library.children("operating_conditions").front()->number("temperature") == Approx(150));
+    // Thresholds and derate come from the shipped header
+    CHECK(library.number("slew_derate_from_library") == Approx(0.75));
+
+    const auto facts = check::read_liberty_facts(text, "written");
+    REQUIRE(facts.cells.size() == 1);
+    REQUIRE(facts.cells[0].leakage.size() == cell.leakage.size());
+    for (size_t i = 0; i < cell.leakage.size(); ++i) {
+        CHECK(facts.cells[0].leakage[i].first == cell.leakage[i].when);
+        // Both supply parts, in watts
+        CHECK(facts.cells[0].leakage[i].second == Approx(cell.leakage[i].vpwr + cell.leakage[i].vpb));
+    }
+    for (const auto* group : library.child("cell", cell.name)->children("leakage_power"))
+        CHECK(group->simple("related_pg_pin") == "VPWR");
+
+    // One timing group per side state where a pin has several
+    const auto timings = library.child("cell", cell.name)->child("pin", "Y")->children("timing");
+    REQUIRE(timings.size() == 3);
+    CHECK_FALSE(timings[0]->has("when"));
+    CHECK(timings[1]->simple("when") == "A");
+    CHECK(timings[2]->simple("when") == "!A");
+}
+
+TEST_CASE("writer refuses a repeated state or a missing capacitance", "[liberty]")
+{
+    const auto spec = target_spec();
+    auto repeated = small_cell();
+    repeated.leakage[1].when = repeated.leakage[0].when;
+    CHECK_THROWS_AS(liberty::write_cell(repeated, spec.shipped), Error);
+    auto missing = small_cell();
+    missing.capacitance.erase("B");
+    CHECK_THROWS_AS(liberty::write_cell(missing, spec.shipped), Error);
+}
+
+TEST_CASE("voltage map takes the target supply", "[liberty]")
+{
+    auto spec = target_spec();
+    spec.voltage = 1.6;
+    const auto library = liberty::parse_library(liberty::merge(spec, {liberty::write_cell(small_cell(), spec.shipped)}), "x");
+    for (const auto& attribute : library.attributes)
+        if (attribute.name == "voltage_map" && (attribute.values[0] == "VPWR" || attribute.values[0] == "VPB"))
+            CHECK(attribute.values[1] == "1.6");
+}
+
+TEST_CASE("cell text is found without parsing the library", "[liberty]")
+{
+    const std::string text = read_file(case_path("liberty/header_good.lib"));
+    CHECK(liberty::list_cells(text) == std::vector<std::string>{"nokit_lib__inv_1"});
+    CHECK(liberty::extract_cell_text(text, "nokit_lib__inv_1").find("area") != std::string::npos);
+    CHECK_THROWS_AS(liberty::extract_cell_text(text, "nokit_lib__inv_2"), Error);
+}

@@ -1,0 +1,97 @@
+// Functions, when strings and the own checks' arithmetic
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "check/checks.hpp"
+#include "helpers.hpp"
+#include "logic/function.hpp"
+
+using namespace omber;
+using Catch::Approx;
+
+TEST_CASE("Liberty functions evaluate", "[logic]")
+{
+    const auto function = logic::Expression::parse("(!A1&!B1) | (!A2&!B1)");
+    CHECK(function->evaluate({{"A1", false}, {"A2", true}, {"B1", false}}));
+    CHECK_FALSE(function->evaluate({{"A1", true}, {"A2", true}, {"B1", false}}));
+    CHECK_FALSE(function->evaluate({{"A1", false}, {"A2", false}, {"B1", true}}));
+    const auto xnor = logic::Expression::parse("!(A^B)");
+    CHECK(xnor->evaluate({{"A", true}, {"B", true}}));
+    const auto quote = logic::Expression::parse("(A B)'");
+    CHECK_FALSE(quote->evaluate({{"A", true}, {"B", true}}));
+    CHECK_THROWS_AS(logic::Expression::parse("(A&"), Error);
+    CHECK_THROWS_AS(logic::Expression::parse(""), Error);
+    CHECK_THROWS_AS(function->evaluate({{"A1", true}}), Error);
+}
+
+TEST_CASE("side states and senses of a21oi", "[logic]")
+{
+    const auto function = logic::Expression::parse("(!A1&!B1) | (!A2&!B1)");
+    const std::vector<std::string> inputs = {"A1", "A2", "B1"};
+    const auto a1 = logic::side_states(*function, inputs, "A1");
+    REQUIRE(a1.size() == 1);
+    CHECK(a1[0].others == logic::Assignment{{"A2", true}, {"B1", false}});
+    CHECK(a1[0].sense == logic::Sense::Negative);
+    CHECK(logic::side_states(*function, inputs, "B1").size() == 3);
+    const auto xnor = logic::Expression::parse("!(A^B)");
+    const auto senses = logic::side_states(*xnor, {"A", "B"}, "A");
+    REQUIRE(senses.size() == 2);
+    CHECK(senses[0].sense != senses[1].sense);
+}
+
+TEST_CASE("when strings turn back into input vectors", "[logic][playback]")
+{
+    const std::vector<std::string> inputs = {"A1", "A2", "B1"};
+    const auto state = logic::parse_when("A1&!A2&B1", inputs);
+    CHECK(state == logic::Assignment{{"A1", true}, {"A2", false}, {"B1", true}});
+    CHECK(logic::format_when(state, inputs) == "A1&!A2&B1");
+    CHECK(logic::parse_when(" !A1 & A2 & !B1 ", inputs).at("A2"));
+    for (const std::string bad : {"A1&!A2", "A1&!A2&B1&A1", "A1&!A2&C1", "A1&&A2&B1", "A1|A2&B1", ""})
+        CHECK_THROWS_AS(logic::parse_when(bad, inputs), Error);
+    CHECK(logic::all_states(inputs).size() == 8);
+    CHECK(logic::format_when(logic::all_states(inputs).front(), inputs) == "!A1&!A2&!B1");
+}
+
+TEST_CASE("playback bound is 5% or 1 pA at the supply", "[checks][playback]")
+{
+    CHECK(check::playback_compare("x", 1.0499e-9, 1.0e-9, 1.8).passes);
+    CHECK_FALSE(check::playback_compare("x", 1.0501e-9, 1.0e-9, 1.8).passes);
+    CHECK_FALSE(check::playback_compare("x", 0.9499e-9, 1.0e-9, 1.8).passes);
+    // Below 36 pW the 1.8 pW floor governs
+    CHECK(check::playback_compare("x", 11.79e-12, 10e-12, 1.8).passes);
+    CHECK_FALSE(check::playback_compare("x", 11.81e-12, 10e-12, 1.8).passes);
+}
+
+TEST_CASE("single-device bound catches a factor of 2 either way", "[checks]")
+{
+    CHECK(check::device_compare("x", 1.2499, 1.0).passes);
+    CHECK_FALSE(check::device_compare("x", 1.2501, 1.0).passes);
+    CHECK(check::device_compare("x", 0.8001, 1.0).passes);
+    CHECK_FALSE(check::device_compare("x", 0.7999, 1.0).passes);
+    CHECK_FALSE(check::device_compare("x", 2.0, 1.0).passes);
+    CHECK_FALSE(check::device_compare("x", 0.5, 1.0).passes);
+    CHECK_FALSE(check::device_compare("x", 1.0, 0.0).passes);
+}
+
+TEST_CASE("state-weighted leakage at set duties", "[checks][sta]")
+{
+    check::LibertyCell cell;
+    cell.name = "nokit__nand2_1";
+    cell.inputs = {"A", "B"};
+    cell.leakage = {{"!A&!B", 1e-9}, {"!A&B", 2e-9}, {"A&!B", 4e-9}, {"A&B", 8e-9}};
+    // 0.24 x 1 + 0.56 x 2 + 0.06 x 4 + 0.14 x 8 = 2.72 nW
+    CHECK(check::weighted_leakage(cell, {{"A", 0.2}, {"B", 0.7}}) == Approx(2.72e-9));
+    // 0.24 x 1 + 0.06 x 2 + 0.56 x 4 + 0.14 x 8 = 3.72 nW
+    CHECK(check::weighted_leakage(cell, {{"A", 0.7}, {"B", 0.2}}) == Approx(3.72e-9));
+    CHECK_THROWS_AS(check::weighted_leakage(cell, {{"A", 0.2}}), Error);
+    CHECK_THROWS_AS(check::weighted_leakage(cell, {{"A", 1.2}, {"B", 0.5}}), Error);
+    cell.leakage.pop_back();
+    CHECK_THROWS_AS(check::weighted_leakage(cell, {{"A", 0.2}, {"B", 0.7}}), Error);
+}
+
+TEST_CASE("STA bound is 0.1%", "[checks][sta]")
+{
+    CHECK(check::sta_compare("x", 1.0009e-9, 1e-9).passes);
+    CHECK_FALSE(check::sta_compare("x", 1.0011e-9, 1e-9).passes);
+    CHECK_FALSE(check::sta_compare("x", 0.92e-9, 1e-9).passes);
+}

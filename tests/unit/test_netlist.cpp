@@ -1,0 +1,73 @@
+// Netlist import
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include "common/files.hpp"
+#include "corners/kits.hpp"
+#include "helpers.hpp"
+#include "netlist/netlist.hpp"
+#include "twins/twins.hpp"
+
+using namespace omber;
+using Catch::Approx;
+
+TEST_CASE("import keeps nodes, models and sizes in microns", "[netlist]")
+{
+    const auto path = case_path("netlist/two_cells.spice");
+    const auto subckts = netlist::parse_spice(read_file(path), path, {"nokit__inv_1"});
+    REQUIRE(subckts.size() == 1);
+    const auto& inv = subckts.at("nokit__inv_1");
+    CHECK(inv.ports == std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+    REQUIRE(inv.devices.size() == 2);
+    CHECK(inv.devices[0].nodes == std::vector<std::string>{"Y", "A", "VGND", "VNB"});
+    CHECK(inv.devices[0].param("w") == Approx(0.65));
+    CHECK(inv.devices[1].param("l") == Approx(0.15));
+    CHECK(inv.devices[1].model == "sky130_fd_pr__pfet_01v8_hvt");
+
+    // Written text reads back the same
+    const auto again = netlist::parse_spice(netlist::write_subckt(inv, "test"), "written", {"nokit__inv_1"});
+    CHECK(again.at("nokit__inv_1").devices[1].param("w") == Approx(1.0));
+}
+
+TEST_CASE("import fails on a garbled size, an unknown model, a missing .ends or a missing cell", "[netlist]")
+{
+    for (const std::string name : {"garbled_size.spice", "unknown_model.spice", "missing_ends.spice"}) {
+        const auto path = case_path("netlist/" + name);
+        CHECK_THROWS_AS(netlist::parse_spice(read_file(path), path, {"nokit__inv_1"}), Error);
+    }
+    const auto path = case_path("netlist/two_cells.spice");
+    CHECK_THROWS_AS(netlist::parse_spice(read_file(path), path, {"nokit__inv_2"}), Error);
+    CHECK_THROWS_AS(netlist::parse_spice(read_file(path), path, {"nokit__other_1"}), Error);
+}
+
+TEST_CASE("all six hd twins import from the kit netlist", "[netlist][kit]")
+{
+    pdk_root_for_tests();
+    const auto library = library_info("hd");
+    std::vector<std::string> cells;
+    for (const auto& twin : twin_cells()) cells.push_back(full_cell_name(library, twin));
+    const auto subckts = netlist::parse_spice(read_file(library.netlist), library.netlist, cells);
+    REQUIRE(subckts.size() == 6);
+    CHECK(subckts.at("sky130_fd_sc_hd__a21oi_2").devices.size() == 12);
+    size_t special = 0;
+    for (const auto& device : subckts.at("sky130_fd_sc_hd__dfrtp_4").devices)
+        special += device.model == "sky130_fd_pr__special_nfet_01v8";
+    CHECK(special == 4);
+}
+
+TEST_CASE("ports come from the subcircuit line alone", "[netlist]")
+{
+    const std::string text = read_file(case_path("netlist/two_cells.spice"));
+    CHECK(netlist::subckt_ports(text, "nokit__other_1") == std::vector<std::string>{"A", "B"});
+    CHECK_THROWS_AS(netlist::subckt_ports(text, "nokit__inv_9"), Error);
+}
+
+TEST_CASE("a missing twin is replaced by the nearest drive of its function", "[twins]")
+{
+    CHECK(choose_substitute("a21oi_2", {"a21oi_1", "a21oi_4", "a21o_2"}) == "a21oi_1");
+    CHECK(choose_substitute("a21oi_2", {"a21oi_4", "a21oi_1"}) == "a21oi_1");
+    CHECK(choose_substitute("einvp_8", {"einvp_1", "einvp_4"}) == "einvp_4");
+    CHECK(choose_substitute("einvp_8", {"einvp_4", "einvp_1"}) == "einvp_4");
+    CHECK(choose_substitute("nand4_4", {"nand3_4", "nand2_4"}).empty());
+    CHECK_THROWS_AS(choose_substitute("nodrive", {"nodrive_1"}), Error);
+}

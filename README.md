@@ -1,0 +1,90 @@
+# Omber
+
+Omber writes hot-corner Liberty for sky130 standard cells from its own ngspice runs on the kit's
+combined device models (libs.tech/combined/sky130.lib.spice). It covers six cells that exist in both
+the hd and hdll libraries (a21oi_2, mux2i_1, einvp_8, xnor2_1, nand4_4 and dfrtp_4) at 125 C and
+150 C on the tt and ss sections, and it is growing towards variation-aware models by the method of
+"Hierarchical Variability-Aware Compact Models of 20nm Bulk CMOS" (sections II and III). What is
+built so far is one cell, hd sky130_fd_sc_hd__a21oi_2 on the kit's plain netlist, at tt_150C_1v80.
+Everything else of the specification stands in `signoff/pending`.
+
+## Quick start
+
+On a fresh machine of the chip kind, run the main job, which characterises the default corner and
+writes its Liberty:
+
+    make
+
+Run the unit tests, the characterisation, the project's own checks and the sign-off:
+
+    make test
+
+Both commands install what they need first (`scripts/setup`, which uses apt) and need `PDK_ROOT`
+(default /opt/pdk). CI runs `bash .ci/run`, which calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, one thread a run (`set num_threads=1`) |
+| OpenSTA (`sta`) | the leakage check on `report_power` |
+| `signoff` | the project's sign-off, `signoff run signoff/hd.toml` |
+| cmake, g++, Catch2, OpenSSL, zlib | building `omber` and its unit tests |
+
+`signoff` is a tool the project needs and does not contain. Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed is on the pending list, which
+`make test` prints at the end.
+
+## Flow
+
+`omber` is one program with a subcommand per stage, and make is the job control. Each ngspice run is
+one make target in its own run folder under `build/runs/`, so `make -j N` shares the cores, and
+`make LAUNCH="srun -n1 -c1"` places each run on a Slurm cluster.
+
+| stage | command | writes |
+|---|---|---|
+| corners | `omber corners` | `build/corners.tsv`, `reports/corners.md` |
+| twins | `omber twins` | `build/twins.tsv`, `reports/twins.md` |
+| netlists | `omber netlist` | `build/netlist/LIB/plain/CELL.spice` |
+| leakage | `omber deck leakage`, `scripts/run-deck` | one control script per cell, section and supply |
+| timing | `omber deck timing`, `scripts/run-deck` | one control script per cell, corner and refinement round |
+| parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/`, keyed by the deck, its includes and the ngspice version |
+| Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, `reports/LIB/CELL.md` |
+| checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md` |
+
+The make variables are `LIBRARY` (hd), `CORNER` (tt_150C_1v80), `CELLS` (a21oi_2), `TEMPS` (the
+leakage temperatures, 125,150) and `ROUNDS` (timing refinement rounds, 3).
+
+`make sample` copies the built Liberty to `liberty/`, where the committed sample lies; the sign-off
+checks that the two agree.
+
+## Method
+
+Leakage of each input state is one operating point of the nominal device with static inputs, in a
+script that loads the combined library once (`tt_mm` with `alterparam MC_MM_SWITCH=0`), sets gmin to
+1e-15 and the temperature again after every `reset`, and destroys each result set once its line is
+printed. VPWR and VPB are separate sources. The Liberty gets one `leakage_power` group per state
+under `related_pg_pin : "VPWR"` whose value is the sum of both parts, because OpenSTA's
+`report_power` counts only groups of the primary power pin. The split stays in the cell's report.
+
+Delay and transition tables are measured with a straight ramp at the library's own thresholds and
+slew derate, from the header of a shipped file of the same library and section. A delay is that of
+the slowest side state at each point, with that state's transition. Index values start from the
+kit's template for the cell. Each refinement round simulates every midpoint and centre of the grid,
+and a point is added wherever bilinear interpolation misses 2.5% or 1 ps. The written tables must
+then hold 5% or 2 ps everywhere between points. Pin capacitance is the charge drawn from the input
+source over an edge, divided by the swing.
+
+Every figure at 150 C extrapolates the device models.
+
+## Checks of the project's own
+
+| check | compares | bound |
+|---|---|---|
+| leakage playback | every `when` string of the written Liberty, turned back into an input vector and simulated on the kit's netlist file as it is, on the plain section | 5% or 1 pA at the supply |
+| single device | state A1&A2&!B1 of a21oi_2 against four times one off pfet_01v8_hvt run alone | ratio 0.8 to 1.25 |
+| OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
+
+A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
+garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
+convergence. A failed parse leaves the cache as it was.
