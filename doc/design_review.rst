@@ -113,3 +113,99 @@ Findings of the first review
        report.
      - ``make check-sta`` (OpenSTA against the state-weighted sum at duties 0.2, 0.5, 0.7, bound
        0.1%), and ``tests/cases/sta/run_cases.sh``, whose VPB case shows OpenSTA ignoring such groups.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification without simulating. Each case was then shown
+by the shortest simulation that would show it, and each one held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - The written Liberty carries no variation data. Delay and transition tables come from the
+       nominal device only, and the leakage sigma lives in a table that STA and synthesis never read,
+       so a doubled mismatch sigma would change nothing a timing user sees. Reading the written
+       tt_150C_1v80 library confirms it: one nominal value per state and no ocv_sigma group.
+     - serious
+     - Mismatch samples in the timing decks and ocv_sigma tables for delay and transition, one of them
+       checked against a second simulation. Until then leakage_power holds the nominal device
+       (sample 0).
+     - Not built yet: ``spec:liberty:variation``.
+   * - S2
+     - The kit leakage gate would leave the failing shipped corners out, while the target corners get
+       leakage groups from the same netlists and models. A nominal run of a21oi_2 on the plain
+       netlist gave a median error of 96.7% against the kit at tt_100C_1v80 and 107.9% at
+       tt_025C_1v80; !A1&!A2&B1 at 100 C is 0.0258 nW against the kit's 1.0729 nW.
+     - serious
+     - While the nearest shipped corner of a section and netlist kind misses, that section's target
+       libraries are to be released without leakage groups and listed with the error, and a test
+       build keeps the groups for the SPICE checks. The rule stands in the pending row of the kit
+       comparison.
+     - Not built yet: ``spec:check:kit_leakage``.
+   * - S3
+     - Bisecting a constraint only on whether Q captures D lands where the latch is near
+       metastability. dfrtp_4 at tt, 1.80 V, 150 C, D rising, 50 ps slews, 5 fF: Q captures at
+       35.6 ps of setup, but CLK to Q is then 427 ps against a settled 265.8 ps (+61%), and the
+       figure at the limit depends on the bisection step. CLK to Q is 10% above settled at 40.3 ps
+       and 5% above at 48.1 ps.
+     - serious
+     - Each constraint is to be the least margin at which the cell captures and CLK to Q stays within
+       a stated percentage of its settled value, and each kind and edge is to be simulated again just
+       inside and just outside the written limit.
+     - Not built yet: ``spec:cell:sky130_fd_sc_hd__dfrtp_4``.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - Timing the second input edge of a transient right after the first gives a delay that depends
+       on the first edge, because internal nodes are still moving. a21oi_2 A1 to Y rise at 282.3 ps
+       and 1.271 fF: 89.88 ps after an earlier edge against 91.50 ps from a DC operating point, which
+       is what signoff simulates (91.44 ps).
+     - serious
+     - Each input edge has its own transient, which starts from the DC operating point.
+     - Unit test "timing deck measures both output edges at the library thresholds"; signoff's
+       ``arcs`` check.
+   * - B2
+     - Taking at each table point the side state with the slowest delay, with that state's
+       transition, makes the transition table jump where two states' delays cross. a21oi_2 B1 to Y
+       fall at 1.5 ns: !A1&!A2 and A1&!A2 both give 43.0 ps of delay at 5.1 fF, with transitions of
+       187.7 and 221.1 ps, so interpolation missed by 9.2%.
+     - serious
+     - A pin with several sensitising side states gets one timing group per state, with the state
+       as its when string, so every table belongs to one state.
+     - Unit test "written library reads back with the target corner and every state"; the
+       between-point errors in the cell report.
+   * - B3
+     - At 25 C some a21oi_2 states need true gmin stepping to converge, and ngspice prints
+       "Warning: Dynamic gmin stepping failed" first. A parser that fails on every warning then
+       fails a run whose operating points all converged.
+     - minor
+     - A gmin or source stepping failure is accepted only when a later stepping step completes
+       before the result line; anything else fails the run.
+     - Unit test "a gmin stepping failure passes only when a later step completes".
+   * - B4
+     - The single-device reference first took a21oi_2 A1&A2&!B1 as four off pull-ups with the full
+       supply across each. Their common node sits at 0.345 V, so they see 1.455 V, and the state is
+       22.7% below four single devices.
+     - minor
+     - The gating comparison uses !A1&!A2&B1, whose two off B1 pull-ups see the full supply. The
+       first case is kept as a listed miss.
+     - ``make check-device``; the listed miss stands in ``signoff/pending``.

@@ -132,13 +132,6 @@ std::string section_of(const LibertyFacts& facts)
     return parse_corner_name(facts.corner).process;
 }
 
-std::string library_key_of(const std::string& cell)
-{
-    for (const auto& key : library_keys())
-        if (starts_with(cell, library_info(key).prefix + "__")) return key;
-    throw Error("cell " + cell + " belongs to no known library");
-}
-
 // Leakage states of every cell, simulated on the kit's own netlist file
 int playback_deck(const Args& args)
 {

@@ -133,6 +133,21 @@ long parse_integer(const std::string& text, const std::string& what)
     return value;
 }
 
+double prefix_scale(char prefix)
+{
+    switch (prefix) {
+    case 'f': return 1e-15;
+    case 'p': return 1e-12;
+    case 'n': return 1e-9;
+    case 'u': return 1e-6;
+    case 'm': return 1e-3;
+    case 'k': return 1e3;
+    case 'g': return 1e9;
+    case 't': return 1e12;
+    default: return 0;
+    }
+}
+
 double parse_spice_number(const std::string& text, const std::string& what)
 {
     const std::string body = to_lower(trim(text));
@@ -148,17 +163,8 @@ double parse_spice_number(const std::string& text, const std::string& what)
         scale = 1e6;
         suffix = suffix.substr(3);
     } else if (!suffix.empty()) {
-        switch (suffix[0]) {
-        case 'f': scale = 1e-15; break;
-        case 'p': scale = 1e-12; break;
-        case 'n': scale = 1e-9; break;
-        case 'u': scale = 1e-6; break;
-        case 'm': scale = 1e-3; break;
-        case 'k': scale = 1e3; break;
-        case 'g': scale = 1e9; break;
-        case 't': scale = 1e12; break;
-        default: throw Error(what + ": unknown scale in '" + text + "'");
-        }
+        scale = prefix_scale(suffix[0]);
+        if (scale == 0) throw Error(what + ": unknown scale in '" + text + "'");
         suffix = suffix.substr(1);
     }
     // Unit letters after the scale are legal SPICE, digits are not

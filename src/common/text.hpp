@@ -20,6 +20,9 @@ std::string replace_all(std::string text, const std::string& from, const std::st
 double parse_number(const std::string& text, const std::string& what);
 long parse_integer(const std::string& text, const std::string& what);
 
+// Scale of a one-letter SI prefix (f p n u m k g t), or 0 for any other letter
+double prefix_scale(char prefix);
+
 // SPICE number with an optional scale suffix (f p n u m k meg g t)
 double parse_spice_number(const std::string& text, const std::string& what);
 

@@ -2,6 +2,7 @@
 #include "deck/decks.hpp"
 
 #include <algorithm>
+#include <map>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -25,9 +26,12 @@ std::string side_key(const logic::Assignment& side, const std::vector<std::strin
 
 namespace {
 
-std::string instance_ports(const CellSetup& setup)
+// Template values that every cell deck shares
+std::map<std::string, std::string> cell_values(const CellSetup& setup, const std::string& expect)
 {
-    return join(setup.ports, " ");
+    return {{"title", setup.title},     {"expect", expect},         {"model_library", setup.model_library},
+            {"section", setup.section}, {"netlist", setup.netlist}, {"ports", join(setup.ports, " ")},
+            {"cell", setup.cell},       {"vdd", format_number(setup.vdd)}};
 }
 
 void check_setup(const CellSetup& setup)
@@ -94,18 +98,10 @@ std::string leakage_deck(const LeakageDeck& deck)
     expect += std::string("\n*@ ") + leak_tag + " grid=0 sample=0 temp=" + join(temperatures, ",") +
               " state=" + join(state_names, ",");
 
-    return fill(load_template("leakage.sp"),
-                {{"title", setup.title},
-                 {"expect", expect},
-                 {"model_library", setup.model_library},
-                 {"section", setup.section},
-                 {"netlist", setup.netlist},
-                 {"ports", instance_ports(setup)},
-                 {"cell", setup.cell},
-                 {"vdd", vdd},
-                 {"input_sources", sources},
-                 {"samples", samples}},
-                "leakage.sp");
+    auto values = cell_values(setup, expect);
+    values["input_sources"] = sources;
+    values["samples"] = samples;
+    return fill(load_template("leakage.sp"), values, "leakage.sp");
 }
 
 double ramp_time(double slew, double lower_pct, double upper_pct, double derate)
@@ -132,21 +128,18 @@ std::string pwl(const std::vector<std::pair<double, double>>& corners)
     return "[" + text + " ]";
 }
 
-struct Edges {
-    double t1, t2, t3, t4, stop;
+// One input edge from a DC operating point: start, end of the ramp, end of the settling
+struct Edge {
+    double start, end, stop;
 };
 
-Edges edges_for(const TimingPoint& point, const Thresholds& thresholds)
+Edge edge_for(double ramp, double load)
 {
-    const double rise = ramp_time(point.slew, thresholds.lower_rise, thresholds.upper_rise, thresholds.slew_derate);
-    const double fall = ramp_time(point.slew, thresholds.lower_fall, thresholds.upper_fall, thresholds.slew_derate);
-    Edges edges{};
-    edges.t1 = 0.1e-9;
-    edges.t2 = edges.t1 + rise;
-    edges.t3 = edges.t2 + settle_time(std::max(rise, fall), point.load);
-    edges.t4 = edges.t3 + fall;
-    edges.stop = edges.t4 + settle_time(std::max(rise, fall), point.load);
-    return edges;
+    Edge edge{};
+    edge.start = 0.1e-9;
+    edge.end = edge.start + ramp;
+    edge.stop = edge.end + settle_time(ramp, load);
+    return edge;
 }
 
 std::string level(double vdd, double pct)
@@ -189,83 +182,84 @@ std::string timing_deck(const TimingDeck& deck)
             throw Error("timing point on " + point.pin + ", which is not an input");
         if (point.sense == logic::Sense::None) throw Error("timing point on " + point.pin + " has no sense");
         if (!(point.load > 0)) throw Error("timing point load must be positive");
-        const Edges edges = edges_for(point, th);
         const bool positive = point.sense == logic::Sense::Positive;
 
-        // Drive the related pin up then down, and hold the others
-        std::string waveforms = "alter @" + source_name(point.pin) + "[pwl] = " +
-                                pwl({{0, 0}, {edges.t1, 0}, {edges.t2, vdd}, {edges.t3, vdd}, {edges.t4, 0}});
+        // Each input edge starts from its own operating point, so internal nodes hold no history
+        const Edge rise = edge_for(ramp_time(point.slew, th.lower_rise, th.upper_rise, th.slew_derate), point.load);
+        const Edge fall = edge_for(ramp_time(point.slew, th.lower_fall, th.upper_fall, th.slew_derate), point.load);
+        const std::string rise_waveform = pwl({{0, 0}, {rise.start, 0}, {rise.end, vdd}});
+        const std::string fall_waveform = pwl({{0, vdd}, {fall.start, vdd}, {fall.end, 0}});
+        std::string side_waveforms;
         for (const auto& pin : setup.inputs) {
             if (pin == point.pin) continue;
             const auto found = point.side.find(pin);
             if (found == point.side.end()) throw Error("timing point side state lacks " + pin);
             const double held = found->second ? vdd : 0.0;
-            waveforms += "\nalter @" + source_name(pin) + "[pwl] = " + pwl({{0, held}, {1, held}});
+            side_waveforms += "alter @" + source_name(pin) + "[pwl] = " + pwl({{0, held}, {1, held}}) + "\n";
         }
+        if (!side_waveforms.empty()) side_waveforms.pop_back();
 
         const std::string in = "v(" + point.pin + ")";
-        const std::string t3 = format_number(edges.t3);
-        const std::string stop = format_number(edges.stop);
-        std::string measures;
-        std::string tag;
+        const std::string source = source_name(point.pin);
+        const std::string rise_at = format_number(rise.stop);
+        const std::string fall_at = format_number(fall.stop);
+        std::string rise_measures, fall_measures, values, tag;
         if (point.kind == PointKind::Timing) {
             tag = timing_tag;
-            // Output edge after the input rises, then after it falls
-            const std::string first_edge = positive ? "rise" : "fall";
-            const std::string second_edge = positive ? "fall" : "rise";
-            const double out_first_pct = positive ? th.output_rise : th.output_fall;
-            const double out_second_pct = positive ? th.output_fall : th.output_rise;
-            const auto slew_measure = [&](const std::string& name, const std::string& edge, const std::string& delay) {
+            // Output edge after the input rises, and after it falls
+            const std::string after_rise = positive ? "rise" : "fall";
+            const std::string after_fall = positive ? "fall" : "rise";
+            const auto slew_measure = [&](const std::string& name, const std::string& edge) {
                 const bool rising = edge == "rise";
                 const double start = rising ? th.lower_rise : th.upper_fall;
                 const double end = rising ? th.upper_rise : th.lower_fall;
-                return "meas tran " + name + " trig " + out + " val=" + level(vdd, start) + delay + " " + edge +
-                       "=1 targ " + out + " val=" + level(vdd, end) + delay + " " + edge + "=1\n";
+                return "meas tran " + name + " trig " + out + " val=" + level(vdd, start) + " " + edge + "=1 targ " +
+                       out + " val=" + level(vdd, end) + " " + edge + "=1\n";
             };
-            measures += "meas tran d1 trig " + in + " val=" + level(vdd, th.input_rise) + " rise=1 targ " + out +
-                        " val=" + level(vdd, out_first_pct) + " " + first_edge + "=1\n";
-            measures += slew_measure("s1", first_edge, "");
-            measures += "meas tran d2 trig " + in + " val=" + level(vdd, th.input_fall) + " td=" + t3 +
-                        " fall=1 targ " + out + " val=" + level(vdd, out_second_pct) + " td=" + t3 + " " +
-                        second_edge + "=1\n";
-            measures += slew_measure("s2", second_edge, " td=" + t3);
+            const auto output_level = [&](const std::string& edge) {
+                return level(vdd, edge == "rise" ? th.output_rise : th.output_fall);
+            };
+            rise_measures += "meas tran delay trig " + in + " val=" + level(vdd, th.input_rise) + " rise=1 targ " + out +
+                             " val=" + output_level(after_rise) + " " + after_rise + "=1\n";
+            rise_measures += slew_measure("transition", after_rise);
+            rise_measures += "meas tran settled find " + out + " at=" + rise_at + "\n";
+            rise_measures += "set rise_delay = \"$&delay\"\nset rise_transition = \"$&transition\"\n"
+                             "set rise_settled = \"$&settled\"";
+            fall_measures += "meas tran delay trig " + in + " val=" + level(vdd, th.input_fall) + " fall=1 targ " + out +
+                             " val=" + output_level(after_fall) + " " + after_fall + "=1\n";
+            fall_measures += slew_measure("transition", after_fall);
+            fall_measures += "meas tran settled find " + out + " at=" + fall_at;
+            values = "$rise_delay $rise_transition $&delay $&transition $rise_settled $&settled";
         } else {
             tag = capacitance_tag;
-            measures += "meas tran d1 integ i(" + source_name(point.pin) + ") from=" + format_number(edges.t1) +
-                        " to=" + t3 + "\n";
-            measures += "meas tran s1 integ i(" + source_name(point.pin) + ") from=" + t3 + " to=" + stop + "\n";
+            rise_measures += "meas tran charge integ i(" + source + ") from=0 to=" + rise_at + "\n";
+            rise_measures += "meas tran settled find " + out + " at=" + rise_at + "\n";
+            rise_measures += "set rise_charge = \"$&charge\"\nset rise_settled = \"$&settled\"";
+            fall_measures += "meas tran charge integ i(" + source + ") from=0 to=" + fall_at + "\n";
+            fall_measures += "meas tran settled find " + out + " at=" + fall_at;
+            values = "$rise_charge $&charge $rise_settled $&settled";
         }
-        measures += "meas tran vmid find " + out + " at=" + t3 + "\n";
-        measures += "meas tran vend find " + out + " at=" + stop;
-        const std::string values =
-            point.kind == PointKind::Timing ? "$&d1 $&s1 $&d2 $&s2 $&vmid $&vend" : "$&d1 $&s1 $&vmid $&vend";
 
         const std::string side = side_key(point.side, setup.inputs);
         const std::string slew = format_number(point.slew);
         const std::string load = format_number(point.load);
         points += fill(point_template,
                        {{"tag", tag}, {"pin", point.pin}, {"side", side}, {"slew", slew}, {"load", load},
-                        {"waveforms", waveforms}, {"step", "5e-12"}, {"stop", format_number(edges.stop + 10e-12)},
-                        {"measures", measures}, {"values", values}},
+                        {"side_waveforms", side_waveforms}, {"source", source},
+                        {"rise_waveform", rise_waveform}, {"fall_waveform", fall_waveform}, {"step", "5e-12"},
+                        {"rise_stop", format_number(rise.stop + 10e-12)}, {"fall_stop", format_number(fall.stop + 10e-12)},
+                        {"rise_measures", rise_measures}, {"fall_measures", fall_measures}, {"values", values}},
                        "timing_point.sp");
         expect += "\n*@ " + tag + " pin=" + point.pin + " side=" + side + " slew=" + slew + " load=" + load;
     }
     if (!points.empty() && points.back() == '\n') points.pop_back();
 
-    return fill(load_template("timing.sp"),
-                {{"title", setup.title},
-                 {"expect", expect},
-                 {"model_library", setup.model_library},
-                 {"section", setup.section},
-                 {"netlist", setup.netlist},
-                 {"ports", instance_ports(setup)},
-                 {"cell", setup.cell},
-                 {"output", deck.output},
-                 {"vdd", format_number(vdd)},
-                 {"input_sources", sources},
-                 {"temperature", format_number(deck.temperature)},
-                 {"points", points}},
-                "timing.sp");
+    auto values = cell_values(setup, expect);
+    values["output"] = deck.output;
+    values["input_sources"] = sources;
+    values["temperature"] = format_number(deck.temperature);
+    values["points"] = points;
+    return fill(load_template("timing.sp"), values, "timing.sp");
 }
 
 }  // namespace omber::deck

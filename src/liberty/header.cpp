@@ -27,15 +27,8 @@ double unit_scale(const std::string& unit, const std::string& base)
     if (!head.empty() && std::isalpha(static_cast<unsigned char>(head.back()))) {
         const char prefix = head.back();
         head.pop_back();
-        switch (prefix) {
-        case 'f': scale = 1e-15; break;
-        case 'p': scale = 1e-12; break;
-        case 'n': scale = 1e-9; break;
-        case 'u': scale = 1e-6; break;
-        case 'm': scale = 1e-3; break;
-        case 'k': scale = 1e3; break;
-        default: throw Error("unit '" + unit + "' has an unknown prefix");
-        }
+        scale = prefix_scale(prefix);
+        if (scale == 0) throw Error("unit '" + unit + "' has an unknown prefix");
     }
     const double count = head.empty() ? 1.0 : parse_number(head, "unit " + unit);
     return count * scale;

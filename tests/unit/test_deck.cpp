@@ -108,10 +108,22 @@ TEST_CASE("timing deck measures both output edges at the library thresholds", "[
     const std::string text = deck::timing_deck(deck);
     CHECK(text.find("option temp=150") > text.find("reset"));
     // Negative sense: the input rise gives an output fall, timed from 90% to 10% of the swing
-    CHECK(text.find("meas tran d1 trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1") != std::string::npos);
-    CHECK(text.find("meas tran s1 trig v(Y) val=1.62 fall=1 targ v(Y) val=0.18 fall=1") != std::string::npos);
+    CHECK(text.find("meas tran delay trig v(A) val=0.9 rise=1 targ v(Y) val=0.9 fall=1") != std::string::npos);
+    CHECK(text.find("meas tran transition trig v(Y) val=1.62 fall=1 targ v(Y) val=0.18 fall=1") != std::string::npos);
+    CHECK(text.find("meas tran delay trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1") != std::string::npos);
     CHECK(text.find("alter @VB[pwl] = [ 0 1.8 1 1.8 ]") != std::string::npos);
     CHECK(run::read_expectations(text).at("OMBER_TIM").order.size() == 1);
+
+    // Each edge has a transient of its own that starts at a rail, so no edge inherits another's state
+    const auto lines = split_lines(text);
+    size_t trans = 0;
+    for (size_t i = 0; i < lines.size(); ++i) {
+        if (!starts_with(lines[i], "tran ")) continue;
+        ++trans;
+        REQUIRE(i > 0);
+        CHECK((starts_with(lines[i - 1], "alter @VA[pwl] = [ 0 0 ") || starts_with(lines[i - 1], "alter @VA[pwl] = [ 0 1.8 ")));
+    }
+    CHECK(trans == 2);
 
     deck.points[0].sense = logic::Sense::None;
     CHECK_THROWS_AS(deck::timing_deck(deck), Error);
