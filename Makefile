@@ -147,7 +147,8 @@ checks: check-playback check-device check-sta
 
 # Sign-off and the list of what is not met yet
 signoff: liberty
-	signoff run signoff/$(LIBRARY).toml
+	@start=$$(date +%s); signoff run signoff/$(LIBRARY).toml; status=$$?; \
+	    echo "make: signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first cell was built, and again later by a second reading. Each
-finding below names the case that fails without its fix, the fix the project made or the reason it
-made none, and the unit test, run or check that covers it. A finding whose part is not built yet
-points at the row of ``signoff/pending`` that holds it until the part exists.
+The plan went through a design review before the first cell was built, and through a second
+reading later. Each finding below names the case that fails without its fix, the fix the project
+made or the reason it made none, and the unit test, run or check that covers it. A finding whose
+part is not built yet points at the row of ``signoff/pending`` that holds it until the part exists.
+Figures at 150 C extrapolate the device models.
 
 Findings of the first review
 ----------------------------

@@ -88,7 +88,7 @@ std::vector<LeakageRow> read_leakage(const CellContext& context, const std::stri
         const auto state = logic::parse_when(row.when, context.kit.inputs);
         const double rail = function->evaluate(state) ? vdd : 0.0;
         const double level = table.number(r, "v_" + context.output);
-        if (std::fabs(level - rail) > 0.1 * vdd)
+        if (!timing::near_rail(level, rail, vdd, 0.1))
             throw Error(path + ": state " + row.when + " at " + row.temperature + " C leaves " + context.output + " at " +
                         format_number(level) + " V, not within 10% of " + format_number(rail) + " V");
         rows.push_back(row);

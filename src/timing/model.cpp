@@ -33,7 +33,7 @@ void add_timing_rows(Measured& measured, const Tsv& rows, const std::vector<Arc>
         const double mid_rail = positive ? vdd : 0.0;
         const double end_rail = positive ? 0.0 : vdd;
         const std::string key = point_key(pin, side, slew, load);
-        if (std::fabs(v_mid - mid_rail) > 0.02 * vdd || std::fabs(v_end - end_rail) > 0.02 * vdd)
+        if (!near_rail(v_mid, mid_rail, vdd, 0.02) || !near_rail(v_end, end_rail, vdd, 0.02))
             throw Error("output of " + key + " did not settle within 2% of a rail (" + format_number(v_mid) + " V, " +
                         format_number(v_end) + " V)");
 

@@ -86,6 +86,11 @@ std::vector<double> with_midpoints(const std::vector<double>& grid)
     return out;
 }
 
+bool near_rail(double level, double rail, double vdd, double fraction)
+{
+    return std::fabs(level - rail) <= fraction * vdd;
+}
+
 bool within(double model, double reference, double pct, double absolute)
 {
     const double allowed = std::max(std::fabs(reference) * pct / 100.0, absolute);

@@ -26,6 +26,9 @@ double snap(double value);
 // Sorted union of a grid and the midpoints of its intervals
 std::vector<double> with_midpoints(const std::vector<double>& grid);
 
+// A node voltage within a fraction of the supply of its rail
+bool near_rail(double level, double rail, double vdd, double fraction);
+
 // Within pct percent or absolute, whichever is larger
 bool within(double model, double reference, double pct, double absolute);
 

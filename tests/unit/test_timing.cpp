@@ -4,6 +4,8 @@
 
 #include <cmath>
 
+#include "common/text.hpp"
+#include "common/tsv.hpp"
 #include "deck/decks.hpp"
 #include "helpers.hpp"
 #include "timing/model.hpp"
@@ -164,4 +166,57 @@ TEST_CASE("a missing simulated point fails the table", "[timing]")
     auto measured = fill(arc, grid, 0);
     measured.samples.erase(measured.samples.begin());
     CHECK_THROWS_AS(arc_tables(arc, grid.slews, grid.loads, measured), Error);
+}
+
+namespace {
+
+Tsv timing_rows(double v_mid, double v_end)
+{
+    Tsv rows;
+    rows.header = {"pin", "side", "slew", "load", "delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall",
+                   "v_mid", "v_end"};
+    rows.rows.push_back({"B", "A", "1e-10", "1e-15", "2e-11", "3e-11", "4e-11", "5e-11", format_number(v_mid),
+                         format_number(v_end)});
+    return rows;
+}
+
+}  // namespace
+
+TEST_CASE("timing rows turn input edges into output edges by the arc's sense", "[timing]")
+{
+    Measured measured;
+    add_timing_rows(measured, timing_rows(0.0, 1.8), {arc_in("A")}, 1.8, 1.0);
+    const Sample& sample = measured.samples.at(point_key("B", "A", 1e-10, 1e-15));
+    // Negative sense: the input fall makes the output rise
+    CHECK(sample.delay_rise == Approx(4e-11));
+    CHECK(sample.transition_rise == Approx(5e-11));
+    CHECK(sample.delay_fall == Approx(2e-11));
+
+    Measured derated;
+    add_timing_rows(derated, timing_rows(0.0, 1.8), {arc_in("A")}, 1.8, 0.75);
+    CHECK(derated.samples.at(point_key("B", "A", 1e-10, 1e-15)).transition_fall == Approx(3e-11 / 0.75));
+}
+
+TEST_CASE("an output that has not settled within 2% of its rail fails", "[timing]")
+{
+    Measured inside;
+    CHECK_NOTHROW(add_timing_rows(inside, timing_rows(0.0359, 1.7641), {arc_in("A")}, 1.8, 1.0));
+    Measured low;
+    CHECK_THROWS_AS(add_timing_rows(low, timing_rows(0.0361, 1.8), {arc_in("A")}, 1.8, 1.0), Error);
+    Measured high;
+    CHECK_THROWS_AS(add_timing_rows(high, timing_rows(0.0, 1.7639), {arc_in("A")}, 1.8, 1.0), Error);
+    Measured other;
+    CHECK_THROWS_AS(add_timing_rows(other, timing_rows(0.0, 1.8), {arc_in("!A")}, 1.8, 1.0), Error);
+    Measured twice;
+    auto rows = timing_rows(0.0, 1.8);
+    rows.rows.push_back(rows.rows.front());
+    CHECK_THROWS_AS(add_timing_rows(twice, rows, {arc_in("A")}, 1.8, 1.0), Error);
+}
+
+TEST_CASE("rail check is a fraction of the supply either side", "[timing]")
+{
+    CHECK(near_rail(0.179, 0.0, 1.8, 0.1));
+    CHECK_FALSE(near_rail(0.181, 0.0, 1.8, 0.1));
+    CHECK(near_rail(1.621, 1.8, 1.8, 0.1));
+    CHECK_FALSE(near_rail(1.619, 1.8, 1.8, 0.1));
 }

@@ -15,7 +15,7 @@ run_script() {
     sta -no_init -no_splash -exit "$script" >"$scratch/out" 2>"$scratch/err"
 }
 
-# Compare one reported leakage with the hand-computed value
+# Compare one reported leakage with its state-weighted sum
 expect_leakage() {
   local name=$1 lib=$2 duties=$3 expected=$4
   if ! run_script "$here/$lib" "$here/test_top.v" test_top "$duties"; then
@@ -51,7 +51,7 @@ expect_failure() {
   fi
 }
 
-echo "Checking leakage against hand-computed state sums"
+echo "Checking leakage against state-weighted sums"
 expect_leakage "unequal duties" test_cell.lib "A 0.2 B 0.7" 2.72e-9
 expect_leakage "other duties" test_cell.lib "A 0.9 B 0.4" 5.18e-9
 expect_leakage "constant inputs" test_cell.lib "A 1 B 0" 4.0e-9

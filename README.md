@@ -68,8 +68,10 @@ under `related_pg_pin : "VPWR"` whose value is the sum of both parts, because Op
 `report_power` counts only groups of the primary power pin. The split stays in the cell's report.
 
 Delay and transition tables are measured with a straight ramp at the library's own thresholds and
-slew derate, from the header of a shipped file of the same library and section. A delay is that of
-the slowest side state at each point, with that state's transition. Index values start from the
+slew derate, from the header of a shipped file of the same library and section. Each input edge is
+a transient of its own that starts from the DC operating point. A pin with more than one
+sensitising side state gets one timing group per state, with the state as its `when` string, so
+that every table belongs to one state. Index values start from the
 kit's template for the cell. Each refinement round simulates every midpoint and centre of the grid,
 and a point is added wherever bilinear interpolation misses 2.5% or 1 ps. The written tables must
 then hold 5% or 2 ps everywhere between points. Pin capacitance is the charge drawn from the input
@@ -82,9 +84,13 @@ Every figure at 150 C extrapolates the device models.
 | check | compares | bound |
 |---|---|---|
 | leakage playback | every `when` string of the written Liberty, turned back into an input vector and simulated on the kit's netlist file as it is, on the plain section | 5% or 1 pA at the supply |
-| single device | state A1&A2&!B1 of a21oi_2 against four times one off pfet_01v8_hvt run alone | ratio 0.8 to 1.25 |
+| single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
-convergence. A failed parse leaves the cache as it was.
+convergence. A gmin or source stepping failure is accepted only when a later stepping step
+completes before the result line. A failed parse leaves the cache as it was.
+
+The reports of these checks are in `reports/hd/checks_tt_150C_1v80.md`. A case of the project's own
+that fails stays in as a listed miss, with its reason, in `signoff/pending`.

@@ -47,7 +47,7 @@ OpenSTA computes power in single precision, so its figure differs from a double-
 
 ## Test cases
 
-`run_cases.sh` runs every case against the values below, computed by hand, and also checks that bad inputs are refused. The cell `test_cell` is a NAND2 (pins A, B, Y) with leakage 1, 2, 4 and 8 nW in the states `!A&!B`, `!A&B`, `A&!B` and `A&B`, all related to VPWR, and `cell_leakage_power` of 3.75 nW. The netlist `test_top.v` places one instance `u0` in module `test_top`.
+`run_cases.sh` runs every case against the state-weighted sums below, worked out from the duties, and also checks that bad inputs are refused. The cell `test_cell` is a NAND2 (pins A, B, Y) with leakage 1, 2, 4 and 8 nW in the states `!A&!B`, `!A&B`, `A&!B` and `A&B`, all related to VPWR, and `cell_leakage_power` of 3.75 nW. The netlist `test_top.v` places one instance `u0` in module `test_top`.
 
 | Liberty | Duties | Expected (W) | Measured (W) |
 | --- | --- | --- | --- |
