@@ -210,3 +210,10 @@ Findings while building
      - The gating comparison uses !A1&!A2&B1, whose two off B1 pull-ups see the full supply. The
        first case is kept as a listed miss.
      - ``make check-device``; the listed miss stands in ``signoff/pending``.
+   * - B5
+     - ngspice reads a .spiceinit from the user's home folder, which changes its compatibility mode
+       without changing the deck, so the cache key cannot see it. With ``set ngbehavior=hsa`` in
+       HOME, the note "No compatibility mode selected!" disappears from the log.
+     - minor
+     - ``scripts/run-deck`` runs ngspice with HOME set to the run folder.
+     - ``scripts/run-deck``; CI runs with an empty HOME.
