@@ -35,7 +35,7 @@ empty :=
 space := $(empty) $(empty)
 join_commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta signoff pending clean
+.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta check-misses signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -87,17 +87,25 @@ $(RUNS)/%/$(CORNER)/timing$(1)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(
 endef
 $(foreach r,$(ROUND_LIST),$(eval $(call timing_round,$(r))))
 
+# Settings that the Liberty depends on, rewritten only when they change
+SETTINGS := build/settings/$(LIBRARY)_$(KIND)_$(CORNER)
+$(SETTINGS): FORCE
+	@mkdir -p $(@D); echo "CELLS=$(CELLS) ROUNDS=$(ROUNDS) TEMPS=$(TEMPS)" > $@.new; \
+	    if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+FORCE:
+
 # Liberty, one file per cell, merged per corner
 $(CELL_DIR)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/leakage/done \
-    $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(CORNER)/timing$(r)/done)
+    $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(CORNER)/timing$(r)/done) $(SETTINGS)
 	$(OMBER) liberty cell --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
 	    --leakage $(RUNS)/$(PREFIX)__$*/$(SECTION)_$(SUPPLY)/leakage \
 	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$*/$(CORNER)/timing$(r))) \
-	    --out $@ --report reports/$(LIBRARY)/$*.md
+	    --out $@ --misses $(basename $@).misses --report reports/$(LIBRARY)/$*.md
 
 CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/$(PREFIX)__$(cell).lib)
 
-$(LIB_FILE): $(CELL_FILES) $(OMBER)
+$(LIB_FILE): $(CELL_FILES) $(OMBER) $(SETTINGS)
 	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --out $@ $(CELL_FILES)
 
 liberty: $(LIB_FILE)
@@ -141,7 +149,11 @@ check-sta: $(LIB_FILE)
 	$(OMBER) check sta compare --lib $(LIB_FILE) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
 	    --sta-log $(CHECKS)/sta/sta.log --report $(CHECKS)/sta.md
 
-checks: check-playback check-device check-sta
+# Every arc left out of the Liberty stands in the pending list, and no listed arc passes
+check-misses: $(LIB_FILE)
+	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
+
+checks: check-playback check-device check-sta check-misses
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
 	    > reports/$(LIBRARY)/checks_$(CORNER).md
 

@@ -215,5 +215,118 @@ Findings while building
        without changing the deck, so the cache key cannot see it. With ``set ngbehavior=hsa`` in
        HOME, the note "No compatibility mode selected!" disappears from the log.
      - minor
-     - ``scripts/run-deck`` runs ngspice with HOME set to the run folder.
+     - ``scripts/run-deck`` runs ngspice with ``-n``, which reads no .spiceinit at all.
      - ``scripts/run-deck``; CI runs with an empty HOME.
+
+Review of the built changes
+---------------------------
+
+The timing rounds, the per-edge transients, the per-state timing groups, the stepping rule of the
+parser and the cache key changed the plan, so a reviewer who had no part in them read the changes
+and worked each case with a short probe. Each finding is entered here with what the project did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - A refinement round that adds no point left no deck, and the cache lookup then failed on the
+       missing deck. xnor2_1 with four rounds stopped with "cannot read .../timing3/deck.sp".
+     - serious
+     - ``omber cache fetch`` reports a folder that holds only the no_points marker, and
+       ``scripts/run-deck`` takes it as done. A folder with both or neither fails.
+     - Unit test "a round without points needs no run, and a folder must hold one or the other".
+   * - C2
+     - An arc that missed 5% or 2 ps after the last round stopped the whole corner. With one round,
+       a21oi_2 B1 cell_fall missed by 9.7%.
+     - serious
+     - Such an arc is left out of the written Liberty and named in the cell report; ``make
+       check-misses`` fails CI unless every arc left out stands in ``signoff/pending`` by its
+       ``missed:`` key, and fails when a listed arc passes again.
+     - Unit tests "every arc left out must be listed, and a listed arc that passes must go" and
+       "pending rows need a key and a reason"; ``make check-misses``.
+   * - C3
+     - The rounds cost too much for the coming cells: a21oi_2 took 5,438 transients and about
+       7.4 minutes on one core, and the reviewer's estimate for the CI sample of three cells with
+       its Monte Carlo was about 70 minutes on 2 cores.
+     - serious
+     - Each transient now stops once its output is within 1% of its rail (``stop when``), with the
+       old settling time kept only as a cap. The a21oi_2 rounds fell from 435 s to 135 s with
+       unchanged delays and transitions. One deck per arc, and a smaller grid for the Monte Carlo,
+       remain for the cells still to come.
+     - ``reports/ci_budget.md``; the budget of the coming cells stands with their pending rows.
+   * - C4
+     - The parser's marker ``nan`` matched "nand4_4" in the title line that ngspice echoes, so every
+       nand4_4 run failed.
+     - serious
+     - Markers match whole words only, and the echoed title lines are skipped.
+     - Unit test "markers are whole words and the echoed title is no failure".
+   * - C5
+     - The cache key listed the model folder by size and modification time, but every kit file
+       has the same modification time, and files that the corner files include from elsewhere in
+       the kit were not covered. A same-size vth0 edit returned a cached 157.6 pA where a fresh run
+       gives 32.5 nA.
+     - serious
+     - The key hashes the content of every file reached through ``.include`` and ``.lib``, to any
+       depth.
+     - Unit test "cache key covers the deck, its includes to any depth, spinit and the ngspice
+       version".
+   * - C6
+     - A .spiceinit in the run folder or in HOME changes results but not the key (``method=gear``
+       moved an a21oi_2 fall delay by 1.3%).
+     - serious
+     - ngspice runs with ``-n``, so no .spiceinit is read, and the key holds a hash of ngspice's own
+       spinit. See also B5.
+     - ``scripts/run-deck``; the cache key test.
+   * - C7
+     - Cache entries held parsed tables, so a stricter parser would never judge an old run again.
+     - minor
+     - Entries now hold the run.log, and a fetched log is parsed again by the current parser. The
+       ngspice version is still read on the submitting host, not through ``LAUNCH``.
+     - Unit test "a cached log is fetched whole, and a miss leaves the run folder alone".
+   * - C8
+     - Starting each edge from the DC operating point gives no defined state in a flip-flop
+       (dfrtp_4 with CLK high and D at 1.8 V settles Q at 0.118 V).
+     - serious
+     - Sequential arcs must start from a ``.nodeset`` state or a clock pulse, with the output level
+       checked at the start.
+     - Not built yet: ``spec:cell:sky130_fd_sc_hd__dfrtp_4``.
+   * - C9
+     - ABC reads only the first timing group of a pin, and the fastest side state came first;
+       OpenSTA's SDF had three unconditional B1 to Y paths.
+     - minor
+     - A pin's side states are written slowest first, ranked by delay at the middle of the kit's
+       index, and each conditional group has an ``sdf_cond``.
+     - Unit test "written library reads back with the target corner and every state"; signoff's
+       ``liberty`` check reads the groups.
+   * - C10
+     - The single-device check has hd's sizes typed into the Makefile and would not see a width or
+       ``m`` error; at cold corners it mostly measures junction current.
+     - minor
+     - None yet: the check serves the one hd cell at 150 C. Taking type, size and multiplicity from
+       the imported netlist belongs with the hdll import.
+     - Not built yet: ``spec:library:hdll``.
+   * - C11
+     - The parser refused an operating point that ngspice finds through its transient fallback,
+       whose note is "Transient op finished successfully".
+     - minor
+     - That note counts as a recovery.
+     - Unit test "the transient operating point fallback counts as a recovery".
+   * - C12
+     - A change of ROUNDS or CELLS left an existing Liberty untouched.
+     - minor
+     - The cell and merge rules depend on a settings file that is rewritten whenever those
+       variables change.
+     - ``Makefile`` (``build/settings/``).
+   * - C13
+     - Yosys's ``abc -liberty`` refuses a library with a single combinational cell class, which is
+       what the CI sample gives.
+     - minor
+     - Mapping waits for a second combinational cell, or uses the kit library with the
+       characterised cells put in.
+     - Not built yet: ``spec:check:yosys_mapping``.

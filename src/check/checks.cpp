@@ -1,6 +1,7 @@
 // Own checks of the written Liberty
 #include "check/checks.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <iostream>
@@ -118,6 +119,38 @@ std::string comparison_table(const std::vector<Comparison>& rows, const std::str
                " " + unit + " | " + (row.passes ? "pass" : "FAIL") + " |\n";
     }
     return out;
+}
+
+std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source)
+{
+    std::vector<PendingRow> rows;
+    int number = 0;
+    for (const std::string& line : split_lines(text)) {
+        ++number;
+        const std::string body = trim(line);
+        if (body.empty() || body[0] == '#') continue;
+        const size_t gap = body.find_first_of(" \t");
+        if (gap == std::string::npos || trim(body.substr(gap)).empty())
+            throw Error(source + ":" + std::to_string(number) + ": row without a reason: " + body);
+        rows.push_back({body.substr(0, gap), trim(body.substr(gap))});
+    }
+    return rows;
+}
+
+std::vector<std::string> compare_misses(const std::vector<PendingRow>& pending,
+                                        const std::vector<std::pair<std::string, std::string>>& misses)
+{
+    std::vector<std::string> problems;
+    for (const auto& [key, error] : misses) {
+        const bool listed = std::any_of(pending.begin(), pending.end(), [&](const PendingRow& row) { return row.key == key; });
+        if (!listed) problems.push_back(key + " is left out of the Liberty (" + error + ") but not listed in signoff/pending");
+    }
+    for (const auto& row : pending) {
+        if (!starts_with(row.key, "missed:")) continue;
+        const bool missed = std::any_of(misses.begin(), misses.end(), [&](const auto& miss) { return miss.first == row.key; });
+        if (!missed) problems.push_back(row.key + " is listed in signoff/pending but passes now; remove the row");
+    }
+    return problems;
 }
 
 namespace {
@@ -368,11 +401,27 @@ int sta_compare_command(const Args& args)
     return row.passes ? 0 : 1;
 }
 
+int misses_command(const Args& args)
+{
+    const std::string pending_path = args.get("pending");
+    const auto pending = parse_pending(read_file(pending_path), pending_path);
+    std::vector<std::pair<std::string, std::string>> misses;
+    for (const auto& path : args.positional()) {
+        const Tsv table = read_tsv(path);
+        for (size_t r = 0; r < table.rows.size(); ++r) misses.emplace_back(table.at(r, "key"), table.at(r, "error"));
+    }
+    if (args.positional().empty()) throw Error("check misses needs the misses files of the written cells");
+    const auto problems = compare_misses(pending, misses);
+    for (const auto& problem : problems) std::cout << "misses: " << problem << "\n";
+    std::cout << "misses: " << misses.size() << " arcs left out, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
+    return problems.empty() ? 0 : 1;
+}
+
 }  // namespace
 
 int command_check(const std::vector<std::string>& words)
 {
-    if (words.size() < 2) throw Error("usage: omber check playback|device|sta ...");
+    if (words.size() < 2) throw Error("usage: omber check playback|device|sta|misses ...");
     const std::vector<std::string> rest(words.begin() + 2, words.end());
     const std::string what = words[0] + " " + words[1];
     if (what == "playback deck") return playback_deck(Args(rest, {"lib", "library", "out"}, {}));
@@ -384,6 +433,8 @@ int command_check(const std::vector<std::string>& words)
             Args(rest, {"lib", "cell", "state", "count", "polarity", "model", "w", "l", "run", "report"}, {"listed-miss"}));
     if (what == "sta design") return sta_design(Args(rest, {"lib", "cell", "out-dir"}, {}));
     if (what == "sta compare") return sta_compare_command(Args(rest, {"lib", "cell", "duties", "sta-log", "report"}, {}));
+    if (words[0] == "misses")
+        return misses_command(Args(std::vector<std::string>(words.begin() + 1, words.end()), {"pending"}, {}));
     throw Error("unknown check " + what);
 }
 

@@ -49,6 +49,18 @@ Comparison sta_compare(const std::string& name, double sta_watts, double expecte
 
 std::string comparison_table(const std::vector<Comparison>& rows, const std::string& unit, double scale);
 
+struct PendingRow {
+    std::string key;
+    std::string reason;
+};
+
+// signoff/pending: a key and a reason on each line; blank lines and # comments are skipped
+std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source);
+
+// Problems between the arcs left out of the written Liberty and the missed: rows of the pending list
+std::vector<std::string> compare_misses(const std::vector<PendingRow>& pending,
+                                        const std::vector<std::pair<std::string, std::string>>& misses);
+
 int command_check(const std::vector<std::string>& words);
 
 }  // namespace omber::check

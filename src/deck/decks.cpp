@@ -115,16 +115,22 @@ double ramp_time(double slew, double lower_pct, double upper_pct, double derate)
 
 double settle_time(double ramp, double load)
 {
-    // Allow for a weak pull-up of about 60 kohm on the largest load
-    return 0.3e-9 + 2.0 * ramp + 6.0e4 * load;
+    // Cap only: each transient stops once its output has settled, so allow a pull-up as weak as 200 kohm
+    return 0.5e-9 + 2.0 * ramp + 2.0e5 * load;
 }
 
 namespace {
 
+// Ten digits are far below any tolerance, and keep decks readable
+std::string spice_number(double value)
+{
+    return format_general(value, 10);
+}
+
 std::string pwl(const std::vector<std::pair<double, double>>& corners)
 {
     std::string text;
-    for (const auto& [time, level] : corners) text += " " + format_number(time) + " " + format_number(level);
+    for (const auto& [time, level] : corners) text += " " + spice_number(time) + " " + spice_number(level);
     return "[" + text + " ]";
 }
 
@@ -144,7 +150,7 @@ Edge edge_for(double ramp, double load)
 
 std::string level(double vdd, double pct)
 {
-    return format_number(vdd * pct / 100.0);
+    return spice_number(vdd * pct / 100.0);
 }
 
 }  // namespace
@@ -201,8 +207,15 @@ std::string timing_deck(const TimingDeck& deck)
 
         const std::string in = "v(" + point.pin + ")";
         const std::string source = source_name(point.pin);
-        const std::string rise_at = format_number(rise.stop);
-        const std::string fall_at = format_number(fall.stop);
+        const std::string last = "let settled = " + out + "[length(" + out + ") - 1]";
+        // Stop each transient once the output is within 1% of its final rail; the stop time is only a cap
+        const auto settled_when = [&](bool output_rises) {
+            return output_rises ? out + " > " + level(vdd, 99) : out + " < " + level(vdd, 1);
+        };
+        // Charge runs to the end, because the input ramp can outlast the output edge
+        const bool watch = point.kind == PointKind::Timing;
+        const std::string rise_watch = watch ? "stop when " + settled_when(positive) : "* runs to its stop time";
+        const std::string fall_watch = watch ? "stop when " + settled_when(!positive) : "* runs to its stop time";
         std::string rise_measures, fall_measures, values, tag;
         if (point.kind == PointKind::Timing) {
             tag = timing_tag;
@@ -222,21 +235,21 @@ std::string timing_deck(const TimingDeck& deck)
             rise_measures += "meas tran delay trig " + in + " val=" + level(vdd, th.input_rise) + " rise=1 targ " + out +
                              " val=" + output_level(after_rise) + " " + after_rise + "=1\n";
             rise_measures += slew_measure("transition", after_rise);
-            rise_measures += "meas tran settled find " + out + " at=" + rise_at + "\n";
+            rise_measures += last + "\n";
             rise_measures += "set rise_delay = \"$&delay\"\nset rise_transition = \"$&transition\"\n"
                              "set rise_settled = \"$&settled\"";
             fall_measures += "meas tran delay trig " + in + " val=" + level(vdd, th.input_fall) + " fall=1 targ " + out +
                              " val=" + output_level(after_fall) + " " + after_fall + "=1\n";
             fall_measures += slew_measure("transition", after_fall);
-            fall_measures += "meas tran settled find " + out + " at=" + fall_at;
+            fall_measures += last;
             values = "$rise_delay $rise_transition $&delay $&transition $rise_settled $&settled";
         } else {
             tag = capacitance_tag;
-            rise_measures += "meas tran charge integ i(" + source + ") from=0 to=" + rise_at + "\n";
-            rise_measures += "meas tran settled find " + out + " at=" + rise_at + "\n";
+            rise_measures += "meas tran charge integ i(" + source + ")\n";
+            rise_measures += last + "\n";
             rise_measures += "set rise_charge = \"$&charge\"\nset rise_settled = \"$&settled\"";
-            fall_measures += "meas tran charge integ i(" + source + ") from=0 to=" + fall_at + "\n";
-            fall_measures += "meas tran settled find " + out + " at=" + fall_at;
+            fall_measures += "meas tran charge integ i(" + source + ")\n";
+            fall_measures += last;
             values = "$rise_charge $&charge $rise_settled $&settled";
         }
 
@@ -247,7 +260,8 @@ std::string timing_deck(const TimingDeck& deck)
                        {{"tag", tag}, {"pin", point.pin}, {"side", side}, {"slew", slew}, {"load", load},
                         {"side_waveforms", side_waveforms}, {"source", source},
                         {"rise_waveform", rise_waveform}, {"fall_waveform", fall_waveform}, {"step", "5e-12"},
-                        {"rise_stop", format_number(rise.stop + 10e-12)}, {"fall_stop", format_number(fall.stop + 10e-12)},
+                        {"rise_watch", rise_watch}, {"fall_watch", fall_watch},
+                        {"rise_stop", spice_number(rise.stop)}, {"fall_stop", spice_number(fall.stop)},
                         {"rise_measures", rise_measures}, {"fall_measures", fall_measures}, {"values", values}},
                        "timing_point.sp");
         expect += "\n*@ " + tag + " pin=" + point.pin + " side=" + side + " slew=" + slew + " load=" + load;

@@ -192,8 +192,13 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
               std::to_string(timing_dirs.size()) + " rounds ran.\n\n";
     report += "| arc | sense | slews (ns) | loads (fF) | slews added (ns) | loads added (fF) | "
               "worst between-point error | at |\n|---|---|---|---|---|---|---|---|\n";
-    std::vector<std::string> misses;
     double max_slew = 0, max_load = 0;
+    struct Ranked {
+        std::string pin;
+        double delay;
+        liberty::TimingArc arc;
+    };
+    std::vector<Ranked> ranked;
     for (size_t a = 0; a < arcs.size(); ++a) {
         const auto& arc = arcs[a];
         const auto& grid = grids[a];
@@ -201,6 +206,7 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
         liberty::TimingArc written;
         written.related_pin = arc.pin;
         written.when = arc.only_state ? "" : arc.side_text;
+        written.sdf_cond = arc.only_state ? "" : logic::format_sdf_cond(arc.side, context.kit.inputs);
         written.sense = sense_name(arc.sense);
         written.cell_rise = tables.cell_rise;
         written.cell_fall = tables.cell_fall;
@@ -221,26 +227,47 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
         }
         const std::string name = arc.pin + " to " + context.output + (arc.only_state ? "" : " when " + arc.side_text);
         std::string worst_text = "-", worst_at = "-";
+        bool missed = false;
         if (worst) {
             worst_text = ps(worst->model - worst->simulated) + " ps (" +
                          format_fixed(100.0 * (worst->model - worst->simulated) / worst->simulated, 2) + "%)";
             worst_at = worst->table + " at " + format_general(worst->slew * 1e9, 4) + " ns, " +
                        format_general(worst->load * 1e15, 4) + " fF";
-            if (worst_excess > 1.0) misses.push_back(name + ": " + worst_text + " " + worst_at);
+            missed = worst_excess > 1.0;
         }
         report += "| " + name + " | " + written.sense + " | " + list_ns(grid.slews) + " | " + list_ff(grid.loads) +
                   " | " + added(arc.slews, grid.slews, 1e9) + " | " + added(arc.loads, grid.loads, 1e15) + " | " +
-                  worst_text + " | " + worst_at + " |\n";
-        model.arcs.push_back(written);
+                  worst_text + " | " + worst_at + (missed ? ", left out" : "") + " |\n";
+        // An arc that misses the sign-off bound after the last round is left out and listed
+        if (missed) {
+            const std::string key = "missed:" + context.cell + "/" + context.corner + "/" + arc.pin + "-" +
+                                    context.output + (arc.only_state ? "" : "@" + arc.side_text);
+            result.misses.push_back({key, worst_text + " " + worst_at});
+            continue;
+        }
+        // Rank the side states of a pin by their delay at the middle of the kit's index
+        const double middle_slew = arc.slews[arc.slews.size() / 2];
+        const double middle_load = arc.loads[arc.loads.size() / 2];
+        const double rank = tables.cell_rise.interpolate(middle_slew, middle_load) +
+                            tables.cell_fall.interpolate(middle_slew, middle_load);
+        ranked.push_back({arc.pin, rank, written});
         max_slew = std::max(max_slew, grid.slews.back());
         max_load = std::max(max_load, grid.loads.back());
     }
-    if (!misses.empty())
-        throw Error(context.cell + " misses 5% or 2 ps between points after every round: " + join(misses, "; "));
+    // Write a pin's slowest side state first, because ABC reads only the first group of a pin
+    for (const auto& pin : context.kit.inputs) {
+        std::vector<Ranked> groups;
+        for (const auto& entry : ranked)
+            if (entry.pin == pin) groups.push_back(entry);
+        std::stable_sort(groups.begin(), groups.end(),
+                         [](const Ranked& a, const Ranked& b) { return a.delay > b.delay; });
+        for (const auto& entry : groups) model.arcs.push_back(entry.arc);
+    }
     model.max_transition = max_slew;
     model.max_capacitance = max_load;
     report += "\nThe between-point error is the interpolated table less a direct simulation, over every midpoint and "
-              "centre of the final grid; the sign-off bound is 5% or 2 ps.\n\n";
+              "centre of the final grid. An arc that misses the sign-off bound of 5% or 2 ps is left out of the Liberty "
+              "and listed in signoff/pending.\n\n";
 
     // Pin capacitance, charge over swing, averaged over the sensitising side states
     const std::string cap_path = timing_dirs.front() + "/OMBER_CAP.tsv";

@@ -25,9 +25,15 @@ struct LeakageRow {
 // Leakage states of a run, each output checked against the function within 10% of its rail
 std::vector<LeakageRow> read_leakage(const CellContext& context, const std::string& run_dir);
 
+struct Miss {
+    std::string key;    // missed:CELL/CORNER/PIN-OUTPUT[@SIDE]
+    std::string error;  // the measured error and where
+};
+
 struct CellResult {
     liberty::CellModel model;
-    std::string report;  // markdown body for the cell report
+    std::string report;          // markdown body for the cell report
+    std::vector<Miss> misses;    // arcs left out of the Liberty
 };
 
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir,

@@ -109,7 +109,11 @@ std::string write_cell(const CellModel& cell, const HeaderFacts& units)
     for (const auto& arc : cell.arcs) {
         out += "      timing () {\n";
         out += "        related_pin : \"" + arc.related_pin + "\";\n";
-        if (!arc.when.empty()) out += "        when : \"" + arc.when + "\";\n";
+        if (!arc.when.empty()) {
+            if (arc.sdf_cond.empty()) throw Error(cell.name + ": arc with a when string but no sdf_cond");
+            out += "        when : \"" + arc.when + "\";\n";
+            out += "        sdf_cond : \"" + arc.sdf_cond + "\";\n";
+        }
         out += "        timing_sense : \"" + arc.sense + "\";\n";
         out += "        timing_type : \"combinational\";\n";
         out += table("cell_rise", arc.cell_rise, time_scale, load_scale, "        ");

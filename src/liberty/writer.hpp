@@ -24,7 +24,8 @@ struct PinCapacitance {
 
 struct TimingArc {
     std::string related_pin;
-    std::string when;   // side state, empty where the pin has only one
+    std::string when;      // side state, empty where the pin has only one
+    std::string sdf_cond;  // the same state for SDF
     std::string sense;  // positive_unate, negative_unate, non_unate
     timing::Table2D cell_rise, cell_fall, rise_transition, fall_transition;  // seconds, farads
 };

@@ -224,6 +224,18 @@ std::string format_when(const Assignment& state, const std::vector<std::string>&
     return join(literals, "&");
 }
 
+std::string format_sdf_cond(const Assignment& state, const std::vector<std::string>& inputs)
+{
+    std::vector<std::string> terms;
+    for (const auto& input : inputs) {
+        const auto found = state.find(input);
+        if (found == state.end()) continue;
+        terms.push_back(input + (found->second ? " == 1'b1" : " == 1'b0"));
+    }
+    if (terms.size() != state.size()) throw Error("state names a pin that is not an input");
+    return join(terms, " && ");
+}
+
 std::vector<Assignment> all_states(const std::vector<std::string>& inputs)
 {
     std::vector<Assignment> states;

@@ -29,6 +29,9 @@ public:
 Assignment parse_when(const std::string& when, const std::vector<std::string>& inputs);
 std::string format_when(const Assignment& state, const std::vector<std::string>& inputs);
 
+// The same state as an SDF condition: A1 == 1'b1 && A2 == 1'b0
+std::string format_sdf_cond(const Assignment& state, const std::vector<std::string>& inputs);
+
 // Every vector of the inputs, the first input as the most significant bit
 std::vector<Assignment> all_states(const std::vector<std::string>& inputs);
 

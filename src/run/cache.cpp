@@ -1,10 +1,8 @@
 // Result cache keyed by the deck
 #include "run/cache.hpp"
 
-#include <sys/stat.h>
-
-#include <algorithm>
 #include <filesystem>
+#include <set>
 #include <vector>
 
 #include "common/error.hpp"
@@ -23,26 +21,34 @@ std::string unquote(const std::string& text)
     return text;
 }
 
-std::string resolve(const std::string& path, const fs::path& deck_dir)
+std::string resolve(const std::string& path, const fs::path& from_dir)
 {
     const fs::path target(path);
-    return (target.is_absolute() ? target : deck_dir / target).lexically_normal().string();
+    return (target.is_absolute() ? target : from_dir / target).lexically_normal().string();
 }
 
-std::string library_listing(const std::string& library_path)
+// Every file reached from text through .include and .lib, depth first; kit files carry no useful
+// modification times, so each one is hashed by content
+void collect(const std::string& text, const fs::path& dir, const std::string& source, std::set<std::string>& seen,
+             std::string& material)
 {
-    const fs::path top = fs::path(library_path).parent_path();
-    if (!fs::is_directory(top)) throw Error("model library folder " + top.string() + " is missing");
-    std::vector<std::string> entries;
-    for (const auto& entry : fs::recursive_directory_iterator(top)) {
-        if (!entry.is_regular_file()) continue;
-        struct stat info {};
-        if (stat(entry.path().c_str(), &info) != 0) throw Error("cannot stat " + entry.path().string());
-        entries.push_back(fs::relative(entry.path(), top).string() + " " + std::to_string(info.st_size) + " " +
-                          std::to_string(static_cast<long long>(info.st_mtime)));
+    int number = 0;
+    for (const std::string& raw : split_lines(text)) {
+        ++number;
+        const auto fields = split_whitespace(raw);
+        if (fields.empty()) continue;
+        const std::string keyword = to_lower(fields[0]);
+        if (keyword != ".include" && keyword != ".inc" && keyword != ".lib") continue;
+        // A .lib with one field closes nothing here; it opens a section of the current file
+        if (keyword == ".lib" && fields.size() == 2) continue;
+        if (fields.size() < 2) throw Error(source + ":" + std::to_string(number) + ": garbled " + fields[0]);
+        const std::string path = resolve(unquote(fields[1]), dir);
+        if (!seen.insert(path).second) continue;
+        if (!file_exists(path)) throw Error(source + ":" + std::to_string(number) + ": " + path + " is missing");
+        const std::string content = read_file(path);
+        material += "file " + path + " " + sha256_hex(content) + "\n";
+        collect(content, fs::path(path).parent_path(), path, seen, material);
     }
-    std::sort(entries.begin(), entries.end());
-    return join(entries, "\n");
 }
 
 }  // namespace
@@ -55,34 +61,26 @@ std::string ngspice_version()
     throw Error("ngspice -v printed no version line");
 }
 
-std::string key_material(const std::string& deck_path, const std::string& version)
+std::string ngspice_spinit()
 {
-    const std::string deck = read_file(deck_path);
-    const fs::path deck_dir = fs::path(deck_path).parent_path();
+    const std::string binary = trim(run_capture("command -v ngspice"));
+    const fs::path spinit = fs::path(binary).parent_path().parent_path() / "share/ngspice/scripts/spinit";
+    if (!file_exists(spinit.string())) throw Error("cannot find ngspice's spinit at " + spinit.string());
+    return spinit.string();
+}
+
+std::string key_material(const std::string& deck_path, const std::string& version, const std::string& spinit_path)
+{
     std::string material = "ngspice " + version + "\n";
-    int number = 0;
-    for (const std::string& raw : split_lines(deck)) {
-        ++number;
-        const auto fields = split_whitespace(raw);
-        if (fields.empty()) continue;
-        const std::string keyword = to_lower(fields[0]);
-        if (keyword == ".include" || keyword == ".inc") {
-            if (fields.size() != 2) throw Error(deck_path + ":" + std::to_string(number) + ": garbled .include");
-            const std::string path = resolve(unquote(fields[1]), deck_dir);
-            material += "include " + unquote(fields[1]) + " " + sha256_hex(read_file(path)) + "\n";
-        } else if (keyword == ".lib") {
-            if (fields.size() != 3) throw Error(deck_path + ":" + std::to_string(number) + ": garbled .lib");
-            const std::string path = resolve(unquote(fields[1]), deck_dir);
-            if (!file_exists(path)) throw Error("model library " + path + " is missing");
-            material += "lib " + unquote(fields[1]) + " " + fields[2] + "\n" + library_listing(path) + "\n";
-        }
-    }
+    material += "spinit " + sha256_hex(read_file(spinit_path)) + "\n";
+    std::set<std::string> seen;
+    collect(read_file(deck_path), fs::path(deck_path).parent_path(), deck_path, seen, material);
     return material;
 }
 
-std::string cache_key(const std::string& deck_path, const std::string& version)
+std::string cache_key(const std::string& deck_path)
 {
-    return sha256_hex(read_file(deck_path) + "\n--\n" + key_material(deck_path, version));
+    return sha256_hex(read_file(deck_path) + "\n--\n" + key_material(deck_path, ngspice_version(), ngspice_spinit()));
 }
 
 std::string cache_root()
@@ -90,18 +88,24 @@ std::string cache_root()
     return getenv_or("OMBER_CACHE", "build/cache");
 }
 
+bool run_has_no_points(const std::string& run_dir)
+{
+    const bool marker = file_exists(run_dir + "/no_points");
+    const bool deck = file_exists(run_dir + "/deck.sp");
+    if (marker && deck) throw Error(run_dir + " holds both a deck and a no_points marker");
+    if (!marker && !deck) throw Error(run_dir + " holds no deck");
+    return marker;
+}
+
 bool fetch(const std::string& run_dir, const std::string& key)
 {
     const fs::path entry = fs::path(cache_root()) / key;
     if (!fs::exists(entry / "complete")) return false;
-    for (const auto& file : fs::directory_iterator(entry)) {
-        if (file.path().extension() != ".tsv") continue;
-        write_file_atomic((fs::path(run_dir) / file.path().filename()).string(), read_file(file.path().string()));
-    }
+    write_file_atomic((fs::path(run_dir) / "run.log").string(), read_file((entry / "run.log").string()));
     return true;
 }
 
-void store(const std::string& key, const std::map<std::string, Tsv>& tables, const std::string& material)
+void store(const std::string& key, const std::string& run_dir, const std::string& material)
 {
     const fs::path root(cache_root());
     const fs::path entry = root / key;
@@ -109,7 +113,8 @@ void store(const std::string& key, const std::map<std::string, Tsv>& tables, con
     const fs::path staging = root / (key + ".partial");
     fs::remove_all(staging);
     fs::create_directories(staging);
-    for (const auto& [tag, table] : tables) write_file_atomic((staging / (tag + ".tsv")).string(), format_tsv(table));
+    write_file_atomic((staging / "run.log").string(), read_file(run_dir + "/run.log"));
+    write_file_atomic((staging / "deck.sp").string(), read_file(run_dir + "/deck.sp"));
     write_file_atomic((staging / "key.txt").string(), material);
     write_file_atomic((staging / "complete").string(), key + "\n");
     fs::remove_all(entry);

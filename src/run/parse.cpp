@@ -1,6 +1,8 @@
 // Strict run.log parser
 #include "run/parse.hpp"
 
+#include <cctype>
+
 #include "common/error.hpp"
 #include "common/text.hpp"
 
@@ -71,17 +73,44 @@ std::map<std::string, Expectation> read_expectations(const std::string& deck_tex
     return expectations;
 }
 
+namespace {
+
+bool word_character(char c)
+{
+    return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+}
+
+// Marker as whole words, so that a cell named nand4_4 is no NaN
+bool has_phrase(const std::string& lower, const std::string& marker)
+{
+    size_t position = 0;
+    while ((position = lower.find(marker, position)) != std::string::npos) {
+        const size_t end = position + marker.size();
+        const bool starts = position == 0 || !word_character(lower[position - 1]);
+        const bool ends = end >= lower.size() || !word_character(lower[end]);
+        if (starts && ends) return true;
+        position = end;
+    }
+    return false;
+}
+
+}  // namespace
+
 std::string failure_in_line(const std::string& line)
 {
     static const std::vector<std::string> markers = {
         "error",          "warning",       "singular",      "timestep too small", "iteration limit",
         "stepping failed", "convergence",  "aborted",       "no such vector",     "not found",
         "failed",         "fatal",         "no matching",   "cannot",             "can't",
-        "unknown",        "nan",           "inf ",
+        "unknown",        "nan",           "inf",           "errors",
+        "warnings",
     };
-    const std::string lower = to_lower(line);
+    const std::string text = trim(line);
+    // ngspice echoes the deck's title, which names the cell
+    if (starts_with(text, "Circuit: ") || starts_with(text, "Reset re-loads circuit ")) return "";
+    const std::string lower = to_lower(text);
     for (const auto& marker : markers)
-        if (lower.find(marker) != std::string::npos) return marker;
+        if (has_phrase(lower, marker)) return marker;
     return "";
 }
 
@@ -97,7 +126,9 @@ bool is_stepping_failure(const std::string& lower)
 
 bool is_stepping_completion(const std::string& lower)
 {
-    return starts_with(trim(lower), "note:") && lower.find("stepping completed") != std::string::npos;
+    const std::string text = trim(lower);
+    return starts_with(text, "note:") && (text.find("stepping completed") != std::string::npos ||
+                                          text.find("transient op finished successfully") != std::string::npos);
 }
 
 }  // namespace

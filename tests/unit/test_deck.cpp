@@ -120,8 +120,12 @@ TEST_CASE("timing deck measures both output edges at the library thresholds", "[
     for (size_t i = 0; i < lines.size(); ++i) {
         if (!starts_with(lines[i], "tran ")) continue;
         ++trans;
-        REQUIRE(i > 0);
-        CHECK((starts_with(lines[i - 1], "alter @VA[pwl] = [ 0 0 ") || starts_with(lines[i - 1], "alter @VA[pwl] = [ 0 1.8 ")));
+        REQUIRE(i > 1);
+        REQUIRE(i + 1 < lines.size());
+        CHECK((starts_with(lines[i - 2], "alter @VA[pwl] = [ 0 0 ") || starts_with(lines[i - 2], "alter @VA[pwl] = [ 0 1.8 ")));
+        // Each transient stops once the output settles, and the stop is cleared before the next one
+        CHECK(starts_with(lines[i - 1], "stop when v(Y) "));
+        CHECK(lines[i + 1] == "delete all");
     }
     CHECK(trans == 2);
 
@@ -135,4 +139,17 @@ TEST_CASE("templates are filled strictly", "[deck]")
     CHECK_THROWS_AS(deck::fill("a {{x}} b", {}, "t"), Error);
     CHECK_THROWS_AS(deck::fill("a b", {{"x", "1"}}, "t"), Error);
     CHECK_THROWS_AS(deck::fill("a {{x b", {{"x", "1"}}, "t"), Error);
+}
+
+TEST_CASE("capacitance transients run to their stop time", "[deck]")
+{
+    deck::TimingDeck deck;
+    deck.setup = nand_setup();
+    deck.output = "Y";
+    deck.temperature = 150;
+    deck.points.push_back({deck::PointKind::Capacitance, "A", {{"B", true}}, logic::Sense::Negative, 1e-10, 1e-15});
+    const std::string text = deck::timing_deck(deck);
+    CHECK(text.find("stop when") == std::string::npos);
+    CHECK(text.find("meas tran charge integ i(VA)") != std::string::npos);
+    CHECK(run::read_expectations(text).at("OMBER_CAP").order.size() == 1);
 }

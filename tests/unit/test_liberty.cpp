@@ -76,9 +76,9 @@ liberty::CellModel small_cell()
     table.index_1 = {1e-11, 1e-10};
     table.index_2 = {1e-15, 1e-14};
     table.values = {{1e-11, 2e-11}, {3e-11, 4e-11}};
-    cell.arcs.push_back({"A", "", "negative_unate", table, table, table, table});
-    cell.arcs.push_back({"B", "A", "negative_unate", table, table, table, table});
-    cell.arcs.push_back({"B", "!A", "negative_unate", table, table, table, table});
+    cell.arcs.push_back({"A", "", "", "negative_unate", table, table, table, table});
+    cell.arcs.push_back({"B", "A", "A == 1'b1", "negative_unate", table, table, table, table});
+    cell.arcs.push_back({"B", "!A", "A == 1'b0", "negative_unate", table, table, table, table});
     cell.max_transition = 1e-10;
     cell.max_capacitance = 1e-14;
     return cell;
@@ -133,11 +133,15 @@ TEST_CASE("written library reads back with the target corner and every state", "
     CHECK_FALSE(timings[0]->has("when"));
     CHECK(timings[1]->simple("when") == "A");
     CHECK(timings[2]->simple("when") == "!A");
+    CHECK(timings[2]->simple("sdf_cond") == "A == 1'b0");
 }
 
-TEST_CASE("writer refuses a repeated state or a missing capacitance", "[liberty]")
+TEST_CASE("writer refuses a repeated state, a missing capacitance or a when without sdf_cond", "[liberty]")
 {
     const auto spec = target_spec();
+    auto no_sdf = small_cell();
+    no_sdf.arcs[1].sdf_cond.clear();
+    CHECK_THROWS_AS(liberty::write_cell(no_sdf, spec.shipped), Error);
     auto repeated = small_cell();
     repeated.leakage[1].when = repeated.leakage[0].when;
     CHECK_THROWS_AS(liberty::write_cell(repeated, spec.shipped), Error);

@@ -49,6 +49,8 @@ TEST_CASE("when strings turn back into input vectors", "[logic][playback]")
     for (const std::string bad : {"A1&!A2", "A1&!A2&B1&A1", "A1&!A2&C1", "A1&&A2&B1", "A1|A2&B1", ""})
         CHECK_THROWS_AS(logic::parse_when(bad, inputs), Error);
     CHECK(logic::all_states(inputs).size() == 8);
+    CHECK(logic::format_sdf_cond({{"A1", true}, {"A2", false}}, inputs) == "A1 == 1'b1 && A2 == 1'b0");
+    CHECK_THROWS_AS(logic::format_sdf_cond({{"C1", true}}, inputs), Error);
     CHECK(logic::format_when(logic::all_states(inputs).front(), inputs) == "!A1&!A2&!B1");
 }
 
@@ -94,4 +96,23 @@ TEST_CASE("STA bound is 0.1%", "[checks][sta]")
     CHECK(check::sta_compare("x", 1.0009e-9, 1e-9).passes);
     CHECK_FALSE(check::sta_compare("x", 1.0011e-9, 1e-9).passes);
     CHECK_FALSE(check::sta_compare("x", 0.92e-9, 1e-9).passes);
+}
+
+TEST_CASE("pending rows need a key and a reason", "[checks][misses]")
+{
+    const auto rows = check::parse_pending("# comment\nspec:a  not built yet\n\nmissed:x/y/A-Y   -3 ps (6.1%)\n", "p");
+    REQUIRE(rows.size() == 2);
+    CHECK(rows[1].key == "missed:x/y/A-Y");
+    CHECK(rows[1].reason == "-3 ps (6.1%)");
+    CHECK_THROWS_AS(check::parse_pending("spec:a\n", "p"), Error);
+    CHECK_THROWS_AS(check::parse_pending("spec:a   \n", "p"), Error);
+}
+
+TEST_CASE("every arc left out must be listed, and a listed arc that passes must go", "[checks][misses]")
+{
+    const std::vector<check::PendingRow> pending = {{"spec:a", "not built yet"}, {"missed:c/k/A-Y", "6%"}};
+    CHECK(check::compare_misses(pending, {{"missed:c/k/A-Y", "6%"}}).empty());
+    CHECK(check::compare_misses(pending, {{"missed:c/k/A-Y", "6%"}, {"missed:c/k/B-Y", "7%"}}).size() == 1);
+    CHECK(check::compare_misses(pending, {}).size() == 1);
+    CHECK(check::compare_misses({{"spec:a", "x"}}, {}).empty());
 }

@@ -100,6 +100,28 @@ TEST_CASE("a gmin stepping failure passes only when a later step completes", "[p
     expect_failure_at_line("OMBER_LEAK 0 A 1 0\nOMBER_LEAK 0 !A 1 1.8\nWarning: source stepping failed\n", "3");
 }
 
+TEST_CASE("markers are whole words and the echoed title is no failure", "[parse]")
+{
+    CHECK(run::failure_in_line("Circuit: * omber leakage sky130_fd_sc_hd__nand4_4 tt 1.8 v").empty());
+    CHECK(run::failure_in_line("Reset re-loads circuit * omber timing sky130_fd_sc_hd__nand4_4").empty());
+    CHECK(run::failure_in_line("Doing analysis at TEMP = 150.000000 and TNOM = 27.000000").empty());
+    CHECK(run::failure_in_line("d1 = nan") == "nan");
+    CHECK(run::failure_in_line("value is -inf here") == "inf");
+    CHECK(run::failure_in_line("x nand4_4 y").empty());
+    CHECK(run::failure_in_line("Error: unknown subckt: x1 nand4_4") == "error");
+}
+
+TEST_CASE("the transient operating point fallback counts as a recovery", "[parse]")
+{
+    const std::string recovered =
+        "Warning: Dynamic gmin stepping failed\n"
+        "Warning: True gmin stepping failed\n"
+        "Warning: source stepping failed\n"
+        "Note: Transient op started\n"
+        "Note: Transient op finished successfully\n";
+    CHECK(parse(recovered + "OMBER_LEAK 0 A 1 0\nOMBER_LEAK 0 !A 1 1.8\n").at("OMBER_LEAK").rows.size() == 2);
+}
+
 TEST_CASE("expectation lines are strict", "[parse]")
 {
     CHECK_THROWS_AS(run::read_expectations("* no expectations\n"), Error);
@@ -115,51 +137,79 @@ std::filesystem::path scratch(const std::string& name)
 {
     const auto path = std::filesystem::temp_directory_path() / ("omber_test_" + name);
     std::filesystem::remove_all(path);
-    std::filesystem::create_directories(path / "models");
-    write_file_atomic((path / "models/top.lib").string(), "* models\n");
+    std::filesystem::create_directories(path / "models" / "inner");
+    write_file_atomic((path / "models/top.lib").string(), "* models\n.lib tt\n.include \"inner/fet.spice\"\n.endl tt\n");
+    write_file_atomic((path / "models/inner/fet.spice").string(), ".param vth0=0.40\n");
+    write_file_atomic((path / "spinit").string(), "set x11lineararcs\n");
     write_file_atomic((path / "cell.spice").string(), ".subckt nokit__x A\n.ends\n");
     write_file_atomic((path / "deck.sp").string(),
                       "* key\n.lib \"models/top.lib\" tt_mm\n.include \"cell.spice\"\n.end\n");
     return path;
 }
 
+std::string key_of(const std::filesystem::path& dir, const std::string& version)
+{
+    const std::string deck = (dir / "deck.sp").string();
+    return sha256_hex(read_file(deck) + run::key_material(deck, version, (dir / "spinit").string()));
+}
+
 }  // namespace
 
-TEST_CASE("cache key covers the deck, its includes and the ngspice version", "[cache]")
+TEST_CASE("cache key covers the deck, its includes to any depth, spinit and the ngspice version", "[cache]")
 {
     const auto dir = scratch("key");
-    const std::string deck = (dir / "deck.sp").string();
-    const std::string base = run::cache_key(deck, "ngspice-45");
-    CHECK(run::cache_key(deck, "ngspice-45") == base);
-    CHECK(run::cache_key(deck, "ngspice-46") != base);
+    const std::string base = key_of(dir, "ngspice-45");
+    CHECK(key_of(dir, "ngspice-45") == base);
+    CHECK(key_of(dir, "ngspice-46") != base);
+
+    // A model parameter two includes deep, edited to the same size
+    write_file_atomic((dir / "models/inner/fet.spice").string(), ".param vth0=0.41\n");
+    const std::string model = key_of(dir, "ngspice-45");
+    CHECK(model != base);
+
+    write_file_atomic((dir / "spinit").string(), "set x11lineararcs\nset ngbehavior=hsa\n");
+    const std::string spinit = key_of(dir, "ngspice-45");
+    CHECK(spinit != model);
 
     write_file_atomic((dir / "cell.spice").string(), ".subckt nokit__x A B\n.ends\n");
-    const std::string included = run::cache_key(deck, "ngspice-45");
-    CHECK(included != base);
+    const std::string included = key_of(dir, "ngspice-45");
+    CHECK(included != spinit);
 
-    write_file_atomic(deck, "* key\n.lib \"models/top.lib\" tt_mm\n.include \"cell.spice\"\n.end\n* changed\n");
-    CHECK(run::cache_key(deck, "ngspice-45") != included);
+    write_file_atomic((dir / "deck.sp").string(), "* key\n.lib \"models/top.lib\" tt_mm\n.include \"cell.spice\"\n.end\n* changed\n");
+    CHECK(key_of(dir, "ngspice-45") != included);
 
-    write_file_atomic(deck, "* key\n.include \"gone.spice\"\n.end\n");
-    CHECK_THROWS_AS(run::cache_key(deck, "ngspice-45"), Error);
+    write_file_atomic((dir / "deck.sp").string(), "* key\n.include \"gone.spice\"\n.end\n");
+    CHECK_THROWS_AS(key_of(dir, "ngspice-45"), Error);
     std::filesystem::remove_all(dir);
 }
 
-TEST_CASE("a cached result is fetched whole, and a miss leaves the run folder alone", "[cache]")
+TEST_CASE("a cached log is fetched whole, and a miss leaves the run folder alone", "[cache]")
 {
     const auto dir = scratch("store");
     setenv("OMBER_CACHE", (dir / "cache").c_str(), 1);
-    Tsv table;
-    table.header = {"a", "b"};
-    table.rows = {{"1", "2"}};
+    write_file_atomic((dir / "run.log").string(), "OMBER_LEAK 0 A 1 0\n");
     CHECK_FALSE(run::fetch(dir.string(), "k1"));
-    run::store("k1", {{"OMBER_LEAK", table}}, "material");
+    run::store("k1", dir.string(), "material");
+    std::filesystem::remove(dir / "run.log");
     CHECK(run::fetch(dir.string(), "k1"));
-    CHECK(read_tsv((dir / "OMBER_LEAK.tsv").string()).rows.size() == 1);
+    CHECK(read_file((dir / "run.log").string()) == "OMBER_LEAK 0 A 1 0\n");
     // A half-written entry is never fetched
     std::filesystem::create_directories(dir / "cache" / "k2");
-    write_file_atomic((dir / "cache" / "k2" / "OMBER_LEAK.tsv").string(), "a\tb\n");
+    write_file_atomic((dir / "cache" / "k2" / "run.log").string(), "partial\n");
     CHECK_FALSE(run::fetch(dir.string(), "k2"));
     unsetenv("OMBER_CACHE");
+    std::filesystem::remove_all(dir);
+}
+
+TEST_CASE("a round without points needs no run, and a folder must hold one or the other", "[cache]")
+{
+    const auto dir = scratch("points");
+    CHECK_FALSE(run::run_has_no_points(dir.string()));
+    write_file_atomic((dir / "no_points").string(), "round 3 adds no point\n");
+    CHECK_THROWS_AS(run::run_has_no_points(dir.string()), Error);
+    std::filesystem::remove(dir / "deck.sp");
+    CHECK(run::run_has_no_points(dir.string()));
+    std::filesystem::remove(dir / "no_points");
+    CHECK_THROWS_AS(run::run_has_no_points(dir.string()), Error);
     std::filesystem::remove_all(dir);
 }

@@ -48,7 +48,7 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | netlists | `omber netlist` | `build/netlist/LIB/plain/CELL.spice` |
 | leakage | `omber deck leakage`, `scripts/run-deck` | one control script per cell, section and supply |
 | timing | `omber deck timing`, `scripts/run-deck` | one control script per cell, corner and refinement round |
-| parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/`, keyed by the deck, its includes and the ngspice version |
+| parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/run.log`, keyed by the deck, the content of every file it reaches, ngspice's spinit and its version |
 | Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, `reports/LIB/CELL.md` |
 | checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md` |
 
@@ -70,12 +70,14 @@ under `related_pg_pin : "VPWR"` whose value is the sum of both parts, because Op
 Delay and transition tables are measured with a straight ramp at the library's own thresholds and
 slew derate, from the header of a shipped file of the same library and section. Each input edge is
 a transient of its own that starts from the DC operating point. A pin with more than one
-sensitising side state gets one timing group per state, with the state as its `when` string, so
-that every table belongs to one state. Index values start from the
+sensitising side state gets one timing group per state, with the state as its `when` string and
+`sdf_cond`, slowest first, so that every table belongs to one state. A transient stops once its
+output is within 1% of its rail. Index values start from the
 kit's template for the cell. Each refinement round simulates every midpoint and centre of the grid,
 and a point is added wherever bilinear interpolation misses 2.5% or 1 ps. The written tables must
-then hold 5% or 2 ps everywhere between points. Pin capacitance is the charge drawn from the input
-source over an edge, divided by the swing.
+then hold 5% or 2 ps everywhere between points. An arc that does not is left out of the written
+Liberty and must stand in `signoff/pending` by its `missed:` key (`make check-misses`). Pin
+capacitance is the charge drawn from the input source over an edge, divided by the swing.
 
 Every figure at 150 C extrapolates the device models.
 
@@ -89,8 +91,10 @@ Every figure at 150 C extrapolates the device models.
 
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
-convergence. A gmin or source stepping failure is accepted only when a later stepping step
-completes before the result line. A failed parse leaves the cache as it was.
+convergence. A gmin or source stepping failure is accepted only when a later step completes
+before the result line. ngspice runs with `-n`, so no .spiceinit is read. The cache keeps each
+run's log, and a log taken from it is parsed again by the current parser. A failed parse leaves the
+cache as it was.
 
 The reports of these checks are in `reports/hd/checks_tt_150C_1v80.md`. A case of the project's own
 that fails stays in as a listed miss, with its reason, in `signoff/pending`.

@@ -39,7 +39,7 @@ Each arc is one related pin in one side state. A pin with more than one sensitis
 | B1 to Y when !A1&A2 | negative_unate | 0.01, 0.02305, 0.05313, 0.0878, 0.1225, 0.2024, 0.2823, 0.4665, 0.6507, 0.8631, 1.075, 1.5 | 0.5, 1.271, 2.249, 3.228, 4.472, 5.716, 8.203, 14.52, 20.85, 36.91, 52.97, 93.78, 134.6 | 0.0878, 0.2024, 0.4665, 0.8631, 1.075 | 2.249, 4.472, 5.716, 14.52, 36.91, 93.78 | -2.59 ps (-2.34%) | cell_fall at 1.288 ns, 11.36 fF |
 | B1 to Y when A1&!A2 | negative_unate | 0.01, 0.02305, 0.05313, 0.0878, 0.1225, 0.2024, 0.2823, 0.4665, 0.6507, 0.8631, 1.075, 1.5 | 0.5, 1.271, 2.249, 3.228, 4.472, 5.716, 8.203, 14.52, 20.85, 36.91, 52.97, 93.78, 134.6 | 0.0878, 0.2024, 0.4665, 0.8631, 1.075 | 2.249, 4.472, 5.716, 14.52, 36.91, 93.78 | -1.72 ps (-2.39%) | rise_transition at 0.1624 ns, 1.76 fF |
 
-The between-point error is the interpolated table less a direct simulation, over every midpoint and centre of the final grid; the sign-off bound is 5% or 2 ps.
+The between-point error is the interpolated table less a direct simulation, over every midpoint and centre of the final grid. An arc that misses the sign-off bound of 5% or 2 ps is left out of the Liberty and listed in signoff/pending.
 
 ## Pin capacitance
 
@@ -47,7 +47,7 @@ Charge drawn from the input source over a full edge, divided by the swing, avera
 
 | pin | rise (fF) | fall (fF) | side states |
 |---|---|---|---|
-| A1 | 4.279 | 4.302 | 1 |
-| A2 | 4.226 | 4.199 | 1 |
+| A1 | 4.28 | 4.302 | 1 |
+| A2 | 4.228 | 4.202 | 1 |
 | B1 | 4.332 | 4.329 | 3 |
 
