@@ -11,7 +11,6 @@ CORNER ?= tt_150C_1v80
 CELLS ?= a21oi_2
 TEMPS ?= 125,150
 ROUNDS ?= 3
-SAMPLES ?= 0
 JOBS ?= $(shell nproc)
 
 OMBER := build/bin/omber
@@ -35,7 +34,7 @@ empty :=
 space := $(empty) $(empty)
 join_commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta check-misses signoff pending clean FORCE
+.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta check-capacitance check-misses signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -149,12 +148,22 @@ check-sta: $(LIB_FILE)
 	$(OMBER) check sta compare --lib $(LIB_FILE) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
 	    --sta-log $(CHECKS)/sta/sta.log --report $(CHECKS)/sta.md
 
+# The toxe of the kit's nshort and phighvt model cards, for the oxide estimate of pin capacitance
+TOX_N := 4.148e-9
+TOX_P := 4.23e-9
+
+check-capacitance: $(LIB_FILE)
+	$(OMBER) check capacitance compare --lib $(LIB_FILE) --cell $(HAND_CELL) \
+	    --netlist build/netlist/$(LIBRARY)/$(KIND)/$(HAND_CELL).spice --tox-n $(TOX_N) --tox-p $(TOX_P) \
+	    --report $(CHECKS)/capacitance.md
+
 # Every arc left out of the Liberty stands in the pending list, and no listed arc passes
 check-misses: $(LIB_FILE)
 	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
 
-checks: check-playback check-device check-sta check-misses
+checks: check-playback check-device check-sta check-capacitance check-misses
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
+	    $(CHECKS)/capacitance.md \
 	    > reports/$(LIBRARY)/checks_$(CORNER).md
 
 # Sign-off and the list of what is not met yet

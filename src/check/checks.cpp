@@ -93,13 +93,31 @@ Comparison playback_compare(const std::string& name, double liberty_watts, doubl
     return compare(name, liberty_watts, simulated_watts, std::max(0.05 * std::fabs(simulated_watts), 1e-12 * vdd));
 }
 
-Comparison device_compare(const std::string& name, double liberty_watts, double predicted_watts)
+Comparison ratio_compare(const std::string& name, double model, double reference)
 {
-    Comparison row = compare(name, liberty_watts, predicted_watts, 0);
-    const double ratio = liberty_watts / predicted_watts;
-    row.allowed = 0.25 * std::fabs(predicted_watts);
-    row.passes = predicted_watts > 0 && std::isfinite(ratio) && ratio >= 0.8 && ratio <= 1.25;
+    Comparison row = compare(name, model, reference, 0);
+    const double ratio = model / reference;
+    row.allowed = 0.25 * std::fabs(reference);
+    row.passes = reference > 0 && std::isfinite(ratio) && ratio >= 0.8 && ratio <= 1.25;
     return row;
+}
+
+double gate_oxide_capacitance(const std::vector<std::pair<std::string, std::vector<double>>>& gates, double tox_n,
+                              double tox_p)
+{
+    if (!(tox_n > 0) || !(tox_p > 0)) throw Error("oxide thickness must be positive");
+    constexpr double eps_ox = 3.9 * 8.8541878128e-12;
+    double total = 0;
+    for (const auto& [model, size] : gates) {
+        if (size.size() != 3 || !(size[0] > 0) || !(size[1] > 0) || !(size[2] >= 1))
+            throw Error("gate of " + model + " needs w, l and a count");
+        const bool n = model.find("nfet") != std::string::npos;
+        const bool p = model.find("pfet") != std::string::npos;
+        if (n == p) throw Error("cannot tell the polarity of " + model);
+        total += eps_ox * size[0] * size[1] * 1e-12 * size[2] / (n ? tox_n : tox_p);
+    }
+    if (gates.empty()) throw Error("no gate on the pin");
+    return total;
 }
 
 Comparison sta_compare(const std::string& name, double sta_watts, double expected_watts)
@@ -304,7 +322,7 @@ int device_compare_command(const Args& args)
             for (const auto& [state, watts] : cell.leakage)
                 if (state == when) liberty_watts = watts;
     if (std::isnan(liberty_watts)) throw Error(lib + " has no state " + when + " for " + cell_name);
-    const Comparison row = device_compare(cell_name + " " + when, liberty_watts, count * single);
+    const Comparison row = ratio_compare(cell_name + " " + when, liberty_watts, count * single);
     const std::string table = comparison_table({row}, "nW", 1e-9);
     const bool listed_miss = args.flag("listed-miss");
     std::cout << table;
@@ -401,6 +419,48 @@ int sta_compare_command(const Args& args)
     return row.passes ? 0 : 1;
 }
 
+int capacitance_command(const Args& args)
+{
+    const std::string lib = args.get("lib");
+    const liberty::Group library = liberty::parse_library(read_file(lib), lib);
+    const std::string cell_name = args.get("cell");
+    const liberty::Group* cell = library.child("cell", cell_name);
+    if (!cell) throw Error(lib + " has no cell " + cell_name);
+    const double scale = liberty::header_facts(library, lib).farads_per_capacitance_unit();
+    const std::string netlist_path = args.get("netlist");
+    const auto subckt = netlist::parse_spice(read_file(netlist_path), netlist_path, {cell_name}).at(cell_name);
+    const double tox_n = parse_number(args.get("tox-n"), "--tox-n");
+    const double tox_p = parse_number(args.get("tox-p"), "--tox-p");
+
+    std::vector<Comparison> rows;
+    for (const auto* pin : cell->children("pin")) {
+        if (pin->simple("direction") != "input") continue;
+        std::vector<std::pair<std::string, std::vector<double>>> gates;
+        for (const auto& device : subckt.devices) {
+            if (device.nodes.at(1) != pin->name()) continue;
+            const double count = device.has_param("m") ? device.param("m") : 1.0;
+            gates.push_back({device.model, {device.param("w"), device.param("l"), count}});
+        }
+        rows.push_back(ratio_compare(cell_name + " " + pin->name(), pin->number("capacitance") * scale,
+                                     gate_oxide_capacitance(gates, tox_n, tox_p)));
+    }
+    if (rows.empty()) throw Error(cell_name + " has no input pin");
+    bool passes = true;
+    for (const auto& row : rows) passes = passes && row.passes;
+    const std::string table = comparison_table(rows, "fF", 1e-15);
+    std::cout << table;
+    if (!args.get_or("report", "").empty())
+        write_out(args.get("report"),
+                  "## Pin capacitance against the gate oxide\n\nEach input's Liberty capacitance against the oxide "
+                  "capacitance of every gate on the pin in the imported netlist, 3.9 eps0 W L / tox, with tox " +
+                      args.get("tox-n") + " m for nfets and " + args.get("tox-p") +
+                      " m for pfets (the toxe of the kit's nshort and phighvt model cards). Overlap, fringe and "
+                      "Miller charge are left out, so the Liberty value should lie a little above. The ratio must "
+                      "lie within 0.8 to 1.25.\n\n" + table);
+    std::cout << (passes ? "capacitance: pass\n" : "capacitance: FAIL\n");
+    return passes ? 0 : 1;
+}
+
 int misses_command(const Args& args)
 {
     const std::string pending_path = args.get("pending");
@@ -433,6 +493,8 @@ int command_check(const std::vector<std::string>& words)
             Args(rest, {"lib", "cell", "state", "count", "polarity", "model", "w", "l", "run", "report"}, {"listed-miss"}));
     if (what == "sta design") return sta_design(Args(rest, {"lib", "cell", "out-dir"}, {}));
     if (what == "sta compare") return sta_compare_command(Args(rest, {"lib", "cell", "duties", "sta-log", "report"}, {}));
+    if (what == "capacitance compare")
+        return capacitance_command(Args(rest, {"lib", "cell", "netlist", "tox-n", "tox-p", "report"}, {}));
     if (words[0] == "misses")
         return misses_command(Args(std::vector<std::string>(words.begin() + 1, words.end()), {"pending"}, {}));
     throw Error("unknown check " + what);

@@ -42,8 +42,12 @@ struct Comparison {
 
 // Playback bound: 5% of the simulated value or 1 pA at the supply, whichever is larger
 Comparison playback_compare(const std::string& name, double liberty_watts, double simulated_watts, double vdd);
-// Single-device bound: the ratio must lie within 0.8 to 1.25, which a factor of 2 cannot
-Comparison device_compare(const std::string& name, double liberty_watts, double predicted_watts);
+// Single-device and oxide bound: the ratio must lie within 0.8 to 1.25, which a factor of 2 cannot
+Comparison ratio_compare(const std::string& name, double model, double reference);
+
+// Oxide capacitance of every gate on a pin, eps_ox W L / tox, with W and L in microns
+double gate_oxide_capacitance(const std::vector<std::pair<std::string, std::vector<double>>>& gates, double tox_n,
+                              double tox_p);
 // STA bound: 0.1%, far below a lost VPB part or a factor of 2
 Comparison sta_compare(const std::string& name, double sta_watts, double expected_watts);
 

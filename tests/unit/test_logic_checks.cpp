@@ -66,13 +66,13 @@ TEST_CASE("playback bound is 5% or 1 pA at the supply", "[checks][playback]")
 
 TEST_CASE("single-device bound catches a factor of 2 either way", "[checks]")
 {
-    CHECK(check::device_compare("x", 1.2499, 1.0).passes);
-    CHECK_FALSE(check::device_compare("x", 1.2501, 1.0).passes);
-    CHECK(check::device_compare("x", 0.8001, 1.0).passes);
-    CHECK_FALSE(check::device_compare("x", 0.7999, 1.0).passes);
-    CHECK_FALSE(check::device_compare("x", 2.0, 1.0).passes);
-    CHECK_FALSE(check::device_compare("x", 0.5, 1.0).passes);
-    CHECK_FALSE(check::device_compare("x", 1.0, 0.0).passes);
+    CHECK(check::ratio_compare("x", 1.2499, 1.0).passes);
+    CHECK_FALSE(check::ratio_compare("x", 1.2501, 1.0).passes);
+    CHECK(check::ratio_compare("x", 0.8001, 1.0).passes);
+    CHECK_FALSE(check::ratio_compare("x", 0.7999, 1.0).passes);
+    CHECK_FALSE(check::ratio_compare("x", 2.0, 1.0).passes);
+    CHECK_FALSE(check::ratio_compare("x", 0.5, 1.0).passes);
+    CHECK_FALSE(check::ratio_compare("x", 1.0, 0.0).passes);
 }
 
 TEST_CASE("state-weighted leakage at set duties", "[checks][sta]")
@@ -115,4 +115,19 @@ TEST_CASE("every arc left out must be listed, and a listed arc that passes must 
     CHECK(check::compare_misses(pending, {{"missed:c/k/A-Y", "6%"}, {"missed:c/k/B-Y", "7%"}}).size() == 1);
     CHECK(check::compare_misses(pending, {}).size() == 1);
     CHECK(check::compare_misses({{"spec:a", "x"}}, {}).empty());
+}
+
+TEST_CASE("gate oxide capacitance of a pin", "[checks]")
+{
+    // 0.65 x 0.15 um nfet and 1 x 0.15 um pfet, 4.148 and 4.23 nm of oxide
+    const double expected = 3.9 * 8.8541878128e-12 * 1e-12 * (0.65 * 0.15 / 4.148e-9 + 1.0 * 0.15 / 4.23e-9);
+    const double both = check::gate_oxide_capacitance(
+        {{"sky130_fd_pr__nfet_01v8", {0.65, 0.15, 1}}, {"sky130_fd_pr__pfet_01v8_hvt", {1.0, 0.15, 1}}}, 4.148e-9, 4.23e-9);
+    CHECK(both == Approx(expected));
+    CHECK(both == Approx(2.04e-15).epsilon(0.01));
+    const double doubled = check::gate_oxide_capacitance({{"sky130_fd_pr__nfet_01v8", {0.65, 0.15, 2}}}, 4.148e-9, 4.23e-9);
+    CHECK(doubled == Approx(2 * 3.9 * 8.8541878128e-12 * 1e-12 * 0.65 * 0.15 / 4.148e-9));
+    CHECK_THROWS_AS(check::gate_oxide_capacitance({}, 4.148e-9, 4.23e-9), Error);
+    CHECK_THROWS_AS(check::gate_oxide_capacitance({{"nokit_device", {1, 1, 1}}}, 4.148e-9, 4.23e-9), Error);
+    CHECK_THROWS_AS(check::gate_oxide_capacitance({{"sky130_fd_pr__nfet_01v8", {0.65, 0.15, 1}}}, 0, 4.23e-9), Error);
 }

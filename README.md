@@ -88,6 +88,8 @@ Every figure at 150 C extrapolates the device models.
 | leakage playback | every `when` string of the written Liberty, turned back into an input vector and simulated on the kit's netlist file as it is, on the plain section | 5% or 1 pA at the supply |
 | single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
+| pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
+| arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed

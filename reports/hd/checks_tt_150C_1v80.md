@@ -47,3 +47,12 @@ OpenSTA's report_power on one instance of sky130_fd_sc_hd__a21oi_2 at input duti
 | item | model (nW) | reference (nW) | error | allowed | result |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__a21oi_2 at duties A1 0.2 A2 0.5 B1 0.7 | 0.49445 | 0.49445 | -0.00% | 0.000494 nW | pass |
+## Pin capacitance against the gate oxide
+
+Each input's Liberty capacitance against the oxide capacitance of every gate on the pin in the imported netlist, 3.9 eps0 W L / tox, with tox 4.148e-9 m for nfets and 4.23e-9 m for pfets (the toxe of the kit's nshort and phighvt model cards). Overlap, fringe and Miller charge are left out, so the Liberty value should lie a little above. The ratio must lie within 0.8 to 1.25.
+
+| item | model (fF) | reference (fF) | error | allowed | result |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 A1 | 4.2912 | 4.0724 | 5.37% | 1.02 fF | pass |
+| sky130_fd_sc_hd__a21oi_2 A2 | 4.2148 | 4.0724 | 3.50% | 1.02 fF | pass |
+| sky130_fd_sc_hd__a21oi_2 B1 | 4.3303 | 4.0724 | 6.33% | 1.02 fF | pass |
