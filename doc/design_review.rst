@@ -256,9 +256,10 @@ and worked each case with a short probe. Each finding is entered here with what 
        its Monte Carlo was about 70 minutes on 2 cores.
      - serious
      - Each transient now stops once its output is within 1% of its rail (``stop when``), with the
-       old settling time kept only as a cap. The a21oi_2 rounds fell from 435 s to 135 s with
-       unchanged delays and transitions. One deck per arc, and a smaller grid for the Monte Carlo,
-       remain for the cells still to come.
+       old settling time kept only as a cap. In the CI runs of bcc6b70 and bfc8eb6 the three
+       a21oi_2 rounds fell from 435 s to 136 s, and the 845 points of round 0 gave the same delays
+       and transitions to the printed digit. One deck per arc, and a smaller grid for the Monte
+       Carlo, remain for the cells still to come.
      - ``reports/ci_budget.md``; the budget of the coming cells stands with their pending rows.
    * - C4
      - The parser's marker ``nan`` matched "nand4_4" in the title line that ngspice echoes, so every
