@@ -160,9 +160,9 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
 
     // Leakage at the corner, with both parts kept for the report
     const auto leakage = read_leakage(context, leakage_dir);
-    std::set<std::string> temperatures;
+    bool extrapolated = context.corner_name.temperature > model_temperature_limit;
     for (const auto& row : leakage) {
-        temperatures.insert(row.temperature);
+        extrapolated = extrapolated || parse_number(row.temperature, "leakage temperature") > model_temperature_limit;
         if (row.temperature == corner_temperature) model.leakage.push_back({row.when, row.vpwr, row.vpb});
     }
     if (model.leakage.size() != logic::all_states(context.kit.inputs).size())
@@ -214,16 +214,19 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
         written.fall_transition = tables.fall_transition;
 
         const auto errors = timing::between_errors(arc, grid.slews, grid.loads, measured, signoff_limits());
+        // Pick the error that uses most of its allowance
         const timing::BetweenError* worst = nullptr;
-        double worst_excess = -1;
-        for (const auto& error : errors) {
-            const double allowed = std::max(std::fabs(error.simulated) * signoff_limits().pct / 100.0,
-                                            signoff_limits().absolute);
-            const double excess = std::fabs(error.model - error.simulated) / allowed;
-            if (excess > worst_excess) {
-                worst_excess = excess;
-                worst = &error;
+        double worst_excess = 0;
+        if (!errors.empty()) {
+            std::vector<double> excesses;
+            for (const auto& error : errors) {
+                const double allowed = std::max(std::fabs(error.simulated) * signoff_limits().pct / 100.0,
+                                                signoff_limits().absolute);
+                excesses.push_back(std::fabs(error.model - error.simulated) / allowed);
             }
+            const size_t index = timing::greatest(excesses);
+            worst = &errors[index];
+            worst_excess = excesses[index];
         }
         const std::string name = arc.pin + " to " + context.output + (arc.only_state ? "" : " when " + arc.side_text);
         std::string worst_text = "-", worst_at = "-";
@@ -256,12 +259,14 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
     }
     // Write a pin's slowest side state first, because ABC reads only the first group of a pin
     for (const auto& pin : context.kit.inputs) {
-        std::vector<Ranked> groups;
+        std::vector<const Ranked*> groups;
+        std::vector<double> delays;
         for (const auto& entry : ranked)
-            if (entry.pin == pin) groups.push_back(entry);
-        std::stable_sort(groups.begin(), groups.end(),
-                         [](const Ranked& a, const Ranked& b) { return a.delay > b.delay; });
-        for (const auto& entry : groups) model.arcs.push_back(entry.arc);
+            if (entry.pin == pin) {
+                groups.push_back(&entry);
+                delays.push_back(entry.delay);
+            }
+        for (size_t index : timing::slowest_first(delays)) model.arcs.push_back(groups[index]->arc);
     }
     model.max_transition = max_slew;
     model.max_capacitance = max_load;
@@ -294,7 +299,7 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
                   " | " + std::to_string(rises[pin].size()) + " |\n";
     }
     report += "\n";
-    if (context.corner_name.temperature > model_temperature_limit || temperatures.count("150"))
+    if (extrapolated)
         report = extrapolation_note() + "\n\n" + report;
     return result;
 }

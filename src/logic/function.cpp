@@ -183,12 +183,6 @@ bool Expression::evaluate(const Assignment& values) const
     return false;
 }
 
-void Expression::collect_variables(std::vector<std::string>& names) const
-{
-    if (op == Op::Variable && std::find(names.begin(), names.end(), name) == names.end()) names.push_back(name);
-    for (const auto& operand : operands) operand->collect_variables(names);
-}
-
 Assignment parse_when(const std::string& when, const std::vector<std::string>& inputs)
 {
     Assignment state;

@@ -17,7 +17,6 @@ public:
     static std::shared_ptr<Expression> parse(const std::string& text);
 
     bool evaluate(const Assignment& values) const;
-    void collect_variables(std::vector<std::string>& names) const;
 
     Op op = Op::Constant;
     bool constant = false;

@@ -62,13 +62,12 @@ size_t greatest(const std::vector<double>& values)
     return best;
 }
 
-size_t least(const std::vector<double>& values)
+std::vector<size_t> slowest_first(const std::vector<double>& values)
 {
-    if (values.empty()) throw Error("least of no values");
-    size_t best = 0;
-    for (size_t i = 1; i < values.size(); ++i)
-        if (values[i] < values[best]) best = i;
-    return best;
+    std::vector<size_t> order(values.size());
+    for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return values[a] > values[b]; });
+    return order;
 }
 
 double snap(double value)

@@ -18,7 +18,8 @@ struct Table2D {
 
 // Position of the greatest value; the first wins a tie
 size_t greatest(const std::vector<double>& values);
-size_t least(const std::vector<double>& values);
+// Positions from the greatest value down; equal values keep their order
+std::vector<size_t> slowest_first(const std::vector<double>& values);
 
 // Round to 10 significant digits, so that unit changes and midpoints give clean keys
 double snap(double value);

@@ -55,15 +55,17 @@ TEST_CASE("lookups outside the table fail", "[timing][interpolation]")
     CHECK_THROWS_AS(broken.interpolate(1.0, 1.0), Error);
 }
 
-TEST_CASE("greatest and least pick on unequal values in both orders", "[timing]")
+TEST_CASE("greatest and slowest-first pick on unequal values in both orders", "[timing]")
 {
     CHECK(greatest({1.0, 2.0}) == 1);
     CHECK(greatest({2.0, 1.0}) == 0);
-    CHECK(least({1.0, 2.0}) == 0);
-    CHECK(least({2.0, 1.0}) == 1);
     CHECK(greatest({3.0, 1.0, 2.0}) == 0);
-    CHECK(least({3.0, 1.0, 2.0}) == 1);
+    CHECK(greatest({2.0, 2.0}) == 0);
     CHECK_THROWS_AS(greatest({}), Error);
+    CHECK(slowest_first({1.0, 3.0, 2.0}) == std::vector<size_t>{1, 2, 0});
+    CHECK(slowest_first({3.0, 1.0, 2.0}) == std::vector<size_t>{0, 2, 1});
+    CHECK(slowest_first({2.0, 2.0}) == std::vector<size_t>{0, 1});
+    CHECK(slowest_first({}).empty());
 }
 
 TEST_CASE("tolerance is a percentage or an absolute floor", "[timing]")
