@@ -56,6 +56,7 @@ $(OMBER): $(SOURCES)
 unit: $(OMBER)
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 	bash tests/cases/sta/run_cases.sh
+	bash tests/cases/cli/run_cases.sh
 
 # Corners, twins and netlists
 build/corners.tsv reports/corners.md &: $(OMBER)

@@ -184,6 +184,8 @@ std::string section_of(const LibertyFacts& facts)
     return parse_corner_name(facts.corner).process;
 }
 
+}  // namespace
+
 // Leakage states of every cell, simulated on the kit's own netlist file
 int playback_deck(const Args& args)
 {
@@ -349,6 +351,8 @@ int device_compare_command(const Args& args)
     return row.passes ? 0 : 1;
 }
 
+namespace {
+
 std::map<std::string, double> parse_duties(const std::string& text)
 {
     const auto fields = split_whitespace(text);
@@ -366,6 +370,8 @@ const LibertyCell& find_cell(const LibertyFacts& facts, const std::string& name)
         if (cell.name == name) return cell;
     throw Error("library has no cell " + name);
 }
+
+}  // namespace
 
 int sta_design(const Args& args)
 {
@@ -475,29 +481,6 @@ int misses_command(const Args& args)
     for (const auto& problem : problems) std::cout << "misses: " << problem << "\n";
     std::cout << "misses: " << misses.size() << " arcs left out, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
     return problems.empty() ? 0 : 1;
-}
-
-}  // namespace
-
-int command_check(const std::vector<std::string>& words)
-{
-    if (words.size() < 2) throw Error("usage: omber check playback|device|sta|misses ...");
-    const std::vector<std::string> rest(words.begin() + 2, words.end());
-    const std::string what = words[0] + " " + words[1];
-    if (what == "playback deck") return playback_deck(Args(rest, {"lib", "library", "out"}, {}));
-    if (what == "playback compare") return playback_compare_command(Args(rest, {"lib", "run", "report"}, {}));
-    if (what == "device deck")
-        return device_deck(Args(rest, {"lib", "model", "w", "l", "polarity", "out"}, {}));
-    if (what == "device compare")
-        return device_compare_command(
-            Args(rest, {"lib", "cell", "state", "count", "polarity", "model", "w", "l", "run", "report"}, {"listed-miss"}));
-    if (what == "sta design") return sta_design(Args(rest, {"lib", "cell", "out-dir"}, {}));
-    if (what == "sta compare") return sta_compare_command(Args(rest, {"lib", "cell", "duties", "sta-log", "report"}, {}));
-    if (what == "capacitance compare")
-        return capacitance_command(Args(rest, {"lib", "cell", "netlist", "tox-n", "tox-p", "report"}, {}));
-    if (words[0] == "misses")
-        return misses_command(Args(std::vector<std::string>(words.begin() + 1, words.end()), {"pending"}, {}));
-    throw Error("unknown check " + what);
 }
 
 }  // namespace omber::check

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "common/args.hpp"
 #include "logic/function.hpp"
 
 namespace omber::check {
@@ -65,6 +66,14 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 std::vector<std::string> compare_misses(const std::vector<PendingRow>& pending,
                                         const std::vector<std::pair<std::string, std::string>>& misses);
 
-int command_check(const std::vector<std::string>& words);
+// Subcommands of omber check
+int playback_deck(const Args& args);
+int playback_compare_command(const Args& args);
+int device_deck(const Args& args);
+int device_compare_command(const Args& args);
+int sta_design(const Args& args);
+int sta_compare_command(const Args& args);
+int capacitance_command(const Args& args);
+int misses_command(const Args& args);
 
 }  // namespace omber::check

@@ -19,10 +19,10 @@ Args::Args(const std::vector<std::string>& words, const std::set<std::string>& o
         if (flags.count(name)) {
             flags_.insert(name);
         } else if (options.count(name)) {
-            if (i + 1 >= words.size()) throw Error("option --" + name + " needs a value");
-            if (!values_.emplace(name, words[++i]).second) throw Error("option --" + name + " given twice");
+            if (i + 1 >= words.size()) throw UsageError("option --" + name + " needs a value");
+            if (!values_.emplace(name, words[++i]).second) throw UsageError("option --" + name + " given twice");
         } else {
-            throw Error("unknown option --" + name);
+            throw UsageError("unknown option --" + name);
         }
     }
 }
@@ -30,7 +30,7 @@ Args::Args(const std::vector<std::string>& words, const std::set<std::string>& o
 std::string Args::get(const std::string& name) const
 {
     const auto found = values_.find(name);
-    if (found == values_.end()) throw Error("option --" + name + " is required");
+    if (found == values_.end()) throw UsageError("option --" + name + " is required");
     return found->second;
 }
 

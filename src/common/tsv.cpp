@@ -1,22 +1,19 @@
 // Tab-separated tables
 #include "common/tsv.hpp"
 
+#include <algorithm>
+
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
 
 namespace omber {
 
-size_t Tsv::column(const std::string& name) const
-{
-    for (size_t i = 0; i < header.size(); ++i)
-        if (header[i] == name) return i;
-    throw Error("table has no column '" + name + "'");
-}
-
 const std::string& Tsv::at(size_t row, const std::string& name) const
 {
-    return rows.at(row).at(column(name));
+    const auto found = std::find(header.begin(), header.end(), name);
+    if (found == header.end()) throw Error("table has no column '" + name + "'");
+    return rows.at(row).at(static_cast<size_t>(found - header.begin()));
 }
 
 double Tsv::number(size_t row, const std::string& name) const

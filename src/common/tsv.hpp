@@ -11,7 +11,6 @@ struct Tsv {
     std::vector<std::string> header;
     std::vector<std::vector<std::string>> rows;
 
-    size_t column(const std::string& name) const;
     const std::string& at(size_t row, const std::string& name) const;
     double number(size_t row, const std::string& name) const;
 };

@@ -137,4 +137,35 @@ const ShippedCorner& header_for(const std::vector<ShippedCorner>& shipped, const
     return *best;
 }
 
+const std::vector<std::string>& target_sections()
+{
+    static const std::vector<std::string> sections = {"tt", "ss"};
+    return sections;
+}
+
+const std::vector<double>& target_temperatures()
+{
+    static const std::vector<double> temperatures = {125, 150};
+    return temperatures;
+}
+
+std::vector<std::string> known_corners(const std::string& library_key)
+{
+    const auto shipped = read_shipped_corners(library_key);
+    std::vector<std::string> names;
+    for (const auto& corner : shipped) names.push_back(corner.name);
+    for (const auto& target : plan_targets(shipped, target_sections(), target_temperatures()))
+        names.push_back(target.name);
+    return names;
+}
+
+CornerName require_known_corner(const std::string& library_key, const std::string& name)
+{
+    const auto names = known_corners(library_key);
+    if (std::find(names.begin(), names.end(), name) == names.end())
+        throw Error("corner '" + name + "' is neither shipped nor a target of " + library_key +
+                    "; known corners: " + join(names, ", "));
+    return parse_corner_name(name);
+}
+
 }  // namespace omber

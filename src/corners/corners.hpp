@@ -48,6 +48,16 @@ std::vector<TargetCorner> plan_targets(const std::vector<ShippedCorner>& shipped
 const ShippedCorner& header_for(const std::vector<ShippedCorner>& shipped, const std::string& library,
                                 const CornerName& target);
 
+// Sections and temperatures of the target corners
+const std::vector<std::string>& target_sections();
+const std::vector<double>& target_temperatures();
+
+// Shipped and target corner names of one library, shipped first
+std::vector<std::string> known_corners(const std::string& library_key);
+
+// A corner that the library ships or targets; any other name is refused before a deck is written
+CornerName require_known_corner(const std::string& library_key, const std::string& name);
+
 // Above this temperature a corner extrapolates the device models
 constexpr double model_temperature_limit = 125.0;
 

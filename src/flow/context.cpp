@@ -26,7 +26,7 @@ CellContext load_cell(const std::string& library, const std::string& kind, const
     context.kind = kind;
     context.cell = full_cell_name(context.library, cell);
     context.corner = corner;
-    context.corner_name = parse_corner_name(corner);
+    context.corner_name = require_known_corner(library, corner);
 
     context.netlist_path = imported_netlist(library, kind, context.cell);
     if (!file_exists(context.netlist_path))

@@ -36,17 +36,17 @@ bool split_drive(const std::string& name, std::string& base, long& drive)
     return true;
 }
 
-std::set<std::string> netlist_cells(const LibraryInfo& library)
+}  // namespace
+
+std::set<std::string> netlist_cell_names(const std::string& netlist_text)
 {
     std::set<std::string> names;
-    for (const std::string& line : split_lines(read_file(library.netlist))) {
+    for (const std::string& line : split_lines(netlist_text)) {
         const auto fields = split_whitespace(line);
         if (fields.size() >= 2 && to_lower(fields[0]) == ".subckt") names.insert(fields[1]);
     }
     return names;
 }
-
-}  // namespace
 
 std::string choose_substitute(const std::string& wanted, const std::vector<std::string>& available)
 {
@@ -81,7 +81,7 @@ std::vector<TwinRow> confirm_twins(const std::vector<std::string>& twins, const 
             const auto names = liberty::list_cells(read_text_maybe_gz(corner.file));
             liberty_cells.emplace_back(names.begin(), names.end());
         }
-        const auto netlist = netlist_cells(library);
+        const auto netlist = netlist_cell_names(read_file(library.netlist));
 
         // Cells with a Liberty group in every shipped file and a netlist
         std::vector<std::string> complete;

@@ -1,6 +1,7 @@
 // Twin cells in both libraries
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -18,6 +19,9 @@ struct TwinRow {
 };
 
 const std::vector<std::string>& twin_cells();
+
+// Every subcircuit a netlist defines, with or without ports
+std::set<std::string> netlist_cell_names(const std::string& netlist_text);
 
 // Cell of the same function (name without its drive) and nearest drive; empty when there is none
 std::string choose_substitute(const std::string& wanted, const std::vector<std::string>& available);

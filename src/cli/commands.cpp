@@ -1,0 +1,394 @@
+// Command table and dispatch
+#include "cli/cli.hpp"
+
+#include <algorithm>
+#include <filesystem>
+#include <iostream>
+#include <set>
+
+#include "check/checks.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "common/tsv.hpp"
+#include "corners/corners.hpp"
+#include "corners/kits.hpp"
+#include "corners/report.hpp"
+#include "flow/characterise.hpp"
+#include "flow/context.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+#include "netlist/netlist.hpp"
+#include "run/cache.hpp"
+#include "run/parse.hpp"
+#include "twins/twins.hpp"
+
+namespace omber::cli {
+
+namespace {
+
+void write_out(const std::string& path, const std::string& text)
+{
+    write_file_atomic(path, text);
+    std::cerr << "omber: wrote " << path << "\n";
+}
+
+int corners(const Args& args)
+{
+    std::vector<ShippedCorner> shipped;
+    for (const auto& key : library_keys()) {
+        const auto corners = read_shipped_corners(key);
+        shipped.insert(shipped.end(), corners.begin(), corners.end());
+        std::cerr << "omber: read " << corners.size() << " shipped " << key << " corners\n";
+    }
+    const auto targets = plan_targets(shipped, target_sections(), target_temperatures());
+    write_out(args.get_or("out", "build/corners.tsv"), corners_tsv(shipped, targets));
+    if (!args.get_or("report", "").empty())
+        write_out(args.get("report"), corners_report(shipped, targets, "omber corners --report " + args.get("report")));
+    return exit_done;
+}
+
+int twins(const Args& args)
+{
+    const auto rows = confirm_twins(twin_cells(), library_keys());
+    write_out(args.get_or("out", "build/twins.tsv"), twins_tsv(rows));
+    if (!args.get_or("report", "").empty())
+        write_out(args.get("report"), twins_report(rows, "omber twins --report " + args.get("report")));
+    return exit_done;
+}
+
+int netlist_import(const Args& args)
+{
+    const LibraryInfo library = library_info(args.get("library"));
+    if (args.get("kind") != "plain") throw Error("netlist kind '" + args.get("kind") + "' is not built yet");
+    if (library.netlist_format != "spice") throw Error("library " + library.key + ": CDL import is not built yet");
+    std::vector<std::string> cells;
+    for (const auto& cell : args.list("cells")) cells.push_back(full_cell_name(library, cell));
+    const auto subckts = netlist::parse_spice(read_file(library.netlist), library.netlist, cells);
+    for (const auto& cell : cells)
+        write_out(args.get("out-dir") + "/" + cell + ".spice",
+                  netlist::write_subckt(subckts.at(cell), std::filesystem::path(library.netlist).filename().string()));
+    return exit_done;
+}
+
+flow::CellContext deck_context(const Args& args)
+{
+    return flow::load_cell(args.get("library"), args.get("kind"), args.get("cell"), args.get("corner"));
+}
+
+std::string deck_folder(const Args& args)
+{
+    const std::string dir = std::filesystem::path(args.get("out")).parent_path().string();
+    make_directories(dir);
+    return dir;
+}
+
+int deck_leakage(const Args& args)
+{
+    const auto context = deck_context(args);
+    const std::string dir = deck_folder(args);
+    write_out(args.get("out"), flow::leakage_deck_text(context, dir, args.numbers("temps")));
+    return exit_done;
+}
+
+int deck_timing(const Args& args)
+{
+    const auto context = deck_context(args);
+    const std::string out = args.get("out");
+    const std::string dir = deck_folder(args);
+    const size_t round = static_cast<size_t>(parse_integer(args.get("round"), "--round"));
+    std::vector<std::string> previous;
+    if (!args.get_or("previous", "").empty()) previous = args.list("previous");
+    const std::string text = flow::timing_deck_text(context, dir, round, previous);
+    std::filesystem::remove(out);
+    if (text.empty()) {
+        // Nothing to simulate: leave an empty result table in place of a run
+        write_out(dir + "/OMBER_TIM.tsv", "pin\tside\tslew\tload\tdelay_in_rise\tslew_in_rise\tdelay_in_fall\tslew_in_fall\tv_mid\tv_end\n");
+        write_out(dir + "/no_points", "round " + std::to_string(round) + " adds no point\n");
+        return exit_done;
+    }
+    std::filesystem::remove(dir + "/no_points");
+    write_out(out, text);
+    return exit_done;
+}
+
+int cache_fetch(const Args& args)
+{
+    const std::string dir = args.positional().front();
+    if (run::run_has_no_points(dir)) {
+        std::cerr << "omber: " << dir << " has no points to run\n";
+        return exit_nothing_to_run;
+    }
+    const std::string key = run::cache_key(dir + "/deck.sp");
+    if (run::fetch(dir, key)) {
+        write_file_atomic(dir + "/key", key + "\n");
+        std::cerr << "omber: " << dir << " log taken from cache " << key.substr(0, 12) << "\n";
+        return exit_done;
+    }
+    return exit_cache_miss;
+}
+
+int parse(const Args& args)
+{
+    const std::string dir = args.positional().front();
+    const std::string deck_path = dir + "/deck.sp";
+    const std::string log_path = dir + "/run.log";
+
+    // Drop old tables first, so a failed parse leaves nothing to read
+    for (const auto& file : std::filesystem::directory_iterator(dir))
+        if (file.path().extension() == ".tsv") std::filesystem::remove(file.path());
+
+    const long status = parse_integer(args.get_or("exit-status", "0"), "--exit-status");
+    if (!file_exists(log_path)) throw Error(log_path + " is missing");
+    const std::string deck = read_file(deck_path);
+    const auto tables = run::parse_log(run::read_expectations(deck), read_file(log_path), log_path);
+    if (status != 0) throw Error(dir + ": ngspice exited with status " + std::to_string(status));
+
+    for (const auto& [tag, table] : tables) write_out(dir + "/" + tag + ".tsv", format_tsv(table));
+    if (args.flag("store")) {
+        const std::string key = run::cache_key(deck_path);
+        run::store(key, dir, run::key_material(deck_path, run::ngspice_version(), run::ngspice_spinit()));
+        write_file_atomic(dir + "/key", key + "\n");
+        std::cerr << "omber: stored " << dir << " as " << key.substr(0, 12) << "\n";
+    }
+    return exit_done;
+}
+
+int liberty_cell(const Args& args)
+{
+    const auto context = flow::load_cell(args.get("library"), args.get("kind"), args.get("cell"), args.get("corner"));
+    const auto result = flow::build_cell(context, args.get("leakage"), args.list("timing"));
+    write_out(args.get("out"), liberty::write_cell(result.model, context.shipped));
+    Tsv misses;
+    misses.header = {"key", "error"};
+    for (const auto& miss : result.misses) {
+        misses.rows.push_back({miss.key, miss.error});
+        std::cerr << "omber: " << miss.key << " left out: " << miss.error << "\n";
+    }
+    write_out(args.get("misses"), format_tsv(misses, "Arcs left out of the Liberty, written by omber liberty cell"));
+    if (!args.get_or("report", "").empty()) {
+        const std::string title = "# " + context.cell + " at " + context.corner + "\n\n";
+        const std::string made = "Generated by `omber liberty cell` (make liberty) from the leakage run in " +
+                                 args.get("leakage") + " and the timing rounds in " + args.get("timing") +
+                                 " (hd, plain netlist).\n\n";
+        write_out(args.get("report"), title + made + result.report);
+    }
+    return exit_done;
+}
+
+int liberty_merge(const Args& args)
+{
+    const std::string library_key = args.get("library");
+    const LibraryInfo library = library_info(library_key);
+    const CornerName corner = require_known_corner(library_key, args.get("corner"));
+    const auto shipped = read_shipped_corners(library_key);
+    std::vector<std::string> cells;
+    for (const auto& path : args.positional()) cells.push_back(read_file(path));
+
+    liberty::HeaderSpec spec;
+    const ShippedCorner& header = header_for(shipped, library_key, corner);
+    spec.shipped = header.facts;
+    spec.corner = format_corner_name(corner);
+    spec.library_name = library.prefix + "__" + spec.corner;
+    spec.temperature = corner.temperature;
+    spec.voltage = corner.voltage;
+    spec.template_sizes = liberty::template_sizes_in(cells);
+    spec.comments = {
+        "Generated by omber liberty merge (make liberty) from omber's own ngspice runs on the kit's combined "
+        "device models; units, thresholds and slew derate are those of " +
+            std::filesystem::path(header.file).filename().string() + ".",
+        "Each leakage_power value is the sum of the VPWR and VPB parts, written under related_pg_pin VPWR.",
+    };
+    if (corner.temperature > model_temperature_limit) spec.comments.push_back(extrapolation_note());
+    const std::string text = liberty::merge(spec, cells);
+    liberty::parse_library(text, args.get("out"));
+    write_out(args.get("out"), text);
+    return exit_done;
+}
+
+Option required(const std::string& name, const std::string& value)
+{
+    return {name, value, true};
+}
+
+Option optional(const std::string& name, const std::string& value)
+{
+    return {name, value, false};
+}
+
+Option flag(const std::string& name)
+{
+    return {name, "", false};
+}
+
+std::vector<Command> build_commands()
+{
+    return {
+        {{"corners"}, {optional("out", "build/corners.tsv"), optional("report", "reports/corners.md")}, "",
+         "Read the header of every shipped hd and hdll Liberty file and plan the target corners.", corners},
+        {{"twins"}, {optional("out", "build/twins.tsv"), optional("report", "reports/twins.md")}, "",
+         "Confirm that each twin has a Liberty cell, a netlist and, in hd, a layout.", twins},
+        {{"netlist"},
+         {required("library", "hd"), required("kind", "plain"), required("cells", "a21oi_2,..."), required("out-dir", "DIR")},
+         "", "Import cell subcircuits from the kit's netlist.", netlist_import},
+        {{"deck", "leakage"},
+         {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
+          required("corner", "tt_150C_1v80"), required("temps", "125,150"), required("out", "DIR/deck.sp")},
+         "", "Write the leakage deck of one cell, section and supply.", deck_leakage},
+        {{"deck", "timing"},
+         {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
+          required("corner", "tt_150C_1v80"), required("round", "N"), optional("previous", "DIR,..."),
+          required("out", "DIR/deck.sp")},
+         "", "Write the timing deck of one refinement round, or a no_points marker.", deck_timing},
+        {{"cache", "fetch"}, {}, "RUN_DIR", "Take a run's log from the result cache.", cache_fetch},
+        {{"parse"}, {optional("exit-status", "N"), flag("store")}, "RUN_DIR",
+         "Parse a run's log into result tables, and store the log in the cache with --store.", parse},
+        {{"liberty", "cell"},
+         {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
+          required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("timing", "DIR,..."),
+          required("out", "FILE"), required("misses", "FILE"), optional("report", "FILE")},
+         "", "Write the Liberty cell group of one cell and corner.", liberty_cell},
+        {{"liberty", "merge"}, {required("library", "hd"), required("corner", "tt_150C_1v80"), required("out", "FILE")},
+         "CELL_FILE...", "Join a corner's header with its cell groups.", liberty_merge},
+        {{"check", "playback", "deck"}, {required("lib", "FILE"), required("library", "hd"), required("out", "DIR/deck.sp")},
+         "", "Write the deck that plays every leakage state of a library back.", check::playback_deck},
+        {{"check", "playback", "compare"}, {required("lib", "FILE"), required("run", "DIR"), optional("report", "FILE")},
+         "", "Compare the played-back leakage with the library.", check::playback_compare_command},
+        {{"check", "device", "deck"},
+         {required("lib", "FILE"), required("model", "NAME"), required("w", "UM"), required("l", "UM"),
+          required("polarity", "n|p"), required("out", "DIR/deck.sp")},
+         "", "Write the single-device deck of the hand calculation.", check::device_deck},
+        {{"check", "device", "compare"},
+         {required("lib", "FILE"), required("cell", "NAME"), required("state", "WHEN"), required("count", "N"),
+          required("polarity", "n|p"), required("model", "NAME"), required("w", "UM"), required("l", "UM"),
+          required("run", "DIR"), optional("report", "FILE"), flag("listed-miss")},
+         "", "Compare one state's leakage with a count of single devices.", check::device_compare_command},
+        {{"check", "sta", "design"}, {required("lib", "FILE"), required("cell", "NAME"), required("out-dir", "DIR")},
+         "", "Write the one-instance design of the OpenSTA leakage check.", check::sta_design},
+        {{"check", "sta", "compare"},
+         {required("lib", "FILE"), required("cell", "NAME"), required("duties", "\"A1 0.2 ...\""),
+          required("sta-log", "FILE"), optional("report", "FILE")},
+         "", "Compare OpenSTA's report_power with the state-weighted sum.", check::sta_compare_command},
+        {{"check", "capacitance", "compare"},
+         {required("lib", "FILE"), required("cell", "NAME"), required("netlist", "FILE"), required("tox-n", "M"),
+          required("tox-p", "M"), optional("report", "FILE")},
+         "", "Compare pin capacitance with the gate-oxide estimate.", check::capacitance_command},
+        {{"check", "misses"}, {required("pending", "signoff/pending")}, "MISSES_FILE...",
+         "Check that every arc left out stands in the pending list.", check::misses_command},
+    };
+}
+
+bool starts_with_words(const std::vector<std::string>& words, const std::vector<std::string>& prefix)
+{
+    return words.size() >= prefix.size() && std::equal(prefix.begin(), prefix.end(), words.begin());
+}
+
+// Commands that continue the longest known start of the words, for the message about an incomplete command
+std::vector<std::string> continuations(const std::vector<std::string>& words, std::string& start)
+{
+    std::vector<std::string> lines;
+    for (size_t length = words.size(); length > 0; --length) {
+        const std::vector<std::string> prefix(words.begin(), words.begin() + static_cast<long>(length));
+        for (const auto& command : commands())
+            if (starts_with_words(command.words, prefix)) lines.push_back(join(command.words, " "));
+        if (!lines.empty()) {
+            start = join(prefix, " ");
+            break;
+        }
+    }
+    return lines;
+}
+
+void check_positionals(const Command& command, const Args& args)
+{
+    const size_t count = args.positional().size();
+    if (command.positional.empty() && count > 0)
+        throw UsageError("unexpected argument '" + args.positional().front() + "'");
+    if (command.positional.empty()) return;
+    const bool many = ends_with(command.positional, "...");
+    if (count == 0) throw UsageError("missing " + command.positional);
+    if (!many && count > 1) throw UsageError("one " + command.positional + " only");
+}
+
+}  // namespace
+
+const std::vector<Command>& commands()
+{
+    static const std::vector<Command> table = build_commands();
+    return table;
+}
+
+std::string usage_line(const Command& command)
+{
+    std::string line = "omber " + join(command.words, " ");
+    for (const auto& option : command.options) {
+        const std::string text = "--" + option.name + (option.value.empty() ? "" : " " + option.value);
+        line += " " + (option.required ? text : "[" + text + "]");
+    }
+    if (!command.positional.empty()) line += " " + command.positional;
+    return line;
+}
+
+std::string usage()
+{
+    std::string text = "usage: omber COMMAND [OPTIONS]\n       omber COMMAND --help\n\n";
+    for (const auto& command : commands()) text += "  " + usage_line(command) + "\n      " + command.summary + "\n";
+    text += "\nexit status:\n"
+            "  0  done\n"
+            "  1  failed: bad input, a failed run or a failed check\n"
+            "  2  usage error: an unknown command or option, or a missing one\n"
+            "  3  cache fetch only: the cache holds no log for the deck\n"
+            "  4  cache fetch only: the run folder has nothing to run\n";
+    return text;
+}
+
+Args parse_arguments(const Command& command, const std::vector<std::string>& rest)
+{
+    std::set<std::string> options, flags;
+    for (const auto& option : command.options) (option.value.empty() ? flags : options).insert(option.name);
+    const Args args(rest, options, flags);
+    for (const auto& option : command.options)
+        if (option.required && args.get_or(option.name, "").empty())
+            throw UsageError("option --" + option.name + " is required");
+    check_positionals(command, args);
+    return args;
+}
+
+int run(const std::vector<std::string>& words, std::ostream& out, std::ostream& err)
+{
+    const Command* match = nullptr;
+    try {
+        if (words.empty()) throw UsageError("no command given");
+        if (words.size() == 1 && (words[0] == "help" || words[0] == "--help" || words[0] == "-h")) {
+            out << usage();
+            return exit_done;
+        }
+        for (const auto& command : commands())
+            if (starts_with_words(words, command.words) && (!match || command.words.size() > match->words.size()))
+                match = &command;
+        if (!match) {
+            std::string start;
+            const auto known = continuations(words, start);
+            if (known.empty()) throw UsageError("unknown command '" + words[0] + "'");
+            throw UsageError("'" + start + "' needs one of: " + join(known, "; "));
+        }
+        const std::vector<std::string> rest(words.begin() + static_cast<long>(match->words.size()), words.end());
+        if (std::find(rest.begin(), rest.end(), "--help") != rest.end()) {
+            out << "usage: " << usage_line(*match) << "\n" << match->summary << "\n";
+            return exit_done;
+        }
+        return match->run(parse_arguments(*match, rest));
+    } catch (const UsageError& error) {
+        err << "omber: usage error: " << error.what() << "\n";
+        if (match)
+            err << "usage: " << usage_line(*match) << "\n";
+        else
+            err << usage();
+        return exit_usage;
+    } catch (const std::exception& error) {
+        err << "omber: error: " << error.what() << "\n";
+        return exit_failed;
+    }
+}
+
+}  // namespace omber::cli

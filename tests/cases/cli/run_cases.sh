@@ -1,0 +1,52 @@
+#!/usr/bin/env bash
+# Command-line cases of the built omber and of make
+
+set -u
+
+cd "$(dirname "$0")/../../.."
+omber=${OMBER:-build/bin/omber}
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failures=0
+
+# Compare one exit status with the expected one
+expect_status() {
+  local name=$1 expected=$2 actual=$3
+  if [ "$actual" -eq "$expected" ]; then
+    echo "PASS $name: exit $actual"
+  else
+    echo "FAIL $name: exit $actual, expected $expected"
+    failures=$((failures + 1))
+  fi
+}
+
+# Usage errors and help
+"$omber" > /dev/null 2>&1
+expect_status "omber with no command" 2 $?
+"$omber" nokit > /dev/null 2>&1
+expect_status "omber with an unknown command" 2 $?
+"$omber" parse --help > /dev/null 2>&1
+expect_status "omber parse --help" 0 $?
+
+# Snapshot the cache, then ask make for a corner with a made-up supply
+list_cache() { find build/cache -maxdepth 2 2>/dev/null | sort | sha256sum; }
+before=$(list_cache)
+make --no-print-directory CORNER=tt_150C_9v99 liberty > "$scratch/make.out" 2>&1
+expect_status "make CORNER=tt_150C_9v99" 2 $?
+if grep -q "known corners: .*tt_150C_1v80" "$scratch/make.out"; then
+  echo "PASS make CORNER=tt_150C_9v99 names the known corners"
+else
+  echo "FAIL make CORNER=tt_150C_9v99 does not name the known corners"
+  cat "$scratch/make.out"
+  failures=$((failures + 1))
+fi
+if [ "$(list_cache)" = "$before" ] && ! ls -d build/runs/*/*/*/tt_9v99 > /dev/null 2>&1; then
+  echo "PASS make CORNER=tt_150C_9v99 leaves the cache and the run folders alone"
+else
+  echo "FAIL make CORNER=tt_150C_9v99 changed the cache or made a run folder"
+  failures=$((failures + 1))
+fi
+rm -f build/settings/*_tt_150C_9v99
+
+echo "cli cases: $failures failed"
+[ "$failures" -eq 0 ]

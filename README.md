@@ -10,8 +10,9 @@ Everything else of the specification stands in `signoff/pending`.
 
 ## Quick start
 
-On a fresh machine of the chip kind, run the main job, which characterises the default corner and
-writes its Liberty:
+On a fresh machine of the chip kind, run the main job, which characterises the default corner
+(hd, tt_150C_1v80, a21oi_2) and writes its Liberty to
+`build/lib/hd/omber_sky130_fd_sc_hd__tt_150C_1v80.lib`:
 
     make
 
@@ -19,21 +20,34 @@ Run the unit tests, the characterisation, the project's own checks and the sign-
 
     make test
 
-Both commands install what they need first (`scripts/setup`, which uses apt) and need `PDK_ROOT`
-(default /opt/pdk). CI runs `bash .ci/run`, which calls `make test`.
+Both commands first run `scripts/setup`, which installs the Debian packages that building `omber`
+needs and then checks that the tools which come with the machine are on PATH and that the kit lies
+under `PDK_ROOT` (default /opt/pdk). The program itself is built to `build/bin/omber`. CI runs
+`bash .ci/run`, which calls `make test`.
+
+Note that `make` and `make test` rewrite the committed reports (`reports/corners.md`,
+`reports/twins.md`, `reports/hd/a21oi_2.md`, and with `make test` also
+`reports/hd/checks_tt_150C_1v80.md`). On an unchanged checkout they come out equal to the committed
+files, so `git status` shows any change that a rerun made.
+
+RUN_TIMES_PLACEHOLDER
 
 ## Tools
 
-| tool | used for |
-|---|---|
-| ngspice 45 | every simulation, one thread a run (`set num_threads=1`) |
-| OpenSTA (`sta`) | the leakage check on `report_power` |
-| `signoff` | the project's sign-off, `signoff run signoff/hd.toml` |
-| cmake, g++, Catch2, OpenSSL, zlib | building `omber` and its unit tests |
+| tool | comes from | used for |
+|---|---|---|
+| ngspice 45 | the machine | every simulation, one thread a run (`set num_threads=1`) |
+| OpenSTA (`sta`) | the machine | the leakage check on `report_power` |
+| `signoff` | the machine | the project's sign-off, `signoff run signoff/hd.toml` |
+| Yosys (`yosys`) | the machine | the mapping check of the written Liberty (not built yet, see `signoff/pending`) |
+| Magic (`magic`) | the machine | C-only extraction of the hd layouts (not built yet, see `signoff/pending`) |
+| sky130A kit | the machine, under `PDK_ROOT` | device models, cell netlists, layouts and the shipped Liberty files |
+| cmake, g++, make, Catch2, OpenSSL, zlib | `scripts/setup` (apt) | building `omber` and its unit tests |
 
-`signoff` is a tool the project needs and does not contain. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed is on the pending list, which
-`make test` prints at the end.
+`scripts/setup` stops with a message when a tool that comes with the machine is missing, because
+it cannot install those. `signoff` is a tool the project needs and does not contain. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed is on the
+pending list, which `make test` prints at the end.
 
 ## Flow
 
@@ -52,8 +66,25 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, `reports/LIB/CELL.md` |
 | checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md` |
 
-The make variables are `LIBRARY` (hd), `CORNER` (tt_150C_1v80), `CELLS` (a21oi_2), `TEMPS` (the
-leakage temperatures, 125,150) and `ROUNDS` (timing refinement rounds, 3).
+The make variables are:
+
+| variable | default | meaning |
+|---|---|---|
+| `LIBRARY` | hd | the cell library |
+| `KIND` | plain | the netlist kind; plain is the kit's own SPICE file as it is |
+| `CORNER` | tt_150C_1v80 | the corner; it must be a shipped or a target corner of the library (`reports/corners.md`) |
+| `CELLS` | a21oi_2 | the cells, separated by spaces |
+| `TEMPS` | 125,150 | the leakage temperatures |
+| `ROUNDS` | 3 | timing refinement rounds |
+| `JOBS` | the number of cores | how many runs make starts at once (`make -j`) |
+
+A corner that is neither shipped nor a target is refused before any deck is written, with a message
+that lists the known corners, so the result cache never holds a run of it.
+
+`omber --help` lists every subcommand with its options and the exit statuses, and
+`omber SUBCOMMAND --help` prints the options of one subcommand. omber exits 0 when done, 1 on a
+failure (bad input, a failed run or check), 2 on a usage error, and `omber cache fetch` alone uses 3
+for a cache miss and 4 for a run folder that has nothing to run.
 
 `make sample` copies the built Liberty to `liberty/`, where the committed sample lies; the sign-off
 checks that the two agree.
