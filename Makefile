@@ -13,6 +13,10 @@ TEMPS ?= 125,150
 ROUNDS ?= 3
 JOBS ?= $(shell nproc)
 
+# The six twins, compared with the kit; the slowest decks first, because make starts them in this order
+TWINS := dfrtp_4 einvp_8 nand4_4 mux2i_1 a21oi_2 xnor2_1
+FAMILIES := leakage_corner combined
+
 OMBER := build/bin/omber
 CMAKE_DIR := build/cmake
 PREFIX := sky130_fd_sc_$(LIBRARY)
@@ -23,6 +27,7 @@ LIB_FILE := build/lib/$(LIBRARY)/omber_$(PREFIX)__$(CORNER).lib
 SAMPLE_FILE := liberty/$(LIBRARY)/omber_$(PREFIX)__$(CORNER).lib
 CELL_DIR := build/lib/$(LIBRARY)/cells/$(CORNER)
 CHECKS := build/checks/$(LIBRARY)/$(CORNER)
+CHECK_LIB := $(CHECKS)/omber_$(PREFIX)__$(CORNER).lib
 TEMPLATES := $(wildcard templates/*.sp)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 ROUND_LIST := $(shell seq 0 $$(($(ROUNDS) - 1)))
@@ -34,7 +39,8 @@ empty :=
 space := $(empty) $(empty)
 join_commas = $(subst $(space),$(comma),$(strip $(1)))
 
-.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta check-capacitance check-misses signoff pending clean FORCE
+.PHONY: all setup liberty sample reports test unit checks check-playback check-device check-sta check-capacitance \
+    check-misses check-kit signoff pending clean FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -58,9 +64,19 @@ unit: $(OMBER)
 	bash tests/cases/sta/run_cases.sh
 	bash tests/cases/cli/run_cases.sh
 
-# Corners, twins and netlists
-build/corners.tsv reports/corners.md &: $(OMBER)
-	$(OMBER) corners --out build/corners.tsv --report reports/corners.md
+# Corners, twins and netlists. The corner lists come from the shipped headers, so the goals that only set
+# up or clean read them in the sub-make that does the work
+build/corners.tsv build/corners.mk reports/corners.md &: $(OMBER)
+	$(OMBER) corners --out build/corners.tsv --report reports/corners.md --make build/corners.mk
+
+ifneq ($(filter-out all setup test clean,$(or $(MAKECMDGOALS),all)),)
+include build/corners.mk
+endif
+
+# The shipped corner whose kit comparison decides whether this corner carries leakage
+NEAREST := $(or $(NEAREST_$(LIBRARY)_$(CORNER)),$(CORNER))
+NEAREST_SECTION := $(word 1,$(subst _, ,$(NEAREST)))
+KIT_SECTIONS := $(sort $(foreach corner,$(SHIPPED_$(LIBRARY)),$(word 1,$(subst _, ,$(corner)))))
 
 build/twins.tsv reports/twins.md &: $(OMBER)
 	$(OMBER) twins --out build/twins.tsv --report reports/twins.md
@@ -68,12 +84,28 @@ build/twins.tsv reports/twins.md &: $(OMBER)
 build/netlist/$(LIBRARY)/$(KIND)/%.spice: $(OMBER)
 	$(OMBER) netlist --library $(LIBRARY) --kind $(KIND) --cells $* --out-dir $(@D)
 
-# Leakage, one script per cell, section and supply
-$(RUNS)/%/$(SECTION)_$(SUPPLY)/leakage/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER)
-	$(OMBER) deck leakage --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --temps $(TEMPS) \
-	    --out $(@D)/deck.sp
-	scripts/run-deck $(@D)
-	touch $@
+# Leakage at the corner's section and supply, one script per cell and model family
+define leakage_run
+$(RUNS)/%/$(SECTION)_$(SUPPLY)/$(1)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER)
+	$(OMBER) deck leakage --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(CORNER) --models $(1) \
+	    --temps $(TEMPS) --out $$(@D)/deck.sp
+	scripts/run-deck $$(@D)
+	touch $$@
+endef
+$(foreach family,$(FAMILIES),$(eval $(call leakage_run,$(family))))
+
+# Leakage at every shipped corner of a section, for the kit comparison, one script per cell and model family
+define kit_run
+$(RUNS)/%/kit/$(1)/$(2)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER)
+	$(OMBER) deck kit --library $(LIBRARY) --kind $(KIND) --cell $$* --section $(1) --models $(2) \
+	    --out $$(@D)/deck.sp
+	scripts/run-deck $$(@D)
+	touch $$@
+endef
+$(foreach section,$(KIT_SECTIONS),$(foreach family,$(FAMILIES),$(eval $(call kit_run,$(section),$(family)))))
+
+KIT_RUNS := $(foreach cell,$(TWINS),$(foreach section,$(KIT_SECTIONS),$(foreach family,$(FAMILIES),\
+    $(RUNS)/$(PREFIX)__$(cell)/kit/$(section)/$(family)/done)))
 
 # Timing, one script per cell, corner and refinement round
 define timing_round
@@ -95,58 +127,74 @@ $(SETTINGS): FORCE
 
 FORCE:
 
-# Liberty, one file per cell, merged per corner
-$(CELL_DIR)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/leakage/done \
+# Liberty, one file per cell for the product library and one for the check copy, merged per corner
+CELL_LEAKAGE = $(RUNS)/$(PREFIX)__$(1)/$(SECTION)_$(SUPPLY)
+$(CELL_DIR)/$(PREFIX)__%.lib $(CELL_DIR)/check/$(PREFIX)__%.lib: \
+    $(foreach family,$(FAMILIES),$(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/$(family)/done) \
+    $(RUNS)/$(PREFIX)__%/kit/$(NEAREST_SECTION)/leakage_corner/done \
     $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(CORNER)/timing$(r)/done) $(SETTINGS)
 	$(OMBER) liberty cell --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
-	    --leakage $(RUNS)/$(PREFIX)__$*/$(SECTION)_$(SUPPLY)/leakage \
+	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined $(call CELL_LEAKAGE,$*)/combined \
+	    --gate-run $(RUNS)/$(PREFIX)__$*/kit/$(NEAREST_SECTION)/leakage_corner --gate-corner $(NEAREST) \
 	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$*/$(CORNER)/timing$(r))) \
-	    --out $@ --misses $(basename $@).misses --report reports/$(LIBRARY)/$*.md
+	    --out $(CELL_DIR)/$(PREFIX)__$*.lib --check-out $(CELL_DIR)/check/$(PREFIX)__$*.lib \
+	    --misses $(CELL_DIR)/$(PREFIX)__$*.misses --report reports/$(LIBRARY)/$*.md
 
 CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/$(PREFIX)__$(cell).lib)
+CHECK_CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/check/$(PREFIX)__$(cell).lib)
 
 $(LIB_FILE): $(CELL_FILES) $(OMBER) $(SETTINGS)
 	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --out $@ $(CELL_FILES)
 
-liberty: $(LIB_FILE)
+$(CHECK_LIB): $(CHECK_CELL_FILES) $(OMBER) $(SETTINGS)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --check-copy --out $@ $(CHECK_CELL_FILES)
+
+liberty: $(LIB_FILE) $(CHECK_LIB)
 
 sample: $(LIB_FILE)
 	install -D -m 644 $(LIB_FILE) $(SAMPLE_FILE)
 
-reports: reports/corners.md reports/twins.md
+# Leakage reports of the twins whose timing is not characterised yet
+LEAKAGE_ONLY := $(filter-out $(CELLS),$(TWINS))
+reports/$(LIBRARY)/%.md: $(foreach family,$(FAMILIES),$(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/$(family)/done) \
+    $(OMBER) $(SETTINGS)
+	$(OMBER) report leakage --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
+	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined $(call CELL_LEAKAGE,$*)/combined --report $@
 
-# Own checks of the written Liberty
-$(CHECKS)/playback/done: $(LIB_FILE) templates/playback.sp
-	$(OMBER) check playback deck --lib $(LIB_FILE) --library $(LIBRARY) --out $(@D)/deck.sp
+reports: reports/corners.md reports/twins.md $(foreach cell,$(LEAKAGE_ONLY),reports/$(LIBRARY)/$(cell).md)
+
+# Own checks, on the check copy that holds every characterised leakage group
+$(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp
+	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
 check-playback: $(CHECKS)/playback/done
-	$(OMBER) check playback compare --lib $(LIB_FILE) --run $(CHECKS)/playback --report $(CHECKS)/playback.md
+	$(OMBER) check playback compare --lib $(CHECK_LIB) --run $(CHECKS)/playback --report $(CHECKS)/playback.md
 
 # State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups, with the full supply across them
 HAND_CELL := $(PREFIX)__a21oi_2
 HAND_ARGS := --model sky130_fd_pr__pfet_01v8_hvt --w 1 --l 0.15 --polarity p
 
-$(CHECKS)/device/done: $(LIB_FILE) templates/device.sp
-	$(OMBER) check device deck --lib $(LIB_FILE) $(HAND_ARGS) --out $(@D)/deck.sp
+$(CHECKS)/device/done: $(CHECK_LIB) templates/device.sp
+	$(OMBER) check device deck --lib $(CHECK_LIB) $(HAND_ARGS) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
 check-device: $(CHECKS)/device/done
-	$(OMBER) check device compare --lib $(LIB_FILE) --cell $(HAND_CELL) --state '!A1&!A2&B1' --count 2 \
+	$(OMBER) check device compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --state '!A1&!A2&B1' --count 2 \
 	    $(HAND_ARGS) --run $(CHECKS)/device --report $(CHECKS)/device.md
-	$(OMBER) check device compare --lib $(LIB_FILE) --cell $(HAND_CELL) --state 'A1&A2&!B1' --count 4 \
+	$(OMBER) check device compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --state 'A1&A2&!B1' --count 4 \
 	    $(HAND_ARGS) --run $(CHECKS)/device --report $(CHECKS)/device_listed_miss.md --listed-miss
 
 STA_DUTIES := A1 0.2 A2 0.5 B1 0.7
 
-check-sta: $(LIB_FILE)
-	$(OMBER) check sta design --lib $(LIB_FILE) --cell $(HAND_CELL) --out-dir $(CHECKS)/sta
-	OMBER_LIB=$(LIB_FILE) OMBER_VERILOG=$(CHECKS)/sta/top.v OMBER_TOP=top OMBER_DUTIES="$(STA_DUTIES)" \
+check-sta: $(CHECK_LIB)
+	$(OMBER) check sta design --lib $(CHECK_LIB) --cell $(HAND_CELL) --out-dir $(CHECKS)/sta
+	OMBER_LIB=$(CHECK_LIB) OMBER_VERILOG=$(CHECKS)/sta/top.v OMBER_TOP=top OMBER_DUTIES="$(STA_DUTIES)" \
 	    sta -no_init -no_splash -exit sta/leakage_power.tcl > $(CHECKS)/sta/sta.log 2>&1 || \
 	    { cat $(CHECKS)/sta/sta.log; exit 1; }
-	$(OMBER) check sta compare --lib $(LIB_FILE) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
+	$(OMBER) check sta compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
 	    --sta-log $(CHECKS)/sta/sta.log --report $(CHECKS)/sta.md
 
 # The toxe of the kit's nshort and phighvt model cards, for the oxide estimate of pin capacitance
@@ -162,7 +210,13 @@ check-capacitance: $(LIB_FILE)
 check-misses: $(LIB_FILE)
 	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
 
-checks: check-playback check-device check-sta check-capacitance check-misses
+# Every state of every twin at every shipped corner against the kit's tables
+check-kit: $(KIT_RUNS) $(LIB_FILE)
+	$(OMBER) check kit --library $(LIBRARY) --kind $(KIND) --cells $(call join_commas,$(TWINS)) --runs $(RUNS) \
+	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/$(KIND)/kit \
+	    --pending signoff/pending --lib $(LIB_FILE)
+
+checks: check-playback check-device check-sta check-capacitance check-misses check-kit
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
 	    $(CHECKS)/capacitance.md \
 	    > reports/$(LIBRARY)/checks_$(CORNER).md
@@ -179,7 +233,7 @@ pending:
 test: setup
 	$(MAKE) unit
 	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) checks
+	$(MAKE) -j $(JOBS) checks
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

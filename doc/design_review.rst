@@ -331,3 +331,153 @@ and worked each case with a short probe. Each finding is entered here with what 
      - Mapping waits for a second combinational cell, or uses the kit library with the
        characterised cells put in.
      - Not built yet: ``spec:check:yosys_mapping``.
+
+Second round: the leakage model source
+--------------------------------------
+
+The first landing wrote leakage from the combined library, which missed the kit's tables by 97%.
+A probe study and a second reviewer changed the plan (M1 to M6, V1 to V5). The kit comparison of
+the plain netlists, the leakage corners and the states of all six hd twins are built now; the rows
+of the other findings point at the pending rows that hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The kit's leakage tables follow the kit's leakage model corners, not the combined library
+       (a21oi_2 !A1&!A2&B1 at tt_100C_1v80: kit 1.073 nW, combined 0.026 nW).
+     - serious
+     - Written leakage, playback, the hand calculation and the kit comparison load ``tt_leak`` at tt
+       and ``leak`` at ss and ff, by absolute path after ``.param mc_mm_switch=0 mc_pr_switch=0``; the
+       combined library is printed beside them. Timing stays on the combined library.
+     - ``make check-kit`` and ``reports/hd/kit_leakage.md`` (both families at all 16 shipped hd
+       corners); unit test "the leakage corner follows the section, and nokit has none".
+   * - M2
+     - Plain netlists have no junction areas, so cold low-leakage states come out 2 to 19 times high.
+     - serious
+     - The hd product library moves to Magic extractions.
+     - Not built yet: ``spec:netlist:extracted``.
+   * - M3
+     - ``.nodeset`` alone loses the dfrtp_4 latch state under dynamic gmin stepping.
+     - serious
+     - A state walk (one transient at each temperature that clears or loads the flip-flop into each
+       state in turn) gives every internal net a ``.nodeset`` value per state, and the latch storage
+       node that holds the state (a_761_289# with CLK high, a_1108_47# with CLK low) is tied to a
+       source at the stored level, whose power is added to the state. Q is read back in every state.
+     - Unit tests "a flip-flop state whose Q reads back flipped fails, a floating output is not
+       judged" and "the state walk clears or loads the flip-flop, then sets the clock and D"; every
+       dfrtp_4 kit run at the 16 shipped corners on both families reads Q back.
+   * - M4
+     - Including the dedicated special_nfet_01v8 files after a leakage corner is a fatal
+       redefinition.
+     - serious
+     - The decks include the corner file alone and use its own wrapper of nfet_01v8.
+     - The dfrtp_4 runs on ``tt_leak`` and ``leak``, where any ngspice error fails the parse.
+   * - M5
+     - The hdll CDL's sa, sb and sd raise a21oi_2 leakage by 584% at tt_025C_1v80.
+     - serious
+     - The CDL import is to drop them.
+     - Not built yet: ``spec:library:hdll``.
+   * - M6
+     - hdll ss_n40C_1v44 has no leakage groups for these cells.
+     - minor
+     - The kit comparison reports a cell without groups as not compared; it compares nothing there.
+     - Unit test "kit leakage groups read in watts, and a garbled value fails" (a cell without groups
+       reads as empty); the hdll report waits for ``spec:library:hdll``.
+   * - V1
+     - The leakage corners' micro-binned cards fail under CD offsets.
+     - serious
+     - The CD grid and its Monte Carlo run on the combined library only.
+     - Not built yet: ``spec:model:cd_grid``.
+   * - V2
+     - The kit gate can leave the CI library with no leakage groups, so playback and the faults have
+       nothing to check.
+     - serious
+     - ``make liberty`` writes every characterised group into a check copy under ``build/checks/``,
+       which playback, the single-device check and the STA leakage check read; the product library
+       leaves out the groups of a cell that misses at its nearest shipped corner.
+     - Unit test "the gate: a cell just past the bound loses its leakage in the product library, not
+       in the check copy"; ``make check-kit --lib`` fails when a written cell carries leakage it may not.
+   * - V3
+     - Playback of an extracted library on the plain netlist fails a correct library.
+     - serious
+     - Each library is to be played back on its own kind of netlist.
+     - Not built yet: ``spec:netlist:extracted``.
+   * - V4
+     - The einvp_8 length fault picked by instance name lands on an A finger in the extraction.
+     - serious
+     - The device is to be chosen by its connections.
+     - Not built yet: ``spec:fault:einvp_8_te_length``.
+   * - V5
+     - The CI budget does not hold on the leakage corners' full bin files.
+     - serious
+     - Each kit script loads its models once and runs every shipped corner of one section; the
+       measured times are in ``reports/ci_budget.md``.
+     - ``reports/ci_budget.md``.
+
+Findings while building the leakage corners
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - A corner name with a made-up supply was accepted: ``make CORNER=tt_150C_9v99`` stored a
+       9.99 V leakage run in the cache and ran timing for 527 s before a parse failed it.
+     - serious
+     - Every subcommand that takes a corner refuses a name that is neither shipped nor a target of
+       the library, naming the known corners, before any deck is written.
+     - Unit tests "a corner that is neither shipped nor a target is refused, naming the known ones"
+       and "a deck for an unknown corner fails before any file is written";
+       ``tests/cases/cli/run_cases.sh`` (make leaves the cache alone).
+   * - L2
+     - The VPB part of some a21oi_2 states printed as -4e-07 nW.
+     - minor
+     - A probe found every such value an exact multiple of 2^-57 A: rounding of the 50 ohm body
+       resistors' currents, unmoved by abstol and reltol. The report prints the part in fW and says so.
+     - ``reports/hd/a21oi_2.md``.
+   * - L3
+     - ngspice's ``.if`` in a deck that loads the combined library leaves its capacitor and resistor
+       parameters undefined, which is fatal (dfrtp_4 at tt, ss and ff).
+     - serious
+     - The two hold sources stay in the circuit, each tied to its storage node through a resistor
+       that a state sets to 1 mohm or 1e18 ohm.
+     - The dfrtp_4 runs on the combined library.
+   * - L4
+     - At reltol 1e-6, states of stacked cells at -40 C fell to ngspice's transient fallback, whose
+       "successful" answer is a point of its ramp (nand4_4 !A&!B&!C&!D on the combined ff section at
+       1.65 V: 1.6e-7 A, where the operating point is 5.5e-14 A).
+     - serious
+     - KLU at abstol 1e-17 A and reltol 1e-4, and a row counts as an operating point only where every
+       source's current balances within 1% or 2 fA and no input draws current. A kit-comparison row
+       that is no operating point is reported as unsolved and the cell does not pass; a written
+       Liberty needs every state solved.
+     - Unit test "a row is an operating point only where its currents balance and no input draws
+       current"; the unsolved columns of ``reports/hd/kit_leakage.md``.
+   * - L5
+     - The combined library's ss and ff sections make BSIM4 warn "Eta0 is negative" for one nfet card
+       at every instance it checks, and the parser failed every such run.
+     - minor
+     - That one warning is accepted, counted per run and printed in the kit report; every other
+       warning still fails the run.
+     - Unit test "the one accepted model warning is counted, any other warning still fails".
+   * - L6
+     - gmin adds its own current to cold states: nand4_4 !A&!B&!C&!D on the combined ff section at
+       -40 C, 1.65 V gave 5.47e-14 A at gmin 1e-15 S and 4.82e-14 A at 1e-17 S.
+     - serious
+     - Each state runs again at gmin 1e-16 S, and a state that moves by more than 1% is flagged in
+       the reports. The written figures keep gmin 1e-15 S, which signoff also uses.
+     - Unit test "leakage deck loads the mismatch section, runs the nominal device and destroys every
+       result"; the gmin columns of the reports.

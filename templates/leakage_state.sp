@@ -1,4 +1,9 @@
-{{alters}}
+{{setup}}
 op
-echo "OMBER_LEAK {{grid}} {{sample}} $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{outputs}}"
+echo "OMBER_LEAK {{grid}} {{sample}} $supply $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{values}}"
 destroy all
+option gmin={{low_gmin}}
+op
+echo "OMBER_GMIN {{grid}} {{sample}} $supply $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{values}}"
+destroy all
+option gmin={{gmin}}

@@ -24,8 +24,8 @@ struct LibertyFacts {
     std::vector<LibertyCell> cells;
 };
 
-// Cells, leakage groups and corner of a written library
-LibertyFacts read_liberty_facts(const std::string& text, const std::string& source);
+// Cells, leakage groups and corner of a written library; a cell without leakage groups fails unless allowed
+LibertyFacts read_liberty_facts(const std::string& text, const std::string& source, bool require_leakage = true);
 
 // Probability of a full input vector when each input is 1 with its duty, independently
 double state_probability(const logic::Assignment& state, const std::map<std::string, double>& duties);

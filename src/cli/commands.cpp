@@ -7,6 +7,7 @@
 #include <set>
 
 #include "check/checks.hpp"
+#include "check/kit_check.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -45,6 +46,7 @@ int corners(const Args& args)
     write_out(args.get_or("out", "build/corners.tsv"), corners_tsv(shipped, targets));
     if (!args.get_or("report", "").empty())
         write_out(args.get("report"), corners_report(shipped, targets, "omber corners --report " + args.get("report")));
+    if (!args.get_or("make", "").empty()) write_out(args.get("make"), corners_make(shipped, targets));
     return exit_done;
 }
 
@@ -86,8 +88,23 @@ std::string deck_folder(const Args& args)
 int deck_leakage(const Args& args)
 {
     const auto context = deck_context(args);
-    const std::string dir = deck_folder(args);
-    write_out(args.get("out"), flow::leakage_deck_text(context, dir, args.numbers("temps")));
+    deck::Condition condition;
+    condition.supply = context.corner_name.voltage;
+    condition.temperatures =
+        args.get_or("temps", "").empty() ? std::vector<double>{context.corner_name.temperature} : args.numbers("temps");
+    const std::string text = flow::leakage_deck_text(context, deck_folder(args), {condition}, args.get("models"));
+    write_out(args.get("out"), text);
+    return exit_done;
+}
+
+int deck_kit(const Args& args)
+{
+    const std::string library = args.get("library");
+    const auto conditions = flow::shipped_conditions(library, args.get("section"));
+    const auto context = flow::load_cell(library, args.get("kind"), args.get("cell"),
+                                         flow::first_shipped(library, args.get("section")));
+    const std::string text = flow::leakage_deck_text(context, deck_folder(args), conditions, args.get("models"));
+    write_out(args.get("out"), text);
     return exit_done;
 }
 
@@ -141,10 +158,15 @@ int parse(const Args& args)
     const long status = parse_integer(args.get_or("exit-status", "0"), "--exit-status");
     if (!file_exists(log_path)) throw Error(log_path + " is missing");
     const std::string deck = read_file(deck_path);
-    const auto tables = run::parse_log(run::read_expectations(deck), read_file(log_path), log_path);
+    std::map<std::string, int> accepted;
+    const auto tables = run::parse_log(run::read_expectations(deck), read_file(log_path), log_path, &accepted);
     if (status != 0) throw Error(dir + ": ngspice exited with status " + std::to_string(status));
 
     for (const auto& [tag, table] : tables) write_out(dir + "/" + tag + ".tsv", format_tsv(table));
+    Tsv warnings;
+    warnings.header = {"warning", "count"};
+    for (const auto& [text, count] : accepted) warnings.rows.push_back({text, std::to_string(count)});
+    write_out(dir + "/" + run::accepted_file, format_tsv(warnings, "Model warnings that the parser accepted, counted"));
     if (args.flag("store")) {
         const std::string key = run::cache_key(deck_path);
         run::store(key, dir, run::key_material(deck_path, run::ngspice_version(), run::ngspice_spinit()));
@@ -154,11 +176,29 @@ int parse(const Args& args)
     return exit_done;
 }
 
+std::string cell_report_head(const flow::CellContext& context, const std::string& made)
+{
+    std::string text = "# " + context.cell + " at " + context.corner + "\n\n" + made + "\n\n";
+    if (context.corner_name.temperature > model_temperature_limit) text += extrapolation_note() + "\n\n";
+    return text;
+}
+
 int liberty_cell(const Args& args)
 {
     const auto context = flow::load_cell(args.get("library"), args.get("kind"), args.get("cell"), args.get("corner"));
-    const auto result = flow::build_cell(context, args.get("leakage"), args.list("timing"));
-    write_out(args.get("out"), liberty::write_cell(result.model, context.shipped));
+
+    // The kit comparison at the nearest shipped corner decides whether the product library carries leakage
+    const auto gate = check::compare_with_kit(context.library.key, context.kind, context.cell, args.get("gate-corner"),
+                                              "leakage_corner", args.get("gate-run"));
+    const double bound = check::kit_bound(context.kind);
+    const bool written = check::leakage_may_be_written(gate, bound);
+
+    const auto result = flow::build_cell(context, args.get("leakage"), args.get("combined"), args.list("timing"));
+    write_out(args.get("check-out"), liberty::write_cell(result.model, context.shipped));
+    liberty::CellModel product = result.model;
+    if (!written) product.leakage.clear();
+    write_out(args.get("out"), liberty::write_cell(product, context.shipped));
+
     Tsv misses;
     misses.header = {"key", "error"};
     for (const auto& miss : result.misses) {
@@ -166,13 +206,39 @@ int liberty_cell(const Args& args)
         std::cerr << "omber: " << miss.key << " left out: " << miss.error << "\n";
     }
     write_out(args.get("misses"), format_tsv(misses, "Arcs left out of the Liberty, written by omber liberty cell"));
+
+    std::string verdict = "## Kit comparison\n\nAt " + gate.corner + ", the nearest shipped corner of the same section, ";
+    if (!gate.compared)
+        verdict += "the kit ships no leakage group for the cell, so nothing could be compared. ";
+    else
+        verdict += "the median absolute error of the cell's " + std::to_string(gate.summary.count) +
+                   " states against the kit is " + check::percent(gate.summary.absolute_median) + " on " + gate.models +
+                   " (bound " + check::percent(bound) + ", " + context.kind + " netlist). ";
+    verdict += written ? "The product library carries the cell's leakage groups.\n\n"
+                       : "The product library carries no leakage groups for the cell, and the check copy under "
+                         "build/checks/ holds them for the own checks.\n\n";
     if (!args.get_or("report", "").empty()) {
-        const std::string title = "# " + context.cell + " at " + context.corner + "\n\n";
-        const std::string made = "Generated by `omber liberty cell` (make liberty) from the leakage run in " +
-                                 args.get("leakage") + " and the timing rounds in " + args.get("timing") +
-                                 " (hd, plain netlist).\n\n";
-        write_out(args.get("report"), title + made + result.report);
+        const std::string made = "Generated by `omber liberty cell` (make liberty) from the leakage runs in " +
+                                 args.get("leakage") + " and " + args.get("combined") + ", the kit comparison in " +
+                                 args.get("gate-run") + " and the timing rounds in " + args.get("timing") + " (" +
+                                 context.library.key + ", " + context.kind + " netlist). Timing and pin capacitance "
+                                 "come from " + combined_models(context.corner_name.process + "_mm").description() +
+                                 " with mismatch off.";
+        write_out(args.get("report"), cell_report_head(context, made) + verdict + result.report);
     }
+    return exit_done;
+}
+
+int report_leakage(const Args& args)
+{
+    const auto context = flow::load_cell(args.get("library"), args.get("kind"), args.get("cell"), args.get("corner"));
+    const auto written = flow::read_leakage(context, args.get("leakage"));
+    const auto combined = flow::read_leakage(context, args.get("combined"));
+    const std::string made = "Generated by `omber report leakage` (make reports) from the leakage runs in " +
+                             args.get("leakage") + " and " + args.get("combined") + " (" + context.library.key + ", " +
+                             context.kind + " netlist). The cell's timing is not characterised yet, so no Liberty "
+                             "carries it; signoff/pending says so.";
+    write_out(args.get("report"), cell_report_head(context, made) + flow::leakage_section(context, written, combined));
     return exit_done;
 }
 
@@ -194,11 +260,19 @@ int liberty_merge(const Args& args)
     spec.voltage = corner.voltage;
     spec.template_sizes = liberty::template_sizes_in(cells);
     spec.comments = {
-        "Generated by omber liberty merge (make liberty) from omber's own ngspice runs on the kit's combined "
-        "device models; units, thresholds and slew derate are those of " +
-            std::filesystem::path(header.file).filename().string() + ".",
+        "Generated by omber liberty merge (make liberty) from omber's own ngspice runs; units, thresholds and slew "
+        "derate are those of " + std::filesystem::path(header.file).filename().string() + ".",
+        "Leakage comes from " + leakage_corner_models(corner.process).description() + ", nominal device. Timing "
+        "and pin capacitance come from " + combined_models(corner.process + "_mm").description() +
+            " with mismatch off.",
         "Each leakage_power value is the sum of the VPWR and VPB parts, written under related_pg_pin VPWR.",
     };
+    spec.comments.push_back(
+        args.flag("check-copy")
+            ? "This is the check copy: it holds every characterised leakage group, including those that the product "
+              "library leaves out, for the own checks."
+            : "A cell carries leakage groups only while it passes the kit comparison at the nearest shipped corner "
+              "of the same section; reports/" + library_key + "/kit_leakage.md gives each cell's figure.");
     if (corner.temperature > model_temperature_limit) spec.comments.push_back(extrapolation_note());
     const std::string text = liberty::merge(spec, cells);
     liberty::parse_library(text, args.get("out"));
@@ -224,7 +298,10 @@ Option flag(const std::string& name)
 std::vector<Command> build_commands()
 {
     return {
-        {{"corners"}, {optional("out", "build/corners.tsv"), optional("report", "reports/corners.md")}, "",
+        {{"corners"},
+         {optional("out", "build/corners.tsv"), optional("report", "reports/corners.md"),
+          optional("make", "build/corners.mk")},
+         "",
          "Read the header of every shipped hd and hdll Liberty file and plan the target corners.", corners},
         {{"twins"}, {optional("out", "build/twins.tsv"), optional("report", "reports/twins.md")}, "",
          "Confirm that each twin has a Liberty cell, a netlist and, in hd, a layout.", twins},
@@ -233,8 +310,18 @@ std::vector<Command> build_commands()
          "", "Import cell subcircuits from the kit's netlist.", netlist_import},
         {{"deck", "leakage"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
-          required("corner", "tt_150C_1v80"), required("temps", "125,150"), required("out", "DIR/deck.sp")},
-         "", "Write the leakage deck of one cell, section and supply.", deck_leakage},
+          required("corner", "tt_150C_1v80"), required("models", "leakage_corner|combined"),
+          optional("temps", "125,150"), required("out", "DIR/deck.sp")},
+         "",
+         "Write the nominal leakage deck of one cell at a corner's section and supply, at the corner's temperature "
+         "or the ones given.",
+         deck_leakage},
+        {{"deck", "kit"},
+         {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"), required("section", "tt"),
+          required("models", "leakage_corner|combined"), required("out", "DIR/deck.sp")},
+         "",
+         "Write the nominal leakage deck of one cell at every shipped corner of a section, for the kit comparison.",
+         deck_kit},
         {{"deck", "timing"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
           required("corner", "tt_150C_1v80"), required("round", "N"), optional("previous", "DIR,..."),
@@ -245,11 +332,21 @@ std::vector<Command> build_commands()
          "Parse a run's log into result tables, and store the log in the cache with --store.", parse},
         {{"liberty", "cell"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
-          required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("timing", "DIR,..."),
-          required("out", "FILE"), required("misses", "FILE"), optional("report", "FILE")},
-         "", "Write the Liberty cell group of one cell and corner.", liberty_cell},
-        {{"liberty", "merge"}, {required("library", "hd"), required("corner", "tt_150C_1v80"), required("out", "FILE")},
+          required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("combined", "DIR"),
+          required("gate-run", "DIR"), required("gate-corner", "tt_100C_1v80"), required("timing", "DIR,..."),
+          required("out", "FILE"), required("check-out", "FILE"), required("misses", "FILE"),
+          optional("report", "FILE")},
+         "",
+         "Write the Liberty cell group of one cell and corner, for the product library and for the check copy.",
+         liberty_cell},
+        {{"liberty", "merge"},
+         {required("library", "hd"), required("corner", "tt_150C_1v80"), required("out", "FILE"), flag("check-copy")},
          "CELL_FILE...", "Join a corner's header with its cell groups.", liberty_merge},
+        {{"report", "leakage"},
+         {required("library", "hd"), required("kind", "plain"), required("cell", "mux2i_1"),
+          required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("combined", "DIR"),
+          required("report", "FILE")},
+         "", "Write the leakage report of a cell whose timing is not characterised yet.", report_leakage},
         {{"check", "playback", "deck"}, {required("lib", "FILE"), required("library", "hd"), required("out", "DIR/deck.sp")},
          "", "Write the deck that plays every leakage state of a library back.", check::playback_deck},
         {{"check", "playback", "compare"}, {required("lib", "FILE"), required("run", "DIR"), optional("report", "FILE")},
@@ -273,6 +370,13 @@ std::vector<Command> build_commands()
          {required("lib", "FILE"), required("cell", "NAME"), required("netlist", "FILE"), required("tox-n", "M"),
           required("tox-p", "M"), optional("report", "FILE")},
          "", "Compare pin capacitance with the gate-oxide estimate.", check::capacitance_command},
+        {{"check", "kit"},
+         {required("library", "hd"), required("kind", "plain"), required("cells", "a21oi_2,..."),
+          required("runs", "DIR"), required("report", "FILE"), required("plots", "DIR"),
+          required("pending", "signoff/pending"), optional("lib", "FILE,...")},
+         "",
+         "Compare every state of every cell at every shipped corner with the kit's tables, on both model families.",
+         check::kit_command},
         {{"check", "misses"}, {required("pending", "signoff/pending")}, "MISSES_FILE...",
          "Check that every arc left out stands in the pending list.", check::misses_command},
     };

@@ -137,6 +137,12 @@ const ShippedCorner& header_for(const std::vector<ShippedCorner>& shipped, const
     return *best;
 }
 
+const ShippedCorner& nearest_shipped(const std::vector<ShippedCorner>& shipped, const std::string& library,
+                                     const CornerName& target)
+{
+    return header_for(shipped, library, target);
+}
+
 const std::vector<std::string>& target_sections()
 {
     static const std::vector<std::string> sections = {"tt", "ss"};

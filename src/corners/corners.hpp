@@ -48,6 +48,11 @@ std::vector<TargetCorner> plan_targets(const std::vector<ShippedCorner>& shipped
 const ShippedCorner& header_for(const std::vector<ShippedCorner>& shipped, const std::string& library,
                                 const CornerName& target);
 
+// Shipped corner whose kit comparison stands for a target: the same section, the same supply where one
+// is shipped, then the hottest; the same rule that picks the target's header
+const ShippedCorner& nearest_shipped(const std::vector<ShippedCorner>& shipped, const std::string& library,
+                                     const CornerName& target);
+
 // Sections and temperatures of the target corners
 const std::vector<std::string>& target_sections();
 const std::vector<double>& target_temperatures();

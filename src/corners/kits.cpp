@@ -1,6 +1,8 @@
 // Cell libraries of the kit
 #include "corners/kits.hpp"
 
+#include <algorithm>
+
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -15,6 +17,38 @@ std::string pdk_root()
 std::string model_library()
 {
     return pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice";
+}
+
+std::string ModelSource::deck_lines() const
+{
+    if (family == "combined") return ".lib \"" + file + "\" " + name;
+    if (family == "leakage_corner")
+        // The corner files include their model files by relative path and take the switches as parameters
+        return ".param mc_mm_switch=0 mc_pr_switch=0\n.include \"" + file + "\"";
+    throw Error("unknown model family '" + family + "'");
+}
+
+std::string ModelSource::description() const
+{
+    const std::string root = pdk_root() + "/";
+    const std::string shown = starts_with(file, root) ? file.substr(root.size()) : file;
+    return family == "combined" ? shown + ", section " + name : shown + " (" + name + ")";
+}
+
+ModelSource combined_models(const std::string& section)
+{
+    static const std::vector<std::string> sections = {"tt", "ss", "ff", "tt_mm", "ss_mm", "ff_mm"};
+    if (std::find(sections.begin(), sections.end(), section) == sections.end())
+        throw Error("no combined-library section for '" + section + "'");
+    return {"combined", section, model_library()};
+}
+
+ModelSource leakage_corner_models(const std::string& section)
+{
+    const std::string corners = pdk_root() + "/sky130A/libs.tech/ngspice/corners/";
+    if (section == "tt") return {"leakage_corner", "tt_leak", corners + "tt/leak.spice"};
+    if (section == "ss" || section == "ff") return {"leakage_corner", "leak", corners + "leak.spice"};
+    throw Error("no leakage model corner for section '" + section + "' (known: tt, ss, ff)");
 }
 
 const std::vector<std::string>& library_keys()

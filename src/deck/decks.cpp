@@ -26,17 +26,21 @@ std::string side_key(const logic::Assignment& side, const std::vector<std::strin
 
 namespace {
 
+const std::string solver_gmin = "1e-15";
+const std::string low_gmin = "1e-16";
+
 // Template values that every cell deck shares
 std::map<std::string, std::string> cell_values(const CellSetup& setup, const std::string& expect)
 {
-    return {{"title", setup.title},     {"expect", expect},         {"model_library", setup.model_library},
-            {"section", setup.section}, {"netlist", setup.netlist}, {"ports", join(setup.ports, " ")},
+    return {{"title", setup.title},     {"expect", expect},         {"models", setup.models},
+            {"netlist", setup.netlist}, {"ports", join(setup.ports, " ")},
             {"cell", setup.cell},       {"vdd", format_number(setup.vdd)}};
 }
 
 void check_setup(const CellSetup& setup)
 {
     if (setup.vdd <= 0) throw Error("deck for " + setup.cell + ": supply must be positive");
+    if (setup.models.empty()) throw Error("deck for " + setup.cell + ": no device models");
     for (const auto& pin : setup.inputs)
         if (std::find(setup.ports.begin(), setup.ports.end(), pin) == setup.ports.end())
             throw Error("deck for " + setup.cell + ": input " + pin + " is not a port");
@@ -47,61 +51,117 @@ void check_setup(const CellSetup& setup)
 
 }  // namespace
 
+std::vector<LeakageState> combinational_states(const std::vector<logic::Assignment>& vectors,
+                                               const std::vector<std::string>& inputs)
+{
+    std::vector<LeakageState> states;
+    for (const auto& vector : vectors) states.push_back({logic::format_when(vector, inputs), vector, ""});
+    return states;
+}
+
 std::string leakage_deck(const LeakageDeck& deck)
 {
     const CellSetup& setup = deck.setup;
     check_setup(setup);
-    if (deck.temperatures.empty()) throw Error("leakage deck: no temperatures");
+    if (deck.conditions.empty()) throw Error("leakage deck: no supply");
     if (deck.states.empty()) throw Error("leakage deck: no states");
 
-    const std::string vdd = format_number(setup.vdd);
-    std::string sources;
-    for (const auto& pin : setup.inputs) sources += source_name(pin) + " " + pin + " 0 0\n";
+    std::string sources = deck.input_sources;
+    if (sources.empty())
+        for (const auto& pin : setup.inputs) sources += source_name(pin) + " " + pin + " 0 0\n";
 
-    std::vector<std::string> temperatures, state_names, outputs, output_fields;
-    for (double temperature : deck.temperatures) temperatures.push_back(format_number(temperature));
+    std::vector<std::string> state_names, values, value_fields;
     for (const auto& output : setup.outputs) {
-        outputs.push_back("$&v(" + output + ")");
-        output_fields.push_back("v_" + output);
+        values.push_back("$&v(" + output + ")");
+        value_fields.push_back("v_" + output);
+    }
+    for (const auto& pin : setup.inputs) {
+        values.push_back("$&i(" + source_name(pin) + ")");
+        value_fields.push_back("i_" + pin);
+    }
+    for (const auto& [field, expression] : deck.extra_values) {
+        values.push_back("$&" + expression);
+        value_fields.push_back(field);
+    }
+    for (const auto& state : deck.states) {
+        if (state.name.empty() || state.name.find_first_of(" \t\",") != std::string::npos)
+            throw Error("leakage deck: state name '" + state.name + "' must be one word without commas");
+        state_names.push_back(state.name);
     }
 
-    // Write one op per state
+    std::string fields = "keys=grid,sample,supply,temp,state values=i_vpwr,i_vpb,i_vgnd,i_vnb";
+    if (!value_fields.empty()) fields += "," + join(value_fields, ",");
+    std::string expect = std::string("*@ ") + leak_tag + " " + fields + "\n*@ " + gmin_tag + " " + fields;
+
+    // Each supply: a reset that brings it into the circuit, then every temperature and state
     const std::string state_template = load_template("leakage_state.sp");
-    std::string states;
-    for (const auto& state : deck.states) {
-        std::string alters;
-        for (const auto& pin : setup.inputs) {
-            const auto found = state.find(pin);
-            if (found == state.end()) throw Error("leakage deck: state lacks " + pin);
-            alters += "alter " + source_name(pin) + " dc=" + (found->second ? vdd : "0") + "\n";
+    const std::string condition_template = load_template("leakage_condition.sp");
+    std::string conditions;
+    std::vector<double> supplies;
+    for (const auto& condition : deck.conditions) {
+        if (!(condition.supply > 0)) throw Error("leakage deck: supply must be positive");
+        if (condition.temperatures.empty()) throw Error("leakage deck: no temperatures");
+        if (std::find(supplies.begin(), supplies.end(), condition.supply) != supplies.end())
+            throw Error("leakage deck: supply " + format_number(condition.supply) + " given twice");
+        supplies.push_back(condition.supply);
+        const std::string supply = format_number(condition.supply);
+        std::vector<std::string> temperatures;
+        for (double temperature : condition.temperatures) temperatures.push_back(format_number(temperature));
+
+        std::string states;
+        for (const auto& state : deck.states) {
+            std::string setup_lines;
+            if (state.lines.empty()) {
+                for (const auto& pin : setup.inputs) {
+                    const auto found = state.inputs.find(pin);
+                    if (found == state.inputs.end()) throw Error("leakage deck: state " + state.name + " lacks " + pin);
+                    setup_lines += "alter " + source_name(pin) + " dc=" + (found->second ? supply : "0") + "\n";
+                }
+            } else {
+                // The state's own lines change parameters, which only a reset brings into the circuit
+                setup_lines = state.lines + "\nreset\n" + solver_options() + "\noption temp=$temperature\n";
+            }
+            if (!setup_lines.empty() && setup_lines.back() == '\n') setup_lines.pop_back();
+            states += fill(state_template,
+                           {{"setup", setup_lines}, {"grid", "0"}, {"sample", "0"}, {"state", state.name},
+                            {"values", join(values, " ")}, {"gmin", solver_gmin}, {"low_gmin", low_gmin}},
+                           "leakage_state.sp");
         }
-        if (!alters.empty()) alters.pop_back();
-        const std::string name = logic::format_when(state, setup.inputs);
-        state_names.push_back(name);
-        states += fill(state_template,
-                       {{"alters", alters}, {"grid", "0"}, {"sample", "0"}, {"state", name},
-                        {"outputs", join(outputs, " ")}},
-                       "leakage_state.sp");
+        if (!states.empty() && states.back() == '\n') states.pop_back();
+        if (!deck.before_states.empty()) states = deck.before_states + "\n" + states;
+        conditions += fill(condition_template,
+                           {{"supply", supply},
+                            {"options", solver_options()},
+                            {"temperatures", join(temperatures, " ")}, {"states", states}},
+                           "leakage_condition.sp");
+        for (const std::string tag : {leak_tag, gmin_tag})
+            expect += "\n*@ " + tag + " grid=0 sample=0 supply=" + supply + " temp=" + join(temperatures, ",") +
+                      " state=" + join(state_names, ",");
     }
-    if (!states.empty() && states.back() == '\n') states.pop_back();
+    if (!conditions.empty() && conditions.back() == '\n') conditions.pop_back();
 
     // Run the nominal device as sample 0
     const std::string samples = fill(load_template("leakage_sample.sp"),
-                                     {{"sample", "0"},
-                                      {"mismatch", "alterparam MC_MM_SWITCH=0"},
-                                      {"temperatures", join(temperatures, " ")},
-                                      {"states", states}},
+                                     {{"sample", "0"}, {"mismatch", "alterparam MC_MM_SWITCH=0"},
+                                      {"conditions", conditions}},
                                      "leakage_sample.sp");
 
-    std::string expect = std::string("*@ ") + leak_tag + " keys=grid,sample,temp,state values=i_vpwr,i_vpb,i_vgnd,i_vnb";
-    if (!output_fields.empty()) expect += "," + join(output_fields, ",");
-    expect += std::string("\n*@ ") + leak_tag + " grid=0 sample=0 temp=" + join(temperatures, ",") +
-              " state=" + join(state_names, ",");
+    auto template_values = cell_values(setup, expect);
+    template_values["vdd"] = format_number(deck.conditions.front().supply);
+    template_values["input_sources"] = sources;
+    template_values["parameters"] = deck.parameters;
+    template_values["fixtures"] = deck.fixtures;
+    template_values["samples"] = samples;
+    return fill(load_template("leakage.sp"), template_values, "leakage.sp");
+}
 
-    auto values = cell_values(setup, expect);
-    values["input_sources"] = sources;
-    values["samples"] = samples;
-    return fill(load_template("leakage.sp"), values, "leakage.sp");
+std::string solver_options()
+{
+    // At reltol 1e-6, Sparse 1.3 (abstol 1e-20 A) and KLU (1e-19 A) left stacked states at -40 C to the
+    // transient fallback, whose answer is no operating point. KLU at abstol 1e-17 A and reltol 1e-4 solved every
+    // leakage-corner state of the five combinational twins at the 16 shipped corners, and agreed with KLU at
+    // 1e-19 A within 0.9% wherever both solved
+    return "option gmin=" + solver_gmin + " abstol=1e-17 reltol=1e-4 klu";
 }
 
 double ramp_time(double slew, double lower_pct, double upper_pct, double derate)

@@ -11,10 +11,9 @@ namespace omber::deck {
 
 // Cell and setting shared by every deck of one cell
 struct CellSetup {
-    std::string title;
-    std::string model_library;
-    std::string section;   // tt, ss
-    std::string netlist;   // as written in the .include line
+    std::string title;        // names the model file
+    std::string models;       // deck lines that load the device models
+    std::string netlist;      // as written in the .include line
     std::string cell;
     std::vector<std::string> ports;
     std::vector<std::string> inputs;
@@ -25,13 +24,40 @@ struct CellSetup {
 std::string source_name(const std::string& pin);
 std::string side_key(const logic::Assignment& side, const std::vector<std::string>& inputs);
 
-struct LeakageDeck {
-    CellSetup setup;
-    std::vector<double> temperatures;
-    std::vector<logic::Assignment> states;
+// One leakage state. A combinational state sets its inputs by alter. A state with lines of its own sets
+// them there instead (alterparam of the deck's parameters), and the deck then resets the circuit and sets
+// the options and the temperature again before its op
+struct LeakageState {
+    std::string name;           // the when string, as the result line carries it
+    logic::Assignment inputs;   // level of every input
+    std::string lines;          // empty for a combinational state
 };
 
+// One supply and the temperatures run at it
+struct Condition {
+    double supply = 0;
+    std::vector<double> temperatures;
+};
+
+struct LeakageDeck {
+    CellSetup setup;  // its vdd is the first condition's supply
+    std::vector<Condition> conditions;
+    std::vector<LeakageState> states;
+    std::string parameters;     // .param lines of the states' own lines
+    std::string input_sources;  // input sources of the states' own lines; empty for DC sources that alter sets
+    std::string fixtures;       // sources and .nodeset lines beside the cell; {supply} is the supply parameter
+    std::string before_states;  // control lines at each temperature before the first state, such as a transient
+    std::vector<std::pair<std::string, std::string>> extra_values;  // result field and its ngspice expression
+};
+
+// States of a combinational cell, one for each vector, named by their when strings
+std::vector<LeakageState> combinational_states(const std::vector<logic::Assignment>& vectors,
+                                               const std::vector<std::string>& inputs);
+
 std::string leakage_deck(const LeakageDeck& deck);
+
+// Solver settings of every leakage operating point, set again after each reset
+std::string solver_options();
 
 enum class PointKind { Timing, Capacitance };
 
@@ -68,6 +94,8 @@ double settle_time(double ramp, double load);
 std::string timing_deck(const TimingDeck& deck);
 
 constexpr const char* leak_tag = "OMBER_LEAK";
+// The same operating point again at a tenth of the gmin, to flag a state whose leakage moves with gmin
+constexpr const char* gmin_tag = "OMBER_GMIN";
 constexpr const char* timing_tag = "OMBER_TIM";
 constexpr const char* capacitance_tag = "OMBER_CAP";
 

@@ -12,6 +12,7 @@
 #include "common/tsv.hpp"
 #include "corners/report.hpp"
 #include "deck/decks.hpp"
+#include "flow/sequential.hpp"
 #include "logic/function.hpp"
 
 namespace omber::flow {
@@ -26,15 +27,64 @@ timing::Limits signoff_limits()
     return {5.0, 2e-12};
 }
 
-std::string leakage_deck_text(const CellContext& context, const std::string& deck_dir,
-                              const std::vector<double>& temperatures)
+std::vector<logic::Assignment> leakage_states(const CellContext& context)
 {
+    const auto pins = liberty::state_pins(context.kit);
+    return logic::covered_states(
+        context.kit.leakage_whens, pins,
+        [&](const logic::Assignment& state) { return liberty::state_reachable(context.kit, state); },
+        context.kit_file + " (" + context.cell + " leakage states)");
+}
+
+std::vector<deck::Condition> shipped_conditions(const std::string& library, const std::string& section)
+{
+    std::vector<deck::Condition> conditions;
+    for (const auto& corner : read_shipped_corners(library)) {
+        if (corner.corner.process != section) continue;
+        auto found = std::find_if(conditions.begin(), conditions.end(), [&](const deck::Condition& condition) {
+            return std::fabs(condition.supply - corner.corner.voltage) < 1e-9;
+        });
+        if (found == conditions.end()) {
+            conditions.push_back({corner.corner.voltage, {}});
+            found = conditions.end() - 1;
+        }
+        found->temperatures.push_back(corner.corner.temperature);
+    }
+    if (conditions.empty()) throw Error(library + " ships no corner of section '" + section + "'");
+    for (auto& condition : conditions) std::sort(condition.temperatures.begin(), condition.temperatures.end());
+    std::sort(conditions.begin(), conditions.end(),
+              [](const deck::Condition& a, const deck::Condition& b) { return a.supply < b.supply; });
+    return conditions;
+}
+
+std::string first_shipped(const std::string& library, const std::string& section)
+{
+    for (const auto& corner : read_shipped_corners(library))
+        if (corner.corner.process == section) return corner.name;
+    throw Error(library + " ships no corner of section '" + section + "'");
+}
+
+std::string leakage_deck_text(const CellContext& context, const std::string& deck_dir,
+                              const std::vector<deck::Condition>& conditions, const std::string& family)
+{
+    if (conditions.empty()) throw Error("leakage deck of " + context.cell + ": no supply");
+    std::vector<std::string> supplies;
+    for (const auto& condition : conditions) supplies.push_back(format_number(condition.supply) + " V");
     deck::LeakageDeck deck;
     deck.setup = cell_setup(context, deck_dir,
-                            "omber leakage " + context.cell + " " + context.corner_name.process + " " +
-                                format_number(context.corner_name.voltage) + " V");
-    deck.temperatures = temperatures;
-    deck.states = logic::all_states(context.kit.inputs);
+                            "omber leakage " + context.cell + " " + context.corner_name.process + " " + join(supplies, ", "),
+                            leakage_models(context, family));
+    deck.setup.vdd = conditions.front().supply;
+    deck.conditions = conditions;
+
+
+    const auto states = leakage_states(context);
+    if (context.kit.flops.empty()) {
+        for (size_t i = 0; i < states.size(); ++i)
+            deck.states.push_back({context.kit.leakage_whens[i], states[i], ""});
+    } else {
+        sequential_leakage(context, states, context.kit.leakage_whens, deck);
+    }
     return deck::leakage_deck(deck);
 }
 
@@ -48,8 +98,9 @@ std::string timing_deck_text(const CellContext& context, const std::string& deck
     const auto grids = grids_after(arcs, measured, round, refinement_limits());
 
     deck::TimingDeck deck;
-    deck.setup = cell_setup(context, deck_dir, "omber timing " + context.cell + " " + context.corner + " round " +
-                                                   std::to_string(round));
+    deck.setup = cell_setup(context, deck_dir,
+                            "omber timing " + context.cell + " " + context.corner + " round " + std::to_string(round),
+                            combined_models(context.corner_name.process + "_mm"));
     deck.output = context.output;
     deck.temperature = context.corner_name.temperature;
     deck.thresholds = thresholds_of(context.shipped);
@@ -70,30 +121,97 @@ std::string timing_deck_text(const CellContext& context, const std::string& deck
     return deck::timing_deck(deck);
 }
 
-std::vector<LeakageRow> read_leakage(const CellContext& context, const std::string& run_dir)
+void check_output_level(const liberty::KitCell& kit, const std::string& output, const logic::Assignment& state,
+                        double level, double vdd, const std::string& where)
 {
-    const std::string path = run_dir + "/OMBER_LEAK.tsv";
-    if (!file_exists(path)) throw Error("leakage results " + path + " are missing");
-    const Tsv table = read_tsv(path);
-    const auto function = logic::Expression::parse(context.function);
-    const double vdd = context.corner_name.voltage;
+    // A floating output has no level to check
+    const auto three_state = kit.three_state.find(output);
+    if (three_state != kit.three_state.end() && logic::Expression::parse(three_state->second)->evaluate(state)) return;
+    bool inverted = false;
+    const bool stored = liberty::stored_output(kit, output, inverted);
+    const auto function = kit.functions.find(output);
+    if (!stored && function == kit.functions.end()) throw Error(where + ": " + output + " has no function");
+    const bool high = stored ? state.at(output) != inverted : logic::Expression::parse(function->second)->evaluate(state);
+    const double rail = high ? vdd : 0.0;
+    if (!timing::near_rail(level, rail, vdd, 0.1))
+        throw Error(where + " leaves " + output + " at " + format_number(level) + " V, not within 10% of " +
+                    format_number(rail) + " V" + (stored ? ": the stored state flipped" : ""));
+}
+
+bool is_operating_point(const std::vector<double>& supply_currents, const std::vector<double>& input_currents)
+{
+    if (supply_currents.size() < 2) throw Error("too few supply currents to balance");
+    double sum = 0, largest = 0;
+    for (const auto* currents : {&supply_currents, &input_currents})
+        for (double current : *currents) {
+            if (!std::isfinite(current)) return false;
+            sum += current;
+            largest = std::max(largest, std::fabs(current));
+        }
+    const double allowed = std::max(balance_fraction * largest, balance_floor);
+    if (std::fabs(sum) > allowed) return false;
+    for (double current : input_currents)
+        if (std::fabs(current) > allowed) return false;
+    return true;
+}
+
+namespace {
+
+// Rows of one result table, each checked to be an operating point with its outputs at their levels
+std::vector<LeakageRow> leakage_rows(const CellContext& context, const Tsv& table, const std::string& path,
+                                     bool allow_unsolved)
+{
+    const auto pins = liberty::state_pins(context.kit);
     std::vector<LeakageRow> rows;
     for (size_t r = 0; r < table.rows.size(); ++r) {
         if (table.at(r, "grid") != "0" || table.at(r, "sample") != "0") continue;
         LeakageRow row;
+        row.supply = table.number(r, "supply");
+        const double vdd = row.supply;
         row.temperature = table.at(r, "temp");
         row.when = table.at(r, "state");
         row.vpwr = -table.number(r, "i_vpwr") * vdd;
         row.vpb = -table.number(r, "i_vpb") * vdd;
-        const auto state = logic::parse_when(row.when, context.kit.inputs);
-        const double rail = function->evaluate(state) ? vdd : 0.0;
-        const double level = table.number(r, "v_" + context.output);
-        if (!timing::near_rail(level, rail, vdd, 0.1))
-            throw Error(path + ": state " + row.when + " at " + row.temperature + " C leaves " + context.output + " at " +
-                        format_number(level) + " V, not within 10% of " + format_number(rail) + " V");
+        const auto state = logic::parse_when(row.when, pins);
+        if (!context.kit.flops.empty())
+            row.hold = -(table.number(r, "i_hold_high") + table.number(r, "i_hold_low")) * hold_level(context, state, vdd);
+        const std::string where = path + ": state " + row.when + " at " + table.at(r, "supply") + " V, " +
+                                  row.temperature + " C";
+        std::vector<double> supplies, inputs;
+        for (const auto& column : table.header) {
+            if (!starts_with(column, "i_")) continue;
+            const bool input = std::find(context.kit.inputs.begin(), context.kit.inputs.end(), column.substr(2)) !=
+                               context.kit.inputs.end();
+            (input ? inputs : supplies).push_back(table.number(r, column));
+        }
+        row.solved = is_operating_point(supplies, inputs);
+        if (!row.solved && !allow_unsolved)
+            throw Error(where + ": ngspice gave no operating point (the source currents do not balance, or an "
+                        "input draws current)");
+        if (row.solved)
+            check_output_level(context.kit, context.output, state, table.number(r, "v_" + context.output), vdd, where);
         rows.push_back(row);
     }
     if (rows.empty()) throw Error(path + ": no nominal leakage rows");
+    return rows;
+}
+
+}  // namespace
+
+std::vector<LeakageRow> read_leakage(const CellContext& context, const std::string& run_dir, bool allow_unsolved)
+{
+    const std::string path = run_dir + "/" + deck::leak_tag + ".tsv";
+    const std::string low_path = run_dir + "/" + deck::gmin_tag + ".tsv";
+    for (const auto& file : {path, low_path})
+        if (!file_exists(file)) throw Error("leakage results " + file + " are missing");
+    auto rows = leakage_rows(context, read_tsv(path), path, allow_unsolved);
+    const auto low = leakage_rows(context, read_tsv(low_path), low_path, allow_unsolved);
+    if (low.size() != rows.size()) throw Error(low_path + ": not one row for each of " + path);
+    for (size_t i = 0; i < rows.size(); ++i) {
+        if (low[i].when != rows[i].when || low[i].temperature != rows[i].temperature || low[i].supply != rows[i].supply)
+            throw Error(low_path + ": rows out of step with " + path);
+        rows[i].gmin_shift = rows[i].solved && low[i].solved ? low[i].total() / rows[i].total() - 1 : NAN;
+    }
     return rows;
 }
 
@@ -107,14 +225,15 @@ std::string nw(double watts)
 // Measured by a probe of a21oi_2 at 125 and 150 C on tt_mm (nominal) and tt_leak; its decks are not committed
 std::string vpb_note()
 {
-    return "The VPB part is the n-well current times the supply, printed in fW. A value within 1 fW of zero, of "
-           "either sign, is rounding noise of the solver and no current. The models give every pfet 50 ohm body "
-           "resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision "
-           "resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of this cell at 125 and 150 C, on tt_mm "
-           "nominal and on tt_leak, found every such value an exact multiple of that step. abstol (1e-22 to 1e-18) "
-           "and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. "
-           "With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the "
-           "internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.";
+    return "The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of "
+           "either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm "
+           "body resistors, so the VPB source current is the difference of terms near 0.036 A, which double "
+           "precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, "
+           "on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative "
+           "or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged "
+           "to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors "
+           "the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV "
+           "below the well and no p+ node lies above it.";
 }
 
 std::string fw(double watts)
@@ -162,7 +281,44 @@ std::string sense_name(logic::Sense sense)
 
 }  // namespace
 
-CellResult build_cell(const CellContext& context, const std::string& leakage_dir,
+std::string leakage_section(const CellContext& context, const std::vector<LeakageRow>& written,
+                            const std::vector<LeakageRow>& combined)
+{
+    const bool held = !context.kit.flops.empty();
+    const std::string written_models = leakage_models(context, "leakage_corner").description();
+    const std::string combined_models = leakage_models(context, "combined").description();
+    std::string out = "## Leakage\n\n";
+    out += "Each state is one operating point of the nominal device (sample 0, mismatch off) with static inputs, one "
+           "script per model family. The leakage corner (" + written_models + ") gives the figures that the Liberty "
+           "carries, and the combined library (" + combined_models + ") is printed beside it. The Liberty value of a "
+           "state is the sum of the VPWR and VPB parts" + std::string(held ? " and the held latch node's part" : "") +
+           ", written under related_pg_pin VPWR.";
+    if (held)
+        out += " In each state of the flip-flop one latch storage node is held at its stored level by an ideal source, "
+               "whose power stands in for the latch's own pull-up and is added to the state; Q is read back in every "
+               "state.";
+    out += " The gmin column gives how far the state's leakage moves when gmin falls from 1e-15 to 1e-16 S; a move "
+           "beyond " + format_fixed(100 * gmin_flag, 0) + "% is flagged, because the solver's own conductance then "
+           "carries that share of the figure.";
+    out += "\n\n| state | temperature (C) | VPWR (nW) | VPB (fW) |" + std::string(held ? " held node (nW) |" : "") +
+           " sum (nW) | gmin | combined library (nW) | leakage corner over combined |\n|---|---|---|---|" +
+           (held ? "---|" : "") + "---|---|---|---|\n";
+    for (const auto& row : written) {
+        const auto twin = std::find_if(combined.begin(), combined.end(), [&](const LeakageRow& other) {
+            return other.when == row.when && other.temperature == row.temperature;
+        });
+        if (twin == combined.end())
+            throw Error(context.cell + ": the combined library's run lacks " + row.when + " at " + row.temperature + " C");
+        out += "| " + row.when + " | " + row.temperature + " | " + nw(row.vpwr) + " | " + fw(row.vpb) + " | " +
+               (held ? nw(row.hold) + " | " : "") + nw(row.total()) + " | " + format_fixed(100 * row.gmin_shift, 2) +
+               "%" + (std::fabs(row.gmin_shift) > gmin_flag ? " flagged" : "") + " | " + nw(twin->total()) + " | " +
+               format_general(row.total() / twin->total(), 3) + " |\n";
+    }
+    out += "\n" + vpb_note() + "\n\n";
+    return out;
+}
+
+CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
                       const std::vector<std::string>& timing_dirs)
 {
     if (timing_dirs.empty()) throw Error("no timing rounds given");
@@ -176,25 +332,19 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
     const std::string corner_temperature = format_number(context.corner_name.temperature);
     std::string& report = result.report;
 
-    // Leakage at the corner, with both parts kept for the report
+    // Leakage at the corner from the leakage corner, the combined library's beside it in the report
     const auto leakage = read_leakage(context, leakage_dir);
+    const auto combined = read_leakage(context, combined_dir);
     bool extrapolated = context.corner_name.temperature > model_temperature_limit;
     for (const auto& row : leakage) {
         extrapolated = extrapolated || parse_number(row.temperature, "leakage temperature") > model_temperature_limit;
-        if (row.temperature == corner_temperature) model.leakage.push_back({row.when, row.vpwr, row.vpb});
+        // The held node's source stands in for a latch pull-up on VPWR
+        if (row.temperature == corner_temperature) model.leakage.push_back({row.when, row.vpwr + row.hold, row.vpb});
     }
-    if (model.leakage.size() != logic::all_states(context.kit.inputs).size())
+    if (model.leakage.size() != context.kit.leakage_whens.size())
         throw Error("leakage run has " + std::to_string(model.leakage.size()) + " states at " + corner_temperature +
-                    " C");
-
-    report += "## Leakage\n\n";
-    report += "Each state is one operating point of the nominal device (sample 0, mismatch off) with static inputs. "
-              "The Liberty value of a state is the sum of the VPWR and VPB parts, written under related_pg_pin VPWR.\n\n";
-    report += "| state | temperature (C) | VPWR (nW) | VPB (fW) | sum (nW) |\n|---|---|---|---|---|\n";
-    for (const auto& row : leakage)
-        report += "| " + row.when + " | " + row.temperature + " | " + nw(row.vpwr) + " | " + fw(row.vpb) + " | " +
-                  nw(row.vpwr + row.vpb) + " |\n";
-    report += "\n" + vpb_note() + "\n\n";
+                    " C, the kit " + std::to_string(context.kit.leakage_whens.size()));
+    report += leakage_section(context, leakage, combined);
 
     // Timing tables on the last grid that every round completed
     const auto arcs = cell_arcs(context);
@@ -315,7 +465,7 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
                   " | " + std::to_string(rises[pin].size()) + " |\n";
     }
     report += "\n";
-    if (extrapolated)
+    if (extrapolated && context.corner_name.temperature <= model_temperature_limit)
         report = extrapolation_note() + "\n\n" + report;
     return result;
 }

@@ -9,21 +9,56 @@
 
 namespace omber::flow {
 
+// Leakage states of a cell: the when strings of the kit's leakage groups, which must cover every vector of
+// the state pins that can occur, each exactly once
+std::vector<logic::Assignment> leakage_states(const CellContext& context);
+
+// Supplies and temperatures of every shipped corner of a library's section
+std::vector<deck::Condition> shipped_conditions(const std::string& library, const std::string& section);
+// The first shipped corner of a section, by name
+std::string first_shipped(const std::string& library, const std::string& section);
+
+// Leakage deck on the named model family (leakage_corner or combined), nominal device, at each condition
 std::string leakage_deck_text(const CellContext& context, const std::string& deck_dir,
-                              const std::vector<double>& temperatures);
+                              const std::vector<deck::Condition>& conditions, const std::string& family);
 
 // Deck of one refinement round, or an empty string when the round adds no point
 std::string timing_deck_text(const CellContext& context, const std::string& deck_dir, size_t round,
                              const std::vector<std::string>& previous_dirs);
 
 struct LeakageRow {
+    double supply = 0;
     std::string temperature;
     std::string when;
     double vpwr = 0, vpb = 0;  // watts
+    double hold = 0;           // watts from a source that holds a latch node, part of the state's leakage
+    double gmin_shift = 0;     // the state's leakage at a tenth of the gmin, relative; NAN where either is unsolved
+    bool solved = true;        // false where ngspice gave no operating point, whose figures are then not used
+
+    double total() const { return vpwr + vpb + hold; }
 };
 
-// Leakage states of a run, each output checked against the function within 10% of its rail
-std::vector<LeakageRow> read_leakage(const CellContext& context, const std::string& run_dir);
+// An output's level in a leakage state must lie within 10% of the rail that its function, or the state's stored
+// value, gives; an output that the state floats is not checked
+void check_output_level(const liberty::KitCell& kit, const std::string& output, const logic::Assignment& state,
+                        double level, double vdd, const std::string& where);
+
+// Whether a result row is an operating point: the currents of every source must sum to within 1% of the
+// largest or 2 fA, whichever is larger, and no input may draw more than that, because the gates draw no current
+// at DC. ngspice's transient fallback reports a point of its ramp instead, whose supplies still charge nodes.
+// Rounding in the models' 50 ohm body resistors left 1.44 fA on VPB in nand4_4 at -40 C (Sparse 1.3, reltol 1e-4)
+bool is_operating_point(const std::vector<double>& supply_currents, const std::vector<double>& input_currents);
+constexpr double balance_fraction = 0.01;
+constexpr double balance_floor = 2e-15;
+
+// A state whose leakage moves by more than this when gmin falls tenfold is flagged in the reports
+constexpr double gmin_flag = 0.01;
+
+// Leakage states of a run. Each output of an operating point must lie within 10% of the rail that its function,
+// or the state's stored value, gives; an output that the state floats is not checked. A row that is no
+// operating point fails the read unless unsolved rows are allowed, when it is marked unsolved
+std::vector<LeakageRow> read_leakage(const CellContext& context, const std::string& run_dir,
+                                     bool allow_unsolved = false);
 
 struct Miss {
     std::string key;    // missed:CELL/CORNER/PIN-OUTPUT[@SIDE]
@@ -36,8 +71,14 @@ struct CellResult {
     std::vector<Miss> misses;    // arcs left out of the Liberty
 };
 
-CellResult build_cell(const CellContext& context, const std::string& leakage_dir,
+// Cell model: leakage from the leakage corner's run, timing from the rounds; the report also prints the
+// combined library's leakage
+CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
                       const std::vector<std::string>& timing_dirs);
+
+// Report section of both model families' leakage at every temperature run
+std::string leakage_section(const CellContext& context, const std::vector<LeakageRow>& written,
+                            const std::vector<LeakageRow>& combined);
 
 // Refinement target, tighter than the sign-off bound of 5% or 2 ps
 timing::Limits refinement_limits();

@@ -33,10 +33,17 @@ CellContext load_cell(const std::string& library, const std::string& kind, const
         throw Error("imported netlist " + context.netlist_path + " is missing; run omber netlist first");
     context.ports = netlist::subckt_ports(read_file(context.netlist_path), context.cell);
 
+    // A shipped corner reads its own file, a target the header it takes its units from
     const auto shipped = read_shipped_corners(library);
-    const ShippedCorner& header = header_for(shipped, library, context.corner_name);
-    context.shipped = header.facts;
-    context.kit = liberty::read_kit_cell(header.file, context.cell, context.ports);
+    const ShippedCorner* header = &header_for(shipped, library, context.corner_name);
+    for (const auto& candidate : shipped)
+        if (candidate.name == corner) {
+            header = &candidate;
+            context.shipped_corner = true;
+        }
+    context.shipped = header->facts;
+    context.kit_file = header->file;
+    context.kit = liberty::read_kit_cell(header->file, context.cell, context.ports);
     if (context.kit.outputs.size() != 1)
         throw Error(context.cell + ": only single-output cells are characterised so far");
     context.output = context.kit.outputs.front();
@@ -46,12 +53,12 @@ CellContext load_cell(const std::string& library, const std::string& kind, const
     return context;
 }
 
-deck::CellSetup cell_setup(const CellContext& context, const std::string& deck_dir, const std::string& title)
+deck::CellSetup cell_setup(const CellContext& context, const std::string& deck_dir, const std::string& title,
+                           const ModelSource& models)
 {
     deck::CellSetup setup;
-    setup.title = title;
-    setup.model_library = model_library();
-    setup.section = context.corner_name.process;
+    setup.title = title + " on " + models.description();
+    setup.models = models.deck_lines();
     setup.netlist = std::filesystem::relative(std::filesystem::absolute(context.netlist_path),
                                               std::filesystem::absolute(deck_dir))
                         .string();
@@ -61,6 +68,13 @@ deck::CellSetup cell_setup(const CellContext& context, const std::string& deck_d
     setup.outputs = context.kit.outputs;
     setup.vdd = context.corner_name.voltage;
     return setup;
+}
+
+ModelSource leakage_models(const CellContext& context, const std::string& family)
+{
+    if (family == "leakage_corner") return leakage_corner_models(context.corner_name.process);
+    if (family == "combined") return combined_models(context.corner_name.process);
+    throw Error("unknown model family '" + family + "' (known: leakage_corner, combined)");
 }
 
 deck::Thresholds thresholds_of(const liberty::HeaderFacts& facts)

@@ -23,6 +23,8 @@ struct CellContext {
     std::string netlist_path;  // imported netlist
     std::vector<std::string> ports;
     liberty::KitCell kit;
+    std::string kit_file;          // the corner's own shipped file, or the header a target takes
+    bool shipped_corner = false;   // the kit ships a file of this corner
     liberty::HeaderFacts shipped;  // header of the same library and section
     std::string output;
     std::string function;
@@ -34,7 +36,12 @@ std::string imported_netlist(const std::string& library, const std::string& kind
 CellContext load_cell(const std::string& library, const std::string& kind, const std::string& cell,
                       const std::string& corner);
 
-deck::CellSetup cell_setup(const CellContext& context, const std::string& deck_dir, const std::string& title);
+// Setup of a deck on the given models; the title names the model file
+deck::CellSetup cell_setup(const CellContext& context, const std::string& deck_dir, const std::string& title,
+                           const ModelSource& models);
+
+// Models of the named family at the context's section: leakage_corner, or combined (nominal)
+ModelSource leakage_models(const CellContext& context, const std::string& family);
 deck::Thresholds thresholds_of(const liberty::HeaderFacts& facts);
 
 // One arc per input and sensitising side state, each with the kit's index of its pin

@@ -54,19 +54,18 @@ std::string write_cell(const CellModel& cell, const HeaderFacts& units)
     const double time_scale = units.seconds_per_time_unit();
     const double load_scale = units.farads_per_capacitance_unit();
     const double power_scale = units.watts_per_leakage_unit();
-    if (cell.leakage.empty()) throw Error(cell.name + ": no leakage states");
-
     std::string out = "  cell (\"" + cell.name + "\") {\n";
     out += "    area : " + number(cell.area) + ";\n";
 
-    // Leakage per state, both supply parts under VPWR
+    // Leakage per state, both supply parts under VPWR; a cell left out of the kit gate has none
     double total = 0;
     std::set<std::string> whens;
     for (const auto& group : cell.leakage) {
         if (!whens.insert(group.when).second) throw Error(cell.name + ": state " + group.when + " written twice");
         total += group.vpwr + group.vpb;
     }
-    out += "    cell_leakage_power : " + number(total / cell.leakage.size() / power_scale) + ";\n";
+    if (!cell.leakage.empty())
+        out += "    cell_leakage_power : " + number(total / cell.leakage.size() / power_scale) + ";\n";
     for (const auto& group : cell.leakage) {
         out += "    leakage_power () {\n";
         out += "      when : \"" + group.when + "\";\n";

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <set>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -262,6 +263,26 @@ std::vector<SideState> side_states(const Expression& function, const std::vector
         result.push_back({state, out_high ? Sense::Positive : Sense::Negative});
     }
     return result;
+}
+
+std::vector<Assignment> covered_states(const std::vector<std::string>& whens, const std::vector<std::string>& pins,
+                                       const std::function<bool(const Assignment&)>& reachable,
+                                       const std::string& where)
+{
+    if (whens.empty()) throw Error(where + ": no states");
+    std::vector<Assignment> states;
+    std::set<Assignment> seen;
+    for (const auto& when : whens) {
+        const auto state = parse_when(when, pins);
+        if (!seen.insert(state).second) throw Error(where + ": state " + when + " is listed twice");
+        if (!reachable(state)) throw Error(where + ": state " + when + " cannot occur");
+        states.push_back(state);
+    }
+    std::vector<std::string> missing;
+    for (const auto& state : all_states(pins))
+        if (reachable(state) && !seen.count(state)) missing.push_back(format_when(state, pins));
+    if (!missing.empty()) throw Error(where + ": no state for " + join(missing, ", "));
+    return states;
 }
 
 }  // namespace omber::logic

@@ -1,6 +1,7 @@
 // Boolean functions in Liberty syntax
 #pragma once
 
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
@@ -33,6 +34,12 @@ std::string format_sdf_cond(const Assignment& state, const std::vector<std::stri
 
 // Every vector of the inputs, the first input as the most significant bit
 std::vector<Assignment> all_states(const std::vector<std::string>& inputs);
+
+// The states that when strings name, checked to cover every vector of the pins that reachable accepts,
+// each exactly once; a missing, unreachable or repeated state fails
+std::vector<Assignment> covered_states(const std::vector<std::string>& whens, const std::vector<std::string>& pins,
+                                       const std::function<bool(const Assignment&)>& reachable,
+                                       const std::string& where);
 
 enum class Sense { Positive, Negative, None };
 

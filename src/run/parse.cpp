@@ -133,8 +133,25 @@ bool is_stepping_completion(const std::string& lower)
 
 }  // namespace
 
+std::string accepted_warning(const std::string& line)
+{
+    const auto fields = split_whitespace(line);
+    if (fields.size() == 6 && fields[0] == "Warning:" && fields[1] == "Eta0" && fields[2] == "=" && fields[4] == "is" &&
+        fields[5] == "negative.") {
+        double value = 0;
+        try {
+            value = parse_number(fields[3], "Eta0");
+        } catch (const Error&) {
+            return "";
+        }
+        if (value < 0) return "BSIM4: Eta0 of a model card is negative";
+    }
+    return "";
+}
+
 std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& expectations,
-                                     const std::string& log_text, const std::string& log_name)
+                                     const std::string& log_text, const std::string& log_name,
+                                     std::map<std::string, int>* accepted)
 {
     std::map<std::string, std::map<std::vector<std::string>, std::vector<std::string>>> seen;
     int number = 0;
@@ -178,6 +195,11 @@ std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& e
             }
             if (!seen[expectation.tag].emplace(key, values).second)
                 throw Error(where + ": repeated result line: " + line);
+            continue;
+        }
+        const std::string known = accepted_warning(line);
+        if (!known.empty() && accepted) {
+            ++(*accepted)[known];
             continue;
         }
         const std::string marker = failure_in_line(line);

@@ -21,9 +21,18 @@ struct Expectation {
 // The *@ lines of a deck
 std::map<std::string, Expectation> read_expectations(const std::string& deck_text);
 
-// Tables per tag; throws with the log line number on any error, missing, repeated or garbled line
+// Tables per tag; throws with the log line number on any error, missing, repeated or garbled line. A model
+// warning on the accepted list is counted into accepted instead, by its canonical text
 std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& expectations,
-                                     const std::string& log_text, const std::string& log_name);
+                                     const std::string& log_text, const std::string& log_name,
+                                     std::map<std::string, int>* accepted = nullptr);
+
+// The canonical text of a model warning that a run may carry, or an empty string. The combined library's ss
+// and ff sections hold an nfet card whose Eta0 is negative, and BSIM4 warns of it at every instance it checks
+std::string accepted_warning(const std::string& line);
+
+// Table of the accepted warnings that omber parse writes beside the results
+constexpr const char* accepted_file = "accepted_warnings.tsv";
 
 // A log line that means ngspice failed, or an empty string
 std::string failure_in_line(const std::string& line);

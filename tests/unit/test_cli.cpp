@@ -145,7 +145,7 @@ TEST_CASE("a deck for an unknown corner fails before any file is written", "[cli
     for (const std::string kind : {"leakage", "timing"}) {
         std::vector<std::string> words = {"deck", kind, "--library", "hd", "--kind", "plain", "--cell", "a21oi_2",
                                           "--corner", "tt_150C_9v99", "--out", deck};
-        if (kind == "leakage") words.insert(words.end(), {"--temps", "125,150"});
+        if (kind == "leakage") words.insert(words.end(), {"--temps", "125,150", "--models", "leakage_corner"});
         else words.insert(words.end(), {"--round", "0"});
         const Outcome outcome = run_omber(words);
         CHECK(outcome.status == cli::exit_failed);

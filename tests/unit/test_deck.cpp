@@ -17,8 +17,7 @@ deck::CellSetup nand_setup()
 {
     deck::CellSetup setup;
     setup.title = "test deck";
-    setup.model_library = "/nokit/models.lib";
-    setup.section = "tt";
+    setup.models = ".lib \"/nokit/models.lib\" tt_mm";
     setup.netlist = "cells.spice";
     setup.cell = "nokit__nand2_1";
     setup.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
@@ -32,8 +31,8 @@ std::string leakage_text()
 {
     deck::LeakageDeck deck;
     deck.setup = nand_setup();
-    deck.temperatures = {125, 150};
-    deck.states = logic::all_states({"A", "B"});
+    deck.conditions = {{1.8, {125, 150}}};
+    deck.states = deck::combinational_states(logic::all_states({"A", "B"}), {"A", "B"});
     return deck::leakage_deck(deck);
 }
 
@@ -62,27 +61,30 @@ TEST_CASE("leakage deck loads the mismatch section, runs the nominal device and 
 {
     const std::string text = leakage_text();
     CHECK(text.find(".lib \"/nokit/models.lib\" tt_mm") != std::string::npos);
-    CHECK(text.find("alterparam MC_MM_SWITCH=0") < text.find("reset"));
+    CHECK(text.find("alterparam MC_MM_SWITCH=0") < text.find("\nreset\n"));
     CHECK(text.find("set num_threads=1") != std::string::npos);
     size_t ops = 0, destroys = 0;
     for (const auto& line : split_lines(text)) {
         ops += trim(line) == "op";
         destroys += trim(line) == "destroy all";
     }
-    CHECK(ops == 4);
+    // Each state runs at the solver's gmin and again at a tenth of it
+    CHECK(ops == 8);
     CHECK(destroys == ops);
     const auto expectations = run::read_expectations(text);
     CHECK(expectations.at("OMBER_LEAK").order.size() == 8);
+    CHECK(expectations.at("OMBER_GMIN").order.size() == 8);
+    CHECK(text.find("option gmin=1e-16\nop\n") != std::string::npos);
 }
 
 TEST_CASE("leakage deck refuses a state without every input and a missing supply port", "[deck]")
 {
     deck::LeakageDeck deck;
     deck.setup = nand_setup();
-    deck.temperatures = {150};
-    deck.states = {{{"A", true}}};
+    deck.conditions = {{1.8, {150}}};
+    deck.states = {{"A", {{"A", true}}, ""}};
     CHECK_THROWS_AS(deck::leakage_deck(deck), Error);
-    deck.states = logic::all_states({"A", "B"});
+    deck.states = deck::combinational_states(logic::all_states({"A", "B"}), {"A", "B"});
     deck.setup.ports = {"A", "B", "VGND", "VPB", "VPWR", "Y"};
     CHECK_THROWS_AS(deck::leakage_deck(deck), Error);
 }

@@ -213,3 +213,23 @@ TEST_CASE("a round without points needs no run, and a folder must hold one or th
     CHECK_THROWS_AS(run::run_has_no_points(dir.string()), Error);
     std::filesystem::remove_all(dir);
 }
+
+TEST_CASE("the one accepted model warning is counted, any other warning still fails", "[parse]")
+{
+    const std::string warned = "Checking parameters for BSIM 4.5 model x1.x33:nshort_model.40\n"
+                               "Warning: Eta0 = -0.0328129 is negative.\n";
+    std::map<std::string, int> accepted;
+    const auto tables = run::parse_log(run::read_expectations(deck_text), warned + good_log + warned, "run.log", &accepted);
+    CHECK(tables.at("OMBER_LEAK").rows.size() == 2);
+    REQUIRE(accepted.size() == 1);
+    CHECK(accepted.begin()->second == 2);
+
+    // Without a place to count it, a positive value, a garbled value or another parameter, the warning fails
+    CHECK_THROWS_AS(parse(warned + good_log), Error);
+    std::map<std::string, int> unused;
+    for (const std::string line : {"Warning: Eta0 = 0.03 is negative.", "Warning: Eta0 = -0.03x is negative.",
+                                   "Warning: Nfactor = -0.03 is negative.", "Warning: Eta0 = -0.03 is negative"})
+        CHECK_THROWS_AS(run::parse_log(run::read_expectations(deck_text), line + "\n" + good_log, "run.log", &unused),
+                        Error);
+    CHECK(unused.empty());
+}

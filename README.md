@@ -1,12 +1,18 @@
 # Omber
 
 Omber writes hot-corner Liberty for sky130 standard cells from its own ngspice runs on the kit's
-combined device models (libs.tech/combined/sky130.lib.spice). It covers six cells that exist in both
-the hd and hdll libraries (a21oi_2, mux2i_1, einvp_8, xnor2_1, nand4_4 and dfrtp_4) at 125 C and
-150 C on the tt and ss sections, and it is growing towards variation-aware models by the method of
-"Hierarchical Variability-Aware Compact Models of 20nm Bulk CMOS" (sections II and III). What is
-built so far is one cell, hd sky130_fd_sc_hd__a21oi_2 on the kit's plain netlist, at tt_150C_1v80.
-Everything else of the specification stands in `signoff/pending`.
+device models. It covers six cells that exist in both the hd and hdll libraries (a21oi_2, mux2i_1,
+einvp_8, xnor2_1, nand4_4 and dfrtp_4) at 125 C and 150 C on the tt and ss sections, and it is
+growing towards variation-aware models by the method of "Hierarchical Variability-Aware Compact
+Models of 20nm Bulk CMOS" (sections II and III). Leakage comes from the kit's leakage model corners
+(libs.tech/ngspice/corners/tt/leak.spice at tt, libs.tech/ngspice/corners/leak.spice at ss and ff),
+which the kit's own leakage tables follow; timing and pin capacitance come from the combined library
+(libs.tech/combined/sky130.lib.spice), which `signoff` simulates.
+
+What is built so far: the leakage of every state of all six hd twins on the kit's plain netlists,
+compared with the kit's tables at all 16 shipped hd corners on both model families, and one Liberty
+cell with timing, hd sky130_fd_sc_hd__a21oi_2, at tt_150C_1v80. Everything else of the specification
+stands in `signoff/pending`.
 
 ## Quick start
 
@@ -26,8 +32,8 @@ under `PDK_ROOT` (default /opt/pdk). The program itself is built to `build/bin/o
 `bash .ci/run`, which calls `make test`.
 
 Note that `make` and `make test` rewrite the committed reports (`reports/corners.md`,
-`reports/twins.md`, `reports/hd/a21oi_2.md`, and with `make test` also
-`reports/hd/checks_tt_150C_1v80.md`). On an unchanged checkout they come out equal to the committed
+`reports/twins.md` and `reports/hd/CELL.md` of each twin, and with `make test` also
+`reports/hd/checks_tt_150C_1v80.md` and `reports/hd/kit_leakage.md`). On an unchanged checkout they come out equal to the committed
 files, so `git status` shows any change that a rerun made.
 
 RUN_TIMES_PLACEHOLDER
@@ -43,6 +49,7 @@ RUN_TIMES_PLACEHOLDER
 | Magic (`magic`) | the machine | C-only extraction of the hd layouts (not built yet, see `signoff/pending`) |
 | sky130A kit | the machine, under `PDK_ROOT` | device models, cell netlists, layouts and the shipped Liberty files |
 | cmake, g++, make, Catch2, OpenSSL, zlib | `scripts/setup` (apt) | building `omber` and its unit tests |
+| gnuplot | `scripts/setup` (apt) | the error histograms of the kit comparison, drawn under `build/checks/` |
 
 `scripts/setup` stops with a message when a tool that comes with the machine is missing, because
 it cannot install those. `signoff` is a tool the project needs and does not contain. Only a run
@@ -60,11 +67,13 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | corners | `omber corners` | `build/corners.tsv`, `reports/corners.md` |
 | twins | `omber twins` | `build/twins.tsv`, `reports/twins.md` |
 | netlists | `omber netlist` | `build/netlist/LIB/plain/CELL.spice` |
-| leakage | `omber deck leakage`, `scripts/run-deck` | one control script per cell, section and supply |
+| leakage | `omber deck leakage`, `scripts/run-deck` | one control script per cell, section, supply and model family |
+| kit leakage | `omber deck kit`, `scripts/run-deck` | one control script per cell, section and model family, at every shipped corner of the section |
 | timing | `omber deck timing`, `scripts/run-deck` | one control script per cell, corner and refinement round |
 | parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/run.log`, keyed by the deck, the content of every file it reaches, ngspice's spinit and its version |
-| Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, `reports/LIB/CELL.md` |
-| checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md` |
+| Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, its check copy under `build/checks/LIB/CORNER/`, `reports/LIB/CELL.md` |
+| leakage reports | `omber report leakage` | `reports/LIB/CELL.md` of the twins whose timing is not characterised yet |
+| checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md`, `reports/LIB/kit_leakage.md` |
 
 The make variables are:
 
@@ -91,12 +100,30 @@ checks that the two agree.
 
 ## Method
 
-Leakage of each input state is one operating point of the nominal device with static inputs, in a
-script that loads the combined library once (`tt_mm` with `alterparam MC_MM_SWITCH=0`), sets gmin to
-1e-15 and the temperature again after every `reset`, and destroys each result set once its line is
-printed. VPWR and VPB are separate sources. The Liberty gets one `leakage_power` group per state
-under `related_pg_pin : "VPWR"` whose value is the sum of both parts, because OpenSTA's
-`report_power` counts only groups of the primary power pin. The split stays in the cell's report.
+Leakage of each input state is one operating point of the nominal device with static inputs. The
+states are the `when` strings of the kit's own leakage groups for the cell, checked to cover every
+input vector (and Q for dfrtp_4) exactly once. Each script loads its models once, sets the supply by
+`alterparam` and `reset`, sets gmin (1e-15 S), abstol (1e-17 A), reltol (1e-4), the KLU solver and
+the temperature again after every `reset`, and destroys each result set once its line is printed.
+VPWR and VPB are separate sources. Every state runs a second time at gmin 1e-16 S, and a state whose
+leakage moves by more than 1% is flagged in the reports. A row counts as an operating point only
+where the currents of every source balance within 1% or 2 fA and no input draws current, because
+ngspice's transient fallback reports a point of its ramp instead.
+
+The written leakage comes from the leakage corner of the section (`tt_leak` or `leak`), included by
+absolute path after `.param mc_mm_switch=0 mc_pr_switch=0`; the same state on the combined library
+is printed beside it in every report. einvp_8 includes TE low with Z open. For dfrtp_4, one
+transient at each temperature walks the flip-flop through every state and gives each internal net a
+`.nodeset` value per state; in each state one latch storage node (a_761_289# with CLK high,
+a_1108_47# with CLK low) is tied through 1 kohm to a source at its stored level, whose power is added
+to the state, and Q is read back.
+
+The Liberty gets one `leakage_power` group per state under `related_pg_pin : "VPWR"` whose value is
+the sum of both parts, because OpenSTA's `report_power` counts only groups of the primary power pin.
+The split stays in the cell's report. A cell carries its leakage groups only while it passes the kit
+comparison at the nearest shipped corner of the same section (tt_100C_1v80 for tt_150C_1v80). Every
+characterised group also goes into a check copy of the library under `build/checks/`, which the
+own leakage checks read.
 
 Delay and transition tables are measured with a straight ramp at the library's own thresholds and
 slew derate, from the header of a shipped file of the same library and section. Each input edge is
@@ -116,16 +143,24 @@ Every figure at 150 C extrapolates the device models.
 
 | check | compares | bound |
 |---|---|---|
-| leakage playback | every `when` string of the written Liberty, turned back into an input vector and simulated on the kit's netlist file as it is, on the plain section | 5% or 1 pA at the supply |
-| single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone | ratio 0.8 to 1.25 |
+| kit leakage | every state of all six twins at every shipped corner, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`) | median absolute error 25% (plain netlists), per cell and corner and over every state of a corner, on the leakage corner |
+| leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the kit's netlist file as it is, on the leakage corner at the library's own temperature | 5% or 1 pA at the supply |
+| single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone on the leakage corner | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 
+A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
+key with its measured median, and `make check-kit` fails when one is missing or when a listed one
+passes, and when a written library carries leakage that its nearest shipped corner does not pass.
+`signoff` simulates leakage on the combined library only, so its three leakage items of `arcs` stand
+in `signoff/pending` as `tool:` rows with both figures; playback and the kit comparison stand in.
+
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
 convergence. A gmin or source stepping failure is accepted only when a later step completes
-before the result line. ngspice runs with `-n`, so no .spiceinit is read. The cache keeps each
+before the result line. One model warning is accepted and counted: the combined library's ss and ff
+sections hold an nfet card whose Eta0 is negative, and BSIM4 says so at every instance it checks. ngspice runs with `-n`, so no .spiceinit is read. The cache keeps each
 run's log, and a log taken from it is parsed again by the current parser. A failed parse leaves the
 cache as it was.
 
