@@ -372,7 +372,11 @@ of the other findings point at the pending rows that hold them.
        source at the stored level, whose power is added to the state. Q is read back in every state.
      - Unit tests "a flip-flop state whose Q reads back flipped fails, a floating output is not
        judged" and "the state walk clears or loads the flip-flop, then sets the clock and D"; every
-       dfrtp_4 kit run at the 16 shipped corners on both families reads Q back.
+       dfrtp_4 kit run at the 16 shipped corners on both families reads Q back. A probe of about
+       6,500 operating points over the 16 corners on both families (its decks are not committed)
+       saw Q flip in 5 to 65 runs of each variant with ``.nodeset`` alone and in none with the hold;
+       where ``.nodeset`` alone kept Q at 100 C, both gave the same leakage to the printed digit. The
+       review below found the node held through 1 kohm and left open equal to five digits on tt_leak.
    * - M4
      - Including the dedicated special_nfet_01v8 files after a leakage corner is a fatal
        redefinition.
@@ -481,3 +485,64 @@ Findings while building the leakage corners
        the reports. The written figures keep gmin 1e-15 S, which signoff also uses.
      - Unit test "leakage deck loads the mismatch section, runs the nominal device and destroys every
        result"; the gmin columns of the reports.
+   * - L7
+     - A probe of dfrtp_4 found that states solved after one that needed source stepping, in the same
+       loaded circuit, came out 1.1 to 2.3% high.
+     - minor
+     - Each flip-flop state resets the circuit. For the combinational cells, which set their inputs
+       by ``alter``, the nand4_4 and einvp_8 kit decks at ss and ff were run again with a reset
+       before every state: all 280 states on the leakage corners came out the same to the printed
+       digit, while on the combined library 11 states at -40 C moved by 0.5 to 38%. The combined
+       library's cold figures carry that uncertainty; they are printed beside, never written.
+     - The probe runs (not committed); the dfrtp_4 decks reset before every state.
+
+Review of the leakage-corner changes
+------------------------------------
+
+The kit comparison's scripts per section, the solver settings, the operating-point rule, the
+flip-flop states, the accepted model warning and the gate changed the plan, so a reviewer who had
+no part in them read the changes and worked each case with a short probe. Each finding is entered
+here with what the project did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - N1
+     - The gate took a target's nearest shipped corner by supply first, so 8 of the 14 hd targets
+       were judged at -40 C: ss_150C_1v76 would carry dfrtp_4 and mux2i_1 leakage (3.5% and 3.1% at
+       ss_n40C_1v76) although both miss at every 100 C ss corner (34.6% and 66.8% at ss_100C_1v40),
+       while a21oi_2, nand4_4 and xnor2_1 at 1.28 V were withheld although they pass at 100 C.
+     - serious
+     - The nearest shipped corner is now the nearest in temperature within the section, then the
+       nearest in supply; every hd target is judged at a 100 C corner. The header a target takes
+       its units from is still chosen by supply.
+     - Unit tests "the nearest shipped corner is nearest in temperature, then in supply, in either
+       order" and "every hd target's nearest shipped corner is a 100 C corner of its section".
+   * - N2
+     - After an op that ended in source stepping or the transient fallback, later ops of the same
+       circuit kept a conductance of that moment's gmin from every node to ground until a reset:
+       nand4_4 on the combined ss section at 1.76 V, -40 C read 13 to 36% high in the 10 states
+       after one, and A&B&C&D passed the 1% balance.
+     - serious
+     - Every op of a state, the gmin rerun included, now resets the circuit and sets the options,
+       the temperature and the inputs again. An input may draw at most 1e-20 A, where clean rows
+       show exactly 0.
+     - Unit tests "every leakage op follows its own reset, with options, temperature and inputs set
+       after it" and "a row is an operating point only where its currents balance and no input
+       draws current".
+   * - N3
+     - The README carried a placeholder where the run times belong.
+     - minor
+     - The measured times of ``make`` and ``make test`` replace it, naming their run.
+     - ``README.md``.
+   * - N4
+     - V5 pointed at a budget report that held no kit-script times.
+     - minor
+     - ``reports/ci_budget.md`` gives every leakage script's time from a run of ``.ci/run``.
+     - ``reports/ci_budget.md``.

@@ -2,8 +2,7 @@
 op
 echo "OMBER_LEAK {{grid}} {{sample}} $supply $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{values}}"
 destroy all
-option gmin={{low_gmin}}
+{{low_gmin_setup}}
 op
 echo "OMBER_GMIN {{grid}} {{sample}} $supply $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{values}}"
 destroy all
-option gmin={{gmin}}

@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <regex>
 #include <set>
+#include <tuple>
 
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -140,7 +141,19 @@ const ShippedCorner& header_for(const std::vector<ShippedCorner>& shipped, const
 const ShippedCorner& nearest_shipped(const std::vector<ShippedCorner>& shipped, const std::string& library,
                                      const CornerName& target)
 {
-    return header_for(shipped, library, target);
+    const ShippedCorner* best = nullptr;
+    // Nearest temperature first, because leakage follows temperature far more than supply; then the nearest
+    // supply, then the hotter file
+    const auto rank = [&](const ShippedCorner& c) {
+        return std::make_tuple(std::fabs(c.corner.temperature - target.temperature),
+                               std::fabs(c.corner.voltage - target.voltage), -c.corner.temperature);
+    };
+    for (const auto& corner : shipped) {
+        if (corner.library != library || corner.corner.process != target.process) continue;
+        if (!best || rank(corner) < rank(*best)) best = &corner;
+    }
+    if (!best) throw Error("library " + library + " ships no " + target.process + " corner");
+    return *best;
 }
 
 const std::vector<std::string>& target_sections()

@@ -48,8 +48,8 @@ std::vector<TargetCorner> plan_targets(const std::vector<ShippedCorner>& shipped
 const ShippedCorner& header_for(const std::vector<ShippedCorner>& shipped, const std::string& library,
                                 const CornerName& target);
 
-// Shipped corner whose kit comparison stands for a target: the same section, the same supply where one
-// is shipped, then the hottest; the same rule that picks the target's header
+// Shipped corner whose kit comparison stands for a target: the same section, the nearest temperature, then the
+// nearest supply, then the hotter file
 const ShippedCorner& nearest_shipped(const std::vector<ShippedCorner>& shipped, const std::string& library,
                                      const CornerName& target);
 

@@ -110,28 +110,30 @@ std::string leakage_deck(const LeakageDeck& deck)
 
         std::string states;
         for (const auto& state : deck.states) {
-            std::string setup_lines;
+            // Every op starts from a fresh circuit, because a stepping recovery leaves its gmin on every
+            // node in the ops after it until a reset
+            std::string inputs;
             if (state.lines.empty()) {
                 for (const auto& pin : setup.inputs) {
                     const auto found = state.inputs.find(pin);
                     if (found == state.inputs.end()) throw Error("leakage deck: state " + state.name + " lacks " + pin);
-                    setup_lines += "alter " + source_name(pin) + " dc=" + (found->second ? supply : "0") + "\n";
+                    inputs += "\nalter " + source_name(pin) + " dc=" + (found->second ? supply : "0");
                 }
-            } else {
-                // The state's own lines change parameters, which only a reset brings into the circuit
-                setup_lines = state.lines + "\nreset\n" + solver_options() + "\noption temp=$temperature\n";
             }
-            if (!setup_lines.empty() && setup_lines.back() == '\n') setup_lines.pop_back();
+            const auto fresh = [&](const std::string& gmin) {
+                return "reset\n" + solver_options(gmin) + "\noption temp=$temperature" + inputs;
+            };
             states += fill(state_template,
-                           {{"setup", setup_lines}, {"grid", "0"}, {"sample", "0"}, {"state", state.name},
-                            {"values", join(values, " ")}, {"gmin", solver_gmin}, {"low_gmin", low_gmin}},
+                           {{"setup", (state.lines.empty() ? "" : state.lines + "\n") + fresh(solver_gmin)},
+                            {"low_gmin_setup", fresh(low_gmin)}, {"grid", "0"}, {"sample", "0"},
+                            {"state", state.name}, {"values", join(values, " ")}},
                            "leakage_state.sp");
         }
         if (!states.empty() && states.back() == '\n') states.pop_back();
         if (!deck.before_states.empty()) states = deck.before_states + "\n" + states;
         conditions += fill(condition_template,
                            {{"supply", supply},
-                            {"options", solver_options()},
+                            {"options", solver_options(solver_gmin)},
                             {"temperatures", join(temperatures, " ")}, {"states", states}},
                            "leakage_condition.sp");
         for (const std::string tag : {leak_tag, gmin_tag})
@@ -155,13 +157,13 @@ std::string leakage_deck(const LeakageDeck& deck)
     return fill(load_template("leakage.sp"), template_values, "leakage.sp");
 }
 
-std::string solver_options()
+std::string solver_options(const std::string& gmin)
 {
     // At reltol 1e-6, Sparse 1.3 (abstol 1e-20 A) and KLU (1e-19 A) left stacked states at -40 C to the
     // transient fallback, whose answer is no operating point. KLU at abstol 1e-17 A and reltol 1e-4 solved every
     // leakage-corner state of the five combinational twins at the 16 shipped corners, and agreed with KLU at
     // 1e-19 A within 0.9% wherever both solved
-    return "option gmin=" + solver_gmin + " abstol=1e-17 reltol=1e-4 klu";
+    return "option gmin=" + gmin + " abstol=1e-17 reltol=1e-4 klu";
 }
 
 double ramp_time(double slew, double lower_pct, double upper_pct, double derate)

@@ -24,9 +24,9 @@ struct CellSetup {
 std::string source_name(const std::string& pin);
 std::string side_key(const logic::Assignment& side, const std::vector<std::string>& inputs);
 
-// One leakage state. A combinational state sets its inputs by alter. A state with lines of its own sets
-// them there instead (alterparam of the deck's parameters), and the deck then resets the circuit and sets
-// the options and the temperature again before its op
+// One leakage state. Each op of a state resets the circuit and sets the options and the temperature again. A
+// combinational state then sets its inputs by alter; a state with lines of its own sets them there instead,
+// before the reset, by alterparam of the deck's parameters
 struct LeakageState {
     std::string name;           // the when string, as the result line carries it
     logic::Assignment inputs;   // level of every input
@@ -57,7 +57,7 @@ std::vector<LeakageState> combinational_states(const std::vector<logic::Assignme
 std::string leakage_deck(const LeakageDeck& deck);
 
 // Solver settings of every leakage operating point, set again after each reset
-std::string solver_options();
+std::string solver_options(const std::string& gmin = "1e-15");
 
 enum class PointKind { Timing, Capacitance };
 

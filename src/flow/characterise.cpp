@@ -151,7 +151,7 @@ bool is_operating_point(const std::vector<double>& supply_currents, const std::v
     const double allowed = std::max(balance_fraction * largest, balance_floor);
     if (std::fabs(sum) > allowed) return false;
     for (double current : input_currents)
-        if (std::fabs(current) > allowed) return false;
+        if (std::fabs(current) > input_limit) return false;
     return true;
 }
 

@@ -44,12 +44,14 @@ void check_output_level(const liberty::KitCell& kit, const std::string& output, 
                         double level, double vdd, const std::string& where);
 
 // Whether a result row is an operating point: the currents of every source must sum to within 1% of the
-// largest or 2 fA, whichever is larger, and no input may draw more than that, because the gates draw no current
-// at DC. ngspice's transient fallback reports a point of its ramp instead, whose supplies still charge nodes.
+// largest or 2 fA, whichever is larger, and no input may draw more than 1e-20 A, because the gates draw no
+// current at DC. ngspice's transient fallback reports a point of its ramp instead, and a stepping recovery
+// leaves gmin from every node to ground in the ops after it, which an input at the supply shows as gmin times V.
 // Rounding in the models' 50 ohm body resistors left 1.44 fA on VPB in nand4_4 at -40 C (Sparse 1.3, reltol 1e-4)
 bool is_operating_point(const std::vector<double>& supply_currents, const std::vector<double>& input_currents);
 constexpr double balance_fraction = 0.01;
 constexpr double balance_floor = 2e-15;
+constexpr double input_limit = 1e-20;
 
 // A state whose leakage moves by more than this when gmin falls tenfold is flagged in the reports
 constexpr double gmin_flag = 0.01;

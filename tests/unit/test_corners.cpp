@@ -80,3 +80,36 @@ TEST_CASE("unknown library fails", "[corners]")
 {
     CHECK_THROWS_AS(read_shipped_corners("nokit"), Error);
 }
+
+TEST_CASE("the nearest shipped corner is nearest in temperature, then in supply, in either order", "[corners]")
+{
+    const auto make = [](const std::string& name, double temperature, double voltage) {
+        ShippedCorner corner;
+        corner.library = "nokit";
+        corner.name = name;
+        corner.corner = {"ss", temperature, voltage};
+        return corner;
+    };
+    const CornerName target{"ss", 150, 1.76};
+    std::vector<ShippedCorner> shipped = {make("ss_100C_1v60", 100, 1.60), make("ss_n40C_1v76", -40, 1.76)};
+    CHECK(nearest_shipped(shipped, "nokit", target).name == "ss_100C_1v60");
+    std::swap(shipped[0], shipped[1]);
+    CHECK(nearest_shipped(shipped, "nokit", target).name == "ss_100C_1v60");
+
+    shipped = {make("ss_100C_1v40", 100, 1.40), make("ss_100C_1v60", 100, 1.60)};
+    CHECK(nearest_shipped(shipped, "nokit", {"ss", 125, 1.44}).name == "ss_100C_1v40");
+    std::swap(shipped[0], shipped[1]);
+    CHECK(nearest_shipped(shipped, "nokit", {"ss", 125, 1.44}).name == "ss_100C_1v40");
+    CHECK_THROWS_AS(nearest_shipped(shipped, "nokit", {"tt", 125, 1.80}), Error);
+}
+
+TEST_CASE("every hd target's nearest shipped corner is a 100 C corner of its section", "[corners][kit]")
+{
+    pdk_root_for_tests();
+    const auto shipped = read_shipped_corners("hd");
+    CHECK(nearest_shipped(shipped, "hd", parse_corner_name("tt_150C_1v80")).name == "tt_100C_1v80");
+    CHECK(nearest_shipped(shipped, "hd", parse_corner_name("ss_150C_1v76")).name == "ss_100C_1v60");
+    CHECK(nearest_shipped(shipped, "hd", parse_corner_name("ss_125C_1v28")).name == "ss_100C_1v40");
+    for (const auto& target : plan_targets(shipped, target_sections(), target_temperatures()))
+        CHECK(nearest_shipped(shipped, "hd", target.corner).corner.temperature == 100);
+}

@@ -38,23 +38,30 @@ std::string leakage_text()
 
 }  // namespace
 
-TEST_CASE("leakage deck sets options and temperature after every reset", "[deck]")
+TEST_CASE("every leakage op follows its own reset, with options, temperature and inputs set after it", "[deck]")
 {
     const auto lines = split_lines(leakage_text());
-    size_t resets = 0;
-    for (size_t i = 0; i < lines.size(); ++i) {
-        if (trim(lines[i]) != "reset") continue;
-        ++resets;
-        bool gmin = false, temperature = false;
-        for (size_t j = i + 1; j < lines.size() && trim(lines[j]) != "op"; ++j) {
-            CHECK(trim(lines[j]) != "reset");
-            gmin = gmin || starts_with(trim(lines[j]), "option gmin=1e-15");
-            temperature = temperature || starts_with(trim(lines[j]), "option temp=");
+    bool reset = false, gmin = false, temperature = false;
+    size_t inputs = 0, ops = 0;
+    for (const auto& raw : lines) {
+        const std::string line = trim(raw);
+        if (line == "reset") {
+            reset = true;
+            gmin = temperature = false;
+            inputs = 0;
         }
+        gmin = gmin || starts_with(line, "option gmin=");
+        temperature = temperature || starts_with(line, "option temp=");
+        inputs += starts_with(line, "alter VA dc=") || starts_with(line, "alter VB dc=");
+        if (line != "op") continue;
+        ++ops;
+        CHECK(reset);
         CHECK(gmin);
         CHECK(temperature);
+        CHECK(inputs == 2);
+        reset = false;
     }
-    CHECK(resets >= 1);
+    CHECK(ops == 8);
 }
 
 TEST_CASE("leakage deck loads the mismatch section, runs the nominal device and destroys every result", "[deck]")
@@ -74,7 +81,7 @@ TEST_CASE("leakage deck loads the mismatch section, runs the nominal device and 
     const auto expectations = run::read_expectations(text);
     CHECK(expectations.at("OMBER_LEAK").order.size() == 8);
     CHECK(expectations.at("OMBER_GMIN").order.size() == 8);
-    CHECK(text.find("option gmin=1e-16\nop\n") != std::string::npos);
+    CHECK(text.find("option gmin=1e-16 ") != std::string::npos);
 }
 
 TEST_CASE("leakage deck refuses a state without every input and a missing supply port", "[deck]")

@@ -270,6 +270,11 @@ TEST_CASE("a row is an operating point only where its currents balance and no in
     // A balanced row whose input draws current, as the transient fallback gave for einvp_8 on the combined ss
     // section at -40 C, 1.76 V
     CHECK_FALSE(flow::is_operating_point({1.73059e-10, -2.80048e-11, -2.12186e-10, 3.05217e-11}, {2.0344e-11, 1.61235e-11}));
+    // A row that balances within 1% but whose high input draws gmin times the supply, as nand4_4 on the combined
+    // ss section did at -40 C after a state that needed source stepping
+    CHECK_FALSE(flow::is_operating_point({-6.265e-14, 1e-16, 6.2476e-14, 0}, {0, 1.76e-16, 0, 0}));
+    CHECK(flow::is_operating_point({-6.265e-14, 1e-16, 6.255e-14}, {0, 0.9e-20}));
+    CHECK_FALSE(flow::is_operating_point({-6.265e-14, 1e-16, 6.255e-14}, {0, 1.1e-20}));
     // A transient's answer, as the combined ff section gave for nand4_4 at -40 C
     CHECK_FALSE(flow::is_operating_point({-9.37087e-08, -6.81617e-08, 2.22235e-19, 1.67246e-09}, {0, 0, 0, 0}));
     CHECK_FALSE(flow::is_operating_point({1e-9, NAN}, {}));

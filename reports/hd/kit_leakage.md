@@ -19,7 +19,7 @@ Every state of every cell at the corner, pooled.
 | ff_n40C_1v56 | 52 | 19.7% | +14.3% | A&!B&C&!D (+1908.7%) | 97.7% | +66.9% | A&!B&C&!D (+1722.7%) | yes | 0 / 0 |
 | ff_n40C_1v65 | 52 | 11.7% | +7.1% | A&!B&C&!D (+1846.9%) | 97.8% | +52.2% | A&!B&C&!D (+1645.4%) | yes | 0 / 1 |
 | ff_n40C_1v76 | 52 | 5.4% | +3.3% | A&!TE (+1523.3%) | 98.8% | +54.0% | A&!TE (+1445.8%) | yes | 0 / 0 |
-| ff_n40C_1v95 | 52 | 1.6% | +1.1% | A&!B&C&!D (+950.6%) | 92.2% | +59.8% | A&!TE (+807.2%) | yes | 0 / 2 |
+| ff_n40C_1v95 | 52 | 1.6% | +1.1% | A&!B&C&!D (+950.6%) | 99.3% | +59.8% | A&!TE (+807.2%) | yes | 0 / 1 |
 | ss_100C_1v40 | 52 | 18.3% | -14.9% | !A0&!A1&!S (+79.6%) | 99.8% | -99.8% | A0&A1&S (-100.0%) | yes | 0 / 0 |
 | ss_100C_1v60 | 52 | 17.8% | -15.0% | !A0&!A1&!S (+79.2%) | 99.8% | -99.8% | !A0&A1&S (-100.0%) | yes | 0 / 0 |
 | ss_n40C_1v28 | 52 | 111.1% | +111.1% | A&!B&C&!D (+2176.2%) | 90.0% | +64.7% | A&!B&C&!D (+1963.6%) | no | 0 / 0 |
@@ -27,7 +27,7 @@ Every state of every cell at the corner, pooled.
 | ss_n40C_1v40 | 52 | 70.4% | +48.5% | A&!B&C&!D (+1884.1%) | 66.7% | +40.5% | A&!B&C&!D (+1667.9%) | no | 0 / 0 |
 | ss_n40C_1v44 | 52 | 51.8% | +31.8% | A&!B&C&!D (+1863.7%) | 66.2% | +24.4% | A&!B&C&!D (+1641.0%) | no | 0 / 0 |
 | ss_n40C_1v60 | 52 | 16.6% | +10.7% | A&!B&C&!D (+1862.0%) | 83.2% | +27.4% | A&!B&C&!D (+1591.9%) | yes | 0 / 0 |
-| ss_n40C_1v76 | 52 | 5.3% | +3.7% | A&!B&C&!D (+1753.8%) | 65.4% | +30.4% | RESET_B&CLK&D&Q (+550.3%) | yes | 0 / 11 |
+| ss_n40C_1v76 | 52 | 5.3% | +3.7% | A&!B&C&!D (+1753.8%) | 92.5% | +30.4% | A&!B&C&!D (+1450.4%) | yes | 0 / 1 |
 | tt_025C_1v80 | 52 | 42.4% | -14.5% | A&!B&!C&!D (+321.6%) | 94.4% | +81.7% | A1&A2&B1 (+1875.7%) | no | 0 / 0 |
 | tt_100C_1v80 | 52 | 38.8% | -34.7% | !A0&!A1&S (-77.6%) | 95.3% | -95.3% | !A0&A1&S (-98.9%) | no | 0 / 0 |
 
@@ -71,7 +71,7 @@ States counts the solved states of the leakage corner, and unsolved gives the st
 | ff_n40C_1v76 | sky130_fd_sc_hd__xnor2_1 | 4 | 3.6% | +2.0% | !A&!B (-24.4%) | 52.8% | +52.8% | !A&B (+54.8%) | yes | 0 / 0 | 1 (-8.9%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__dfrtp_4 | 12 | 1.2% | +1.1% | RESET_B&!CLK&!D&Q (+3.6%) | 131.7% | +131.7% | RESET_B&CLK&D&Q (+513.7%) | yes | 0 / 0 | 0 |
 | ff_n40C_1v95 | sky130_fd_sc_hd__einvp_8 | 4 | 330.7% | +330.7% | A&!TE (+864.8%) | 59.6% | +59.6% | A&!TE (+807.2%) | no | 0 / 1 | 2 (-7.5%) |
-| ff_n40C_1v95 | sky130_fd_sc_hd__nand4_4 | 16 | 99.2% | +26.8% | A&!B&C&!D (+950.6%) | 99.4% | -14.7% | A&!B&C&!D (+801.3%) | no | 0 / 1 | 15 (-11.9%) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__nand4_4 | 16 | 99.2% | +26.8% | A&!B&C&!D (+950.6%) | 99.4% | +22.5% | A&!B&C&!D (+801.3%) | no | 0 / 0 | 15 (-11.9%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.8% | +0.8% | !A0&!A1&!S (+261.7%) | 59.0% | +59.0% | !A0&A1&!S (+131.3%) | yes | 0 / 0 | 2 (-8.6%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__a21oi_2 | 8 | 1.5% | +1.5% | !A1&!A2&!B1 (+143.7%) | 59.7% | +59.7% | A1&!A2&!B1 (+62.2%) | yes | 0 / 0 | 4 (-9.1%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__xnor2_1 | 4 | 1.2% | +1.2% | !A&!B (+267.2%) | 59.8% | +59.8% | !A&!B (+174.9%) | yes | 0 / 0 | 1 (-9.5%) |
@@ -118,8 +118,8 @@ States counts the solved states of the leakage corner, and unsolved gives the st
 | ss_n40C_1v60 | sky130_fd_sc_hd__a21oi_2 | 8 | 45.1% | +45.1% | !A1&!A2&!B1 (+201.1%) | 15.7% | -4.8% | A1&!A2&!B1 (+119.6%) | no | 0 / 0 | 4 (-8.7%) |
 | ss_n40C_1v60 | sky130_fd_sc_hd__xnor2_1 | 4 | 11.2% | +11.2% | !A&!B (+289.3%) | 13.2% | -9.9% | !A&!B (+195.1%) | yes | 0 / 0 | 2 (-8.6%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4 | 12 | 3.5% | +3.5% | RESET_B&!CLK&!D&Q (+10.4%) | 95.3% | +95.3% | RESET_B&CLK&D&Q (+550.3%) | yes | 0 / 0 | 4 (-1.7%) |
-| ss_n40C_1v76 | sky130_fd_sc_hd__einvp_8 | 4 | 278.8% | +278.8% | A&!TE (+578.3%) | 157.3% | +141.7% | !A&!TE (+299.0%) | no | 0 / 2 | 3 (-7.3%) |
-| ss_n40C_1v76 | sky130_fd_sc_hd__nand4_4 | 16 | 99.2% | +32.7% | A&!B&C&!D (+1753.8%) | 99.5% | -14.1% | !A&!B&C&!D (+420.4%) | no | 0 / 9 | 15 (-11.0%) |
+| ss_n40C_1v76 | sky130_fd_sc_hd__einvp_8 | 4 | 278.8% | +278.8% | A&!TE (+578.3%) | 299.0% | +299.0% | A&!TE (+530.2%) | no | 0 / 1 | 3 (-7.3%) |
+| ss_n40C_1v76 | sky130_fd_sc_hd__nand4_4 | 16 | 99.2% | +32.7% | A&!B&C&!D (+1753.8%) | 99.5% | -16.1% | A&!B&C&!D (+1450.4%) | no | 0 / 0 | 15 (-11.0%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__mux2i_1 | 8 | 3.1% | +3.1% | !A0&!A1&!S (+291.1%) | 14.7% | -14.1% | !A0&A1&!S (+147.0%) | yes | 0 / 0 | 2 (-8.3%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__a21oi_2 | 8 | 14.2% | +14.2% | !A1&!A2&!B1 (+171.5%) | 14.6% | -14.2% | A1&!A2&!B1 (+81.1%) | yes | 0 / 0 | 4 (-8.9%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__xnor2_1 | 4 | 3.6% | +3.6% | !A&!B (+465.6%) | 14.3% | -13.5% | !A&!B (+305.8%) | yes | 0 / 0 | 1 (-8.9%) |
@@ -144,18 +144,18 @@ A target carries a cell's leakage groups only while the cell passes at the targe
 |---|---|---|---|
 | tt_125C_1v80 | tt_100C_1v80 | sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1 |
 | tt_150C_1v80 | tt_100C_1v80 | sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1 |
-| ss_125C_1v28 | ss_n40C_1v28 | none | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 |
-| ss_150C_1v28 | ss_n40C_1v28 | none | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 |
-| ss_125C_1v35 | ss_n40C_1v35 | none | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 |
-| ss_150C_1v35 | ss_n40C_1v35 | none | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 |
+| ss_125C_1v28 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
+| ss_150C_1v28 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
+| ss_125C_1v35 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
+| ss_150C_1v35 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
 | ss_125C_1v40 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
 | ss_150C_1v40 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
-| ss_125C_1v44 | ss_n40C_1v44 | sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2 |
-| ss_150C_1v44 | ss_n40C_1v44 | sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2 |
+| ss_125C_1v44 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
+| ss_150C_1v44 | ss_100C_1v40 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
 | ss_125C_1v60 | ss_100C_1v60 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
 | ss_150C_1v60 | ss_100C_1v60 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
-| ss_125C_1v76 | ss_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4 |
-| ss_150C_1v76 | ss_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__nand4_4 |
+| ss_125C_1v76 | ss_100C_1v60 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
+| ss_150C_1v76 | ss_100C_1v60 | sky130_fd_sc_hd__nand4_4, sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__xnor2_1 | sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__einvp_8, sky130_fd_sc_hd__mux2i_1 |
 
 ## Error histograms
 
@@ -191,7 +191,7 @@ States per bin of signed error, every cell of a corner pooled. gnuplot draws the
 | ff_n40C_1v56 | 5 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 14 | 10 | 21 |
 | ff_n40C_1v65 | 6 | 0 | 2 | 1 | 0 | 0 | 0 | 0 | 2 | 5 | 16 | 19 |
 | ff_n40C_1v76 | 6 | 0 | 3 | 1 | 0 | 1 | 1 | 0 | 0 | 1 | 19 | 20 |
-| ff_n40C_1v95 | 5 | 0 | 3 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 20 |
+| ff_n40C_1v95 | 5 | 0 | 3 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 20 | 21 |
 | ss_100C_1v40 | 52 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ss_100C_1v60 | 52 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ss_n40C_1v28 | 6 | 0 | 0 | 2 | 0 | 1 | 0 | 1 | 2 | 9 | 12 | 19 |
@@ -199,7 +199,7 @@ States per bin of signed error, every cell of a corner pooled. gnuplot draws the
 | ss_n40C_1v40 | 6 | 0 | 0 | 2 | 7 | 1 | 1 | 1 | 4 | 7 | 7 | 16 |
 | ss_n40C_1v44 | 8 | 0 | 2 | 7 | 3 | 1 | 3 | 0 | 2 | 6 | 5 | 15 |
 | ss_n40C_1v60 | 6 | 0 | 1 | 13 | 3 | 0 | 1 | 1 | 0 | 2 | 8 | 17 |
-| ss_n40C_1v76 | 3 | 1 | 0 | 16 | 0 | 0 | 0 | 0 | 0 | 2 | 8 | 11 |
+| ss_n40C_1v76 | 6 | 1 | 1 | 17 | 0 | 0 | 0 | 0 | 0 | 2 | 8 | 16 |
 | tt_025C_1v80 | 2 | 7 | 4 | 2 | 1 | 2 | 1 | 1 | 0 | 2 | 6 | 24 |
 | tt_100C_1v80 | 29 | 16 | 5 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
