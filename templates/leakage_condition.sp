@@ -1,9 +1,6 @@
 * supply {{supply}} V
 set supply = {{supply}}
 alterparam supply={{supply}}
-reset
-{{options}}
 foreach temperature {{temperatures}}
-option temp=$temperature
 {{states}}
 end

@@ -182,9 +182,9 @@ std::vector<std::string> compare_kit_misses(const std::vector<PendingRow>& pendi
         else if (row->reason.find(miss.figure) == std::string::npos)
             problems.push_back(miss.key + " is listed without its measured " + miss.figure);
     }
-    const std::string prefix = miss_key(library, kind, "", "");
+    const std::string prefix = "own:kit_leakage:" + library + "/" + kind + "/";
     for (const auto& row : pending) {
-        if (!starts_with(row.key, prefix.substr(0, prefix.size() - 1) + "/")) continue;
+        if (!starts_with(row.key, prefix)) continue;
         const bool missed = std::any_of(misses.begin(), misses.end(), [&](const KitMiss& m) { return m.key == row.key; });
         if (!missed) problems.push_back(row.key + " is listed in signoff/pending but passes now; remove the row");
     }

@@ -132,9 +132,7 @@ std::string leakage_deck(const LeakageDeck& deck)
         if (!states.empty() && states.back() == '\n') states.pop_back();
         if (!deck.before_states.empty()) states = deck.before_states + "\n" + states;
         conditions += fill(condition_template,
-                           {{"supply", supply},
-                            {"options", solver_options(solver_gmin)},
-                            {"temperatures", join(temperatures, " ")}, {"states", states}},
+                           {{"supply", supply}, {"temperatures", join(temperatures, " ")}, {"states", states}},
                            "leakage_condition.sp");
         for (const std::string tag : {leak_tag, gmin_tag})
             expect += "\n*@ " + tag + " grid=0 sample=0 supply=" + supply + " temp=" + join(temperatures, ",") +

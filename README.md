@@ -102,13 +102,17 @@ checks that the two agree.
 
 Leakage of each input state is one operating point of the nominal device with static inputs. The
 states are the `when` strings of the kit's own leakage groups for the cell, checked to cover every
-input vector (and Q for dfrtp_4) exactly once. Each script loads its models once, sets the supply by
-`alterparam` and `reset`, sets gmin (1e-15 S), abstol (1e-17 A), reltol (1e-4), the KLU solver and
-the temperature again after every `reset`, and destroys each result set once its line is printed.
+input vector (and Q for dfrtp_4) exactly once. Each script loads its models once and sets the supply
+by `alterparam`. Every operating point starts from a `reset`, after which the script sets gmin
+(1e-15 S), abstol (1e-17 A), reltol (1e-4), the KLU solver, the temperature and the inputs again,
+because a stepping recovery leaves its gmin on every node until the next reset. Each result set is
+destroyed once its line is printed.
 VPWR and VPB are separate sources. Every state runs a second time at gmin 1e-16 S, and a state whose
 leakage moves by more than 1% is flagged in the reports. A row counts as an operating point only
-where the currents of every source balance within 1% or 2 fA and no input draws current, because
-ngspice's transient fallback reports a point of its ramp instead.
+where the currents of every source balance within 1% or 2 fA and no input draws more than 1e-20 A,
+because ngspice's transient fallback reports a point of its ramp instead. A kit-comparison row that
+is no operating point is reported as unsolved, and its cell does not pass at that corner; a written
+Liberty needs every state solved.
 
 The written leakage comes from the leakage corner of the section (`tt_leak` or `leak`), included by
 absolute path after `.param mc_mm_switch=0 mc_pr_switch=0`; the same state on the combined library
@@ -121,7 +125,8 @@ to the state, and Q is read back.
 The Liberty gets one `leakage_power` group per state under `related_pg_pin : "VPWR"` whose value is
 the sum of both parts, because OpenSTA's `report_power` counts only groups of the primary power pin.
 The split stays in the cell's report. A cell carries its leakage groups only while it passes the kit
-comparison at the nearest shipped corner of the same section (tt_100C_1v80 for tt_150C_1v80). Every
+comparison at the nearest shipped corner of the same section, nearest in temperature and then in
+supply (tt_100C_1v80 for tt_150C_1v80). Every
 characterised group also goes into a check copy of the library under `build/checks/`, which the
 own leakage checks read.
 
