@@ -36,7 +36,9 @@ Note that `make` and `make test` rewrite the committed reports (`reports/corners
 `reports/hd/checks_tt_150C_1v80.md` and `reports/hd/kit_leakage.md`). On an unchanged checkout they come out equal to the committed
 files, so `git status` shows any change that a rerun made.
 
-RUN_TIMES_PLACEHOLDER
+On a clean clone of commit 2d3054a, held to two cores of this machine by `taskset` with an empty
+HOME, `make` took 352 s and `bash .ci/run`, which runs `make test`, took 1223 s
+(`reports/ci_budget.md` breaks the second down).
 
 ## Tools
 
