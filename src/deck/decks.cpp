@@ -51,14 +51,6 @@ void check_setup(const CellSetup& setup)
 
 }  // namespace
 
-std::vector<LeakageState> combinational_states(const std::vector<logic::Assignment>& vectors,
-                                               const std::vector<std::string>& inputs)
-{
-    std::vector<LeakageState> states;
-    for (const auto& vector : vectors) states.push_back({logic::format_when(vector, inputs), vector, ""});
-    return states;
-}
-
 std::string leakage_deck(const LeakageDeck& deck)
 {
     const CellSetup& setup = deck.setup;

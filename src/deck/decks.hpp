@@ -50,9 +50,6 @@ struct LeakageDeck {
     std::vector<std::pair<std::string, std::string>> extra_values;  // result field and its ngspice expression
 };
 
-// States of a combinational cell, one for each vector, named by their when strings
-std::vector<LeakageState> combinational_states(const std::vector<logic::Assignment>& vectors,
-                                               const std::vector<std::string>& inputs);
 
 std::string leakage_deck(const LeakageDeck& deck);
 

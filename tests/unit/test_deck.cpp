@@ -27,12 +27,20 @@ deck::CellSetup nand_setup()
     return setup;
 }
 
+// Every vector of the inputs as a combinational state, named by its when string
+std::vector<deck::LeakageState> states_of(const std::vector<std::string>& inputs)
+{
+    std::vector<deck::LeakageState> states;
+    for (const auto& vector : logic::all_states(inputs)) states.push_back({logic::format_when(vector, inputs), vector, ""});
+    return states;
+}
+
 std::string leakage_text()
 {
     deck::LeakageDeck deck;
     deck.setup = nand_setup();
     deck.conditions = {{1.8, {125, 150}}};
-    deck.states = deck::combinational_states(logic::all_states({"A", "B"}), {"A", "B"});
+    deck.states = states_of({"A", "B"});
     return deck::leakage_deck(deck);
 }
 
@@ -91,7 +99,7 @@ TEST_CASE("leakage deck refuses a state without every input and a missing supply
     deck.conditions = {{1.8, {150}}};
     deck.states = {{"A", {{"A", true}}, ""}};
     CHECK_THROWS_AS(deck::leakage_deck(deck), Error);
-    deck.states = deck::combinational_states(logic::all_states({"A", "B"}), {"A", "B"});
+    deck.states = states_of({"A", "B"});
     deck.setup.ports = {"A", "B", "VGND", "VPB", "VPWR", "Y"};
     CHECK_THROWS_AS(deck::leakage_deck(deck), Error);
 }
