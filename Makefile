@@ -6,7 +6,8 @@ LAUNCH ?=
 export LAUNCH
 
 LIBRARY ?= hd
-KIND ?= plain
+# hd is characterised on Magic extractions of its layouts, hdll on its CDL netlist
+KIND ?= $(if $(filter hd,$(LIBRARY)),extracted,plain)
 CORNER ?= tt_150C_1v80
 CELLS ?= a21oi_2
 TEMPS ?= 125,150
@@ -16,6 +17,11 @@ JOBS ?= $(shell nproc)
 # The six twins, compared with the kit; the slowest decks first, because make starts them in this order
 TWINS := dfrtp_4 einvp_8 nand4_4 mux2i_1 a21oi_2 xnor2_1
 FAMILIES := leakage_corner combined
+# Netlist kinds of the kit comparison, and the section and supply of the twin report's target corners
+KIT_KINDS := $(if $(filter hd,$(LIBRARY)),plain extracted,plain)
+TWIN_CONDITIONS := tt_1v80 ss_1v44
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS_hd := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 OMBER := build/bin/omber
 CMAKE_DIR := build/cmake
@@ -23,6 +29,7 @@ PREFIX := sky130_fd_sc_$(LIBRARY)
 SECTION := $(word 1,$(subst _, ,$(CORNER)))
 SUPPLY := $(word 3,$(subst _, ,$(CORNER)))
 RUNS := build/runs/$(LIBRARY)/$(KIND)
+LIBRARY_RUNS := build/runs/$(LIBRARY)
 LIB_FILE := build/lib/$(LIBRARY)/omber_$(PREFIX)__$(CORNER).lib
 SAMPLE_FILE := liberty/$(LIBRARY)/omber_$(PREFIX)__$(CORNER).lib
 CELL_DIR := build/lib/$(LIBRARY)/cells/$(CORNER)
@@ -63,6 +70,7 @@ unit: $(OMBER)
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 	bash tests/cases/sta/run_cases.sh
 	bash tests/cases/cli/run_cases.sh
+	bash tests/cases/extract/run_cases.sh
 
 # Corners, twins and netlists. The corner lists come from the shipped headers, so the goals that only set
 # up or clean read them in the sub-make that does the work
@@ -81,31 +89,45 @@ KIT_SECTIONS := $(sort $(foreach corner,$(SHIPPED_$(LIBRARY)),$(word 1,$(subst _
 build/twins.tsv reports/twins.md &: $(OMBER)
 	$(OMBER) twins --out build/twins.tsv --report reports/twins.md
 
-build/netlist/$(LIBRARY)/$(KIND)/%.spice: $(OMBER)
-	$(OMBER) netlist --library $(LIBRARY) --kind $(KIND) --cells $* --out-dir $(@D)
+build/netlist/$(LIBRARY)/plain/%.spice: $(OMBER)
+	$(OMBER) netlist --library $(LIBRARY) --kind plain --cells $* --out-dir $(@D)
 
-# Leakage at the corner's section and supply, one script per cell and model family
+# Magic writes beside the layout it reads unless told otherwise, so each cell is extracted in a folder of its own
+build/extract/$(LIBRARY)/%/done: extract/magic_extract.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && OMBER_CELL=$* OMBER_MAG_DIR=$(LAYOUTS_$(LIBRARY)) magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	    $(CURDIR)/extract/magic_extract.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	touch $@
+
+build/netlist/$(LIBRARY)/extracted/%.spice: build/extract/$(LIBRARY)/%/done $(OMBER)
+	$(OMBER) netlist --library $(LIBRARY) --kind extracted --cells $* --extraction $(<D) --out-dir $(@D)
+
+# Leakage at a target section and supply, one script per netlist kind, cell and model family
 define leakage_run
-$(RUNS)/%/$(SECTION)_$(SUPPLY)/$(1)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER)
-	$(OMBER) deck leakage --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(CORNER) --models $(1) \
+$(LIBRARY_RUNS)/$(1)/%/$(2)/$(3)/done: build/netlist/$(LIBRARY)/$(1)/%.spice $(TEMPLATES) $(OMBER)
+	$(OMBER) deck leakage --library $(LIBRARY) --kind $(1) --cell $$* \
+	    --corner $(word 1,$(subst _, ,$(2)))_150C_$(word 2,$(subst _, ,$(2))) --models $(3) \
 	    --temps $(TEMPS) --out $$(@D)/deck.sp
 	scripts/run-deck $$(@D)
 	touch $$@
 endef
-$(foreach family,$(FAMILIES),$(eval $(call leakage_run,$(family))))
+$(foreach kind,$(KIT_KINDS),$(foreach condition,$(sort $(SECTION)_$(SUPPLY) $(TWIN_CONDITIONS)),\
+    $(foreach family,$(FAMILIES),$(eval $(call leakage_run,$(kind),$(condition),$(family))))))
 
-# Leakage at every shipped corner of a section, for the kit comparison, one script per cell and model family
+# Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
+# model family
 define kit_run
-$(RUNS)/%/kit/$(1)/$(2)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER)
-	$(OMBER) deck kit --library $(LIBRARY) --kind $(KIND) --cell $$* --section $(1) --models $(2) \
+$(LIBRARY_RUNS)/$(1)/%/kit/$(2)/$(3)/done: build/netlist/$(LIBRARY)/$(1)/%.spice $(TEMPLATES) $(OMBER)
+	$(OMBER) deck kit --library $(LIBRARY) --kind $(1) --cell $$* --section $(2) --models $(3) \
 	    --out $$(@D)/deck.sp
 	scripts/run-deck $$(@D)
 	touch $$@
 endef
-$(foreach section,$(KIT_SECTIONS),$(foreach family,$(FAMILIES),$(eval $(call kit_run,$(section),$(family)))))
+$(foreach kind,$(KIT_KINDS),$(foreach section,$(KIT_SECTIONS),$(foreach family,$(FAMILIES),\
+    $(eval $(call kit_run,$(kind),$(section),$(family))))))
 
-KIT_RUNS := $(foreach cell,$(TWINS),$(foreach section,$(KIT_SECTIONS),$(foreach family,$(FAMILIES),\
-    $(RUNS)/$(PREFIX)__$(cell)/kit/$(section)/$(family)/done)))
+KIT_RUNS := $(foreach kind,$(KIT_KINDS),$(foreach cell,$(TWINS),$(foreach section,$(KIT_SECTIONS),\
+    $(foreach family,$(FAMILIES),$(LIBRARY_RUNS)/$(kind)/$(PREFIX)__$(cell)/kit/$(section)/$(family)/done))))
 
 # Timing, one script per cell, corner and refinement round
 define timing_round
@@ -163,14 +185,28 @@ reports/$(LIBRARY)/%.md: $(foreach family,$(FAMILIES),$(RUNS)/$(PREFIX)__%/$(SEC
 
 reports: reports/corners.md reports/twins.md $(foreach cell,$(LEAKAGE_ONLY),reports/$(LIBRARY)/$(cell).md)
 
-# Own checks, on the check copy that holds every characterised leakage group
-$(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp
-	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) --out $(@D)/deck.sp
+# Own checks, on the check copy that holds every characterised leakage group. An extracted library is played
+# back on an extraction of its own, made here with the same Magic script and read as Magic wrote it
+PLAYBACK_LAYOUTS := $(CHECKS)/playback/extract
+PLAYBACK_NETLISTS := $(if $(filter extracted,$(KIND)),\
+    $(foreach cell,$(CELLS),$(PLAYBACK_LAYOUTS)/$(PREFIX)__$(cell)/$(PREFIX)__$(cell).spice))
+
+$(PLAYBACK_LAYOUTS)/%.spice: extract/magic_extract.tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && OMBER_CELL=$(notdir $(*D)) OMBER_MAG_DIR=$(LAYOUTS_$(LIBRARY)) magic -dnull -noconsole \
+	    -rcfile $(MAGIC_RC) $(CURDIR)/extract/magic_extract.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+
+$(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp $(PLAYBACK_NETLISTS)
+	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) \
+	    $(if $(PLAYBACK_NETLISTS),--netlists $(call join_commas,$(PLAYBACK_NETLISTS))) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
 check-playback: $(CHECKS)/playback/done
-	$(OMBER) check playback compare --lib $(CHECK_LIB) --run $(CHECKS)/playback --report $(CHECKS)/playback.md
+	$(OMBER) check playback compare --lib $(CHECK_LIB) --run $(CHECKS)/playback --report $(CHECKS)/playback.md \
+	    --netlist-origin "$(if $(PLAYBACK_NETLISTS),a Magic extraction of each cell's layout that the check made \
+	    itself in $(PLAYBACK_LAYOUTS) with extract/magic_extract.tcl$(comma) included as Magic wrote it,the kit's \
+	    netlist file as it is)"
 
 # State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups, with the full supply across them
 HAND_CELL := $(PREFIX)__a21oi_2
@@ -212,9 +248,10 @@ check-misses: $(LIB_FILE)
 
 # Every state of every twin at every shipped corner against the kit's tables
 check-kit: $(KIT_RUNS) $(LIB_FILE)
-	$(OMBER) check kit --library $(LIBRARY) --kind $(KIND) --cells $(call join_commas,$(TWINS)) --runs $(RUNS) \
-	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/$(KIND)/kit \
-	    --pending signoff/pending --lib $(LIB_FILE)
+	$(OMBER) check kit --library $(LIBRARY) --kinds $(call join_commas,$(KIT_KINDS)) \
+	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) \
+	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/kit \
+	    --pending signoff/pending --lib $(LIB_FILE) --lib-kind $(KIND)
 
 checks: check-playback check-device check-sta check-capacitance check-misses check-kit
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \

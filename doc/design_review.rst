@@ -361,8 +361,14 @@ of the other findings point at the pending rows that hold them.
    * - M2
      - Plain netlists have no junction areas, so cold low-leakage states come out 2 to 19 times high.
      - serious
-     - The hd product library moves to Magic extractions.
-     - Not built yet: ``spec:netlist:extracted``.
+     - The hd product library is characterised on Magic C-only extractions
+       (``extract/magic_extract.tcl``), imported only when ports and devices match the kit's netlist;
+       the plain netlists are still compared with the kit under the plain bound.
+     - ``make check-kit`` (``reports/hd/kit_leakage.md``, both kinds side by side at all 16 shipped
+       hd corners): the pooled median at ss_n40C_1v28 falls from 111.1% on plain netlists to 9.7%
+       on extracted ones, and nand4_4 at tt_100C_1v80 from 59.5% to 6.1%. Import tests "an
+       extraction with another port, device count or size fails" and the extraction cases of
+       ``make unit``.
    * - M3
      - ``.nodeset`` alone loses the dfrtp_4 latch state under dynamic gmin stepping.
      - serious
@@ -411,8 +417,11 @@ of the other findings point at the pending rows that hold them.
    * - V3
      - Playback of an extracted library on the plain netlist fails a correct library.
      - serious
-     - Each library is to be played back on its own kind of netlist.
-     - Not built yet: ``spec:netlist:extracted``.
+     - An extracted library is played back on a Magic extraction that ``make check-playback`` makes
+       itself under ``build/checks/`` with the same script, included as Magic wrote it, without the
+       import; a plain library on the kit's netlist file.
+     - ``make check-playback`` at tt_150C_1v80 on the extracted check copy (8 states within 0.00%);
+       the two planted faults of ``signoff/hd.toml``, which playback catches.
    * - V4
      - The einvp_8 length fault picked by instance name lands on an A finger in the extraction.
      - serious

@@ -53,6 +53,7 @@ KitResult compare_with_kit(const std::string& library, const std::string& kind, 
     if (!context.shipped_corner)
         throw Error(corner + " is not a shipped corner of " + library + ", so it has no kit table");
     KitResult result;
+    result.kind = kind;
     result.cell = context.cell;
     result.corner = corner;
     result.family = family;
@@ -110,12 +111,12 @@ std::string miss_key(const std::string& library, const std::string& kind, const 
 }
 
 // Every state of a corner on one family, pooled over the cells
-std::vector<kit::StateError> pooled(const std::vector<KitResult>& results, const std::string& corner,
-                                    const std::string& family)
+std::vector<kit::StateError> pooled(const std::vector<KitResult>& results, const std::string& kind,
+                                    const std::string& corner, const std::string& family)
 {
     std::vector<kit::StateError> errors;
     for (const auto& result : results)
-        if (result.corner == corner && result.family == family && result.compared)
+        if (result.kind == kind && result.corner == corner && result.family == family && result.compared)
             for (const auto& error : result.errors) errors.push_back(error);
     return errors;
 }
@@ -128,12 +129,13 @@ std::vector<std::string> corners_of(const std::vector<KitResult>& results)
     return corners;
 }
 
-const KitResult& find_result(const std::vector<KitResult>& results, const std::string& cell, const std::string& corner,
-                             const std::string& family)
+const KitResult& find_result(const std::vector<KitResult>& results, const std::string& kind, const std::string& cell,
+                             const std::string& corner, const std::string& family)
 {
     for (const auto& result : results)
-        if (result.cell == cell && result.corner == corner && result.family == family) return result;
-    throw Error("no kit comparison of " + cell + " at " + corner + " on " + family);
+        if (result.kind == kind && result.cell == cell && result.corner == corner && result.family == family)
+            return result;
+    throw Error("no kit comparison of " + cell + " at " + corner + " on " + family + ", " + kind + " netlist");
 }
 
 }  // namespace
@@ -158,12 +160,13 @@ std::vector<KitMiss> kit_misses(const std::string& library, const std::string& k
     for (const auto& corner : corners_of(results)) {
         size_t unsolved = 0;
         for (const auto& result : results) {
-            if (result.corner != corner || result.family != "leakage_corner" || !result.compared) continue;
+            if (result.kind != kind || result.corner != corner || result.family != "leakage_corner" || !result.compared)
+                continue;
             unsolved += result.unsolved;
             if (!leakage_may_be_written(result, bound))
                 misses.push_back({miss_key(library, kind, corner, result.cell), miss_figure(result.errors, result.unsolved)});
         }
-        const auto errors = pooled(results, corner, "leakage_corner");
+        const auto errors = pooled(results, kind, corner, "leakage_corner");
         if (errors.empty() && unsolved == 0) continue;
         if (unsolved > 0 || !kit::within(kit::summarise(errors, corner).absolute_median, bound))
             misses.push_back({miss_key(library, kind, corner, ""), miss_figure(errors, unsolved)});
@@ -201,14 +204,6 @@ std::string summary_cells(const KitResult& result)
            signed_percent(s.worst.error) + ") ";
 }
 
-std::string summary_cells(const std::vector<kit::StateError>& errors, const std::string& where)
-{
-    if (errors.empty()) return "not compared | - | - ";
-    const auto s = kit::summarise(errors, where);
-    return percent(s.absolute_median) + " | " + signed_percent(s.signed_median) + " | " + s.worst.when + " (" +
-           signed_percent(s.worst.error) + ") ";
-}
-
 std::string bin_name(const kit::Bin& bin)
 {
     if (std::isinf(bin.low)) return "below " + percent(bin.high);
@@ -216,8 +211,8 @@ std::string bin_name(const kit::Bin& bin)
     return percent(bin.low) + " to " + percent(bin.high);
 }
 
-std::string histogram_table(const std::vector<KitResult>& results, const std::vector<std::string>& corners,
-                            const std::string& family)
+std::string histogram_table(const std::vector<KitResult>& results, const std::string& kind,
+                            const std::vector<std::string>& corners, const std::string& family)
 {
     std::string out = "| corner |";
     std::string rule = "|---|";
@@ -229,7 +224,7 @@ std::string histogram_table(const std::vector<KitResult>& results, const std::ve
     out += "\n" + rule + "\n";
     for (const auto& corner : corners) {
         std::vector<double> values;
-        for (const auto& error : pooled(results, corner, family)) values.push_back(error.error);
+        for (const auto& error : pooled(results, kind, corner, family)) values.push_back(error.error);
         out += "| " + corner + " |";
         for (const auto& bin : kit::histogram(values, edges)) out += " " + std::to_string(bin.count) + " |";
         out += "\n";
@@ -238,8 +233,8 @@ std::string histogram_table(const std::vector<KitResult>& results, const std::ve
 }
 
 // Histograms drawn by gnuplot, one picture per corner with both families
-void draw_histograms(const std::vector<KitResult>& results, const std::vector<std::string>& corners,
-                     const std::string& dir, const std::string& title)
+void draw_histograms(const std::vector<KitResult>& results, const std::string& kind,
+                     const std::vector<std::string>& corners, const std::string& dir, const std::string& title)
 {
     make_directories(dir);
     const auto edges = kit::histogram_edges();
@@ -250,8 +245,8 @@ void draw_histograms(const std::vector<KitResult>& results, const std::vector<st
         const std::string file = dir + "/" + corners[c] + ".dat";
         std::string table = "# bin\tleakage_corner\tcombined\n";
         std::vector<double> leak, combined;
-        for (const auto& error : pooled(results, corners[c], "leakage_corner")) leak.push_back(error.error);
-        for (const auto& error : pooled(results, corners[c], "combined")) combined.push_back(error.error);
+        for (const auto& error : pooled(results, kind, corners[c], "leakage_corner")) leak.push_back(error.error);
+        for (const auto& error : pooled(results, kind, corners[c], "combined")) combined.push_back(error.error);
         const auto leak_bins = kit::histogram(leak, edges);
         const auto combined_bins = kit::histogram(combined, edges);
         for (size_t b = 0; b < leak_bins.size(); ++b)
@@ -271,81 +266,60 @@ void draw_histograms(const std::vector<KitResult>& results, const std::vector<st
 }
 
 // Model warnings that the parser accepted in each run, counted
-std::string accepted_warnings(const std::string& runs, const std::vector<std::string>& cells,
-                              const std::vector<std::string>& sections)
+std::string accepted_warnings(const std::string& runs, const std::vector<std::string>& kinds,
+                              const std::vector<std::string>& cells, const std::vector<std::string>& sections)
 {
     std::string rows;
-    for (const auto& cell : cells)
-        for (const auto& section : sections)
-            for (const std::string family : {"leakage_corner", "combined"}) {
-                const std::string dir = kit_run_dir(runs, cell, section, family);
-                const Tsv table = read_tsv(dir + "/" + run::accepted_file);
-                for (size_t r = 0; r < table.rows.size(); ++r)
-                    rows += "| " + cell + " | " + section + " | " + family + " | " + table.at(r, "warning") + " | " +
-                            table.at(r, "count") + " |\n";
-            }
+    for (const auto& kind : kinds)
+        for (const auto& cell : cells)
+            for (const auto& section : sections)
+                for (const std::string family : {"leakage_corner", "combined"}) {
+                    const std::string dir = kit_run_dir(runs + "/" + kind, cell, section, family);
+                    const Tsv table = read_tsv(dir + "/" + run::accepted_file);
+                    for (size_t r = 0; r < table.rows.size(); ++r)
+                        rows += "| " + kind + " | " + cell + " | " + section + " | " + family + " | " +
+                                table.at(r, "warning") + " | " + table.at(r, "count") + " |\n";
+                }
     std::string out = "\n## Model warnings\n\nThe parser fails a run on any ngspice warning but one: the combined "
                       "library's ss and ff sections hold an nfet card whose Eta0 is negative, and BSIM4 warns of it "
                       "once for each instance it checks. That warning is counted here and the run stands.\n\n";
     if (rows.empty()) return out + "No run carried it.\n";
-    return out + "| cell | section | family | warning | count |\n|---|---|---|---|---|\n" + rows;
+    return out + "| netlist | cell | section | family | warning | count |\n|---|---|---|---|---|---|\n" + rows;
 }
 
-std::string report_text(const std::string& library, const std::string& kind, const std::string& runs,
-                        const std::vector<std::string>& cells, const std::vector<KitResult>& results, double bound,
-                        const std::vector<KitMiss>& misses, const std::string& plots)
+std::string corner_cells(const std::vector<KitResult>& results, const std::string& kind, const std::string& corner,
+                         double bound)
+{
+    const auto leak = pooled(results, kind, corner, "leakage_corner");
+    const auto combined = pooled(results, kind, corner, "combined");
+    size_t unsolved = 0;
+    for (const auto& result : results)
+        if (result.kind == kind && result.corner == corner && result.family == "leakage_corner") unsolved += result.unsolved;
+    const bool passes = !leak.empty() && unsolved == 0 && kit::within(kit::summarise(leak, corner).absolute_median, bound);
+    if (leak.empty()) return "not compared | - | - | " + (combined.empty() ? std::string("-") : percent(kit::summarise(combined, corner).absolute_median)) + " | ";
+    return percent(kit::summarise(leak, corner).absolute_median) + " | " +
+           signed_percent(kit::summarise(leak, corner).signed_median) + " | " + (passes ? "yes" : "no") + " | " +
+           (combined.empty() ? std::string("-") : percent(kit::summarise(combined, corner).absolute_median)) + " | ";
+}
+
+std::string kind_sections(const std::string& library, const std::string& kind, const std::vector<std::string>& cells,
+                          const std::vector<KitResult>& results, double bound, const std::string& plots)
 {
     const auto corners = corners_of(results);
-    std::string out = "# Leakage against the kit's tables, " + library + " " + kind + " netlists\n\n";
-    out += "Generated by `make check-kit` (omber check kit) from the nominal leakage runs under " + runs +
-           "/CELL/kit/SECTION/FAMILY. Each script loads its models once and runs every shipped corner of one "
-           "section, for one cell and one model family.\n\n";
-    out += "Each state is one operating point of the nominal device with static inputs, at the corner's own "
-           "temperature and supply, on the kit's " + kind + " netlist. Its value is the power drawn from VPWR and "
-           "VPB, together with the power of the source that holds a latch node of dfrtp_4. The states are the "
-           "when strings of the kit's own leakage groups at that corner, and the error of a state is ours less "
-           "the kit's, over the kit's.\n\n";
-    out += "Two model families are run. The leakage corner is the one the written Liberty takes its leakage from: "
-           "sky130A/libs.tech/ngspice/corners/tt/leak.spice (tt_leak) at tt corners and "
-           "sky130A/libs.tech/ngspice/corners/leak.spice (leak) at ss and ff corners. The combined library "
-           "(sky130A/libs.tech/combined/sky130.lib.spice at the corner's section) is printed beside it, and it is "
-           "what timing and signoff simulate.\n\n";
-    out += "The bound is a median absolute error of " + percent(bound) + " on " + kind + " netlists, on the leakage "
-           "corner, for each cell at each corner and over every state of a corner. No wider figure is used. A cell "
-           "or corner that misses stands in signoff/pending with its measured median. A target corner carries a "
-           "cell's leakage groups only while the cell passes at the nearest shipped corner of the same section. "
-           "The target corners have no kit table, so this comparison says nothing about them directly.\n\n";
-
-    out += "## Corners\n\nEvery state of every cell at the corner, pooled.\n\n";
-    out += "| corner | states | leakage corner: median abs | signed | worst state | combined: median abs | signed | "
-           "worst state | within " + percent(bound) + " | unsolved |\n|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto& corner : corners) {
-        const auto leak = pooled(results, corner, "leakage_corner");
-        const auto combined = pooled(results, corner, "combined");
-        size_t leak_unsolved = 0, combined_unsolved = 0;
-        for (const auto& result : results)
-            if (result.corner == corner) (result.family == "combined" ? combined_unsolved : leak_unsolved) += result.unsolved;
-        const bool passes = !leak.empty() && leak_unsolved == 0 &&
-                            kit::within(kit::summarise(leak, corner).absolute_median, bound);
-        out += "| " + corner + " | " + std::to_string(leak.size()) + " | " + summary_cells(leak, corner) + "| " +
-               summary_cells(combined, corner) + "| " + (leak.empty() ? "not compared" : passes ? "yes" : "no") +
-               " | " + std::to_string(leak_unsolved) + " / " + std::to_string(combined_unsolved) + " |\n";
-    }
-
-    out += "\n## Cells at each corner\n\nThe gmin column counts the states whose leakage on the leakage corner "
-           "moves by more than " + percent(flow::gmin_flag) + " when gmin falls from 1e-15 to 1e-16 S, with the "
-           "largest move. Such a state carries part of the solver's own conductance, so its figure is biased high "
-           "by about that much.\n\n";
-    out += "States counts the solved states of the leakage corner, and unsolved gives the states of each family "
-           "for which ngspice gave no operating point (leakage corner / combined). Those states are left out of "
-           "the medians, and a cell with one on the leakage corner does not pass.\n\n";
+    std::string out = "\n## Cells at each corner, " + kind + " netlists\n\nThe gmin column counts the states whose "
+           "leakage on the leakage corner moves by more than " + percent(flow::gmin_flag) + " when gmin falls from "
+           "1e-15 to 1e-16 S, with the largest move. Such a state carries part of the solver's own conductance, so "
+           "its figure is biased high by about that much. States counts the solved states of the leakage corner, "
+           "and unsolved gives the states of each family for which ngspice gave no operating point (leakage corner "
+           "/ combined). Those states are left out of the medians, and a cell with one on the leakage corner does "
+           "not pass.\n\n";
     out += "| corner | cell | states | leakage corner: median abs | signed | worst state | combined: median abs | "
            "signed | worst state | within " + percent(bound) + " | unsolved | gmin |\n"
            "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& corner : corners)
         for (const auto& cell : cells) {
-            const auto& leak = find_result(results, cell, corner, "leakage_corner");
-            const auto& combined = find_result(results, cell, corner, "combined");
+            const auto& leak = find_result(results, kind, cell, corner, "leakage_corner");
+            const auto& combined = find_result(results, kind, cell, corner, "combined");
             out += "| " + corner + " | " + cell + " | " + std::to_string(leak.errors.size()) + " | " +
                    summary_cells(leak) + "| " + summary_cells(combined) + "| " +
                    (!leak.compared ? "not compared" : leakage_may_be_written(leak, bound) ? "yes" : "no") + " | " +
@@ -354,8 +328,9 @@ std::string report_text(const std::string& library, const std::string& kind, con
                    (leak.gmin_flagged ? " (" + signed_percent(leak.gmin_largest) + ")" : "") + " |\n";
         }
 
-    out += "\n## Target corners\n\nA target carries a cell's leakage groups only while the cell passes at the "
-           "target's nearest shipped corner, on the leakage corner.\n\n";
+    out += "\n## Target corners, " + kind + " netlists\n\nA target built on " + kind + " netlists carries a cell's "
+           "leakage groups only while the cell passes at the target's nearest shipped corner, on the leakage "
+           "corner.\n\n";
     out += "| target | nearest shipped corner | cells with leakage | cells without |\n|---|---|---|---|\n";
     const auto shipped = read_shipped_corners(library);
     for (const auto& target : plan_targets(shipped, target_sections(), target_temperatures())) {
@@ -363,24 +338,83 @@ std::string report_text(const std::string& library, const std::string& kind, con
         const std::string nearest = nearest_shipped(shipped, library, target.corner).name;
         std::vector<std::string> with, without;
         for (const auto& cell : cells) {
-            const auto& result = find_result(results, cell, nearest, "leakage_corner");
+            const auto& result = find_result(results, kind, cell, nearest, "leakage_corner");
             (leakage_may_be_written(result, bound) ? with : without).push_back(cell);
         }
         out += "| " + target.name + " | " + nearest + " | " + (with.empty() ? "none" : join(with, ", ")) + " | " +
                (without.empty() ? "none" : join(without, ", ")) + " |\n";
     }
 
-    out += "\n## Error histograms\n\nStates per bin of signed error, every cell of a corner pooled. gnuplot draws "
-           "the same counts for both families into " + plots + "/CORNER.png.\n\n";
-    out += "### Leakage corner\n\n" + histogram_table(results, corners, "leakage_corner");
-    out += "\n### Combined library\n\n" + histogram_table(results, corners, "combined");
+    out += "\n## Error histograms, " + kind + " netlists\n\nStates per bin of signed error, every cell of a corner "
+           "pooled. gnuplot draws the same counts for both families into " + plots + "/" + kind + "/CORNER.png.\n\n";
+    out += "### Leakage corner\n\n" + histogram_table(results, kind, corners, "leakage_corner");
+    out += "\n### Combined library\n\n" + histogram_table(results, kind, corners, "combined");
+    return out;
+}
+
+std::string report_text(const std::string& library, const std::vector<std::string>& kinds, const std::string& runs,
+                        const std::vector<std::string>& cells, const std::vector<KitResult>& results,
+                        const std::vector<KitMiss>& misses, const std::string& plots, const std::string& reasons)
+{
+    const auto corners = corners_of(results);
+    std::string out = "# Leakage against the kit's tables, " + library + " " + join(kinds, " and ") + " netlists\n\n";
+    out += "Generated by `make check-kit` (omber check kit) from the nominal leakage runs under " + runs +
+           "/KIND/CELL/kit/SECTION/FAMILY. Each script loads its models once and runs every shipped corner of one "
+           "section, for one cell, netlist kind and model family.\n\n";
+    out += "Each state is one operating point of the nominal device with static inputs, at the corner's own "
+           "temperature and supply. Its value is the power drawn from VPWR and VPB, together with the power of the "
+           "source that holds a latch node of dfrtp_4. The states are the when strings of the kit's own leakage "
+           "groups at that corner, and the error of a state is ours less the kit's, over the kit's.\n\n";
+    out += "The netlists are the kit's plain SPICE netlist, which carries no junction areas, and, where the kit "
+           "has layouts, a Magic C-only extraction of each cell's layout (extract/magic_extract.tcl), checked "
+           "against the plain netlist device for device, which carries the junction areas and perimeters.\n\n";
+    out += "Two model families are run. The leakage corner is the one the written Liberty takes its leakage from: "
+           "sky130A/libs.tech/ngspice/corners/tt/leak.spice (tt_leak) at tt corners and "
+           "sky130A/libs.tech/ngspice/corners/leak.spice (leak) at ss and ff corners. The combined library "
+           "(sky130A/libs.tech/combined/sky130.lib.spice at the corner's section) is printed beside it, and it is "
+           "what timing and signoff simulate.\n\n";
+    std::string bounds;
+    for (const auto& kind : kinds) bounds += (bounds.empty() ? "" : " and ") + percent(kit_bound(kind)) + " on " + kind;
+    out += "The bound is a median absolute error of " + bounds + " netlists, on the leakage corner, for each cell "
+           "at each corner and over every state of a corner. No wider figure is used. A cell or corner that misses "
+           "stands in signoff/pending with its measured median. A target corner carries a cell's leakage groups "
+           "only while the cell passes at the nearest shipped corner of the same section on the same netlist kind. "
+           "The target corners have no kit table, so this comparison says nothing about them directly.\n\n";
+
+    out += "## Corners\n\nEvery state of every cell at the corner, pooled, on each netlist kind. The medians are "
+           "absolute unless marked signed.\n\n| corner | states |";
+    std::string rule = "|---|---|";
+    for (const auto& kind : kinds) {
+        out += " " + kind + ": leakage corner | signed | within " + percent(kit_bound(kind)) + " | " + kind +
+               ": combined |";
+        rule += "---|---|---|---|";
+    }
+    out += "\n" + rule + "\n";
+    for (const auto& corner : corners) {
+        out += "| " + corner + " | " + std::to_string(pooled(results, kinds.front(), corner, "leakage_corner").size()) +
+               " | ";
+        for (const auto& kind : kinds) out += corner_cells(results, kind, corner, kit_bound(kind));
+        out.pop_back();
+        out += "\n";
+    }
+    size_t empty_corners = 0;
+    for (const auto& corner : corners) {
+        bool any = false;
+        for (const auto& result : results) any = any || (result.corner == corner && result.compared);
+        if (!any) {
+            out += (empty_corners++ ? "" : "\n") + std::string("The kit's ") + corner + " file ships no leakage group "
+                   "for any of these cells, so nothing is compared there; it counts neither as a pass nor as a miss.\n";
+        }
+    }
+
+    for (const auto& kind : kinds) out += kind_sections(library, kind, cells, results, kit_bound(kind), plots);
 
     std::vector<std::string> sections;
     for (const auto& corner : corners) {
         const std::string section = parse_corner_name(corner).process;
         if (std::find(sections.begin(), sections.end(), section) == sections.end()) sections.push_back(section);
     }
-    out += accepted_warnings(runs, cells, sections);
+    out += accepted_warnings(runs, kinds, cells, sections);
 
     out += "\n## Misses\n\n";
     if (misses.empty()) {
@@ -389,6 +423,7 @@ std::string report_text(const std::string& library, const std::string& kind, con
         out += "Each stands in signoff/pending under its key.\n\n| key | measured |\n|---|---|\n";
         for (const auto& miss : misses) out += "| " + miss.key + " | " + miss.figure + " |\n";
     }
+    if (!reasons.empty()) out += "\n" + reasons;
     return out;
 }
 
@@ -397,31 +432,57 @@ std::string report_text(const std::string& library, const std::string& kind, con
 int kit_command(const Args& args)
 {
     const std::string library = args.get("library");
-    const std::string kind = args.get("kind");
+    const std::vector<std::string> kinds = args.list("kinds");
     const std::string runs = args.get("runs");
-    const double bound = kit_bound(kind);
     const LibraryInfo info = library_info(library);
     std::vector<std::string> cells;
     for (const auto& cell : args.list("cells")) cells.push_back(full_cell_name(info, cell));
 
-    std::vector<KitResult> results;
-    for (const auto& corner : read_shipped_corners(library))
-        for (const auto& cell : cells)
-            for (const std::string family : {"leakage_corner", "combined"})
-                results.push_back(compare_with_kit(library, kind, cell, corner.name, family,
-                                                   kit_run_dir(runs, cell, corner.corner.process, family)));
+    // Read the measured reasons before any work, so that a missing file stops the check
+    std::string reasons;
+    if (!args.get_or("reasons", "").empty()) {
+        reasons = read_file(args.get("reasons"));
+        if (reasons.find("## Measured reasons") == std::string::npos)
+            throw Error(args.get("reasons") + " has no '## Measured reasons' section");
+    }
 
-    const auto misses = kit_misses(library, kind, results, bound);
+    std::vector<KitResult> results;
+    for (const auto& kind : kinds) {
+        kit_bound(kind);
+        for (const auto& corner : read_shipped_corners(library))
+            for (const auto& cell : cells)
+                for (const std::string family : {"leakage_corner", "combined"})
+                    results.push_back(compare_with_kit(library, kind, cell, corner.name, family,
+                                                       kit_run_dir(runs + "/" + kind, cell, corner.corner.process, family)));
+    }
+
+    std::vector<KitMiss> misses;
+    for (const auto& kind : kinds) {
+        const auto found = kit_misses(library, kind, results, kit_bound(kind));
+        misses.insert(misses.end(), found.begin(), found.end());
+    }
     const std::string plots = args.get("plots");
-    draw_histograms(results, corners_of(results), plots, library + " " + kind);
-    write_file_atomic(args.get("report"), report_text(library, kind, runs, cells, results, bound, misses, plots));
+    for (const auto& kind : kinds)
+        draw_histograms(results, kind, corners_of(results), plots + "/" + kind, library + " " + kind);
+    write_file_atomic(args.get("report"), report_text(library, kinds, runs, cells, results, misses, plots, reasons));
     std::cerr << "omber: wrote " << args.get("report") << "\n";
 
     const std::string pending_path = args.get("pending");
-    auto problems = compare_kit_misses(parse_pending(read_file(pending_path), pending_path), misses, library, kind);
+    const auto pending = parse_pending(read_file(pending_path), pending_path);
+    std::vector<std::string> problems;
+    for (const auto& kind : kinds) {
+        std::vector<KitMiss> of_kind;
+        for (const auto& miss : misses)
+            if (starts_with(miss.key, "own:kit_leakage:" + library + "/" + kind + "/")) of_kind.push_back(miss);
+        const auto found = compare_kit_misses(pending, of_kind, library, kind);
+        problems.insert(problems.end(), found.begin(), found.end());
+    }
 
     // A written library may carry a cell's leakage only while that cell passes at the nearest shipped corner
     if (!args.get_or("lib", "").empty()) {
+        const std::string lib_kind = args.get("lib-kind");
+        if (std::find(kinds.begin(), kinds.end(), lib_kind) == kinds.end())
+            throw UsageError("--lib-kind " + lib_kind + " is not one of --kinds");
         for (const auto& lib : args.list("lib")) {
             const LibertyFacts facts = read_liberty_facts(read_file(lib), lib, false);
             const auto shipped = read_shipped_corners(library);
@@ -429,19 +490,21 @@ int kit_command(const Args& args)
             for (const auto& cell : facts.cells) {
                 if (cell.leakage.empty()) continue;
                 const auto found = std::find_if(results.begin(), results.end(), [&](const KitResult& r) {
-                    return r.cell == cell.name && r.corner == nearest && r.family == "leakage_corner";
+                    return r.kind == lib_kind && r.cell == cell.name && r.corner == nearest &&
+                           r.family == "leakage_corner";
                 });
                 if (found == results.end())
                     problems.push_back(lib + ": " + cell.name + " carries leakage that no kit comparison covers");
-                else if (!leakage_may_be_written(*found, bound))
-                    problems.push_back(lib + ": " + cell.name + " carries leakage although it misses at " + nearest);
+                else if (!leakage_may_be_written(*found, kit_bound(lib_kind)))
+                    problems.push_back(lib + ": " + cell.name + " carries leakage although it misses at " + nearest +
+                                       " on " + lib_kind + " netlists");
             }
         }
     }
 
     for (const auto& problem : problems) std::cout << "kit: " << problem << "\n";
-    std::cout << "kit: " << results.size() / 2 << " cells and corners compared, " << misses.size() << " misses, "
-              << (problems.empty() ? "all listed" : "FAIL") << "\n";
+    std::cout << "kit: " << results.size() / 2 << " cells, corners and netlist kinds compared, " << misses.size()
+              << " misses, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
     return problems.empty() ? 0 : 1;
 }
 

@@ -19,6 +19,7 @@ std::string kit_run_dir(const std::string& runs, const std::string& cell, const 
                         const std::string& family);
 
 struct KitResult {
+    std::string kind;      // plain, extracted
     std::string cell;
     std::string corner;
     std::string family;

@@ -62,14 +62,29 @@ int twins(const Args& args)
 int netlist_import(const Args& args)
 {
     const LibraryInfo library = library_info(args.get("library"));
-    if (args.get("kind") != "plain") throw Error("netlist kind '" + args.get("kind") + "' is not built yet");
+    const std::string kind = args.get("kind");
+    if (kind != "plain" && kind != "extracted")
+        throw UsageError("unknown netlist kind '" + kind + "' (known: plain, extracted)");
     if (library.netlist_format != "spice") throw Error("library " + library.key + ": CDL import is not built yet");
     std::vector<std::string> cells;
     for (const auto& cell : args.list("cells")) cells.push_back(full_cell_name(library, cell));
-    const auto subckts = netlist::parse_spice(read_file(library.netlist), library.netlist, cells);
-    for (const auto& cell : cells)
+    const auto kit = netlist::parse_spice(read_file(library.netlist), library.netlist, cells);
+    const std::string kit_name = std::filesystem::path(library.netlist).filename().string();
+
+    // A plain netlist is the kit's own; an extracted one must match it port for port and device for device
+    for (const auto& cell : cells) {
+        if (kind == "plain") {
+            write_out(args.get("out-dir") + "/" + cell + ".spice", netlist::write_subckt(kit.at(cell), kit_name));
+            continue;
+        }
+        if (args.get_or("extraction", "").empty()) throw UsageError("an extracted netlist needs --extraction DIR");
+        const std::string source = args.get("extraction") + "/" + cell + ".spice";
+        if (!file_exists(source)) throw Error("no Magic extraction " + source + "; run extract/magic_extract.tcl first");
+        const auto extracted = netlist::parse_spice(read_file(source), source, {cell});
+        const auto checked = netlist::check_extraction(extracted.at(cell), kit.at(cell), source);
         write_out(args.get("out-dir") + "/" + cell + ".spice",
-                  netlist::write_subckt(subckts.at(cell), std::filesystem::path(library.netlist).filename().string()));
+                  netlist::write_subckt(checked, "the Magic extraction " + source + ", checked against " + kit_name));
+    }
     return exit_done;
 }
 
@@ -306,8 +321,9 @@ std::vector<Command> build_commands()
         {{"twins"}, {optional("out", "build/twins.tsv"), optional("report", "reports/twins.md")}, "",
          "Confirm that each twin has a Liberty cell, a netlist and, in hd, a layout.", twins},
         {{"netlist"},
-         {required("library", "hd"), required("kind", "plain"), required("cells", "a21oi_2,..."), required("out-dir", "DIR")},
-         "", "Import cell subcircuits from the kit's netlist.", netlist_import},
+         {required("library", "hd"), required("kind", "plain|extracted"), required("cells", "a21oi_2,..."),
+          optional("extraction", "DIR"), required("out-dir", "DIR")},
+         "", "Import cell subcircuits from the kit's netlist, or Magic extractions checked against it.", netlist_import},
         {{"deck", "leakage"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
           required("corner", "tt_150C_1v80"), required("models", "leakage_corner|combined"),
@@ -347,9 +363,12 @@ std::vector<Command> build_commands()
           required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("combined", "DIR"),
           required("report", "FILE")},
          "", "Write the leakage report of a cell whose timing is not characterised yet.", report_leakage},
-        {{"check", "playback", "deck"}, {required("lib", "FILE"), required("library", "hd"), required("out", "DIR/deck.sp")},
-         "", "Write the deck that plays every leakage state of a library back.", check::playback_deck},
-        {{"check", "playback", "compare"}, {required("lib", "FILE"), required("run", "DIR"), optional("report", "FILE")},
+        {{"check", "playback", "deck"},
+         {required("lib", "FILE"), required("library", "hd"), optional("netlists", "FILE,..."), required("out", "DIR/deck.sp")},
+         "", "Write the deck that plays every leakage state of a library back, on the kit's netlist or the given ones.",
+         check::playback_deck},
+        {{"check", "playback", "compare"},
+         {required("lib", "FILE"), required("run", "DIR"), required("netlist-origin", "TEXT"), optional("report", "FILE")},
          "", "Compare the played-back leakage with the library.", check::playback_compare_command},
         {{"check", "device", "deck"},
          {required("lib", "FILE"), required("model", "NAME"), required("w", "UM"), required("l", "UM"),
@@ -371,11 +390,13 @@ std::vector<Command> build_commands()
           required("tox-p", "M"), optional("report", "FILE")},
          "", "Compare pin capacitance with the gate-oxide estimate.", check::capacitance_command},
         {{"check", "kit"},
-         {required("library", "hd"), required("kind", "plain"), required("cells", "a21oi_2,..."),
+         {required("library", "hd"), required("kinds", "plain,extracted"), required("cells", "a21oi_2,..."),
           required("runs", "DIR"), required("report", "FILE"), required("plots", "DIR"),
-          required("pending", "signoff/pending"), optional("lib", "FILE,...")},
+          required("pending", "signoff/pending"), optional("lib", "FILE,..."), optional("lib-kind", "extracted"),
+          optional("reasons", "FILE")},
          "",
-         "Compare every state of every cell at every shipped corner with the kit's tables, on both model families.",
+         "Compare every state of every cell at every shipped corner with the kit's tables, on each netlist kind and "
+         "both model families.",
          check::kit_command},
         {{"check", "misses"}, {required("pending", "signoff/pending")}, "MISSES_FILE...",
          "Check that every arc left out stands in the pending list.", check::misses_command},

@@ -22,7 +22,8 @@ CellContext load_cell(const std::string& library, const std::string& kind, const
 {
     CellContext context;
     context.library = library_info(library);
-    if (kind != "plain") throw Error("netlist kind '" + kind + "' is not built yet (only plain)");
+    if (kind != "plain" && kind != "extracted")
+        throw Error("unknown netlist kind '" + kind + "' (known: plain, extracted)");
     context.kind = kind;
     context.cell = full_cell_name(context.library, cell);
     context.corner = corner;

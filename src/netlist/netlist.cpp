@@ -1,7 +1,10 @@
 // Cell netlist import
 #include "netlist/netlist.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <set>
+#include <tuple>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -93,6 +96,32 @@ Device parse_device(const Line& line, const std::string& source)
     return device;
 }
 
+Capacitor parse_capacitor(const Line& line, const std::string& source)
+{
+    const auto where = source + ":" + std::to_string(line.number);
+    const auto fields = split_whitespace(line.text);
+    if (fields.size() != 4) throw Error(where + ": capacitor line needs two nodes and a value: " + line.text);
+    Capacitor capacitor{fields[0], fields[1], fields[2], parse_spice_number(fields[3], where + " capacitance")};
+    if (!(capacitor.farads >= 0)) throw Error(where + ": negative capacitance: " + line.text);
+    return capacitor;
+}
+
+// Model and drawn size of a device, rounded to 0.1 nm so that 650000u and 0.65 compare equal
+using SizeKey = std::tuple<std::string, long, long, long>;
+
+SizeKey size_key(const Device& device)
+{
+    const auto tenth_nm = [](double microns) { return std::lround(microns * 1e4); };
+    const long count = device.has_param("m") ? std::lround(device.param("m")) : 1;
+    return {device.model, tenth_nm(device.param("w")), tenth_nm(device.param("l")), count};
+}
+
+std::string describe(const SizeKey& key)
+{
+    return std::get<0>(key) + " w=" + format_number(std::get<1>(key) / 1e4) +
+           " l=" + format_number(std::get<2>(key) / 1e4) + " m=" + std::to_string(std::get<3>(key));
+}
+
 }  // namespace
 
 std::map<std::string, Subckt> parse_spice(const std::string& text, const std::string& source,
@@ -132,13 +161,48 @@ std::map<std::string, Subckt> parse_spice(const std::string& text, const std::st
             throw Error(where + ": unexpected control line " + fields[0]);
         } else {
             if (!current) throw Error(where + ": device outside a subcircuit");
-            if (importing) current->devices.push_back(parse_device(line, source));
+            if (!importing) continue;
+            if (toupper(fields[0][0]) == 'C')
+                current->capacitors.push_back(parse_capacitor(line, source));
+            else
+                current->devices.push_back(parse_device(line, source));
         }
     }
     if (current) throw Error(source + ": subcircuit " + current->name + " is not closed");
     for (const auto& cell : wanted)
         if (!subckts.count(cell)) throw Error(source + ": no subcircuit " + cell);
     return subckts;
+}
+
+Subckt check_extraction(const Subckt& extracted, const Subckt& kit, const std::string& source)
+{
+    const std::string where = source + ": " + extracted.name;
+    if (extracted.name != kit.name) throw Error(source + ": extraction of " + extracted.name + " checked against " + kit.name);
+
+    // Ports: the same set, written in the kit's order
+    std::set<std::string> ours(extracted.ports.begin(), extracted.ports.end());
+    std::set<std::string> theirs(kit.ports.begin(), kit.ports.end());
+    if (ours.size() != extracted.ports.size()) throw Error(where + ": a port is repeated");
+    if (ours != theirs)
+        throw Error(where + ": ports " + join(extracted.ports, " ") + " differ from the kit's " + join(kit.ports, " "));
+
+    // Devices: the same count of each model and size
+    if (extracted.devices.size() != kit.devices.size())
+        throw Error(where + ": " + std::to_string(extracted.devices.size()) + " devices extracted, the kit's netlist has " +
+                    std::to_string(kit.devices.size()));
+    std::vector<SizeKey> extracted_sizes, kit_sizes;
+    for (const auto& device : extracted.devices) extracted_sizes.push_back(size_key(device));
+    for (const auto& device : kit.devices) kit_sizes.push_back(size_key(device));
+    std::sort(extracted_sizes.begin(), extracted_sizes.end());
+    std::sort(kit_sizes.begin(), kit_sizes.end());
+    const auto mismatch = std::mismatch(extracted_sizes.begin(), extracted_sizes.end(), kit_sizes.begin());
+    if (mismatch.first != extracted_sizes.end())
+        throw Error(where + ": extracted device " + describe(*mismatch.first) + " where the kit's netlist has " +
+                    describe(*mismatch.second));
+
+    Subckt checked = extracted;
+    checked.ports = kit.ports;
+    return checked;
 }
 
 std::string write_subckt(const Subckt& subckt, const std::string& origin)
@@ -150,6 +214,8 @@ std::string write_subckt(const Subckt& subckt, const std::string& origin)
         for (const auto& [key, value] : device.params) out += " " + key + "=" + format_number(value);
         out += "\n";
     }
+    for (const auto& capacitor : subckt.capacitors)
+        out += capacitor.name + " " + capacitor.first + " " + capacitor.second + " " + format_number(capacitor.farads) + "\n";
     out += ".ends\n";
     return out;
 }

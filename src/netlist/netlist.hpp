@@ -19,16 +19,28 @@ struct Device {
     void set_param(const std::string& key, double value);
 };
 
+struct Capacitor {
+    std::string name;
+    std::string first, second;  // nodes
+    double farads = 0;
+};
+
 struct Subckt {
     std::string name;
     std::vector<std::string> ports;
     std::vector<Device> devices;
+    std::vector<Capacitor> capacitors;  // extracted netlists only
 };
 
 // Subcircuits of a kit SPICE file (hd). The cells named are imported strictly; the others must only
 // open and close properly
 std::map<std::string, Subckt> parse_spice(const std::string& text, const std::string& source,
                                           const std::vector<std::string>& cells);
+
+// A Magic extraction of a cell checked against the kit's netlist of the same cell: the same ports and the same
+// devices by model and size, or an error. The result keeps the extraction's devices, junction areas and
+// capacitors, with the kit's port order
+Subckt check_extraction(const Subckt& extracted, const Subckt& kit, const std::string& source);
 
 // One subcircuit as a SPICE deck fragment that ngspice reads with the combined models
 std::string write_subckt(const Subckt& subckt, const std::string& origin);

@@ -71,3 +71,53 @@ TEST_CASE("a missing twin is replaced by the nearest drive of its function", "[t
     CHECK(choose_substitute("nand4_4", {"nand3_4", "nand2_4"}).empty());
     CHECK_THROWS_AS(choose_substitute("nodrive", {"nodrive_1"}), Error);
 }
+
+namespace {
+
+netlist::Subckt case_subckt(const std::string& name)
+{
+    const auto path = case_path("netlist/" + name);
+    return netlist::parse_spice(read_file(path), path, {"nokit__inv_1"}).at("nokit__inv_1");
+}
+
+}  // namespace
+
+TEST_CASE("an extraction that matches the netlist keeps its junction areas and capacitors", "[netlist][extract]")
+{
+    const auto kit = case_subckt("two_cells.spice");
+    const auto checked = netlist::check_extraction(case_subckt("extraction_inv.spice"), kit, "extraction_inv.spice");
+    REQUIRE(checked.devices.size() == 2);
+    CHECK(checked.devices[0].param("ad") == Approx(0.169));
+    REQUIRE(checked.capacitors.size() == 2);
+    CHECK(checked.capacitors[1].farads == Approx(0.33e-15));
+
+    // Written text reads back with the capacitors
+    const auto again = netlist::parse_spice(netlist::write_subckt(checked, "test"), "written", {"nokit__inv_1"});
+    CHECK(again.at("nokit__inv_1").capacitors[0].farads == Approx(0.21e-15));
+}
+
+TEST_CASE("an extraction takes the kit's port order", "[netlist][extract]")
+{
+    const auto kit = case_subckt("two_cells.spice");
+    const auto checked = netlist::check_extraction(case_subckt("extraction_ports_reordered.spice"), kit, "reordered");
+    CHECK(checked.ports == kit.ports);
+}
+
+TEST_CASE("an extraction with another port, device count or size fails", "[netlist][extract]")
+{
+    const auto kit = case_subckt("two_cells.spice");
+    for (const std::string name : {"extraction_port_renamed.spice", "extraction_extra_device.spice",
+                                   "extraction_long_nfet.spice"}) {
+        INFO(name);
+        CHECK_THROWS_AS(netlist::check_extraction(case_subckt(name), kit, name), Error);
+    }
+
+    // The same files the other way round: the netlist checked against the extraction
+    CHECK_THROWS_AS(netlist::check_extraction(kit, case_subckt("extraction_extra_device.spice"), "reversed"), Error);
+    CHECK_THROWS_AS(netlist::check_extraction(kit, case_subckt("extraction_long_nfet.spice"), "reversed"), Error);
+}
+
+TEST_CASE("an extraction with a garbled capacitor fails", "[netlist][extract]")
+{
+    CHECK_THROWS_AS(case_subckt("extraction_garbled_capacitor.spice"), Error);
+}

@@ -1,0 +1,80 @@
+#!/usr/bin/env bash
+# Magic extraction and its import, on a real hd layout
+
+set -u
+
+cd "$(dirname "$0")/../../.."
+omber=${OMBER:-build/bin/omber}
+pdk=${PDK_ROOT:-/opt/pdk}
+layouts=$pdk/sky130A/libs.ref/sky130_fd_sc_hd/mag
+rc=$pdk/sky130A/libs.tech/magic/sky130A.magicrc
+script=$PWD/extract/magic_extract.tcl
+cell=sky130_fd_sc_hd__a21oi_2
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failures=0
+
+# Record one case
+check() {
+  local name=$1 ok=$2
+  if [ "$ok" -eq 0 ]; then
+    echo "PASS $name"
+  else
+    echo "FAIL $name"
+    failures=$((failures + 1))
+  fi
+}
+
+# Run the extraction script for one cell in a folder
+extract() {
+  local dir=$1 name=$2
+  mkdir -p "$dir"
+  (cd "$dir" && OMBER_CELL=$name OMBER_MAG_DIR=$layouts magic -dnull -noconsole -rcfile "$rc" "$script" > magic.log 2>&1)
+}
+
+# Extract one cell, and leave nothing beside the kit's layout
+kit_files_before=$(ls "$layouts" | sha256sum)
+extract "$scratch/good" "$cell"
+check "extraction of $cell exits 0" $?
+test -s "$scratch/good/$cell.spice"
+check "extraction of $cell writes $cell.spice in its own folder" $?
+test "$(ls "$layouts" | sha256sum)" = "$kit_files_before"
+check "extraction writes nothing into the kit's mag folder" $?
+
+# Import it against the kit's netlist
+"$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/good" --out-dir "$scratch/out" \
+  > "$scratch/import.out" 2>&1
+check "import of the extraction exits 0" $?
+grep -q "^X.* ad=" "$scratch/out/$cell.spice"
+check "the imported netlist keeps junction areas" $?
+
+# A missing layout fails and writes nothing
+extract "$scratch/missing" sky130_fd_sc_hd__nosuch_1
+test $? -ne 0
+check "extraction of a cell without a .mag fails" $?
+grep -q "no layout" "$scratch/missing/magic.log" && test ! -e "$scratch/missing/sky130_fd_sc_hd__nosuch_1.spice"
+check "extraction of a cell without a .mag names it and writes no netlist" $?
+
+# A device dropped or a port renamed in the extraction fails the import
+mkdir -p "$scratch/dropped" "$scratch/renamed"
+awk '/^X3 / { next } { print }' "$scratch/good/$cell.spice" > "$scratch/dropped/$cell.spice"
+sed 's/ Y$/ Y_OUT/; s/^\(X[0-9]* \)Y /\1Y_OUT /' "$scratch/good/$cell.spice" > "$scratch/renamed/$cell.spice"
+for variant in dropped renamed; do
+  "$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/$variant" \
+    --out-dir "$scratch/out_$variant" > "$scratch/$variant.out" 2>&1
+  test $? -eq 1 && test ! -e "$scratch/out_$variant/$cell.spice"
+  check "import of an extraction with a device $variant fails and writes nothing" $?
+done
+
+# No extraction, or a made-up kit, fails
+"$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/none" --out-dir "$scratch/x" \
+  > /dev/null 2>&1
+test $? -eq 1
+check "import without an extraction fails" $?
+"$omber" netlist --library nokit --kind extracted --cells a21oi_2 --extraction "$scratch/good" --out-dir "$scratch/x" \
+  > /dev/null 2>&1
+test $? -ne 0
+check "import for the made-up library nokit fails" $?
+
+echo "extract cases: $failures failed"
+[ "$failures" -eq 0 ]

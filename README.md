@@ -48,7 +48,7 @@ HOME, `make` took 352 s and `bash .ci/run`, which runs `make test`, took 1223 s
 | OpenSTA (`sta`) | the machine | the leakage check on `report_power` |
 | `signoff` | the machine | the project's sign-off, `signoff run signoff/hd.toml` |
 | Yosys (`yosys`) | the machine | the mapping check of the written Liberty (not built yet, see `signoff/pending`) |
-| Magic (`magic`) | the machine | C-only extraction of the hd layouts (not built yet, see `signoff/pending`) |
+| Magic (`magic`) | the machine | C-only extraction of the hd layouts (`extract/magic_extract.tcl`) |
 | sky130A kit | the machine, under `PDK_ROOT` | device models, cell netlists, layouts and the shipped Liberty files |
 | cmake, g++, make, Catch2, OpenSSL, zlib | `scripts/setup` (apt) | building `omber` and its unit tests |
 | gnuplot | `scripts/setup` (apt) | the error histograms of the kit comparison, drawn under `build/checks/` |
@@ -68,7 +68,8 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 |---|---|---|
 | corners | `omber corners` | `build/corners.tsv`, `reports/corners.md` |
 | twins | `omber twins` | `build/twins.tsv`, `reports/twins.md` |
-| netlists | `omber netlist` | `build/netlist/LIB/plain/CELL.spice` |
+| extraction | `magic` with `extract/magic_extract.tcl` | `build/extract/LIB/CELL/CELL.spice`, one folder a cell |
+| netlists | `omber netlist` | `build/netlist/LIB/KIND/CELL.spice` (plain: the kit's netlist; extracted: the extraction, checked against it) |
 | leakage | `omber deck leakage`, `scripts/run-deck` | one control script per cell, section, supply and model family |
 | kit leakage | `omber deck kit`, `scripts/run-deck` | one control script per cell, section and model family, at every shipped corner of the section |
 | timing | `omber deck timing`, `scripts/run-deck` | one control script per cell, corner and refinement round |
@@ -82,7 +83,7 @@ The make variables are:
 | variable | default | meaning |
 |---|---|---|
 | `LIBRARY` | hd | the cell library |
-| `KIND` | plain | the netlist kind; plain is the kit's own SPICE file as it is |
+| `KIND` | extracted (hd), plain (hdll) | the netlist kind of the written Liberty; plain is the kit's own netlist, extracted a Magic extraction of the layout |
 | `CORNER` | tt_150C_1v80 | the corner; it must be a shipped or a target corner of the library (`reports/corners.md`) |
 | `CELLS` | a21oi_2 | the cells, separated by spaces |
 | `TEMPS` | 125,150 | the leakage temperatures |
@@ -101,6 +102,18 @@ for a cache miss and 4 for a run folder that has nothing to run.
 checks that the two agree.
 
 ## Method
+
+The hd Liberty is characterised on Magic C-only extractions of the kit's layouts.
+`extract/magic_extract.tcl` runs in a folder of its own under `build/extract/`, because Magic
+otherwise writes its `.ext` file beside the layout, inside the kit. It extracts with
+`extract do local` and capacitance to substrate, without coupling, resistance or length, and writes
+an ngspice subcircuit with `ext2spice` (`subcircuit top on`, `cthresh 0`, `scale off`).
+`omber netlist --kind extracted` takes the extraction only when its ports are those of the kit's
+netlist and its devices match the kit's netlist by model, width, length and count. It keeps the
+junction areas and perimeters (ad, as, pd, ps) and the capacitors, and writes the kit's port order.
+The plain netlists carry no junction areas, so ngspice's BSIM4 gives each junction a fixed
+saturation current of 1e-14 A that does not follow temperature. They are still characterised, for
+the plain kit comparison.
 
 Leakage of each input state is one operating point of the nominal device with static inputs. The
 states are the `when` strings of the kit's own leakage groups for the cell, checked to cover every
@@ -150,8 +163,8 @@ Every figure at 150 C extrapolates the device models.
 
 | check | compares | bound |
 |---|---|---|
-| kit leakage | every state of all six twins at every shipped corner, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`) | median absolute error 25% (plain netlists), per cell and corner and over every state of a corner, on the leakage corner |
-| leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the kit's netlist file as it is, on the leakage corner at the library's own temperature | 5% or 1 pA at the supply |
+| kit leakage | every state of all six twins at every shipped corner, on plain and extracted netlists, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`) | median absolute error 25% (plain netlists) or 10% (extracted), per cell and corner and over every state of a corner, on the leakage corner |
+| leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the leakage corner at the library's own temperature, on the library's own kind of netlist: the kit's netlist file as it is for a plain library, and for an extracted one a Magic extraction that the check makes itself under `build/checks/` and includes as Magic wrote it, without the import | 5% or 1 pA at the supply |
 | single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone on the leakage corner | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
@@ -160,8 +173,17 @@ Every figure at 150 C extrapolates the device models.
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
 key with its measured median, and `make check-kit` fails when one is missing or when a listed one
 passes, and when a written library carries leakage that its nearest shipped corner does not pass.
-`signoff` simulates leakage on the combined library only, so its three leakage items of `arcs` stand
-in `signoff/pending` as `tool:` rows with both figures; playback and the kit comparison stand in.
+`signoff` simulates leakage on the combined library only, so its three leakage items of `arcs`
+cannot agree with leakage from the leakage corners (a factor of about 20 to 35 at 150 C). A written
+cell whose groups signoff compares stands in `signoff/pending` under a `tool:` row with both
+figures, and playback and the kit comparison stand in. At tt_150C_1v80 no cell carries leakage
+groups today, because a21oi_2 misses the extracted bound at tt_100C_1v80, so signoff compares none.
+
+`signoff/hd.toml` sets `parasitics = "c"`, so `signoff` simulates its own Magic extraction of each
+layout. Its extraction keeps the coupling capacitors between nets, which the project's C-only
+extraction leaves out. In the `signoff run` of this change, the tables of a21oi_2 lay a median of
+2.6% below signoff's simulation of its extraction (40 delay and slew items), the worst by 4.7%
+(A1 to Y rise, 100.9 ps against 106.0 ps), and every item passed.
 
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
