@@ -181,7 +181,7 @@ groups today, because a21oi_2 misses the extracted bound at tt_100C_1v80, so sig
 
 `signoff/hd.toml` sets `parasitics = "c"`, so `signoff` simulates its own Magic extraction of each
 layout. Its extraction keeps the coupling capacitors between nets, which the project's C-only
-extraction leaves out. In the `signoff run` of this change, the tables of a21oi_2 lay a median of
+extraction leaves out. In the `signoff run` of commit 0a75482, the tables of a21oi_2 lay a median of
 2.6% below signoff's simulation of its extraction (40 delay and slew items), the worst by 4.7%
 (A1 to Y rise, 100.9 ps against 106.0 ps), and every item passed.
 
