@@ -238,3 +238,25 @@ test: setup
 
 clean:
 	rm -rf build
+
+# Twin report: the hd/hdll leakage ratio of every state at the target corners both libraries have, and each
+# library's error against the kit from the file that omber check kit --errors writes. The runs and the error
+# files are read as they are, because no rule here makes them
+HD_RUNS ?= build/runs/hd/extracted
+HDLL_RUNS ?= build/runs/hdll/plain
+HD_ERRORS ?= build/checks/hd/extracted/kit_errors.tsv
+HDLL_ERRORS ?= build/checks/hdll/plain/kit_errors.tsv
+TWIN_CELLS ?= $(TWINS)
+TWIN_CONDITIONS ?= tt_1v80,ss_1v44
+TWIN_REPORT ?= reports/twins_leakage.md
+
+.PHONY: twins-report check-twins
+
+twins-report: $(OMBER)
+	$(OMBER) report twins --hd-runs $(HD_RUNS) --hdll-runs $(HDLL_RUNS) --cells $(call join_commas,$(TWIN_CELLS)) \
+	    --conditions $(TWIN_CONDITIONS) --hd-errors $(HD_ERRORS) --hdll-errors $(HDLL_ERRORS) \
+	    --plots build/checks/twins --report $(TWIN_REPORT)
+
+# State !A1&!A2&B1 of a21oi_2 leaks through its off B1 pull-ups, whose drawn length differs between the libraries
+check-twins: twins-report
+	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner tt_150C_1v80

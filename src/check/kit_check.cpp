@@ -7,6 +7,7 @@
 #include <map>
 #include <set>
 
+#include "check/kit_errors.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -410,6 +411,8 @@ int kit_command(const Args& args)
             for (const std::string family : {"leakage_corner", "combined"})
                 results.push_back(compare_with_kit(library, kind, cell, corner.name, family,
                                                    kit_run_dir(runs, cell, corner.corner.process, family)));
+
+    if (!args.get_or("errors", "").empty()) write_kit_errors(args.get("errors"), library, kind, results);
 
     const auto misses = kit_misses(library, kind, results, bound);
     const std::string plots = args.get("plots");

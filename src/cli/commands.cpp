@@ -8,6 +8,7 @@
 
 #include "check/checks.hpp"
 #include "check/kit_check.hpp"
+#include "check/twin_check.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -20,6 +21,7 @@
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 #include "netlist/netlist.hpp"
+#include "report/twins_report.hpp"
 #include "run/cache.hpp"
 #include "run/parse.hpp"
 #include "twins/twins.hpp"
@@ -347,6 +349,14 @@ std::vector<Command> build_commands()
           required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("combined", "DIR"),
           required("report", "FILE")},
          "", "Write the leakage report of a cell whose timing is not characterised yet.", report_leakage},
+        {{"report", "twins"},
+         {required("hd-runs", "DIR"), required("hdll-runs", "DIR"), required("cells", "a21oi_2,..."),
+          required("conditions", "tt_1v80,ss_1v44"), required("hd-errors", "FILE"), required("hdll-errors", "FILE"),
+          required("plots", "DIR"), required("report", "FILE")},
+         "",
+         "Write the hd/hdll leakage ratio of every state of the twins at the target corners both libraries have, "
+         "with each library's error histograms against the kit.",
+         report::twins_command},
         {{"check", "playback", "deck"}, {required("lib", "FILE"), required("library", "hd"), required("out", "DIR/deck.sp")},
          "", "Write the deck that plays every leakage state of a library back.", check::playback_deck},
         {{"check", "playback", "compare"}, {required("lib", "FILE"), required("run", "DIR"), optional("report", "FILE")},
@@ -373,10 +383,15 @@ std::vector<Command> build_commands()
         {{"check", "kit"},
          {required("library", "hd"), required("kind", "plain"), required("cells", "a21oi_2,..."),
           required("runs", "DIR"), required("report", "FILE"), required("plots", "DIR"),
-          required("pending", "signoff/pending"), optional("lib", "FILE,...")},
+          required("pending", "signoff/pending"), optional("lib", "FILE,..."), optional("errors", "FILE")},
          "",
          "Compare every state of every cell at every shipped corner with the kit's tables, on both model families.",
          check::kit_command},
+        {{"check", "twins"},
+         {required("report", "FILE"), required("cell", "a21oi_2"), required("state", "WHEN"),
+          required("corner", "tt_150C_1v80")},
+         "", "Recompute one printed hd/hdll ratio of the twin report from its two printed values.",
+         check::twins_command},
         {{"check", "misses"}, {required("pending", "signoff/pending")}, "MISSES_FILE...",
          "Check that every arc left out stands in the pending list.", check::misses_command},
     };

@@ -1,0 +1,2 @@
+* omber leakage sky130_fd_sc_hd__a21oi_2 ss 1.44 V on sky130A/libs.tech/ngspice/corners/leak.spice (leak)
+* made-up run folder for the twin report tests, never simulated

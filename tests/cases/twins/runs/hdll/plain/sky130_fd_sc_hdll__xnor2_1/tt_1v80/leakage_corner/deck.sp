@@ -1,0 +1,2 @@
+* omber leakage sky130_fd_sc_hdll__xnor2_1 tt 1.8 V on sky130A/libs.tech/ngspice/corners/tt/leak.spice (tt_leak)
+* made-up run folder for the twin report tests, never simulated

@@ -75,6 +75,7 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/run.log`, keyed by the deck, the content of every file it reaches, ngspice's spinit and its version |
 | Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, its check copy under `build/checks/LIB/CORNER/`, `reports/LIB/CELL.md` |
 | leakage reports | `omber report leakage` | `reports/LIB/CELL.md` of the twins whose timing is not characterised yet |
+| twin report | `omber report twins` | `reports/twins_leakage.md`, its histograms under `build/checks/twins/` |
 | checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md`, `reports/LIB/kit_leakage.md` |
 
 The make variables are:
@@ -146,6 +147,20 @@ capacitance is the charge drawn from the input source over an edge, divided by t
 
 Every figure at 150 C extrapolates the device models.
 
+## Twin report
+
+`make twins-report` sets each hd twin against its hdll twin, state by state, at the four target
+corners that both libraries have (tt_125C_1v80, tt_150C_1v80, ss_125C_1v44 and ss_150C_1v44), and
+writes `reports/twins_leakage.md`. It reads the leakage-corner runs under `HD_RUNS` (default
+`build/runs/hd/extracted`) and `HDLL_RUNS` (default `build/runs/hdll/plain`). A runs folder must be
+named `build/runs/LIB/KIND`, because the report takes the netlist kind from it. The report also
+counts each library's error against the kit at its shipped corners, from the files in `HD_ERRORS`
+and `HDLL_ERRORS`, which `omber check kit --errors FILE` writes with one row per compared state.
+You can narrow the report with `TWIN_CELLS` and `TWIN_CONDITIONS` (default `tt_1v80,ss_1v44`).
+
+Note that no make goal builds these inputs yet. The hd extracted and hdll runs are not built, and
+`make check-kit` does not pass `--errors`, so `reports/twins_leakage.md` is not committed.
+
 ## Checks of the project's own
 
 | check | compares | bound |
@@ -156,6 +171,7 @@ Every figure at 150 C extrapolates the device models.
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
+| twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at tt_150C_1v80 in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
 key with its measured median, and `make check-kit` fails when one is missing or when a listed one
