@@ -251,7 +251,7 @@ check-kit: $(KIT_RUNS) $(LIB_FILE)
 	$(OMBER) check kit --library $(LIBRARY) --kinds $(call join_commas,$(KIT_KINDS)) \
 	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) \
 	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/kit \
-	    --pending signoff/pending --lib $(LIB_FILE) --lib-kind $(KIND)
+	    --pending signoff/pending --lib $(LIB_FILE) --lib-kind $(KIND) --errors build/checks/$(LIBRARY)/kit/errors
 
 checks: check-playback check-device check-sta check-capacitance check-misses check-kit
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
@@ -275,3 +275,24 @@ test: setup
 
 clean:
 	rm -rf build
+
+# Twin report: the hd/hdll leakage ratio of every state at the target corners both libraries have, and each
+# library's error against the kit from the file that omber check kit --errors writes. The runs and the error
+# files are read as they are, because no rule here makes them
+HD_RUNS ?= build/runs/hd/extracted
+HDLL_RUNS ?= build/runs/hdll/plain
+HD_ERRORS ?= build/checks/hd/kit/errors/extracted.tsv
+HDLL_ERRORS ?= build/checks/hdll/kit/errors/plain.tsv
+TWIN_CELLS ?= $(TWINS)
+TWIN_REPORT ?= reports/twins_leakage.md
+
+.PHONY: twins-report check-twins
+
+twins-report: $(OMBER)
+	$(OMBER) report twins --hd-runs $(HD_RUNS) --hdll-runs $(HDLL_RUNS) --cells $(call join_commas,$(TWIN_CELLS)) \
+	    --conditions $(call join_commas,$(TWIN_CONDITIONS)) --hd-errors $(HD_ERRORS) --hdll-errors $(HDLL_ERRORS) \
+	    --plots build/checks/twins --report $(TWIN_REPORT)
+
+# State !A1&!A2&B1 of a21oi_2 leaks through its off B1 pull-ups, whose drawn length differs between the libraries
+check-twins: twins-report
+	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner tt_150C_1v80

@@ -555,3 +555,51 @@ here with what the project did.
      - minor
      - ``reports/ci_budget.md`` gives every leakage script's time from a run of ``.ci/run``.
      - ``reports/ci_budget.md``.
+
+Findings while building the extracted netlists
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - X1
+     - ``signoff``'s own extraction of a21oi_2 keeps the coupling capacitors between nets (A1 to A2
+       0.226 fF, each input to Y), which the project's C-only extraction leaves out as the
+       specification sets. In the ``signoff run`` of commit 0a75482 the written tables lay a median
+       of 2.6% below signoff's simulation over 40 delay and slew items, the worst by 4.7% (A1 to Y
+       rise, 100.9 ps against 106.0 ps), close to the 5% bound.
+     - serious
+     - None in the method, because the specification fixes the extraction settings. Every item
+       passed; the margin is stated in the README.
+     - ``signoff run signoff/hd.toml`` (``arcs``, 43 of 43 items).
+   * - X2
+     - a21oi_2 misses the extracted bound at tt_100C_1v80, the nearest shipped corner of
+       tt_150C_1v80 (median 12.5% against 10%), so the written tt_150C_1v80 library carries no
+       leakage groups, and signoff's three leakage items have nothing to compare.
+     - serious
+     - The cell is left out of the leakage of the written library and listed with its median; the
+       check copy keeps its groups for playback, the single-device check, the STA check and the
+       planted faults. The three ``tool:`` rows of signoff's leakage items were removed, because
+       nothing fails under them while no group is written.
+     - ``make check-kit --lib``; ``own:kit_leakage:hd/extracted/tt_100C_1v80/sky130_fd_sc_hd__a21oi_2``.
+   * - X3
+     - einvp_8 on extracted netlists at ff_n40C_1v95, TE low with Z open: the currents of state
+       A&!TE balance within 2.4 fA, past the 2 fA floor of the operating-point test, and !A&!TE
+       moves by 46% when gmin falls to 1e-16 S.
+     - minor
+     - None yet. The state is reported as unsolved, so the cell and the corner stand in
+       ``signoff/pending`` although their median is 1.3%.
+     - ``own:kit_leakage:hd/extracted/ff_n40C_1v95``.
+   * - X4
+     - The kit's nand4_4 table at tt_025C_1v80 gives !A&!B&!C&D and !A&!B&!C&!D as 0.0168 nW,
+       about a hundred times its other pull-down-off states, so the extracted netlist reads -99.6% on
+       !A&!B&!C&!D while the cell's median is 1.9%.
+     - minor
+     - None: the kit's table cannot be changed, and the state stays in the median.
+     - ``reports/hd/kit_leakage.md`` (worst state column).

@@ -7,6 +7,7 @@
 #include <map>
 #include <set>
 
+#include "check/kit_errors.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -455,6 +456,15 @@ int kit_command(const Args& args)
                     results.push_back(compare_with_kit(library, kind, cell, corner.name, family,
                                                        kit_run_dir(runs + "/" + kind, cell, corner.corner.process, family)));
     }
+
+    // Write each kind's per-state errors, for the twin report
+    if (!args.get_or("errors", "").empty())
+        for (const auto& kind : kinds) {
+            std::vector<KitResult> of_kind;
+            for (const auto& result : results)
+                if (result.kind == kind) of_kind.push_back(result);
+            write_kit_errors(args.get("errors") + "/" + kind + ".tsv", library, kind, of_kind);
+        }
 
     std::vector<KitMiss> misses;
     for (const auto& kind : kinds) {
