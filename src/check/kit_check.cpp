@@ -241,7 +241,7 @@ void draw_histograms(const std::vector<KitResult>& results, const std::string& k
     const auto edges = kit::histogram_edges();
     std::string data, script = "set terminal pngcairo size 900,420 noenhanced\nset style data histograms\n"
                                "set style histogram clustered gap 1\nset style fill solid 0.7\n"
-                               "set ylabel 'states'\nset xtics rotate by -35\nset key top left\n";
+                               "set ylabel 'states'\nset xtics rotate by -35\nset key top right opaque\nset rmargin 10\nset bmargin 7\n";
     for (size_t c = 0; c < corners.size(); ++c) {
         const std::string file = dir + "/" + corners[c] + ".dat";
         std::string table = "# bin\tleakage_corner\tcombined\n";
