@@ -238,3 +238,11 @@ test: setup
 
 clean:
 	rm -rf build
+
+# hdll twins from the kit's CDL
+# The imported pull-down against single devices, with ngspice
+unit: hdll-pulldown
+
+.PHONY: hdll-pulldown
+hdll-pulldown: $(OMBER)
+	bash tests/cases/netlist/hdll_pulldown.sh

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <iostream>
+#include <map>
 #include <set>
 
 #include "check/checks.hpp"
@@ -63,10 +64,16 @@ int netlist_import(const Args& args)
 {
     const LibraryInfo library = library_info(args.get("library"));
     if (args.get("kind") != "plain") throw Error("netlist kind '" + args.get("kind") + "' is not built yet");
-    if (library.netlist_format != "spice") throw Error("library " + library.key + ": CDL import is not built yet");
     std::vector<std::string> cells;
     for (const auto& cell : args.list("cells")) cells.push_back(full_cell_name(library, cell));
-    const auto subckts = netlist::parse_spice(read_file(library.netlist), library.netlist, cells);
+    const std::string text = read_file(library.netlist);
+    std::map<std::string, netlist::Subckt> subckts;
+    if (library.netlist_format == "spice")
+        subckts = netlist::parse_spice(text, library.netlist, cells);
+    else if (library.netlist_format == "cdl")
+        subckts = netlist::parse_cdl(text, library.netlist, cells);
+    else
+        throw Error("library " + library.key + ": unknown netlist format '" + library.netlist_format + "'");
     for (const auto& cell : cells)
         write_out(args.get("out-dir") + "/" + cell + ".spice",
                   netlist::write_subckt(subckts.at(cell), std::filesystem::path(library.netlist).filename().string()));

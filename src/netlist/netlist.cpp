@@ -32,14 +32,6 @@ void Device::set_param(const std::string& key, double value)
     params.emplace_back(key, value);
 }
 
-namespace {
-
-struct Line {
-    std::string text;
-    int number = 0;
-};
-
-// Join continuation lines and drop comments and blanks
 std::vector<Line> logical_lines(const std::string& text)
 {
     std::vector<Line> lines;
@@ -66,6 +58,8 @@ const std::set<std::string>& known_models()
     };
     return models;
 }
+
+namespace {
 
 Device parse_device(const Line& line, const std::string& source)
 {

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -25,10 +26,26 @@ struct Subckt {
     std::vector<Device> devices;
 };
 
+// A statement of a netlist file with its first line number, continuations joined and comments dropped
+struct Line {
+    std::string text;
+    int number = 0;
+};
+std::vector<Line> logical_lines(const std::string& text);
+
+// The kit's device subcircuits that an import may instantiate
+const std::set<std::string>& known_models();
+
 // Subcircuits of a kit SPICE file (hd). The cells named are imported strictly; the others must only
 // open and close properly
 std::map<std::string, Subckt> parse_spice(const std::string& text, const std::string& source,
                                           const std::vector<std::string>& cells);
+
+// Subcircuits of a kit CDL file (hdll), each MOS device turned into an instance of the kit's device
+// subcircuit with the CDL m as both m and mult. The cells named are imported strictly; the others must only
+// open and close properly
+std::map<std::string, Subckt> parse_cdl(const std::string& text, const std::string& source,
+                                        const std::vector<std::string>& cells);
 
 // One subcircuit as a SPICE deck fragment that ngspice reads with the combined models
 std::string write_subckt(const Subckt& subckt, const std::string& origin);
