@@ -243,6 +243,10 @@ clean:
 # The imported pull-down against single devices, with ngspice
 unit: hdll-pulldown
 
-.PHONY: hdll-pulldown
+.PHONY: hdll-pulldown kit-runs
+
+# Kit comparison runs without the check, for the LIBRARY and KIND given
+kit-runs: $(KIT_RUNS)
+
 hdll-pulldown: $(OMBER)
 	bash tests/cases/netlist/hdll_pulldown.sh

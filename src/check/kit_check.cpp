@@ -16,6 +16,7 @@
 #include "flow/context.hpp"
 #include "common/tsv.hpp"
 #include "liberty/kit_cell.hpp"
+#include "run/cache.hpp"
 #include "run/parse.hpp"
 
 namespace omber::check {
@@ -279,6 +280,7 @@ std::string accepted_warnings(const std::string& runs, const std::vector<std::st
         for (const auto& section : sections)
             for (const std::string family : {"leakage_corner", "combined"}) {
                 const std::string dir = kit_run_dir(runs, cell, section, family);
+                if (run::run_has_no_points(dir)) continue;
                 const Tsv table = read_tsv(dir + "/" + run::accepted_file);
                 for (size_t r = 0; r < table.rows.size(); ++r)
                     rows += "| " + cell + " | " + section + " | " + family + " | " + table.at(r, "warning") + " | " +
@@ -289,6 +291,26 @@ std::string accepted_warnings(const std::string& runs, const std::vector<std::st
                       "once for each instance it checks. That warning is counted here and the run stands.\n\n";
     if (rows.empty()) return out + "No run carried it.\n";
     return out + "| cell | section | family | warning | count |\n|---|---|---|---|---|\n" + rows;
+}
+
+// Corners at which the kit ships no leakage group for any cell compared, as hdll ss_n40C_1v44 does
+std::string untabled_note(const std::string& library, const std::vector<std::string>& corners,
+                          const std::vector<KitResult>& results)
+{
+    std::string out;
+    for (const auto& corner : read_shipped_corners(library)) {
+        if (std::find(corners.begin(), corners.end(), corner.name) == corners.end()) continue;
+        const bool any = std::any_of(results.begin(), results.end(),
+                                     [&](const KitResult& r) { return r.corner == corner.name && r.compared; });
+        if (any) continue;
+        const auto count = kit::count_untabled(shipped_text(corner.file), corner.file);
+        out += "\nThe kit's file for " + corner.name + " (" + std::filesystem::path(corner.file).filename().string() +
+               ") ships no leakage group for any of these cells. " + std::to_string(count.untabled) + " of its " +
+               std::to_string(count.cells) + " cells have no leakage group and a cell_leakage_power of 0. Nothing is "
+               "compared at " + corner.name + ", so it counts neither as a pass nor as a miss, and a target whose "
+               "nearest shipped corner it is carries no leakage groups.\n";
+    }
+    return out;
 }
 
 std::string report_text(const std::string& library, const std::string& kind, const std::string& runs,
@@ -331,6 +353,8 @@ std::string report_text(const std::string& library, const std::string& kind, con
                summary_cells(combined, corner) + "| " + (leak.empty() ? "not compared" : passes ? "yes" : "no") +
                " | " + std::to_string(leak_unsolved) + " / " + std::to_string(combined_unsolved) + " |\n";
     }
+
+    out += untabled_note(library, corners, results);
 
     out += "\n## Cells at each corner\n\nThe gmin column counts the states whose leakage on the leakage corner "
            "moves by more than " + percent(flow::gmin_flag) + " when gmin falls from 1e-15 to 1e-16 S, with the "
@@ -440,8 +464,11 @@ int kit_command(const Args& args)
     }
 
     for (const auto& problem : problems) std::cout << "kit: " << problem << "\n";
-    std::cout << "kit: " << results.size() / 2 << " cells and corners compared, " << misses.size() << " misses, "
-              << (problems.empty() ? "all listed" : "FAIL") << "\n";
+    const auto compared = static_cast<size_t>(
+        std::count_if(results.begin(), results.end(), [](const KitResult& r) { return r.compared; }));
+    std::cout << "kit: " << compared / 2 << " cells and corners compared, ";
+    if (compared < results.size()) std::cout << (results.size() - compared) / 2 << " without a kit table, ";
+    std::cout << misses.size() << " misses, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
     return problems.empty() ? 0 : 1;
 }
 

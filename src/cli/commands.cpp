@@ -107,11 +107,21 @@ int deck_leakage(const Args& args)
 int deck_kit(const Args& args)
 {
     const std::string library = args.get("library");
-    const auto conditions = flow::shipped_conditions(library, args.get("section"));
-    const auto context = flow::load_cell(library, args.get("kind"), args.get("cell"),
-                                         flow::first_shipped(library, args.get("section")));
-    const std::string text = flow::leakage_deck_text(context, deck_folder(args), conditions, args.get("models"));
-    write_out(args.get("out"), text);
+    const std::string section = args.get("section");
+    const std::string cell = full_cell_name(library_info(library), args.get("cell"));
+    const std::string dir = deck_folder(args);
+    const auto conditions = flow::shipped_conditions(library, section, cell);
+
+    // Leave a marker instead of a deck where no shipped file of the section has the cell's leakage
+    if (conditions.empty()) {
+        std::filesystem::remove(args.get("out"));
+        write_out(dir + "/no_points", "no shipped " + library + " " + section + " file has a leakage group for " +
+                                          cell + "\n");
+        return exit_done;
+    }
+    std::filesystem::remove(dir + "/no_points");
+    const auto context = flow::load_cell(library, args.get("kind"), cell, flow::first_shipped(library, section, cell));
+    write_out(args.get("out"), flow::leakage_deck_text(context, dir, conditions, args.get("models")));
     return exit_done;
 }
 
@@ -327,7 +337,8 @@ std::vector<Command> build_commands()
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"), required("section", "tt"),
           required("models", "leakage_corner|combined"), required("out", "DIR/deck.sp")},
          "",
-         "Write the nominal leakage deck of one cell at every shipped corner of a section, for the kit comparison.",
+         "Write the nominal leakage deck of one cell at every shipped corner of a section, for the kit comparison, "
+         "or a no_points marker where no file of the section has the cell's leakage groups.",
          deck_kit},
         {{"deck", "timing"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),

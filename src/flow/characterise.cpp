@@ -13,6 +13,7 @@
 #include "corners/report.hpp"
 #include "deck/decks.hpp"
 #include "flow/sequential.hpp"
+#include "kit/leakage.hpp"
 #include "logic/function.hpp"
 
 namespace omber::flow {
@@ -33,14 +34,29 @@ std::vector<logic::Assignment> leakage_states(const CellContext& context)
     return logic::covered_states(
         context.kit.leakage_whens, pins,
         [&](const logic::Assignment& state) { return liberty::state_reachable(context.kit, state); },
-        context.kit_file + " (" + context.cell + " leakage states)");
+        context.states_file + " (" + context.cell + " leakage states)");
 }
 
-std::vector<deck::Condition> shipped_conditions(const std::string& library, const std::string& section)
+namespace {
+
+// Whether a shipped file has leakage groups for the cell
+bool kit_has_leakage(const ShippedCorner& corner, const std::string& cell)
+{
+    const auto text = read_text_maybe_gz(corner.file);
+    return !kit::kit_leakage(text, cell, corner.facts.watts_per_leakage_unit(), corner.file).empty();
+}
+
+}  // namespace
+
+std::vector<deck::Condition> shipped_conditions(const std::string& library, const std::string& section,
+                                                const std::string& cell)
 {
     std::vector<deck::Condition> conditions;
+    bool any = false;
     for (const auto& corner : read_shipped_corners(library)) {
         if (corner.corner.process != section) continue;
+        any = true;
+        if (!kit_has_leakage(corner, cell)) continue;
         auto found = std::find_if(conditions.begin(), conditions.end(), [&](const deck::Condition& condition) {
             return std::fabs(condition.supply - corner.corner.voltage) < 1e-9;
         });
@@ -50,18 +66,18 @@ std::vector<deck::Condition> shipped_conditions(const std::string& library, cons
         }
         found->temperatures.push_back(corner.corner.temperature);
     }
-    if (conditions.empty()) throw Error(library + " ships no corner of section '" + section + "'");
+    if (!any) throw Error(library + " ships no corner of section '" + section + "'");
     for (auto& condition : conditions) std::sort(condition.temperatures.begin(), condition.temperatures.end());
     std::sort(conditions.begin(), conditions.end(),
               [](const deck::Condition& a, const deck::Condition& b) { return a.supply < b.supply; });
     return conditions;
 }
 
-std::string first_shipped(const std::string& library, const std::string& section)
+std::string first_shipped(const std::string& library, const std::string& section, const std::string& cell)
 {
     for (const auto& corner : read_shipped_corners(library))
-        if (corner.corner.process == section) return corner.name;
-    throw Error(library + " ships no corner of section '" + section + "'");
+        if (corner.corner.process == section && kit_has_leakage(corner, cell)) return corner.name;
+    throw Error(library + " ships no corner of section '" + section + "' with a leakage group for " + cell);
 }
 
 std::string leakage_deck_text(const CellContext& context, const std::string& deck_dir,

@@ -13,10 +13,12 @@ namespace omber::flow {
 // the state pins that can occur, each exactly once
 std::vector<logic::Assignment> leakage_states(const CellContext& context);
 
-// Supplies and temperatures of every shipped corner of a library's section
-std::vector<deck::Condition> shipped_conditions(const std::string& library, const std::string& section);
-// The first shipped corner of a section, by name
-std::string first_shipped(const std::string& library, const std::string& section);
+// Supplies and temperatures of every shipped corner of a library's section whose file has leakage groups for
+// the cell; empty where none has, as in the kit's hdll ss_n40C_1v44 file
+std::vector<deck::Condition> shipped_conditions(const std::string& library, const std::string& section,
+                                                const std::string& cell);
+// The first such shipped corner of a section, by name
+std::string first_shipped(const std::string& library, const std::string& section, const std::string& cell);
 
 // Leakage deck on the named model family (leakage_corner or combined), nominal device, at each condition
 std::string leakage_deck_text(const CellContext& context, const std::string& deck_dir,

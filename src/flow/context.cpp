@@ -44,6 +44,16 @@ CellContext load_cell(const std::string& library, const std::string& kind, const
     context.shipped = header->facts;
     context.kit_file = header->file;
     context.kit = liberty::read_kit_cell(header->file, context.cell, context.ports);
+    context.states_file = header->file;
+
+    // Take the states from another file of the library where this one ships no leakage group for the cell
+    for (const auto& candidate : shipped) {
+        if (!context.kit.leakage_whens.empty()) break;
+        context.kit.leakage_whens = liberty::read_kit_cell(candidate.file, context.cell, context.ports).leakage_whens;
+        context.states_file = candidate.file;
+    }
+    if (context.kit.leakage_whens.empty())
+        throw Error(context.cell + ": no shipped " + library + " file has a leakage group for it");
     if (context.kit.outputs.size() != 1)
         throw Error(context.cell + ": only single-output cells are characterised so far");
     context.output = context.kit.outputs.front();

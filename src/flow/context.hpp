@@ -24,6 +24,7 @@ struct CellContext {
     std::vector<std::string> ports;
     liberty::KitCell kit;
     std::string kit_file;          // the corner's own shipped file, or the header a target takes
+    std::string states_file;       // the shipped file whose leakage groups give the states
     bool shipped_corner = false;   // the kit ships a file of this corner
     liberty::HeaderFacts shipped;  // header of the same library and section
     std::string output;

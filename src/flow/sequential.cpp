@@ -13,9 +13,11 @@ namespace omber::flow {
 
 const LatchHold& latch_hold(const std::string& cell)
 {
-    // Storage nodes of the kit's netlist: a_761_289# follows D through the master, a_1108_47# drives Q
+    // Storage nodes of the kit's netlists: a_761_289# (hd) and M1 (hdll) follow D through the master, a_1108_47#
+    // (hd) and s0 (hdll) drive Q
     static const std::vector<LatchHold> holds = {
         {"sky130_fd_sc_hd__dfrtp_4", "CLK", "a_761_289#", "a_1108_47#", false},
+        {"sky130_fd_sc_hdll__dfrtp_4", "CLK", "M1", "s0", false},
     };
     for (const auto& hold : holds)
         if (hold.cell == cell) return hold;

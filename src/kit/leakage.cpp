@@ -28,6 +28,20 @@ std::vector<KitState> kit_leakage(const std::string& library_text, const std::st
     return states;
 }
 
+LeakageCount count_untabled(const std::string& library_text, const std::string& source)
+{
+    const auto library = liberty::parse_library(library_text, source);
+    LeakageCount count;
+    for (const auto* cell : library.children("cell")) {
+        ++count.cells;
+        if (cell->children("leakage_power").empty() && cell->has("cell_leakage_power") &&
+            cell->number("cell_leakage_power") == 0)
+            ++count.untabled;
+    }
+    if (count.cells == 0) throw Error(source + ": no cell groups");
+    return count;
+}
+
 std::vector<StateError> pair_states(const std::vector<KitState>& kit, const std::vector<OurState>& ours,
                                     const std::vector<std::string>& pins, const std::string& where)
 {

@@ -15,6 +15,14 @@ struct KitState {
 std::vector<KitState> kit_leakage(const std::string& library_text, const std::string& cell, double watts_per_unit,
                                   const std::string& source);
 
+struct LeakageCount {
+    size_t cells = 0;
+    size_t untabled = 0;  // no leakage group and a cell_leakage_power of 0
+};
+
+// Cells of a shipped Liberty text, and how many of them it ships without leakage
+LeakageCount count_untabled(const std::string& library_text, const std::string& source);
+
 struct StateError {
     std::string when;
     double ours = 0;   // watts

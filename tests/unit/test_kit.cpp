@@ -331,3 +331,48 @@ TEST_CASE("the gate: a cell just past the bound loses its leakage in the product
     CHECK(count(written) == 0);
     CHECK(written.find("cell_leakage_power") == std::string::npos);
 }
+
+TEST_CASE("cells shipped without leakage are counted, and a garbled library fails", "[kit]")
+{
+    const std::string cells =
+        "library (nokit) {\n"
+        "  cell (\"nokit__inv_1\") {\n    cell_leakage_power : 0.0;\n  }\n"
+        "  cell (\"nokit__inv_2\") {\n    cell_leakage_power : 0.0;\n"
+        "    leakage_power () {\n      value : 1.5;\n      when : \"A\";\n    }\n  }\n"
+        "  cell (\"nokit__inv_4\") {\n    cell_leakage_power : 0.002;\n  }\n"
+        "  cell (\"nokit__inv_8\") {\n    area : 1.0;\n  }\n}\n";
+    const auto count = kit::count_untabled(cells, "case");
+    CHECK(count.cells == 4);
+    CHECK(count.untabled == 1);
+    CHECK_THROWS_AS(kit::count_untabled("library (nokit) {\n  cell (\"nokit__inv_1\") {\n", "case"), Error);
+    CHECK_THROWS_AS(kit::count_untabled("library (nokit) {\n}\n", "case"), Error);
+    CHECK_THROWS_AS(kit::count_untabled(
+                        "library (nokit) {\n  cell (\"nokit__inv_1\") {\n    cell_leakage_power : 0.0x;\n  }\n}\n",
+                        "case"),
+                    Error);
+}
+
+TEST_CASE("the kit comparison runs only at shipped corners whose file has the cell's leakage", "[kit][hdll]")
+{
+    pdk_root_for_tests();
+    const std::string cell = "sky130_fd_sc_hdll__a21oi_2";
+    CHECK(flow::shipped_conditions("hdll", "ss", cell).empty());
+    CHECK_THROWS_AS(flow::first_shipped("hdll", "ss", cell), Error);
+    const auto tt = flow::shipped_conditions("hdll", "tt", cell);
+    REQUIRE(tt.size() == 1);
+    CHECK(tt[0].supply == Approx(1.8));
+    CHECK(tt[0].temperatures == std::vector<double>{25});
+    CHECK(flow::first_shipped("hdll", "tt", cell) == "tt_025C_1v80");
+    CHECK_THROWS_AS(flow::shipped_conditions("hdll", "nokit", cell), Error);
+    CHECK(flow::shipped_conditions("hd", "tt", "sky130_fd_sc_hd__a21oi_2").front().temperatures ==
+          std::vector<double>{25, 100});
+}
+
+TEST_CASE("the hdll flip-flop holds M1 with the clock high and s0 with it low", "[kit][hdll]")
+{
+    const auto& hold = flow::latch_hold("sky130_fd_sc_hdll__dfrtp_4");
+    CHECK(hold.node_clock_high == "M1");
+    CHECK(hold.node_clock_low == "s0");
+    CHECK_FALSE(hold.inverted);
+    CHECK_THROWS_AS(flow::latch_hold("nokit__dfrtp_4"), Error);
+}
