@@ -239,14 +239,26 @@ test: setup
 clean:
 	rm -rf build
 
-# hdll twins from the kit's CDL
+# hdll twins from the kit's CDL. The kit comparison is make check-kit LIBRARY=hdll KIND=plain
+HDLL_KIND := plain
+LEAKAGE_RUNS := $(foreach cell,$(TWINS),$(foreach family,$(FAMILIES),\
+    $(RUNS)/$(PREFIX)__$(cell)/$(SECTION)_$(SUPPLY)/$(family)/done))
+
+.PHONY: leakage-runs kit-runs hdll-leakage hdll-pulldown
+
+# Runs without a report, for the LIBRARY, KIND and CORNER given
+leakage-runs: $(LEAKAGE_RUNS)
+
+kit-runs: $(KIT_RUNS)
+
+# Every hdll target supply, then the report of all four target corners
+hdll-leakage: $(OMBER)
+	$(foreach corner,$(TARGETS_hdll),$(MAKE) LIBRARY=hdll KIND=$(HDLL_KIND) CORNER=$(corner) leakage-runs &&) true
+	$(OMBER) report targets --library hdll --kind $(HDLL_KIND) --cells $(call join_commas,$(TWINS)) \
+	    --runs build/runs/hdll/$(HDLL_KIND) --report reports/hdll/leakage.md
+
 # The imported pull-down against single devices, with ngspice
 unit: hdll-pulldown
-
-.PHONY: hdll-pulldown kit-runs
-
-# Kit comparison runs without the check, for the LIBRARY and KIND given
-kit-runs: $(KIT_RUNS)
 
 hdll-pulldown: $(OMBER)
 	bash tests/cases/netlist/hdll_pulldown.sh

@@ -10,6 +10,7 @@
 #include "corners/kits.hpp"
 #include "flow/characterise.hpp"
 #include "flow/sequential.hpp"
+#include "flow/target_report.hpp"
 #include "helpers.hpp"
 #include "kit/leakage.hpp"
 #include "liberty/kit_cell.hpp"
@@ -375,4 +376,13 @@ TEST_CASE("the hdll flip-flop holds M1 with the clock high and s0 with it low", 
     CHECK(hold.node_clock_low == "s0");
     CHECK_FALSE(hold.inverted);
     CHECK_THROWS_AS(flow::latch_hold("nokit__dfrtp_4"), Error);
+}
+
+TEST_CASE("a target's leakage runs lie under its section and supply", "[kit][hdll]")
+{
+    CHECK(flow::leakage_run_dir("runs", "nokit__inv_1", "tt_150C_1v80", "combined") ==
+          "runs/nokit__inv_1/tt_1v80/combined");
+    CHECK(flow::leakage_run_dir("runs", "nokit__inv_1", "ss_125C_1v44", "leakage_corner") ==
+          "runs/nokit__inv_1/ss_1v44/leakage_corner");
+    CHECK_THROWS_AS(flow::leakage_run_dir("runs", "nokit__inv_1", "tt_150C", "combined"), Error);
 }

@@ -11,7 +11,9 @@ which the kit's own leakage tables follow; timing and pin capacitance come from 
 
 What is built so far: the leakage of every state of all six hd twins on the kit's plain netlists,
 compared with the kit's tables at all 16 shipped hd corners on both model families, and one Liberty
-cell with timing, hd sky130_fd_sc_hd__a21oi_2, at tt_150C_1v80. Everything else of the specification
+cell with timing, hd sky130_fd_sc_hd__a21oi_2, at tt_150C_1v80. For hdll, the six twins are imported
+from the kit's CDL, compared with the kit's tables at its three shipped corners on both model families,
+and characterised for leakage at its four target corners. Everything else of the specification
 stands in `signoff/pending`.
 
 ## Quick start
@@ -68,13 +70,14 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 |---|---|---|
 | corners | `omber corners` | `build/corners.tsv`, `reports/corners.md` |
 | twins | `omber twins` | `build/twins.tsv`, `reports/twins.md` |
-| netlists | `omber netlist` | `build/netlist/LIB/plain/CELL.spice` |
+| netlists | `omber netlist` | `build/netlist/LIB/plain/CELL.spice`, from the kit's SPICE file (hd) or CDL (hdll) |
 | leakage | `omber deck leakage`, `scripts/run-deck` | one control script per cell, section, supply and model family |
 | kit leakage | `omber deck kit`, `scripts/run-deck` | one control script per cell, section and model family, at every shipped corner of the section |
 | timing | `omber deck timing`, `scripts/run-deck` | one control script per cell, corner and refinement round |
 | parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/run.log`, keyed by the deck, the content of every file it reaches, ngspice's spinit and its version |
 | Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, its check copy under `build/checks/LIB/CORNER/`, `reports/LIB/CELL.md` |
 | leakage reports | `omber report leakage` | `reports/LIB/CELL.md` of the twins whose timing is not characterised yet |
+| target leakage | `omber report targets` | `reports/hdll/leakage.md`, every state of the hdll twins at the four hdll target corners |
 | checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md`, `reports/LIB/kit_leakage.md` |
 
 The make variables are:
@@ -99,6 +102,37 @@ for a cache miss and 4 for a run folder that has nothing to run.
 
 `make sample` copies the built Liberty to `liberty/`, where the committed sample lies; the sign-off
 checks that the two agree.
+
+## The hdll library
+
+The hdll twins are characterised for leakage only. Run the kit comparison and the leakage at the
+target corners with:
+
+    make check-kit LIBRARY=hdll KIND=plain
+    make hdll-leakage
+
+The first writes `reports/hdll/kit_leakage.md`. Note that it also builds the hdll Liberty of
+`CORNER` (a21oi_2 at tt_150C_1v80 by default), because `check-kit` checks the written library's
+leakage against the comparison. The second runs every twin at both hdll target supplies (tt at 1.80 V,
+ss at 1.44 V) at `TEMPS` on both model families and writes `reports/hdll/leakage.md`.
+`make leakage-runs` and `make kit-runs` run the same scripts for the `LIBRARY`, `KIND` and `CORNER`
+given, without a report.
+
+`omber netlist` turns each MOS device of the CDL into an instance of the kit's device subcircuit with
+its w and l in microns. The CDL `m` is written as both `m` and `mult`, because the combined models
+use `mult` only in the mismatch term, so `mult` alone would leave one device where the cell has
+several. The length of diffusion (`sa`, `sb`, `sd`) and the layout notes (`topography`, `area`,
+`perim`) are dropped, and an nfet_01v8 narrower than 0.42 um becomes special_nfet_01v8, as the hd
+netlist names such devices, because the combined library has no nfet_01v8 bin below that width.
+Any other parameter, a CDL `mult` other than 1, an unknown model, a missing size or a garbled
+number fails with the file and line. `make unit` checks the import with ngspice: the pull-down of
+the imported a21oi_2 (B1 high, A1 and A2 low, Y at VDD) must draw twice the current of one
+nfet_01v8 (W 0.65 um, L 0.15 um) within 1%.
+
+The kit's ss_n40C_1v44 file ships no leakage group for any of the twins, so nothing is compared at
+that corner and it counts neither as a pass nor as a miss. `omber deck kit` writes a `no_points`
+marker instead of a deck there, and the ss target corners take their states from the ff file. In
+dfrtp_4 the held latch nodes are M1 (CLK high) and s0 (CLK low).
 
 ## Method
 
@@ -150,7 +184,7 @@ Every figure at 150 C extrapolates the device models.
 
 | check | compares | bound |
 |---|---|---|
-| kit leakage | every state of all six twins at every shipped corner, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`) | median absolute error 25% (plain netlists), per cell and corner and over every state of a corner, on the leakage corner |
+| kit leakage | every state of all six twins at every shipped corner, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`, `reports/hdll/kit_leakage.md`) | median absolute error 25% (plain netlists), per cell and corner and over every state of a corner, on the leakage corner |
 | leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the kit's netlist file as it is, on the leakage corner at the library's own temperature | 5% or 1 pA at the supply |
 | single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone on the leakage corner | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
