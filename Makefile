@@ -246,12 +246,16 @@ check-capacitance: $(LIB_FILE)
 check-misses: $(LIB_FILE)
 	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
 
-# Every state of every twin at every shipped corner against the kit's tables
-check-kit: $(KIT_RUNS) $(LIB_FILE)
+# Every state of every twin at every shipped corner against the kit's tables, and the written library's gate
+# where the library's Liberty is written
+GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(LIB_FILE))
+
+check-kit: $(KIT_RUNS) $(GATED_LIB)
 	$(OMBER) check kit --library $(LIBRARY) --kinds $(call join_commas,$(KIT_KINDS)) \
 	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) \
 	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/kit \
-	    --pending signoff/pending --lib $(LIB_FILE) --lib-kind $(KIND) --errors build/checks/$(LIBRARY)/kit/errors
+	    --pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
+	    --errors build/checks/$(LIBRARY)/kit/errors
 
 checks: check-playback check-device check-sta check-capacitance check-misses check-kit
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
@@ -276,9 +280,33 @@ test: setup
 clean:
 	rm -rf build
 
+# Leakage of every twin at the twin report's section and supply pairs, on the library's own netlist kind
+TARGET_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),$(foreach family,$(FAMILIES),\
+    $(LIBRARY_RUNS)/$(KIND)/$(PREFIX)__$(cell)/$(condition)/$(family)/done)))
+
+.PHONY: target-runs kit-runs hdll hdll-leakage hdll-pulldown twins-report check-twins
+
+target-runs: $(TARGET_RUNS)
+
+kit-runs: $(KIT_RUNS)
+
+# Every hdll twin state at the four hdll target corners, from the kit's CDL
+hdll-leakage: $(TARGET_RUNS) $(OMBER)
+	$(OMBER) report targets --library $(LIBRARY) --kind $(KIND) --cells $(call join_commas,$(TWINS)) \
+	    --runs $(LIBRARY_RUNS)/$(KIND) --report reports/$(LIBRARY)/leakage.md
+
+# The hdll library's kit comparison and target leakage, in a make of its own that shares the job slots
+hdll: $(OMBER)
+	$(MAKE) LIBRARY=hdll hdll-leakage check-kit
+
+# The imported hdll pull-down against single devices, with ngspice
+unit: hdll-pulldown
+
+hdll-pulldown: $(OMBER)
+	bash tests/cases/netlist/hdll_pulldown.sh
+
 # Twin report: the hd/hdll leakage ratio of every state at the target corners both libraries have, and each
-# library's error against the kit from the file that omber check kit --errors writes. The runs and the error
-# files are read as they are, because no rule here makes them
+# library's error against the kit from the files that omber check kit --errors writes
 HD_RUNS ?= build/runs/hd/extracted
 HDLL_RUNS ?= build/runs/hdll/plain
 HD_ERRORS ?= build/checks/hd/kit/errors/extracted.tsv
@@ -286,9 +314,7 @@ HDLL_ERRORS ?= build/checks/hdll/kit/errors/plain.tsv
 TWIN_CELLS ?= $(TWINS)
 TWIN_REPORT ?= reports/twins_leakage.md
 
-.PHONY: twins-report check-twins
-
-twins-report: $(OMBER)
+twins-report: $(if $(filter hd,$(LIBRARY)),$(TARGET_RUNS) check-kit hdll) $(OMBER)
 	$(OMBER) report twins --hd-runs $(HD_RUNS) --hdll-runs $(HDLL_RUNS) --cells $(call join_commas,$(TWIN_CELLS)) \
 	    --conditions $(call join_commas,$(TWIN_CONDITIONS)) --hd-errors $(HD_ERRORS) --hdll-errors $(HDLL_ERRORS) \
 	    --plots build/checks/twins --report $(TWIN_REPORT)

@@ -392,14 +392,22 @@ of the other findings point at the pending rows that hold them.
    * - M5
      - The hdll CDL's sa, sb and sd raise a21oi_2 leakage by 584% at tt_025C_1v80.
      - serious
-     - The CDL import is to drop them.
-     - Not built yet: ``spec:library:hdll``.
+     - The CDL import drops sa, sb, sd, topography, area and perim, with the reason in a comment,
+       and writes the CDL ``m`` as both ``m`` and ``mult`` (R6). Measured here with them kept, the
+       median of a21oi_2 at tt_025C_1v80 was +155.9% against -40.2% without them, not the +584% of
+       the probe study.
+     - Unit tests "a CDL device becomes a kit subcircuit instance with m=N mult=N" and "CDL import
+       fails on a bad device line with its file and line"; the ngspice case ``tests/cases/netlist/hdll_pulldown.sh`` (pull-down of a21oi_2
+       592.306 uA against twice one device, 0.000%; -50.000% with ``mult`` alone, which fails).
    * - M6
      - hdll ss_n40C_1v44 has no leakage groups for these cells.
      - minor
-     - The kit comparison reports a cell without groups as not compared; it compares nothing there.
-     - Unit test "kit leakage groups read in watts, and a garbled value fails" (a cell without groups
-       reads as empty); the hdll report waits for ``spec:library:hdll``.
+     - ``omber deck kit`` writes a ``no_points`` marker for a section where no shipped file has
+       the cell's groups, and the kit check names the corner, counts the file's cells without groups
+       (276 of its 324 cell groups) and compares nothing there; it is neither a pass nor a miss.
+     - ``make LIBRARY=hdll check-kit`` (``reports/hdll/kit_leakage.md``); unit tests "cells shipped
+       without leakage are counted, and a garbled library fails" and "the kit comparison runs only at
+       shipped corners whose file has the cell's leakage".
    * - V1
      - The leakage corners' micro-binned cards fail under CD offsets.
      - serious
@@ -603,3 +611,19 @@ Findings while building the extracted netlists
      - minor
      - None: the kit's table cannot be changed, and the state stays in the median.
      - ``reports/hd/kit_leakage.md`` (worst state column).
+   * - X5
+     - The hdll CDL draws the four narrow nfets of dfrtp_4 as nfet_01v8 at W 0.36 um, below the
+       combined library's least nfet_01v8 bin (0.42 um), so its combined-library run stops with
+       "could not find a valid modelname".
+     - serious
+     - The CDL import writes an nfet_01v8 narrower than 0.42 um as special_nfet_01v8, as the hd
+       netlist names its narrow nfets and as the kit's leakage model files define such devices; on
+       tt_leak the two gave the same current to six digits in a probe.
+     - Every hdll dfrtp_4 run on both families; unit test "an nfet narrower than 0.42 um becomes
+       special_nfet_01v8".
+   * - X6
+     - The kit's hdll dfrtp_4 table lists 56.3 and 55.7 nW for two !RESET_B states, four orders
+       above its other states, so those states read -100%.
+     - minor
+     - None found; the states stay in the median and the cell stands in ``signoff/pending``.
+     - ``reports/hdll/kit_leakage.md``.

@@ -17,6 +17,7 @@
 #include "flow/context.hpp"
 #include "common/tsv.hpp"
 #include "liberty/kit_cell.hpp"
+#include "run/cache.hpp"
 #include "run/parse.hpp"
 
 namespace omber::check {
@@ -276,6 +277,7 @@ std::string accepted_warnings(const std::string& runs, const std::vector<std::st
             for (const auto& section : sections)
                 for (const std::string family : {"leakage_corner", "combined"}) {
                     const std::string dir = kit_run_dir(runs + "/" + kind, cell, section, family);
+                    if (run::run_has_no_points(dir)) continue;
                     const Tsv table = read_tsv(dir + "/" + run::accepted_file);
                     for (size_t r = 0; r < table.rows.size(); ++r)
                         rows += "| " + kind + " | " + cell + " | " + section + " | " + family + " | " +
@@ -286,6 +288,26 @@ std::string accepted_warnings(const std::string& runs, const std::vector<std::st
                       "once for each instance it checks. That warning is counted here and the run stands.\n\n";
     if (rows.empty()) return out + "No run carried it.\n";
     return out + "| netlist | cell | section | family | warning | count |\n|---|---|---|---|---|---|\n" + rows;
+}
+
+// Corners at which the kit ships no leakage group for any cell compared, as hdll ss_n40C_1v44 does
+std::string untabled_note(const std::string& library, const std::vector<std::string>& corners,
+                          const std::vector<KitResult>& results)
+{
+    std::string out;
+    for (const auto& corner : read_shipped_corners(library)) {
+        if (std::find(corners.begin(), corners.end(), corner.name) == corners.end()) continue;
+        const bool any = std::any_of(results.begin(), results.end(),
+                                     [&](const KitResult& r) { return r.corner == corner.name && r.compared; });
+        if (any) continue;
+        const auto count = kit::count_untabled(shipped_text(corner.file), corner.file);
+        out += "\nThe kit's file for " + corner.name + " (" + std::filesystem::path(corner.file).filename().string() +
+               ") ships no leakage group for any of these cells. " + std::to_string(count.untabled) + " of its " +
+               std::to_string(count.cells) + " cells have no leakage group and a cell_leakage_power of 0. Nothing is "
+               "compared at " + corner.name + ", so it counts neither as a pass nor as a miss, and a target whose "
+               "nearest shipped corner it is carries no leakage groups.\n";
+    }
+    return out;
 }
 
 std::string corner_cells(const std::vector<KitResult>& results, const std::string& kind, const std::string& corner,
@@ -398,15 +420,7 @@ std::string report_text(const std::string& library, const std::vector<std::strin
         out.pop_back();
         out += "\n";
     }
-    size_t empty_corners = 0;
-    for (const auto& corner : corners) {
-        bool any = false;
-        for (const auto& result : results) any = any || (result.corner == corner && result.compared);
-        if (!any) {
-            out += (empty_corners++ ? "" : "\n") + std::string("The kit's ") + corner + " file ships no leakage group "
-                   "for any of these cells, so nothing is compared there; it counts neither as a pass nor as a miss.\n";
-        }
-    }
+    out += untabled_note(library, corners, results);
 
     for (const auto& kind : kinds) out += kind_sections(library, kind, cells, results, kit_bound(kind), plots);
 
@@ -513,8 +527,11 @@ int kit_command(const Args& args)
     }
 
     for (const auto& problem : problems) std::cout << "kit: " << problem << "\n";
-    std::cout << "kit: " << results.size() / 2 << " cells, corners and netlist kinds compared, " << misses.size()
-              << " misses, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
+    const auto compared = static_cast<size_t>(
+        std::count_if(results.begin(), results.end(), [](const KitResult& r) { return r.compared; }));
+    std::cout << "kit: " << compared / 2 << " cells, corners and netlist kinds compared, ";
+    if (compared < results.size()) std::cout << (results.size() - compared) / 2 << " without a kit table, ";
+    std::cout << misses.size() << " misses, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
     return problems.empty() ? 0 : 1;
 }
 
