@@ -257,7 +257,8 @@ check-kit: $(KIT_RUNS) $(GATED_LIB)
 	    --pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
 	    --errors build/checks/$(LIBRARY)/kit/errors
 
-checks: check-playback check-device check-sta check-capacitance check-misses check-kit
+checks: check-playback check-device check-sta check-capacitance check-misses check-kit \
+    $(if $(filter hd,$(LIBRARY)),check-twins)
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
 	    $(CHECKS)/capacitance.md \
 	    > reports/$(LIBRARY)/checks_$(CORNER).md

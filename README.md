@@ -35,8 +35,9 @@ under `PDK_ROOT` (default /opt/pdk). The program itself is built to `build/bin/o
 
 Note that `make` and `make test` rewrite the committed reports (`reports/corners.md`,
 `reports/twins.md` and `reports/hd/CELL.md` of each twin, and with `make test` also
-`reports/hd/checks_tt_150C_1v80.md` and `reports/hd/kit_leakage.md`). On an unchanged checkout they come out equal to the committed
-files, so `git status` shows any change that a rerun made.
+`reports/hd/checks_tt_150C_1v80.md`, `reports/hd/kit_leakage.md`, `reports/hdll/kit_leakage.md`,
+`reports/hdll/leakage.md` and `reports/twins_leakage.md`). On an unchanged checkout they come out
+equal to the committed files, so `git status` shows any change that a rerun made.
 
 On a clean clone of commit 2d3054a, held to two cores of this machine by `taskset` with an empty
 HOME, `make` took 352 s and `bash .ci/run`, which runs `make test`, took 1223 s
