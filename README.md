@@ -39,9 +39,9 @@ Note that `make` and `make test` rewrite the committed reports (`reports/corners
 `reports/hdll/leakage.md` and `reports/twins_leakage.md`). On an unchanged checkout they come out
 equal to the committed files, so `git status` shows any change that a rerun made.
 
-On a clean clone of commit 2d3054a, held to two cores of this machine by `taskset` with an empty
-HOME, `make` took 352 s and `bash .ci/run`, which runs `make test`, took 1223 s
-(`reports/ci_budget.md` breaks the second down).
+On a clean clone of commit d11fbc4, held to two cores of this machine by `taskset` with an empty
+HOME, `bash .ci/run`, which runs `make test`, took 1314 s (`reports/ci_budget.md` breaks it down).
+`make` alone took 352 s on a clean clone of commit 2d3054a, before the extracted netlists.
 
 ## Tools
 
