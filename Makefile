@@ -96,15 +96,21 @@ build/netlist/$(LIBRARY)/plain/%.spice: $(OMBER)
 build/extract/$(LIBRARY)/%/done: extract/magic_extract.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && OMBER_CELL=$* OMBER_MAG_DIR=$(LAYOUTS_$(LIBRARY)) magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	    $(CURDIR)/extract/magic_extract.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	    $(CURDIR)/extract/magic_extract.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $(@D)/$*.spice
 	touch $@
 
 build/netlist/$(LIBRARY)/extracted/%.spice: build/extract/$(LIBRARY)/%/done $(OMBER)
 	$(OMBER) netlist --library $(LIBRARY) --kind extracted --cells $* --extraction $(<D) --out-dir $(@D)
 
+# The leakage temperatures, rewritten only when they change, so that a new list reruns the target scripts
+TEMPS_STAMP := build/settings/temps
+$(TEMPS_STAMP): FORCE
+	@mkdir -p $(@D); echo "TEMPS=$(TEMPS)" > $@.new; if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
 # Leakage at a target section and supply, one script per netlist kind, cell and model family
 define leakage_run
-$(LIBRARY_RUNS)/$(1)/%/$(2)/$(3)/done: build/netlist/$(LIBRARY)/$(1)/%.spice $(TEMPLATES) $(OMBER)
+$(LIBRARY_RUNS)/$(1)/%/$(2)/$(3)/done: build/netlist/$(LIBRARY)/$(1)/%.spice $(TEMPLATES) $(OMBER) $(TEMPS_STAMP)
 	$(OMBER) deck leakage --library $(LIBRARY) --kind $(1) --cell $$* \
 	    --corner $(word 1,$(subst _, ,$(2)))_150C_$(word 2,$(subst _, ,$(2))) --models $(3) \
 	    --temps $(TEMPS) --out $$(@D)/deck.sp
@@ -142,9 +148,9 @@ endef
 $(foreach r,$(ROUND_LIST),$(eval $(call timing_round,$(r))))
 
 # Settings that the Liberty depends on, rewritten only when they change
-SETTINGS := build/settings/$(LIBRARY)_$(KIND)_$(CORNER)
+SETTINGS := build/settings/$(LIBRARY)_$(CORNER)
 $(SETTINGS): FORCE
-	@mkdir -p $(@D); echo "CELLS=$(CELLS) ROUNDS=$(ROUNDS) TEMPS=$(TEMPS)" > $@.new; \
+	@mkdir -p $(@D); echo "KIND=$(KIND) CELLS=$(CELLS) ROUNDS=$(ROUNDS) TEMPS=$(TEMPS)" > $@.new; \
 	    if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 FORCE:
@@ -194,7 +200,8 @@ PLAYBACK_NETLISTS := $(if $(filter extracted,$(KIND)),\
 $(PLAYBACK_LAYOUTS)/%.spice: extract/magic_extract.tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && OMBER_CELL=$(notdir $(*D)) OMBER_MAG_DIR=$(LAYOUTS_$(LIBRARY)) magic -dnull -noconsole \
-	    -rcfile $(MAGIC_RC) $(CURDIR)/extract/magic_extract.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	    -rcfile $(MAGIC_RC) $(CURDIR)/extract/magic_extract.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $@
 
 $(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp $(PLAYBACK_NETLISTS)
 	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) \
@@ -257,8 +264,11 @@ check-kit: $(KIT_RUNS) $(GATED_LIB)
 	    --pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
 	    --errors build/checks/$(LIBRARY)/kit/errors
 
+# The twin report's hand calculations run at the target corners that both libraries have
+TWIN_CORNERS := tt_125C_1v80 tt_150C_1v80 ss_125C_1v44 ss_150C_1v44
+
 checks: check-playback check-device check-sta check-capacitance check-misses check-kit \
-    $(if $(filter hd,$(LIBRARY)),check-twins)
+    $(if $(filter hd,$(LIBRARY)),$(if $(filter $(CORNER),$(TWIN_CORNERS)),check-twins))
 	cat $(CHECKS)/playback.md $(CHECKS)/device.md $(CHECKS)/device_listed_miss.md $(CHECKS)/sta.md \
 	    $(CHECKS)/capacitance.md \
 	    > reports/$(LIBRARY)/checks_$(CORNER).md
@@ -298,7 +308,7 @@ hdll-leakage: $(TARGET_RUNS) $(OMBER)
 
 # The hdll library's kit comparison and target leakage, in a make of its own that shares the job slots
 hdll: $(OMBER)
-	$(MAKE) LIBRARY=hdll hdll-leakage check-kit
+	$(MAKE) LIBRARY=hdll KIND=plain hdll-leakage check-kit
 
 # The imported hdll pull-down against single devices, with ngspice
 unit: hdll-pulldown
@@ -315,11 +325,26 @@ HDLL_ERRORS ?= build/checks/hdll/kit/errors/plain.tsv
 TWIN_CELLS ?= $(TWINS)
 TWIN_REPORT ?= reports/twins_leakage.md
 
-twins-report: $(if $(filter hd,$(LIBRARY)),$(TARGET_RUNS) check-kit hdll) $(OMBER)
+HD_TWIN_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),$(foreach family,$(FAMILIES),\
+    build/runs/hd/extracted/sky130_fd_sc_hd__$(cell)/$(condition)/$(family)/done)))
+
+twins-report: $(if $(filter hd,$(LIBRARY)),$(HD_TWIN_RUNS) check-kit hdll) $(OMBER)
+	@test "$(LIBRARY)" = hd || { echo "make: the twin report is built with LIBRARY=hd, which also runs the hdll side"; \
+	    exit 2; }
 	$(OMBER) report twins --hd-runs $(HD_RUNS) --hdll-runs $(HDLL_RUNS) --cells $(call join_commas,$(TWIN_CELLS)) \
 	    --conditions $(call join_commas,$(TWIN_CONDITIONS)) --hd-errors $(HD_ERRORS) --hdll-errors $(HDLL_ERRORS) \
 	    --plots build/checks/twins --report $(TWIN_REPORT)
 
-# State !A1&!A2&B1 of a21oi_2 leaks through its off B1 pull-ups, whose drawn length differs between the libraries
-check-twins: twins-report
-	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner tt_150C_1v80
+# State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups in either library, drawn at L 0.15 um in
+# hd and 0.18 um in hdll, so one off device of each, run alone at the check copy's corner, gives the ratio
+TWIN_DEVICE_ARGS := --model sky130_fd_pr__pfet_01v8_hvt --w 1 --polarity p
+
+$(CHECKS)/twin_device_%/done: $(CHECK_LIB) templates/device.sp
+	$(OMBER) check device deck --lib $(CHECK_LIB) $(TWIN_DEVICE_ARGS) --l $(if $(filter hd,$*),0.15,0.18) \
+	    --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+check-twins: twins-report $(CHECKS)/twin_device_hd/done $(CHECKS)/twin_device_hdll/done
+	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner $(CORNER) \
+	    --device-hd $(CHECKS)/twin_device_hd --device-hdll $(CHECKS)/twin_device_hdll --count-hd 2 --count-hdll 2

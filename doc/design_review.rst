@@ -583,8 +583,10 @@ Findings while building the extracted netlists
        of 2.6% below signoff's simulation over 40 delay and slew items, the worst by 4.7% (A1 to Y
        rise, 100.9 ps against 106.0 ps), close to the 5% bound.
      - serious
-     - None in the method, because the specification fixes the extraction settings. Every item
-       passed; the margin is stated in the README.
+     - None in the method, because the specification fixes the extraction settings (no coupling).
+       Every item passed, and the margin is stated in the README. A probe by the fresh review below
+       with the coupling kept gave Magic's coupling values equal to signoff's and a median of -0.17%
+       (worst -1.23%) over the same items.
      - ``signoff run signoff/hd.toml`` (``arcs``, 43 of 43 items).
    * - X2
      - a21oi_2 misses the extracted bound at tt_100C_1v80, the nearest shipped corner of
@@ -627,3 +629,87 @@ Findings while building the extracted netlists
      - minor
      - None found; the states stay in the median and the cell stands in ``signoff/pending``.
      - ``reports/hdll/kit_leakage.md``.
+
+Fresh review of the extracted netlists and hdll
+-----------------------------------------------
+
+One reviewer who had no part in the work read the plan, the earlier findings and the change from
+the extraction script to the twin report, and confirmed each finding below with a probe. The
+reviewer did not read the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The extraction leaves out the coupling capacitors that signoff's own extraction keeps (X1).
+     - serious
+     - None: the specification sets the extraction without coupling. The measured effect stands
+       in X1 and the README.
+     - ``signoff run signoff/hd.toml`` (``arcs``).
+   * - F2
+     - The import compared ports and device sizes only, so an extraction with a device rewired
+       (X4 of a21oi_2 moved from B1 and Y to A1 and VPWR) was accepted, and !A1&!A2&B1 then read
+       half its leakage.
+     - serious
+     - The import also compares, for each port, the device terminals it reaches (drain and source
+       alike), and the internal nets' terminal lists as a whole.
+     - Unit tests "an extraction with another port, device count, size or connection fails" and
+       "an extraction may write drain and source the other way round"; the rewired case of
+       ``tests/cases/extract/run_cases.sh``; all six hd twins import.
+   * - F3
+     - The product library's path and settings stamp did not follow ``KIND``, so after
+       ``make KIND=plain liberty`` a plain ``make liberty`` left the plain-netlist library in place.
+     - minor
+     - The settings stamp is one per library and corner and records ``KIND``, so a change of kind
+       rewrites the Liberty.
+     - ``build/settings/LIB_CORNER`` in the Makefile.
+   * - F4
+     - ``KIND=extracted`` on the command line reached the hdll sub-make, which has no extracted
+       netlists.
+     - minor
+     - The sub-make is called with ``KIND=plain``.
+     - ``make KIND=extracted hdll``.
+   * - F5
+     - The twin report's prerequisites followed ``KIND`` and ``LIBRARY`` while its inputs are fixed,
+       so ``make KIND=plain check-twins`` built runs it never read.
+     - minor
+     - The report depends on the hd extracted runs by name, and refuses ``LIBRARY`` other than hd.
+     - ``make twins-report``.
+   * - F6
+     - A failing Tcl command in the extraction script left Magic to exit 0 with no netlist, or to
+       wait at its prompt when stdin was open.
+     - minor
+     - The script runs in a ``catch`` and exits 1 with the message; make runs Magic with stdin from
+       /dev/null and checks that the netlist was written.
+     - The broken-script case of ``tests/cases/extract/run_cases.sh``.
+   * - F7
+     - ``omber check twins`` only recomputed the printed ratio, so a factor of 2 in an hdll figure
+       (the R6 error) passed.
+     - minor
+     - The check also sets the printed ratio against one off pull-up of each library run alone
+       (24.69 from single devices, 24.78 printed at tt_150C_1v80), bound 0.8 to 1.25.
+     - Unit test "omber check twins sets the printed ratio against single devices, in both orders";
+       ``make check-twins``.
+   * - F8
+     - A leakage deck always takes the section's 150 C target corner as its corner, so
+       ``make CORNER=ff_100C_1v95 liberty`` is refused with a message about ff_150C_1v95.
+     - minor
+     - None in the rules: Liberty is written at target corners only, which the README now says.
+       The refusal's message names the wrong corner, and it stands here as a listed weakness.
+     - README, make variables.
+   * - F9
+     - A leakage run did not depend on ``TEMPS``, so a new list of temperatures left the old runs.
+     - minor
+     - A stamp that records ``TEMPS`` is a prerequisite of every target leakage run.
+     - ``build/settings/temps`` in the Makefile.
+   * - F10
+     - The README said that no goal built the twin report's inputs.
+     - minor
+     - The paragraph now names the goals that build them.
+     - README.

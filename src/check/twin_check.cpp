@@ -5,10 +5,12 @@
 #include <cmath>
 #include <iostream>
 
+#include "check/checks.hpp"
 #include "check/kit_check.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
+#include "common/tsv.hpp"
 #include "logic/function.hpp"
 
 namespace omber::check {
@@ -104,6 +106,20 @@ bool ratio_within(double deviation)
     return std::isfinite(deviation) && std::fabs(deviation) <= twin_ratio_limit;
 }
 
+namespace {
+
+// Current of the one off pfet of a device run, from its supply side (source and bulk)
+double off_pfet_current(const std::string& run)
+{
+    const Tsv results = read_tsv(run + "/OMBER_DEVICE.tsv");
+    if (results.rows.size() != 1) throw Error(run + ": a device run must hold one row");
+    const double current = -(results.number(0, "i_source") + results.number(0, "i_bulk"));
+    if (!(current > 0) || !std::isfinite(current)) throw Error(run + ": the off device draws no current");
+    return current;
+}
+
+}  // namespace
+
 int twins_command(const Args& args)
 {
     const std::string path = args.get("report");
@@ -112,12 +128,26 @@ int twins_command(const Args& args)
     const auto row = find_twin_row(read_file(path), path, cell, args.get("state"), args.get("corner"));
     const double recomputed = row.hd / row.hdll;
     const double deviation = ratio_deviation(row);
-    const bool passes = ratio_within(deviation);
+    bool passes = ratio_within(deviation);
     std::cout << "twins: " << cell << " " << row.state << " at " << row.corner << ": hd " << format_number(row.hd)
               << " nW over hdll " << format_number(row.hdll) << " nW is " << format_general(recomputed, 6)
               << ", printed " << format_number(row.ratio) << ", off by " << (deviation > 0 ? "+" : "")
               << format_fixed(100 * deviation, 3) << "% (limit " << percent(twin_ratio_limit) << "): "
               << (passes ? "pass" : "FAIL") << "\n";
+
+    // Set the printed ratio against single off devices of each library, run alone
+    if (!args.get_or("device-hd", "").empty() || !args.get_or("device-hdll", "").empty()) {
+        const long hd_count = parse_integer(args.get("count-hd"), "--count-hd");
+        const long hdll_count = parse_integer(args.get("count-hdll"), "--count-hdll");
+        if (hd_count < 1 || hdll_count < 1) throw Error("--count-hd and --count-hdll must be at least 1");
+        const double hd_current = hd_count * off_pfet_current(args.get("device-hd"));
+        const double hdll_current = hdll_count * off_pfet_current(args.get("device-hdll"));
+        const Comparison device = ratio_compare("hd/hdll", row.ratio, hd_current / hdll_current);
+        std::cout << "twins: single devices give hd/hdll " << format_general(hd_current / hdll_current, 5) << " ("
+                  << hd_count << " and " << hdll_count << " off pull-ups), printed " << format_number(row.ratio)
+                  << " (ratio within 0.8 to 1.25): " << (device.passes ? "pass" : "FAIL") << "\n";
+        passes = passes && device.passes;
+    }
     return passes ? 0 : 1;
 }
 

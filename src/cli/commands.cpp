@@ -445,8 +445,11 @@ std::vector<Command> build_commands()
          check::kit_command},
         {{"check", "twins"},
          {required("report", "FILE"), required("cell", "a21oi_2"), required("state", "WHEN"),
-          required("corner", "tt_150C_1v80")},
-         "", "Recompute one printed hd/hdll ratio of the twin report from its two printed values.",
+          required("corner", "tt_150C_1v80"), optional("device-hd", "DIR"), optional("device-hdll", "DIR"),
+          optional("count-hd", "N"), optional("count-hdll", "N")},
+         "",
+         "Recompute one printed hd/hdll ratio of the twin report from its two printed values, and set it against "
+         "single off devices of each library.",
          check::twins_command},
         {{"check", "misses"}, {required("pending", "signoff/pending")}, "MISSES_FILE...",
          "Check that every arc left out stands in the pending list.", check::misses_command},

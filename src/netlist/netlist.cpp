@@ -116,6 +116,19 @@ std::string describe(const SizeKey& key)
            " l=" + format_number(std::get<2>(key) / 1e4) + " m=" + std::to_string(std::get<3>(key));
 }
 
+// What a net connects to: one entry per device terminal, the drain and source alike
+using NetSignature = std::vector<std::string>;
+
+std::map<std::string, NetSignature> net_signatures(const Subckt& subckt)
+{
+    static const char* terminals[] = {"source or drain", "gate", "source or drain", "bulk"};
+    std::map<std::string, NetSignature> nets;
+    for (const auto& device : subckt.devices)
+        for (size_t t = 0; t < 4; ++t) nets[device.nodes[t]].push_back(describe(size_key(device)) + " " + terminals[t]);
+    for (auto& [net, signature] : nets) std::sort(signature.begin(), signature.end());
+    return nets;
+}
+
 }  // namespace
 
 std::map<std::string, Subckt> parse_spice(const std::string& text, const std::string& source,
@@ -193,6 +206,27 @@ Subckt check_extraction(const Subckt& extracted, const Subckt& kit, const std::s
     if (mismatch.first != extracted_sizes.end())
         throw Error(where + ": extracted device " + describe(*mismatch.first) + " where the kit's netlist has " +
                     describe(*mismatch.second));
+
+    // Connections: each port reaches the same device terminals, and the internal nets match as a whole
+    const auto extracted_nets = net_signatures(extracted);
+    const auto kit_nets = net_signatures(kit);
+    std::vector<NetSignature> extracted_inside, kit_inside;
+    for (const auto& [net, signature] : extracted_nets)
+        if (!theirs.count(net)) extracted_inside.push_back(signature);
+    for (const auto& [net, signature] : kit_nets)
+        if (!theirs.count(net)) kit_inside.push_back(signature);
+    for (const auto& port : kit.ports) {
+        const auto ours_found = extracted_nets.find(port);
+        const auto theirs_found = kit_nets.find(port);
+        const NetSignature none;
+        if ((ours_found == extracted_nets.end() ? none : ours_found->second) !=
+            (theirs_found == kit_nets.end() ? none : theirs_found->second))
+            throw Error(where + ": port " + port + " reaches other device terminals than in the kit's netlist");
+    }
+    std::sort(extracted_inside.begin(), extracted_inside.end());
+    std::sort(kit_inside.begin(), kit_inside.end());
+    if (extracted_inside != kit_inside)
+        throw Error(where + ": the internal nets connect other device terminals than in the kit's netlist");
 
     Subckt checked = extracted;
     checked.ports = kit.ports;

@@ -96,6 +96,12 @@ TEST_CASE("an extraction that matches the netlist keeps its junction areas and c
     CHECK(again.at("nokit__inv_1").capacitors[0].farads == Approx(0.21e-15));
 }
 
+TEST_CASE("an extraction may write drain and source the other way round", "[netlist][extract]")
+{
+    const auto kit = case_subckt("two_cells.spice");
+    CHECK_NOTHROW(netlist::check_extraction(case_subckt("extraction_swapped_drain.spice"), kit, "swapped"));
+}
+
 TEST_CASE("an extraction takes the kit's port order", "[netlist][extract]")
 {
     const auto kit = case_subckt("two_cells.spice");
@@ -103,17 +109,18 @@ TEST_CASE("an extraction takes the kit's port order", "[netlist][extract]")
     CHECK(checked.ports == kit.ports);
 }
 
-TEST_CASE("an extraction with another port, device count or size fails", "[netlist][extract]")
+TEST_CASE("an extraction with another port, device count, size or connection fails", "[netlist][extract]")
 {
     const auto kit = case_subckt("two_cells.spice");
     for (const std::string name : {"extraction_port_renamed.spice", "extraction_extra_device.spice",
-                                   "extraction_long_nfet.spice"}) {
+                                   "extraction_long_nfet.spice", "extraction_rewired.spice"}) {
         INFO(name);
         CHECK_THROWS_AS(netlist::check_extraction(case_subckt(name), kit, name), Error);
     }
 
     // The same files the other way round: the netlist checked against the extraction
     CHECK_THROWS_AS(netlist::check_extraction(kit, case_subckt("extraction_extra_device.spice"), "reversed"), Error);
+    CHECK_THROWS_AS(netlist::check_extraction(kit, case_subckt("extraction_rewired.spice"), "reversed"), Error);
     CHECK_THROWS_AS(netlist::check_extraction(kit, case_subckt("extraction_long_nfet.spice"), "reversed"), Error);
 }
 

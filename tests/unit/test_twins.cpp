@@ -396,3 +396,45 @@ TEST_CASE("omber check twins exits 1 past the limit and on a missing report", "[
     write_file_atomic(path, check_report("| !A1&!A2&B1 | tt_150C_1v80 | 2 | 2 | 1.004 | - |\n"));
     CHECK(run_omber(words, err) == cli::exit_done);
 }
+
+namespace {
+
+// A device run folder holding one OMBER_DEVICE row whose off pfet draws the given current from its supply side
+std::string device_run(const std::filesystem::path& dir, const std::string& name, const std::string& source_current)
+{
+    const auto run = dir / name;
+    write_file_atomic((run / "OMBER_DEVICE.tsv").string(),
+                      "name\ti_drain\ti_source\ti_bulk\noff\t1e-09\t" + source_current + "\t0\n");
+    return run.string();
+}
+
+}  // namespace
+
+TEST_CASE("omber check twins sets the printed ratio against single devices, in both orders", "[twins]")
+{
+    const auto out = scratch("device");
+    const std::string path = (out / "twins_leakage.md").string();
+    auto words = [&](const std::string& hd, const std::string& hdll) {
+        return std::vector<std::string>{"check", "twins", "--report", path, "--cell", "a21oi_2", "--state",
+                                        "!A1&!A2&B1", "--corner", "tt_150C_1v80", "--device-hd", hd,
+                                        "--device-hdll", hdll, "--count-hd", "2", "--count-hdll", "2"};
+    };
+    std::string err;
+
+    // Printed ratio 2.5: devices at 2.0 (ratio 1.25) pass, 1.99 (just past) fails
+    write_file_atomic(path, check_report("| !A1&!A2&B1 | tt_150C_1v80 | 5 | 2 | 2.5 | - |\n"));
+    const auto four = device_run(out, "four", "-4e-09");
+    CHECK(run_omber(words(four, device_run(out, "two", "-2e-09")), err) == cli::exit_done);
+    CHECK(run_omber(words(four, device_run(out, "two_past", "-2.01e-09")), err) == cli::exit_failed);
+    CHECK(run_omber(words(device_run(out, "ten", "-1e-08"), device_run(out, "four_b", "-4e-09")), err) == cli::exit_done);
+
+    // The devices the other way round give the reciprocal, which a printed 2.5 cannot match
+    CHECK(run_omber(words(device_run(out, "two_c", "-2e-09"), four), err) == cli::exit_failed);
+
+    // A missing run, a garbled row and a device that draws nothing fail
+    CHECK(run_omber(words((out / "none").string(), four), err) == cli::exit_failed);
+    const auto garbled = out / "garbled";
+    write_file_atomic((garbled / "OMBER_DEVICE.tsv").string(), "name\ti_drain\ti_source\ti_bulk\noff\t1e-09\tx\t0\n");
+    CHECK(run_omber(words(garbled.string(), four), err) == cli::exit_failed);
+    CHECK(run_omber(words(device_run(out, "zero", "0"), four), err) == cli::exit_failed);
+}

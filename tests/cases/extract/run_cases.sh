@@ -29,7 +29,8 @@ check() {
 extract() {
   local dir=$1 name=$2
   mkdir -p "$dir"
-  (cd "$dir" && OMBER_CELL=$name OMBER_MAG_DIR=$layouts magic -dnull -noconsole -rcfile "$rc" "$script" > magic.log 2>&1)
+  (cd "$dir" && OMBER_CELL=$name OMBER_MAG_DIR=$layouts magic -dnull -noconsole -rcfile "$rc" "$script" \
+    < /dev/null > magic.log 2>&1)
 }
 
 # Extract one cell, and leave nothing beside the kit's layout
@@ -55,11 +56,23 @@ check "extraction of a cell without a .mag fails" $?
 grep -q "no layout" "$scratch/missing/magic.log" && test ! -e "$scratch/missing/sky130_fd_sc_hd__nosuch_1.spice"
 check "extraction of a cell without a .mag names it and writes no netlist" $?
 
-# A device dropped or a port renamed in the extraction fails the import
-mkdir -p "$scratch/dropped" "$scratch/renamed"
+# A failing command in the script fails the extraction, and Magic never waits at its prompt
+sed 's/^\( *\)extract all$/\1extract all\n\1nokit_no_such_command/' "$script" > "$scratch/broken.tcl"
+grep -q nokit_no_such_command "$scratch/broken.tcl"
+check "the broken copy of the script holds the unknown command" $?
+mkdir -p "$scratch/broken"
+(cd "$scratch/broken" && OMBER_CELL=$cell OMBER_MAG_DIR=$layouts timeout 60 magic -dnull -noconsole -rcfile "$rc" \
+  "$scratch/broken.tcl" < /dev/null > magic.log 2>&1)
+status=$?
+test "$status" -eq 1 && grep -q "magic_extract: .*nokit_no_such_command" "$scratch/broken/magic.log"
+check "a failing command in the extraction script exits 1 and names the command (exit $status)" $?
+
+# A device dropped, a port renamed or a device rewired in the extraction fails the import
+mkdir -p "$scratch/dropped" "$scratch/renamed" "$scratch/rewired"
 awk '/^X3 / { next } { print }' "$scratch/good/$cell.spice" > "$scratch/dropped/$cell.spice"
 sed 's/ Y$/ Y_OUT/; s/^\(X[0-9]* \)Y /\1Y_OUT /' "$scratch/good/$cell.spice" > "$scratch/renamed/$cell.spice"
-for variant in dropped renamed; do
+awk '$1 == "X4" { $3 = "A1"; $4 = "VPWR" } { print }' "$scratch/good/$cell.spice" > "$scratch/rewired/$cell.spice"
+for variant in dropped renamed rewired; do
   "$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/$variant" \
     --out-dir "$scratch/out_$variant" > "$scratch/$variant.out" 2>&1
   test $? -eq 1 && test ! -e "$scratch/out_$variant/$cell.spice"

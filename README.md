@@ -9,12 +9,13 @@ Models of 20nm Bulk CMOS" (sections II and III). Leakage comes from the kit's le
 which the kit's own leakage tables follow; timing and pin capacitance come from the combined library
 (libs.tech/combined/sky130.lib.spice), which `signoff` simulates.
 
-What is built so far: the leakage of every state of all six hd twins on the kit's plain netlists,
-compared with the kit's tables at all 16 shipped hd corners on both model families, and one Liberty
-cell with timing, hd sky130_fd_sc_hd__a21oi_2, at tt_150C_1v80. For hdll, the six twins are imported
-from the kit's CDL, compared with the kit's tables at its three shipped corners on both model families,
-and characterised for leakage at its four target corners. Everything else of the specification
-stands in `signoff/pending`.
+What is built so far: the leakage of every state of all six hd twins on the kit's plain netlists and
+on Magic extractions of their layouts, compared with the kit's tables at all 16 shipped hd corners
+on both model families, and one Liberty cell with timing, hd sky130_fd_sc_hd__a21oi_2, at
+tt_150C_1v80 on its extracted netlist. For hdll, the six twins are imported from the kit's CDL,
+compared with the kit's tables at its three shipped corners on both model families, and
+characterised for leakage at its four target corners. The twin report sets every hd state against
+its hdll twin. Everything else of the specification stands in `signoff/pending`.
 
 ## Quick start
 
@@ -89,7 +90,7 @@ The make variables are:
 |---|---|---|
 | `LIBRARY` | hd | the cell library |
 | `KIND` | extracted (hd), plain (hdll) | the netlist kind of the written Liberty; plain is the kit's own netlist, extracted a Magic extraction of the layout |
-| `CORNER` | tt_150C_1v80 | the corner; it must be a shipped or a target corner of the library (`reports/corners.md`) |
+| `CORNER` | tt_150C_1v80 | the corner; it must be a shipped or a target corner of the library (`reports/corners.md`), and a target corner for `make`, `make liberty` and `make checks`, which write Liberty at target corners only |
 | `CELLS` | a21oi_2 | the cells, separated by spaces |
 | `TEMPS` | 125,150 | the leakage temperatures |
 | `ROUNDS` | 3 | timing refinement rounds |
@@ -204,8 +205,10 @@ counts each library's error against the kit at its shipped corners, from the fil
 and `HDLL_ERRORS`, which `omber check kit --errors FILE` writes with one row per compared state.
 You can narrow the report with `TWIN_CELLS` and `TWIN_CONDITIONS` (default `tt_1v80,ss_1v44`).
 
-Note that no make goal builds these inputs yet. The hd extracted and hdll runs are not built, and
-`make check-kit` does not pass `--errors`, so `reports/twins_leakage.md` is not committed.
+With `LIBRARY=hd`, the default, `make twins-report` builds its inputs: the hd extracted runs at both
+supplies, the hd kit comparison (`make check-kit`, which writes the errors with `--errors`) and the
+hdll side in a make of its own (`make hdll`). `make checks` runs it at the target corners that both
+libraries have.
 
 ## Checks of the project's own
 
@@ -217,7 +220,8 @@ Note that no make goal builds these inputs yet. The hd extracted and hdll runs a
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
-| twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at tt_150C_1v80 in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
+| twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
+| twin ratio against single devices | the same printed ratio against one off pfet_01v8_hvt of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), each run alone on the leakage corner at the check copy's corner, two of each | ratio 0.8 to 1.25 |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
 key with its measured median, and `make check-kit` fails when one is missing or when a listed one
