@@ -238,3 +238,11 @@ test: setup
 
 clean:
 	rm -rf build
+
+# Measured reasons for the kit leakage gaps of the hd twins, outside CI
+REASON_NETLISTS := $(foreach cell,$(TWINS),build/netlist/hd/plain/sky130_fd_sc_hd__$(cell).spice)
+
+.PHONY: reasons
+reasons: $(OMBER) $(REASON_NETLISTS)
+	bash tests/cases/leakage_reasons/run_cases.sh
+	JOBS=$(JOBS) OMBER=$(OMBER) bash probes/leakage_reasons/run
