@@ -256,13 +256,14 @@ check-misses: $(LIB_FILE)
 # Every state of every twin at every shipped corner against the kit's tables, and the written library's gate
 # where the library's Liberty is written
 GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(LIB_FILE))
+REASONS_hd := reports/hd/leakage_reasons.md
 
 check-kit: $(KIT_RUNS) $(GATED_LIB)
 	$(OMBER) check kit --library $(LIBRARY) --kinds $(call join_commas,$(KIT_KINDS)) \
 	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) \
 	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/kit \
 	    --pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
-	    --errors build/checks/$(LIBRARY)/kit/errors
+	    --errors build/checks/$(LIBRARY)/kit/errors $(if $(REASONS_$(LIBRARY)),--reasons $(REASONS_$(LIBRARY)))
 
 # The twin report's hand calculations run at the target corners that both libraries have
 TWIN_CORNERS := tt_125C_1v80 tt_150C_1v80 ss_125C_1v44 ss_150C_1v44
@@ -348,3 +349,11 @@ $(CHECKS)/twin_device_%/done: $(CHECK_LIB) templates/device.sp
 check-twins: twins-report $(CHECKS)/twin_device_hd/done $(CHECKS)/twin_device_hdll/done
 	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner $(CORNER) \
 	    --device-hd $(CHECKS)/twin_device_hd --device-hdll $(CHECKS)/twin_device_hdll --count-hd 2 --count-hdll 2
+
+# Measured reasons for the kit leakage gaps of the hd twins, outside CI
+REASON_NETLISTS := $(foreach cell,$(TWINS),build/netlist/hd/plain/sky130_fd_sc_hd__$(cell).spice)
+
+.PHONY: reasons
+reasons: $(OMBER) $(REASON_NETLISTS)
+	bash tests/cases/leakage_reasons/run_cases.sh
+	JOBS=$(JOBS) OMBER=$(OMBER) bash probes/leakage_reasons/run
