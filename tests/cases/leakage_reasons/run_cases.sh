@@ -50,18 +50,18 @@ expect_failure "kit file missing" awk -v cell=case__inv_1 -f $probes/kit.awk $ca
 # Balance of the source currents, on either side of 1% and of 2 fA
 values=i_vpwr,i_vpb,i_vgnd,i_vnb,v_Y,i_A
 expect_output "balance limits" "$(printf '%s\n' within:1 past:0 floor_within:1 floor_past:0 input_drawn:1)" \
-  bash -c "awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance.log | awk '{ print \$3 \":\" \$6 }'"
+  bash -c "awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance_run.txt | awk '{ print \$3 \":\" \$6 }'"
 expect_output "largest input current" "1.000e-14" \
-  bash -c "awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance.log | awk '\$3 == \"input_drawn\" { print \$5 }'"
+  bash -c "awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance_run.txt | awk '\$3 == \"input_drawn\" { print \$5 }'"
 expect_output "held node's source counts when Q is high" $'8.200000e-12\n2.200000e-12' \
   bash -c "awk -v values=i_vpwr,i_vpb,i_vgnd,i_vnb,v_Q,i_CLK,i_hold_high,i_hold_low -v inputs=CLK \
-    -f $probes/results.awk $cases/hold.log | cut -f4"
+    -f $probes/results.awk $cases/hold_run.txt | cut -f4"
 expect_output "aborted op" $'1.8\t25\tstopped\t-\t-\taborted' \
-  bash -c "awk -v values=$values -v inputs=A -f $probes/results.awk $cases/aborted.log | tail -1"
-expect_failure "result not a number" awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance_garbled.log
-expect_failure "result line short" awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance_short.log
+  bash -c "awk -v values=$values -v inputs=A -f $probes/results.awk $cases/aborted_run.txt | tail -1"
+expect_failure "result not a number" awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance_garbled_run.txt
+expect_failure "result line short" awk -v values=$values -v inputs=A -f $probes/results.awk $cases/balance_short_run.txt
 expect_failure "no result lines" awk -v values=$values -v inputs=A -f $probes/results.awk $cases/kit_good.lib
-expect_failure "values without supplies" awk -v values=v_Y,i_A -v inputs=A -f $probes/results.awk $cases/balance.log
+expect_failure "values without supplies" awk -v values=v_Y,i_A -v inputs=A -f $probes/results.awk $cases/balance_run.txt
 
 # Comparison with the kit: the worst state in either order, medians, unsolved states
 expect_output "worst state second" $'summary\t3\t0.000000\t0.500000\tS2\t-0.600000\t0\t0' \
@@ -145,14 +145,14 @@ expect_failure "extracted device off every gate" awk -v table=$scratch/lod.tsv -
 expect_output "device nets" "Y,A,VGND,VNB,VPWR,VPB,x1.n1" awk -v mode=nodes -f $probes/device_deck.awk $cases/device_cell.spice
 expect_output "devices off around half the supply" "$(printf '%s\n' below:X0:1 below:X1:0 below:X2:1 above:X0:0 above:X1:1 above:X2:1)" \
   bash -c "awk -v mode=deck -v models=/probe/corner.spice -v 'solver=option gmin=1e-15' -v bias=$scratch/bias.tsv \
-    -v nodes=Y,A,VGND,VNB,VPWR,VPB,x1.n1 -f $probes/device_deck.awk $cases/device_cell.spice $cases/device_nodes.log \
+    -v nodes=Y,A,VGND,VNB,VPWR,VPB,x1.n1 -f $probes/device_deck.awk $cases/device_cell.spice $cases/device_nodes_run.txt \
     > $scratch/device.sp && awk '{ print \$3 \":\" \$4 \":\" \$5 }' $scratch/bias.tsv"
 expect_output "device power summed" $'1.8\t25\tbelow\t5.400000e-12\t5.400000e-12\t2\n1.8\t25\tabove\t5.400000e-12\t5.400000e-12\t2' \
-  awk -f $probes/device_sum.awk $scratch/bias.tsv $cases/device_run.log
-expect_failure "device result missing" awk -f $probes/device_sum.awk $scratch/bias.tsv $cases/device_run_missing.log
-expect_failure "device result garbled" awk -f $probes/device_sum.awk $scratch/bias.tsv $cases/device_run_garbled.log
+  awk -f $probes/device_sum.awk $scratch/bias.tsv $cases/device_currents.txt
+expect_failure "device result missing" awk -f $probes/device_sum.awk $scratch/bias.tsv $cases/device_currents_missing.txt
+expect_failure "device result garbled" awk -f $probes/device_sum.awk $scratch/bias.tsv $cases/device_currents_garbled.txt
 expect_failure "device nodes short" awk -v mode=deck -v models=/probe/corner.spice -v 'solver=option gmin=1e-15' \
-  -v bias=$scratch/bias.tsv -v nodes=Y,A -f $probes/device_deck.awk $cases/device_cell.spice $cases/device_nodes.log
+  -v bias=$scratch/bias.tsv -v nodes=Y,A -f $probes/device_deck.awk $cases/device_cell.spice $cases/device_nodes_run.txt
 
 # Device lists and the hdll twin's sa, sb, sd
 expect_output "same device lists" $'2\t2\t0\t0.8580\t8.680' \
