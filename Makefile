@@ -71,6 +71,7 @@ unit: $(OMBER)
 	bash tests/cases/sta/run_cases.sh
 	bash tests/cases/cli/run_cases.sh
 	bash tests/cases/extract/run_cases.sh
+	bash tests/cases/leakage_reasons/run_cases.sh
 
 # Corners, twins and netlists. The corner lists come from the shipped headers, so the goals that only set
 # up or clean read them in the sub-make that does the work
@@ -100,8 +101,11 @@ build/extract/$(LIBRARY)/%/done: extract/magic_extract.tcl
 	test -s $(@D)/$*.spice
 	touch $@
 
-build/netlist/$(LIBRARY)/extracted/%.spice: build/extract/$(LIBRARY)/%/done $(OMBER)
-	$(OMBER) netlist --library $(LIBRARY) --kind extracted --cells $* --extraction $(<D) --out-dir $(@D)
+# The extraction with sa and sb for leakage, and without them for timing, as signoff simulates it
+build/netlist/$(LIBRARY)/extracted/%.spice build/netlist/$(LIBRARY)/extracted-timing/%.spice: \
+    build/extract/$(LIBRARY)/%/done $(OMBER)
+	$(OMBER) netlist --library $(LIBRARY) --kind extracted --cells $* --extraction $(<D) \
+	    --out-dir build/netlist/$(LIBRARY)/extracted --timing-out-dir build/netlist/$(LIBRARY)/extracted-timing
 
 # The leakage temperatures, rewritten only when they change, so that a new list reruns the target scripts
 TEMPS_STAMP := build/settings/temps
@@ -192,16 +196,19 @@ reports/$(LIBRARY)/%.md: $(foreach family,$(FAMILIES),$(RUNS)/$(PREFIX)__%/$(SEC
 reports: reports/corners.md reports/twins.md $(foreach cell,$(LEAKAGE_ONLY),reports/$(LIBRARY)/$(cell).md)
 
 # Own checks, on the check copy that holds every characterised leakage group. An extracted library is played
-# back on an extraction of its own, made here with the same Magic script and read as Magic wrote it
+# back on an extraction of its own, made here with the same Magic script and read as Magic wrote it, with each
+# device's sa and sb measured on the layout by the probe driver's own awk script instead of omber's import
 PLAYBACK_LAYOUTS := $(CHECKS)/playback/extract
 PLAYBACK_NETLISTS := $(if $(filter extracted,$(KIND)),\
-    $(foreach cell,$(CELLS),$(PLAYBACK_LAYOUTS)/$(PREFIX)__$(cell)/$(PREFIX)__$(cell).spice))
+    $(foreach cell,$(CELLS),$(PLAYBACK_LAYOUTS)/$(PREFIX)__$(cell)/$(PREFIX)__$(cell).lod.spice))
 
-$(PLAYBACK_LAYOUTS)/%.spice: extract/magic_extract.tcl
+$(PLAYBACK_LAYOUTS)/%.lod.spice: extract/magic_extract.tcl probes/leakage_reasons/lod.awk
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && OMBER_CELL=$(notdir $(*D)) OMBER_MAG_DIR=$(LAYOUTS_$(LIBRARY)) magic -dnull -noconsole \
 	    -rcfile $(MAGIC_RC) $(CURDIR)/extract/magic_extract.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
-	test -s $@
+	awk -v table=$(@D)/lod.tsv -f probes/leakage_reasons/lod.awk $(LAYOUTS_$(LIBRARY))/$(notdir $(*D)).mag \
+	    $(@D)/$(notdir $(*D)).ext $(@D)/$(notdir $(*D)).spice > $@.new
+	mv $@.new $@
 
 $(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp $(PLAYBACK_NETLISTS)
 	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) \
@@ -212,23 +219,31 @@ $(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp $(PLAYBACK_NETLISTS)
 check-playback: $(CHECKS)/playback/done
 	$(OMBER) check playback compare --lib $(CHECK_LIB) --run $(CHECKS)/playback --report $(CHECKS)/playback.md \
 	    --netlist-origin "$(if $(PLAYBACK_NETLISTS),a Magic extraction of each cell's layout that the check made \
-	    itself in $(PLAYBACK_LAYOUTS) with extract/magic_extract.tcl$(comma) included as Magic wrote it,the kit's \
-	    netlist file as it is)"
+	    itself in $(PLAYBACK_LAYOUTS) with extract/magic_extract.tcl$(comma) included as Magic wrote it with the \
+	    sa and sb that probes/leakage_reasons/lod.awk measured on the layout,the kit's netlist file as it is)"
 
-# State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups, with the full supply across them
+# State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups, with the full supply across them. On an
+# extracted library each pull-up runs with the sa and sb that the playback's own measurement found for it
 HAND_CELL := $(PREFIX)__a21oi_2
 HAND_ARGS := --model sky130_fd_pr__pfet_01v8_hvt --w 1 --l 0.15 --polarity p
+HAND_LODS := $(if $(PLAYBACK_NETLISTS),$(PLAYBACK_LAYOUTS)/$(HAND_CELL)/$(HAND_CELL).lod.spice)
+hand_lengths = $(if $(HAND_LODS),--lengths "$$(awk -F'\t' -v gates=$(1) 'BEGIN { n = split(gates, list, ","); \
+    for (i = 1; i <= n; ++i) wanted[list[i]] = 1 } $$2 ~ /pfet/ && ($$3 in wanted) { printf "%s%s:%s", separator, \
+    $$6 + 0, $$7 + 0; separator = "," }' $(dir $(HAND_LODS))lod.tsv)")
+hand_compare = --count $(if $(HAND_LODS),1 --instances $(1),$(1))
 
-$(CHECKS)/device/done: $(CHECK_LIB) templates/device.sp
-	$(OMBER) check device deck --lib $(CHECK_LIB) $(HAND_ARGS) --out $(@D)/deck.sp
+$(CHECKS)/device_%/done: $(CHECK_LIB) templates/device.sp $(HAND_LODS)
+	$(OMBER) check device deck --lib $(CHECK_LIB) $(HAND_ARGS) $(call hand_lengths,$(subst _,$(comma),$*)) \
+	    --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
-check-device: $(CHECKS)/device/done
-	$(OMBER) check device compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --state '!A1&!A2&B1' --count 2 \
-	    $(HAND_ARGS) --run $(CHECKS)/device --report $(CHECKS)/device.md
-	$(OMBER) check device compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --state 'A1&A2&!B1' --count 4 \
-	    $(HAND_ARGS) --run $(CHECKS)/device --report $(CHECKS)/device_listed_miss.md --listed-miss
+check-device: $(CHECKS)/device_B1/done $(CHECKS)/device_A1_A2/done
+	$(OMBER) check device compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --state '!A1&!A2&B1' \
+	    $(call hand_compare,2) $(HAND_ARGS) --run $(CHECKS)/device_B1 --report $(CHECKS)/device.md
+	$(OMBER) check device compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --state 'A1&A2&!B1' \
+	    $(call hand_compare,4) $(HAND_ARGS) --run $(CHECKS)/device_A1_A2 --report $(CHECKS)/device_listed_miss.md \
+	    --listed-miss
 
 STA_DUTIES := A1 0.2 A2 0.5 B1 0.7
 
@@ -337,18 +352,20 @@ twins-report: $(if $(filter hd,$(LIBRARY)),$(HD_TWIN_RUNS) check-kit hdll) $(OMB
 	    --plots build/checks/twins --report $(TWIN_REPORT)
 
 # State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups in either library, drawn at L 0.15 um in
-# hd and 0.18 um in hdll, so one off device of each, run alone at the check copy's corner, gives the ratio
+# hd and 0.18 um in hdll, so the off pull-ups of each, run alone at the check copy's corner, give the ratio.
+# The hd pull-ups carry the sa and sb that the playback's own measurement found; hdll has no layout to measure
 TWIN_DEVICE_ARGS := --model sky130_fd_pr__pfet_01v8_hvt --w 1 --polarity p
 
-$(CHECKS)/twin_device_%/done: $(CHECK_LIB) templates/device.sp
+$(CHECKS)/twin_device_%/done: $(CHECK_LIB) templates/device.sp $(HAND_LODS)
 	$(OMBER) check device deck --lib $(CHECK_LIB) $(TWIN_DEVICE_ARGS) --l $(if $(filter hd,$*),0.15,0.18) \
-	    --out $(@D)/deck.sp
+	    $(if $(filter hd,$*),$(call hand_lengths,B1)) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
 check-twins: twins-report $(CHECKS)/twin_device_hd/done $(CHECKS)/twin_device_hdll/done
 	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner $(CORNER) \
-	    --device-hd $(CHECKS)/twin_device_hd --device-hdll $(CHECKS)/twin_device_hdll --count-hd 2 --count-hdll 2
+	    --device-hd $(CHECKS)/twin_device_hd --device-hdll $(CHECKS)/twin_device_hdll \
+	    --count-hd $(if $(HAND_LODS),1,2) --count-hdll 2
 
 # Measured reasons for the kit leakage gaps of the hd twins, outside CI
 REASON_NETLISTS := $(foreach cell,$(TWINS),build/netlist/hd/plain/sky130_fd_sc_hd__$(cell).spice)

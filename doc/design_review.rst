@@ -589,15 +589,15 @@ Findings while building the extracted netlists
        (worst -1.23%) over the same items.
      - ``signoff run signoff/hd.toml`` (``arcs``, 43 of 43 items).
    * - X2
-     - a21oi_2 misses the extracted bound at tt_100C_1v80, the nearest shipped corner of
-       tt_150C_1v80 (median 12.5% against 10%), so the written tt_150C_1v80 library carries no
-       leakage groups, and signoff's three leakage items have nothing to compare.
+     - a21oi_2 missed the extracted bound at tt_100C_1v80, the nearest shipped corner of
+       tt_150C_1v80 (median 12.5% against 10%), so the written tt_150C_1v80 library carried no
+       leakage groups and signoff's three leakage items had nothing to compare.
      - serious
-     - The cell is left out of the leakage of the written library and listed with its median; the
-       check copy keeps its groups for playback, the single-device check, the STA check and the
-       planted faults. The three ``tool:`` rows of signoff's leakage items were removed, because
-       nothing fails under them while no group is written.
-     - ``make check-kit --lib``; ``own:kit_leakage:hd/extracted/tt_100C_1v80/sky130_fd_sc_hd__a21oi_2``.
+     - The measured reasons found the cause (X7), and with sa and sb measured on the layout the
+       cell's median there is 1.6%, so the library carries its leakage again, and signoff's three
+       leakage items stand as ``tool:`` rows. The check copy keeps every group whatever the gate
+       says.
+     - ``make check-kit --lib``; ``reports/hd/kit_leakage.md``.
    * - X3
      - einvp_8 on extracted netlists at ff_n40C_1v95, TE low with Z open: the currents of state
        A&!TE balance within 2.4 fA, past the 2 fA floor of the operating-point test, and !A&!TE
@@ -629,6 +629,36 @@ Findings while building the extracted netlists
      - minor
      - None found; the states stay in the median and the cell stands in ``signoff/pending``.
      - ``reports/hdll/kit_leakage.md``.
+   * - X7
+     - On the extracted netlists a21oi_2 and xnor2_1 read 13 to 22% low on their pull-up-off states,
+       mux2i_1 44 to 61%, einvp_8 up to 73% on one state and dfrtp_4 35 to 43% at the tt and hot
+       corners. Of the one-factor probes (single devices, plain netlist, sa and sb of the hdll CDL,
+       gate current, tnom, lint and wint, ngbehavior) none closed more than two cells; the models'
+       length-of-diffusion stress terms act only where a device has sa and sb, which neither netlist
+       gives.
+     - serious
+     - ``omber netlist --kind extracted`` measures sa and sb of every device on the kit's layout
+       and writes them into the netlist; playback measures them again with the probe driver's own
+       awk script on its own extraction. Cell corners within 10% went from 51 to 83 of 96 in the probe
+       run, and 83 of 96 pass in the product's kit comparison (13 cell misses, 10 of them nand4_4 at
+       cold corners, where the kit's own table is far off ours, and 3 einvp_8 at cold ss corners). The same values reach the timing decks on the combined
+       library, whose cards respond too (measured in the sign-off below).
+     - Unit tests "sa and sb measured on the layout: a ragged strip, a strip through another gate, a
+       lone gate" and "length of diffusion fails on a ragged gate, an unmatched or stray device and a
+       garbled file"; ``make reasons`` (``reports/hd/leakage_reasons.md``); ``make check-kit``;
+       ``make check-playback``; the C++ and awk measurements agreed on all 190 devices of the six
+       twins in a run of both on the same extractions.
+   * - X8
+     - With sa and sb in the netlist of the timing decks too, four delays of a21oi_2 lay 5.1 to 6.9%
+       below signoff's simulation of its own extraction, which has no sa and sb (B1 to Y rise
+       between grid points, 143.0 ps against 153.6 ps), in a ``signoff run`` of a working build
+       that was not committed.
+     - serious
+     - ``omber netlist`` writes the extraction twice: with sa and sb for leakage, and without them
+       under ``build/netlist/LIB/extracted-timing/`` for the timing decks, as signoff simulates it.
+     - ``signoff run signoff/hd.toml`` (``arcs``, every delay and slew item passes); the extraction
+       cases "every device of the imported netlist has sa and sb" and "the timing netlist keeps
+       junction areas and has no sa or sb".
 
 Fresh review of the extracted netlists and hdll
 -----------------------------------------------
@@ -692,8 +722,9 @@ reviewer did not read the specification.
      - ``omber check twins`` only recomputed the printed ratio, so a factor of 2 in an hdll figure
        (the R6 error) passed.
      - minor
-     - The check also sets the printed ratio against one off pull-up of each library run alone
-       (24.69 from single devices, 24.78 printed at tt_150C_1v80), bound 0.8 to 1.25.
+     - The check also sets the printed ratio against the off pull-ups of each library run alone,
+       the hd ones with the sa and sb that the playback's own measurement found (27.88 from the
+       devices, 27.96 printed at tt_150C_1v80), bound 0.8 to 1.25.
      - Unit test "omber check twins sets the printed ratio against single devices, in both orders";
        ``make check-twins``.
    * - F8

@@ -295,6 +295,27 @@ int device_deck(const Args& args)
     // An off pfet has source and gate at the supply and drain at ground; an nfet the other way round
     const std::string drain = polarity == "p" ? "0" : vdd;
     const std::string source = polarity == "p" ? vdd : "0";
+
+    // One device alone, or one instance for each given sa:sb pair, all off side by side between the same rails
+    const std::string size = "w=" + format_number(parse_number(args.get("w"), "--w")) +
+                             " l=" + format_number(parse_number(args.get("l"), "--l"));
+    std::string devices;
+    if (args.given("lengths") && args.get("lengths").empty()) throw Error("--lengths names no sa:sb pair");
+    if (!args.given("lengths")) {
+        devices = "XDEVICE drain source source bulk " + args.get("model") + " " + size + "\n";
+    } else {
+        size_t index = 0;
+        for (const auto& pair : args.list("lengths")) {
+            const auto colon = pair.find(':');
+            if (colon == std::string::npos) throw Error("--lengths takes sa:sb pairs, not '" + pair + "'");
+            const double sa = parse_number(pair.substr(0, colon), "--lengths sa");
+            const double sb = parse_number(pair.substr(colon + 1), "--lengths sb");
+            if (!(sa > 0) || !(sb > 0)) throw Error("--lengths: sa and sb must be positive in '" + pair + "'");
+            devices += "XDEVICE" + std::to_string(index++) + " drain source source bulk " + args.get("model") + " " +
+                       size + " sa=" + format_number(sa) + " sb=" + format_number(sb) + "\n";
+        }
+    }
+    devices.pop_back();
     const std::string text = deck::fill(deck::load_template("device.sp"),
                                         {{"title", "omber single device " + args.get("model") + " on " +
                                                        leakage_corner_models(section_of(facts)).description()},
@@ -302,9 +323,7 @@ int device_deck(const Args& args)
                                                     "*@ OMBER_DEVICE name=off"},
                                          {"models", leakage_corner_models(section_of(facts)).deck_lines()},
                                          {"temperature", format_number(facts.temperature)},
-                                         {"model", args.get("model")},
-                                         {"w", format_number(parse_number(args.get("w"), "--w"))},
-                                         {"l", format_number(parse_number(args.get("l"), "--l"))},
+                                         {"devices", devices},
                                          {"drain", drain},
                                          {"source", source},
                                          {"bulk", source},
@@ -335,18 +354,30 @@ int device_compare_command(const Args& args)
                 if (state == when) liberty_watts = watts;
     if (std::isnan(liberty_watts)) throw Error(lib + " has no state " + when + " for " + cell_name);
     const Comparison row = ratio_compare(cell_name + " " + when, liberty_watts, count * single);
+
+    // The run held one device alone, or the cell's off devices side by side with their own sa and sb
+    const std::string instances = args.get_or("instances", "");
+    std::string devices_text = std::to_string(count), run_text;
+    if (instances.empty()) {
+        run_text = "One such device was run alone, and " + std::to_string(count) + " times its power is the reference,";
+    } else {
+        if (count != 1) throw Error("--instances needs --count 1, because the run already holds every device");
+        devices_text = instances;
+        run_text = "The run held these " + instances + " devices side by side, each with the sa and sb that the "
+                   "playback's own extraction measured on the layout, and its power is the reference,";
+    }
     const std::string table = comparison_table({row}, "nW", 1e-9);
     const bool listed_miss = args.flag("listed-miss");
     std::cout << table;
     if (!args.get_or("report", "").empty())
         write_out(args.get("report"),
                   std::string(listed_miss ? "## Single-device comparison, listed miss\n\n" : "## Single-device comparison\n\n") +
-                      "The reference takes state " + when + " of " + cell_name + " to leak through " +
-                      std::to_string(count) + " parallel off " + args.get("model") + " devices (w = " + args.get("w") +
-                      " um, l = " + args.get("l") + " um) with the full supply across each. One such device was run "
-                      "alone on " + leakage_corner_models(section_of(facts)).description() + " at " +
-                      format_number(facts.temperature) + " C, and " + std::to_string(count) + " times its power is the reference. The ratio must lie "
-                      "within 0.8 to 1.25.\n\n" + table + "\nSingle device: " + format_general(single * 1e9, 5) +
+                      "The reference takes state " + when + " of " + cell_name + " to leak through " + devices_text +
+                      " parallel off " + args.get("model") + " devices (w = " + args.get("w") +
+                      " um, l = " + args.get("l") + " um) with the full supply across each. " + run_text + " on " +
+                      leakage_corner_models(section_of(facts)).description() + " at " +
+                      format_number(facts.temperature) + " C. The ratio must lie "
+                      "within 0.8 to 1.25.\n\n" + table + "\nReference run: " + format_general(single * 1e9, 5) +
                       " nW.\n" +
                       (listed_miss ? "\nThis case stands in signoff/pending as a listed miss with its reason, and it "
                                      "does not gate CI.\n"

@@ -388,9 +388,15 @@ std::string report_text(const std::string& library, const std::vector<std::strin
            "temperature and supply. Its value is the power drawn from VPWR and VPB, together with the power of the "
            "source that holds a latch node of dfrtp_4. The states are the when strings of the kit's own leakage "
            "groups at that corner, and the error of a state is ours less the kit's, over the kit's.\n\n";
-    out += "The netlists are the kit's plain SPICE netlist, which carries no junction areas, and, where the kit "
-           "has layouts, a Magic C-only extraction of each cell's layout (extract/magic_extract.tcl), checked "
-           "against the plain netlist device for device, which carries the junction areas and perimeters.\n\n";
+    if (std::find(kinds.begin(), kinds.end(), "extracted") == kinds.end()) {
+        out += "The netlists are the kit's own netlist file, imported by omber netlist (" + join(kinds, ", ") + ").\n\n";
+    } else {
+        out += "The netlists are the kit's plain SPICE netlist, which carries no junction areas, and a Magic C-only "
+               "extraction of each cell's layout (extract/magic_extract.tcl), checked against the plain netlist "
+               "device for device and net for net. The extraction carries the junction areas and perimeters, and "
+               "omber netlist adds each device's length of diffusion (sa and sb) measured on the layout, because "
+               "the measured reasons below found that it closes most gaps of the extracted netlists.\n\n";
+    }
     out += "Two model families are run. The leakage corner is the one the written Liberty takes its leakage from: "
            "sky130A/libs.tech/ngspice/corners/tt/leak.spice (tt_leak) at tt corners and "
            "sky130A/libs.tech/ngspice/corners/leak.spice (leak) at ss and ff corners. The combined library "

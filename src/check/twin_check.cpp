@@ -144,7 +144,7 @@ int twins_command(const Args& args)
         const double hdll_current = hdll_count * off_pfet_current(args.get("device-hdll"));
         const Comparison device = ratio_compare("hd/hdll", row.ratio, hd_current / hdll_current);
         std::cout << "twins: single devices give hd/hdll " << format_general(hd_current / hdll_current, 5) << " ("
-                  << hd_count << " and " << hdll_count << " off pull-ups), printed " << format_number(row.ratio)
+                  << "the hd run times " << hd_count << ", the hdll run times " << hdll_count << "), printed " << format_number(row.ratio)
                   << " (ratio within 0.8 to 1.25): " << (device.passes ? "pass" : "FAIL") << "\n";
         passes = passes && device.passes;
     }

@@ -22,6 +22,7 @@
 #include "flow/target_report.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
+#include "netlist/lod.hpp"
 #include "netlist/netlist.hpp"
 #include "report/twins_report.hpp"
 #include "run/cache.hpp"
@@ -91,9 +92,23 @@ int netlist_import(const Args& args)
         const std::string source = args.get("extraction") + "/" + cell + ".spice";
         if (!file_exists(source)) throw Error("no Magic extraction " + source + "; run extract/magic_extract.tcl first");
         const auto extracted = netlist::parse_spice(read_file(source), source, {cell});
-        const auto checked = netlist::check_extraction(extracted.at(cell), kit.at(cell), source);
+        auto checked = netlist::check_extraction(extracted.at(cell), kit.at(cell), source);
+        const std::string origin = "the Magic extraction " + source + ", checked against " + kit_name;
+
+        // Timing takes the extraction as signoff simulates it, without lengths of diffusion
+        if (args.get_or("timing-out-dir", "").empty()) throw UsageError("an extracted netlist needs --timing-out-dir DIR");
+        write_out(args.get("timing-out-dir") + "/" + cell + ".spice", netlist::write_subckt(checked, origin));
+
+        // Measure each device's length of diffusion on the layout, which the extraction does not give
+        if (library.layout_dir.empty()) throw Error("library " + library.key + " has no layouts to measure");
+        const std::string layout = library.layout_dir + "/" + cell + ".mag";
+        const std::string ext = args.get("extraction") + "/" + cell + ".ext";
+        for (const auto& path : {layout, ext})
+            if (!file_exists(path)) throw Error(path + " is missing");
+        netlist::add_diffusion_lengths(checked, netlist::read_layout_rects(read_file(layout), layout),
+                                       netlist::read_ext_devices(read_file(ext), ext), source);
         write_out(args.get("out-dir") + "/" + cell + ".spice",
-                  netlist::write_subckt(checked, "the Magic extraction " + source + ", checked against " + kit_name));
+                  netlist::write_subckt(checked, origin + ", with sa and sb measured on " + layout));
     }
     return exit_done;
 }
@@ -354,7 +369,7 @@ std::vector<Command> build_commands()
          "Confirm that each twin has a Liberty cell, a netlist and, in hd, a layout.", twins},
         {{"netlist"},
          {required("library", "hd"), required("kind", "plain|extracted"), required("cells", "a21oi_2,..."),
-          optional("extraction", "DIR"), required("out-dir", "DIR")},
+          optional("extraction", "DIR"), required("out-dir", "DIR"), optional("timing-out-dir", "DIR")},
          "", "Import cell subcircuits from the kit's netlist, or Magic extractions checked against it.", netlist_import},
         {{"deck", "leakage"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
@@ -417,13 +432,14 @@ std::vector<Command> build_commands()
          "", "Compare the played-back leakage with the library.", check::playback_compare_command},
         {{"check", "device", "deck"},
          {required("lib", "FILE"), required("model", "NAME"), required("w", "UM"), required("l", "UM"),
-          required("polarity", "n|p"), required("out", "DIR/deck.sp")},
-         "", "Write the single-device deck of the hand calculation.", check::device_deck},
+          required("polarity", "n|p"), optional("lengths", "SA:SB,..."), required("out", "DIR/deck.sp")},
+         "", "Write the single-device deck of the hand calculation, one instance for each sa:sb pair given.",
+         check::device_deck},
         {{"check", "device", "compare"},
          {required("lib", "FILE"), required("cell", "NAME"), required("state", "WHEN"), required("count", "N"),
           required("polarity", "n|p"), required("model", "NAME"), required("w", "UM"), required("l", "UM"),
-          required("run", "DIR"), optional("report", "FILE"), flag("listed-miss")},
-         "", "Compare one state's leakage with a count of single devices.", check::device_compare_command},
+          required("run", "DIR"), optional("instances", "N"), optional("report", "FILE"), flag("listed-miss")},
+         "", "Compare one state's leakage with a count of single devices, or with a run of the cell's off devices.", check::device_compare_command},
         {{"check", "sta", "design"}, {required("lib", "FILE"), required("cell", "NAME"), required("out-dir", "DIR")},
          "", "Write the one-instance design of the OpenSTA leakage check.", check::sta_design},
         {{"check", "sta", "compare"},

@@ -40,6 +40,11 @@ std::string Args::get_or(const std::string& name, const std::string& fallback) c
     return found == values_.end() ? fallback : found->second;
 }
 
+bool Args::given(const std::string& name) const
+{
+    return values_.count(name) > 0;
+}
+
 bool Args::flag(const std::string& name) const
 {
     return flags_.count(name) > 0;

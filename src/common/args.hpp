@@ -16,6 +16,7 @@ public:
     std::string get(const std::string& name) const;
     std::string get_or(const std::string& name, const std::string& fallback) const;
     bool flag(const std::string& name) const;
+    bool given(const std::string& name) const;  // an option given on the command line, even as an empty value
     std::vector<std::string> list(const std::string& name) const;  // comma-separated
     std::vector<double> numbers(const std::string& name) const;
     const std::vector<std::string>& positional() const { return positional_; }

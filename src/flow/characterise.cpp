@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <map>
 #include <set>
 
@@ -117,6 +118,11 @@ std::string timing_deck_text(const CellContext& context, const std::string& deck
     deck.setup = cell_setup(context, deck_dir,
                             "omber timing " + context.cell + " " + context.corner + " round " + std::to_string(round),
                             combined_models(context.corner_name.process + "_mm"));
+    if (!file_exists(context.timing_netlist_path))
+        throw Error("timing netlist " + context.timing_netlist_path + " is missing; run omber netlist first");
+    deck.setup.netlist = std::filesystem::relative(std::filesystem::absolute(context.timing_netlist_path),
+                                                   std::filesystem::absolute(deck_dir))
+                             .string();
     deck.output = context.output;
     deck.temperature = context.corner_name.temperature;
     deck.thresholds = thresholds_of(context.shipped);

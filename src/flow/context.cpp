@@ -17,6 +17,13 @@ std::string imported_netlist(const std::string& library, const std::string& kind
     return "build/netlist/" + library + "/" + kind + "/" + cell + ".spice";
 }
 
+std::string timing_netlist(const std::string& library, const std::string& kind, const std::string& cell)
+{
+    // Signoff simulates its own extraction, which has no sa and sb, so timing reads the extraction without them
+    if (kind == "extracted") return "build/netlist/" + library + "/extracted-timing/" + cell + ".spice";
+    return imported_netlist(library, kind, cell);
+}
+
 CellContext load_cell(const std::string& library, const std::string& kind, const std::string& cell,
                       const std::string& corner)
 {
@@ -30,6 +37,7 @@ CellContext load_cell(const std::string& library, const std::string& kind, const
     context.corner_name = require_known_corner(library, corner);
 
     context.netlist_path = imported_netlist(library, kind, context.cell);
+    context.timing_netlist_path = timing_netlist(library, kind, context.cell);
     if (!file_exists(context.netlist_path))
         throw Error("imported netlist " + context.netlist_path + " is missing; run omber netlist first");
     context.ports = netlist::subckt_ports(read_file(context.netlist_path), context.cell);

@@ -21,6 +21,7 @@ struct CellContext {
     std::string corner;     // target corner name
     CornerName corner_name;
     std::string netlist_path;  // imported netlist
+    std::string timing_netlist_path;  // the same without lengths of diffusion, for timing, where the kind differs
     std::vector<std::string> ports;
     liberty::KitCell kit;
     std::string kit_file;          // the corner's own shipped file, or the header a target takes
@@ -31,8 +32,9 @@ struct CellContext {
     std::string function;
 };
 
-// Netlist path that omber netlist writes for a cell
+// Netlist path that omber netlist writes for a cell, and the one that timing reads
 std::string imported_netlist(const std::string& library, const std::string& kind, const std::string& cell);
+std::string timing_netlist(const std::string& library, const std::string& kind, const std::string& cell);
 
 CellContext load_cell(const std::string& library, const std::string& kind, const std::string& cell,
                       const std::string& corner);

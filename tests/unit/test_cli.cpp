@@ -9,6 +9,7 @@
 
 #include "cli/cli.hpp"
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/text.hpp"
 #include "common/tsv.hpp"
 #include "corners/corners.hpp"
@@ -174,4 +175,36 @@ TEST_CASE("a table column that is not there is an error", "[tsv]")
     CHECK(table.at(0, "b") == "2");
     CHECK_THROWS_WITH(table.at(0, "c"), "table has no column 'c'");
     CHECK_THROWS_WITH(parse_tsv("a\tb\n1\t2\n", "case").at(0, "ab"), "table has no column 'ab'");
+}
+
+TEST_CASE("the device deck gives each sa:sb pair its own instance, and a garbled pair fails", "[cli][check]")
+{
+    const auto dir = std::filesystem::temp_directory_path() / "omber_device_deck";
+    std::filesystem::create_directories(dir);
+    const std::string deck = (dir / "deck.sp").string();
+    const std::vector<std::string> base = {"check", "device", "deck", "--lib", case_path("sta/test_cell.lib"),
+                                           "--model", "sky130_fd_pr__pfet_01v8_hvt", "--w", "1", "--l", "0.15",
+                                           "--polarity", "p", "--out", deck};
+    auto with = [&](const std::string& lengths) {
+        auto words = base;
+        words.push_back("--lengths");
+        words.push_back(lengths);
+        return run_omber(words);
+    };
+
+    REQUIRE(with("2.4:0.36,1.98:0.78").status == cli::exit_done);
+    const std::string text = read_file(deck);
+    CHECK(text.find("XDEVICE0 drain source source bulk sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 sa=2.4 sb=0.36") !=
+          std::string::npos);
+    CHECK(text.find("XDEVICE1 drain source source bulk sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 sa=1.98 sb=0.78") !=
+          std::string::npos);
+
+    for (const std::string garbled : {"2.4", "2.4:x", "0:0.36", "-1:0.36", ""}) {
+        INFO(garbled);
+        CHECK(with(garbled).status != cli::exit_done);
+    }
+
+    REQUIRE(run_omber(base).status == cli::exit_done);
+    CHECK(read_file(deck).find("XDEVICE drain source source bulk sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n") !=
+          std::string::npos);
 }

@@ -5,6 +5,7 @@
 #include "common/files.hpp"
 #include "corners/kits.hpp"
 #include "helpers.hpp"
+#include "netlist/lod.hpp"
 #include "netlist/netlist.hpp"
 #include "twins/twins.hpp"
 
@@ -127,4 +128,63 @@ TEST_CASE("an extraction with another port, device count, size or connection fai
 TEST_CASE("an extraction with a garbled capacitor fails", "[netlist][extract]")
 {
     CHECK_THROWS_AS(case_subckt("extraction_garbled_capacitor.spice"), Error);
+}
+
+namespace {
+
+std::string lod_case(const std::string& name)
+{
+    return case_path("leakage_reasons/" + name);
+}
+
+}  // namespace
+
+TEST_CASE("sa and sb measured on the layout: a ragged strip, a strip through another gate, a lone gate",
+          "[netlist][lod]")
+{
+    auto subckt = netlist::parse_spice(read_file(lod_case("lod_cell.spice")), "lod_cell.spice", {"lod_cell"}).at("lod_cell");
+    const auto rects = netlist::read_layout_rects(read_file(lod_case("lod_cell.mag")), "lod_cell.mag");
+    const auto devices = netlist::read_ext_devices(read_file(lod_case("lod_cell.ext")), "lod_cell.ext");
+    netlist::add_diffusion_lengths(subckt, rects, devices, "lod_cell");
+
+    // X2 by hand: 50 and 70 units of 5 nm on either side of its gate
+    CHECK(subckt.devices[2].param("sa") == Approx(0.25));
+    CHECK(subckt.devices[2].param("sb") == Approx(0.35));
+
+    // X1: on one side the strip runs through X0's gate to an edge 110 units away over half the width and 160
+    // over the other half, so 100 / (50 / 125 + 50 / 175) - 15 units
+    CHECK(subckt.devices[1].param("sa") == Approx((100 / (50.0 / 125 + 50.0 / 175) - 15) * 0.005).margin(1e-4));
+    CHECK(subckt.devices[1].param("sb") == Approx(0.15));
+    CHECK(subckt.devices[0].param("sa") == Approx(0.3403).margin(1e-4));
+    CHECK(subckt.devices[0].param("sb") == Approx(0.45));
+}
+
+TEST_CASE("length of diffusion fails on a ragged gate, an unmatched or stray device and a garbled file",
+          "[netlist][lod]")
+{
+    const auto netlist_text = read_file(lod_case("lod_cell.spice"));
+    const auto rects = netlist::read_layout_rects(read_file(lod_case("lod_cell.mag")), "lod_cell.mag");
+    const auto devices = netlist::read_ext_devices(read_file(lod_case("lod_cell.ext")), "lod_cell.ext");
+    auto fresh = [&] { return netlist::parse_spice(netlist_text, "lod_cell.spice", {"lod_cell"}).at("lod_cell"); };
+
+    auto subckt = fresh();
+    const auto ragged = netlist::read_layout_rects(read_file(lod_case("lod_ragged_gate.mag")), "ragged");
+    CHECK_THROWS_AS(netlist::add_diffusion_lengths(subckt, ragged, devices, "ragged"), Error);
+
+    subckt = fresh();
+    const auto unmatched = netlist::read_ext_devices(read_file(lod_case("lod_unmatched.ext")), "unmatched");
+    CHECK_THROWS_AS(netlist::add_diffusion_lengths(subckt, rects, unmatched, "unmatched"), Error);
+
+    subckt = fresh();
+    const auto off_gate = netlist::read_ext_devices(read_file(lod_case("lod_no_gate.ext")), "no_gate");
+    CHECK_THROWS_AS(netlist::add_diffusion_lengths(subckt, rects, off_gate, "no_gate"), Error);
+
+    // One netlist device fewer than the extraction holds
+    subckt = fresh();
+    subckt.devices.pop_back();
+    CHECK_THROWS_AS(netlist::add_diffusion_lengths(subckt, rects, devices, "stray"), Error);
+
+    CHECK_THROWS_AS(netlist::read_layout_rects(read_file(case_path("netlist/lod_garbled.mag")), "garbled"), Error);
+    CHECK_THROWS_AS(netlist::read_ext_devices(read_file(case_path("netlist/lod_garbled.ext")), "garbled"), Error);
+    CHECK_THROWS_AS(netlist::read_ext_devices("tech sky130A\n", "empty"), Error);
 }

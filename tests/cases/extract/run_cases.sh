@@ -44,10 +44,15 @@ check "extraction writes nothing into the kit's mag folder" $?
 
 # Import it against the kit's netlist
 "$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/good" --out-dir "$scratch/out" \
+  --timing-out-dir "$scratch/out_timing"
   > "$scratch/import.out" 2>&1
 check "import of the extraction exits 0" $?
 grep -q "^X.* ad=" "$scratch/out/$cell.spice"
 check "the imported netlist keeps junction areas" $?
+test "$(grep -c '^X.* sa=[0-9.]* sb=[0-9.]*$' "$scratch/out/$cell.spice")" -eq 12
+check "every device of the imported netlist has sa and sb" $?
+grep -q "^X.* ad=" "$scratch/out_timing/$cell.spice" && ! grep -q " sa=" "$scratch/out_timing/$cell.spice"
+check "the timing netlist keeps junction areas and has no sa or sb" $?
 
 # A missing layout fails and writes nothing
 extract "$scratch/missing" sky130_fd_sc_hd__nosuch_1
@@ -74,18 +79,18 @@ sed 's/ Y$/ Y_OUT/; s/^\(X[0-9]* \)Y /\1Y_OUT /' "$scratch/good/$cell.spice" > "
 awk '$1 == "X4" { $3 = "A1"; $4 = "VPWR" } { print }' "$scratch/good/$cell.spice" > "$scratch/rewired/$cell.spice"
 for variant in dropped renamed rewired; do
   "$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/$variant" \
-    --out-dir "$scratch/out_$variant" > "$scratch/$variant.out" 2>&1
+    --out-dir "$scratch/out_$variant" --timing-out-dir "$scratch/timing_$variant" > "$scratch/$variant.out" 2>&1
   test $? -eq 1 && test ! -e "$scratch/out_$variant/$cell.spice"
   check "import of an extraction with a device $variant fails and writes nothing" $?
 done
 
 # No extraction, or a made-up kit, fails
 "$omber" netlist --library hd --kind extracted --cells a21oi_2 --extraction "$scratch/none" --out-dir "$scratch/x" \
-  > /dev/null 2>&1
+  --timing-out-dir "$scratch/x" > /dev/null 2>&1
 test $? -eq 1
 check "import without an extraction fails" $?
 "$omber" netlist --library nokit --kind extracted --cells a21oi_2 --extraction "$scratch/good" --out-dir "$scratch/x" \
-  > /dev/null 2>&1
+  --timing-out-dir "$scratch/x" > /dev/null 2>&1
 test $? -ne 0
 check "import for the made-up library nokit fails" $?
 

@@ -146,6 +146,13 @@ an ngspice subcircuit with `ext2spice` (`subcircuit top on`, `cthresh 0`, `scale
 `omber netlist --kind extracted` takes the extraction only when its ports are those of the kit's
 netlist and its devices match the kit's netlist by model, width, length and count. It keeps the
 junction areas and perimeters (ad, as, pd, ps) and the capacitors, and writes the kit's port order.
+It then gives every device its length of diffusion, sa and sb, which the extraction does not carry
+and to which the models' stress terms respond. Each is measured on the kit's `.mag` layout from the
+gate's edge to the end of its active strip, through any gate on the way, and where the strip is
+ragged BSIM4's average of 1 / (s + L/2) is taken over the width. Each device is found by the point
+inside its gate that Magic's `.ext` file gives. With sa and sb, 83 of the 96 cell corners of the
+extracted kit comparison met the 10% bound in the `make reasons` run at commit 16f0838, against 51 without
+(`reports/hd/kit_leakage.md`, section Measured reasons).
 The plain netlists carry no junction areas, so ngspice's BSIM4 gives each junction a fixed
 saturation current of 1e-14 A that does not follow temperature. They are still characterised, for
 the plain kit comparison.
@@ -216,25 +223,26 @@ libraries have.
 |---|---|---|
 | kit leakage | every state of all six twins at every shipped corner, on plain and extracted netlists, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`, and for hdll's plain netlists `reports/hdll/kit_leakage.md`) | median absolute error 25% (plain netlists) or 10% (extracted), per cell and corner and over every state of a corner, on the leakage corner |
 | leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the leakage corner at the library's own temperature, on the library's own kind of netlist: the kit's netlist file as it is for a plain library, and for an extracted one a Magic extraction that the check makes itself under `build/checks/` and includes as Magic wrote it, without the import | 5% or 1 pA at the supply |
-| single device | state !A1&!A2&B1 of a21oi_2 against twice one off pfet_01v8_hvt run alone on the leakage corner | ratio 0.8 to 1.25 |
+| single device | state !A1&!A2&B1 of a21oi_2 against its two off B1 pull-ups (pfet_01v8_hvt) run alone on the leakage corner, on an extracted library each with the sa and sb that the playback's own measurement found | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
-| twin ratio against single devices | the same printed ratio against one off pfet_01v8_hvt of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), each run alone on the leakage corner at the check copy's corner, two of each | ratio 0.8 to 1.25 |
+| twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
 key with its measured median, and `make check-kit` fails when one is missing or when a listed one
 passes, and when a written library carries leakage that its nearest shipped corner does not pass.
 `signoff` simulates leakage on the combined library only, so its three leakage items of `arcs`
-cannot agree with leakage from the leakage corners (a factor of about 20 to 35 at 150 C). A written
-cell whose groups signoff compares stands in `signoff/pending` under a `tool:` row with both
-figures, and playback and the kit comparison stand in. At tt_150C_1v80 no cell carries leakage
-groups today, because a21oi_2 misses the extracted bound at tt_100C_1v80, so signoff compares none.
+cannot agree with leakage from the leakage corners (a factor of about 1.4 to 24 at 150 C on
+a21oi_2). They stand in `signoff/pending` as `tool:` rows with both figures, and playback and the
+kit comparison stand in.
 
 `signoff/hd.toml` sets `parasitics = "c"`, so `signoff` simulates its own Magic extraction of each
-layout. Its extraction keeps the coupling capacitors between nets, which the project's C-only
-extraction leaves out. In the `signoff run` of commit 0a75482, the tables of a21oi_2 lay a median of
+layout. Timing is therefore characterised on the extraction without sa and sb, as signoff
+simulates it. In a `signoff run` of a working build whose timing netlist carried them (not
+committed), the tables of a21oi_2 lay up to 6.9% below signoff's delays, outside its 5% bound. Signoff's extraction keeps the coupling capacitors between nets, which the project's
+C-only extraction leaves out. In the `signoff run` of commit 0a75482, the tables of a21oi_2 lay a median of
 2.6% below signoff's simulation of its extraction (40 delay and slew items), the worst by 4.7%
 (A1 to Y rise, 100.9 ps against 106.0 ps), and every item passed.
 

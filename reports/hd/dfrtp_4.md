@@ -10,30 +10,30 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 
 | state | temperature (C) | VPWR (nW) | VPB (fW) | held node (nW) | sum (nW) | gmin | combined library (nW) | leakage corner over combined |
 |---|---|---|---|---|---|---|---|---|
-| RESET_B&CLK&D&!Q | 125 | 13.9 | 72764.100 | -0 | 13.97 | -0.00% | 0.6073 | 23 |
-| RESET_B&!CLK&!D&!Q | 125 | 11.79 | 65707.020 | -0 | 11.86 | -0.00% | 0.5598 | 21.2 |
-| !RESET_B&CLK&!D&!Q | 125 | 10.96 | 63674.460 | -0 | 11.02 | -0.00% | 0.5472 | 20.1 |
-| RESET_B&CLK&!D&Q | 125 | 8.536 | 64693.080 | 0.08391 | 8.684 | -0.00% | 0.5594 | 15.5 |
-| RESET_B&!CLK&D&Q | 125 | 6.761 | 61255.980 | 0.05382 | 6.876 | -0.00% | 0.4941 | 13.9 |
-| !RESET_B&CLK&D&!Q | 125 | 13.85 | 72759.780 | -0 | 13.92 | -0.00% | 0.5881 | 23.7 |
-| RESET_B&!CLK&D&!Q | 125 | 13.84 | 85400.280 | -0 | 13.93 | -0.00% | 0.5771 | 24.1 |
-| RESET_B&CLK&!D&!Q | 125 | 11.02 | 63674.820 | -0 | 11.08 | -0.00% | 0.5664 | 19.6 |
-| !RESET_B&!CLK&!D&!Q | 125 | 11.76 | 65706.300 | -0 | 11.82 | -0.00% | 0.5489 | 21.5 |
-| RESET_B&CLK&D&Q | 125 | 8.41 | 73751.400 | 0.0839 | 8.568 | -0.00% | 0.5253 | 16.3 |
-| RESET_B&!CLK&!D&Q | 125 | 6.299 | 41588.280 | 1.474 | 7.815 | -0.00% | 0.5518 | 14.2 |
-| !RESET_B&!CLK&D&!Q | 125 | 14.64 | 68141.880 | -0 | 14.71 | -0.00% | 0.5706 | 25.8 |
-| RESET_B&CLK&D&!Q | 150 | 49.45 | 422229.600 | -0 | 49.87 | -0.00% | 2.7 | 18.5 |
-| RESET_B&!CLK&!D&!Q | 150 | 41.62 | 381337.200 | -0 | 42 | -0.00% | 2.514 | 16.7 |
-| !RESET_B&CLK&!D&!Q | 150 | 38.75 | 369050.400 | -0 | 39.12 | -0.00% | 2.522 | 15.5 |
-| RESET_B&CLK&!D&Q | 150 | 30.68 | 378048.600 | 0.2732 | 31.33 | -0.00% | 2.069 | 15.1 |
-| RESET_B&!CLK&D&Q | 150 | 24.28 | 354085.200 | 0.1889 | 24.82 | -0.00% | 1.793 | 13.8 |
-| !RESET_B&CLK&D&!Q | 150 | 49.35 | 422161.200 | -0 | 49.77 | -0.00% | 2.659 | 18.7 |
-| RESET_B&!CLK&D&!Q | 150 | 48.57 | 495016.200 | -0 | 49.06 | -0.00% | 2.487 | 19.7 |
-| RESET_B&CLK&!D&!Q | 150 | 38.85 | 369055.800 | -0 | 39.22 | -0.00% | 2.563 | 15.3 |
-| !RESET_B&!CLK&!D&!Q | 150 | 41.57 | 381335.400 | -0 | 41.95 | -0.00% | 2.491 | 16.8 |
-| RESET_B&CLK&D&Q | 150 | 30.35 | 430956.000 | 0.2731 | 31.05 | -0.00% | 1.958 | 15.9 |
-| RESET_B&!CLK&!D&Q | 150 | 23.11 | 240510.600 | 5.345 | 28.69 | -0.00% | 2.068 | 13.9 |
-| !RESET_B&!CLK&D&!Q | 150 | 51.33 | 398037.600 | -0 | 51.73 | -0.00% | 2.478 | 20.9 |
+| RESET_B&CLK&D&!Q | 125 | 21.52 | 72820.440 | -0 | 21.59 | -0.00% | 1.005 | 21.5 |
+| RESET_B&!CLK&!D&!Q | 125 | 18.62 | 65761.740 | -0 | 18.68 | -0.00% | 0.9407 | 19.9 |
+| !RESET_B&CLK&!D&!Q | 125 | 17.88 | 63725.760 | -0 | 17.94 | -0.00% | 0.9313 | 19.3 |
+| RESET_B&CLK&!D&Q | 125 | 11.04 | 64708.920 | 0.07718 | 11.19 | -0.00% | 0.6193 | 18.1 |
+| RESET_B&!CLK&D&Q | 125 | 9.503 | 58791.600 | 0.05639 | 9.618 | -0.00% | 0.5548 | 17.3 |
+| !RESET_B&CLK&D&!Q | 125 | 21.47 | 72817.380 | -0 | 21.54 | -0.00% | 0.9871 | 21.8 |
+| RESET_B&!CLK&D&!Q | 125 | 18.92 | 82954.260 | -0 | 19 | -0.00% | 0.8231 | 23.1 |
+| RESET_B&CLK&!D&!Q | 125 | 17.93 | 63725.760 | -0 | 17.99 | -0.00% | 0.9491 | 19 |
+| !RESET_B&!CLK&!D&!Q | 125 | 18.59 | 65761.740 | -0 | 18.66 | -0.00% | 0.9325 | 20 |
+| RESET_B&CLK&D&Q | 125 | 11.64 | 73772.640 | 0.07718 | 11.79 | -0.00% | 0.5952 | 19.8 |
+| RESET_B&!CLK&!D&Q | 125 | 10.76 | 41621.400 | 1.445 | 12.24 | -0.00% | 0.7547 | 16.2 |
+| !RESET_B&!CLK&D&!Q | 125 | 19.54 | 68182.020 | -0 | 19.61 | -0.00% | 0.8185 | 24 |
+| RESET_B&CLK&D&!Q | 150 | 72.48 | 422371.800 | -0 | 72.9 | -0.00% | 4.328 | 16.8 |
+| RESET_B&!CLK&!D&!Q | 150 | 62.22 | 381495.600 | -0 | 62.6 | -0.00% | 4.086 | 15.3 |
+| !RESET_B&CLK&!D&!Q | 150 | 59.62 | 369178.200 | -0 | 59.99 | -0.00% | 4.1 | 14.6 |
+| RESET_B&CLK&!D&Q | 150 | 38.01 | 378091.800 | 0.2597 | 38.65 | -0.00% | 2.377 | 16.3 |
+| RESET_B&!CLK&D&Q | 150 | 32.3 | 341262.000 | 0.1942 | 32.84 | -0.00% | 2.103 | 15.6 |
+| !RESET_B&CLK&D&!Q | 150 | 72.38 | 422303.400 | -0 | 72.8 | -0.00% | 4.29 | 17 |
+| RESET_B&!CLK&D&!Q | 150 | 63.02 | 482245.200 | -0 | 63.5 | -0.00% | 3.519 | 18 |
+| RESET_B&CLK&!D&!Q | 150 | 59.71 | 369183.600 | -0 | 60.08 | -0.00% | 4.138 | 14.5 |
+| !RESET_B&!CLK&!D&!Q | 150 | 62.18 | 381495.600 | -0 | 62.56 | -0.00% | 4.069 | 15.4 |
+| RESET_B&CLK&D&Q | 150 | 39.9 | 431015.400 | 0.2597 | 40.59 | -0.00% | 2.305 | 17.6 |
+| RESET_B&!CLK&!D&Q | 150 | 37.15 | 240615.000 | 5.24 | 42.63 | -0.00% | 2.936 | 14.5 |
+| !RESET_B&!CLK&D&!Q | 150 | 65.23 | 398138.400 | -0 | 65.63 | -0.00% | 3.514 | 18.7 |
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 

@@ -10,14 +10,14 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 
 | state | temperature (C) | VPWR (nW) | VPB (fW) | sum (nW) | gmin | combined library (nW) | leakage corner over combined |
 |---|---|---|---|---|---|---|---|
-| !A&TE | 125 | 2.577 | 22189.140 | 2.6 | -0.00% | 0.4854 | 5.36 |
-| !A&!TE | 125 | 0.2417 | 49433.580 | 0.2911 | -0.01% | 0.2102 | 1.38 |
-| A&TE | 125 | 16.99 | 54132.300 | 17.05 | -0.00% | 0.6151 | 27.7 |
-| A&!TE | 125 | 0.4215 | 124374.240 | 0.5459 | -0.00% | 0.2332 | 2.34 |
-| !A&TE | 150 | 8.266 | 129699.900 | 8.396 | -0.00% | 1.579 | 5.32 |
-| !A&!TE | 150 | 0.8006 | 275025.600 | 1.076 | -0.00% | 0.8435 | 1.28 |
-| A&TE | 150 | 57.83 | 316126.800 | 58.15 | -0.00% | 2.868 | 20.3 |
-| A&!TE | 150 | 1.461 | 711079.200 | 2.172 | -0.00% | 1.071 | 2.03 |
+| !A&TE | 125 | 7.548 | 22229.460 | 7.57 | -0.00% | 0.771 | 9.82 |
+| !A&!TE | 125 | 0.221 | 57946.680 | 0.2789 | -0.01% | 0.1936 | 1.44 |
+| A&TE | 125 | 19.49 | 54151.920 | 19.54 | -0.00% | 0.8618 | 22.7 |
+| A&!TE | 125 | 0.3505 | 125691.300 | 0.4762 | -0.00% | 0.2091 | 2.28 |
+| !A&TE | 150 | 21.68 | 129806.640 | 21.81 | -0.00% | 2.767 | 7.88 |
+| !A&!TE | 150 | 0.734 | 312017.400 | 1.046 | -0.00% | 0.7951 | 1.32 |
+| A&TE | 150 | 63.64 | 316144.800 | 63.96 | -0.00% | 3.81 | 16.8 |
+| A&!TE | 150 | 1.236 | 721996.200 | 1.958 | -0.00% | 0.9791 | 2 |
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 

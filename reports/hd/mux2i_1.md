@@ -10,22 +10,22 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 
 | state | temperature (C) | VPWR (nW) | VPB (fW) | sum (nW) | gmin | combined library (nW) | leakage corner over combined |
 |---|---|---|---|---|---|---|---|
-| !A0&!A1&S | 125 | 2.007 | 23074.560 | 2.03 | -0.00% | 0.1608 | 12.6 |
-| !A0&!A1&!S | 125 | 0.216 | 0.562 | 0.216 | -0.00% | 0.1361 | 1.59 |
-| !A0&A1&S | 125 | 5.168 | 77014.080 | 5.245 | -0.00% | 0.2481 | 21.1 |
-| !A0&A1&!S | 125 | 0.2842 | 0.600 | 0.2842 | -0.00% | 0.1834 | 1.55 |
-| A0&!A1&S | 125 | 2.075 | 23074.560 | 2.098 | -0.00% | 0.2075 | 10.1 |
-| A0&!A1&!S | 125 | 3.378 | 20632.860 | 3.399 | -0.00% | 0.1905 | 17.8 |
-| A0&A1&S | 125 | 4.084 | 68173.380 | 4.152 | -0.00% | 0.1865 | 22.3 |
-| A0&A1&!S | 125 | 2.296 | 18480.600 | 2.314 | -0.00% | 0.1502 | 15.4 |
-| !A0&!A1&S | 150 | 6.787 | 134858.520 | 6.922 | -0.00% | 0.6646 | 10.4 |
-| !A0&!A1&!S | 150 | 0.648 | 9.193 | 0.648 | -0.00% | 0.4501 | 1.44 |
-| !A0&A1&S | 150 | 17.73 | 450117.000 | 18.18 | -0.00% | 1.236 | 14.7 |
-| !A0&A1&!S | 150 | 0.8848 | 12.627 | 0.8848 | -0.00% | 0.6494 | 1.36 |
-| A0&!A1&S | 150 | 7.021 | 134858.160 | 7.155 | -0.00% | 0.8601 | 8.32 |
-| A0&!A1&!S | 150 | 11.6 | 120576.420 | 11.72 | -0.00% | 0.8293 | 14.1 |
-| A0&A1&S | 150 | 14.11 | 392576.400 | 14.5 | -0.00% | 0.8983 | 16.1 |
-| A0&A1&!S | 150 | 7.989 | 106948.440 | 8.096 | -0.00% | 0.6247 | 13 |
+| !A0&!A1&S | 125 | 6.485 | 23110.920 | 6.508 | -0.00% | 0.4209 | 15.5 |
+| !A0&!A1&!S | 125 | 0.1512 | 0.375 | 0.1512 | -0.01% | 0.09197 | 1.64 |
+| !A0&A1&S | 125 | 10.75 | 77052.960 | 10.82 | -0.00% | 0.5871 | 18.4 |
+| !A0&A1&!S | 125 | 0.2045 | 0.687 | 0.2045 | -0.01% | 0.1305 | 1.57 |
+| A0&!A1&S | 125 | 6.538 | 23110.920 | 6.561 | -0.00% | 0.4589 | 14.3 |
+| A0&!A1&!S | 125 | 4.477 | 20644.740 | 4.498 | -0.00% | 0.2266 | 19.8 |
+| A0&A1&S | 125 | 8.894 | 68205.600 | 8.962 | -0.00% | 0.4857 | 18.5 |
+| A0&A1&!S | 125 | 3.441 | 18609.840 | 3.46 | -0.00% | 0.1873 | 18.5 |
+| !A0&!A1&S | 150 | 18.93 | 134954.100 | 19.07 | -0.00% | 1.733 | 11 |
+| !A0&!A1&!S | 150 | 0.4886 | 6.957 | 0.4886 | -0.00% | 0.3346 | 1.46 |
+| !A0&A1&S | 150 | 33.09 | 450221.400 | 33.54 | -0.00% | 2.61 | 12.8 |
+| !A0&A1&!S | 150 | 0.6972 | 9.792 | 0.6972 | -0.00% | 0.519 | 1.34 |
+| A0&!A1&S | 150 | 19.14 | 134954.100 | 19.28 | -0.00% | 1.914 | 10.1 |
+| A0&!A1&!S | 150 | 14.74 | 120637.260 | 14.86 | -0.00% | 1.024 | 14.5 |
+| A0&A1&S | 150 | 27.35 | 393480.000 | 27.75 | -0.00% | 2.112 | 13.1 |
+| A0&A1&!S | 150 | 11.27 | 107686.440 | 11.38 | -0.00% | 0.8233 | 13.8 |
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 
