@@ -366,7 +366,8 @@ of the other findings point at the pending rows that hold them.
        the plain netlists are still compared with the kit under the plain bound.
      - ``make check-kit`` (``reports/hd/kit_leakage.md``, both kinds side by side at all 16 shipped
        hd corners): the pooled median at ss_n40C_1v28 falls from 111.1% on plain netlists to 9.7%
-       on extracted ones, and nand4_4 at tt_100C_1v80 from 59.5% to 6.1%. Import tests "an
+       on extracted ones without sa and sb and 4.5% with them (X7), and nand4_4 at tt_100C_1v80
+       from 59.5% to 6.1% and 5.5%. Import tests "an
        extraction with another port, device count or size fails" and the extraction cases of
        ``make unit``.
    * - M3
