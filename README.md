@@ -40,8 +40,8 @@ Note that `make` and `make test` rewrite the committed reports (`reports/corners
 `reports/hdll/leakage.md` and `reports/twins_leakage.md`). On an unchanged checkout they come out
 equal to the committed files, so `git status` shows any change that a rerun made.
 
-On a clean clone of commit d11fbc4, held to two cores of this machine by `taskset` with an empty
-HOME, `bash .ci/run`, which runs `make test`, took 1314 s (`reports/ci_budget.md` breaks it down).
+On a clean clone of commit 385c97a, held to two cores of this machine by `taskset` with an empty
+HOME, `bash .ci/run`, which runs `make test`, took 1370 s (`reports/ci_budget.md` breaks it down).
 `make` alone took 352 s on a clean clone of commit 2d3054a, before the extracted netlists.
 
 ## Tools
