@@ -353,19 +353,23 @@ twins-report: $(if $(filter hd,$(LIBRARY)),$(HD_TWIN_RUNS) check-kit hdll) $(OMB
 
 # State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups in either library, drawn at L 0.15 um in
 # hd and 0.18 um in hdll, so the off pull-ups of each, run alone at the check copy's corner, give the ratio.
-# The hd pull-ups carry the sa and sb that the playback's own measurement found; hdll has no layout to measure
+# The report's hd side is extracted whatever KIND says, so its pull-ups always carry the sa and sb that the
+# playback's own measurement finds; the hdll side comes from its CDL, which carries none
 TWIN_DEVICE_ARGS := --model sky130_fd_pr__pfet_01v8_hvt --w 1 --polarity p
+TWIN_LODS := $(PLAYBACK_LAYOUTS)/$(HAND_CELL)/$(HAND_CELL).lod.spice
+twin_lengths = --lengths "$$(awk -F'\t' '$$2 ~ /pfet/ && $$3 == "$(1)" { printf "%s%s:%s", separator, $$6 + 0, \
+    $$7 + 0; separator = "," }' $(dir $(TWIN_LODS))lod.tsv)"
 
-$(CHECKS)/twin_device_%/done: $(CHECK_LIB) templates/device.sp $(HAND_LODS)
+$(CHECKS)/twin_device_%/done: $(CHECK_LIB) templates/device.sp $(TWIN_LODS)
 	$(OMBER) check device deck --lib $(CHECK_LIB) $(TWIN_DEVICE_ARGS) --l $(if $(filter hd,$*),0.15,0.18) \
-	    $(if $(filter hd,$*),$(call hand_lengths,B1)) --out $(@D)/deck.sp
+	    $(if $(filter hd,$*),$(call twin_lengths,B1)) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
 check-twins: twins-report $(CHECKS)/twin_device_hd/done $(CHECKS)/twin_device_hdll/done
 	$(OMBER) check twins --report $(TWIN_REPORT) --cell a21oi_2 --state '!A1&!A2&B1' --corner $(CORNER) \
 	    --device-hd $(CHECKS)/twin_device_hd --device-hdll $(CHECKS)/twin_device_hdll \
-	    --count-hd $(if $(HAND_LODS),1,2) --count-hdll 2
+	    --count-hd 1 --count-hdll 2
 
 # Measured reasons for the kit leakage gaps of the hd twins, outside CI
 REASON_NETLISTS := $(foreach cell,$(TWINS),build/netlist/hd/plain/sky130_fd_sc_hd__$(cell).spice)

@@ -600,13 +600,13 @@ Findings while building the extracted netlists
        says.
      - ``make check-kit --lib``; ``reports/hd/kit_leakage.md``.
    * - X3
-     - einvp_8 on extracted netlists at ff_n40C_1v95, TE low with Z open: the currents of state
-       A&!TE balance within 2.4 fA, past the 2 fA floor of the operating-point test, and !A&!TE
-       moves by 46% when gmin falls to 1e-16 S.
+     - einvp_8 on extracted netlists at ss_n40C_1v60 (with sa and sb; at ff_n40C_1v95 before them),
+       TE low with Z open: the currents of state A&!TE balance within 2.2 fA, past the 2 fA floor of
+       the operating-point test, and !A&!TE moves by 48% when gmin falls to 1e-16 S.
      - minor
      - None yet. The state is reported as unsolved, so the cell and the corner stand in
-       ``signoff/pending`` although their median is 1.3%.
-     - ``own:kit_leakage:hd/extracted/ff_n40C_1v95``.
+       ``signoff/pending`` with this reason although their median is 0.5% and 2.6%.
+     - ``own:kit_leakage:hd/extracted/ss_n40C_1v60``.
    * - X4
      - The kit's nand4_4 table at tt_025C_1v80 gives !A&!B&!C&D and !A&!B&!C&!D as 0.0168 nW,
        about a hundred times its other pull-down-off states, so the extracted netlist reads -99.6% on
@@ -642,12 +642,12 @@ Findings while building the extracted netlists
        and writes them into the netlist; playback measures them again with the probe driver's own
        awk script on its own extraction. Cell corners within 10% went from 51 to 83 of 96 in the probe
        run, and 83 of 96 pass in the product's kit comparison (13 cell misses, 10 of them nand4_4 at
-       cold corners, where the kit's own table is far off ours, and 3 einvp_8 at cold ss corners). The same values reach the timing decks on the combined
-       library, whose cards respond too (measured in the sign-off below).
+       cold corners, where the kit's own table is far off ours, and 3 einvp_8 at cold ss corners).
+       Timing keeps the extraction without them (X8).
      - Unit tests "sa and sb measured on the layout: a ragged strip, a strip through another gate, a
        lone gate" and "length of diffusion fails on a ragged gate, an unmatched or stray device and a
        garbled file"; ``make reasons`` (``reports/hd/leakage_reasons.md``); ``make check-kit``;
-       ``make check-playback``; the C++ and awk measurements agreed on all 190 devices of the six
+       ``make check-playback``; the C++ and awk measurements agreed on all 132 devices of the six
        twins in a run of both on the same extractions.
    * - X8
      - With sa and sb in the netlist of the timing decks too, four delays of a21oi_2 lay 5.1 to 6.9%
@@ -745,3 +745,69 @@ reviewer did not read the specification.
      - minor
      - The paragraph now names the goals that build them.
      - README.
+
+Fresh review of the lengths of diffusion
+----------------------------------------
+
+A second reviewer who had no part in the work read the change that measures sa and sb on the layout
+(X7, X8) and confirmed each finding below with a probe. The reviewer re-measured every device of the
+hd library (8305 gates in 432 cells) with an independent raster fill and found it equal to omber's
+measurement, and did not run ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - A square gate whose channel runs along y (nfet W = L = 0.42 um) was measured as running along
+       x, giving sa = sb = 0, which BSIM4 reads as not given, in both the C++ and the awk script. No
+       hd cell has such a gate.
+     - minor
+     - omber takes a square gate's direction from the side where its diffusion touches it, and both
+       implementations fail on a device with no diffusion on one side.
+     - Unit test "a square gate takes its channel direction from where the diffusion touches it";
+       the case "square gate whose channel runs along y" of ``tests/cases/leakage_reasons``.
+   * - G2
+     - X7 gave 190 devices for the six twins, which have 132.
+     - minor
+     - Corrected.
+     - This table.
+   * - G3
+     - X7 said that sa and sb reach the timing decks, against X8.
+     - minor
+     - Corrected.
+     - This table.
+   * - G4
+     - X3 named ff_n40C_1v95, where einvp_8 now solves; the unsolved state moved to ss_n40C_1v60,
+       whose pending rows gave no reason.
+     - minor
+     - X3 and the pending rows name ss_n40C_1v60 and the measured reason.
+     - ``own:kit_leakage:hd/extracted/ss_n40C_1v60``.
+   * - G5
+     - ``make KIND=plain check-twins`` ran the hd pull-ups without sa and sb against a ratio printed
+       from runs with them (a built-in 1.13 offset).
+     - minor
+     - The twin check takes the hd pull-ups' sa and sb from the playback's own measurement whatever
+       ``KIND`` says, because the report's hd side is always extracted.
+     - ``make check-twins``.
+   * - G6
+     - A Makefile comment said hdll has no layout; the kit ships hdll as GDS. A review probe that
+       extracted hdll a21oi_2 from that GDS, with sa and sb measured, left its median at
+       tt_025C_1v80 at 60.8%, against 40.2% on the CDL.
+     - minor
+     - The comment now says that hdll is characterised on its CDL, and the twin report states that
+       only the hd side carries sa and sb and junction areas. hdll stays on the CDL.
+     - ``reports/twins_leakage.md``.
+   * - G7
+     - The playback's awk measurement is a port of the same method as omber's C++, so a shared
+       mistake in the method would pass playback.
+     - minor
+     - None yet: the hand-drawn unit cases and the reviewer's raster re-measurement of the whole hd
+       library stand in. An independent measurement in CI is not built, and it is listed here as a
+       weakness.
+     - Unit tests ``[lod]``; this review.

@@ -110,6 +110,7 @@ FILENAME == ARGV[2] && $1 == "device" {
     device_length[devices] = length_units
     device_sa[devices] = width_units / inverse_a - length_units / 2
     device_sb[devices] = width_units / inverse_b - length_units / 2
+    if (device_sa[devices] <= 0 || device_sb[devices] <= 0) fail("line " FNR ": the gate at " $4 " " $5 " has no diffusion on one side")
     next
 }
 

@@ -151,14 +151,28 @@ DiffusionLength measure_diffusion(const std::vector<LayoutRect>& rects, const Ex
     });
     if (gate == rects.end())
         throw Error(where + ": no gate rectangle at " + std::to_string(device.x) + " " + std::to_string(device.y));
-    bool along_x;
-    if (gate->x2 - gate->x1 == device.length && gate->y2 - gate->y1 == device.width)
-        along_x = true;
-    else if (gate->y2 - gate->y1 == device.length && gate->x2 - gate->x1 == device.width)
-        along_x = false;
-    else
+    const bool fits_x = gate->x2 - gate->x1 == device.length && gate->y2 - gate->y1 == device.width;
+    const bool fits_y = gate->y2 - gate->y1 == device.length && gate->x2 - gate->x1 == device.width;
+    if (!fits_x && !fits_y)
         throw Error(where + ": the gate at " + std::to_string(device.x) + " " + std::to_string(device.y) +
                     " is not one rectangle of L by W");
+
+    // A square gate leaves the direction open, so take it from the side where the diffusion touches the gate
+    bool along_x = fits_x;
+    if (fits_x && fits_y) {
+        const auto touches = [&](bool x_sides) {
+            return std::any_of(rects.begin(), rects.end(), [&](const LayoutRect& r) {
+                if (r.gate || r.polarity != polarity) return false;
+                if (x_sides) return (r.x2 == gate->x1 || r.x1 == gate->x2) && r.y1 < gate->y2 && r.y2 > gate->y1;
+                return (r.y2 == gate->y1 || r.y1 == gate->y2) && r.x1 < gate->x2 && r.x2 > gate->x1;
+            });
+        };
+        const bool on_x = touches(true), on_y = touches(false);
+        if (on_x == on_y)
+            throw Error(where + ": the square gate at " + std::to_string(device.x) + " " + std::to_string(device.y) +
+                        " has diffusion on " + (on_x ? "every side" : "no side"));
+        along_x = on_x;
+    }
 
     // Cut the width into slices at every active edge, then average 1 / (s + L/2) over them
     const long low = along_x ? gate->x1 : gate->y1, high = along_x ? gate->x2 : gate->y2;
@@ -178,7 +192,11 @@ DiffusionLength measure_diffusion(const std::vector<LayoutRect>& rects, const Ex
         inverse_a += (cuts[i + 1] - cuts[i]) / (low - start + half_length);
         inverse_b += (cuts[i + 1] - cuts[i]) / (end - high + half_length);
     }
-    return {device.width / inverse_a - half_length, device.width / inverse_b - half_length};
+    const DiffusionLength lengths{device.width / inverse_a - half_length, device.width / inverse_b - half_length};
+    if (!(lengths.sa > 0) || !(lengths.sb > 0))
+        throw Error(where + ": the gate at " + std::to_string(device.x) + " " + std::to_string(device.y) +
+                    " has no diffusion on one side");
+    return lengths;
 }
 
 void add_diffusion_lengths(Subckt& subckt, const std::vector<LayoutRect>& rects,

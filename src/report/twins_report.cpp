@@ -191,7 +191,9 @@ std::string signed_percent(double fraction)
 
 std::string kind_text(const TwinRuns& runs)
 {
-    if (runs.kind == "extracted") return "extracted netlists (C-only Magic extraction of the kit's layouts)";
+    if (runs.kind == "extracted")
+        return "extracted netlists (C-only Magic extraction of the kit's layouts, with each device's sa and sb "
+               "measured on the layout)";
     if (library_info(runs.library).netlist_format == "cdl") return "plain netlists (the kit's CDL netlist as it is)";
     return "plain netlists (the kit's SPICE netlist as it is)";
 }
@@ -437,8 +439,9 @@ int twins_command(const Args& args)
            "above 1 means that the hd cell leaks more in that state. The when strings are hd's.\n\n";
     out += "The hd runs use " + kind_text(hd) + ", and the hdll runs use " + kind_text(hdll) + ".";
     if (hd.kind != hdll.kind)
-        out += " The ratio therefore holds the difference between the two kinds of netlist as well as the one "
-               "between the libraries' devices.";
+        out += " The ratio therefore holds the difference between the two kinds of netlist, the junction areas and "
+               "the lengths of diffusion that only the extraction carries among them, as well as the one between the "
+               "libraries' devices. hdll's layouts come as GDS only, and its CDL's own sa and sb are dropped on import.";
     out += " In the kit's netlists every pfet of the six twins is drawn at L = 0.18 um in hdll and at L = 0.15 um "
            "in hd, and every nfet at L = 0.15 um in both, so the hdll pull-ups are the longer ones.\n\n";
     std::vector<std::string> missing;

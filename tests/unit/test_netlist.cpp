@@ -188,3 +188,17 @@ TEST_CASE("length of diffusion fails on a ragged gate, an unmatched or stray dev
     CHECK_THROWS_AS(netlist::read_ext_devices(read_file(case_path("netlist/lod_garbled.ext")), "garbled"), Error);
     CHECK_THROWS_AS(netlist::read_ext_devices("tech sky130A\n", "empty"), Error);
 }
+
+TEST_CASE("a square gate takes its channel direction from where the diffusion touches it", "[netlist][lod]")
+{
+    auto subckt = netlist::parse_spice(read_file(case_path("netlist/lod_square.spice")), "lod_square.spice",
+                                       {"lod_square"})
+                      .at("lod_square");
+    const auto rects = netlist::read_layout_rects(read_file(case_path("netlist/lod_square.mag")), "lod_square.mag");
+    const auto devices = netlist::read_ext_devices(read_file(case_path("netlist/lod_square.ext")), "lod_square.ext");
+    netlist::add_diffusion_lengths(subckt, rects, devices, "lod_square");
+
+    // By hand: 100 units of 5 nm below the gate and 66 above
+    CHECK(subckt.devices[0].param("sa") == Approx(0.5));
+    CHECK(subckt.devices[0].param("sb") == Approx(0.33));
+}

@@ -140,6 +140,8 @@ expect_failure "netlist device without a match" awk -v table=$scratch/lod.tsv -f
   $cases/lod_unmatched.ext $cases/lod_cell.spice
 expect_failure "extracted device off every gate" awk -v table=$scratch/lod.tsv -f $probes/lod.awk $cases/lod_cell.mag \
   $cases/lod_no_gate.ext $cases/lod_cell.spice
+expect_failure "square gate whose channel runs along y" awk -v table=$scratch/lod.tsv -f $probes/lod.awk \
+  tests/cases/netlist/lod_square.mag tests/cases/netlist/lod_square.ext tests/cases/netlist/lod_square.spice
 
 # Single devices: off on either side of half the supply, summed power
 expect_output "device nets" "Y,A,VGND,VNB,VPWR,VPB,x1.n1" awk -v mode=nodes -f $probes/device_deck.awk $cases/device_cell.spice
