@@ -17,6 +17,7 @@
 #include "corners/corners.hpp"
 #include "corners/kits.hpp"
 #include "corners/report.hpp"
+#include "deck/decks.hpp"
 #include "flow/characterise.hpp"
 #include "flow/context.hpp"
 #include "flow/target_report.hpp"
@@ -137,6 +138,25 @@ int deck_leakage(const Args& args)
     return exit_done;
 }
 
+int deck_variability(const Args& args)
+{
+    const auto context = deck_context(args);
+    deck::Condition condition;
+    condition.supply = context.corner_name.voltage;
+    condition.temperatures = args.numbers("temps");
+    const long samples = parse_integer(args.get("samples"), "--samples");
+    const long seed_base = parse_integer(args.get_or("seed-base", "1000"), "--seed-base");
+    const std::string rerun = args.get_or("gmin-rerun", "nominal");
+    if (rerun != "nominal" && rerun != "every") throw UsageError("--gmin-rerun is nominal or every, not '" + rerun + "'");
+    const auto grid = deck::cd_grid(args.get("grid"));
+    const std::string dir = deck_folder(args);
+    const std::string text =
+        flow::variability_deck_text(context, dir, condition, grid, samples, seed_base, rerun == "every");
+    write_out(dir + "/" + deck::grid_file, deck::grid_table(grid));
+    write_out(args.get("out"), text);
+    return exit_done;
+}
+
 int deck_kit(const Args& args)
 {
     const std::string library = args.get("library");
@@ -203,7 +223,8 @@ int parse(const Args& args)
 
     // Drop old tables first, so a failed parse leaves nothing to read
     for (const auto& file : std::filesystem::directory_iterator(dir))
-        if (file.path().extension() == ".tsv") std::filesystem::remove(file.path());
+        if (file.path().extension() == ".tsv" && file.path().filename() != deck::grid_file)
+            std::filesystem::remove(file.path());
 
     const long status = parse_integer(args.get_or("exit-status", "0"), "--exit-status");
     if (!file_exists(log_path)) throw Error(log_path + " is missing");
@@ -211,6 +232,16 @@ int parse(const Args& args)
     std::map<std::string, int> accepted;
     const auto tables = run::parse_log(run::read_expectations(deck), read_file(log_path), log_path, &accepted);
     if (status != 0) throw Error(dir + ": ngspice exited with status " + std::to_string(status));
+
+    // A grid deck's results must cover its grid table exactly
+    const std::string grid_name = run::grid_file_of(deck);
+    if (!grid_name.empty()) {
+        const std::string grid_path = dir + "/" + grid_name;
+        if (!file_exists(grid_path)) throw Error(grid_path + " is missing");
+        const auto found = tables.find(deck::leak_tag);
+        if (found == tables.end()) throw Error(deck_path + " names a grid file but expects no " + deck::leak_tag + " lines");
+        run::check_grid(read_tsv(grid_path), grid_path, found->second, log_path);
+    }
 
     for (const auto& [tag, table] : tables) write_out(dir + "/" + tag + ".tsv", format_tsv(table));
     Tsv warnings;
@@ -379,6 +410,15 @@ std::vector<Command> build_commands()
          "Write the nominal leakage deck of one cell at a corner's section and supply, at the corner's temperature "
          "or the ones given.",
          deck_leakage},
+        {{"deck", "variability"},
+         {required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
+          required("corner", "tt_150C_1v80"), required("grid", "full|centre"), required("samples", "N"),
+          required("temps", "125,137.5,150"), optional("seed-base", "1000"), optional("gmin-rerun", "nominal|every"),
+          required("out", "DIR/deck.sp")},
+         "",
+         "Write the variability deck of one cell on the combined library's _mm section: the CD grid by altermod of "
+         "every device's card, and local Monte Carlo with the nominal device as sample 0, beside its grid table.",
+         deck_variability},
         {{"deck", "kit"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"), required("section", "tt"),
           required("models", "leakage_corner|combined"), required("out", "DIR/deck.sp")},

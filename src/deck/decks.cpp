@@ -147,6 +147,246 @@ std::string leakage_deck(const LeakageDeck& deck)
     return fill(load_template("leakage.sp"), template_values, "leakage.sp");
 }
 
+std::vector<GridPoint> cd_grid(const std::string& name)
+{
+    if (name == "centre") return {{0, 0}};
+    if (name != "full") throw Error("unknown grid '" + name + "' (known: full, centre)");
+
+    // An extra poly point at -4.125 nm, where log10 leakage bends at the short-length end
+    const std::vector<double> poly = {-5.5, -4.125, -2.75, 0, 2.75, 5.5};
+    const std::vector<double> active = {-22.5, -11.25, 0, 11.25, 22.5};
+    std::vector<GridPoint> grid;
+    for (double dpoly : poly)
+        for (double dactive : active) grid.push_back({dpoly, dactive});
+    return grid;
+}
+
+std::string grid_table(const std::vector<GridPoint>& grid)
+{
+    std::string text = "grid\tdpoly_nm\tdactive_nm\n";
+    for (size_t g = 0; g < grid.size(); ++g)
+        text += std::to_string(g) + "\t" + format_number(grid[g].dpoly_nm) + "\t" + format_number(grid[g].dactive_nm) + "\n";
+    return text;
+}
+
+namespace {
+
+std::string card_value(double metres)
+{
+    return format_general(metres, 10);
+}
+
+// Read lint and wint of every card into vectors, and the fields that print them
+std::string read_back(const std::vector<CdCard>& cards, std::string& printed)
+{
+    std::string lines;
+    printed.clear();
+    for (const auto& card : cards)
+        for (const std::string parameter : {"lint", "wint"}) {
+            const std::string vector = parameter + "_" + card.field;
+            lines += "let " + vector + " = @" + card.card + "[" + parameter + "]\n";
+            printed += " $&" + vector;
+        }
+    lines.pop_back();
+    return lines;
+}
+
+std::string comma_list(long first, long last)
+{
+    std::vector<std::string> values;
+    for (long value = first; value <= last; ++value) values.push_back(std::to_string(value));
+    return join(values, ",");
+}
+
+}  // namespace
+
+std::string variability_deck(const VariabilityDeck& deck)
+{
+    const LeakageDeck& leakage = deck.leakage;
+    const CellSetup& setup = leakage.setup;
+    check_setup(setup);
+    if (leakage.conditions.empty()) throw Error("variability deck: no supply");
+    if (leakage.states.empty()) throw Error("variability deck: no states");
+    if (deck.cards.empty()) throw Error("variability deck: no model cards to offset");
+    if (deck.grid.empty()) throw Error("variability deck: no grid points");
+    if (deck.samples < 0) throw Error("variability deck: sample count must not be negative");
+    if (deck.seed_base < 1) throw Error("variability deck: seed base must be positive");
+
+    std::string sources = leakage.input_sources;
+    if (sources.empty())
+        for (const auto& pin : setup.inputs) sources += source_name(pin) + " " + pin + " 0 0\n";
+
+    std::vector<std::string> values, value_fields;
+    for (const auto& output : setup.outputs) {
+        values.push_back("$&v(" + output + ")");
+        value_fields.push_back("v_" + output);
+    }
+    for (const auto& pin : setup.inputs) {
+        values.push_back("$&i(" + source_name(pin) + ")");
+        value_fields.push_back("i_" + pin);
+    }
+    for (const auto& [field, expression] : leakage.extra_values) {
+        values.push_back("$&" + expression);
+        value_fields.push_back(field);
+    }
+    std::vector<std::string> state_names;
+    for (const auto& state : leakage.states) {
+        if (state.name.empty() || state.name.find_first_of(" \t\",") != std::string::npos)
+            throw Error("variability deck: state name '" + state.name + "' must be one word without commas");
+        state_names.push_back(state.name);
+    }
+    std::vector<std::string> card_fields;
+    for (const auto& card : deck.cards) {
+        if (card.field.empty() || card.field.find_first_of(" \t,") != std::string::npos)
+            throw Error("variability deck: card field '" + card.field + "' must be one word without commas");
+        card_fields.push_back("lint_" + card.field);
+        card_fields.push_back("wint_" + card.field);
+    }
+
+    // Result and check lines that the parser expects
+    std::string fields = "keys=grid,sample,supply,temp,state values=i_vpwr,i_vpb,i_vgnd,i_vnb";
+    if (!value_fields.empty()) fields += "," + join(value_fields, ",");
+    std::string expect = std::string("*@ ") + leak_tag + " " + fields + "\n*@ " + gmin_tag + " " + fields;
+    expect += std::string("\n*@ ") + cd_tag + " keys=grid,sample,supply,temp,state,run values=" + join(card_fields, ",");
+    expect += std::string("\n*@ ") + section_tag + " keys=run values=" + join(card_fields, ",");
+    expect += std::string("\n*@ ") + section_tag + " run=load";
+    std::string section_want = std::string("\n*@ ") + section_tag + " want run=load";
+    for (const auto& card : deck.cards)
+        section_want += " lint_" + card.field + "=" + card_value(card.lint) + " wint_" + card.field + "=" +
+                        card_value(card.wint);
+    expect += section_want;
+    expect += std::string("\n*@grid ") + grid_file;
+
+    std::string printed;
+    const std::string read_lines = read_back(deck.cards, printed);
+    const std::string state_template = load_template("leakage_state.sp");
+    const std::string single_template = load_template("variability_state.sp");
+    const std::string condition_template = load_template("leakage_condition.sp");
+    const std::string sample_template = load_template("leakage_sample.sp");
+    const std::string loop_template = load_template("variability_samples.sp");
+    const std::string grid_template = load_template("variability_grid.sp");
+
+    std::vector<double> supplies;
+    for (const auto& condition : leakage.conditions) {
+        if (!(condition.supply > 0)) throw Error("variability deck: supply must be positive");
+        if (condition.temperatures.empty()) throw Error("variability deck: no temperatures");
+        if (std::find(supplies.begin(), supplies.end(), condition.supply) != supplies.end())
+            throw Error("variability deck: supply " + format_number(condition.supply) + " given twice");
+        supplies.push_back(condition.supply);
+    }
+
+    std::string grid_blocks;
+    for (size_t g = 0; g < deck.grid.size(); ++g) {
+        const GridPoint& point = deck.grid[g];
+        const std::string grid = std::to_string(g);
+
+        // Altermod lines of the grid point, one parameter a line
+        std::string altermods;
+        std::string want = std::string("*@ ") + cd_tag + " want grid=" + grid;
+        for (const auto& card : deck.cards) {
+            const std::string lint = card_value(card.lint - point.dpoly_nm * 1e-9);
+            const std::string wint = card_value(card.wint + point.dactive_nm * 1e-9);
+            altermods += "altermod " + card.card + " lint = " + lint + "\n";
+            altermods += "altermod " + card.card + " wint = " + wint + "\n";
+            want += " lint_" + card.field + "=" + lint + " wint_" + card.field + "=" + wint;
+        }
+        altermods.pop_back();
+        expect += "\n" + want;
+
+        // Conditions of one sample block, with the sample's seed set before every reset
+        const auto conditions_of = [&](const std::string& sample, const std::string& seeding, bool rerun) {
+            std::string conditions;
+            for (const auto& condition : leakage.conditions) {
+                const std::string supply = format_number(condition.supply);
+                std::vector<std::string> temperatures;
+                for (double temperature : condition.temperatures) temperatures.push_back(format_number(temperature));
+                std::string states;
+                for (const auto& state : leakage.states) {
+                    std::string inputs;
+                    if (state.lines.empty()) {
+                        for (const auto& pin : setup.inputs) {
+                            const auto found = state.inputs.find(pin);
+                            if (found == state.inputs.end())
+                                throw Error("variability deck: state " + state.name + " lacks " + pin);
+                            inputs += "\nalter " + source_name(pin) + " dc=" + (found->second ? supply : "0");
+                        }
+                    }
+                    const auto fresh = [&](const std::string& gmin, const std::string& run) {
+                        return seeding + "\nreset\n" + solver_options(gmin) + "\noption temp=$temperature\n" + altermods +
+                               "\n" + read_lines + "\necho \"" + cd_tag + " " + grid + " " + sample +
+                               " $supply $temperature " + state.name + " " + run + printed + "\"" + inputs;
+                    };
+                    const std::string first = (state.lines.empty() ? "" : state.lines + "\n") + fresh(solver_gmin, "leak");
+                    if (rerun)
+                        states += fill(state_template,
+                                       {{"setup", first}, {"low_gmin_setup", fresh(low_gmin, "gmin")}, {"grid", grid},
+                                        {"sample", sample}, {"state", state.name}, {"values", join(values, " ")}},
+                                       "leakage_state.sp");
+                    else
+                        states += fill(single_template,
+                                       {{"setup", first}, {"grid", grid}, {"sample", sample}, {"state", state.name},
+                                        {"values", join(values, " ")}},
+                                       "variability_state.sp");
+                }
+                if (!states.empty() && states.back() == '\n') states.pop_back();
+                if (!leakage.before_states.empty()) states = leakage.before_states + "\n" + states;
+                conditions += fill(condition_template,
+                                   {{"supply", supply}, {"temperatures", join(temperatures, " ")}, {"states", states}},
+                                   "leakage_condition.sp");
+            }
+            if (!conditions.empty() && conditions.back() == '\n') conditions.pop_back();
+            return conditions;
+        };
+
+        std::string samples = fill(sample_template,
+                                   {{"sample", "0"}, {"mismatch", "alterparam MC_MM_SWITCH=0"},
+                                    {"conditions", conditions_of("0", "setseed " + std::to_string(deck.seed_base), true)}},
+                                   "leakage_sample.sp");
+        if (deck.samples > 0) {
+            std::vector<std::string> numbers;
+            for (long k = 1; k <= deck.samples; ++k) numbers.push_back(std::to_string(k));
+            const std::string seeding = "let seed = " + std::to_string(deck.seed_base) + " + $sample\nsetseed $&seed";
+            samples += fill(loop_template,
+                            {{"last", std::to_string(deck.samples)}, {"samples", join(numbers, " ")},
+                             {"conditions", conditions_of("$sample", seeding, deck.gmin_every_sample)}},
+                            "variability_samples.sp");
+        }
+        if (!samples.empty() && samples.back() == '\n') samples.pop_back();
+        grid_blocks += fill(grid_template,
+                            {{"grid", grid}, {"dpoly", format_number(point.dpoly_nm)},
+                             {"dactive", format_number(point.dactive_nm)}, {"samples", samples}},
+                            "variability_grid.sp");
+
+        // Expected lines of the grid point
+        for (const auto& condition : leakage.conditions) {
+            const std::string supply = format_number(condition.supply);
+            std::vector<std::string> temperatures;
+            for (double temperature : condition.temperatures) temperatures.push_back(format_number(temperature));
+            const std::string every = comma_list(0, deck.samples);
+            const std::string rerun = deck.gmin_every_sample ? every : "0";
+            const std::string rest = " supply=" + supply + " temp=" + join(temperatures, ",") + " state=" +
+                                     join(state_names, ",");
+            expect += std::string("\n*@ ") + leak_tag + " grid=" + grid + " sample=" + every + rest;
+            expect += std::string("\n*@ ") + gmin_tag + " grid=" + grid + " sample=" + rerun + rest;
+            expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + every + rest + " run=leak";
+            expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + rerun + rest + " run=gmin";
+        }
+    }
+    if (!grid_blocks.empty() && grid_blocks.back() == '\n') grid_blocks.pop_back();
+
+    // Section values first, read before any altermod
+    const std::string section = "* lint and wint as the section loads them\n" + read_lines + "\necho \"" + section_tag +
+                                " load" + printed + "\"\n" + grid_blocks;
+
+    auto template_values = cell_values(setup, expect);
+    template_values["vdd"] = format_number(leakage.conditions.front().supply);
+    template_values["input_sources"] = sources;
+    template_values["parameters"] = leakage.parameters;
+    template_values["fixtures"] = leakage.fixtures;
+    template_values["samples"] = section;
+    return fill(load_template("leakage.sp"), template_values, "leakage.sp");
+}
+
 std::string solver_options(const std::string& gmin)
 {
     // At reltol 1e-6, Sparse 1.3 (abstol 1e-20 A) and KLU (1e-19 A) left stacked states at -40 C to the

@@ -53,6 +53,36 @@ struct LeakageDeck {
 
 std::string leakage_deck(const LeakageDeck& deck);
 
+// One device's model card with the section's own lint and wint
+struct CdCard {
+    std::string field;  // x0, the device's name in the check fields lint_x0 and wint_x0
+    std::string card;   // x1.x0:nshort_model.40
+    double lint = 0, wint = 0;  // metres
+};
+
+// Global CD offsets of one grid point; lint falls by dpoly and wint rises by dactive
+struct GridPoint {
+    double dpoly_nm = 0;
+    double dactive_nm = 0;
+};
+
+// The named grid: full (6 poly by 5 active offsets) or centre
+std::vector<GridPoint> cd_grid(const std::string& name);
+std::string grid_table(const std::vector<GridPoint>& grid);
+
+// Leakage over a CD grid with local Monte Carlo at each point, in one session of the combined library.
+// Sample 0 is the nominal device; sample k uses seed seed_base + k at every grid point
+struct VariabilityDeck {
+    LeakageDeck leakage;
+    std::vector<CdCard> cards;
+    std::vector<GridPoint> grid;
+    long samples = 0;  // Monte Carlo samples after sample 0
+    long seed_base = 0;
+    bool gmin_every_sample = false;  // the gmin rerun for every sample, not for sample 0 alone
+};
+
+std::string variability_deck(const VariabilityDeck& deck);
+
 // Solver settings of every leakage operating point, set again after each reset
 std::string solver_options(const std::string& gmin = "1e-15");
 
@@ -93,6 +123,12 @@ std::string timing_deck(const TimingDeck& deck);
 constexpr const char* leak_tag = "OMBER_LEAK";
 // The same operating point again at a tenth of the gmin, to flag a state whose leakage moves with gmin
 constexpr const char* gmin_tag = "OMBER_GMIN";
+// lint and wint read back from every card after the altermod lines of each operating point
+constexpr const char* cd_tag = "OMBER_CD";
+// lint and wint of every card as the section loads them, before any altermod
+constexpr const char* section_tag = "OMBER_SECTION";
+// Grid table beside a variability deck, named in the deck by a *@grid line
+constexpr const char* grid_file = "grid.tsv";
 constexpr const char* timing_tag = "OMBER_TIM";
 constexpr const char* capacitance_tag = "OMBER_CAP";
 

@@ -12,6 +12,7 @@
 #include "common/text.hpp"
 #include "common/tsv.hpp"
 #include "corners/report.hpp"
+#include "deck/bins.hpp"
 #include "deck/decks.hpp"
 #include "flow/sequential.hpp"
 #include "kit/leakage.hpp"
@@ -103,6 +104,59 @@ std::string leakage_deck_text(const CellContext& context, const std::string& dec
         sequential_leakage(context, states, context.kit.leakage_whens, deck);
     }
     return deck::leakage_deck(deck);
+}
+
+std::vector<deck::CdCard> cd_cards(const netlist::Subckt& cell, const std::string& models_text,
+                                   const std::string& models_name, const std::string& parameters_text,
+                                   const std::string& parameters_name)
+{
+    const auto bins = deck::read_bins(models_text, models_name);
+    const double polycd = deck::section_shift(parameters_text, "sw_polycd", parameters_name);
+    const double activecd = deck::section_shift(parameters_text, "sw_activecd", parameters_name);
+    std::vector<deck::CdCard> cards;
+    for (const auto& device : cell.devices) {
+        const std::string where = cell.name + " " + device.name;
+        const auto found = bins.find(device.model);
+        if (found == bins.end()) throw Error(where + ": " + device.model + " has no bins in " + models_name);
+        if (device.has_param("nf") && device.param("nf") != 1) throw Error(where + ": nf other than 1 is not binned here");
+
+        // The library's scale is 1 um, so sizes in the netlist are microns
+        const auto& bin = deck::pick_bin(found->second, device.param("l") * 1e-6, device.param("w") * 1e-6, where);
+        const std::string name = to_lower(device.name);
+        cards.push_back({name, "x1." + name + ":" + bin.card, deck::card_lint(bin) - polycd,
+                         deck::card_wint(bin) + activecd});
+    }
+    if (cards.empty()) throw Error(cell.name + " has no devices");
+    return cards;
+}
+
+std::string variability_deck_text(const CellContext& context, const std::string& deck_dir,
+                                  const deck::Condition& condition, const std::vector<deck::GridPoint>& grid,
+                                  long samples, long seed_base, bool gmin_every_sample)
+{
+    const std::string section = context.corner_name.process + "_mm";
+    deck::VariabilityDeck deck;
+    deck.leakage.setup = cell_setup(context, deck_dir,
+                                    "omber variability " + context.cell + " " + context.corner_name.process + " " +
+                                        format_number(condition.supply) + " V",
+                                    combined_models(section));
+    deck.leakage.setup.vdd = condition.supply;
+    deck.leakage.conditions = {condition};
+    if (!context.kit.flops.empty()) throw Error(context.cell + ": the variability deck takes combinational cells only");
+    const auto states = leakage_states(context);
+    for (size_t i = 0; i < states.size(); ++i) deck.leakage.states.push_back({context.kit.leakage_whens[i], states[i], ""});
+
+    // Cards from the bin table, because showmod cuts their names
+    const std::string continuous = pdk_root() + "/sky130A/libs.tech/combined/continuous/";
+    const std::string models = continuous + "models_fet.spice";
+    const std::string parameters = continuous + "parameters_fet_" + context.corner_name.process + ".spice";
+    const auto cells = netlist::parse_spice(read_file(context.netlist_path), context.netlist_path, {context.cell});
+    deck.cards = cd_cards(cells.at(context.cell), read_file(models), models, read_file(parameters), parameters);
+    deck.grid = grid;
+    deck.samples = samples;
+    deck.seed_base = seed_base;
+    deck.gmin_every_sample = gmin_every_sample;
+    return deck::variability_deck(deck);
 }
 
 std::string timing_deck_text(const CellContext& context, const std::string& deck_dir, size_t round,

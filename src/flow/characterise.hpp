@@ -6,6 +6,7 @@
 
 #include "flow/context.hpp"
 #include "liberty/writer.hpp"
+#include "netlist/netlist.hpp"
 
 namespace omber::flow {
 
@@ -23,6 +24,18 @@ std::string first_shipped(const std::string& library, const std::string& section
 // Leakage deck on the named model family (leakage_corner or combined), nominal device, at each condition
 std::string leakage_deck_text(const CellContext& context, const std::string& deck_dir,
                               const std::vector<deck::Condition>& conditions, const std::string& family);
+
+// Variability deck on the combined library's _mm section: the named CD grid, samples after the nominal one,
+// seeds from seed_base, and the gmin rerun for sample 0 alone unless gmin_every_sample
+std::string variability_deck_text(const CellContext& context, const std::string& deck_dir,
+                                  const deck::Condition& condition, const std::vector<deck::GridPoint>& grid,
+                                  long samples, long seed_base, bool gmin_every_sample);
+
+// Model cards of every device of a cell, named as ngspice names them when the cell is instance X1, from the bin
+// table of the combined library's continuous FET models and the section's own CD shift
+std::vector<deck::CdCard> cd_cards(const netlist::Subckt& cell, const std::string& models_text,
+                                   const std::string& models_name, const std::string& parameters_text,
+                                   const std::string& parameters_name);
 
 // Deck of one refinement round, or an empty string when the round adds no point
 std::string timing_deck_text(const CellContext& context, const std::string& deck_dir, size_t round,

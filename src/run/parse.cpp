@@ -1,7 +1,9 @@
 // Strict run.log parser
 #include "run/parse.hpp"
 
+#include <algorithm>
 #include <cctype>
+#include <cmath>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -39,6 +41,36 @@ std::map<std::string, Expectation> read_expectations(const std::string& deck_tex
         const auto fields = split_whitespace(line.substr(3));
         if (fields.size() < 2) throw Error(where + ": short expectation");
         const std::string tag = fields[0];
+        if (fields[1] == "want") {
+            const auto found = expectations.find(tag);
+            if (found == expectations.end()) throw Error(where + ": " + tag + " wanted before its keys are declared");
+            Expectation& expectation = found->second;
+            if (fields.size() < 4) throw Error(where + ": a want line needs a key and at least one value");
+            Want want;
+            const auto equals = fields[2].find('=');
+            const auto key = std::find(expectation.keys.begin(), expectation.keys.end(), fields[2].substr(0, equals));
+            if (equals == std::string::npos || key == expectation.keys.end())
+                throw Error(where + ": '" + fields[2] + "' names no key of " + tag);
+            want.key = static_cast<size_t>(key - expectation.keys.begin());
+            want.key_value = fields[2].substr(equals + 1);
+            std::set<size_t> named;
+            for (size_t i = 3; i < fields.size(); ++i) {
+                const auto split_at = fields[i].find('=');
+                const auto value = split_at == std::string::npos
+                                       ? expectation.values.end()
+                                       : std::find(expectation.values.begin(), expectation.values.end(),
+                                                   fields[i].substr(0, split_at));
+                if (value == expectation.values.end()) throw Error(where + ": '" + fields[i] + "' names no value of " + tag);
+                const size_t index = static_cast<size_t>(value - expectation.values.begin());
+                if (!named.insert(index).second) throw Error(where + ": " + fields[i] + " wanted twice");
+                want.values.push_back({index, parse_number(fields[i].substr(split_at + 1), where + " " + fields[i])});
+            }
+            for (const auto& other : expectation.wants)
+                if (other.key == want.key && other.key_value == want.key_value)
+                    throw Error(where + ": " + tag + " " + fields[2] + " wanted twice");
+            expectation.wants.push_back(want);
+            continue;
+        }
         if (starts_with(fields[1], "keys=")) {
             if (expectations.count(tag)) throw Error(where + ": " + tag + " declared twice");
             if (fields.size() != 3 || !starts_with(fields[2], "values="))
@@ -67,8 +99,16 @@ std::map<std::string, Expectation> read_expectations(const std::string& deck_tex
             expectation.order.push_back(tuple);
         }
     }
-    for (const auto& [tag, expectation] : expectations)
+    for (const auto& [tag, expectation] : expectations) {
         if (expectation.order.empty()) throw Error("deck declares " + tag + " but expects no line");
+        for (const auto& want : expectation.wants) {
+            const bool used = std::any_of(expectation.order.begin(), expectation.order.end(),
+                                          [&](const std::vector<std::string>& key) { return key[want.key] == want.key_value; });
+            if (!used)
+                throw Error("deck wants " + tag + " values at " + expectation.keys[want.key] + "=" + want.key_value +
+                            ", where it expects no line");
+        }
+    }
     if (expectations.empty()) throw Error("deck has no *@ expectation lines");
     return expectations;
 }
@@ -188,10 +228,18 @@ std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& e
             if (!expectation.expected.count(key))
                 throw Error(where + ": result line that the deck does not expect: " + line);
             std::vector<std::string> values;
+            std::vector<double> numbers;
             for (size_t i = 0; i < expectation.values.size(); ++i) {
                 const std::string& text = fields[1 + expectation.keys.size() + i];
-                parse_number(text, where + " " + expectation.values[i]);
+                numbers.push_back(parse_number(text, where + " " + expectation.values[i]));
                 values.push_back(text);
+            }
+            for (const auto& want : expectation.wants) {
+                if (key[want.key] != want.key_value) continue;
+                for (const auto& [index, wanted] : want.values)
+                    if (!(std::fabs(numbers[index] - wanted) <= want_tolerance * std::fabs(wanted)))
+                        throw Error(where + ": " + expectation.values[index] + " reads " + values[index] + " where " +
+                                    format_general(wanted, 10) + " was set: " + line);
             }
             if (!seen[expectation.tag].emplace(key, values).second)
                 throw Error(where + ": repeated result line: " + line);
@@ -226,6 +274,44 @@ std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& e
         tables[tag] = table;
     }
     return tables;
+}
+
+std::string grid_file_of(const std::string& deck_text)
+{
+    std::string file;
+    for (const std::string& line : split_lines(deck_text)) {
+        if (!starts_with(line, "*@grid")) continue;
+        const auto fields = split_whitespace(line);
+        if (fields.size() != 2 || fields[0] != "*@grid") throw Error("deck line '" + line + "' must name one grid file");
+        if (!file.empty()) throw Error("deck names its grid file twice");
+        file = fields[1];
+    }
+    return file;
+}
+
+void check_grid(const Tsv& grid, const std::string& grid_name, const Tsv& results, const std::string& results_name)
+{
+    if (grid.header != std::vector<std::string>{"grid", "dpoly_nm", "dactive_nm"})
+        throw Error(grid_name + ": header must be grid, dpoly_nm, dactive_nm");
+    if (grid.rows.empty()) throw Error(grid_name + ": no grid points");
+    std::set<std::pair<double, double>> offsets;
+    for (size_t r = 0; r < grid.rows.size(); ++r) {
+        const std::string where = grid_name + " row " + std::to_string(r + 1);
+        if (grid.at(r, "grid") != std::to_string(r)) throw Error(where + ": grid index must be " + std::to_string(r));
+        const double dpoly = grid.number(r, "dpoly_nm");
+        const double dactive = grid.number(r, "dactive_nm");
+        if (!offsets.insert({dpoly, dactive}).second) throw Error(where + ": offsets given twice");
+    }
+    std::set<std::string> used;
+    for (size_t r = 0; r < results.rows.size(); ++r) used.insert(results.at(r, "grid"));
+    for (const auto& index : used) {
+        const long value = parse_integer(index, results_name + " grid");
+        if (value < 0 || static_cast<size_t>(value) >= grid.rows.size())
+            throw Error(results_name + ": grid point " + index + " is not in " + grid_name);
+    }
+    if (used.size() != grid.rows.size())
+        throw Error(results_name + ": " + std::to_string(used.size()) + " grid points where " + grid_name + " has " +
+                    std::to_string(grid.rows.size()));
 }
 
 }  // namespace omber::run

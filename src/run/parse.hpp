@@ -10,15 +10,26 @@
 
 namespace omber::run {
 
+// Values that every line of a tag with one key's given value must carry, such as the lint read back at a grid point
+struct Want {
+    size_t key = 0;
+    std::string key_value;
+    std::vector<std::pair<size_t, double>> values;  // value index and wanted number
+};
+
 struct Expectation {
     std::string tag;
     std::vector<std::string> keys;
     std::vector<std::string> values;
     std::vector<std::vector<std::string>> order;  // expected key tuples, in deck order
     std::set<std::vector<std::string>> expected;
+    std::vector<Want> wants;
 };
 
-// The *@ lines of a deck
+// Relative tolerance of a wanted value, because ngspice prints six significant digits
+constexpr double want_tolerance = 2e-5;
+
+// The *@ lines of a deck. "*@ TAG want KEY=VALUE FIELD=NUMBER ..." names the values that a line must carry
 std::map<std::string, Expectation> read_expectations(const std::string& deck_text);
 
 // Tables per tag; throws with the log line number on any error, missing, repeated or garbled line. A model
@@ -33,6 +44,13 @@ std::string accepted_warning(const std::string& line);
 
 // Table of the accepted warnings that omber parse writes beside the results
 constexpr const char* accepted_file = "accepted_warnings.tsv";
+
+// The file that a deck's "*@grid FILE" line names, or an empty string
+std::string grid_file_of(const std::string& deck_text);
+
+// A grid table (grid, dpoly_nm, dactive_nm, indices 0 to n-1 in order) checked against the grid keys of a
+// result table, which must use every index and no other
+void check_grid(const Tsv& grid, const std::string& grid_name, const Tsv& results, const std::string& results_name);
 
 // A log line that means ngspice failed, or an empty string
 std::string failure_in_line(const std::string& line);

@@ -1,0 +1,2 @@
+* grid point {{grid}}: dpoly {{dpoly}} nm, dactive {{dactive}} nm
+{{samples}}
