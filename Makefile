@@ -124,6 +124,25 @@ endef
 $(foreach kind,$(KIT_KINDS),$(foreach condition,$(sort $(SECTION)_$(SUPPLY) $(TWIN_CONDITIONS)),\
     $(foreach family,$(FAMILIES),$(eval $(call leakage_run,$(kind),$(condition),$(family))))))
 
+# Variability of one cell at the corner's section and supply: the CD grid with local Monte Carlo at each point,
+# on the combined library's _mm section, at the model's three temperatures
+GRID ?= full
+SAMPLES ?= 100
+VARIABILITY_TEMPS := 125,137.5,150
+VARIABILITY_STAMP := build/settings/variability
+$(VARIABILITY_STAMP): FORCE
+	@mkdir -p $(@D); echo "GRID=$(GRID) SAMPLES=$(SAMPLES)" > $@.new; if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(RUNS)/%/$(SECTION)_$(SUPPLY)/variability/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
+    $(VARIABILITY_STAMP)
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --grid $(GRID) \
+	    --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+.PHONY: variability
+variability: $(foreach cell,$(CELLS),$(RUNS)/$(PREFIX)__$(cell)/$(SECTION)_$(SUPPLY)/variability/done)
+
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family
 define kit_run
