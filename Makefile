@@ -140,6 +140,11 @@ $(RUNS)/%/$(SECTION)_$(SUPPLY)/variability/done: build/netlist/$(LIBRARY)/$(KIND
 	scripts/run-deck $(@D)
 	touch $@
 
+# The deck cases with ngspice: seeds and equal devices, a read-back that differs, and a CD-sensitive state
+.PHONY: variability-cases
+variability-cases: $(OMBER) build/netlist/hd/extracted/sky130_fd_sc_hd__a21oi_2.spice
+	bash tests/cases/variability/run_cases.sh
+
 .PHONY: variability
 variability: $(foreach cell,$(CELLS),$(RUNS)/$(PREFIX)__$(cell)/$(SECTION)_$(SUPPLY)/variability/done)
 
