@@ -22,6 +22,7 @@
 #include "flow/target_report.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
+#include "model/commands.hpp"
 #include "netlist/lod.hpp"
 #include "netlist/netlist.hpp"
 #include "report/twins_report.hpp"
@@ -394,7 +395,22 @@ std::vector<Command> build_commands()
         {{"cache", "fetch"}, {}, "RUN_DIR", "Take a run's log from the result cache.", cache_fetch},
         {{"parse"}, {optional("exit-status", "N"), flag("store")}, "RUN_DIR",
          "Parse a run's log into result tables, and store the log in the cache with --store.", parse},
+        {{"model"},
+         {required("library", "hd"), required("kind", "plain|extracted"), required("cell", "a21oi_2"),
+          required("corner", "tt_1v80"), required("runs", "DIR,..."), optional("anchor", "DIR,..."),
+          optional("anchor-out", "FILE"), required("out", "FILE"), required("plots", "DIR")},
+         "",
+         "Write the variability model of one cell from its grid runs: per state, temperature and grid point the "
+         "nominal leakage and the statistics of log10 leakage, with normal quantile plots and histograms.",
+         model::model_command},
+        {{"leakage"},
+         {required("library", "hd"), optional("kind", "plain|extracted"), required("cell", "a21oi_2"),
+          required("corner", "tt_1v80"), required("temp", "C"), required("dl", "M"), required("dw", "M"),
+          required("state", "WHEN"), required("model", "FILE")},
+         "", "Interpolate a state's leakage statistics at any offset and temperature inside the model's ranges.",
+         model::leakage_command},
         {{"liberty", "cell"},
+
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
           required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("combined", "DIR"),
           required("gate-run", "DIR"), required("gate-corner", "tt_100C_1v80"), required("timing", "DIR,..."),

@@ -31,7 +31,7 @@ struct ModelRow {
     size_t samples = 0;
 
     double dl_nm() const { return 2 * dpoly_nm; }
-    double dw_nm() const { return -2 * dactive_nm; }
+    double dw_nm() const { return -2 * dactive_nm + 0.0; }  // never -0
 };
 
 // tt_1v80 into section and supply

@@ -1,0 +1,22 @@
+// The model and leakage commands
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "common/args.hpp"
+#include "model/interpolate.hpp"
+
+namespace omber::model {
+
+// Normal quantile plots and histograms of log10 leakage at the grid centre, one of each per state
+void draw_plots(const std::vector<Statistics>& statistics, const std::string& dir, const std::string& prefix,
+                const std::string& title);
+
+// What omber leakage prints
+std::string answer_text(const Query& query, const Answer& answer, const std::string& model_file);
+
+int model_command(const Args& args);
+int leakage_command(const Args& args);
+
+}  // namespace omber::model
