@@ -145,8 +145,17 @@ $(RUNS)/%/$(SECTION)_$(SUPPLY)/variability/done: build/netlist/$(LIBRARY)/$(KIND
 variability-cases: $(OMBER) build/netlist/hd/extracted/sky130_fd_sc_hd__a21oi_2.spice
 	bash tests/cases/variability/run_cases.sh
 
-.PHONY: variability
+.PHONY: variability model
 variability: $(foreach cell,$(CELLS),$(RUNS)/$(PREFIX)__$(cell)/$(SECTION)_$(SUPPLY)/variability/done)
+
+# The variability model of the first of CELLS from its grid runs, with its plots under build/model/
+MODEL_CELL := $(word 1,$(CELLS))
+MODEL_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).leakvar.tsv
+
+model: $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability/done $(OMBER)
+	$(OMBER) model --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
+	    --runs $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability --out $(MODEL_FILE) \
+	    --plots build/model/plots
 
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family
@@ -321,11 +330,12 @@ signoff: liberty
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# Unit tests, the flow, the own checks and the sign-off; the pending list is printed whatever happens
+# Unit tests, the flow, the own checks, the variability model at the grid centre and the sign-off; the pending
+# list is printed whatever happens
 test: setup
 	$(MAKE) unit
 	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) -j $(JOBS) checks
+	$(MAKE) -j $(JOBS) checks variability-cases model GRID=centre SAMPLES=100
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

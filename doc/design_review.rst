@@ -23,29 +23,36 @@ Findings of the first review
      - ``showmod`` cuts model card names at 21 characters, so ``altermod`` on a name taken from it
        misses 8 of the 12 cards of a21oi_2.
      - serious
-     - Card names are to be built from the bin table of the model file, and lint and wint read back
-       after every ``altermod``.
-     - Not built yet: ``spec:model:cd_grid``.
+     - Card names are built from the bin table of continuous/models_fet.spice (a device on a shared
+       bin edge takes the later card, as ngspice does), and lint and wint are read back after every
+       ``altermod``; a card that ngspice did not pick fails the read-back by name.
+     - Unit tests "a device on a shared bin edge takes the later card, whichever comes first" and
+       "a21oi_2 devices take bin 40 of the kit's continuous models, the pull-ups on their width
+       edge".
    * - R2
      - ``reset`` drops every ``altermod``, so a grid corner simulates the centre's value
        (a21oi_2 A1&A2&!B1 at 150 C: 5.88e-10 A where 3.54e-9 A is right).
      - serious
      - ``altermod`` lines re-issued and read back after every reset, and a test that a CD-sensitive
        state differs between a grid corner and the centre by more than 5%.
-     - Not built yet: ``spec:model:cd_grid``. The leakage deck already sets options and temperature
-       again after its reset (unit test "leakage deck sets options and temperature after every
-       reset").
+     - Unit test "every op re-issues the grid point's altermods after its reset and reads them back";
+       the ngspice case "CD-sensitive state" of ``tests/cases/variability/run_cases.sh``
+       (A1&A2&!B1 at 150 C: 6.555e-9 W at dpoly -5.5 nm and dactive -22.5 nm against 1.43e-9 W at
+       the centre, +358%).
    * - R3
      - ``mismatch_factor=0`` leaves the mismatch of dfrtp_4's special_nfet_01v8 devices on.
      - serious
      - The nominal sample is made with ``alterparam MC_MM_SWITCH=0`` before its reset.
-     - Unit test "leakage deck loads the mismatch section, runs the nominal device and destroys
-       every result". The dfrtp_4 case itself waits for ``spec:cell:sky130_fd_sc_hd__dfrtp_4``.
+     - Unit tests "leakage deck loads the mismatch section, runs the nominal device and destroys
+       every result" and "sample k of every grid point is seeded with the seed base plus k before
+       every reset". The dfrtp_4 case itself waits for ``spec:cell:sky130_fd_sc_hd__dfrtp_4``; the
+       variability deck refuses sequential cells so far.
    * - R4
      - ``altermod CARD lint = X wint = Y`` sets lint only, with no message (7.5% low at a grid corner).
      - serious
      - One ``altermod`` line per parameter, covered by the read-back of R1.
-     - Not built yet: ``spec:model:cd_grid``.
+     - Unit test "a lint or wint read back unlike the value set fails the parse"; the ngspice case
+       "read-back differs" of ``tests/cases/variability/run_cases.sh``.
    * - R5
      - ngspice writes errors to stderr, so a log of stdout alone can miss them.
      - serious
@@ -59,7 +66,7 @@ Findings of the first review
        hdll a21oi_2 leakage.
      - serious
      - ``m=N mult=N`` on each instance, and a test of the pull-down current of two devices.
-     - Not built yet: ``spec:library:hdll``.
+     - ``tests/cases/netlist/hdll_pulldown.sh`` (0.000%; -50.000% with ``mult`` alone).
    * - R7
      - A shipped header states its own temperature and supply, so tt_150C_1v80 would carry
        nom_temperature 100.
@@ -74,8 +81,9 @@ Findings of the first review
      - serious
      - ``destroy all`` after each result line, in the leakage, timing, playback and device decks.
      - Unit test "leakage deck loads the mismatch section, runs the nominal device and destroys
-       every result" (one ``destroy all`` per ``op``). The time per sample over a whole grid point
-       is for the benchmark of ``spec:model:monte_carlo``.
+       every result" (one ``destroy all`` per ``op``). A run of the variability deck at the grid
+       centre took 146.6 s for 2448 operating points over 101 samples; the benchmark that measures
+       it over time is ``spec:bench``.
    * - R9
      - The CI budget counted one script, while each planted fault reruns the decks.
      - serious
@@ -87,7 +95,8 @@ Findings of the first review
        -2.75 nm misses 5% (+7.0%).
      - serious
      - A sixth poly point at -4.125 nm and a fixed unseen point in that interval.
-     - Not built yet: ``spec:model:cd_grid`` and ``spec:check:unseen_points``.
+     - Unit test "the full grid has six poly and five active offsets, the centre one point"; the
+       unseen point waits for ``spec:check:unseen_points``.
    * - R11
      - The kit leakage median cannot pass at tt_100C_1v80 (a21oi_2 !A1&!A2&B1: 0.026 nW against
        the kit's 1.07 nW).
@@ -413,7 +422,8 @@ of the other findings point at the pending rows that hold them.
      - The leakage corners' micro-binned cards fail under CD offsets.
      - serious
      - The CD grid and its Monte Carlo run on the combined library only.
-     - Not built yet: ``spec:model:cd_grid``.
+     - ``omber deck variability`` loads ``tt_mm`` of the combined library; unit test "the section's CD
+       shift is read from its parameter file".
    * - V2
      - The kit gate can leave the CI library with no leakage groups, so playback and the faults have
        nothing to check.

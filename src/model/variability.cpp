@@ -47,7 +47,7 @@ std::vector<ResultRow> read_results(const Tsv& results, const Tsv& grid, const s
     // Convert each result line to leakage power
     std::vector<ResultRow> rows;
     for (size_t row = 0; row < results.rows.size(); ++row) {
-        const std::string where = source + " OMBER_VAR.tsv row " + std::to_string(row + 1);
+        const std::string where = source + " OMBER_LEAK.tsv row " + std::to_string(row + 1);
         const long number = parse_integer(results.at(row, "grid"), where + " grid");
         const auto found = offsets.find(number);
         if (found == offsets.end()) throw Error(where + ": grid point " + std::to_string(number) + " is not in grid.tsv");
@@ -65,15 +65,15 @@ std::vector<ResultRow> read_results(const Tsv& results, const Tsv& grid, const s
         result.watts = -pull_up * result.supply;
         rows.push_back(result);
     }
-    if (rows.empty()) throw Error(source + ": OMBER_VAR.tsv holds no result line");
+    if (rows.empty()) throw Error(source + ": OMBER_LEAK.tsv holds no result line");
     return rows;
 }
 
 std::vector<ResultRow> read_run(const std::string& dir)
 {
-    for (const auto& name : {"OMBER_VAR.tsv", "grid.tsv"})
+    for (const auto& name : {"OMBER_LEAK.tsv", "grid.tsv"})
         if (!file_exists(dir + "/" + name)) throw Error(dir + "/" + name + " is missing");
-    return read_results(read_tsv(dir + "/OMBER_VAR.tsv"), read_tsv(dir + "/grid.tsv"), dir);
+    return read_results(read_tsv(dir + "/OMBER_LEAK.tsv"), read_tsv(dir + "/grid.tsv"), dir);
 }
 
 double sample_sigma(const std::vector<double>& values)

@@ -18,7 +18,7 @@ struct ResultRow {
     double watts = 0;  // -(i_vpwr + i_vpb) x supply
 };
 
-// Rows of OMBER_VAR.tsv with each grid number replaced by its offsets from grid.tsv
+// Rows of OMBER_LEAK.tsv with each grid number replaced by its offsets from grid.tsv
 std::vector<ResultRow> read_results(const Tsv& results, const Tsv& grid, const std::string& source);
 std::vector<ResultRow> read_run(const std::string& dir);
 

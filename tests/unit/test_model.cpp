@@ -417,7 +417,7 @@ TEST_CASE("omber model and omber leakage run on the made-up runs", "[model][cli]
 
     // A run without its grid table fails
     make_directories(out + "/no_grid");
-    std::filesystem::copy_file(case_path("model/anchor/OMBER_VAR.tsv"), out + "/no_grid/OMBER_VAR.tsv");
+    std::filesystem::copy_file(case_path("model/anchor/OMBER_LEAK.tsv"), out + "/no_grid/OMBER_LEAK.tsv");
     CHECK(run_omber({"model", "--library", "hd", "--kind", "extracted", "--cell", "a21oi_2", "--corner", "tt_1v80",
                      "--runs", out + "/no_grid", "--out", out + "/none.tsv", "--plots", out + "/plots"},
                     err) == 1);

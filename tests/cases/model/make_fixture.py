@@ -25,7 +25,7 @@ def write_run(folder, temps, numbering, points):
         for index, (p, a) in zip(numbering, points):
             grid.write(f"{index}\t{p:g}\t{a:g}\n")
     lines = 0
-    with open(os.path.join(folder, "OMBER_VAR.tsv"), "w") as table:
+    with open(os.path.join(folder, "OMBER_LEAK.tsv"), "w") as table:
         table.write("grid\tsample\tsupply\ttemp\tstate\ti_vpwr\ti_vpb\ti_vgnd\ti_vnb\n")
         for index, (p, a) in zip(numbering, points):
             for sample in range(len(draws) + 1):

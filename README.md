@@ -217,6 +217,41 @@ supplies, the hd kit comparison (`make check-kit`, which writes the errors with 
 hdll side in a make of its own (`make hdll`). `make checks` runs it at the target corners that both
 libraries have.
 
+## Variability model
+
+The variability model follows the hierarchical method: global CD offsets on a grid, local Monte
+Carlo at each grid point, and statistics of log10 leakage per state, temperature and grid point.
+`make model` runs the variability script of the first of `CELLS` at the corner's section and supply
+and writes `build/model/LIB__SECTION_SUPPLY.leakvar.tsv`, with normal quantile plots and histograms
+of the grid centre under `build/model/plots/`.
+
+The script (`omber deck variability`) loads the combined library's `_mm` section once and loops over
+grid points, samples, temperatures (125, 137.5 and 150 C) and states. The grid runs dpoly over
+-5.5, -4.125, -2.75, 0, 2.75 and 5.5 nm and dactive over -22.5, -11.25, 0, 11.25 and 22.5 nm (30
+points; `GRID=centre` runs the centre alone). At each point every device's own model card gets
+lint and wint by `altermod`, one parameter a line, after every reset, and both are read back before
+each operating point; the parser fails the run on any read-back that differs. Card names come from
+the bin table of the model file, and a device on a shared bin edge takes the later card, as ngspice
+does. Sample k of every grid point is seeded with 1000 + k before each reset, so every grid point
+draws the same standard normals, and sample 0 is the nominal device (`MC_MM_SWITCH=0`). `SAMPLES`
+sets the count (default 100). The gmin rerun is made for sample 0 only: over 2424 pairs of a run at
+the grid centre the largest move at 1e-16 S was 0.0195%.
+
+`omber model` gives per state, temperature and grid point the nominal leakage, the mean and sample
+standard deviation (n - 1) of log10 leakage, its adjusted Fisher-Pearson skewness, the mean leakage
+in watts and the sorted values against normal quantiles. `omber leakage` interpolates a model file:
+bilinear in (dL, dW) on log10 leakage, sigma and skewness, linear in 1/T for log10 leakage and in T
+for sigma and skewness, and a query outside the characterised ranges is an error. For example:
+
+    build/bin/omber leakage --library hd --cell sky130_fd_sc_hd__a21oi_2 --corner tt_1v80 --temp 140 \
+        --dl 3e-9 --dw -1e-8 --state 'A1&!A2&B1' --model build/model/hd__tt_1v80.leakvar.tsv
+
+CI runs the grid centre only. The full grid takes about 70 core-minutes in one ngspice session,
+because every operating point follows its own reset (a run at the grid centre took 146.6 s for
+2448 operating points on one core), so it runs outside CI with `make model`, and
+`signoff/pending` holds the rest of the method (the anchor on the leakage corner, the Liberty
+statistics, the unseen-point check, the second simulation of sigma and its planted fault).
+
 ## Checks of the project's own
 
 | check | compares | bound |
