@@ -49,6 +49,24 @@ void check_setup(const CellSetup& setup)
             throw Error("deck for " + setup.cell + ": no supply port " + supply);
 }
 
+// Result fields of every leakage op after the supply currents: outputs, input currents and any extra values
+void result_fields(const CellSetup& setup, const std::vector<std::pair<std::string, std::string>>& extra_values,
+                   std::vector<std::string>& values, std::vector<std::string>& value_fields)
+{
+    for (const auto& output : setup.outputs) {
+        values.push_back("$&v(" + output + ")");
+        value_fields.push_back("v_" + output);
+    }
+    for (const auto& pin : setup.inputs) {
+        values.push_back("$&i(" + source_name(pin) + ")");
+        value_fields.push_back("i_" + pin);
+    }
+    for (const auto& [field, expression] : extra_values) {
+        values.push_back("$&" + expression);
+        value_fields.push_back(field);
+    }
+}
+
 }  // namespace
 
 std::string leakage_deck(const LeakageDeck& deck)
@@ -63,18 +81,7 @@ std::string leakage_deck(const LeakageDeck& deck)
         for (const auto& pin : setup.inputs) sources += source_name(pin) + " " + pin + " 0 0\n";
 
     std::vector<std::string> state_names, values, value_fields;
-    for (const auto& output : setup.outputs) {
-        values.push_back("$&v(" + output + ")");
-        value_fields.push_back("v_" + output);
-    }
-    for (const auto& pin : setup.inputs) {
-        values.push_back("$&i(" + source_name(pin) + ")");
-        value_fields.push_back("i_" + pin);
-    }
-    for (const auto& [field, expression] : deck.extra_values) {
-        values.push_back("$&" + expression);
-        value_fields.push_back(field);
-    }
+    result_fields(setup, deck.extra_values, values, value_fields);
     for (const auto& state : deck.states) {
         if (state.name.empty() || state.name.find_first_of(" \t\",") != std::string::npos)
             throw Error("leakage deck: state name '" + state.name + "' must be one word without commas");
@@ -217,18 +224,7 @@ std::string variability_deck(const VariabilityDeck& deck)
         for (const auto& pin : setup.inputs) sources += source_name(pin) + " " + pin + " 0 0\n";
 
     std::vector<std::string> values, value_fields;
-    for (const auto& output : setup.outputs) {
-        values.push_back("$&v(" + output + ")");
-        value_fields.push_back("v_" + output);
-    }
-    for (const auto& pin : setup.inputs) {
-        values.push_back("$&i(" + source_name(pin) + ")");
-        value_fields.push_back("i_" + pin);
-    }
-    for (const auto& [field, expression] : leakage.extra_values) {
-        values.push_back("$&" + expression);
-        value_fields.push_back(field);
-    }
+    result_fields(setup, leakage.extra_values, values, value_fields);
     std::vector<std::string> state_names;
     for (const auto& state : leakage.states) {
         if (state.name.empty() || state.name.find_first_of(" \t\",") != std::string::npos)

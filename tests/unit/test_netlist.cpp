@@ -147,7 +147,7 @@ TEST_CASE("sa and sb measured on the layout: a ragged strip, a strip through ano
     const auto devices = netlist::read_ext_devices(read_file(lod_case("lod_cell.ext")), "lod_cell.ext");
     netlist::add_diffusion_lengths(subckt, rects, devices, "lod_cell");
 
-    // X2 by hand: 50 and 70 units of 5 nm on either side of its gate
+    // X2: 50 and 70 units of 5 nm on either side of its gate
     CHECK(subckt.devices[2].param("sa") == Approx(0.25));
     CHECK(subckt.devices[2].param("sb") == Approx(0.35));
 
@@ -198,7 +198,7 @@ TEST_CASE("a square gate takes its channel direction from where the diffusion to
     const auto devices = netlist::read_ext_devices(read_file(case_path("netlist/lod_square.ext")), "lod_square.ext");
     netlist::add_diffusion_lengths(subckt, rects, devices, "lod_square");
 
-    // By hand: 100 units of 5 nm below the gate and 66 above
+    // Expected: 100 units of 5 nm below the gate and 66 above
     CHECK(subckt.devices[0].param("sa") == Approx(0.5));
     CHECK(subckt.devices[0].param("sb") == Approx(0.33));
 }

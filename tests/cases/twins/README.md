@@ -1,1 +1,1 @@
-Every value under this folder is made up by hand for the twin report tests and was never simulated.
+Every value under this folder is made up for the twin report tests and was never simulated.
