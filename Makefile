@@ -157,6 +157,25 @@ model: $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability/done $(
 	    --runs $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability --out $(MODEL_FILE) \
 	    --plots build/model/plots
 
+# Second simulation of sigma: copies of the model's cell in one deck, each on its own supplies and drawing its
+# own mismatch. The seed lies outside the model's seeds (1000 + sample), so the two estimates are independent.
+# State !A1&!A2&B1 of a21oi_2 is the hand calculation's, where the two off B1 pull-ups set the leakage
+SIGMA_STATE := !A1&!A2&B1
+SIGMA_COPIES := 100
+SIGMA_SEED := 5000
+SIGMA_RUN := $(CHECKS)/sigma
+
+$(SIGMA_RUN)/done: build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(MODEL_CELL).spice templates/sigma.sp $(OMBER)
+	$(OMBER) check sigma deck --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
+	    --state '$(SIGMA_STATE)' --copies $(SIGMA_COPIES) --seed $(SIGMA_SEED) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+.PHONY: check-sigma
+check-sigma: model $(SIGMA_RUN)/done
+	$(OMBER) check sigma compare --model $(MODEL_FILE) --run $(SIGMA_RUN) --library $(LIBRARY) --kind $(KIND) \
+	    --cell $(MODEL_CELL) --corner $(CORNER) --state '$(SIGMA_STATE)' --copies $(SIGMA_COPIES)
+
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family
 define kit_run

@@ -9,6 +9,7 @@
 
 #include "check/checks.hpp"
 #include "check/kit_check.hpp"
+#include "check/sigma_check.hpp"
 #include "check/twin_check.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -496,6 +497,20 @@ std::vector<Command> build_commands()
           required("polarity", "n|p"), required("model", "NAME"), required("w", "UM"), required("l", "UM"),
           required("run", "DIR"), optional("instances", "N"), optional("report", "FILE"), flag("listed-miss")},
          "", "Compare one state's leakage with a count of single devices, or with a run of the cell's off devices.", check::device_compare_command},
+        {{"check", "sigma", "deck"},
+         {required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
+          required("corner", "tt_150C_1v80"), required("state", "WHEN"), required("copies", "N"),
+          required("seed", "N"), required("out", "DIR/deck.sp")},
+         "",
+         "Write the deck of copies of one cell on the combined library's _mm section, each copy on its own supplies "
+         "and drawing its own mismatch under one seed, at one state and the corner's temperature.",
+         check::sigma_deck_command},
+        {{"check", "sigma", "compare"},
+         {required("model", "FILE"), required("run", "DIR"), required("library", "hd"), required("kind", "extracted"),
+          required("cell", "a21oi_2"), required("corner", "tt_150C_1v80"), required("state", "WHEN"),
+          required("copies", "N")},
+         "", "Compare the model's sigma_log10 at the grid centre with the sigma over the copies.",
+         check::sigma_compare_command},
         {{"check", "sta", "design"}, {required("lib", "FILE"), required("cell", "NAME"), required("out-dir", "DIR")},
          "", "Write the one-instance design of the OpenSTA leakage check.", check::sta_design},
         {{"check", "sta", "compare"},
