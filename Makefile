@@ -176,6 +176,11 @@ check-sigma: model $(SIGMA_RUN)/done
 	$(OMBER) check sigma compare --model $(MODEL_FILE) --run $(SIGMA_RUN) --library $(LIBRARY) --kind $(KIND) \
 	    --cell $(MODEL_CELL) --corner $(CORNER) --state '$(SIGMA_STATE)' --copies $(SIGMA_COPIES)
 
+# The bound just past either end, collapses, and missing or garbled model files and runs
+.PHONY: sigma-cases
+sigma-cases: check-sigma
+	SIGMA_MODEL=$(MODEL_FILE) SIGMA_RUN=$(SIGMA_RUN) bash tests/cases/sigma/run_cases.sh
+
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family
 define kit_run
@@ -349,12 +354,12 @@ signoff: liberty
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# Unit tests, the flow, the own checks, the variability model at the grid centre and the sign-off; the pending
-# list is printed whatever happens
+# Unit tests, the flow, the own checks, the variability model and the sigma check at the grid centre and the
+# sign-off; the pending list is printed whatever happens
 test: setup
 	$(MAKE) unit
 	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) -j $(JOBS) checks variability-cases model GRID=centre SAMPLES=100
+	$(MAKE) -j $(JOBS) checks variability-cases model sigma-cases GRID=centre SAMPLES=100
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
