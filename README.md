@@ -250,7 +250,7 @@ CI runs the grid centre only. The full grid takes about 70 core-minutes in one n
 because every operating point follows its own reset (a run at the grid centre took 146.6 s for
 2448 operating points on one core), so it runs outside CI with `make model`, and
 `signoff/pending` holds the rest of the method (the anchor on the leakage corner, the Liberty
-statistics, the unseen-point check, the second simulation of sigma and its planted fault).
+statistics and the unseen-point check).
 
 ## Checks of the project's own
 
@@ -263,6 +263,7 @@ statistics, the unseen-point check, the second simulation of sigma and its plant
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
+| sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
@@ -291,3 +292,36 @@ cache as it was.
 
 The reports of these checks are in `reports/hd/checks_tt_150C_1v80.md`. A case of the project's own
 that fails stays in as a listed miss, with its reason, in `signoff/pending`.
+
+### Second simulation of sigma
+
+`make check-sigma` builds the model and one deck of 100 copies of the model's cell on the combined
+library's `_mm` section at the grid centre, where no `altermod` is needed. Each copy has its own
+VPWR and VPB sources, so its leakage is read separately, and every copy draws its own mismatch
+after one `setseed` and `reset`. The seed is 5000, outside the model's seeds (1000 + sample), so
+the two estimates are independent. The copies run in state !A1&!A2&B1 of a21oi_2 at the corner's
+temperature (150 C). In that state the two off B1 pull-ups carry the leakage with the full supply
+across them, as in the single-device check, and at 150 C the leakage is far above the solver's
+gmin and abstol. Every copy's output must lie within 10% of its rail.
+
+The ratio of the model's sigma_log10 to the copies' sigma must lie between 1/sqrt(2) and sqrt(2).
+For n = 100 the standard error of a sample sigma is about sigma/sqrt(2(n - 1)), or 7.1%, so the
+logarithm of the ratio of two independent estimates has a standard error of about 0.10. Each end of
+the bound lies ln(sqrt(2)) = 0.35 from both agreement and a factor of 2, which is 3.4 standard
+errors, so two agreeing estimates fail and a factor of 2 passes each with a chance of about 0.03%.
+A collapse of either sigma gives a ratio near 0 or an infinite one and fails. The skewness of log10
+leakage in this state is 0.17, so the normal figure for the standard error applies.
+
+| figure | value |
+|---|---|
+| model sigma_log10 (100 samples, seeds 1001 to 1100) | 0.08745 decades |
+| sigma over the 100 copies (seed 5000) | 0.09301 decades |
+| ratio | 0.940 |
+| ngspice time of the copies' deck, one core | 52.4 s |
+
+The planted fault `tests/faults/monte_carlo_one_seed.patch` seeds every sample of the variability
+deck with the seed base alone. Its `[[fault]]` entry in `signoff/hd.toml` remakes the model of
+a21oi_2 at the grid centre and runs `make check-sigma`, which must print `sigma: FAIL`.
+`tests/cases/sigma/run_cases.sh` (`make sigma-cases`) runs the check on edited copies of the model
+and the run: the bound just inside and just past either end, a collapse of either side, and missing
+or garbled inputs.
