@@ -318,10 +318,14 @@ leakage in this state is 0.17, so the normal figure for the standard error appli
 | sigma over the 100 copies (seed 5000) | 0.09301 decades |
 | ratio | 0.940 |
 | ngspice time of the copies' deck, one core | 52.4 s |
+| model sigma_log10 with the planted fault below | 2.1e-14 decades (ratio 2.3e-13) |
 
 The planted fault `tests/faults/monte_carlo_one_seed.patch` seeds every sample of the variability
 deck with the seed base alone. Its `[[fault]]` entry in `signoff/hd.toml` remakes the model of
-a21oi_2 at the grid centre and runs `make check-sigma`, which must print `sigma: FAIL`.
+a21oi_2 at the grid centre and runs `make check-sigma`, which must print `sigma: FAIL`. Note that
+the faulty samples are identical, and the model's skewness then comes from rounding in the mean
+alone. Had the mean been exact, `omber model` would refuse the spread-free values and the fault's
+build would fail instead of the check.
 `tests/cases/sigma/run_cases.sh` (`make sigma-cases`) runs the check on edited copies of the model
 and the run: the bound just inside and just past either end, a collapse of either side, and missing
 or garbled inputs.
