@@ -670,6 +670,15 @@ Findings while building the extracted netlists
      - ``signoff run signoff/hd.toml`` (``arcs``, every delay and slew item passes); the extraction
        cases "every device of the imported netlist has sa and sb" and "the timing netlist keeps
        junction areas and has no sa or sb".
+   * - X9
+     - Under the planted fault monte_carlo_one_seed every sample of the model draws the same
+       mismatch, so sigma_log10 is left with rounding alone (2.1e-14 decades). Had the samples been
+       equal to the last bit, ``omber model`` would have stopped on a skewness of values without
+       spread, and the fault's build would fail instead of its check.
+     - minor
+     - None yet: the fault is caught (``sigma: FAIL``, ratio 2.3e-13) because the rounding is the
+       same from run to run, and the hazard is written in the README.
+     - The ``[[fault]]`` entry monte_carlo_one_seed of ``signoff/hd.toml``; ``make check-sigma``.
 
 Fresh review of the extracted netlists and hdll
 -----------------------------------------------
