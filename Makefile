@@ -135,8 +135,17 @@ $(VARIABILITY_STAMP): FORCE
 
 $(RUNS)/%/$(SECTION)_$(SUPPLY)/variability/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
     $(VARIABILITY_STAMP)
-	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --grid $(GRID) \
-	    --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --models combined \
+	    --grid $(GRID) --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+# The anchor of one cell: the section's leakage corner at the grid centre, with the variability script's states,
+# temperatures and seeds
+$(RUNS)/%/$(SECTION)_$(SUPPLY)/anchor/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
+    $(VARIABILITY_STAMP)
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
+	    --models leakage_corner --grid centre --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
@@ -151,11 +160,13 @@ variability: $(foreach cell,$(CELLS),$(RUNS)/$(PREFIX)__$(cell)/$(SECTION)_$(SUP
 # The variability model of the first of CELLS from its grid runs, with its plots under build/model/
 MODEL_CELL := $(word 1,$(CELLS))
 MODEL_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).leakvar.tsv
+ANCHOR_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).anchor.tsv
+MODEL_RUNS := $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)
 
-model: $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability/done $(OMBER)
+model: $(MODEL_RUNS)/variability/done $(MODEL_RUNS)/anchor/done $(OMBER)
 	$(OMBER) model --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
-	    --runs $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability --out $(MODEL_FILE) \
-	    --plots build/model/plots
+	    --runs $(MODEL_RUNS)/variability --anchor $(MODEL_RUNS)/anchor --anchor-out $(ANCHOR_FILE) \
+	    --out $(MODEL_FILE) --plots build/model/plots
 
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family

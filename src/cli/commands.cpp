@@ -151,8 +151,18 @@ int deck_variability(const Args& args)
     if (rerun != "nominal" && rerun != "every") throw UsageError("--gmin-rerun is nominal or every, not '" + rerun + "'");
     const auto grid = deck::cd_grid(args.get("grid"));
     const std::string dir = deck_folder(args);
-    const std::string text =
-        flow::variability_deck_text(context, dir, condition, grid, samples, seed_base, rerun == "every");
+    const std::string models = args.get("models");
+    std::string text;
+    if (models == "combined") {
+        text = flow::variability_deck_text(context, dir, condition, grid, samples, seed_base, rerun == "every");
+    } else if (models == "leakage_corner") {
+        if (args.get("grid") != "centre")
+            throw UsageError("--models leakage_corner runs the grid centre alone, so --grid must be centre");
+        if (rerun != "nominal") throw UsageError("--models leakage_corner takes the gmin rerun for sample 0 alone");
+        text = flow::anchor_deck_text(context, dir, condition, samples, seed_base);
+    } else {
+        throw UsageError("--models is combined or leakage_corner, not '" + models + "'");
+    }
     write_out(dir + "/" + deck::grid_file, deck::grid_table(grid));
     write_out(args.get("out"), text);
     return exit_done;
@@ -413,12 +423,14 @@ std::vector<Command> build_commands()
          deck_leakage},
         {{"deck", "variability"},
          {required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
-          required("corner", "tt_150C_1v80"), required("grid", "full|centre"), required("samples", "N"),
-          required("temps", "125,137.5,150"), optional("seed-base", "1000"), optional("gmin-rerun", "nominal|every"),
-          required("out", "DIR/deck.sp")},
+          required("corner", "tt_150C_1v80"), required("models", "combined|leakage_corner"),
+          required("grid", "full|centre"), required("samples", "N"), required("temps", "125,137.5,150"),
+          optional("seed-base", "1000"), optional("gmin-rerun", "nominal|every"), required("out", "DIR/deck.sp")},
          "",
          "Write the variability deck of one cell on the combined library's _mm section: the CD grid by altermod of "
-         "every device's card, and local Monte Carlo with the nominal device as sample 0, beside its grid table.",
+         "every device's card, and local Monte Carlo with the nominal device as sample 0, beside its grid table. "
+         "With --models leakage_corner, write the anchor deck instead: the section's leakage corner at the grid "
+         "centre, with its own mismatch terms and no altermod.",
          deck_variability},
         {{"deck", "kit"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"), required("section", "tt"),

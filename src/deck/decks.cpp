@@ -214,8 +214,13 @@ std::string variability_deck(const VariabilityDeck& deck)
     check_setup(setup);
     if (leakage.conditions.empty()) throw Error("variability deck: no supply");
     if (leakage.states.empty()) throw Error("variability deck: no states");
-    if (deck.cards.empty()) throw Error("variability deck: no model cards to offset");
     if (deck.grid.empty()) throw Error("variability deck: no grid points");
+    const bool offsets = !deck.cards.empty();
+    if (!offsets)
+        for (const auto& point : deck.grid)
+            if (point.dpoly_nm != 0 || point.dactive_nm != 0)
+                throw Error("variability deck: no model cards to offset at dpoly " + format_number(point.dpoly_nm) +
+                            " nm, dactive " + format_number(point.dactive_nm) + " nm");
     if (deck.samples < 0) throw Error("variability deck: sample count must not be negative");
     if (deck.seed_base < 1) throw Error("variability deck: seed base must be positive");
 
@@ -243,18 +248,21 @@ std::string variability_deck(const VariabilityDeck& deck)
     std::string fields = "keys=grid,sample,supply,temp,state values=i_vpwr,i_vpb,i_vgnd,i_vnb";
     if (!value_fields.empty()) fields += "," + join(value_fields, ",");
     std::string expect = std::string("*@ ") + leak_tag + " " + fields + "\n*@ " + gmin_tag + " " + fields;
-    expect += std::string("\n*@ ") + cd_tag + " keys=grid,sample,supply,temp,state,run values=" + join(card_fields, ",");
-    expect += std::string("\n*@ ") + section_tag + " keys=run values=" + join(card_fields, ",");
-    expect += std::string("\n*@ ") + section_tag + " run=load";
-    std::string section_want = std::string("\n*@ ") + section_tag + " want run=load";
-    for (const auto& card : deck.cards)
-        section_want += " lint_" + card.field + "=" + card_value(card.lint) + " wint_" + card.field + "=" +
-                        card_value(card.wint);
-    expect += section_want;
+    if (offsets) {
+        expect += std::string("\n*@ ") + cd_tag + " keys=grid,sample,supply,temp,state,run values=" +
+                  join(card_fields, ",");
+        expect += std::string("\n*@ ") + section_tag + " keys=run values=" + join(card_fields, ",");
+        expect += std::string("\n*@ ") + section_tag + " run=load";
+        std::string section_want = std::string("\n*@ ") + section_tag + " want run=load";
+        for (const auto& card : deck.cards)
+            section_want += " lint_" + card.field + "=" + card_value(card.lint) + " wint_" + card.field + "=" +
+                            card_value(card.wint);
+        expect += section_want;
+    }
     expect += std::string("\n*@grid ") + grid_file;
 
     std::string printed;
-    const std::string read_lines = read_back(deck.cards, printed);
+    const std::string read_lines = offsets ? read_back(deck.cards, printed) : "";
     const std::string state_template = load_template("leakage_state.sp");
     const std::string single_template = load_template("variability_state.sp");
     const std::string condition_template = load_template("leakage_condition.sp");
@@ -278,16 +286,18 @@ std::string variability_deck(const VariabilityDeck& deck)
 
         // Altermod lines of the grid point, one parameter a line
         std::string altermods;
-        std::string want = std::string("*@ ") + cd_tag + " want grid=" + grid;
-        for (const auto& card : deck.cards) {
-            const std::string lint = card_value(card.lint - point.dpoly_nm * 1e-9);
-            const std::string wint = card_value(card.wint + point.dactive_nm * 1e-9);
-            altermods += "altermod " + card.card + " lint = " + lint + "\n";
-            altermods += "altermod " + card.card + " wint = " + wint + "\n";
-            want += " lint_" + card.field + "=" + lint + " wint_" + card.field + "=" + wint;
+        if (offsets) {
+            std::string want = std::string("*@ ") + cd_tag + " want grid=" + grid;
+            for (const auto& card : deck.cards) {
+                const std::string lint = card_value(card.lint - point.dpoly_nm * 1e-9);
+                const std::string wint = card_value(card.wint + point.dactive_nm * 1e-9);
+                altermods += "altermod " + card.card + " lint = " + lint + "\n";
+                altermods += "altermod " + card.card + " wint = " + wint + "\n";
+                want += " lint_" + card.field + "=" + lint + " wint_" + card.field + "=" + wint;
+            }
+            altermods.pop_back();
+            expect += "\n" + want;
         }
-        altermods.pop_back();
-        expect += "\n" + want;
 
         // Conditions of one sample block, with the sample's seed set before every reset
         const auto conditions_of = [&](const std::string& sample, const std::string& seeding, bool rerun) {
@@ -308,6 +318,8 @@ std::string variability_deck(const VariabilityDeck& deck)
                         }
                     }
                     const auto fresh = [&](const std::string& gmin, const std::string& run) {
+                        if (!offsets)
+                            return seeding + "\nreset\n" + solver_options(gmin) + "\noption temp=$temperature" + inputs;
                         return seeding + "\nreset\n" + solver_options(gmin) + "\noption temp=$temperature\n" + altermods +
                                "\n" + read_lines + "\necho \"" + cd_tag + " " + grid + " " + sample +
                                " $supply $temperature " + state.name + " " + run + printed + "\"" + inputs;
@@ -364,6 +376,7 @@ std::string variability_deck(const VariabilityDeck& deck)
                                      join(state_names, ",");
             expect += std::string("\n*@ ") + leak_tag + " grid=" + grid + " sample=" + every + rest;
             expect += std::string("\n*@ ") + gmin_tag + " grid=" + grid + " sample=" + rerun + rest;
+            if (!offsets) continue;
             expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + every + rest + " run=leak";
             expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + rerun + rest + " run=gmin";
         }
@@ -371,8 +384,9 @@ std::string variability_deck(const VariabilityDeck& deck)
     if (!grid_blocks.empty() && grid_blocks.back() == '\n') grid_blocks.pop_back();
 
     // Section values first, read before any altermod
-    const std::string section = "* lint and wint as the section loads them\n" + read_lines + "\necho \"" + section_tag +
-                                " load" + printed + "\"\n" + grid_blocks;
+    const std::string section = offsets ? "* lint and wint as the section loads them\n" + read_lines + "\necho \"" +
+                                              section_tag + " load" + printed + "\"\n" + grid_blocks
+                                        : grid_blocks;
 
     auto template_values = cell_values(setup, expect);
     template_values["vdd"] = format_number(leakage.conditions.front().supply);

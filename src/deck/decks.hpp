@@ -74,7 +74,7 @@ std::string grid_table(const std::vector<GridPoint>& grid);
 // Sample 0 is the nominal device; sample k uses seed seed_base + k at every grid point
 struct VariabilityDeck {
     LeakageDeck leakage;
-    std::vector<CdCard> cards;
+    std::vector<CdCard> cards;  // none for the anchor, whose grid must then be the centre alone
     std::vector<GridPoint> grid;
     long samples = 0;  // Monte Carlo samples after sample 0
     long seed_base = 0;

@@ -159,6 +159,28 @@ std::string variability_deck_text(const CellContext& context, const std::string&
     return deck::variability_deck(deck);
 }
 
+std::string anchor_deck_text(const CellContext& context, const std::string& deck_dir, const deck::Condition& condition,
+                             long samples, long seed_base)
+{
+    const auto models = leakage_corner_models(context.corner_name.process);
+    deck::VariabilityDeck deck;
+    deck.leakage.setup = cell_setup(context, deck_dir,
+                                    "omber anchor " + context.cell + " " + context.corner_name.process + " " +
+                                        format_number(condition.supply) + " V",
+                                    models);
+    deck.leakage.setup.vdd = condition.supply;
+    deck.leakage.conditions = {condition};
+    if (!context.kit.flops.empty()) throw Error(context.cell + ": the anchor deck takes combinational cells only");
+    const auto states = leakage_states(context);
+    for (size_t i = 0; i < states.size(); ++i) deck.leakage.states.push_back({context.kit.leakage_whens[i], states[i], ""});
+
+    // No cards, because the leakage corner's micro-binned cards must keep their own lint and wint
+    deck.grid = deck::cd_grid("centre");
+    deck.samples = samples;
+    deck.seed_base = seed_base;
+    return deck::variability_deck(deck);
+}
+
 std::string timing_deck_text(const CellContext& context, const std::string& deck_dir, size_t round,
                              const std::vector<std::string>& previous_dirs)
 {

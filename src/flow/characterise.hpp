@@ -31,6 +31,11 @@ std::string variability_deck_text(const CellContext& context, const std::string&
                                   const deck::Condition& condition, const std::vector<deck::GridPoint>& grid,
                                   long samples, long seed_base, bool gmin_every_sample);
 
+// Anchor deck on the section's leakage corner at the grid centre, with the same states, samples and seeds as
+// the variability deck and no altermod
+std::string anchor_deck_text(const CellContext& context, const std::string& deck_dir, const deck::Condition& condition,
+                             long samples, long seed_base);
+
 // Model cards of every device of a cell, named as ngspice names them when the cell is instance X1, from the bin
 // table of the combined library's continuous FET models and the section's own CD shift
 std::vector<deck::CdCard> cd_cards(const netlist::Subckt& cell, const std::string& models_text,

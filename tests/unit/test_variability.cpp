@@ -176,7 +176,7 @@ TEST_CASE("every op re-issues the grid point's altermods after its reset and rea
     CHECK(text.find("*@grid grid.tsv\n") != std::string::npos);
 }
 
-TEST_CASE("variability deck refuses bad counts, no cards and no grid", "[variability]")
+TEST_CASE("variability deck refuses bad counts, no cards off the centre and no grid", "[variability]")
 {
     auto deck = inverter_deck("centre", -1);
     CHECK_THROWS_AS(deck::variability_deck(deck), Error);
@@ -184,12 +184,44 @@ TEST_CASE("variability deck refuses bad counts, no cards and no grid", "[variabi
     CHECK_NOTHROW(deck::variability_deck(deck));
     deck.seed_base = 0;
     CHECK_THROWS_AS(deck::variability_deck(deck), Error);
-    deck = inverter_deck("centre", 1);
+    deck = inverter_deck("full", 1);
     deck.cards.clear();
+    CHECK_THROWS_AS(deck::variability_deck(deck), Error);
+    deck.grid = {{0, 0}, {0, 0.5}};
+    CHECK_THROWS_AS(deck::variability_deck(deck), Error);
+    deck.grid = {{0, 0}, {-0.5, 0}};
     CHECK_THROWS_AS(deck::variability_deck(deck), Error);
     deck = inverter_deck("centre", 1);
     deck.grid.clear();
     CHECK_THROWS_AS(deck::variability_deck(deck), Error);
+}
+
+TEST_CASE("the anchor deck has no cards, so it holds no altermod and no read-back", "[variability]")
+{
+    auto deck = inverter_deck("centre", 2);
+    deck.cards.clear();
+    deck.leakage.setup.models = ".param mc_mm_switch=0 mc_pr_switch=0\n.include \"/nokit/leak.spice\"";
+    const std::string text = deck::variability_deck(deck);
+    CHECK(text.find("altermod") == std::string::npos);
+    CHECK(text.find("OMBER_CD") == std::string::npos);
+    CHECK(text.find("OMBER_SECTION") == std::string::npos);
+
+    // Seeds and the mismatch switch as in the variability deck
+    const auto setups = op_setups(text);
+    REQUIRE(setups.size() == 2 * 2 + 2);
+    CHECK(setups.front().front() == "setseed 1000\n");
+    CHECK(setups.back().front() == "let seed = 1000 + $sample\nsetseed $&seed\n");
+    const size_t off = text.find("alterparam MC_MM_SWITCH=0\n");
+    const size_t on = text.find("alterparam MC_MM_SWITCH=1\n");
+    REQUIRE(off != std::string::npos);
+    REQUIRE(on != std::string::npos);
+    CHECK(off < on);
+    CHECK(on < text.find("foreach sample 1 2\n"));
+
+    const auto expectations = run::read_expectations(text);
+    CHECK(expectations.at("OMBER_LEAK").order.size() == 3 * 2 * 2);
+    CHECK(expectations.at("OMBER_GMIN").order.size() == 1 * 2 * 2);
+    CHECK(expectations.count("OMBER_CD") == 0);
 }
 
 TEST_CASE("a lint or wint read back unlike the value set fails the parse", "[variability][parse]")

@@ -5,7 +5,7 @@ set -euo pipefail
 omber=${OMBER:-build/bin/omber}
 work=build/tests/variability
 netlist=build/netlist/hd/extracted/sky130_fd_sc_hd__a21oi_2.spice
-deck_args=(--library hd --kind extracted --cell a21oi_2 --corner tt_150C_1v80 --temps 125,137.5,150)
+deck_args=(--library hd --kind extracted --cell a21oi_2 --corner tt_150C_1v80 --models combined --temps 125,137.5,150)
 failures=0
 
 run() {
@@ -84,6 +84,53 @@ awk -F'\t' 'FNR == 1 { next }
          printf "variability: A1&A2&!B1 150 C corner %.4g W, centre %.4g W, change %+.1f%%\n", power[corner], power[centre], 100 * change
          exit (change > 0.05 || change < -0.05) ? 0 : 1
      }' "$work/grid/grid.tsv" "$work/grid/OMBER_LEAK.tsv" || fail "the grid corner is within 5% of the centre"
+
+# Anchor with two samples against the plain leakage deck on the same leakage corner
+echo "variability: case anchor on the leakage corner"
+anchor_args=(--library hd --kind extracted --cell a21oi_2 --corner tt_150C_1v80 --models leakage_corner)
+"$omber" deck variability "${anchor_args[@]}" --grid centre --samples 2 --temps 125,137.5,150 \
+    --out "$work/anchor/deck.sp" 2> /dev/null
+if grep -q '^altermod' "$work/anchor/deck.sp"; then fail "the anchor deck offsets the leakage corner's cards"; fi
+"$omber" deck leakage --library hd --kind extracted --cell a21oi_2 --corner tt_150C_1v80 --models leakage_corner \
+    --temps 125,150 --out "$work/nominal/deck.sp" 2> /dev/null
+for dir in anchor nominal; do
+    run "$work/$dir"
+    "$omber" parse "$work/$dir" 2> "$work/$dir/parse.err" || { cat "$work/$dir/parse.err"; fail "the $dir deck does not parse"; }
+done
+awk -F'\t' 'FNR == 1 { next }
+     FILENAME ~ /nominal/ { plain[$4 " " $5] = -($6 + $7) * $3; next }
+     { power[$2 " " $4 " " $5] = -($6 + $7) * $3 }
+     END {
+         for (key in plain) {
+             compared++
+             error = power["0 " key] / plain[key] - 1
+             if (error > worst) worst = error
+             if (-error > worst) worst = -error
+         }
+         for (key in power) {
+             if (substr(key, 1, 2) != "1 ") continue
+             split(key, part, " ")
+             other = "2 " part[2] " " part[3]
+             pairs++
+             if (power[key] != power[other]) differ++
+         }
+         printf "variability: sample 0 against the plain deck at %d points, worst %.3g%%; samples 1 and 2 differ at %d of %d\n",
+             compared, 100 * worst, differ, pairs
+         exit (compared == 16 && worst <= 0.001 && pairs == 24 && differ == pairs) ? 0 : 1
+     }' "$work/nominal/OMBER_LEAK.tsv" "$work/anchor/OMBER_LEAK.tsv" ||
+    fail "sample 0 must equal the plain deck within 0.1% and samples 1 and 2 must differ"
+
+# Refuse a grid or a model family that the anchor cannot take
+echo "variability: case anchor usage"
+for bad in "--grid full --models leakage_corner" "--grid centre --models nokit"; do
+    # shellcheck disable=SC2086
+    if "$omber" deck variability --library hd --kind extracted --cell a21oi_2 --corner tt_150C_1v80 $bad \
+        --samples 1 --temps 125 --out "$work/refused/deck.sp" 2> "$work/refused.err"; then
+        fail "omber deck variability took $bad"
+    else
+        echo "variability: refused $bad: $(head -1 "$work/refused.err")"
+    fi
+done
 
 if [ "$failures" -ne 0 ]; then
     echo "variability: $failures case(s) failed"
