@@ -163,7 +163,12 @@ MODEL_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).leakvar.tsv
 ANCHOR_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).anchor.tsv
 MODEL_RUNS := $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)
 
-model: $(MODEL_RUNS)/variability/done $(MODEL_RUNS)/anchor/done $(OMBER)
+# The anchor table alone, which the Liberty of the model cell reads
+$(ANCHOR_FILE): $(MODEL_RUNS)/anchor/done $(OMBER)
+	$(OMBER) model --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
+	    --anchor $(MODEL_RUNS)/anchor --anchor-out $@ --plots build/model/plots
+
+model: $(MODEL_RUNS)/variability/done $(ANCHOR_FILE) $(OMBER)
 	$(OMBER) model --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
 	    --runs $(MODEL_RUNS)/variability --anchor $(MODEL_RUNS)/anchor --anchor-out $(ANCHOR_FILE) \
 	    --out $(MODEL_FILE) --plots build/model/plots
@@ -213,17 +218,27 @@ $(CELL_DIR)/$(PREFIX)__%.lib $(CELL_DIR)/check/$(PREFIX)__%.lib: \
 	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined $(call CELL_LEAKAGE,$*)/combined \
 	    --gate-run $(RUNS)/$(PREFIX)__$*/kit/$(NEAREST_SECTION)/leakage_corner --gate-corner $(NEAREST) \
 	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$*/$(CORNER)/timing$(r))) \
+	    $(if $(filter $(ANCHOR_CELL),$*),--anchor $(ANCHOR_FILE)) \
 	    --out $(CELL_DIR)/$(PREFIX)__$*.lib --check-out $(CELL_DIR)/check/$(PREFIX)__$*.lib \
 	    --misses $(CELL_DIR)/$(PREFIX)__$*.misses --report reports/$(LIBRARY)/$*.md
+
+# The model cell takes its leakage statistics from the anchor where the corner's temperature is one of the anchor's
+CORNER_TEMP := $(patsubst %C,%,$(word 2,$(subst _, ,$(CORNER))))
+ANCHOR_CELL := $(if $(filter $(CORNER_TEMP),$(subst $(comma), ,$(VARIABILITY_TEMPS))),$(MODEL_CELL))
+ANCHOR_ARGS := $(if $(ANCHOR_CELL),--anchor $(ANCHOR_FILE))
+ifneq ($(ANCHOR_CELL),)
+$(CELL_DIR)/$(PREFIX)__$(ANCHOR_CELL).lib $(CELL_DIR)/check/$(PREFIX)__$(ANCHOR_CELL).lib: $(ANCHOR_FILE)
+endif
 
 CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/$(PREFIX)__$(cell).lib)
 CHECK_CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/check/$(PREFIX)__$(cell).lib)
 
 $(LIB_FILE): $(CELL_FILES) $(OMBER) $(SETTINGS)
-	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --out $@ $(CELL_FILES)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) $(ANCHOR_ARGS) --out $@ $(CELL_FILES)
 
 $(CHECK_LIB): $(CHECK_CELL_FILES) $(OMBER) $(SETTINGS)
-	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --check-copy --out $@ $(CHECK_CELL_FILES)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) $(ANCHOR_ARGS) --check-copy --out $@ \
+	    $(CHECK_CELL_FILES)
 
 liberty: $(LIB_FILE) $(CHECK_LIB)
 

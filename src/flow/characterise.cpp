@@ -17,6 +17,7 @@
 #include "flow/sequential.hpp"
 #include "kit/leakage.hpp"
 #include "logic/function.hpp"
+#include "model/table.hpp"
 
 namespace omber::flow {
 
@@ -416,8 +417,54 @@ std::string leakage_section(const CellContext& context, const std::vector<Leakag
     return out;
 }
 
+std::map<std::string, liberty::LeakageStatistics> read_anchor(const CellContext& context, const std::string& path)
+{
+    if (!file_exists(path)) throw Error("anchor table " + path + " is missing");
+    const auto rows = model::read_model_table(read_tsv(path), path);
+    const double temperature = context.corner_name.temperature;
+
+    // Take the cell's rows at the corner's section, supply and temperature
+    std::map<std::string, liberty::LeakageStatistics> figures;
+    std::set<double> temperatures;
+    for (const auto& row : rows) {
+        const auto& identity = row.identity;
+        if (identity.library != context.library.key || identity.kind != context.kind || identity.cell != context.cell ||
+            identity.section != context.corner_name.process ||
+            std::fabs(identity.supply - context.corner_name.voltage) > 1e-9)
+            continue;
+        if (row.dpoly_nm != 0 || row.dactive_nm != 0)
+            throw Error(path + ": the anchor holds grid point dpoly " + format_number(row.dpoly_nm) + " nm, dactive " +
+                        format_number(row.dactive_nm) + " nm; it must hold the centre alone");
+        temperatures.insert(row.temp);
+        if (std::fabs(row.temp - temperature) > 1e-9) continue;
+        const auto known = std::find(context.kit.leakage_whens.begin(), context.kit.leakage_whens.end(), row.state);
+        if (known == context.kit.leakage_whens.end())
+            throw Error(path + ": state " + row.state + " is not a leakage state of " + context.cell);
+        if (!figures.emplace(row.state, liberty::LeakageStatistics{row.mean_watts, row.nominal_watts, row.sigma_log10,
+                                                                   row.skewness_log10})
+                 .second)
+            throw Error(path + ": state " + row.state + " of " + context.cell + " at " + format_number(temperature) +
+                        " C is listed twice");
+    }
+    if (temperatures.empty())
+        throw Error(path + " has no row of " + context.cell + " (" + context.library.key + ", " + context.kind +
+                    " netlist) at " + context.corner_name.process + " " + format_number(context.corner_name.voltage) +
+                    " V");
+    if (figures.empty()) {
+        std::vector<std::string> held;
+        for (double value : temperatures) held.push_back(format_number(value));
+        throw Error(path + " has no row of " + context.cell + " at " + format_number(temperature) + " C (it holds " +
+                    join(held, ", ") + " C)");
+    }
+    for (const auto& when : context.kit.leakage_whens)
+        if (!figures.count(when))
+            throw Error(path + ": state " + when + " of " + context.cell + " at " + format_number(temperature) +
+                        " C is missing");
+    return figures;
+}
+
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
-                      const std::vector<std::string>& timing_dirs)
+                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path)
 {
     if (timing_dirs.empty()) throw Error("no timing rounds given");
     CellResult result;
@@ -437,11 +484,26 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
     for (const auto& row : leakage) {
         extrapolated = extrapolated || parse_number(row.temperature, "leakage temperature") > model_temperature_limit;
         // The held node's source stands in for a latch pull-up on VPWR
-        if (row.temperature == corner_temperature) model.leakage.push_back({row.when, row.vpwr + row.hold, row.vpb});
+        if (row.temperature == corner_temperature) model.leakage.push_back({row.when, row.vpwr + row.hold, row.vpb, {}});
     }
     if (model.leakage.size() != context.kit.leakage_whens.size())
         throw Error("leakage run has " + std::to_string(model.leakage.size()) + " states at " + corner_temperature +
                     " C, the kit " + std::to_string(context.kit.leakage_whens.size()));
+
+    // Attach the anchor's statistics; its sample 0 must repeat the leakage run's nominal device
+    if (!anchor_path.empty()) {
+        const auto anchor = read_anchor(context, anchor_path);
+        for (auto& group : model.leakage) {
+            const auto& figures = anchor.at(group.when);
+            const double nominal = group.vpwr + group.vpb;
+            if (std::fabs(figures.nominal_watts / nominal - 1) > anchor_nominal_tolerance)
+                throw Error(anchor_path + ": sample 0 of " + context.cell + " " + group.when + " at " +
+                            corner_temperature + " C is " + format_general(figures.nominal_watts, 6) +
+                            " W, the leakage run " + leakage_dir + " gives " + format_general(nominal, 6) +
+                            " W; the two differ by more than " + format_number(100 * anchor_nominal_tolerance) + "%");
+            group.statistics = figures;
+        }
+    }
     report += leakage_section(context, leakage, combined);
 
     // Timing tables on the last grid that every round completed

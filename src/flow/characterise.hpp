@@ -1,6 +1,7 @@
 // Decks and Liberty cells of one cell and corner
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -93,10 +94,16 @@ struct CellResult {
     std::vector<Miss> misses;    // arcs left out of the Liberty
 };
 
-// Cell model: leakage from the leakage corner's run, timing from the rounds; the report also prints the
-// combined library's leakage
+// Statistics of every leakage state of the cell at the corner's temperature, from an anchor table of omber model
+std::map<std::string, liberty::LeakageStatistics> read_anchor(const CellContext& context, const std::string& path);
+
+// Anchor nominal and the leakage run's nominal may differ by this much, relative
+constexpr double anchor_nominal_tolerance = 1e-3;
+
+// Cell model: leakage from the leakage corner's run, or the anchor's statistics where an anchor table is given,
+// timing from the rounds; the report also prints the combined library's leakage
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
-                      const std::vector<std::string>& timing_dirs);
+                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path = "");
 
 // Report section of both model families' leakage at every temperature run
 std::string leakage_section(const CellContext& context, const std::vector<LeakageRow>& written,

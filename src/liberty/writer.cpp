@@ -47,7 +47,18 @@ std::string table(const std::string& kind, const timing::Table2D& values, double
     return out;
 }
 
+double written_watts(const LeakageGroup& group)
+{
+    return group.statistics ? group.statistics->mean_watts : group.vpwr + group.vpb;
+}
+
 }  // namespace
+
+const std::vector<std::string>& statistics_attributes()
+{
+    static const std::vector<std::string> names = {"nominal_value", "sigma_log10", "skewness_log10"};
+    return names;
+}
 
 std::string write_cell(const CellModel& cell, const HeaderFacts& units)
 {
@@ -62,7 +73,7 @@ std::string write_cell(const CellModel& cell, const HeaderFacts& units)
     std::set<std::string> whens;
     for (const auto& group : cell.leakage) {
         if (!whens.insert(group.when).second) throw Error(cell.name + ": state " + group.when + " written twice");
-        total += group.vpwr + group.vpb;
+        total += written_watts(group);
     }
     if (!cell.leakage.empty())
         out += "    cell_leakage_power : " + number(total / cell.leakage.size() / power_scale) + ";\n";
@@ -70,7 +81,16 @@ std::string write_cell(const CellModel& cell, const HeaderFacts& units)
         out += "    leakage_power () {\n";
         out += "      when : \"" + group.when + "\";\n";
         out += "      related_pg_pin : \"VPWR\";\n";
-        out += "      value : " + number((group.vpwr + group.vpb) / power_scale) + ";\n";
+        out += "      value : " + number(written_watts(group) / power_scale) + ";\n";
+        if (group.statistics) {
+            const LeakageStatistics& figures = *group.statistics;
+            if (!(figures.mean_watts > 0) || !(figures.nominal_watts > 0) || !(figures.sigma_log10 >= 0))
+                throw Error(cell.name + ": state " + group.when + " has a non-positive mean or nominal, or a negative "
+                            "sigma");
+            out += "      nominal_value : " + number(figures.nominal_watts / power_scale) + ";\n";
+            out += "      sigma_log10 : " + number(figures.sigma_log10) + ";\n";
+            out += "      skewness_log10 : " + number(figures.skewness_log10) + ";\n";
+        }
         out += "    }\n";
     }
 
@@ -154,6 +174,8 @@ std::string write_header(const HeaderSpec& spec)
     out += "    tree_type : \"balanced_tree\";\n";
     out += "  }\n";
     out += "  default_operating_conditions : \"" + spec.corner + "\";\n";
+    if (spec.statistics)
+        for (const auto& name : statistics_attributes()) out += "  define (" + name + ", leakage_power, float);\n";
 
     // Supplies at the target voltage
     for (const auto& [name, volts] : shipped.voltage_map) {
@@ -195,6 +217,13 @@ std::vector<std::pair<size_t, size_t>> template_sizes_in(const std::vector<std::
         }
     }
     return {sizes.begin(), sizes.end()};
+}
+
+bool statistics_in(const std::vector<std::string>& cells)
+{
+    for (const auto& cell : cells)
+        if (cell.find("\n      " + statistics_attributes().front() + " : ") != std::string::npos) return true;
+    return false;
 }
 
 std::string merge(const HeaderSpec& spec, const std::vector<std::string>& cells)

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -11,11 +12,23 @@
 
 namespace omber::liberty {
 
+// A state's leakage over local mismatch on the leakage corner at the grid centre
+struct LeakageStatistics {
+    double mean_watts = 0;  // the written value
+    double nominal_watts = 0;  // sample 0
+    double sigma_log10 = 0;
+    double skewness_log10 = 0;
+};
+
 struct LeakageGroup {
     std::string when;
-    double vpwr = 0;  // watts drawn from VPWR
-    double vpb = 0;   // watts drawn from VPB
+    double vpwr = 0;  // watts drawn from VPWR by the nominal device
+    double vpb = 0;   // watts drawn from VPB by the nominal device
+    std::optional<LeakageStatistics> statistics;
 };
+
+// Names of the user attributes that a leakage_power group with statistics carries
+const std::vector<std::string>& statistics_attributes();
 
 struct PinCapacitance {
     double rise = 0;  // farads
@@ -55,6 +68,7 @@ struct HeaderSpec {
     double temperature = 0;
     double voltage = 0;
     std::vector<std::pair<size_t, size_t>> template_sizes;
+    bool statistics = false;  // define the statistics attributes of leakage_power
     std::vector<std::string> comments;
 };
 
@@ -65,5 +79,7 @@ std::string merge(const HeaderSpec& spec, const std::vector<std::string>& cells)
 
 // Table sizes that the cell groups use
 std::vector<std::pair<size_t, size_t>> template_sizes_in(const std::vector<std::string>& cells);
+// Whether any cell group carries the statistics attributes
+bool statistics_in(const std::vector<std::string>& cells);
 
 }  // namespace omber::liberty

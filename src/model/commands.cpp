@@ -151,15 +151,20 @@ int model_command(const Args& args)
     identity.cell = full_cell(identity.library, args.get("cell"));
     if (args.given("anchor") != args.given("anchor-out"))
         throw UsageError("--anchor and --anchor-out go together");
+    if (args.given("runs") != args.given("out")) throw UsageError("--runs and --out go together");
+    if (!args.given("runs") && !args.given("anchor"))
+        throw UsageError("give --runs and --out, --anchor and --anchor-out, or both");
 
     // Summarise the variability runs
-    const auto runs = args.list("runs");
-    const auto statistics = read_and_summarise(runs, identity.supply);
-    const std::string made = "Written by omber model from " + join(runs, ",") + " for " + identity.cell + " (" +
-                             identity.library + ", " + identity.kind + " netlist) at " + args.get("corner") +
-                             ". Leakage of a row is -(i_vpwr + i_vpb) x supply; statistics over samples 1 to N.";
-    write_table(args.get("out"), model_rows(identity, statistics), made);
-    draw_plots(statistics, args.get("plots"), "", identity.cell);
+    if (args.given("runs")) {
+        const auto runs = args.list("runs");
+        const auto statistics = read_and_summarise(runs, identity.supply);
+        const std::string made = "Written by omber model from " + join(runs, ",") + " for " + identity.cell + " (" +
+                                 identity.library + ", " + identity.kind + " netlist) at " + args.get("corner") +
+                                 ". Leakage of a row is -(i_vpwr + i_vpb) x supply; statistics over samples 1 to N.";
+        write_table(args.get("out"), model_rows(identity, statistics), made);
+        draw_plots(statistics, args.get("plots"), "", identity.cell);
+    }
 
     // Summarise the anchor at the grid centre
     if (args.given("anchor")) {

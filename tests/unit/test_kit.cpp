@@ -313,7 +313,7 @@ TEST_CASE("the gate: a cell just past the bound loses its leakage in the product
     cell.output = "Y";
     cell.function = "!A";
     cell.capacitance["A"] = {1e-15, 1e-15};
-    cell.leakage = {{"A", 1e-9, 0}, {"!A", 2e-9, 0}};
+    cell.leakage = {{"A", 1e-9, 0, {}}, {"!A", 2e-9, 0, {}}};
     liberty::HeaderFacts units;
     units.time_unit = "1ns";
     units.capacitive_load_value = 1;

@@ -69,7 +69,7 @@ liberty::CellModel small_cell()
     cell.function = "!(A&B)";
     int k = 0;
     for (const auto& state : logic::all_states(cell.inputs))
-        cell.leakage.push_back({logic::format_when(state, cell.inputs), 1e-9 * (1 + k), 0.1e-9 * (1 + k++)});
+        cell.leakage.push_back({logic::format_when(state, cell.inputs), 1e-9 * (1 + k), 0.1e-9 * (1 + k++), {}});
     cell.capacitance["A"] = {2e-15, 2.2e-15};
     cell.capacitance["B"] = {2.1e-15, 2.3e-15};
     timing::Table2D table;
@@ -134,6 +134,57 @@ TEST_CASE("written library reads back with the target corner and every state", "
     CHECK(timings[1]->simple("when") == "A");
     CHECK(timings[2]->simple("when") == "!A");
     CHECK(timings[2]->simple("sdf_cond") == "A == 1'b0");
+}
+
+TEST_CASE("a group with anchor statistics writes the mean as its value and the defined attributes", "[liberty]")
+{
+    auto spec = target_spec();
+    auto cell = small_cell();
+    for (size_t i = 0; i < cell.leakage.size(); ++i)
+        cell.leakage[i].statistics = liberty::LeakageStatistics{3e-9 * (i + 1), 1.1e-9 * (i + 1), 0.09, -0.2};
+    const std::string cell_text = liberty::write_cell(cell, spec.shipped);
+    const std::string plain_text = liberty::write_cell(small_cell(), spec.shipped);
+    CHECK(liberty::statistics_in({cell_text}));
+    CHECK_FALSE(liberty::statistics_in({plain_text}));
+    CHECK(liberty::statistics_in({plain_text, cell_text}));
+    spec.template_sizes = liberty::template_sizes_in({cell_text});
+    spec.statistics = true;
+    const auto library = liberty::parse_library(liberty::merge(spec, {cell_text}), "written");
+
+    // Each attribute defined once in the library group for leakage_power
+    std::vector<std::string> defined;
+    for (const auto& attribute : library.attributes)
+        if (attribute.name == "define") {
+            REQUIRE(attribute.values.size() == 3);
+            CHECK(attribute.values[1] == "leakage_power");
+            CHECK(attribute.values[2] == "float");
+            defined.push_back(attribute.values[0]);
+        }
+    CHECK(defined == liberty::statistics_attributes());
+
+    // Value is the mean in nW, nominal_value sample 0 in nW
+    const auto groups = library.child("cell", cell.name)->children("leakage_power");
+    REQUIRE(groups.size() == cell.leakage.size());
+    for (size_t i = 0; i < groups.size(); ++i) {
+        CHECK(groups[i]->number("value") == Approx(3.0 * (i + 1)));
+        CHECK(groups[i]->number("nominal_value") == Approx(1.1 * (i + 1)));
+        CHECK(groups[i]->number("sigma_log10") == Approx(0.09));
+        CHECK(groups[i]->number("skewness_log10") == Approx(-0.2));
+    }
+    CHECK(library.child("cell", cell.name)->number("cell_leakage_power") == Approx(7.5));
+
+    // No define without statistics
+    spec.statistics = false;
+    const auto plain = liberty::parse_library(liberty::merge(spec, {plain_text}), "written");
+    for (const auto& attribute : plain.attributes) CHECK(attribute.name != "define");
+
+    // A mean or nominal that is not positive, or a negative sigma, is refused
+    for (int field = 0; field < 3; ++field) {
+        auto bad = cell;
+        auto& figures = *bad.leakage[1].statistics;
+        (field == 0 ? figures.mean_watts : field == 1 ? figures.nominal_watts : figures.sigma_log10) = -1e-9;
+        CHECK_THROWS_AS(liberty::write_cell(bad, spec.shipped), Error);
+    }
 }
 
 TEST_CASE("writer refuses a repeated state, a missing capacitance or a when without sdf_cond", "[liberty]")

@@ -422,6 +422,25 @@ TEST_CASE("omber model and omber leakage run on the made-up runs", "[model][cli]
                      "--runs", out + "/no_grid", "--out", out + "/none.tsv", "--plots", out + "/plots"},
                     err) == 1);
     CHECK_THAT(err, ContainsSubstring("grid.tsv is missing"));
+
+    // The anchor alone, and options without their partner
+    const std::vector<std::string> base = {"model", "--library", "hd", "--kind", "extracted", "--cell", "a21oi_2",
+                                           "--corner", "tt_1v80", "--plots", out + "/plots"};
+    auto alone = base;
+    alone.insert(alone.end(), {"--anchor", case_path("model/anchor"), "--anchor-out", out + "/alone.tsv"});
+    REQUIRE(run_omber(alone, err) == 0);
+    CHECK(read_tsv(out + "/alone.tsv").rows.size() == 2 * 3);
+    CHECK_FALSE(file_exists(out + "/none.tsv"));
+    for (const std::vector<std::string>& extra :
+         std::vector<std::vector<std::string>>{{},
+                                               {"--anchor", case_path("model/anchor")},
+                                               {"--runs", case_path("model/runs/low")},
+                                               {"--out", out + "/none.tsv", "--anchor", case_path("model/anchor"),
+                                                "--anchor-out", out + "/alone.tsv"}}) {
+        auto refused = base;
+        refused.insert(refused.end(), extra.begin(), extra.end());
+        CHECK(run_omber(refused, err) == 2);
+    }
     std::filesystem::remove_all(out);
 }
 
