@@ -270,7 +270,7 @@ $(PLAYBACK_LAYOUTS)/%.lod.spice: extract/magic_extract.tcl probes/leakage_reason
 	mv $@.new $@
 
 $(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp $(PLAYBACK_NETLISTS)
-	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) \
+	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) --samples 100 \
 	    $(if $(PLAYBACK_NETLISTS),--netlists $(call join_commas,$(PLAYBACK_NETLISTS))) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <set>
 
 #include "common/args.hpp"
 #include "common/error.hpp"
@@ -40,6 +41,7 @@ LibertyFacts read_liberty_facts(const std::string& text, const std::string& sour
         for (const auto* group : cell->children("leakage_power")) {
             const std::string when = group->simple("when");
             entry.leakage.emplace_back(when, group->number("value") * scale);
+            if (group->has("nominal_value")) entry.nominal[when] = group->number("nominal_value") * scale;
         }
         if (entry.leakage.empty() && require_leakage)
             throw Error(source + ": cell " + entry.name + " has no leakage_power group");
@@ -88,6 +90,20 @@ Comparison compare(const std::string& name, double model, double reference, doub
 }
 
 }  // namespace
+
+std::string mean_state(const LibertyCell& cell)
+{
+    std::string chosen;
+    double greatest = 0;
+    for (const auto& [when, watts] : cell.leakage) {
+        if (!cell.nominal.count(when)) continue;
+        if (chosen.empty() || watts > greatest) {
+            chosen = when;
+            greatest = watts;
+        }
+    }
+    return chosen;
+}
 
 Comparison playback_compare(const std::string& name, double liberty_watts, double simulated_watts, double vdd)
 {
@@ -206,8 +222,15 @@ int playback_deck(const Args& args)
     includes.pop_back();
     const std::string vdd = format_number(facts.voltage);
 
+    const long samples = parse_integer(args.get("samples"), "--samples");
+    const long seed_base = parse_integer(args.get_or("seed-base", "1000"), "--seed-base");
+    if (samples < 2) throw UsageError("--samples must be at least 2");
+    if (seed_base < 1) throw UsageError("--seed-base must be positive");
+    std::vector<std::string> numbers;
+    for (long k = 1; k <= samples; ++k) numbers.push_back(std::to_string(k));
+
     std::string states, expect = "*@ OMBER_PLAY keys=cell,state values=i_vpwr,i_vpb\n";
-    std::string instances;
+    std::string instances, means, mean_expect;
     for (size_t c = 0; c < facts.cells.size(); ++c) {
         const auto& cell = facts.cells[c];
         const std::string prefix = "c" + std::to_string(c) + "_";
@@ -219,18 +242,36 @@ int playback_deck(const Args& args)
         for (const auto& ground : {"VGND", "VNB"}) instances += "V" + prefix + ground + " " + prefix + ground + " 0 0\n";
         for (const auto& input : cell.inputs) instances += "V" + prefix + input + " " + prefix + input + " 0 0\n";
 
+        const auto inputs_of = [&](const std::string& when) {
+            const auto state = logic::parse_when(when, cell.inputs);
+            std::string lines;
+            for (const auto& input : cell.inputs)
+                lines += "alter V" + prefix + input + " dc=" + (state.at(input) ? vdd : "0") + "\n";
+            return lines;
+        };
+        const std::string currents = " $&i(V" + prefix + "VPWR) $&i(V" + prefix + "VPB)\"\ndestroy all\n";
+
+        // Nominal device in every state
         std::vector<std::string> whens;
         for (const auto& [when, watts] : cell.leakage) {
-            const auto state = logic::parse_when(when, cell.inputs);
-            for (const auto& input : cell.inputs)
-                states += "alter V" + prefix + input + " dc=" + (state.at(input) ? vdd : "0") + "\n";
-            states += "op\necho \"OMBER_PLAY " + cell.name + " " + when + " $&i(V" + prefix + "VPWR) $&i(V" + prefix +
-                      "VPB)\"\ndestroy all\n";
+            states += inputs_of(when) + "op\necho \"OMBER_PLAY " + cell.name + " " + when + currents;
             whens.push_back(when);
         }
         expect += "*@ OMBER_PLAY cell=" + cell.name + " state=" + join(whens, ",") + "\n";
+
+        // Fresh samples of one state with the mismatch switch on, each seeded before its reset
+        const std::string chosen = mean_state(cell);
+        if (chosen.empty()) continue;
+        means += "* " + cell.name + " " + chosen + ", samples 1 to " + std::to_string(samples) +
+                 "\nalterparam MC_MM_SWITCH=1\nforeach sample " + join(numbers, " ") + "\nlet seed = " +
+                 std::to_string(seed_base) + " + $sample\nsetseed $&seed\nreset\n" + inputs_of(chosen) +
+                 "op\necho \"OMBER_MC " + cell.name + " " + chosen + " $sample" + currents + "end\n";
+        mean_expect += "*@ OMBER_MC cell=" + cell.name + " state=" + chosen + " sample=" + join(numbers, ",") + "\n";
     }
+    if (!mean_expect.empty())
+        expect += "*@ OMBER_MC keys=cell,state,sample values=i_vpwr,i_vpb\n" + mean_expect;
     expect.pop_back();
+    states += means;
     if (!states.empty()) states.pop_back();
 
     const std::string text = deck::fill(deck::load_template("playback.sp"),
@@ -252,16 +293,24 @@ int playback_compare_command(const Args& args)
     const std::string lib = args.get("lib");
     const LibertyFacts facts = read_liberty_facts(read_file(lib), lib);
     const Tsv results = read_tsv(args.get("run") + "/OMBER_PLAY.tsv");
+    const auto simulated_watts = [&](const Tsv& table, size_t row) {
+        return -(table.number(row, "i_vpwr") + table.number(row, "i_vpb")) * facts.voltage;
+    };
+
+    // Sample 0 against nominal_value, or against the value where a group carries the nominal device alone
     std::vector<Comparison> rows;
     size_t expected = 0;
     for (const auto& cell : facts.cells) {
         for (const auto& [when, watts] : cell.leakage) {
             ++expected;
+            const auto nominal = cell.nominal.find(when);
+            const bool carried = nominal != cell.nominal.end();
             bool found = false;
             for (size_t r = 0; r < results.rows.size(); ++r) {
                 if (results.at(r, "cell") != cell.name || results.at(r, "state") != when) continue;
-                const double simulated = -(results.number(r, "i_vpwr") + results.number(r, "i_vpb")) * facts.voltage;
-                rows.push_back(playback_compare(cell.name + " " + when, watts, simulated, facts.voltage));
+                rows.push_back(playback_compare(cell.name + " " + when + (carried ? " nominal_value" : " value"),
+                                                carried ? nominal->second : watts, simulated_watts(results, r),
+                                                facts.voltage));
                 found = true;
             }
             if (!found) throw Error("no playback result for " + cell.name + " " + when);
@@ -269,10 +318,49 @@ int playback_compare_command(const Args& args)
     }
     if (rows.size() != expected || results.rows.size() != expected)
         throw Error("playback results do not match the library's states one to one");
+
+    // The value of one state a cell against the mean of its fresh samples
+    std::vector<Comparison> mean_rows;
+    bool any_mean = false;
+    for (const auto& cell : facts.cells) any_mean = any_mean || !mean_state(cell).empty();
+    const std::string mean_path = args.get("run") + "/OMBER_MC.tsv";
+    if (any_mean != file_exists(mean_path))
+        throw Error(any_mean ? mean_path + " is missing, but the library carries nominal_value"
+                             : mean_path + " exists, but the library carries no nominal_value");
+    if (any_mean) {
+        const Tsv samples = read_tsv(mean_path);
+        size_t used = 0;
+        for (const auto& cell : facts.cells) {
+            const std::string chosen = mean_state(cell);
+            if (chosen.empty()) continue;
+            std::set<std::string> numbers;
+            double sum = 0;
+            for (size_t r = 0; r < samples.rows.size(); ++r) {
+                if (samples.at(r, "cell") != cell.name) continue;
+                if (samples.at(r, "state") != chosen)
+                    throw Error(mean_path + ": " + cell.name + " holds state " + samples.at(r, "state") + ", not " + chosen);
+                if (!numbers.insert(samples.at(r, "sample")).second)
+                    throw Error(mean_path + ": " + cell.name + " sample " + samples.at(r, "sample") + " is repeated");
+                sum += simulated_watts(samples, r);
+            }
+            if (numbers.size() < 2) throw Error(mean_path + ": fewer than 2 samples of " + cell.name + " " + chosen);
+            used += numbers.size();
+            const auto value = std::find_if(cell.leakage.begin(), cell.leakage.end(),
+                                            [&](const auto& group) { return group.first == chosen; });
+            mean_rows.push_back(playback_compare(cell.name + " " + chosen + " value, mean of " +
+                                                     std::to_string(numbers.size()) + " samples",
+                                                 value->second, sum / static_cast<double>(numbers.size()),
+                                                 facts.voltage));
+        }
+        if (used != samples.rows.size()) throw Error(mean_path + " holds samples of a cell that the library does not");
+    }
+
     bool passes = true;
     for (const auto& row : rows) passes = passes && row.passes;
+    for (const auto& row : mean_rows) passes = passes && row.passes;
     const std::string table = comparison_table(rows, "nW", 1e-9);
-    std::cout << table;
+    const std::string mean_table = mean_rows.empty() ? std::string() : comparison_table(mean_rows, "nW", 1e-9);
+    std::cout << table << mean_table;
     if (!args.get_or("report", "").empty())
         write_out(args.get("report"),
                   "# Own checks of " + facts.library_name + "\n\nGenerated by `make checks` (omber check).\n\n" +
@@ -280,7 +368,15 @@ int playback_compare_command(const Args& args)
                       "## Leakage playback\n\nEvery when string of " + std::filesystem::path(lib).filename().string() +
                       " turned back into an input vector and simulated on " + args.get("netlist-origin") + ", on " +
                       leakage_corner_models(section_of(facts)).description() + " at " + format_number(facts.temperature) +
-                      " C, the library's own temperature. Bound: 5% or 1 pA at the supply.\n\n" + table + "\n" + (passes ? "All states pass.\n" : "Some states FAIL.\n"));
+                      " C, the library's own temperature, with the mismatch switch off. A group that carries "
+                      "nominal_value is compared on it, and any other on its value. Bound: 5% or 1 pA at the "
+                      "supply.\n\n" + table +
+                      (mean_rows.empty()
+                           ? std::string()
+                           : "\nFor one state a cell (the greatest value among those that carry nominal_value) the "
+                             "value is compared with the mean of fresh samples with the mismatch switch on, sample k "
+                             "seeded with the seed base plus k. Bound: 5% or 1 pA at the supply.\n\n" + mean_table) +
+                      "\n" + (passes ? "All states pass.\n" : "Some states FAIL.\n"));
     std::cout << (passes ? "playback: all states pass\n" : "playback: FAIL\n");
     return passes ? 0 : 1;
 }

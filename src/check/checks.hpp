@@ -14,7 +14,12 @@ struct LibertyCell {
     std::string name;
     std::vector<std::string> inputs;
     std::vector<std::pair<std::string, double>> leakage;  // when, watts
+    std::map<std::string, double> nominal;  // nominal_value of each state that carries one, watts
 };
+
+// The state whose mean over local mismatch playback simulates: the greatest value among the states that carry
+// a nominal_value, the first of equals; empty where none does
+std::string mean_state(const LibertyCell& cell);
 
 struct LibertyFacts {
     std::string library_name;

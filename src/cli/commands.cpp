@@ -509,8 +509,11 @@ std::vector<Command> build_commands()
           required("runs", "DIR"), required("report", "FILE")},
          "", "Write the leakage of every state of the cells at every target corner of a library.", report_targets},
         {{"check", "playback", "deck"},
-         {required("lib", "FILE"), required("library", "hd"), optional("netlists", "FILE,..."), required("out", "DIR/deck.sp")},
-         "", "Write the deck that plays every leakage state of a library back, on the kit's netlist or the given ones.",
+         {required("lib", "FILE"), required("library", "hd"), optional("netlists", "FILE,..."), required("samples", "N"),
+          optional("seed-base", "1000"), required("out", "DIR/deck.sp")},
+         "",
+         "Write the deck that plays every leakage state of a library back, on the kit's netlist or the given ones: "
+         "the nominal device in every state, and samples 1 to N of one state a cell that carries nominal_value.",
          check::playback_deck},
         {{"check", "playback", "compare"},
          {required("lib", "FILE"), required("run", "DIR"), required("netlist-origin", "TEXT"), optional("report", "FILE")},

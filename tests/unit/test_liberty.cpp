@@ -172,6 +172,10 @@ TEST_CASE("a group with anchor statistics writes the mean as its value and the d
         CHECK(groups[i]->number("skewness_log10") == Approx(-0.2));
     }
     CHECK(library.child("cell", cell.name)->number("cell_leakage_power") == Approx(7.5));
+    const auto facts = check::read_liberty_facts(liberty::merge(spec, {cell_text}), "written");
+    REQUIRE(facts.cells.front().nominal.size() == cell.leakage.size());
+    CHECK(facts.cells.front().nominal.at(cell.leakage[1].when) == Approx(2.2e-9));
+    CHECK(facts.cells.front().leakage[1].second == Approx(6e-9));
 
     // No define without statistics
     spec.statistics = false;

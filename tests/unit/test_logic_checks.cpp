@@ -64,6 +64,27 @@ TEST_CASE("playback bound is 5% or 1 pA at the supply", "[checks][playback]")
     CHECK_FALSE(check::playback_compare("x", 11.81e-12, 10e-12, 1.8).passes);
 }
 
+TEST_CASE("playback takes the mean of the greatest value among the states with a nominal_value", "[check]")
+{
+    check::LibertyCell cell;
+    cell.name = "nokit__inv_1";
+    cell.leakage = {{"A", 2e-9}, {"!A", 3e-9}};
+    CHECK(check::mean_state(cell).empty());
+    cell.nominal = {{"A", 1e-9}, {"!A", 1e-9}};
+    CHECK(check::mean_state(cell) == "!A");
+    cell.leakage = {{"A", 3e-9}, {"!A", 2e-9}};
+    CHECK(check::mean_state(cell) == "A");
+
+    // Only states with a nominal_value count, and the first of equals wins
+    cell.nominal.erase("A");
+    CHECK(check::mean_state(cell) == "!A");
+    cell.nominal["A"] = 1e-9;
+    cell.leakage = {{"A", 2e-9}, {"!A", 2e-9}};
+    CHECK(check::mean_state(cell) == "A");
+    cell.leakage = {{"!A", 2e-9}, {"A", 2e-9}};
+    CHECK(check::mean_state(cell) == "!A");
+}
+
 TEST_CASE("single-device bound catches a factor of 2 either way", "[checks]")
 {
     CHECK(check::ratio_compare("x", 1.2499, 1.0).passes);
