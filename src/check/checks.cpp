@@ -443,13 +443,19 @@ int device_compare_command(const Args& args)
     const double single = args.get("polarity") == "p"
                               ? -(results.number(0, "i_source") + results.number(0, "i_bulk")) * facts.voltage
                               : results.number(0, "i_drain") * facts.voltage;
+    // The single device is nominal, so it meets nominal_value where the group carries one
     double liberty_watts = NAN;
+    std::string figure = "value";
     for (const auto& cell : facts.cells)
         if (cell.name == cell_name)
-            for (const auto& [state, watts] : cell.leakage)
-                if (state == when) liberty_watts = watts;
+            for (const auto& [state, watts] : cell.leakage) {
+                if (state != when) continue;
+                const auto nominal = cell.nominal.find(state);
+                liberty_watts = nominal == cell.nominal.end() ? watts : nominal->second;
+                figure = nominal == cell.nominal.end() ? "value" : "nominal_value";
+            }
     if (std::isnan(liberty_watts)) throw Error(lib + " has no state " + when + " for " + cell_name);
-    const Comparison row = ratio_compare(cell_name + " " + when, liberty_watts, count * single);
+    const Comparison row = ratio_compare(cell_name + " " + when + " " + figure, liberty_watts, count * single);
 
     // The run held one device alone, or the cell's off devices side by side with their own sa and sb
     const std::string instances = args.get_or("instances", "");

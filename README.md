@@ -181,7 +181,8 @@ to the state, and Q is read back.
 
 The Liberty gets one `leakage_power` group per state under `related_pg_pin : "VPWR"` whose value is
 the sum of both parts, because OpenSTA's `report_power` counts only groups of the primary power pin.
-The split stays in the cell's report. A cell carries its leakage groups only while it passes the kit
+The split stays in the cell's report. For the model cell the value is the anchor's mean over local
+mismatch instead of the nominal device (see Variability model). A cell carries its leakage groups only while it passes the kit
 comparison at the nearest shipped corner of the same section, nearest in temperature and then in
 supply (tt_100C_1v80 for tt_150C_1v80). Every
 characterised group also goes into a check copy of the library under `build/checks/`, which the
@@ -249,16 +250,56 @@ for sigma and skewness, and a query outside the characterised ranges is an error
 CI runs the grid centre only. The full grid takes about 70 core-minutes in one ngspice session,
 because every operating point follows its own reset (a run at the grid centre took 146.6 s for
 2448 operating points on one core), so it runs outside CI with `make model`, and
-`signoff/pending` holds the rest of the method (the anchor on the leakage corner, the Liberty
-statistics, the unseen-point check, the second simulation of sigma and its planted fault).
+`signoff/pending` holds the rest of the method (the unseen-point check, the second simulation of
+sigma and its planted fault).
+
+### Anchor on the leakage corner
+
+The written leakage comes from the leakage corner, whose micro-binned cards cannot carry the CD
+grid, so the anchor script runs that corner at the grid centre alone. It is the variability script
+with `--models leakage_corner --grid centre`: the corner file is loaded once, no `altermod` or
+read-back is issued, and the states, temperatures and seeds are those of the variability script.
+Mismatch comes from the corner's own terms, which `MC_MM_SWITCH` scales. Sample 0 runs with the
+switch at 0, and it is set back to 1 before sample 1.
+
+    build/bin/omber deck variability --library hd --kind extracted --cell a21oi_2 --corner tt_150C_1v80 \
+        --models leakage_corner --grid centre --samples 100 --temps 125,137.5,150 \
+        --out build/runs/hd/extracted/sky130_fd_sc_hd__a21oi_2/tt_1v80/anchor/deck.sp
+
+make writes the script to `build/runs/LIB/KIND/CELL/SECTION_SUPPLY/anchor/`, and `make model` passes
+it to `omber model --anchor`, which writes `build/model/LIB__SECTION_SUPPLY.anchor.tsv` with the
+columns of the model table. At 100 samples the a21oi_2 anchor took 374 s of ngspice on one core
+(2448 operating points). The variability cases (`make variability-cases`) check that sample 0 equals
+the plain leakage deck's nominal value within 0.1% at 125 and 150 C and that samples 1 and 2 differ
+in every state.
+
+### Leakage statistics in the Liberty
+
+Where the corner's temperature is one of the anchor's (125, 137.5 or 150 C), the model cell's
+leakage is taken from the anchor table (`omber liberty cell --anchor FILE`). Each `leakage_power`
+group then carries these figures of its state:
+
+| attribute | content |
+|---|---|
+| `value` | mean_w, the mean leakage over samples 1 to N, in the library's leakage unit |
+| `nominal_value` | sample 0 with mismatch off, in the library's leakage unit |
+| `sigma_log10` | sample standard deviation of log10 leakage, in decades |
+| `skewness_log10` | adjusted Fisher-Pearson skewness of log10 leakage |
+
+The library group declares the three added attributes with `define (NAME, leakage_power, float);`,
+and its header comment names the anchor table and the leakage corner file. OpenSTA's `read_liberty`
+and Yosys's `read_liberty -lib` read the file without a message. `omber liberty cell` fails when the
+anchor lacks a state of the cell or the corner's temperature, and when its sample 0 differs from the
+leakage run's nominal value by more than 0.1%. The check copy carries the same groups. Every other
+cell carries the nominal device, as `signoff/pending` states.
 
 ## Checks of the project's own
 
 | check | compares | bound |
 |---|---|---|
 | kit leakage | every state of all six twins at every shipped corner, on plain and extracted netlists, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`, and for hdll's plain netlists `reports/hdll/kit_leakage.md`) | median absolute error 25% (plain netlists) or 10% (extracted), per cell and corner and over every state of a corner, on the leakage corner |
-| leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the leakage corner at the library's own temperature, on the library's own kind of netlist: the kit's netlist file as it is for a plain library, and for an extracted one a Magic extraction that the check makes itself under `build/checks/` and includes as Magic wrote it, without the import | 5% or 1 pA at the supply |
-| single device | state !A1&!A2&B1 of a21oi_2 against its two off B1 pull-ups (pfet_01v8_hvt) run alone on the leakage corner, on an extracted library each with the sa and sb that the playback's own measurement found | ratio 0.8 to 1.25 |
+| leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the leakage corner at the library's own temperature, on the library's own kind of netlist: the kit's netlist file as it is for a plain library, and for an extracted one a Magic extraction that the check makes itself under `build/checks/` and includes as Magic wrote it, without the import. Sample 0 is compared with `nominal_value` where the group carries one and with `value` otherwise. For the state with the greatest value among those with a `nominal_value`, one a cell, `value` is compared with the mean of 100 fresh samples seeded 1000 + k | 5% or 1 pA at the supply |
+| single device | state !A1&!A2&B1 of a21oi_2 (its `nominal_value` where the group carries one) against its two off B1 pull-ups (pfet_01v8_hvt) run alone on the leakage corner, on an extracted library each with the sa and sb that the playback's own measurement found | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
