@@ -230,6 +230,15 @@ ifneq ($(ANCHOR_CELL),)
 $(CELL_DIR)/$(PREFIX)__$(ANCHOR_CELL).lib $(CELL_DIR)/check/$(PREFIX)__$(ANCHOR_CELL).lib: $(ANCHOR_FILE)
 endif
 
+# The anchor's cases on the model cell, and the reads of OpenSTA and Yosys
+.PHONY: anchor-cases
+anchor-cases: $(CELL_DIR)/$(PREFIX)__$(MODEL_CELL).lib $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB)
+	bash tests/cases/liberty/anchor_cases.sh $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB) \
+	    --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
+	    --leakage $(call CELL_LEAKAGE,$(MODEL_CELL))/leakage_corner --combined $(call CELL_LEAKAGE,$(MODEL_CELL))/combined \
+	    --gate-run $(RUNS)/$(PREFIX)__$(MODEL_CELL)/kit/$(NEAREST_SECTION)/leakage_corner --gate-corner $(NEAREST) \
+	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(CORNER)/timing$(r)))
+
 CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/$(PREFIX)__$(cell).lib)
 CHECK_CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/check/$(PREFIX)__$(cell).lib)
 
@@ -361,7 +370,7 @@ pending:
 test: setup
 	$(MAKE) unit
 	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) -j $(JOBS) checks variability-cases model GRID=centre SAMPLES=100
+	$(MAKE) -j $(JOBS) checks variability-cases anchor-cases model GRID=centre SAMPLES=100
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
