@@ -230,9 +230,9 @@ ifneq ($(ANCHOR_CELL),)
 $(CELL_DIR)/$(PREFIX)__$(ANCHOR_CELL).lib $(CELL_DIR)/check/$(PREFIX)__$(ANCHOR_CELL).lib: $(ANCHOR_FILE)
 endif
 
-# The anchor's cases on the model cell, and the reads of OpenSTA and Yosys
+# The anchor's cases on the model cell, its playback, and the reads of OpenSTA and Yosys
 .PHONY: anchor-cases
-anchor-cases: $(CELL_DIR)/$(PREFIX)__$(MODEL_CELL).lib $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB)
+anchor-cases: $(CELL_DIR)/$(PREFIX)__$(MODEL_CELL).lib $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB) $(CHECKS)/playback/done
 	bash tests/cases/liberty/anchor_cases.sh $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB) \
 	    --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
 	    --leakage $(call CELL_LEAKAGE,$(MODEL_CELL))/leakage_corner --combined $(call CELL_LEAKAGE,$(MODEL_CELL))/combined \

@@ -89,6 +89,35 @@ else
     echo "anchor: refused as it must: $(head -1 "$work/merge.err")"
 fi
 
+# Play back against a copy of the check's run, with a sample cut or repeated and a figure moved about 5%
+playback=$(dirname "$check_copy")/playback
+compare() {
+    "$omber" check playback compare --lib "$1" --run "$2" --netlist-origin "the check's extraction" > "$work/compare.out" 2>&1
+}
+echo "anchor: case playback as written"
+compare "$check_copy" "$playback" || { cat "$work/compare.out"; fail "playback of the check copy fails"; }
+grep 'mean of' "$work/compare.out" || fail "playback compares no mean"
+mkdir -p "$work/play_cut" "$work/play_repeated"
+cp "$playback/OMBER_PLAY.tsv" "$work/play_cut/"
+cp "$playback"/OMBER_*.tsv "$work/play_repeated/"
+tail -1 "$playback/OMBER_MC.tsv" >> "$work/play_repeated/OMBER_MC.tsv"
+echo "anchor: case playback without its samples"
+if compare "$check_copy" "$work/play_cut"; then fail "playback passed without OMBER_MC.tsv"; else echo "anchor: $(tail -1 "$work/compare.out")"; fi
+echo "anchor: case playback with a repeated sample"
+if compare "$check_copy" "$work/play_repeated"; then fail "playback passed a repeated sample"; else echo "anchor: $(tail -1 "$work/compare.out")"; fi
+for change in "value 1.049 pass" "value 1.051 fail" "nominal_value 0.951 pass" "nominal_value 0.949 fail"; do
+    read -r attribute factor want <<< "$change"
+    echo "anchor: case playback with A1&A2&!B1 $attribute times $factor"
+    awk -v name="$attribute" -v factor="$factor" '/when : "A1&A2&!B1"/ { found = 1 }
+        found && $1 == name && $2 == ":" { sub(/;$/, "", $3); $0 = "      " name " : " sprintf("%.7g", $3 * factor) ";"; found = 0 }
+        { print }' "$check_copy" > "$work/moved.lib"
+    cmp -s "$check_copy" "$work/moved.lib" && fail "nothing moved for $change"
+    if compare "$work/moved.lib" "$playback"; then got=pass; else got=fail; fi
+    if [ "$attribute" = value ]; then shown='mean of'; else shown=nominal_value; fi
+    grep -F 'a21oi_2 A1&A2&!B1' "$work/compare.out" | grep -F "$shown"
+    [ "$got" = "$want" ] || fail "playback gave $got for $change"
+done
+
 # Read both written libraries with OpenSTA and Yosys, which must say nothing
 for file in "$library" "$check_copy"; do
     grep -q 'define (nominal_value, leakage_power, float);' "$file" || fail "$file does not define nominal_value"

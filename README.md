@@ -290,7 +290,9 @@ The library group declares the three added attributes with `define (NAME, leakag
 and its header comment names the anchor table and the leakage corner file. OpenSTA's `read_liberty`
 and Yosys's `read_liberty -lib` read the file without a message. `omber liberty cell` fails when the
 anchor lacks a state of the cell or the corner's temperature, and when its sample 0 differs from the
-leakage run's nominal value by more than 0.1%. The check copy carries the same groups. Every other
+leakage run's nominal value by more than 0.1%. `make anchor-cases` runs these refusals, sample 0
+just inside and just past 0.1% both ways, playback just inside and past 5%, and both reads. The
+check copy carries the same groups. Every other
 cell carries the nominal device, as `signoff/pending` states.
 
 ## Checks of the project's own
