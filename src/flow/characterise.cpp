@@ -505,6 +505,22 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
         }
     }
     report += leakage_section(context, leakage, combined);
+    if (!anchor_path.empty()) {
+        report += "### Anchor\n\nThe Liberty value of each state is mean_w of the anchor table " + anchor_path +
+                  ", the mean over local mismatch on " + leakage_models(context, "leakage_corner").description() +
+                  " at the grid centre and " + corner_temperature + " C, and the group carries the figures below "
+                  "as nominal_value, sigma_log10 and skewness_log10. The anchor's sample 0 agrees with the nominal "
+                  "run above within " + format_number(100 * anchor_nominal_tolerance) + "%.\n\n";
+        report += "| state | nominal_value (nW) | value, mean_w (nW) | mean over nominal | sigma_log10 | "
+                  "skewness_log10 |\n|---|---|---|---|---|---|\n";
+        for (const auto& group : model.leakage) {
+            const auto& figures = *group.statistics;
+            report += "| " + group.when + " | " + nw(figures.nominal_watts) + " | " + nw(figures.mean_watts) + " | " +
+                      format_fixed(figures.mean_watts / figures.nominal_watts, 3) + " | " +
+                      format_fixed(figures.sigma_log10, 4) + " | " + format_fixed(figures.skewness_log10, 3) + " |\n";
+        }
+        report += "\n";
+    }
 
     // Timing tables on the last grid that every round completed
     const auto arcs = cell_arcs(context);

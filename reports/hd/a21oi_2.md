@@ -33,6 +33,21 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 
+### Anchor
+
+The Liberty value of each state is mean_w of the anchor table build/model/hd__tt_1v80.anchor.tsv, the mean over local mismatch on sky130A/libs.tech/ngspice/corners/tt/leak.spice (tt_leak) at the grid centre and 150 C, and the group carries the figures below as nominal_value, sigma_log10 and skewness_log10. The anchor's sample 0 agrees with the nominal run above within 0.1%.
+
+| state | nominal_value (nW) | value, mean_w (nW) | mean over nominal | sigma_log10 | skewness_log10 |
+|---|---|---|---|---|---|
+| A1&A2&!B1 | 20.71 | 21.36 | 1.031 | 0.0645 | -0.392 |
+| !A1&!A2&B1 | 14.56 | 15.05 | 1.034 | 0.0905 | -0.208 |
+| !A1&!A2&!B1 | 0.6268 | 0.6703 | 1.069 | 0.0859 | 0.264 |
+| !A1&A2&B1 | 14.56 | 15.05 | 1.034 | 0.0905 | -0.208 |
+| !A1&A2&!B1 | 0.9209 | 1.018 | 1.106 | 0.0832 | 0.103 |
+| A1&!A2&B1 | 14.56 | 15.05 | 1.034 | 0.0905 | -0.208 |
+| A1&!A2&!B1 | 0.9195 | 0.9926 | 1.080 | 0.0752 | 0.297 |
+| A1&A2&B1 | 5.128 | 5.346 | 1.042 | 0.0704 | -0.464 |
+
 ## Timing
 
 Each arc is one related pin in one side state. A pin with more than one sensitising side state gets one timing group per state, with that state as its when string. Index values start from the kit's template for the cell. Each round simulates the midpoint of every interval and every centre, and adds a point where bilinear interpolation misses 2.5% or 1 ps, whichever is larger. 3 rounds ran.
