@@ -135,8 +135,17 @@ $(VARIABILITY_STAMP): FORCE
 
 $(RUNS)/%/$(SECTION)_$(SUPPLY)/variability/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
     $(VARIABILITY_STAMP)
-	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --grid $(GRID) \
-	    --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) --models combined \
+	    --grid $(GRID) --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+# The anchor of one cell: the section's leakage corner at the grid centre, with the variability script's states,
+# temperatures and seeds
+$(RUNS)/%/$(SECTION)_$(SUPPLY)/anchor/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
+    $(VARIABILITY_STAMP)
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
+	    --models leakage_corner --grid centre --samples $(SAMPLES) --temps $(VARIABILITY_TEMPS) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
 
@@ -151,11 +160,18 @@ variability: $(foreach cell,$(CELLS),$(RUNS)/$(PREFIX)__$(cell)/$(SECTION)_$(SUP
 # The variability model of the first of CELLS from its grid runs, with its plots under build/model/
 MODEL_CELL := $(word 1,$(CELLS))
 MODEL_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).leakvar.tsv
+ANCHOR_FILE := build/model/$(LIBRARY)__$(SECTION)_$(SUPPLY).anchor.tsv
+MODEL_RUNS := $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)
 
-model: $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability/done $(OMBER)
+# The anchor table alone, which the Liberty of the model cell reads
+$(ANCHOR_FILE): $(MODEL_RUNS)/anchor/done $(OMBER)
 	$(OMBER) model --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
-	    --runs $(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(SECTION)_$(SUPPLY)/variability --out $(MODEL_FILE) \
-	    --plots build/model/plots
+	    --anchor $(MODEL_RUNS)/anchor --anchor-out $@ --plots build/model/plots
+
+model: $(MODEL_RUNS)/variability/done $(ANCHOR_FILE) $(OMBER)
+	$(OMBER) model --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
+	    --runs $(MODEL_RUNS)/variability --anchor $(MODEL_RUNS)/anchor --anchor-out $(ANCHOR_FILE) \
+	    --out $(MODEL_FILE) --plots build/model/plots
 
 # Second simulation of sigma: copies of the model's cell in one deck, each on its own supplies and drawing its
 # own mismatch. The seed lies outside the model's seeds (1000 + sample), so the two estimates are independent.
@@ -226,17 +242,36 @@ $(CELL_DIR)/$(PREFIX)__%.lib $(CELL_DIR)/check/$(PREFIX)__%.lib: \
 	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined $(call CELL_LEAKAGE,$*)/combined \
 	    --gate-run $(RUNS)/$(PREFIX)__$*/kit/$(NEAREST_SECTION)/leakage_corner --gate-corner $(NEAREST) \
 	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$*/$(CORNER)/timing$(r))) \
+	    $(if $(filter $(ANCHOR_CELL),$*),--anchor $(ANCHOR_FILE)) \
 	    --out $(CELL_DIR)/$(PREFIX)__$*.lib --check-out $(CELL_DIR)/check/$(PREFIX)__$*.lib \
 	    --misses $(CELL_DIR)/$(PREFIX)__$*.misses --report reports/$(LIBRARY)/$*.md
+
+# The model cell takes its leakage statistics from the anchor where the corner's temperature is one of the anchor's
+CORNER_TEMP := $(patsubst %C,%,$(word 2,$(subst _, ,$(CORNER))))
+ANCHOR_CELL := $(if $(filter $(CORNER_TEMP),$(subst $(comma), ,$(VARIABILITY_TEMPS))),$(MODEL_CELL))
+ANCHOR_ARGS := $(if $(ANCHOR_CELL),--anchor $(ANCHOR_FILE))
+ifneq ($(ANCHOR_CELL),)
+$(CELL_DIR)/$(PREFIX)__$(ANCHOR_CELL).lib $(CELL_DIR)/check/$(PREFIX)__$(ANCHOR_CELL).lib: $(ANCHOR_FILE)
+endif
+
+# The anchor's cases on the model cell, its playback, and the reads of OpenSTA and Yosys
+.PHONY: anchor-cases
+anchor-cases: $(CELL_DIR)/$(PREFIX)__$(MODEL_CELL).lib $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB) $(CHECKS)/playback/done
+	bash tests/cases/liberty/anchor_cases.sh $(ANCHOR_FILE) $(LIB_FILE) $(CHECK_LIB) \
+	    --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
+	    --leakage $(call CELL_LEAKAGE,$(MODEL_CELL))/leakage_corner --combined $(call CELL_LEAKAGE,$(MODEL_CELL))/combined \
+	    --gate-run $(RUNS)/$(PREFIX)__$(MODEL_CELL)/kit/$(NEAREST_SECTION)/leakage_corner --gate-corner $(NEAREST) \
+	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$(MODEL_CELL)/$(CORNER)/timing$(r)))
 
 CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/$(PREFIX)__$(cell).lib)
 CHECK_CELL_FILES := $(foreach cell,$(CELLS),$(CELL_DIR)/check/$(PREFIX)__$(cell).lib)
 
 $(LIB_FILE): $(CELL_FILES) $(OMBER) $(SETTINGS)
-	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --out $@ $(CELL_FILES)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) $(ANCHOR_ARGS) --out $@ $(CELL_FILES)
 
 $(CHECK_LIB): $(CHECK_CELL_FILES) $(OMBER) $(SETTINGS)
-	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) --check-copy --out $@ $(CHECK_CELL_FILES)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) $(ANCHOR_ARGS) --check-copy --out $@ \
+	    $(CHECK_CELL_FILES)
 
 liberty: $(LIB_FILE) $(CHECK_LIB)
 
@@ -268,7 +303,7 @@ $(PLAYBACK_LAYOUTS)/%.lod.spice: extract/magic_extract.tcl probes/leakage_reason
 	mv $@.new $@
 
 $(CHECKS)/playback/done: $(CHECK_LIB) templates/playback.sp $(PLAYBACK_NETLISTS)
-	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) \
+	$(OMBER) check playback deck --lib $(CHECK_LIB) --library $(LIBRARY) --samples 100 \
 	    $(if $(PLAYBACK_NETLISTS),--netlists $(call join_commas,$(PLAYBACK_NETLISTS))) --out $(@D)/deck.sp
 	scripts/run-deck $(@D)
 	touch $@
@@ -359,7 +394,7 @@ pending:
 test: setup
 	$(MAKE) unit
 	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) -j $(JOBS) checks variability-cases model sigma-cases GRID=centre SAMPLES=100
+	$(MAKE) -j $(JOBS) checks variability-cases anchor-cases model sigma-cases GRID=centre SAMPLES=100
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -1,6 +1,7 @@
 // Decks and Liberty cells of one cell and corner
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -30,6 +31,11 @@ std::string leakage_deck_text(const CellContext& context, const std::string& dec
 std::string variability_deck_text(const CellContext& context, const std::string& deck_dir,
                                   const deck::Condition& condition, const std::vector<deck::GridPoint>& grid,
                                   long samples, long seed_base, bool gmin_every_sample);
+
+// Anchor deck on the section's leakage corner at the grid centre, with the same states, samples and seeds as
+// the variability deck and no altermod
+std::string anchor_deck_text(const CellContext& context, const std::string& deck_dir, const deck::Condition& condition,
+                             long samples, long seed_base);
 
 // Model cards of every device of a cell, named as ngspice names them when the cell is instance X1, from the bin
 // table of the combined library's continuous FET models and the section's own CD shift
@@ -88,10 +94,16 @@ struct CellResult {
     std::vector<Miss> misses;    // arcs left out of the Liberty
 };
 
-// Cell model: leakage from the leakage corner's run, timing from the rounds; the report also prints the
-// combined library's leakage
+// Statistics of every leakage state of the cell at the corner's temperature, from an anchor table of omber model
+std::map<std::string, liberty::LeakageStatistics> read_anchor(const CellContext& context, const std::string& path);
+
+// Anchor nominal and the leakage run's nominal may differ by this much, relative
+constexpr double anchor_nominal_tolerance = 1e-3;
+
+// Cell model: leakage from the leakage corner's run, or the anchor's statistics where an anchor table is given,
+// timing from the rounds; the report also prints the combined library's leakage
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
-                      const std::vector<std::string>& timing_dirs);
+                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path = "");
 
 // Report section of both model families' leakage at every temperature run
 std::string leakage_section(const CellContext& context, const std::vector<LeakageRow>& written,
