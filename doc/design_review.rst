@@ -440,7 +440,7 @@ of the other findings point at the pending rows that hold them.
        itself under ``build/checks/`` with the same script, included as Magic wrote it, without the
        import; a plain library on the kit's netlist file.
      - ``make check-playback`` at tt_150C_1v80 on the extracted check copy (8 states within 0.00%);
-       the two planted faults of ``signoff/hd.toml``, which playback catches.
+       the planted fault when_strings_exchanged of ``signoff/hd.toml``, which playback catches.
    * - V4
      - The einvp_8 length fault picked by instance name lands on an A finger in the extraction.
      - serious
