@@ -1,4 +1,3 @@
-{{setup}}
-op
-echo "OMBER_LEAK {{grid}} {{sample}} $supply $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{values}}"
+{{inputs}}op
+echo "{{tag}} {{grid}} {{sample}} $supply $temperature {{state}} $&i(VVPWR) $&i(VVPB) $&i(VVGND) $&i(VVNB) {{values}}"
 destroy all

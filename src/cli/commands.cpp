@@ -242,7 +242,8 @@ int parse(const Args& args)
     if (!file_exists(log_path)) throw Error(log_path + " is missing");
     const std::string deck = read_file(deck_path);
     std::map<std::string, int> accepted;
-    const auto tables = run::parse_log(run::read_expectations(deck), read_file(log_path), log_path, &accepted);
+    const auto tables = run::parse_log(run::read_expectations(deck), read_file(log_path), log_path, &accepted,
+                                       run::direct_ops_of(deck));
     if (status != 0) throw Error(dir + ": ngspice exited with status " + std::to_string(status));
 
     // A grid deck's results must cover its grid table exactly

@@ -249,8 +249,7 @@ std::string variability_deck(const VariabilityDeck& deck)
     if (!value_fields.empty()) fields += "," + join(value_fields, ",");
     std::string expect = std::string("*@ ") + leak_tag + " " + fields + "\n*@ " + gmin_tag + " " + fields;
     if (offsets) {
-        expect += std::string("\n*@ ") + cd_tag + " keys=grid,sample,supply,temp,state,run values=" +
-                  join(card_fields, ",");
+        expect += std::string("\n*@ ") + cd_tag + " keys=grid,sample,supply,run values=" + join(card_fields, ",");
         expect += std::string("\n*@ ") + section_tag + " keys=run values=" + join(card_fields, ",");
         expect += std::string("\n*@ ") + section_tag + " run=load";
         std::string section_want = std::string("\n*@ ") + section_tag + " want run=load";
@@ -259,13 +258,12 @@ std::string variability_deck(const VariabilityDeck& deck)
                             card_value(card.wint);
         expect += section_want;
     }
-    expect += std::string("\n*@grid ") + grid_file;
+    expect += std::string("\n*@grid ") + grid_file + "\n*@direct";
 
     std::string printed;
     const std::string read_lines = offsets ? read_back(deck.cards, printed) : "";
-    const std::string state_template = load_template("leakage_state.sp");
-    const std::string single_template = load_template("variability_state.sp");
-    const std::string condition_template = load_template("leakage_condition.sp");
+    const std::string state_template = load_template("variability_state.sp");
+    const std::string condition_template = load_template("variability_condition.sp");
     const std::string sample_template = load_template("leakage_sample.sp");
     const std::string loop_template = load_template("variability_samples.sp");
     const std::string grid_template = load_template("variability_grid.sp");
@@ -278,6 +276,10 @@ std::string variability_deck(const VariabilityDeck& deck)
             throw Error("variability deck: supply " + format_number(condition.supply) + " given twice");
         supplies.push_back(condition.supply);
     }
+    for (const auto& state : leakage.states)
+        if (!state.lines.empty())
+            throw Error("variability deck: state " + state.name + " needs its own set-up lines, which a sample's "
+                        "single reset cannot give");
 
     std::string grid_blocks;
     for (size_t g = 0; g < deck.grid.size(); ++g) {
@@ -299,64 +301,61 @@ std::string variability_deck(const VariabilityDeck& deck)
             expect += "\n" + want;
         }
 
-        // Conditions of one sample block, with the sample's seed set before every reset
-        const auto conditions_of = [&](const std::string& sample, const std::string& seeding, bool rerun) {
+        // One run of a sample: a single reset with its seed at each supply, then every temperature and state by
+        // option and alter, because a reset costs more than the op it precedes
+        const auto run_of = [&](const std::string& sample, const std::string& seeding, const std::string& gmin,
+                                const std::string& tag, const std::string& run) {
             std::string conditions;
             for (const auto& condition : leakage.conditions) {
                 const std::string supply = format_number(condition.supply);
                 std::vector<std::string> temperatures;
                 for (double temperature : condition.temperatures) temperatures.push_back(format_number(temperature));
+                std::string fresh = seeding + "\nreset\n" + solver_options(gmin);
+                if (offsets)
+                    fresh += "\n" + altermods + "\n" + read_lines + "\necho \"" + cd_tag + " " + grid + " " + sample +
+                             " $supply " + run + printed + "\"";
                 std::string states;
                 for (const auto& state : leakage.states) {
                     std::string inputs;
-                    if (state.lines.empty()) {
-                        for (const auto& pin : setup.inputs) {
-                            const auto found = state.inputs.find(pin);
-                            if (found == state.inputs.end())
-                                throw Error("variability deck: state " + state.name + " lacks " + pin);
-                            inputs += "\nalter " + source_name(pin) + " dc=" + (found->second ? supply : "0");
-                        }
+                    for (const auto& pin : setup.inputs) {
+                        const auto found = state.inputs.find(pin);
+                        if (found == state.inputs.end())
+                            throw Error("variability deck: state " + state.name + " lacks " + pin);
+                        inputs += "alter " + source_name(pin) + " dc=" + (found->second ? supply : "0") + "\n";
                     }
-                    const auto fresh = [&](const std::string& gmin, const std::string& run) {
-                        if (!offsets)
-                            return seeding + "\nreset\n" + solver_options(gmin) + "\noption temp=$temperature" + inputs;
-                        return seeding + "\nreset\n" + solver_options(gmin) + "\noption temp=$temperature\n" + altermods +
-                               "\n" + read_lines + "\necho \"" + cd_tag + " " + grid + " " + sample +
-                               " $supply $temperature " + state.name + " " + run + printed + "\"" + inputs;
-                    };
-                    const std::string first = (state.lines.empty() ? "" : state.lines + "\n") + fresh(solver_gmin, "leak");
-                    if (rerun)
-                        states += fill(state_template,
-                                       {{"setup", first}, {"low_gmin_setup", fresh(low_gmin, "gmin")}, {"grid", grid},
-                                        {"sample", sample}, {"state", state.name}, {"values", join(values, " ")}},
-                                       "leakage_state.sp");
-                    else
-                        states += fill(single_template,
-                                       {{"setup", first}, {"grid", grid}, {"sample", sample}, {"state", state.name},
-                                        {"values", join(values, " ")}},
-                                       "variability_state.sp");
+                    states += fill(state_template,
+                                   {{"inputs", inputs}, {"tag", tag}, {"grid", grid}, {"sample", sample},
+                                    {"state", state.name}, {"values", join(values, " ")}},
+                                   "variability_state.sp");
                 }
                 if (!states.empty() && states.back() == '\n') states.pop_back();
                 if (!leakage.before_states.empty()) states = leakage.before_states + "\n" + states;
                 conditions += fill(condition_template,
-                                   {{"supply", supply}, {"temperatures", join(temperatures, " ")}, {"states", states}},
-                                   "leakage_condition.sp");
+                                   {{"supply", supply}, {"run", run}, {"setup", fresh},
+                                    {"temperatures", join(temperatures, " ")}, {"states", states}},
+                                   "variability_condition.sp");
             }
             if (!conditions.empty() && conditions.back() == '\n') conditions.pop_back();
             return conditions;
         };
 
-        std::string samples = fill(sample_template,
-                                   {{"sample", "0"}, {"mismatch", "alterparam MC_MM_SWITCH=0"},
-                                    {"conditions", conditions_of("0", "setseed " + std::to_string(deck.seed_base), true)}},
-                                   "leakage_sample.sp");
+        // Sample 0 with its gmin rerun, then the loop of mismatch samples
+        const std::string nominal_seed = "setseed " + std::to_string(deck.seed_base);
+        std::string samples =
+            fill(sample_template,
+                 {{"sample", "0"}, {"mismatch", "alterparam MC_MM_SWITCH=0"},
+                  {"conditions", run_of("0", nominal_seed, solver_gmin, leak_tag, "leak") + "\n" +
+                                     run_of("0", nominal_seed, low_gmin, gmin_tag, "gmin")}},
+                 "leakage_sample.sp");
         if (deck.samples > 0) {
             std::vector<std::string> numbers;
             for (long k = 1; k <= deck.samples; ++k) numbers.push_back(std::to_string(k));
             const std::string seeding = "let seed = " + std::to_string(deck.seed_base) + " + $sample\nsetseed $&seed";
+            std::string runs = run_of("$sample", seeding, solver_gmin, leak_tag, "leak");
+            if (deck.gmin_every_sample) runs += "\n" + run_of("$sample", seeding, low_gmin, gmin_tag, "gmin");
             samples += fill(loop_template,
                             {{"last", std::to_string(deck.samples)}, {"samples", join(numbers, " ")},
-                             {"conditions", conditions_of("$sample", seeding, deck.gmin_every_sample)}},
+                             {"conditions", runs}},
                             "variability_samples.sp");
         }
         if (!samples.empty() && samples.back() == '\n') samples.pop_back();
@@ -377,8 +376,10 @@ std::string variability_deck(const VariabilityDeck& deck)
             expect += std::string("\n*@ ") + leak_tag + " grid=" + grid + " sample=" + every + rest;
             expect += std::string("\n*@ ") + gmin_tag + " grid=" + grid + " sample=" + rerun + rest;
             if (!offsets) continue;
-            expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + every + rest + " run=leak";
-            expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + rerun + rest + " run=gmin";
+            expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + every + " supply=" + supply +
+                      " run=leak";
+            expect += std::string("\n*@ ") + cd_tag + " grid=" + grid + " sample=" + rerun + " supply=" + supply +
+                      " run=gmin";
         }
     }
     if (!grid_blocks.empty() && grid_blocks.back() == '\n') grid_blocks.pop_back();

@@ -164,6 +164,15 @@ bool is_stepping_failure(const std::string& lower)
            lower.find("source stepping failed") != std::string::npos;
 }
 
+// Any note or warning of gmin stepping, source stepping or the transient op
+bool is_convergence_aid(const std::string& lower)
+{
+    const std::string text = trim(lower);
+    return is_stepping_failure(text) ||
+           (starts_with(text, "note:") &&
+            (text.find("stepping") != std::string::npos || text.find("transient op") != std::string::npos));
+}
+
 bool is_stepping_completion(const std::string& lower)
 {
     const std::string text = trim(lower);
@@ -191,7 +200,7 @@ std::string accepted_warning(const std::string& line)
 
 std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& expectations,
                                      const std::string& log_text, const std::string& log_name,
-                                     std::map<std::string, int>* accepted)
+                                     std::map<std::string, int>* accepted, bool direct)
 {
     std::map<std::string, std::map<std::vector<std::string>, std::vector<std::string>>> seen;
     int number = 0;
@@ -202,6 +211,9 @@ std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& e
         const std::string where = log_name + ":" + std::to_string(number);
         const auto fields = split_whitespace(line);
         const std::string lower = to_lower(line);
+        if (direct && is_convergence_aid(lower))
+            throw Error(where + ": ngspice needed a convergence aid in a deck whose ops share one reset, so the "
+                        "later ops of that reset would keep its gmin: " + trim(line));
         if (is_stepping_failure(lower)) {
             if (!unrecovered) {
                 unrecovered = number;
@@ -274,6 +286,18 @@ std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& e
         tables[tag] = table;
     }
     return tables;
+}
+
+bool direct_ops_of(const std::string& deck_text)
+{
+    bool direct = false;
+    for (const std::string& line : split_lines(deck_text)) {
+        if (!starts_with(line, "*@direct")) continue;
+        if (trim(line) != "*@direct") throw Error("deck line '" + line + "' must be *@direct alone");
+        if (direct) throw Error("deck says *@direct twice");
+        direct = true;
+    }
+    return direct;
 }
 
 std::string grid_file_of(const std::string& deck_text)

@@ -36,7 +36,11 @@ std::map<std::string, Expectation> read_expectations(const std::string& deck_tex
 // warning on the accepted list is counted into accepted instead, by its canonical text
 std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& expectations,
                                      const std::string& log_text, const std::string& log_name,
-                                     std::map<std::string, int>* accepted = nullptr);
+                                     std::map<std::string, int>* accepted = nullptr, bool direct = false);
+
+// True where the deck holds a "*@direct" line: its ops share one reset, so a log that shows any convergence aid
+// fails, because the aid's gmin stays on every later op until the next reset
+bool direct_ops_of(const std::string& deck_text);
 
 // The canonical text of a model warning that a run may carry, or an empty string. The combined library's ss
 // and ff sections hold an nfet card whose Eta0 is negative, and BSIM4 warns of it at every instance it checks

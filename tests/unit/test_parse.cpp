@@ -233,3 +233,31 @@ TEST_CASE("the one accepted model warning is counted, any other warning still fa
                         Error);
     CHECK(unused.empty());
 }
+
+TEST_CASE("a deck whose ops share a reset fails on any convergence aid, even a completed one", "[parse]")
+{
+    const std::string direct_deck = deck_text + "*@direct\n";
+    REQUIRE(run::direct_ops_of(direct_deck));
+    CHECK_FALSE(run::direct_ops_of(deck_text));
+    const auto parse_direct = [&](const std::string& log) {
+        return run::parse_log(run::read_expectations(direct_deck), log, "run.log", nullptr,
+                              run::direct_ops_of(direct_deck));
+    };
+    CHECK(parse_direct(good_log).at("OMBER_LEAK").rows.size() == 2);
+
+    // Each aid, completed or not, fails at its own line
+    for (const std::string aid : {"Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+                                  "Warning: Dynamic gmin stepping failed", "Note: Starting source stepping",
+                                  "Note: Transient op started", "Note: Transient op finished successfully"}) {
+        try {
+            parse_direct("OMBER_LEAK 0 A 1 0\n" + aid + "\nOMBER_LEAK 0 !A 1 1.8\n");
+            FAIL("parser accepted '" + aid + "' in a deck whose ops share a reset");
+        } catch (const Error& error) {
+            CHECK(std::string(error.what()).find("run.log:2: ngspice needed a convergence aid") != std::string::npos);
+        }
+    }
+
+    // A garbled or repeated flag fails when the deck is read
+    CHECK_THROWS_AS(run::direct_ops_of(deck_text + "*@direct yes\n"), Error);
+    CHECK_THROWS_AS(run::direct_ops_of(direct_deck + "*@direct\n"), Error);
+}

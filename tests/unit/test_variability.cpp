@@ -40,8 +40,8 @@ deck::VariabilityDeck inverter_deck(const std::string& grid, long samples)
     return deck;
 }
 
-// Lines of the deck that set up each op, from its reset
-std::vector<std::vector<std::string>> op_setups(const std::string& text)
+// Lines of the deck from each reset to the first op after it, with the seeding lines before the reset first
+std::vector<std::vector<std::string>> run_setups(const std::string& text)
 {
     std::vector<std::vector<std::string>> setups;
     std::vector<std::string> current;
@@ -51,7 +51,7 @@ std::vector<std::vector<std::string>> op_setups(const std::string& text)
         if (starts_with(line, "setseed") || starts_with(line, "let seed")) seeding += line + "\n";
         if (line == "reset") current = {seeding};
         if (!current.empty()) current.push_back(line);
-        if (line == "op") {
+        if (line == "op" && !current.empty()) {
             setups.push_back(current);
             current.clear();
             seeding.clear();
@@ -63,12 +63,12 @@ std::vector<std::vector<std::string>> op_setups(const std::string& text)
 // One read-back line of the test deck at grid point 0, the corner with dpoly -5.5 nm and dactive -22.5 nm
 std::string cd_line(const std::string& wint_x1)
 {
-    return "OMBER_CD 0 0 1.8 125 A leak 1.7432e-08 -6.41e-10 1.7432e-08 -6.41e-10 -6.26e-09 " + wint_x1;
+    return "OMBER_CD 0 0 1.8 leak 1.7432e-08 -6.41e-10 1.7432e-08 -6.41e-10 -6.26e-09 " + wint_x1;
 }
 
 const std::string cd_deck =
-    "*@ OMBER_CD keys=grid,sample,supply,temp,state,run values=lint_x0,wint_x0,lint_x1,wint_x1,lint_x2,wint_x2\n"
-    "*@ OMBER_CD grid=0 sample=0 supply=1.8 temp=125 state=A run=leak\n"
+    "*@ OMBER_CD keys=grid,sample,supply,run values=lint_x0,wint_x0,lint_x1,wint_x1,lint_x2,wint_x2\n"
+    "*@ OMBER_CD grid=0 sample=0 supply=1.8 run=leak\n"
     "*@ OMBER_CD want grid=0 lint_x0=1.7432e-08 wint_x0=-6.41e-10 lint_x1=1.7432e-08 wint_x1=-6.41e-10 "
     "lint_x2=-6.26e-09 wint_x2=-1.3136e-08\n";
 
@@ -106,21 +106,21 @@ TEST_CASE("the full grid has six poly and five active offsets, the centre one po
     CHECK_THROWS_AS(deck::cd_grid(""), Error);
 }
 
-TEST_CASE("sample k of every grid point is seeded with the seed base plus k before every reset", "[variability]")
+TEST_CASE("sample k of every grid point is seeded with the seed base plus k before its reset", "[variability]")
 {
     const std::string text = deck::variability_deck(inverter_deck("full", 3));
-    const auto setups = op_setups(text);
+    const auto setups = run_setups(text);
 
-    // Per grid point, the text of 2 states twice for sample 0 with its gmin rerun, and once in the loop
-    REQUIRE(setups.size() == 30 * (2 * 2 + 2));
+    // Per grid point, sample 0, its gmin rerun and the loop each start from one seeded reset
+    REQUIRE(setups.size() == 30 * 3);
     for (const auto& setup : setups) CHECK(!setup.front().empty());
     size_t nominal = 0, looped = 0;
     for (const auto& setup : setups) {
         if (setup.front() == "setseed 1000\n") ++nominal;
         if (setup.front() == "let seed = 1000 + $sample\nsetseed $&seed\n") ++looped;
     }
-    CHECK(nominal == 30 * 4);
-    CHECK(looped == 30 * 2);
+    CHECK(nominal == 30 * 2);
+    CHECK(looped == 30);
     CHECK(text.find("foreach sample 1 2 3\n") != std::string::npos);
 
     // Mismatch off for sample 0 and on again before sample 1, at every grid point
@@ -139,14 +139,17 @@ TEST_CASE("sample k of every grid point is seeded with the seed base plus k befo
     const auto expectations = run::read_expectations(text);
     CHECK(expectations.at("OMBER_LEAK").order.size() == 30 * 4 * 2 * 2);
     CHECK(expectations.at("OMBER_GMIN").order.size() == 30 * 1 * 2 * 2);
-    CHECK(expectations.at("OMBER_CD").order.size() == 30 * 5 * 2 * 2);
+    CHECK(expectations.at("OMBER_CD").order.size() == 30 * 5);
     CHECK(expectations.at("OMBER_SECTION").order.size() == 1);
 }
 
-TEST_CASE("every op re-issues the grid point's altermods after its reset and reads them back", "[variability]")
+TEST_CASE("each temperature and state follows its run's reset, altermods and read-back with no reset of its own",
+          "[variability]")
 {
     const std::string text = deck::variability_deck(inverter_deck("full", 1));
-    for (const auto& setup : op_setups(text)) {
+    const auto setups = run_setups(text);
+    REQUIRE(setups.size() == 30 * 3);
+    for (const auto& setup : setups) {
         const auto at = [&](const std::string& line) {
             return std::find(setup.begin(), setup.end(), line) - setup.begin();
         };
@@ -166,7 +169,23 @@ TEST_CASE("every op re-issues the grid point's altermods after its reset and rea
             CHECK(altermods == 2);
             CHECK(at("let lint_" + card.substr(3, 2) + " = @" + card + "[lint]") < echo - setup.begin());
         }
+
+        // The temperature loop opens after the read-back and sets the temperature before the first op
+        const auto loop = at("foreach temperature 125 150");
+        CHECK(loop > echo - setup.begin());
+        CHECK(at("option temp=$temperature") == loop + 1);
+        CHECK(at("op") > loop + 1);
     }
+
+    // Every op between two resets: 2 temperatures loop over the text of 2 states
+    size_t ops = 0, resets = 0;
+    for (const auto& raw : split_lines(text)) {
+        const std::string line = trim(raw);
+        if (line == "op") ++ops;
+        if (line == "reset") ++resets;
+    }
+    CHECK(resets == 30 * 3);
+    CHECK(ops == 30 * 3 * 2);
 
     // Grid point 0 is the corner dpoly -5.5 nm, dactive -22.5 nm
     CHECK(text.find("altermod x1.x0:nshort_model.40 lint = 1.7432e-08\n") != std::string::npos);
@@ -174,6 +193,7 @@ TEST_CASE("every op re-issues the grid point's altermods after its reset and rea
     CHECK(text.find("altermod x1.x1:phighvt_model.40 lint = -6.26e-09\n") != std::string::npos);
     CHECK(text.find("altermod x1.x1:phighvt_model.40 wint = -1.3136e-08\n") != std::string::npos);
     CHECK(text.find("*@grid grid.tsv\n") != std::string::npos);
+    CHECK(run::direct_ops_of(text));
 }
 
 TEST_CASE("variability deck refuses bad counts, no cards off the centre and no grid", "[variability]")
@@ -194,6 +214,11 @@ TEST_CASE("variability deck refuses bad counts, no cards off the centre and no g
     deck = inverter_deck("centre", 1);
     deck.grid.clear();
     CHECK_THROWS_AS(deck::variability_deck(deck), Error);
+
+    // A state with its own set-up lines, as a flip-flop's, needs a reset of its own
+    deck = inverter_deck("centre", 1);
+    deck.leakage.states.back().lines = ".nodeset v(Y)=0";
+    CHECK_THROWS_AS(deck::variability_deck(deck), Error);
 }
 
 TEST_CASE("the anchor deck has no cards, so it holds no altermod and no read-back", "[variability]")
@@ -207,8 +232,8 @@ TEST_CASE("the anchor deck has no cards, so it holds no altermod and no read-bac
     CHECK(text.find("OMBER_SECTION") == std::string::npos);
 
     // Seeds and the mismatch switch as in the variability deck
-    const auto setups = op_setups(text);
-    REQUIRE(setups.size() == 2 * 2 + 2);
+    const auto setups = run_setups(text);
+    REQUIRE(setups.size() == 3);
     CHECK(setups.front().front() == "setseed 1000\n");
     CHECK(setups.back().front() == "let seed = 1000 + $sample\nsetseed $&seed\n");
     const size_t off = text.find("alterparam MC_MM_SWITCH=0\n");
