@@ -197,6 +197,37 @@ check-sigma: model $(SIGMA_RUN)/done
 sigma-cases: check-sigma
 	SIGMA_MODEL=$(MODEL_FILE) SIGMA_RUN=$(SIGMA_RUN) bash tests/cases/sigma/run_cases.sh
 
+# Unseen points of the model: the variability script run directly at points that the grid never held, with the
+# model's seeds, each at one temperature. An entry is NAME:DPOLY:DACTIVE:TEMP in nm and C
+UNSEEN_POINTS := poly_first:-4.8:6:125 last_interval:4.1:16.9:150 temp_131:1.3:-8.4:131 \
+    near_corner:-5.2:-21.1:137.5 inner_143:-1.9:13.7:143 inner_125:2.2:-17.3:125
+UNSEEN_RUNS := build/checks/$(LIBRARY)/$(SECTION)_$(SUPPLY)/unseen
+UNSEEN_NAMES := $(foreach point,$(UNSEEN_POINTS),$(word 1,$(subst :, ,$(point))))
+unseen_field = $(word $(2),$(subst :, ,$(filter $(1):%,$(UNSEEN_POINTS))))
+
+$(UNSEEN_RUNS)/%/done: build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(MODEL_CELL).spice $(TEMPLATES) $(OMBER) \
+    $(VARIABILITY_STAMP)
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
+	    --models combined --grid $(call unseen_field,$*,2):$(call unseen_field,$*,3) --samples $(SAMPLES) \
+	    --temps $(call unseen_field,$*,4) --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+# The variability report of the model cell, with one small plot a state beside it
+VARIABILITY_REPORT := reports/$(LIBRARY)/$(MODEL_CELL)_variability.md
+
+.PHONY: variability-report
+variability-report: model
+	$(OMBER) report variability --model $(MODEL_FILE) --anchor $(ANCHOR_FILE) --plots build/model/plots \
+	    --unseen-report reports/$(LIBRARY)/$(MODEL_CELL)_unseen.md --report $(VARIABILITY_REPORT) \
+	    --images reports/$(LIBRARY)/$(MODEL_CELL)_variability
+
+.PHONY: check-unseen
+check-unseen: model $(foreach name,$(UNSEEN_NAMES),$(UNSEEN_RUNS)/$(name)/done)
+	$(OMBER) check unseen --model $(MODEL_FILE) --points "$(call join_commas,$(UNSEEN_POINTS))" \
+	    --runs $(UNSEEN_RUNS) --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
+	    --report reports/$(LIBRARY)/$(MODEL_CELL)_unseen.md
+
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family
 define kit_run
@@ -389,12 +420,13 @@ signoff: liberty
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# Unit tests, the flow, the own checks, the variability model and the sigma check at the grid centre and the
-# sign-off; the pending list is printed whatever happens
+# Unit tests, the flow, the own checks, the variability model on the full grid with its unseen points, sigma check
+# and report, and the sign-off; the pending list is printed whatever happens
 test: setup
 	$(MAKE) unit
 	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) -j $(JOBS) checks variability-cases anchor-cases model sigma-cases GRID=centre SAMPLES=100
+	$(MAKE) -j $(JOBS) checks variability-cases anchor-cases model sigma-cases check-unseen variability-report \
+	    GRID=full SAMPLES=100
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -11,6 +11,7 @@
 #include "check/kit_check.hpp"
 #include "check/sigma_check.hpp"
 #include "check/twin_check.hpp"
+#include "check/unseen_check.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -28,6 +29,7 @@
 #include "netlist/lod.hpp"
 #include "netlist/netlist.hpp"
 #include "report/twins_report.hpp"
+#include "report/variability_report.hpp"
 #include "run/cache.hpp"
 #include "run/parse.hpp"
 #include "twins/twins.hpp"
@@ -150,7 +152,16 @@ int deck_variability(const Args& args)
     const long seed_base = parse_integer(args.get_or("seed-base", "1000"), "--seed-base");
     const std::string rerun = args.get_or("gmin-rerun", "nominal");
     if (rerun != "nominal" && rerun != "every") throw UsageError("--gmin-rerun is nominal or every, not '" + rerun + "'");
-    const auto grid = deck::cd_grid(args.get("grid"));
+    // A grid name, or one point given as DPOLY:DACTIVE in nm
+    const std::string grid_name = args.get("grid");
+    std::vector<deck::GridPoint> grid;
+    if (grid_name.find(':') != std::string::npos) {
+        const auto offsets = split(grid_name, ':');
+        if (offsets.size() != 2) throw UsageError("--grid takes full, centre or DPOLY:DACTIVE, not '" + grid_name + "'");
+        grid = {{parse_number(offsets[0], "--grid dpoly"), parse_number(offsets[1], "--grid dactive")}};
+    } else {
+        grid = deck::cd_grid(grid_name);
+    }
     const std::string dir = deck_folder(args);
     const std::string models = args.get("models");
     std::string text;
@@ -439,13 +450,13 @@ std::vector<Command> build_commands()
         {{"deck", "variability"},
          {required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
           required("corner", "tt_150C_1v80"), required("models", "combined|leakage_corner"),
-          required("grid", "full|centre"), required("samples", "N"), required("temps", "125,137.5,150"),
+          required("grid", "full|centre|DPOLY:DACTIVE"), required("samples", "N"), required("temps", "125,137.5,150"),
           optional("seed-base", "1000"), optional("gmin-rerun", "nominal|every"), required("out", "DIR/deck.sp")},
          "",
          "Write the variability deck of one cell on the combined library's _mm section: the CD grid by altermod of "
          "every device's card, and local Monte Carlo with the nominal device as sample 0, beside its grid table. "
          "With --models leakage_corner, write the anchor deck instead: the section's leakage corner at the grid "
-         "centre, with its own mismatch terms and no altermod.",
+         "centre, with its own mismatch terms and no altermod. A grid of DPOLY:DACTIVE (nm) runs that one point.",
          deck_variability},
         {{"deck", "kit"},
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"), required("section", "tt"),
@@ -498,6 +509,13 @@ std::vector<Command> build_commands()
           required("corner", "tt_150C_1v80"), required("leakage", "DIR"), required("combined", "DIR"),
           required("report", "FILE")},
          "", "Write the leakage report of a cell whose timing is not characterised yet.", report_leakage},
+        {{"report", "variability"},
+         {required("model", "FILE"), required("anchor", "FILE"), required("plots", "DIR"),
+          required("unseen-report", "FILE"), required("report", "FILE"), required("images", "DIR")},
+         "",
+         "Write the variability report of the model cell: the grid centre and corners, the anchor beside the "
+         "combined library, the worst state and the grid's extremes, and one small quantile plot a state.",
+         report::variability_command},
         {{"report", "twins"},
          {required("hd-runs", "DIR"), required("hdll-runs", "DIR"), required("cells", "a21oi_2,..."),
           required("conditions", "tt_1v80,ss_1v44"), required("hd-errors", "FILE"), required("hdll-errors", "FILE"),
@@ -544,6 +562,14 @@ std::vector<Command> build_commands()
           required("copies", "N")},
          "", "Compare the model's sigma_log10 at the grid centre with the sigma over the copies.",
          check::sigma_compare_command},
+        {{"check", "unseen"},
+         {required("model", "FILE"), required("points", "NAME:DPOLY:DACTIVE:TEMP,..."), required("runs", "DIR"),
+          required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
+          required("corner", "tt_1v80"), optional("report", "FILE")},
+         "",
+         "Compare the interpolated model with direct runs at points it never held, one run folder DIR/NAME a point: "
+         "nominal and mean leakage within 5% or 1 pA, whichever is larger, and sigma_log10 within 0.02 decades.",
+         check::unseen_command},
         {{"check", "sta", "design"}, {required("lib", "FILE"), required("cell", "NAME"), required("out-dir", "DIR")},
          "", "Write the one-instance design of the OpenSTA leakage check.", check::sta_design},
         {{"check", "sta", "compare"},

@@ -17,23 +17,6 @@ namespace omber::model {
 
 namespace {
 
-// File name of a state: A1&!A2&B1 becomes A1_and_not_A2_and_B1
-std::string state_file_name(const std::string& state)
-{
-    std::string name;
-    for (char c : state) {
-        if (c == '&')
-            name += "_and_";
-        else if (c == '!')
-            name += "not_";
-        else if (std::isalnum(static_cast<unsigned char>(c)) || c == '_')
-            name += c;
-        else
-            throw Error("state '" + state + "' holds '" + std::string(1, c) + "', which no plot name can carry");
-    }
-    return name;
-}
-
 std::vector<Statistics> read_and_summarise(const std::vector<std::string>& dirs, double supply)
 {
     std::vector<ResultRow> rows;
@@ -53,6 +36,22 @@ void write_table(const std::string& path, const std::vector<ModelRow>& rows, con
 }
 
 }  // namespace
+
+std::string state_file_name(const std::string& state)
+{
+    std::string name;
+    for (char c : state) {
+        if (c == '&')
+            name += "_and_";
+        else if (c == '!')
+            name += "not_";
+        else if (std::isalnum(static_cast<unsigned char>(c)) || c == '_')
+            name += c;
+        else
+            throw Error("state '" + state + "' holds '" + std::string(1, c) + "', which no plot name can carry");
+    }
+    return name;
+}
 
 void draw_plots(const std::vector<Statistics>& statistics, const std::string& dir, const std::string& prefix,
                 const std::string& title)
@@ -137,6 +136,8 @@ std::string answer_text(const Query& query, const Answer& answer, const std::str
             " C and " + format_number(answer.temp_high) + " C\n";
     text += "10^mean_log10 (median-like, from interpolated mean_log10): " + format_general(std::pow(10.0, answer.mean_log10), 6) + " W\n";
     text += "mean_w (interpolated as log10 of mean_w, bilinear, linear in 1/T): " + format_general(answer.mean_watts, 6) + " W\n";
+    text += "nominal_w (sample 0, interpolated as log10, bilinear, linear in 1/T): " +
+            format_general(answer.nominal_watts, 6) + " W\n";
     text += "mean_log10: " + format_general(answer.mean_log10, 6) + "\n";
     text += "sigma_log10: " + format_general(answer.sigma_log10, 6) + " decades\n";
     text += "skewness_log10: " + format_general(answer.skewness_log10, 6) + "\n";

@@ -9,6 +9,9 @@
 
 namespace omber::model {
 
+// File name of a state: A1&!A2&B1 becomes A1_and_not_A2_and_B1
+std::string state_file_name(const std::string& state);
+
 // Normal quantile plots and histograms of log10 leakage at the grid centre, one of each per state
 void draw_plots(const std::vector<Statistics>& statistics, const std::string& dir, const std::string& prefix,
                 const std::string& title);

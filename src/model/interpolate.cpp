@@ -31,7 +31,7 @@ size_t find_interval(const std::vector<double>& axis, double& value, const std::
 }
 
 struct Grids {
-    Surface mean_log10, sigma_log10, skewness_log10, log10_mean_watts;
+    Surface mean_log10, sigma_log10, skewness_log10, log10_mean_watts, log10_nominal_watts;
 };
 
 // Four surfaces from one temperature's rows, which must fill the grid exactly once
@@ -47,7 +47,8 @@ Grids build_grids(const std::vector<const ModelRow*>& rows, const std::string& w
     shape.xs.assign(dl.begin(), dl.end());
     shape.ys.assign(dw.begin(), dw.end());
     shape.values.assign(shape.xs.size(), std::vector<double>(shape.ys.size(), NAN));
-    grids.mean_log10 = grids.sigma_log10 = grids.skewness_log10 = grids.log10_mean_watts = shape;
+    grids.mean_log10 = grids.sigma_log10 = grids.skewness_log10 = grids.log10_mean_watts = grids.log10_nominal_watts =
+        shape;
 
     for (const ModelRow* row : rows) {
         const size_t i = static_cast<size_t>(std::lower_bound(shape.xs.begin(), shape.xs.end(), row->dl_nm()) - shape.xs.begin());
@@ -59,6 +60,7 @@ Grids build_grids(const std::vector<const ModelRow*>& rows, const std::string& w
         grids.sigma_log10.values[i][j] = row->sigma_log10;
         grids.skewness_log10.values[i][j] = row->skewness_log10;
         grids.log10_mean_watts.values[i][j] = std::log10(row->mean_watts);
+        grids.log10_nominal_watts.values[i][j] = std::log10(row->nominal_watts);
     }
     for (size_t i = 0; i < shape.xs.size(); ++i)
         for (size_t j = 0; j < shape.ys.size(); ++j)
@@ -126,12 +128,12 @@ Answer interpolate(const std::vector<ModelRow>& rows, const Query& query)
 
     // Interpolate over the grid at both temperatures
     Grids grids[2];
-    double at[2][4];
+    double at[2][5];
     for (size_t side = 0; side < 2; ++side) {
         grids[side] = build_grids(by_temp.at(temps[k + side]), where + ", " + format_number(temps[k + side]) + " C");
-        const Surface* surfaces[4] = {&grids[side].mean_log10, &grids[side].sigma_log10, &grids[side].skewness_log10,
-                                      &grids[side].log10_mean_watts};
-        for (size_t figure = 0; figure < 4; ++figure)
+        const Surface* surfaces[5] = {&grids[side].mean_log10, &grids[side].sigma_log10, &grids[side].skewness_log10,
+                                      &grids[side].log10_mean_watts, &grids[side].log10_nominal_watts};
+        for (size_t figure = 0; figure < 5; ++figure)
             at[side][figure] = bilinear(*surfaces[figure], query.dl_nm, query.dw_nm, "dL (nm)", "dW (nm)");
     }
 
@@ -142,6 +144,7 @@ Answer interpolate(const std::vector<ModelRow>& rows, const Query& query)
     answer.sigma_log10 = linear_in_temperature(low, at[0][1], high, at[1][1], temp);
     answer.skewness_log10 = linear_in_temperature(low, at[0][2], high, at[1][2], temp);
     answer.mean_watts = std::pow(10.0, linear_in_inverse_kelvin(low, at[0][3], high, at[1][3], temp));
+    answer.nominal_watts = std::pow(10.0, linear_in_inverse_kelvin(low, at[0][4], high, at[1][4], temp));
     answer.temp_low = low;
     answer.temp_high = high;
     answer.kind = *kinds.begin();

@@ -35,11 +35,12 @@ struct Answer {
     double sigma_log10 = 0;
     double skewness_log10 = 0;
     double mean_watts = 0;
+    double nominal_watts = 0;  // sample 0, the device without mismatch
     double temp_low = 0, temp_high = 0;  // the characterised temperatures on either side
     std::string kind;
 };
 
-// log10 leakage and log10 of the mean leakage go linear in 1/T, sigma and skewness linear in T.
+// log10 leakage and log10 of the mean and nominal leakage go linear in 1/T, sigma and skewness linear in T.
 // A query outside the characterised offsets or temperatures fails
 Answer interpolate(const std::vector<ModelRow>& rows, const Query& query);
 

@@ -1,0 +1,342 @@
+// Unseen-point check of the variability model
+#include "check/unseen_check.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <set>
+
+#include "check/sigma_check.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "common/tsv.hpp"
+
+namespace omber::check {
+
+namespace {
+
+bool word(const std::string& text)
+{
+    return !text.empty() && std::all_of(text.begin(), text.end(), [](char c) {
+        return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+    });
+}
+
+bool on_axis(const std::vector<double>& axis, double value)
+{
+    return std::any_of(axis.begin(), axis.end(), [&](double point) { return std::fabs(point - value) < 1e-9; });
+}
+
+// Strictly inside interval i of an axis
+bool inside_interval(const std::vector<double>& axis, size_t i, double value)
+{
+    return i + 1 < axis.size() && value > axis[i] + 1e-9 && value < axis[i + 1] - 1e-9;
+}
+
+bool in_end_interval(const std::vector<double>& axis, double value)
+{
+    return inside_interval(axis, 0, value) || (axis.size() >= 2 && inside_interval(axis, axis.size() - 2, value));
+}
+
+std::string describe(const UnseenPoint& point)
+{
+    return point.name + " (dpoly " + format_number(point.dpoly_nm) + " nm, dactive " + format_number(point.dactive_nm) +
+           " nm, " + format_number(point.temp) + " C)";
+}
+
+const char* first_poly_kind = "first poly interval at the lowest temperature";
+const char* last_interval_kind = "last interval of both axes";
+const char* unseen_temp_kind = "temperature the model does not hold";
+const char* corner_kind = "off both axes next to a grid corner";
+
+std::string percent_text(double fraction)
+{
+    return (fraction >= 0 ? "+" : "") + format_fixed(100 * fraction, 2) + "%";
+}
+
+std::string picowatts(double watts)
+{
+    return format_general(watts * 1e12, 5);
+}
+
+}  // namespace
+
+std::vector<UnseenPoint> parse_unseen_points(const std::string& text)
+{
+    std::vector<UnseenPoint> points;
+    std::set<std::string> names;
+    for (const auto& entry : split(text, ',')) {
+        const auto fields = split(trim(entry), ':');
+        if (fields.size() != 4)
+            throw Error("unseen point '" + entry + "' must be NAME:DPOLY:DACTIVE:TEMP");
+        UnseenPoint point;
+        point.name = fields[0];
+        if (!word(point.name)) throw Error("unseen point name '" + point.name + "' must be one word");
+        if (!names.insert(point.name).second) throw Error("unseen point " + point.name + " is listed twice");
+        point.dpoly_nm = parse_number(fields[1], "unseen point " + point.name + " dpoly");
+        point.dactive_nm = parse_number(fields[2], "unseen point " + point.name + " dactive");
+        point.temp = parse_number(fields[3], "unseen point " + point.name + " temperature");
+        if (!std::isfinite(point.dpoly_nm) || !std::isfinite(point.dactive_nm) || !std::isfinite(point.temp))
+            throw Error("unseen point " + point.name + " holds a number that is not finite");
+        points.push_back(point);
+    }
+    if (points.empty()) throw Error("no unseen point given");
+    return points;
+}
+
+ModelAxes model_axes(const std::vector<model::ModelRow>& rows)
+{
+    std::set<double> dpoly, dactive, temps;
+    for (const auto& row : rows) {
+        dpoly.insert(row.dpoly_nm);
+        dactive.insert(row.dactive_nm);
+        temps.insert(row.temp);
+    }
+    if (dpoly.size() < 2 || dactive.size() < 2 || temps.size() < 2)
+        throw Error("the model needs at least two values on each axis and of temperature to interpolate");
+    return {{dpoly.begin(), dpoly.end()}, {dactive.begin(), dactive.end()}, {temps.begin(), temps.end()}};
+}
+
+std::vector<std::string> point_kinds(const UnseenPoint& point, const ModelAxes& axes)
+{
+    std::vector<std::string> kinds;
+    const bool held_temp = on_axis(axes.temps, point.temp);
+    if (inside_interval(axes.dpoly_nm, 0, point.dpoly_nm) && std::fabs(point.temp - axes.temps.front()) < 1e-9)
+        kinds.push_back(first_poly_kind);
+    if (inside_interval(axes.dpoly_nm, axes.dpoly_nm.size() - 2, point.dpoly_nm) &&
+        inside_interval(axes.dactive_nm, axes.dactive_nm.size() - 2, point.dactive_nm))
+        kinds.push_back(last_interval_kind);
+    if (!held_temp && point.temp > axes.temps.front() && point.temp < axes.temps.back())
+        kinds.push_back(unseen_temp_kind);
+    if (in_end_interval(axes.dpoly_nm, point.dpoly_nm) && in_end_interval(axes.dactive_nm, point.dactive_nm))
+        kinds.push_back(corner_kind);
+    return kinds;
+}
+
+void check_unseen_cover(const std::vector<UnseenPoint>& points, const ModelAxes& axes)
+{
+    if (points.size() < unseen_least_points)
+        throw Error(std::to_string(points.size()) + " unseen points where at least " +
+                    std::to_string(unseen_least_points) + " are needed");
+    std::set<std::string> found;
+    for (const auto& point : points) {
+        const auto inside = [](const std::vector<double>& axis, double value) {
+            return value >= axis.front() - 1e-9 && value <= axis.back() + 1e-9;
+        };
+        if (!inside(axes.dpoly_nm, point.dpoly_nm) || !inside(axes.dactive_nm, point.dactive_nm) ||
+            !inside(axes.temps, point.temp))
+            throw Error("unseen point " + describe(point) + " lies outside the model's ranges");
+        if (on_axis(axes.dpoly_nm, point.dpoly_nm) && on_axis(axes.dactive_nm, point.dactive_nm) &&
+            on_axis(axes.temps, point.temp))
+            throw Error("unseen point " + describe(point) + " is a grid point at a temperature the model holds");
+        for (const auto& kind : point_kinds(point, axes)) found.insert(kind);
+    }
+    const std::vector<std::string> wanted = {first_poly_kind, last_interval_kind, unseen_temp_kind, corner_kind};
+    for (const auto& kind : wanted)
+        if (!found.count(kind)) throw Error("no unseen point lies in the " + kind);
+
+    // Four different points, one of each kind, because a point in the last interval of both axes is also next to a
+    // grid corner
+    std::vector<std::vector<std::string>> kinds_of;
+    for (const auto& point : points) kinds_of.push_back(point_kinds(point, axes));
+    std::vector<bool> taken(points.size(), false);
+    std::function<bool(size_t)> assign = [&](size_t k) {
+        if (k == wanted.size()) return true;
+        for (size_t p = 0; p < points.size(); ++p) {
+            if (taken[p] || std::find(kinds_of[p].begin(), kinds_of[p].end(), wanted[k]) == kinds_of[p].end()) continue;
+            taken[p] = true;
+            if (assign(k + 1)) return true;
+            taken[p] = false;
+        }
+        return false;
+    };
+    if (!assign(0)) throw Error("the unseen points hold no four different points, one of each kind (" + join(wanted, "; ") + ")");
+}
+
+bool leakage_within(double model_amps, double direct_amps)
+{
+    if (!std::isfinite(model_amps) || !std::isfinite(direct_amps) || !(direct_amps > 0) || !(model_amps > 0))
+        return false;
+    return std::fabs(model_amps - direct_amps) <= std::max(unseen_relative * direct_amps, unseen_floor_amps);
+}
+
+bool sigma_within(double model_sigma, double direct_sigma)
+{
+    if (!std::isfinite(model_sigma) || !std::isfinite(direct_sigma)) return false;
+    return std::fabs(model_sigma - direct_sigma) <= unseen_sigma_decades;
+}
+
+std::vector<UnseenRow> compare_point(const UnseenPoint& point, const std::vector<model::ModelRow>& model_rows,
+                                     const std::vector<model::Statistics>& direct, const model::Query& base,
+                                     const std::string& source)
+{
+    if (direct.empty()) throw Error(source + ": no statistics");
+    std::set<std::string> model_states, direct_states;
+    for (const auto& row : model_rows)
+        if (row.temp == model_rows.front().temp) model_states.insert(row.state);
+
+    std::vector<UnseenRow> rows;
+    for (const auto& figures : direct) {
+        if (std::fabs(figures.dpoly_nm - point.dpoly_nm) > 1e-9 || std::fabs(figures.dactive_nm - point.dactive_nm) > 1e-9)
+            throw Error(source + ": run at dpoly " + format_number(figures.dpoly_nm) + " nm, dactive " +
+                        format_number(figures.dactive_nm) + " nm, where point " + describe(point) + " is listed");
+        if (std::fabs(figures.temp - point.temp) > 1e-9)
+            throw Error(source + ": run at " + format_number(figures.temp) + " C, where point " + describe(point) +
+                        " is listed");
+        if (!direct_states.insert(figures.state).second) throw Error(source + ": state " + figures.state + " twice");
+
+        UnseenRow row;
+        row.point = point;
+        row.state = figures.state;
+        row.direct = figures;
+        row.supply = base.supply;
+        model::Query query = base;
+        query.state = figures.state;
+        query.temp = point.temp;
+        query.dl_nm = 2 * point.dpoly_nm;
+        query.dw_nm = -2 * point.dactive_nm + 0.0;
+        row.model = model::interpolate(model_rows, query);
+        row.nominal_passes = leakage_within(row.model.nominal_watts / row.supply, figures.nominal_watts / row.supply);
+        row.mean_passes = leakage_within(row.model.mean_watts / row.supply, figures.mean_watts / row.supply);
+        row.sigma_passes = sigma_within(row.model.sigma_log10, figures.sigma_log10);
+        rows.push_back(row);
+    }
+    if (direct_states != model_states)
+        throw Error(source + ": the run's states (" + join({direct_states.begin(), direct_states.end()}, ", ") +
+                    ") are not the model's (" + join({model_states.begin(), model_states.end()}, ", ") + ")");
+    return rows;
+}
+
+double nominal_error(const UnseenRow& row)
+{
+    return row.model.nominal_watts / row.direct.nominal_watts - 1;
+}
+
+double mean_error(const UnseenRow& row)
+{
+    return row.model.mean_watts / row.direct.mean_watts - 1;
+}
+
+double sigma_difference(const UnseenRow& row)
+{
+    return row.model.sigma_log10 - row.direct.sigma_log10;
+}
+
+size_t worst_row(const std::vector<UnseenRow>& rows, double (*figure)(const UnseenRow&))
+{
+    if (rows.empty()) throw Error("no unseen-point row to pick the worst of");
+    size_t worst = 0;
+    for (size_t i = 1; i < rows.size(); ++i)
+        if (std::fabs(figure(rows[i])) > std::fabs(figure(rows[worst]))) worst = i;
+    return worst;
+}
+
+int unseen_command(const Args& args)
+{
+    model::Identity identity = model::parse_condition(args.get("corner"));
+    identity.library = args.get("library");
+    identity.kind = args.get("kind");
+    identity.cell = model::full_cell(identity.library, args.get("cell"));
+
+    // Model rows of the cell
+    const std::string model_path = args.get("model");
+    if (!file_exists(model_path)) throw Error("model file " + model_path + " is missing");
+    std::vector<model::ModelRow> rows;
+    for (const auto& row : model::read_model_table(read_tsv(model_path), model_path))
+        if (row.identity.library == identity.library && row.identity.kind == identity.kind &&
+            row.identity.cell == identity.cell && row.identity.section == identity.section &&
+            std::fabs(row.identity.supply - identity.supply) < 1e-9)
+            rows.push_back(row);
+    if (rows.empty()) throw Error(model_path + " holds no row of " + identity.cell + " at " + args.get("corner"));
+    const auto axes = model_axes(rows);
+
+    // Points and their direct runs
+    const auto points = parse_unseen_points(args.get("points"));
+    check_unseen_cover(points, axes);
+    model::Query base;
+    base.library = identity.library;
+    base.kind = identity.kind;
+    base.cell = identity.cell;
+    base.section = identity.section;
+    base.supply = identity.supply;
+    std::vector<UnseenRow> results;
+    size_t samples = 0;
+    for (const auto& point : points) {
+        const std::string dir = args.get("runs") + "/" + point.name;
+        const auto direct = model::summarise(model::read_run(dir), identity.supply, dir);
+        for (const auto& figures : direct) {
+            if (samples && figures.samples != samples)
+                throw Error(dir + ": " + std::to_string(figures.samples) + " samples where other points have " +
+                            std::to_string(samples));
+            samples = figures.samples;
+        }
+        const auto compared = compare_point(point, rows, direct, base, dir);
+        results.insert(results.end(), compared.begin(), compared.end());
+    }
+    const size_t misses =
+        static_cast<size_t>(std::count_if(results.begin(), results.end(), [](const UnseenRow& row) { return !row.passes(); }));
+    const double sigma_error = sigma_standard_error(samples);
+
+    // Report
+    std::string report = "# Unseen points of the " + identity.cell + " variability model\n\n";
+    report += "Written by `omber check unseen` from the model " + model_path + " and the direct runs under " +
+              args.get("runs") + ". Each direct run is the variability script of one point that the model never "
+              "held, made by the same generator on the combined library with the same seeds (sample k seeded "
+              "with 1000 + k, " + std::to_string(samples) + " samples and the nominal sample 0). The direct runs "
+              "share the model's seeds, so each figure below is the error of the interpolation, not a fresh draw "
+              "of the Monte Carlo. A point passes where nominal and mean leakage lie within 5% or 1 pA of the "
+              "direct run, whichever is larger, and sigma_log10 within 0.02 decades. The sampling standard error "
+              "of each direct sigma (sigma / sqrt(2 (n - 1)), n = " + std::to_string(samples) +
+              ") is given beside it; because the seeds are shared, it is not part of the difference.\n\n";
+    report += "| point | dpoly (nm) | dactive (nm) | dL (nm) | dW (nm) | temperature (C) | what it tests |\n"
+              "|---|---|---|---|---|---|---|\n";
+    for (const auto& point : points) {
+        const auto kinds = point_kinds(point, axes);
+        report += "| " + point.name + " | " + format_number(point.dpoly_nm) + " | " + format_number(point.dactive_nm) +
+                  " | " + format_number(2 * point.dpoly_nm) + " | " + format_number(-2 * point.dactive_nm + 0.0) +
+                  " | " + format_number(point.temp) + " | " + (kinds.empty() ? "off the grid" : join(kinds, "; ")) +
+                  " |\n";
+    }
+    report += "\n| point | state | nominal, direct (pW) | nominal, model | mean, direct (pW) | mean, model | "
+              "sigma_log10, direct | standard error | sigma_log10, model | difference | verdict |\n"
+              "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& row : results)
+        report += "| " + row.point.name + " | " + row.state + " | " + picowatts(row.direct.nominal_watts) + " | " +
+                  percent_text(nominal_error(row)) + " | " + picowatts(row.direct.mean_watts) + " | " +
+                  percent_text(mean_error(row)) + " | " + format_fixed(row.direct.sigma_log10, 4) + " | " +
+                  format_fixed(row.direct.sigma_log10 * sigma_error, 4) + " | " + format_fixed(row.model.sigma_log10, 4) +
+                  " | " + (sigma_difference(row) >= 0 ? "+" : "") + format_fixed(sigma_difference(row), 4) + " | " +
+                  (row.passes() ? "pass" : "FAIL") + " |\n";
+    const UnseenRow& nominal_worst = results[worst_row(results, nominal_error)];
+    const UnseenRow& mean_worst = results[worst_row(results, mean_error)];
+    const UnseenRow& sigma_worst = results[worst_row(results, sigma_difference)];
+    const std::string summary =
+        std::to_string(results.size() - misses) + " of " + std::to_string(results.size()) + " rows pass over " +
+        std::to_string(points.size()) + " points. Worst nominal " + percent_text(nominal_error(nominal_worst)) + " (" +
+        nominal_worst.point.name + ", " + nominal_worst.state + "), worst mean " +
+        percent_text(mean_error(mean_worst)) + " (" + mean_worst.point.name + ", " + mean_worst.state +
+        "), worst sigma difference " + format_fixed(sigma_difference(sigma_worst), 4) + " decades (" +
+        sigma_worst.point.name + ", " + sigma_worst.state + ").";
+    report += "\n" + summary + "\n";
+    if (args.given("report")) {
+        const std::string path = args.get("report");
+        make_directories(std::filesystem::path(path).parent_path().string());
+        write_file_atomic(path, report);
+        std::cerr << "omber: wrote " << path << "\n";
+    }
+
+    std::cout << "unseen: " << summary << "\n";
+    for (const auto& row : results)
+        if (!row.passes())
+            std::cout << "unseen: miss at " << describe(row.point) << " " << row.state << ": nominal "
+                      << percent_text(nominal_error(row)) << ", mean " << percent_text(mean_error(row))
+                      << ", sigma difference " << format_fixed(sigma_difference(row), 4) << " decades\n";
+    std::cout << (misses ? "unseen: FAIL\n" : "unseen: pass\n");
+    return misses ? 1 : 0;
+}
+
+}  // namespace omber::check
