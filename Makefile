@@ -197,6 +197,17 @@ check-sigma: model $(SIGMA_RUN)/done
 sigma-cases: check-sigma
 	SIGMA_MODEL=$(MODEL_FILE) SIGMA_RUN=$(SIGMA_RUN) bash tests/cases/sigma/run_cases.sh
 
+# Benchmark of the model cell's variability script over its grid centre, never part of make test. Each timed run
+# is pinned to BENCH_CORE, or to the first core that make may use
+BENCH_CORE ?=
+.PHONY: bench bench-cases
+bench-cases: $(OMBER) build/netlist/hd/extracted/sky130_fd_sc_hd__a21oi_2.spice
+	bash tests/cases/bench/run_cases.sh
+
+bench: bench-cases build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(MODEL_CELL).spice
+	bash scripts/bench --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
+	    --samples $(SAMPLES) $(if $(BENCH_CORE),--core $(BENCH_CORE)) --out build/bench --report reports/bench.md
+
 # Leakage at every shipped corner of a section, for the kit comparison, one script per netlist kind, cell and
 # model family
 define kit_run

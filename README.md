@@ -83,6 +83,7 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | twin report | `omber report twins` | `reports/twins_leakage.md`, its histograms under `build/checks/twins/` |
 | target leakage | `omber report targets` | `reports/hdll/leakage.md`, every state of the hdll twins at the four hdll target corners |
 | checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md`, `reports/LIB/kit_leakage.md` |
+| benchmark | `make bench` (`scripts/bench`), never part of `make test` | `build/bench/bench.tsv`, `reports/bench.md` |
 
 The make variables are:
 
