@@ -35,7 +35,8 @@ Findings of the first review
      - serious
      - ``altermod`` lines re-issued and read back after every reset, and a test that a CD-sensitive
        state differs between a grid corner and the centre by more than 5%.
-     - Unit test "every op re-issues the grid point's altermods after its reset and reads them back";
+     - Unit test "each temperature and state follows its run's reset, altermods and read-back with no
+       reset of its own";
        the ngspice case "CD-sensitive state" of ``tests/cases/variability/run_cases.sh``
        (A1&A2&!B1 at 150 C: 6.555e-9 W at dpoly -5.5 nm and dactive -22.5 nm against 1.43e-9 W at
        the centre, +358%).
@@ -45,7 +46,7 @@ Findings of the first review
      - The nominal sample is made with ``alterparam MC_MM_SWITCH=0`` before its reset.
      - Unit tests "leakage deck loads the mismatch section, runs the nominal device and destroys
        every result" and "sample k of every grid point is seeded with the seed base plus k before
-       every reset". The dfrtp_4 case itself waits for ``spec:cell:sky130_fd_sc_hd__dfrtp_4``; the
+       its reset". The dfrtp_4 case itself waits for ``spec:cell:sky130_fd_sc_hd__dfrtp_4``; the
        variability deck refuses sequential cells so far.
    * - R4
      - ``altermod CARD lint = X wint = Y`` sets lint only, with no message (7.5% low at a grid corner).

@@ -15,7 +15,10 @@ on both model families, and one Liberty cell with timing, hd sky130_fd_sc_hd__a2
 tt_150C_1v80 on its extracted netlist. For hdll, the six twins are imported from the kit's CDL,
 compared with the kit's tables at its three shipped corners on both model families, and
 characterised for leakage at its four target corners. The twin report sets every hd state against
-its hdll twin. Everything else of the specification stands in `signoff/pending`.
+its hdll twin. The variability model of hd a21oi_2 (tt, 1.80 V) covers the full CD grid with 100
+Monte Carlo samples a grid point on the combined library and the anchor on the leakage corner, is
+checked at six unseen points, and gives the a21oi_2 Liberty its leakage statistics. Everything else
+of the specification stands in `signoff/pending`.
 
 ## Quick start
 
@@ -83,6 +86,7 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | twin report | `omber report twins` | `reports/twins_leakage.md`, its histograms under `build/checks/twins/` |
 | target leakage | `omber report targets` | `reports/hdll/leakage.md`, every state of the hdll twins at the four hdll target corners |
 | checks | `omber check ...`, `sta/leakage_power.tcl` | `build/checks/`, `reports/LIB/checks_CORNER.md`, `reports/LIB/kit_leakage.md` |
+| benchmark | `make bench` (`scripts/bench`), never part of `make test` | `build/bench/bench.tsv`, `reports/bench.md` |
 
 The make variables are:
 
@@ -229,29 +233,56 @@ of the grid centre under `build/model/plots/`.
 The script (`omber deck variability`) loads the combined library's `_mm` section once and loops over
 grid points, samples, temperatures (125, 137.5 and 150 C) and states. The grid runs dpoly over
 -5.5, -4.125, -2.75, 0, 2.75 and 5.5 nm and dactive over -22.5, -11.25, 0, 11.25 and 22.5 nm (30
-points; `GRID=centre` runs the centre alone). At each point every device's own model card gets
-lint and wint by `altermod`, one parameter a line, after every reset, and both are read back before
-each operating point; the parser fails the run on any read-back that differs. Card names come from
-the bin table of the model file, and a device on a shared bin edge takes the later card, as ngspice
-does. Sample k of every grid point is seeded with 1000 + k before each reset, so every grid point
-draws the same standard normals, and sample 0 is the nominal device (`MC_MM_SWITCH=0`). `SAMPLES`
-sets the count (default 100). The gmin rerun is made for sample 0 only: over 2424 pairs of a run at
-the grid centre the largest move at 1e-16 S was 0.0195%.
+points; `GRID=centre` runs the centre alone, and `--grid DPOLY:DACTIVE` one point). Each sample
+starts from one `reset`, seeded with 1000 + k, so every grid point draws the same standard normals,
+and sample 0 is the nominal device (`MC_MM_SWITCH=0`). After the reset every device's own model card
+gets lint and wint by `altermod`, one parameter a line, and both are read back; the parser fails the
+run on any read-back that differs. The script then sets each temperature by `option temp` and each
+state by `alter` of the input sources, one operating point each, without a further reset. Because a
+convergence aid would leave its gmin on every later operating point of that reset, the script
+carries a `*@direct` line, and the parser then fails the run on any note or warning of gmin stepping,
+source stepping or the transient operating point. Card names come from the bin table of the model
+file, and a device on a shared bin edge takes the later card, as ngspice does. `SAMPLES` sets the
+count (default 100). The gmin rerun is made for sample 0 only: over 2424 pairs of a run at the grid
+centre the largest move at 1e-16 S was 0.0195%.
 
 `omber model` gives per state, temperature and grid point the nominal leakage, the mean and sample
 standard deviation (n - 1) of log10 leakage, its adjusted Fisher-Pearson skewness, the mean leakage
 in watts and the sorted values against normal quantiles. `omber leakage` interpolates a model file:
-bilinear in (dL, dW) on log10 leakage, sigma and skewness, linear in 1/T for log10 leakage and in T
-for sigma and skewness, and a query outside the characterised ranges is an error. For example:
+bilinear in (dL, dW) on log10 leakage, on log10 of the nominal and mean leakage, on sigma and on
+skewness, linear in 1/T for the logarithms and in T for sigma and skewness, and a query outside the
+characterised ranges is an error. For example:
 
     build/bin/omber leakage --library hd --cell sky130_fd_sc_hd__a21oi_2 --corner tt_1v80 --temp 140 \
         --dl 3e-9 --dw -1e-8 --state 'A1&!A2&B1' --model build/model/hd__tt_1v80.leakvar.tsv
 
-CI runs the grid centre only. The full grid takes about 70 core-minutes in one ngspice session,
-because every operating point follows its own reset (a run at the grid centre took 146.6 s for
-2448 operating points on one core), so it runs outside CI with `make model`, and
-`signoff/pending` holds the rest of the method (the unseen-point check, the variability report and
-the benchmark).
+`make test` runs the full grid of a21oi_2 with 100 samples a grid point. `make variability-report`
+writes `reports/hd/a21oi_2_variability.md`: the grid centre and corners, the anchor beside the
+combined library, the worst state and the grid's extremes, and one small quantile plot a state under
+`reports/hd/a21oi_2_variability/`.
+
+### Unseen points
+
+`make check-unseen` runs the variability script directly at six points that the grid never held,
+with the model's seeds and sample count, each at one temperature, and compares them with the
+interpolated model (`reports/hd/a21oi_2_unseen.md`). Because the seeds are shared, the difference is
+the interpolation's error, not a fresh draw, and the report gives the sampling standard error of
+each sigma beside it. Every state at every point must hold nominal and mean leakage within 5% or
+1 pA, whichever is larger, and sigma_log10 within 0.02 decades; a miss fails the check and CI.
+
+| point | dpoly (nm) | dactive (nm) | temperature (C) | what it tests |
+|---|---|---|---|---|
+| poly_first | -4.8 | 6 | 125 | the first poly interval, where log10 leakage is most curved, at the lowest temperature |
+| last_interval | 4.1 | 16.9 | 150 | the last interval of both axes |
+| temp_131 | 1.3 | -8.4 | 131 | a temperature the model does not hold |
+| near_corner | -5.2 | -21.1 | 137.5 | off both axes, next to the grid corner |
+| inner_143 | -1.9 | 13.7 | 143 | an inner cell at a temperature the model does not hold |
+| inner_125 | 2.2 | -17.3 | 125 | an inner cell at the lowest temperature |
+
+`omber check unseen` refuses a list of fewer than six points, a point outside the model's ranges or
+on a grid point at a model temperature, and a list without four different points covering the
+first poly interval at the lowest temperature, the last interval of both axes, an unseen
+temperature, and a cell next to a grid corner.
 
 ### Anchor on the leakage corner
 
@@ -307,6 +338,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
+| unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
