@@ -33,17 +33,8 @@ std::vector<ModelRow> model_rows(const Identity& identity, const std::vector<Sta
     std::vector<ModelRow> rows;
     for (const auto& figures : statistics) {
         ModelRow row;
+        static_cast<LeakageFigures&>(row) = figures;
         row.identity = identity;
-        row.state = figures.state;
-        row.temp = figures.temp;
-        row.dpoly_nm = figures.dpoly_nm;
-        row.dactive_nm = figures.dactive_nm;
-        row.nominal_watts = figures.nominal_watts;
-        row.mean_log10 = figures.mean_log10;
-        row.sigma_log10 = figures.sigma_log10;
-        row.skewness_log10 = figures.skewness_log10;
-        row.mean_watts = figures.mean_watts;
-        row.samples = figures.samples;
         rows.push_back(row);
     }
     return rows;

@@ -17,18 +17,8 @@ struct Identity {
     double supply = 0;
 };
 
-struct ModelRow {
+struct ModelRow : LeakageFigures {
     Identity identity;
-    std::string state;
-    double temp = 0;
-    double dpoly_nm = 0;
-    double dactive_nm = 0;
-    double nominal_watts = 0;
-    double mean_log10 = 0;
-    double sigma_log10 = 0;
-    double skewness_log10 = 0;
-    double mean_watts = 0;
-    size_t samples = 0;
 
     double dl_nm() const { return 2 * dpoly_nm; }
     double dw_nm() const { return -2 * dactive_nm + 0.0; }  // never -0

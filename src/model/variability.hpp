@@ -22,7 +22,8 @@ struct ResultRow {
 std::vector<ResultRow> read_results(const Tsv& results, const Tsv& grid, const std::string& source);
 std::vector<ResultRow> read_run(const std::string& dir);
 
-struct Statistics {
+// Figures of one state, temperature and grid point, as the model table holds them
+struct LeakageFigures {
     std::string state;
     double temp = 0;
     double dpoly_nm = 0;
@@ -33,6 +34,9 @@ struct Statistics {
     double skewness_log10 = 0;
     double mean_watts = 0;
     size_t samples = 0;
+};
+
+struct Statistics : LeakageFigures {
     std::vector<double> sorted_log10;
     std::vector<double> normal_quantiles;
 };

@@ -123,6 +123,22 @@ int run_omber(const std::vector<std::string>& words, std::string& err)
     return status;
 }
 
+// omber model on the made-up runs and anchor, into a fresh folder of that name under the temporary folder
+std::string model_of_fixture(const std::string& folder, const std::string& model_name)
+{
+    const std::string out = (std::filesystem::temp_directory_path() / folder).string();
+    std::filesystem::remove_all(out);
+    const std::string runs = case_path("model/runs/low") + "," + case_path("model/runs/high");
+    std::string err;
+    const int status =
+        run_omber({"model", "--library", "hd", "--kind", "extracted", "--cell", "a21oi_2", "--corner", "tt_1v80",
+                   "--runs", runs, "--anchor", case_path("model/anchor"), "--anchor-out", out + "/anchor.tsv",
+                   "--out", out + "/" + model_name, "--plots", out + "/plots"},
+                  err);
+    if (status != 0) throw Error("omber model failed on the made-up runs: " + err);
+    return out;
+}
+
 }  // namespace
 
 TEST_CASE("skewness of five values matches the hand calculation", "[model]")
@@ -386,14 +402,8 @@ TEST_CASE("the model table reads back, and a garbled or short table fails", "[mo
 
 TEST_CASE("omber model and omber leakage run on the made-up runs", "[model][cli]")
 {
-    const std::string out = (std::filesystem::temp_directory_path() / "omber_model_case").string();
-    std::filesystem::remove_all(out);
-    const std::string runs = case_path("model/runs/low") + "," + case_path("model/runs/high");
+    const std::string out = model_of_fixture("omber_model_case", "hd__tt_1v80.leakvar.tsv");
     std::string err;
-    REQUIRE(run_omber({"model", "--library", "hd", "--kind", "extracted", "--cell", "a21oi_2", "--corner", "tt_1v80",
-                       "--runs", runs, "--anchor", case_path("model/anchor"), "--anchor-out", out + "/anchor.tsv",
-                       "--out", out + "/hd__tt_1v80.leakvar.tsv", "--plots", out + "/plots"},
-                      err) == 0);
 
     // Check the tables and the pictures
     const Tsv table = read_tsv(out + "/hd__tt_1v80.leakvar.tsv");
@@ -467,14 +477,8 @@ TEST_CASE("the leakage answer says which figure is which and names the model fil
 
 TEST_CASE("omber report variability writes the centre, corners, anchor and one small plot a state", "[model][cli]")
 {
-    const std::string out = (std::filesystem::temp_directory_path() / "omber_variability_report_case").string();
-    std::filesystem::remove_all(out);
-    const std::string runs = case_path("model/runs/low") + "," + case_path("model/runs/high");
+    const std::string out = model_of_fixture("omber_variability_report_case", "model.tsv");
     std::string err;
-    REQUIRE(run_omber({"model", "--library", "hd", "--kind", "extracted", "--cell", "a21oi_2", "--corner", "tt_1v80",
-                       "--runs", runs, "--anchor", case_path("model/anchor"), "--anchor-out", out + "/anchor.tsv",
-                       "--out", out + "/model.tsv", "--plots", out + "/plots"},
-                      err) == 0);
     const std::vector<std::string> report = {"report", "variability", "--model", out + "/model.tsv", "--anchor",
                                              out + "/anchor.tsv", "--plots", out + "/plots", "--unseen-report",
                                              "reports/hd/nokit_unseen.md", "--report", out + "/report/cell.md",
