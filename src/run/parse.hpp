@@ -43,7 +43,8 @@ std::map<std::string, Tsv> parse_log(const std::map<std::string, Expectation>& e
 bool direct_ops_of(const std::string& deck_text);
 
 // The canonical text of a model warning that a run may carry, or an empty string. The combined library's ss
-// and ff sections hold an nfet card whose Eta0 is negative, and BSIM4 warns of it at every instance it checks
+// and ff sections hold an nfet card whose Eta0 is negative, as do the tt nshort cards of the CD grid at dpoly
+// -2.75 nm and below, and BSIM4 warns of it at every instance it checks
 std::string accepted_warning(const std::string& line);
 
 // Table of the accepted warnings that omber parse writes beside the results
