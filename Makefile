@@ -201,7 +201,7 @@ sigma-cases: check-sigma
 # model's seeds, each at one temperature. An entry is NAME:DPOLY:DACTIVE:TEMP in nm and C
 UNSEEN_POINTS := poly_first:-4.8:6:125 last_interval:4.1:16.9:150 temp_131:1.3:-8.4:131 \
     near_corner:-5.2:-21.1:137.5 inner_143:-1.9:13.7:143 inner_125:2.2:-17.3:125
-UNSEEN_RUNS := build/checks/$(LIBRARY)/$(SECTION)_$(SUPPLY)/unseen
+UNSEEN_RUNS := build/checks/$(LIBRARY)/$(KIND)/$(SECTION)_$(SUPPLY)/unseen
 UNSEEN_NAMES := $(foreach point,$(UNSEEN_POINTS),$(word 1,$(subst :, ,$(point))))
 unseen_field = $(word $(2),$(subst :, ,$(filter $(1):%,$(UNSEEN_POINTS))))
 
@@ -225,7 +225,8 @@ variability-report: model
 .PHONY: check-unseen
 check-unseen: model $(foreach name,$(UNSEEN_NAMES),$(UNSEEN_RUNS)/$(name)/done)
 	$(OMBER) check unseen --model $(MODEL_FILE) --points "$(call join_commas,$(UNSEEN_POINTS))" \
-	    --runs $(UNSEEN_RUNS) --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
+	    --runs $(UNSEEN_RUNS) --grid-run $(MODEL_RUNS)/variability --library $(LIBRARY) --kind $(KIND) \
+	    --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
 	    --report reports/$(LIBRARY)/$(MODEL_CELL)_unseen.md
 
 # Benchmark of the model cell's variability script over its grid centre, never part of make test. Each timed run

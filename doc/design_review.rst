@@ -82,9 +82,10 @@ Findings of the first review
      - serious
      - ``destroy all`` after each result line, in the leakage, timing, playback and device decks.
      - Unit test "leakage deck loads the mismatch section, runs the nominal device and destroys
-       every result" (one ``destroy all`` per ``op``). A run of the variability deck at the grid
-       centre took 146.6 s for 2448 operating points over 101 samples; the benchmark that measures
-       it over time is ``spec:bench``.
+       every result" (one ``destroy all`` per ``op``). ``make bench`` (``reports/bench.md``, run at
+       commit 28638a9) times one grid point of 100 samples at 7.0 s after the load, 68.6 ms a
+       sample, with every repeat giving the same values; in the ``.ci/run`` of commit 4a70c2d the
+       full grid of 30 points took 247.1 s of ngspice.
    * - R9
      - The CI budget counted one script, while each planted fault reruns the decks.
      - serious
@@ -96,8 +97,10 @@ Findings of the first review
        -2.75 nm misses 5% (+7.0%).
      - serious
      - A sixth poly point at -4.125 nm and a fixed unseen point in that interval.
-     - Unit test "the full grid has six poly and five active offsets, the centre one point"; the
-       unseen point waits for ``spec:check:unseen_points``.
+     - Unit test "the full grid has six poly and five active offsets, the centre one point";
+       ``make check-unseen``, whose point poly_first (dpoly -4.8 nm, dactive 6 nm, 125 C) lies within
+       1.95% of its direct run in every state in the ``.ci/run`` of commit 4a70c2d
+       (``reports/hd/a21oi_2_unseen.md``).
    * - R11
      - The kit leakage median cannot pass at tt_100C_1v80 (a21oi_2 !A1&!A2&B1: 0.026 nW against
        the kit's 1.07 nW).
@@ -680,6 +683,40 @@ Findings while building the extracted netlists
      - None yet: the fault is caught (``sigma: FAIL``, ratio 2.3e-13) because the rounding is the
        same from run to run, and the hazard is written in the README.
      - The ``[[fault]]`` entry monte_carlo_one_seed of ``signoff/hd.toml``; ``make check-sigma``.
+       With one reset a sample (X10) the spread under the fault is still 2.1e-14 decades (ratio
+       2.3e-13, ``sigma: FAIL``) in a patched copy of commit f4dcdc4.
+   * - X10
+     - With a reset before every operating point, the full grid would take about 70 core-minutes
+       (146.6 s a grid point), which the CI budget cannot hold. One reset a sample, with every
+       temperature and state set after it by ``option temp`` and ``alter``, brings back the hazard of
+       N2: after an operating point that needed gmin or source stepping or the transient fallback,
+       the later ones of the same reset would keep that gmin.
+     - serious
+     - Each sample has one seeded reset, and the variability and anchor decks carry a ``*@direct``
+       line, under which the parser fails the run on any note or warning of gmin stepping, source
+       stepping or the transient operating point, completed or not. A run of the centre deck with 3
+       samples in both forms gave the same 960 values to the printed digit (commits 218317c and
+       f4dcdc4, not committed), and ``make bench`` finds samples 1 to 5 of the new form equal to the
+       same samples with a reset before every operation and in fresh processes.
+     - Unit tests "a deck whose ops share a reset fails on any convergence aid, even a completed
+       one", "each temperature and state follows its run's reset, altermods and read-back with no
+       reset of its own" and "variability deck refuses bad counts, no cards off the centre and no
+       grid" (a state with its own set-up lines is refused); ``omber liberty cell``, which compares
+       the anchor's sample 0 with the leakage run's nominal, made with a reset before every
+       operating point, within 0.1% at every state; ``tests/cases/bench/run_cases.sh``.
+   * - X11
+     - BSIM4 warns that Eta0 is negative on the tt nshort cards of a21oi_2 at every grid point with
+       dpoly -2.75 nm and below (14688 warnings a grid point, 220320 in a full grid), which the
+       parser's accepted list counted already for the ss and ff sections.
+     - minor
+     - None: the warning comes from the kit's own binning of eta0 at the shortened lengths. In the
+       model of the ``.ci/run`` of commit 4a70c2d, mean_w of every state, temperature and dactive
+       grows steadily from the centre to dpoly -5.5 nm; towards dpoly 5.5 nm, where no warning is
+       given, 24 of the 120 lines rise again, by up to 14%, in the states whose pull-down is off.
+       The parser counts the warning into ``accepted_warnings.tsv`` of each run instead of failing
+       on it, and any other model warning still fails the run.
+     - Unit test "the one accepted model warning is counted, any other warning still fails"; the
+       ``accepted_warnings.tsv`` of the variability run.
 
 Fresh review of the extracted netlists and hdll
 -----------------------------------------------
@@ -831,3 +868,83 @@ measurement, and did not run ``signoff``.
        library stand in. An independent measurement in CI is not built, and it is listed here as a
        weakness.
      - Unit tests ``[lod]``; this review.
+
+Fresh review of the variability model
+-------------------------------------
+
+One reviewer who had no part in the work read the plan, the earlier findings and the change that
+gave each Monte Carlo sample a single reset and added the unseen-point check and the variability
+report, and confirmed each finding below with a probe. The reviewer also ran the old deck (a reset
+before every operating point, commit 218317c) against the new one on the full grid for samples 0
+to 3 at all three temperatures: all 2880 leakage and 720 gmin rows agreed to the printed six digits,
+and still did with the temperatures and the states in reverse order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - U1
+     - The direct runs of the unseen check come from the same generator as the grid, so an offset
+       that reached the cards with the wrong sign would pass it: with the dactive sign flipped (20
+       samples) the check passed 48 of 48 rows, worst +3.34%, although !A1&A2&!B1 at 150 C moves
+       by 16% between the dactive ends. The CD-sensitive case accepted a change of more than 5% in
+       either direction, so a flipped dpoly passed it at -44.3%.
+     - serious
+     - The offsets are now checked against the kit's own CD shift: the lint and wint that the tt
+       deck sets at the grid corner dpoly 5.5 nm, dactive 22.5 nm must be those that ngspice loads
+       for the combined library's ss section, and at -5.5 nm, -22.5 nm those of ff, while the
+       opposite corners must differ. The CD-sensitive case is one-sided: the shorter and wider
+       corner must leak more than 5% above the centre.
+     - The ngspice cases "grid ends against the ss and ff sections" (24 of 24 cards equal at each
+       end, 24 of 24 different at the opposite one) and "CD-sensitive state" (+358.4%) of
+       ``tests/cases/variability/run_cases.sh``.
+   * - U2
+     - The guard of X10 reads printed notes, and ``set printinfo`` hides them: with it and
+       ``option noopiter gminsteps=0`` every operating point of an a21oi_2 deck went through source
+       stepping, printed nothing and parsed clean, up to 0.116% off.
+     - minor
+     - The leakage template, which the leakage, kit, variability and anchor scripts share, unsets
+       ``printinfo`` before any analysis, and an ngspice case plants ``noopiter`` in a real deck.
+     - Unit test "each temperature and state follows its run's reset, altermods and read-back with no
+       reset of its own" (``unset printinfo`` before the first ``op``); the ngspice case
+       "convergence aid" of ``tests/cases/variability/run_cases.sh``, which fails at the note
+       "Starting dynamic gmin stepping".
+   * - U3
+     - The coverage rule of the unseen check took a point arbitrarily close to a grid point:
+       ``near_corner`` at dpoly -5.4999 nm, dactive -22.4999 nm filled its kind and every row read
+       0.00%.
+     - minor
+     - A coordinate fills a kind only at 10% to 90% of its interval.
+     - Unit test "a coordinate fills a kind only from 10% to 90% of its interval, just past either
+       way".
+   * - U4
+     - The sigma bound of 0.02 decades is 13 to 64% of the model's sigma, depending on the state,
+       while the measured differences with shared seeds are at most 0.0005 decades, so a model with
+       sigma 1.4 times too large on A1&A2&B1 passes.
+     - minor
+     - None: the bound is the specification's, and the report prints every difference beside the
+       sampling standard error, so a drift shows there. The sigma second simulation (ratio 0.707 to
+       1.414) stands beside it at the grid centre.
+     - ``reports/hd/a21oi_2_unseen.md``; ``make check-sigma``.
+   * - U5
+     - The unseen runs' folder recorded neither the netlist kind nor the sample count or seed base:
+       after a ``KIND=plain`` run, ``make KIND=extracted check-unseen`` reran nothing and failed 46 of
+       48 rows (worst +147.75%), blaming the interpolation.
+     - minor
+     - The runs lie under ``build/checks/LIB/KIND/``, and ``omber check unseen --grid-run`` refuses
+       a direct run whose deck loads other models or another netlist than the grid run's, is seeded
+       from another base, or holds another sample count than the model; the report prints the seed
+       base it read.
+     - Unit test "a direct run must load the grid run's models and netlist and seed as it does".
+   * - U6
+     - The README, the design review (R2, R10) and ``reports/ci_budget.md`` still described a reset
+       before every operating point and the centre-only CI run, the two new reports were not
+       committed, and a comment in the interpolation counted four surfaces where there are five.
+     - minor
+     - Mended, with the reports committed and the CI budget measured again.
+     - This document; ``README.md``; ``reports/ci_budget.md``.

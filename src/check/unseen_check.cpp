@@ -37,9 +37,24 @@ bool inside_interval(const std::vector<double>& axis, size_t i, double value)
     return i + 1 < axis.size() && value > axis[i] + 1e-9 && value < axis[i + 1] - 1e-9;
 }
 
+// A coordinate fills a kind only away from the interval's ends, because a point next to a grid point is no test
+bool well_inside(const std::vector<double>& axis, size_t i, double value)
+{
+    if (!inside_interval(axis, i, value)) return false;
+    const double fraction = (value - axis[i]) / (axis[i + 1] - axis[i]);
+    return fraction >= unseen_least_fraction && fraction <= 1 - unseen_least_fraction;
+}
+
 bool in_end_interval(const std::vector<double>& axis, double value)
 {
-    return inside_interval(axis, 0, value) || (axis.size() >= 2 && inside_interval(axis, axis.size() - 2, value));
+    return well_inside(axis, 0, value) || (axis.size() >= 2 && well_inside(axis, axis.size() - 2, value));
+}
+
+bool temperature_well_inside(const std::vector<double>& temps, double temp)
+{
+    for (size_t i = 0; i + 1 < temps.size(); ++i)
+        if (well_inside(temps, i, temp)) return true;
+    return false;
 }
 
 std::string describe(const UnseenPoint& point)
@@ -104,14 +119,12 @@ ModelAxes model_axes(const std::vector<model::ModelRow>& rows)
 std::vector<std::string> point_kinds(const UnseenPoint& point, const ModelAxes& axes)
 {
     std::vector<std::string> kinds;
-    const bool held_temp = on_axis(axes.temps, point.temp);
-    if (inside_interval(axes.dpoly_nm, 0, point.dpoly_nm) && std::fabs(point.temp - axes.temps.front()) < 1e-9)
+    if (well_inside(axes.dpoly_nm, 0, point.dpoly_nm) && std::fabs(point.temp - axes.temps.front()) < 1e-9)
         kinds.push_back(first_poly_kind);
-    if (inside_interval(axes.dpoly_nm, axes.dpoly_nm.size() - 2, point.dpoly_nm) &&
-        inside_interval(axes.dactive_nm, axes.dactive_nm.size() - 2, point.dactive_nm))
+    if (well_inside(axes.dpoly_nm, axes.dpoly_nm.size() - 2, point.dpoly_nm) &&
+        well_inside(axes.dactive_nm, axes.dactive_nm.size() - 2, point.dactive_nm))
         kinds.push_back(last_interval_kind);
-    if (!held_temp && point.temp > axes.temps.front() && point.temp < axes.temps.back())
-        kinds.push_back(unseen_temp_kind);
+    if (temperature_well_inside(axes.temps, point.temp)) kinds.push_back(unseen_temp_kind);
     if (in_end_interval(axes.dpoly_nm, point.dpoly_nm) && in_end_interval(axes.dactive_nm, point.dactive_nm))
         kinds.push_back(corner_kind);
     return kinds;
@@ -235,6 +248,39 @@ size_t worst_row(const std::vector<UnseenRow>& rows, double (*figure)(const Unse
     return worst;
 }
 
+RunSetup run_setup(const std::string& deck_text, const std::string& source)
+{
+    RunSetup setup;
+    bool seeded = false;
+    for (const auto& raw : split_lines(deck_text)) {
+        const std::string line = trim(raw);
+        if (starts_with(line, ".lib ") || starts_with(line, ".include ")) setup.sources.push_back(line);
+        const auto fields = split_whitespace(line);
+        if (!seeded && fields.size() == 2 && fields[0] == "setseed") {
+            setup.seed_base = parse_integer(fields[1], source + " setseed");
+            seeded = true;
+        }
+        if (fields.size() == 6 && fields[0] == "let" && fields[1] == "seed" && fields[2] == "=" &&
+            fields[4] == "+" && fields[5] == "$sample" &&
+            parse_integer(fields[3], source + " seed base") != setup.seed_base)
+            throw Error(source + ": samples 1 to N are seeded from " + fields[3] + ", sample 0 from " +
+                        std::to_string(setup.seed_base));
+    }
+    if (!seeded) throw Error(source + " sets no seed");
+    if (setup.sources.empty()) throw Error(source + " loads no models or netlist");
+    return setup;
+}
+
+void check_same_setup(const RunSetup& grid, const RunSetup& direct, const std::string& source)
+{
+    if (direct.seed_base != grid.seed_base)
+        throw Error(source + " is seeded from " + std::to_string(direct.seed_base) + ", the grid run from " +
+                    std::to_string(grid.seed_base));
+    if (direct.sources != grid.sources)
+        throw Error(source + " loads " + join(direct.sources, "; ") + ", where the grid run loads " +
+                    join(grid.sources, "; "));
+}
+
 int unseen_command(const Args& args)
 {
     model::Identity identity = model::parse_condition(args.get("corner"));
@@ -264,16 +310,22 @@ int unseen_command(const Args& args)
     base.section = identity.section;
     base.supply = identity.supply;
     std::vector<UnseenRow> results;
-    size_t samples = 0;
+    const size_t samples = rows.front().samples;
+    for (const auto& row : rows)
+        if (row.samples != samples) throw Error(model_path + " mixes sample counts");
+    const std::string grid_deck = args.get("grid-run") + "/deck.sp";
+    if (!file_exists(grid_deck)) throw Error("grid run " + grid_deck + " is missing");
+    const RunSetup grid_setup = run_setup(read_file(grid_deck), grid_deck);
     for (const auto& point : points) {
         const std::string dir = args.get("runs") + "/" + point.name;
+        const std::string deck = dir + "/deck.sp";
+        if (!file_exists(deck)) throw Error("direct run " + deck + " is missing");
+        check_same_setup(grid_setup, run_setup(read_file(deck), deck), deck);
         const auto direct = model::summarise(model::read_run(dir), identity.supply, dir);
-        for (const auto& figures : direct) {
-            if (samples && figures.samples != samples)
-                throw Error(dir + ": " + std::to_string(figures.samples) + " samples where other points have " +
+        for (const auto& figures : direct)
+            if (figures.samples != samples)
+                throw Error(dir + ": " + std::to_string(figures.samples) + " samples where the model has " +
                             std::to_string(samples));
-            samples = figures.samples;
-        }
         const auto compared = compare_point(point, rows, direct, base, dir);
         results.insert(results.end(), compared.begin(), compared.end());
     }
@@ -286,7 +338,9 @@ int unseen_command(const Args& args)
     report += "Written by `omber check unseen` from the model " + model_path + " and the direct runs under " +
               args.get("runs") + ". Each direct run is the variability script of one point that the model never "
               "held, made by the same generator on the combined library with the same seeds (sample k seeded "
-              "with 1000 + k, " + std::to_string(samples) + " samples and the nominal sample 0). The direct runs "
+              "with " + std::to_string(grid_setup.seed_base) + " + k, " + std::to_string(samples) +
+              " samples and the nominal sample 0), loading the same models and netlist as the grid run " +
+              args.get("grid-run") + ". The direct runs "
               "share the model's seeds, so each figure below is the error of the interpolation, not a fresh draw "
               "of the Monte Carlo. A point passes where nominal and mean leakage lie within 5% or 1 pA of the "
               "direct run, whichever is larger, and sigma_log10 within 0.02 decades. The sampling standard error "

@@ -16,6 +16,8 @@ constexpr double unseen_relative = 0.05;
 constexpr double unseen_floor_amps = 1e-12;
 constexpr double unseen_sigma_decades = 0.02;
 constexpr size_t unseen_least_points = 6;
+// Share of its interval that a coordinate must keep from either end to fill a kind of point
+constexpr double unseen_least_fraction = 0.1;
 
 struct UnseenPoint {
     std::string name;
@@ -33,7 +35,8 @@ struct ModelAxes {
 
 ModelAxes model_axes(const std::vector<model::ModelRow>& rows);
 
-// What a point tests, as the report names it; empty where it is in none of the four kinds
+// What a point tests, as the report names it; empty where it is in none of the four kinds. A coordinate off an
+// axis counts only at 10% to 90% of its interval
 std::vector<std::string> point_kinds(const UnseenPoint& point, const ModelAxes& axes);
 
 // At least six points, each inside the model's ranges and none of them a grid point at a model temperature, with
@@ -67,6 +70,17 @@ double sigma_difference(const UnseenRow& row);
 
 // Index of the row of largest absolute figure, the first of equal ones
 size_t worst_row(const std::vector<UnseenRow>& rows, double (*figure)(const UnseenRow&));
+
+// The device models and netlist that a run's deck loads (its .lib and .include lines), and its seed base
+struct RunSetup {
+    std::vector<std::string> sources;
+    long seed_base = 0;
+};
+
+RunSetup run_setup(const std::string& deck_text, const std::string& source);
+
+// A direct run must load what the grid run loads and seed as it does
+void check_same_setup(const RunSetup& grid, const RunSetup& direct, const std::string& source);
 
 int unseen_command(const Args& args);
 

@@ -564,6 +564,7 @@ std::vector<Command> build_commands()
          check::sigma_compare_command},
         {{"check", "unseen"},
          {required("model", "FILE"), required("points", "NAME:DPOLY:DACTIVE:TEMP,..."), required("runs", "DIR"),
+          required("grid-run", "DIR"),
           required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
           required("corner", "tt_1v80"), optional("report", "FILE")},
          "",

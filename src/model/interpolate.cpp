@@ -34,7 +34,7 @@ struct Grids {
     Surface mean_log10, sigma_log10, skewness_log10, log10_mean_watts, log10_nominal_watts;
 };
 
-// Four surfaces from one temperature's rows, which must fill the grid exactly once
+// Five surfaces from one temperature's rows, which must fill the grid exactly once
 Grids build_grids(const std::vector<const ModelRow*>& rows, const std::string& where)
 {
     std::set<double> dl, dw;

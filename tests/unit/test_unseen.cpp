@@ -7,6 +7,7 @@
 
 #include "check/unseen_check.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 using namespace omber;
 using namespace omber::check;
@@ -210,4 +211,46 @@ TEST_CASE("a point's rows set the direct run against the interpolated model, sta
                     Error);
     CHECK_THROWS_AS(compare_point(point, model_rows, {direct_figures("A", 1e-9, 0.1)}, flat_query(), "case"), Error);
     CHECK_THROWS_AS(compare_point(point, model_rows, {}, flat_query(), "case"), Error);
+}
+
+TEST_CASE("a coordinate fills a kind only from 10% to 90% of its interval, just past either way", "[unseen]")
+{
+    const auto axes = grid_axes();
+    const auto kinds_of = [&](double dpoly, double dactive, double temp) {
+        return point_kinds({"probe", dpoly, dactive, temp}, axes);
+    };
+
+    // The first poly interval runs from -5.5 to -4.125 nm, 1.375 nm long
+    CHECK(kinds_of(-5.5 + 0.11 * 1.375, 1, 125) == std::vector<std::string>{"first poly interval at the lowest temperature"});
+    CHECK(kinds_of(-5.5 + 0.09 * 1.375, 1, 125).empty());
+    CHECK(kinds_of(-4.125 - 0.11 * 1.375, 1, 125).size() == 1);
+    CHECK(kinds_of(-4.125 - 0.09 * 1.375, 1, 125).empty());
+
+    // An unseen temperature between 125 and 137.5 C, and a cell next to a grid corner on the dactive axis
+    CHECK(kinds_of(1, 1, 126.5) == std::vector<std::string>{"temperature the model does not hold"});
+    CHECK(kinds_of(1, 1, 126).empty());
+    CHECK(kinds_of(-5.2, -22.5 + 0.11 * 11.25, 137.5) == std::vector<std::string>{"off both axes next to a grid corner"});
+    CHECK(kinds_of(-5.2, -22.5 + 0.09 * 11.25, 137.5).empty());
+
+    // So a list whose corner point sits next to the grid point fails
+    CHECK_THAT(cover_failure("a:-4.8:6:125,b:4.1:16.9:150,c:1.3:-8.4:131,d:-5.4999:-22.4999:137.5,e:-1.9:13.7:143,"
+                             "f:2.2:-17.3:125"),
+               ContainsSubstring("four different points"));
+}
+
+TEST_CASE("a direct run must load the grid run's models and netlist and seed as it does", "[unseen]")
+{
+    const std::string deck = "* omber variability\n.lib \"/nokit/models.lib\" tt_mm\n.include \"cells.spice\"\n"
+                             ".control\nsetseed 1000\nreset\nlet seed = 1000 + $sample\nsetseed $&seed\n.endc\n";
+    const auto grid = run_setup(deck, "grid");
+    CHECK(grid.seed_base == 1000);
+    REQUIRE(grid.sources.size() == 2);
+    CHECK_NOTHROW(check_same_setup(grid, run_setup(deck, "direct"), "direct"));
+
+    // Another netlist, another seed base, a loop seeded apart from sample 0, no seed, no models
+    CHECK_THROWS_AS(check_same_setup(grid, run_setup(replace_all(deck, "cells.spice", "plain.spice"), "d"), "d"), Error);
+    CHECK_THROWS_AS(check_same_setup(grid, run_setup(replace_all(deck, "1000", "2000"), "d"), "d"), Error);
+    CHECK_THROWS_AS(run_setup(replace_all(deck, "let seed = 1000", "let seed = 1001"), "d"), Error);
+    CHECK_THROWS_AS(run_setup(replace_all(deck, "setseed 1000\n", ""), "d"), Error);
+    CHECK_THROWS_AS(run_setup("setseed 1000\n", "d"), Error);
 }

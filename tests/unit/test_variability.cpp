@@ -194,6 +194,10 @@ TEST_CASE("each temperature and state follows its run's reset, altermods and rea
     CHECK(text.find("altermod x1.x1:phighvt_model.40 wint = -1.3136e-08\n") != std::string::npos);
     CHECK(text.find("*@grid grid.tsv\n") != std::string::npos);
     CHECK(run::direct_ops_of(text));
+
+    // The aids' notes are printed, whatever an spinit sets, because the guard reads them
+    REQUIRE(text.find("unset printinfo\n") != std::string::npos);
+    CHECK(text.find("unset printinfo\n") < text.find("\nop\n"));
 }
 
 TEST_CASE("variability deck refuses bad counts, no cards off the centre and no grid", "[variability]")

@@ -82,8 +82,68 @@ awk -F'\t' 'FNR == 1 { next }
          if (corner == "" || centre == "" || !(corner in power) || !(centre in power)) { print "no corner or centre row"; exit 1 }
          change = power[corner] / power[centre] - 1
          printf "variability: A1&A2&!B1 150 C corner %.4g W, centre %.4g W, change %+.1f%%\n", power[corner], power[centre], 100 * change
-         exit (change > 0.05 || change < -0.05) ? 0 : 1
-     }' "$work/grid/grid.tsv" "$work/grid/OMBER_LEAK.tsv" || fail "the grid corner is within 5% of the centre"
+         exit (change > 0.05) ? 0 : 1
+     }' "$work/grid/grid.tsv" "$work/grid/OMBER_LEAK.tsv" ||
+    fail "the shorter and wider grid corner must leak more than 5% above the centre"
+
+# Both ends of the grid against the kit's own ss and ff sections, whose CD shifts are the grid's ends: the lint and
+# wint that the tt deck sets at a grid corner must be those that ngspice loads for that section. The opposite
+# corner must not match, so that a flipped sign on either axis fails
+echo "variability: case grid ends against the ss and ff sections"
+for end in "ss_150C_1v60 5.5:22.5 -5.5:-22.5" "ff_100C_1v95 -5.5:-22.5 5.5:22.5"; do
+    read -r corner offsets opposite <<< "$end"
+    section=${corner%%_*}
+    dir=$work/end_$section
+    "$omber" deck variability --library hd --kind extracted --cell a21oi_2 --corner "$corner" --models combined \
+        --grid centre --samples 0 --temps 150 --out "$dir/kit/deck.sp" 2> /dev/null
+    run "$dir/kit"
+    "$omber" parse "$dir/kit" 2> "$dir/kit/parse.err" || { cat "$dir/kit/parse.err"; fail "the $section deck does not parse"; }
+    for grid in "$offsets" "$opposite"; do
+        "$omber" deck variability "${deck_args[@]}" --grid "$grid" --samples 0 --out "$dir/tt_$grid/deck.sp" 2> /dev/null
+        set +e
+        awk 'FILENAME ~ /deck.sp$/ && $1 == "*@" && $2 == "OMBER_SECTION" && $3 ~ /^keys=/ {
+                 sub(/^values=/, "", $4); count = split($4, names, ",") }
+             FILENAME ~ /deck.sp$/ && $1 == "*@" && $2 == "OMBER_CD" && $3 == "want" {
+                 for (i = 5; i <= NF; i++) { split($i, pair, "="); wanted[pair[1]] = pair[2] } }
+             FILENAME ~ /run.log$/ && $1 == "OMBER_SECTION" && $2 == "load" {
+                 for (i = 1; i <= count; i++) loaded[names[i]] = $(i + 2) }
+             END {
+                 for (i = 1; i <= count; i++) {
+                     name = names[i]
+                     if (!(name in wanted) || !(name in loaded)) { print "variability: no " name; exit 2 }
+                     compared++
+                     difference = wanted[name] - loaded[name]
+                     if (difference < 0) difference = -difference
+                     scale = loaded[name] < 0 ? -loaded[name] : loaded[name]
+                     if (difference > 2e-5 * scale) differ++
+                 }
+                 printf "variability: %d of %d cards differ\n", differ, compared
+                 exit (compared == 24 && differ == 0) ? 0 : 1
+             }' "$dir/kit/deck.sp" "$dir/tt_$grid/deck.sp" "$dir/kit/run.log"
+        status=$?
+        set -e
+        if [ "$grid" = "$offsets" ] && [ "$status" -ne 0 ]; then
+            fail "the tt grid corner $grid does not set the cards that ngspice loads for $section"
+        elif [ "$grid" = "$opposite" ] && [ "$status" -ne 1 ]; then
+            fail "the tt grid corner $grid must differ from the cards of $section"
+        fi
+    done
+done
+
+# An op that needs a convergence aid fails a deck whose ops share a reset, even where the aid completes
+echo "variability: case convergence aid"
+mkdir -p "$work/aid"
+cp "$work/good/grid.tsv" "$work/aid/"
+"$omber" deck variability "${deck_args[@]}" --grid centre --samples 1 --out "$work/aid/deck.sp" 2> /dev/null
+sed -i '0,/^option gmin=.*/s//& noopiter/' "$work/aid/deck.sp"
+grep -q 'noopiter' "$work/aid/deck.sp" || fail "the planted noopiter is not in the deck"
+run "$work/aid"
+if "$omber" parse "$work/aid" 2> "$work/aid/parse.err"; then
+    fail "a run whose ops went through gmin stepping passed the parse"
+else
+    grep -q 'ngspice needed a convergence aid' "$work/aid/parse.err" || { cat "$work/aid/parse.err"; fail "wrong failure"; }
+    echo "variability: parse failed as it must: $(tail -1 "$work/aid/parse.err")"
+fi
 
 # Anchor with two samples against the plain leakage deck on the same leakage corner
 echo "variability: case anchor on the leakage corner"

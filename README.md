@@ -282,7 +282,14 @@ each sigma beside it. Every state at every point must hold nominal and mean leak
 `omber check unseen` refuses a list of fewer than six points, a point outside the model's ranges or
 on a grid point at a model temperature, and a list without four different points covering the
 first poly interval at the lowest temperature, the last interval of both axes, an unseen
-temperature, and a cell next to a grid corner.
+temperature, and a cell next to a grid corner, where a coordinate counts only at 10% to 90% of its
+interval. It also refuses a direct run that loads other models or another netlist than the grid
+run, is seeded from another base or holds another sample count than the model.
+
+The offsets follow the kit's own definition of a CD shift: the combined library's ss and ff sections
+move sw_polycd by +5.5 and -5.5 nm and sw_activecd by +22.5 and -22.5 nm, and the variability cases
+(`make variability-cases`) check that the lint and wint the tt deck sets at the grid's two ends are
+those that ngspice loads for the ss and ff sections, and that the opposite ends are not.
 
 ### Anchor on the leakage corner
 
@@ -299,8 +306,9 @@ switch at 0, and it is set back to 1 before sample 1.
 
 make writes the script to `build/runs/LIB/KIND/CELL/SECTION_SUPPLY/anchor/`, and `make model` passes
 it to `omber model --anchor`, which writes `build/model/LIB__SECTION_SUPPLY.anchor.tsv` with the
-columns of the model table. At 100 samples the a21oi_2 anchor took 374 s of ngspice on one core
-(2448 operating points). The variability cases (`make variability-cases`) check that sample 0 equals
+columns of the model table. At 100 samples the a21oi_2 anchor took 16.9 s of ngspice (2448
+operating points) in the `.ci/run` of commit 4a70c2d, and the full grid of the variability script
+247.1 s (73440 operating points). The variability cases (`make variability-cases`) check that sample 0 equals
 the plain leakage deck's nominal value within 0.1% at 125 and 150 C and that samples 1 and 2 differ
 in every state.
 
@@ -359,7 +367,10 @@ C-only extraction leaves out. In the `signoff run` of commit 0a75482, the tables
 
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
-convergence. A gmin or source stepping failure is accepted only when a later step completes
+convergence. In a deck marked `*@direct` (the variability and anchor scripts, whose operating points
+share a reset) it also fails on any note of gmin stepping, source stepping or the transient
+operating point, and the leakage, kit, variability and anchor scripts unset `printinfo` so that
+these notes are printed whatever ngspice's spinit sets. A gmin or source stepping failure is accepted only when a later step completes
 before the result line. One model warning is accepted and counted: the combined library's ss and ff
 sections hold an nfet card whose Eta0 is negative, and BSIM4 says so at every instance it checks. ngspice runs with `-n`, so no .spiceinit is read. The cache keeps each
 run's log, and a log taken from it is parsed again by the current parser. A failed parse leaves the
