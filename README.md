@@ -40,11 +40,12 @@ under `PDK_ROOT` (default /opt/pdk). The program itself is built to `build/bin/o
 Note that `make` and `make test` rewrite the committed reports (`reports/corners.md`,
 `reports/twins.md` and `reports/hd/CELL.md` of each twin, and with `make test` also
 `reports/hd/checks_tt_150C_1v80.md`, `reports/hd/kit_leakage.md`, `reports/hdll/kit_leakage.md`,
-`reports/hdll/leakage.md` and `reports/twins_leakage.md`). On an unchanged checkout they come out
+`reports/hdll/leakage.md`, `reports/twins_leakage.md`, `reports/hd/a21oi_2_unseen.md`,
+`reports/hd/a21oi_2_variability.md` and its plots). On an unchanged checkout they come out
 equal to the committed files, so `git status` shows any change that a rerun made.
 
-On a clean clone of commit 385c97a, held to two cores of this machine by `taskset` with an empty
-HOME, `bash .ci/run`, which runs `make test`, took 1370 s (`reports/ci_budget.md` breaks it down).
+On a clean clone of commit 4a70c2d, held to two cores of this machine by `taskset` with an empty
+HOME, `bash .ci/run`, which runs `make test`, took 1992 s (`reports/ci_budget.md` breaks it down).
 `make` alone took 352 s on a clean clone of commit 2d3054a, before the extracted netlists.
 
 ## Tools
