@@ -1,6 +1,6 @@
 # Unseen points of the sky130_fd_sc_hd__a21oi_2 variability model
 
-Written by `omber check unseen` from the model build/model/hd__tt_1v80.leakvar.tsv and the direct runs under build/checks/hd/tt_1v80/unseen. Each direct run is the variability script of one point that the model never held, made by the same generator on the combined library with the same seeds (sample k seeded with 1000 + k, 100 samples and the nominal sample 0). The direct runs share the model's seeds, so each figure below is the error of the interpolation, not a fresh draw of the Monte Carlo. A point passes where nominal and mean leakage lie within 5% or 1 pA of the direct run, whichever is larger, and sigma_log10 within 0.02 decades. The sampling standard error of each direct sigma (sigma / sqrt(2 (n - 1)), n = 100) is given beside it; because the seeds are shared, it is not part of the difference.
+Written by `omber check unseen` from the model build/model/hd__tt_1v80.leakvar.tsv and the direct runs under build/checks/hd/extracted/tt_1v80/unseen. Each direct run is the variability script of one point that the model never held, made by the same generator on the combined library with the same seeds (sample k seeded with 1000 + k, 100 samples and the nominal sample 0), loading the same models and netlist as the grid run build/runs/hd/extracted/sky130_fd_sc_hd__a21oi_2/tt_1v80/variability. The direct runs share the model's seeds, so each figure below is the error of the interpolation, not a fresh draw of the Monte Carlo. A point passes where nominal and mean leakage lie within 5% or 1 pA of the direct run, whichever is larger, and sigma_log10 within 0.02 decades. The sampling standard error of each direct sigma (sigma / sqrt(2 (n - 1)), n = 100) is given beside it; because the seeds are shared, it is not part of the difference.
 
 | point | dpoly (nm) | dactive (nm) | dL (nm) | dW (nm) | temperature (C) | what it tests |
 |---|---|---|---|---|---|---|
