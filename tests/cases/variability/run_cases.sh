@@ -19,6 +19,23 @@ fail() {
     failures=$((failures + 1))
 }
 
+# Plant an edit in a fresh centre deck of one sample, run it, and require the parse to fail with the given message
+planted_failure() {
+    local name=$1 edit=$2 planted=$3 message=$4 passed=$5
+    mkdir -p "$work/$name"
+    cp "$work/good/grid.tsv" "$work/$name/"
+    "$omber" deck variability "${deck_args[@]}" --grid centre --samples 1 --out "$work/$name/deck.sp" 2> /dev/null
+    sed -i "$edit" "$work/$name/deck.sp"
+    grep -q "$planted" "$work/$name/deck.sp" || fail "the planted edit is not in the $name deck"
+    run "$work/$name"
+    if "$omber" parse "$work/$name" 2> "$work/$name/parse.err"; then
+        fail "$passed"
+    else
+        grep -q "$message" "$work/$name/parse.err" || { cat "$work/$name/parse.err"; fail "wrong failure"; }
+        echo "variability: parse failed as it must: $(tail -1 "$work/$name/parse.err")"
+    fi
+}
+
 test -f "$netlist" || { echo "variability: $netlist is missing; make it first"; exit 1; }
 rm -rf "$work"
 
@@ -57,18 +74,8 @@ awk '$1 == "EQUAL" && $2 == "nominal" { seen++; if ($3 != $4) bad = 1 }
 
 # Set one wint to another value than the deck wants
 echo "variability: case read-back differs"
-mkdir -p "$work/differs"
-cp "$work/good/grid.tsv" "$work/differs/"
-"$omber" deck variability "${deck_args[@]}" --grid centre --samples 1 --out "$work/differs/deck.sp" 2> /dev/null
-sed -i '0,/^altermod x1.x4:phighvt_model.40 wint = .*/s//altermod x1.x4:phighvt_model.40 wint = 9.5e-09/' "$work/differs/deck.sp"
-grep -q 'wint = 9.5e-09' "$work/differs/deck.sp" || fail "the planted wint is not in the deck"
-run "$work/differs"
-if "$omber" parse "$work/differs" 2> "$work/differs/parse.err"; then
-    fail "a wint read back unlike the value wanted passed the parse"
-else
-    grep -q 'wint_x4 reads 9.5E-09' "$work/differs/parse.err" || { cat "$work/differs/parse.err"; fail "wrong failure"; }
-    echo "variability: parse failed as it must: $(tail -1 "$work/differs/parse.err")"
-fi
+planted_failure differs '0,/^altermod x1.x4:phighvt_model.40 wint = .*/s//altermod x1.x4:phighvt_model.40 wint = 9.5e-09/' \
+    'wint = 9.5e-09' 'wint_x4 reads 9.5E-09' "a wint read back unlike the value wanted passed the parse"
 
 # A1&A2&!B1 at 150 C, nominal, at the grid corner dpoly -5.5 nm, dactive -22.5 nm against the centre
 echo "variability: case CD-sensitive state"
@@ -132,18 +139,8 @@ done
 
 # An op that needs a convergence aid fails a deck whose ops share a reset, even where the aid completes
 echo "variability: case convergence aid"
-mkdir -p "$work/aid"
-cp "$work/good/grid.tsv" "$work/aid/"
-"$omber" deck variability "${deck_args[@]}" --grid centre --samples 1 --out "$work/aid/deck.sp" 2> /dev/null
-sed -i '0,/^option gmin=.*/s//& noopiter/' "$work/aid/deck.sp"
-grep -q 'noopiter' "$work/aid/deck.sp" || fail "the planted noopiter is not in the deck"
-run "$work/aid"
-if "$omber" parse "$work/aid" 2> "$work/aid/parse.err"; then
-    fail "a run whose ops went through gmin stepping passed the parse"
-else
-    grep -q 'ngspice needed a convergence aid' "$work/aid/parse.err" || { cat "$work/aid/parse.err"; fail "wrong failure"; }
-    echo "variability: parse failed as it must: $(tail -1 "$work/aid/parse.err")"
-fi
+planted_failure aid '0,/^option gmin=.*/s//& noopiter/' 'noopiter' 'ngspice needed a convergence aid' \
+    "a run whose ops went through gmin stepping passed the parse"
 
 # Anchor with two samples against the plain leakage deck on the same leakage corner
 echo "variability: case anchor on the leakage corner"

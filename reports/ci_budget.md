@@ -98,7 +98,11 @@ Each runs 125 and 150 C at one section and supply.
 | `signoff run signoff/hd.toml` | 619 s | every check, with the three planted faults (616 s of signoff's own count) |
 | whole of `.ci/run` | 1992 s | set-up, build, unit tests, characterisation, own checks, variability model, twin report, sign-off |
 
-At 1992 s the run uses about 33 of the 60 minutes that CI allows on 2 cores. The timing rounds of
+At 1992 s the run uses about 33 of the 60 minutes that CI allows on 2 cores. A second run, on a
+clean clone of commit fd51e58 held to the same two cores while no other work ran, took 2563 s (43
+minutes), with 3017 s of ngspice core time over the same 160 runs (the full grid 379.4 s, the faults
+679 s); every script ran about 40% longer than in the first run, so the speed of the cores moved,
+not the amount of work. The timing rounds of
 one cell run one after another, because each round plans its points from the rounds before it.
 
 Earlier runs of the whole of `.ci/run`: 326 s at commit bfc8eb6, before the kit comparison, 916 s at
