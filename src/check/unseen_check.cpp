@@ -31,16 +31,10 @@ bool on_axis(const std::vector<double>& axis, double value)
     return std::any_of(axis.begin(), axis.end(), [&](double point) { return std::fabs(point - value) < 1e-9; });
 }
 
-// Strictly inside interval i of an axis
-bool inside_interval(const std::vector<double>& axis, size_t i, double value)
-{
-    return i + 1 < axis.size() && value > axis[i] + 1e-9 && value < axis[i + 1] - 1e-9;
-}
-
 // A coordinate fills a kind only away from the interval's ends, because a point next to a grid point is no test
 bool well_inside(const std::vector<double>& axis, size_t i, double value)
 {
-    if (!inside_interval(axis, i, value)) return false;
+    if (i + 1 >= axis.size()) return false;
     const double fraction = (value - axis[i]) / (axis[i + 1] - axis[i]);
     return fraction >= unseen_least_fraction && fraction <= 1 - unseen_least_fraction;
 }
@@ -105,15 +99,12 @@ std::vector<UnseenPoint> parse_unseen_points(const std::string& text)
 
 ModelAxes model_axes(const std::vector<model::ModelRow>& rows)
 {
-    std::set<double> dpoly, dactive, temps;
-    for (const auto& row : rows) {
-        dpoly.insert(row.dpoly_nm);
-        dactive.insert(row.dactive_nm);
-        temps.insert(row.temp);
-    }
-    if (dpoly.size() < 2 || dactive.size() < 2 || temps.size() < 2)
+    ModelAxes axes{model::axis_values(rows, &model::LeakageFigures::dpoly_nm),
+                   model::axis_values(rows, &model::LeakageFigures::dactive_nm),
+                   model::axis_values(rows, &model::LeakageFigures::temp)};
+    if (axes.dpoly_nm.size() < 2 || axes.dactive_nm.size() < 2 || axes.temps.size() < 2)
         throw Error("the model needs at least two values on each axis and of temperature to interpolate");
-    return {{dpoly.begin(), dpoly.end()}, {dactive.begin(), dactive.end()}, {temps.begin(), temps.end()}};
+    return axes;
 }
 
 std::vector<std::string> point_kinds(const UnseenPoint& point, const ModelAxes& axes)

@@ -1,6 +1,8 @@
 // Variability model table
 #include "model/table.hpp"
 
+#include <set>
+
 #include <algorithm>
 #include <cmath>
 #include <regex>
@@ -38,6 +40,13 @@ std::vector<ModelRow> model_rows(const Identity& identity, const std::vector<Sta
         rows.push_back(row);
     }
     return rows;
+}
+
+std::vector<double> axis_values(const std::vector<ModelRow>& rows, double LeakageFigures::*field)
+{
+    std::set<double> values;
+    for (const auto& row : rows) values.insert(row.*field);
+    return {values.begin(), values.end()};
 }
 
 const std::vector<std::string>& model_columns()

@@ -31,6 +31,9 @@ std::string full_cell(const std::string& library, const std::string& cell);
 
 std::vector<ModelRow> model_rows(const Identity& identity, const std::vector<Statistics>& statistics);
 
+// The distinct values of one figure over the rows, rising, such as the grid's dpoly axis
+std::vector<double> axis_values(const std::vector<ModelRow>& rows, double LeakageFigures::*field);
+
 const std::vector<std::string>& model_columns();
 Tsv model_table(const std::vector<ModelRow>& rows);
 // Every column must be present and every figure a finite number

@@ -32,13 +32,6 @@ std::string decades(double value)
     return format_fixed(value, 4);
 }
 
-std::vector<double> axis_of(const std::vector<model::ModelRow>& rows, double model::ModelRow::*field)
-{
-    std::set<double> values;
-    for (const auto& row : rows) values.insert(row.*field);
-    return {values.begin(), values.end()};
-}
-
 std::string list_text(const std::vector<double>& values, const std::string& unit)
 {
     std::vector<std::string> texts;
@@ -90,10 +83,10 @@ std::string small_plot_script(const std::string& table, const std::string& pictu
 std::vector<std::string> added_grid_points(const std::vector<model::ModelRow>& rows)
 {
     std::vector<std::string> added;
-    for (double dpoly : axis_of(rows, &model::ModelRow::dpoly_nm))
+    for (double dpoly : model::axis_values(rows, &model::LeakageFigures::dpoly_nm))
         if (std::find(specified_dpoly.begin(), specified_dpoly.end(), dpoly) == specified_dpoly.end())
             added.push_back("dpoly " + format_number(dpoly) + " nm");
-    for (double dactive : axis_of(rows, &model::ModelRow::dactive_nm))
+    for (double dactive : model::axis_values(rows, &model::LeakageFigures::dactive_nm))
         if (std::find(specified_dactive.begin(), specified_dactive.end(), dactive) == specified_dactive.end())
             added.push_back("dactive " + format_number(dactive) + " nm");
     return added;
@@ -102,8 +95,8 @@ std::vector<std::string> added_grid_points(const std::vector<model::ModelRow>& r
 std::vector<std::string> missing_grid_points(const std::vector<model::ModelRow>& rows)
 {
     std::vector<std::string> missing;
-    const auto dpoly = axis_of(rows, &model::ModelRow::dpoly_nm);
-    const auto dactive = axis_of(rows, &model::ModelRow::dactive_nm);
+    const auto dpoly = model::axis_values(rows, &model::LeakageFigures::dpoly_nm);
+    const auto dactive = model::axis_values(rows, &model::LeakageFigures::dactive_nm);
     for (double value : specified_dpoly)
         if (std::find(dpoly.begin(), dpoly.end(), value) == dpoly.end())
             missing.push_back("dpoly " + format_number(value) + " nm");
@@ -119,9 +112,9 @@ std::string variability_report(const VariabilityInputs& inputs)
     if (rows.empty()) throw Error(inputs.model_path + " holds no row");
     if (inputs.anchor.empty()) throw Error(inputs.anchor_path + " holds no row");
     const auto& identity = rows.front().identity;
-    const auto dpoly = axis_of(rows, &model::ModelRow::dpoly_nm);
-    const auto dactive = axis_of(rows, &model::ModelRow::dactive_nm);
-    const auto temps = axis_of(rows, &model::ModelRow::temp);
+    const auto dpoly = model::axis_values(rows, &model::LeakageFigures::dpoly_nm);
+    const auto dactive = model::axis_values(rows, &model::LeakageFigures::dactive_nm);
+    const auto temps = model::axis_values(rows, &model::LeakageFigures::temp);
     std::vector<std::string> states;
     for (const auto& row : rows)
         if (std::find(states.begin(), states.end(), row.state) == states.end()) states.push_back(row.state);
