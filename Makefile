@@ -17,6 +17,10 @@ JOBS ?= $(shell nproc)
 # The six twins, compared with the kit; the slowest decks first, because make starts them in this order
 TWINS := dfrtp_4 einvp_8 nand4_4 mux2i_1 a21oi_2 xnor2_1
 FAMILIES := leakage_corner combined
+# The CI sample runs the kit comparison and the twin report's target scripts on the leakage corner alone, and the kit
+# gate at the tt shipped corners; make full gates the ss and ff shipped corners, and make study adds the combined
+# library everywhere (KIT_RUN=ci, full or study)
+KIT_RUN ?= ci
 # Netlist kinds of the kit comparison, and the section and supply of the twin report's target corners
 KIT_KINDS := $(if $(filter hd,$(LIBRARY)),plain extracted,plain)
 TWIN_CONDITIONS := tt_1v80 ss_1v44
@@ -85,7 +89,46 @@ endif
 # The shipped corner whose kit comparison decides whether this corner carries leakage
 NEAREST := $(or $(NEAREST_$(LIBRARY)_$(CORNER)),$(CORNER))
 NEAREST_SECTION := $(word 1,$(subst _, ,$(NEAREST)))
-KIT_SECTIONS := $(sort $(foreach corner,$(SHIPPED_$(LIBRARY)),$(word 1,$(subst _, ,$(corner)))))
+SHIPPED_SECTIONS := $(sort $(foreach corner,$(SHIPPED_$(LIBRARY)),$(word 1,$(subst _, ,$(corner)))))
+
+# The commit of a full or study run, named in its reports, taken once by the make that starts the run
+ifndef RUN_COMMIT
+RUN_COMMIT := $(shell git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)$(if $(shell git status --porcelain \
+    --untracked-files=no 2>/dev/null),$(space)with uncommitted changes)
+endif
+export RUN_COMMIT
+
+# Sections, model families, report and note of the kit comparison of each run
+KIT_REPORT_CI := reports/$(LIBRARY)/kit_leakage.md
+KIT_REPORT_FULL := reports/$(LIBRARY)/kit_leakage_full.md
+KIT_REPORT_STUDY := reports/$(LIBRARY)/kit_leakage_study.md
+ifeq ($(KIT_RUN),ci)
+KIT_SECTIONS := $(filter tt,$(SHIPPED_SECTIONS))
+KIT_FAMILIES := leakage_corner
+KIT_REPORT := $(KIT_REPORT_CI)
+KIT_NOTE := Made by \`make check-kit\`, part of \`make test\` (the CI sample), at the tt shipped corners on the leakage \
+    corner. \`make full\` compares the other shipped corners on the leakage corner and holds their rows of \
+    signoff/pending ($(KIT_REPORT_FULL)). \`make study\` runs the combined library at every shipped corner beside \
+    the leakage corner$(if $(filter hd,$(LIBRARY)),$(comma) with the measured reasons for the gaps,) \
+    ($(KIT_REPORT_STUDY)).
+else ifeq ($(KIT_RUN),full)
+KIT_SECTIONS := $(filter-out tt,$(SHIPPED_SECTIONS))
+KIT_FAMILIES := leakage_corner
+KIT_REPORT := $(KIT_REPORT_FULL)
+KIT_NOTE := Made by \`make full\` at commit $(RUN_COMMIT), at the shipped corners other than tt, on the leakage \
+    corner. The tt shipped corners are compared in CI ($(KIT_REPORT_CI)), and the combined library at every shipped \
+    corner in \`make study\` ($(KIT_REPORT_STUDY)).
+else ifeq ($(KIT_RUN),study)
+KIT_SECTIONS := $(SHIPPED_SECTIONS)
+KIT_FAMILIES := $(FAMILIES)
+KIT_REPORT := $(KIT_REPORT_STUDY)
+KIT_NOTE := Made by \`make study\` at commit $(RUN_COMMIT), at every shipped corner on the leakage corner and the \
+    combined library, with the twin report's target corners on both families$(if $(filter hd,$(LIBRARY)),$(comma) \
+    and the measured reasons for the gaps,). It judges no gate: CI judges the tt shipped corners ($(KIT_REPORT_CI)) \
+    and \`make full\` the others ($(KIT_REPORT_FULL)).
+else
+$(error KIT_RUN is ci, full or study, not '$(KIT_RUN)')
+endif
 
 build/twins.tsv reports/twins.md &: $(OMBER)
 	$(OMBER) twins --out build/twins.tsv --report reports/twins.md
@@ -249,11 +292,11 @@ $(LIBRARY_RUNS)/$(1)/%/kit/$(2)/$(3)/done: build/netlist/$(LIBRARY)/$(1)/%.spice
 	scripts/run-deck $$(@D)
 	touch $$@
 endef
-$(foreach kind,$(KIT_KINDS),$(foreach section,$(KIT_SECTIONS),$(foreach family,$(FAMILIES),\
+$(foreach kind,$(KIT_KINDS),$(foreach section,$(SHIPPED_SECTIONS),$(foreach family,$(FAMILIES),\
     $(eval $(call kit_run,$(kind),$(section),$(family))))))
 
 KIT_RUNS := $(foreach kind,$(KIT_KINDS),$(foreach cell,$(TWINS),$(foreach section,$(KIT_SECTIONS),\
-    $(foreach family,$(FAMILIES),$(LIBRARY_RUNS)/$(kind)/$(PREFIX)__$(cell)/kit/$(section)/$(family)/done))))
+    $(foreach family,$(KIT_FAMILIES),$(LIBRARY_RUNS)/$(kind)/$(PREFIX)__$(cell)/kit/$(section)/$(family)/done))))
 
 # Timing, one script per cell, corner and refinement round
 define timing_round
@@ -321,12 +364,14 @@ liberty: $(LIB_FILE) $(CHECK_LIB)
 sample: $(LIB_FILE)
 	install -D -m 644 $(LIB_FILE) $(SAMPLE_FILE)
 
-# Leakage reports of the twins whose timing is not characterised yet
+# Leakage reports of the twins whose timing is not characterised yet, on the leakage corner; make study prints the
+# combined library beside it
 LEAKAGE_ONLY := $(filter-out $(CELLS),$(TWINS))
-reports/$(LIBRARY)/%.md: $(foreach family,$(FAMILIES),$(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/$(family)/done) \
-    $(OMBER) $(SETTINGS)
+STUDY_POINTER = the study prints its figures beside the leakage corner's at the twin report's target corners \
+    ($(KIT_REPORT_STUDY))
+reports/$(LIBRARY)/%.md: $(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/leakage_corner/done $(OMBER) $(SETTINGS)
 	$(OMBER) report leakage --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
-	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined $(call CELL_LEAKAGE,$*)/combined --report $@
+	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined-elsewhere "$(STUDY_POINTER)" --report $@
 
 reports: reports/corners.md reports/twins.md $(foreach cell,$(LEAKAGE_ONLY),reports/$(LIBRARY)/$(cell).md)
 
@@ -403,17 +448,21 @@ check-capacitance: $(LIB_FILE)
 check-misses: $(LIB_FILE)
 	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
 
-# Every state of every twin at every shipped corner against the kit's tables, and the written library's gate
-# where the library's Liberty is written
-GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(LIB_FILE))
+# Every state of every twin at the run's shipped corners against the kit's tables. CI and make full hold the misses to
+# signoff/pending, and CI also gates the written library, whose nearest shipped corner is a tt one
+GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(if $(filter $(NEAREST_SECTION),$(KIT_SECTIONS)),$(LIB_FILE)))
 REASONS_hd := reports/hd/leakage_reasons.md
+STUDY_TARGETS := build/checks/$(LIBRARY)/kit_study/targets.md
+KIT_APPEND := $(if $(filter study,$(KIT_RUN)),$(STUDY_TARGETS) $(REASONS_$(LIBRARY)))
 
-check-kit: $(KIT_RUNS) $(GATED_LIB)
+check-kit: $(KIT_RUNS) $(if $(filter study,$(KIT_RUN)),$(KIT_APPEND),$(GATED_LIB))
 	$(OMBER) check kit --library $(LIBRARY) --kinds $(call join_commas,$(KIT_KINDS)) \
-	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) \
-	    --report reports/$(LIBRARY)/kit_leakage.md --plots build/checks/$(LIBRARY)/kit \
-	    --pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
-	    --errors build/checks/$(LIBRARY)/kit/errors $(if $(REASONS_$(LIBRARY)),--reasons $(REASONS_$(LIBRARY)))
+	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) --sections $(call join_commas,$(KIT_SECTIONS)) \
+	    --families $(call join_commas,$(KIT_FAMILIES)) --note "$(KIT_NOTE)" --report $(KIT_REPORT) \
+	    --plots build/checks/$(LIBRARY)/kit$(if $(filter-out ci,$(KIT_RUN)),_$(KIT_RUN)) \
+	    $(if $(filter-out study,$(KIT_RUN)),--pending signoff/pending) \
+	    $(if $(filter ci,$(KIT_RUN)),$(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
+	    --errors build/checks/$(LIBRARY)/kit/errors) $(if $(KIT_APPEND),--append $(call join_commas,$(KIT_APPEND)))
 
 # The twin report's hand calculations run at the target corners that both libraries have
 TWIN_CORNERS := tt_125C_1v80 tt_150C_1v80 ss_125C_1v44 ss_150C_1v44
@@ -433,19 +482,32 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 # Unit tests, the flow, the own checks, the variability model on the full grid with its unseen points, sigma check
-# and report, and the sign-off; the pending list is printed whatever happens
+# and report, and the sign-off; the pending list is printed whatever happens. The model comes first, because make
+# starts the goals in order and the full grid is the longest script
 test: setup
 	$(MAKE) unit
-	$(MAKE) -j $(JOBS) liberty reports
-	$(MAKE) -j $(JOBS) checks variability-cases anchor-cases model sigma-cases check-unseen variability-report \
-	    GRID=full SAMPLES=100
+	$(MAKE) -j $(JOBS) model liberty reports checks variability-cases anchor-cases sigma-cases check-unseen \
+	    variability-report GRID=full SAMPLES=100
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+# The study outside CI: the combined library beside the leakage corner at every shipped corner and at the twin
+# report's target corners, and the measured-reason probes, each report naming the commit of the run
+.PHONY: study full
+study: setup
+	$(MAKE) LIBRARY=hd reasons
+	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=study check-kit
+	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=study check-kit
+
+# The full run outside CI, which later work extends: the kit gate at the shipped corners that CI leaves out
+full: setup
+	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=full check-kit
+	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=full check-kit
 
 clean:
 	rm -rf build
 
 # Leakage of every twin at the twin report's section and supply pairs, on the library's own netlist kind
-TARGET_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),$(foreach family,$(FAMILIES),\
+TARGET_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),$(foreach family,$(KIT_FAMILIES),\
     $(LIBRARY_RUNS)/$(KIND)/$(PREFIX)__$(cell)/$(condition)/$(family)/done)))
 
 .PHONY: target-runs kit-runs hdll hdll-leakage hdll-pulldown twins-report check-twins
@@ -454,10 +516,18 @@ target-runs: $(TARGET_RUNS)
 
 kit-runs: $(KIT_RUNS)
 
-# Every hdll twin state at the four hdll target corners, from the kit's CDL
+# Every hdll twin state at the four hdll target corners, from the kit's CDL, on the leakage corner
 hdll-leakage: $(TARGET_RUNS) $(OMBER)
 	$(OMBER) report targets --library $(LIBRARY) --kind $(KIND) --cells $(call join_commas,$(TWINS)) \
-	    --runs $(LIBRARY_RUNS)/$(KIND) --report reports/$(LIBRARY)/leakage.md
+	    --runs $(LIBRARY_RUNS)/$(KIND) --elsewhere "$(STUDY_POINTER)" --report reports/$(LIBRARY)/leakage.md
+
+# The study's section of the twin report's target corners, on both families
+$(STUDY_TARGETS): $(TARGET_RUNS) $(OMBER)
+	@mkdir -p $(@D)
+	$(OMBER) report targets --library $(LIBRARY) --kind $(KIND) --cells $(call join_commas,$(TWINS)) \
+	    --runs $(LIBRARY_RUNS)/$(KIND) --families $(call join_commas,$(KIT_FAMILIES)) \
+	    --conditions $(call join_commas,$(TWIN_CONDITIONS)) --as-section \
+	    --made "Made by \`make study\` at commit $(RUN_COMMIT)" --report $@
 
 # The hdll library's kit comparison and target leakage, in a make of its own that shares the job slots
 hdll: $(OMBER)
@@ -478,14 +548,18 @@ HDLL_ERRORS ?= build/checks/hdll/kit/errors/plain.tsv
 TWIN_CELLS ?= $(TWINS)
 TWIN_REPORT ?= reports/twins_leakage.md
 
-HD_TWIN_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),$(foreach family,$(FAMILIES),\
-    build/runs/hd/extracted/sky130_fd_sc_hd__$(cell)/$(condition)/$(family)/done)))
+HD_TWIN_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),\
+    build/runs/hd/extracted/sky130_fd_sc_hd__$(cell)/$(condition)/leakage_corner/done))
 
 twins-report: $(if $(filter hd,$(LIBRARY)),$(HD_TWIN_RUNS) check-kit hdll) $(OMBER)
 	@test "$(LIBRARY)" = hd || { echo "make: the twin report is built with LIBRARY=hd, which also runs the hdll side"; \
 	    exit 2; }
+	@test "$(KIT_RUN)" = ci || { echo "make: the twin report reads the kit errors of the CI sample (KIT_RUN=ci)"; \
+	    exit 2; }
 	$(OMBER) report twins --hd-runs $(HD_RUNS) --hdll-runs $(HDLL_RUNS) --cells $(call join_commas,$(TWIN_CELLS)) \
 	    --conditions $(call join_commas,$(TWIN_CONDITIONS)) --hd-errors $(HD_ERRORS) --hdll-errors $(HDLL_ERRORS) \
+	    --kit-sections tt --kit-elsewhere "make full compares them on the leakage corner \
+	    (reports/hd/kit_leakage_full.md, reports/hdll/kit_leakage_full.md)" \
 	    --plots build/checks/twins --report $(TWIN_REPORT)
 
 # State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups in either library, drawn at L 0.15 um in

@@ -49,9 +49,12 @@ struct KitMiss {
 std::vector<KitMiss> kit_misses(const std::string& library, const std::string& kind,
                                 const std::vector<KitResult>& results, double bound);
 
-// Problems between the misses and the own:kit_leakage rows of the pending list for this library and kind
+// Problems between the misses and the own:kit_leakage rows of the pending list for this library and kind. Only the
+// rows of the compared corners are judged, because a row of a corner that this run did not compare stands for the
+// run that does
 std::vector<std::string> compare_kit_misses(const std::vector<PendingRow>& pending, const std::vector<KitMiss>& misses,
-                                            const std::string& library, const std::string& kind);
+                                            const std::string& library, const std::string& kind,
+                                            const std::vector<std::string>& compared_corners);
 
 std::string percent(double fraction);
 

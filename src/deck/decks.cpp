@@ -154,14 +154,29 @@ std::string leakage_deck(const LeakageDeck& deck)
     return fill(load_template("leakage.sp"), template_values, "leakage.sp");
 }
 
+const SpecifiedGrid& specified_grid()
+{
+    static const SpecifiedGrid grid = {
+        {-5.5, -2.75, 0, 2.75, 5.5},
+        {-22.5, -11.25, 0, 11.25, 22.5},
+        {{"dpoly", -4.125,
+          "log10 leakage of the a21oi_2 pull-up-off states bends at the short-length end, and over the interval from "
+          "dpoly -5.5 to -2.75 nm the interpolation gave 0.5068 nW against 0.4736 nW direct at -4.125 nm "
+          "(!A1&!A2&B1, tt, 125 C), +7.0% against the bound of 5% (design review, finding R10)"}}};
+    return grid;
+}
+
 std::vector<GridPoint> cd_grid(const std::string& name)
 {
     if (name == "centre") return {{0, 0}};
     if (name != "full") throw Error("unknown grid '" + name + "' (known: full, centre)");
 
-    // An extra poly point at -4.125 nm, where log10 leakage bends at the short-length end
-    const std::vector<double> poly = {-5.5, -4.125, -2.75, 0, 2.75, 5.5};
-    const std::vector<double> active = {-22.5, -11.25, 0, 11.25, 22.5};
+    // Merge the added offsets into the specification's axes
+    const auto& specified = specified_grid();
+    std::vector<double> poly = specified.dpoly_nm, active = specified.dactive_nm;
+    for (const auto& added : specified.added) (added.axis == "dpoly" ? poly : active).push_back(added.offset_nm);
+    std::sort(poly.begin(), poly.end());
+    std::sort(active.begin(), active.end());
     std::vector<GridPoint> grid;
     for (double dpoly : poly)
         for (double dactive : active) grid.push_back({dpoly, dactive});

@@ -66,7 +66,22 @@ struct GridPoint {
     double dactive_nm = 0;
 };
 
-// The named grid: full (6 poly by 5 active offsets) or centre
+// An offset added to the specification's grid because the check between points needed it
+struct AddedOffset {
+    std::string axis;  // dpoly, dactive
+    double offset_nm = 0;
+    std::string reason;
+};
+
+// The specification's grid, 5 by 5 offsets in equal steps, and the offsets added to it
+struct SpecifiedGrid {
+    std::vector<double> dpoly_nm, dactive_nm;
+    std::vector<AddedOffset> added;
+};
+
+const SpecifiedGrid& specified_grid();
+
+// The named grid: full (the specification's grid with its added offsets, 6 poly by 5 active) or centre
 std::vector<GridPoint> cd_grid(const std::string& name);
 std::string grid_table(const std::vector<GridPoint>& grid);
 

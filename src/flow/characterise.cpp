@@ -381,7 +381,7 @@ std::string sense_name(logic::Sense sense)
 }  // namespace
 
 std::string leakage_section(const CellContext& context, const std::vector<LeakageRow>& written,
-                            const std::vector<LeakageRow>& combined)
+                            const std::optional<std::vector<LeakageRow>>& combined, const std::string& elsewhere)
 {
     const bool held = !context.kit.flops.empty();
     const std::string written_models = leakage_models(context, "leakage_corner").description();
@@ -389,9 +389,11 @@ std::string leakage_section(const CellContext& context, const std::vector<Leakag
     std::string out = "## Leakage\n\n";
     out += "Each state is one operating point of the nominal device (sample 0, mismatch off) with static inputs, one "
            "script per model family. The leakage corner (" + written_models + ") gives the figures that the Liberty "
-           "carries, and the combined library (" + combined_models + ") is printed beside it. The Liberty value of a "
-           "state is the sum of the VPWR and VPB parts" + std::string(held ? " and the held latch node's part" : "") +
-           ", written under related_pg_pin VPWR.";
+           "carries";
+    out += combined ? ", and the combined library (" + combined_models + ") is printed beside it."
+                    : ". The combined library (" + combined_models + ") is not run for this report; " + elsewhere + ".";
+    out += " The Liberty value of a state is the sum of the VPWR and VPB parts" +
+           std::string(held ? " and the held latch node's part" : "") + ", written under related_pg_pin VPWR.";
     if (held)
         out += " In each state of the flip-flop one latch storage node is held at its stored level by an ideal source, "
                "whose power stands in for the latch's own pull-up and is added to the state; Q is read back in every "
@@ -400,18 +402,22 @@ std::string leakage_section(const CellContext& context, const std::vector<Leakag
            "beyond " + format_fixed(100 * gmin_flag, 0) + "% is flagged, because the solver's own conductance then "
            "carries that share of the figure.";
     out += "\n\n| state | temperature (C) | VPWR (nW) | VPB (fW) |" + std::string(held ? " held node (nW) |" : "") +
-           " sum (nW) | gmin | combined library (nW) | leakage corner over combined |\n|---|---|---|---|" +
-           (held ? "---|" : "") + "---|---|---|---|\n";
+           " sum (nW) | gmin |" + (combined ? " combined library (nW) | leakage corner over combined |" : "") +
+           "\n|---|---|---|---|" + (held ? "---|" : "") + "---|---|" + (combined ? "---|---|" : "") + "\n";
     for (const auto& row : written) {
-        const auto twin = std::find_if(combined.begin(), combined.end(), [&](const LeakageRow& other) {
-            return other.when == row.when && other.temperature == row.temperature;
-        });
-        if (twin == combined.end())
-            throw Error(context.cell + ": the combined library's run lacks " + row.when + " at " + row.temperature + " C");
         out += "| " + row.when + " | " + row.temperature + " | " + nw(row.vpwr) + " | " + fw(row.vpb) + " | " +
                (held ? nw(row.hold) + " | " : "") + nw(row.total()) + " | " + format_fixed(100 * row.gmin_shift, 2) +
-               "%" + (std::fabs(row.gmin_shift) > gmin_flag ? " flagged" : "") + " | " + nw(twin->total()) + " | " +
-               format_general(row.total() / twin->total(), 3) + " |\n";
+               "%" + (std::fabs(row.gmin_shift) > gmin_flag ? " flagged" : "") + " |";
+        if (combined) {
+            const auto twin = std::find_if(combined->begin(), combined->end(), [&](const LeakageRow& other) {
+                return other.when == row.when && other.temperature == row.temperature;
+            });
+            if (twin == combined->end())
+                throw Error(context.cell + ": the combined library's run lacks " + row.when + " at " + row.temperature +
+                            " C");
+            out += " " + nw(twin->total()) + " | " + format_general(row.total() / twin->total(), 3) + " |";
+        }
+        out += "\n";
     }
     out += "\n" + vpb_note() + "\n\n";
     return out;

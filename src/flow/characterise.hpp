@@ -2,6 +2,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -105,9 +106,10 @@ constexpr double anchor_nominal_tolerance = 1e-3;
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
                       const std::vector<std::string>& timing_dirs, const std::string& anchor_path = "");
 
-// Report section of both model families' leakage at every temperature run
+// Report section of the leakage at every temperature run, with the combined library's figures beside where it was
+// run, or a sentence that says where they are
 std::string leakage_section(const CellContext& context, const std::vector<LeakageRow>& written,
-                            const std::vector<LeakageRow>& combined);
+                            const std::optional<std::vector<LeakageRow>>& combined, const std::string& elsewhere = "");
 
 // Refinement target, tighter than the sign-off bound of 5% or 2 ps
 timing::Limits refinement_limits();

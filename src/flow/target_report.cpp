@@ -15,17 +15,20 @@
 
 namespace omber::flow {
 
-std::string leakage_run_dir(const std::string& runs, const std::string& cell, const std::string& corner,
-                            const std::string& family)
+std::string corner_condition(const std::string& corner)
 {
     const auto parts = split(corner, '_');
     if (parts.size() != 3) throw Error("corner '" + corner + "' is not SECTION_TEMPERATURE_SUPPLY");
-    return runs + "/" + cell + "/" + parts[0] + "_" + parts[2] + "/" + family;
+    return parts[0] + "_" + parts[2];
+}
+
+std::string leakage_run_dir(const std::string& runs, const std::string& cell, const std::string& corner,
+                            const std::string& family)
+{
+    return runs + "/" + cell + "/" + corner_condition(corner) + "/" + family;
 }
 
 namespace {
-
-const std::vector<std::string> families = {"leakage_corner", "combined"};
 
 std::string figure(const LeakageRow& row)
 {
@@ -44,14 +47,35 @@ std::string file_name(const std::string& path)
 
 std::string target_leakage_report(const std::string& library, const std::string& kind,
                                   const std::vector<std::string>& cells, const std::string& runs,
-                                  const std::string& made)
+                                  const std::string& made, const TargetReportOptions& options)
 {
-    // Target corners of the library
+    const auto& families = options.families;
+    if (families.empty() || families.front() != "leakage_corner")
+        throw Error("the target report takes the leakage corner first, then the combined library if it is run");
+    for (const auto& family : families)
+        if (family != "leakage_corner" && family != "combined") throw Error("unknown model family '" + family + "'");
+    const bool combined_run = families.size() > 1;
+
+    // Target corners of the library, of the given conditions
     std::vector<std::string> corners;
+    std::vector<std::string> conditions_found;
     const auto shipped = read_shipped_corners(library);
-    for (const auto& target : plan_targets(shipped, target_sections(), target_temperatures()))
-        if (target.library == library) corners.push_back(target.name);
+    for (const auto& target : plan_targets(shipped, target_sections(), target_temperatures())) {
+        if (target.library != library) continue;
+        const std::string key = corner_condition(target.name);
+        if (!options.conditions.empty() &&
+            std::find(options.conditions.begin(), options.conditions.end(), key) == options.conditions.end())
+            continue;
+        corners.push_back(target.name);
+        if (std::find(conditions_found.begin(), conditions_found.end(), key) == conditions_found.end())
+            conditions_found.push_back(key);
+    }
+    for (const auto& condition : options.conditions)
+        if (std::find(conditions_found.begin(), conditions_found.end(), condition) == conditions_found.end())
+            throw Error(condition + " gives no target corner of " + library);
     if (corners.empty()) throw Error(library + " has no target corners");
+    const std::string top = options.as_section ? "## " : "# ";
+    const std::string sub = options.as_section ? "### " : "## ";
 
     std::string body;
     std::vector<std::pair<std::string, std::string>> models;  // section, then each family's models
@@ -93,12 +117,12 @@ std::string target_leakage_report(const std::string& library, const std::string&
             }
         }
 
-        // One row per state, both families at each corner
-        body += "\n## " + header_cell + "\n\n| state |";
+        // One row per state, every family at each corner
+        body += "\n" + sub + header_cell + "\n\n| state |";
         std::string rule = "|---|";
         for (const auto& corner : corners) {
-            body += " " + corner + " leakage corner | combined |";
-            rule += "---|---|";
+            body += " " + corner + " leakage corner |" + (combined_run ? " combined |" : "");
+            rule += combined_run ? "---|---|" : "---|";
         }
         body += "\n" + rule + "\n";
         for (const auto& when : order) {
@@ -118,14 +142,20 @@ std::string target_leakage_report(const std::string& library, const std::string&
         }
     }
 
-    std::string out = "# Leakage of the " + library + " twins at the target corners\n\n" + made + "\n\n";
+    std::string out = top + "Leakage of the " + library + " twins at the target corners\n\n" + made + "\n\n";
     out += "Each state is one operating point of the nominal device (sample 0, mismatch off) with static inputs, on "
-           "the kit's " + kind + " netlist. Its figure is the power drawn from VPWR and VPB, together with the power "
-           "of the source that holds a latch node of a flip-flop, in nW. The leakage corner is the model family that "
-           "a Liberty of the corner takes its leakage from, and the combined library is printed beside it.\n\n";
-    out += "| section | leakage corner | combined library |\n|---|---|---|\n";
-    for (size_t i = 0; i + 1 < models.size(); i += 2)
-        out += "| " + models[i].first + " | " + models[i].second + " | " + models[i + 1].second + " |\n";
+           "the " + kind + " netlist. Its figure is the power drawn from VPWR and VPB, together with the power of "
+           "the source that holds a latch node of a flip-flop, in nW. The leakage corner is the model family that a "
+           "Liberty of the corner takes its leakage from" +
+           (combined_run ? ", and the combined library is printed beside it.\n\n"
+                         : ". The combined library is not run here; " + options.elsewhere + ".\n\n");
+    out += combined_run ? "| section | leakage corner | combined library |\n|---|---|---|\n"
+                        : "| section | leakage corner |\n|---|---|\n";
+    for (size_t i = 0; i < models.size(); i += families.size()) {
+        out += "| " + models[i].first + " |";
+        for (size_t f = 0; f < families.size(); ++f) out += " " + models.at(i + f).second + " |";
+        out += "\n";
+    }
     out += "\n" + extrapolation_note() + "\n\n";
     for (const auto& [key, list] : borrowed) {
         const auto parts = split(key, '|');

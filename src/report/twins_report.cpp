@@ -414,12 +414,21 @@ int twins_command(const Args& args)
         tables.push_back(table);
     }
 
-    // Read each library's kit errors at its shipped corners
+    // Read each library's kit errors at its shipped corners of the compared sections
+    const auto kit_sections = args.list("kit-sections");
     std::vector<LibraryErrors> errors;
+    std::vector<std::string> elsewhere;
     for (const auto* runs : {&hd, &hdll}) {
         LibraryErrors library;
         library.runs = *runs;
-        for (const auto& corner : read_shipped_corners(runs->library)) library.corners.push_back(corner.name);
+        for (const auto& corner : read_shipped_corners(runs->library)) {
+            if (std::find(kit_sections.begin(), kit_sections.end(), corner.corner.process) != kit_sections.end())
+                library.corners.push_back(corner.name);
+            else
+                elsewhere.push_back(runs->library + " " + corner.name);
+        }
+        if (library.corners.empty())
+            throw Error("--kit-sections " + join(kit_sections, ",") + " holds no shipped " + runs->library + " corner");
         std::vector<std::string> full;
         for (const auto& cell : cells) full.push_back(full_cell_name(library_info(runs->library), cell));
         library.rows = library_errors(*runs, args.get(runs->library + "-errors"), full);
@@ -468,11 +477,14 @@ int twins_command(const Args& args)
     for (const auto& table : tables) out += cell_table(table);
 
     out += "## Error against the kit\n\nStates per bin of signed error against the kit's own table at each shipped "
-           "corner of the library, on the leakage corner, pooled over the cells of this report. The error is ours "
-           "less the kit's, over the kit's. The files also hold the combined library's errors, which are not "
-           "counted here. A corner with no state had nothing compared, because the kit ships no leakage group for "
-           "the cells there or no state was solved. gnuplot draws the same counts into " + plots +
-           "/CORNER.png.\n\n";
+           "corner of section " + join(kit_sections, ", ") + " of the library, on the leakage corner, pooled over the "
+           "cells of this report. The error is ours less the kit's, over the kit's. A corner with no state had "
+           "nothing compared, because the kit ships no leakage group for the cells there or no state was solved. "
+           "gnuplot draws the same counts into " + plots + "/CORNER.png.";
+    if (!elsewhere.empty())
+        out += " The kit comparison of the other shipped corners (" + join(elsewhere, ", ") + ") is not part of "
+               "this report's runs; " + args.get("kit-elsewhere") + ".";
+    out += "\n\n";
     for (const auto& library : errors)
         out += "### " + library.runs.library + ", " + library.runs.kind + " netlists\n\n" + histogram_table(library) +
                "\n";

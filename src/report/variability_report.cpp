@@ -12,15 +12,13 @@
 #include "common/files.hpp"
 #include "common/text.hpp"
 #include "common/tsv.hpp"
+#include "deck/decks.hpp"
 #include "model/commands.hpp"
 #include "model/interpolate.hpp"
 
 namespace omber::report {
 
 namespace {
-
-const std::vector<double> specified_dpoly = {-5.5, -4.125, -2.75, 0, 2.75, 5.5};
-const std::vector<double> specified_dactive = {-22.5, -11.25, 0, 11.25, 22.5};
 
 std::string pw(double watts)
 {
@@ -82,25 +80,34 @@ std::string small_plot_script(const std::string& table, const std::string& pictu
 
 std::vector<std::string> added_grid_points(const std::vector<model::ModelRow>& rows)
 {
+    const auto& specified = deck::specified_grid();
     std::vector<std::string> added;
+    const auto note = [&](const std::string& axis, const std::vector<double>& base, double value) {
+        if (std::find(base.begin(), base.end(), value) != base.end()) return;
+        const auto known = std::find_if(specified.added.begin(), specified.added.end(), [&](const deck::AddedOffset& a) {
+            return a.axis == axis && a.offset_nm == value;
+        });
+        added.push_back(axis + " " + format_number(value) + " nm, " +
+                        (known == specified.added.end() ? std::string("for which no reason is recorded")
+                                                        : "because " + known->reason));
+    };
     for (double dpoly : model::axis_values(rows, &model::LeakageFigures::dpoly_nm))
-        if (std::find(specified_dpoly.begin(), specified_dpoly.end(), dpoly) == specified_dpoly.end())
-            added.push_back("dpoly " + format_number(dpoly) + " nm");
+        note("dpoly", specified.dpoly_nm, dpoly);
     for (double dactive : model::axis_values(rows, &model::LeakageFigures::dactive_nm))
-        if (std::find(specified_dactive.begin(), specified_dactive.end(), dactive) == specified_dactive.end())
-            added.push_back("dactive " + format_number(dactive) + " nm");
+        note("dactive", specified.dactive_nm, dactive);
     return added;
 }
 
 std::vector<std::string> missing_grid_points(const std::vector<model::ModelRow>& rows)
 {
+    const auto& specified = deck::specified_grid();
     std::vector<std::string> missing;
     const auto dpoly = model::axis_values(rows, &model::LeakageFigures::dpoly_nm);
     const auto dactive = model::axis_values(rows, &model::LeakageFigures::dactive_nm);
-    for (double value : specified_dpoly)
+    for (double value : specified.dpoly_nm)
         if (std::find(dpoly.begin(), dpoly.end(), value) == dpoly.end())
             missing.push_back("dpoly " + format_number(value) + " nm");
-    for (double value : specified_dactive)
+    for (double value : specified.dactive_nm)
         if (std::find(dactive.begin(), dactive.end(), value) == dactive.end())
             missing.push_back("dactive " + format_number(value) + " nm");
     return missing;
@@ -137,12 +144,16 @@ std::string variability_report(const VariabilityInputs& inputs)
             "effective length grows by dL = 2 dpoly and the effective width by dW = -2 dactive. The anchor runs "
             "the section's leakage corner at the grid centre with the same states, temperatures and seeds, and its "
             "mean_w is the value that the Liberty carries; the grid gives the change with the offsets.\n\n";
+    const auto& specified = deck::specified_grid();
     text += "The grid holds dpoly " + list_text(dpoly, "nm") + " and dactive " + list_text(dactive, "nm") + " (" +
-            std::to_string(dpoly.size() * dactive.size()) + " points). ";
+            std::to_string(dpoly.size() * dactive.size()) + " points). The specification's grid is " +
+            std::to_string(specified.dpoly_nm.size()) + " by " + std::to_string(specified.dactive_nm.size()) +
+            " in equal steps (" + std::to_string(specified.dpoly_nm.size() * specified.dactive_nm.size()) +
+            " points). ";
     const auto added = added_grid_points(rows);
     const auto missing = missing_grid_points(rows);
-    text += added.empty() ? "No point was added to the specification's 30 on either axis."
-                          : "Added to the specification's points: " + join(added, ", ") + ".";
+    text += added.empty() ? "No offset was added to it on either axis."
+                          : "Added to it, where the check between points needed a point: " + join(added, "; ") + ".";
     if (!missing.empty()) text += " Missing from the specification's points: " + join(missing, ", ") + ".";
     text += " The interpolation is checked against direct runs at points that the grid never held in " +
             inputs.unseen_report + ".\n\n";

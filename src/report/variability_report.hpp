@@ -19,7 +19,8 @@ struct VariabilityInputs {
     std::string plots_note;          // why no picture is committed, where none is
 };
 
-// The grid's axes against the specification's 6 poly by 5 active points: the values added, and those missing
+// The grid's axes against the specification's 5 by 5 points: the offsets added, each with its reason, and those
+// missing
 std::vector<std::string> added_grid_points(const std::vector<model::ModelRow>& rows);
 std::vector<std::string> missing_grid_points(const std::vector<model::ModelRow>& rows);
 

@@ -4,8 +4,10 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
+#include <sstream>
 
 #include "check/kit_check.hpp"
+#include "cli/cli.hpp"
 #include "common/error.hpp"
 #include "corners/kits.hpp"
 #include "flow/characterise.hpp"
@@ -385,4 +387,59 @@ TEST_CASE("a target's leakage runs lie under its section and supply", "[kit][hdl
     CHECK(flow::leakage_run_dir("runs", "nokit__inv_1", "ss_125C_1v44", "leakage_corner") ==
           "runs/nokit__inv_1/ss_1v44/leakage_corner");
     CHECK_THROWS_AS(flow::leakage_run_dir("runs", "nokit__inv_1", "tt_150C", "combined"), Error);
+}
+
+TEST_CASE("pending kit rows are judged at the compared corners only", "[kit][misses]")
+{
+    const std::vector<check::PendingRow> pending = {
+        {"own:kit_leakage:hd/plain/tt_100C_1v80/nokit__inv_1", "median 31.2% against the kit"},
+        {"own:kit_leakage:hd/plain/ss_100C_1v60/nokit__inv_1", "median 40.0% against the kit"},
+        {"own:kit_leakage:hd/plain/ss_100C_1v60", "median 12.0% against the kit"},
+        {"own:kit_leakage:hd/extracted/tt_100C_1v80", "median 11.0% against the kit"}};
+    const std::vector<check::KitMiss> tt_miss = {{"own:kit_leakage:hd/plain/tt_100C_1v80/nokit__inv_1", "median 31.2%"}};
+
+    // The tt run leaves the ss rows to the run that compares ss
+    CHECK(check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_025C_1v80", "tt_100C_1v80"}).empty());
+
+    // Compared at ss too, the ss rows that no longer miss must go
+    const auto both = check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_100C_1v80", "ss_100C_1v60"});
+    REQUIRE(both.size() == 2);
+    CHECK_THAT(both[0], Catch::Matchers::ContainsSubstring("ss_100C_1v60/nokit__inv_1 is listed"));
+    CHECK_THAT(both[1], Catch::Matchers::ContainsSubstring("ss_100C_1v60 is listed"));
+
+    // A tt row that passes now, a miss that is not listed, and a row without its figure
+    CHECK(check::compare_kit_misses(pending, {}, "hd", "plain", {"tt_100C_1v80"}).size() == 1);
+    CHECK(check::compare_kit_misses({}, tt_miss, "hd", "plain", {"tt_100C_1v80"}).size() == 1);
+    CHECK(check::compare_kit_misses(pending, {{tt_miss[0].key, "median 31.3%"}}, "hd", "plain", {"tt_100C_1v80"})
+              .size() == 1);
+
+    // The other kind's rows are not this run's
+    CHECK(check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_100C_1v80"}).empty());
+}
+
+TEST_CASE("the kit check refuses unknown sections and families, a library gate without the pending list, and an "
+          "appended file without a heading",
+          "[kit][cli]")
+{
+    pdk_root_for_tests();
+    const std::vector<std::string> base = {"check", "kit", "--library", "hd", "--kinds", "plain", "--cells",
+                                           "a21oi_2", "--runs", "nokit_runs", "--report", "nokit.md", "--plots",
+                                           "nokit_plots", "--note", "a case"};
+    const auto status = [&](const std::vector<std::string>& extra, std::string& err) {
+        auto words = base;
+        words.insert(words.end(), extra.begin(), extra.end());
+        std::ostringstream out, errors;
+        const int code = cli::run(words, out, errors);
+        err = errors.str();
+        return code;
+    };
+    std::string err;
+    CHECK(status({"--sections", "tt,nokit"}, err) == cli::exit_usage);
+    CHECK_THAT(err, Catch::Matchers::ContainsSubstring("ships no nokit corner"));
+    CHECK(status({"--families", "combined"}, err) == cli::exit_usage);
+    CHECK(status({"--families", "leakage_corner,nokit"}, err) == cli::exit_usage);
+    CHECK(status({"--lib", "nokit.lib", "--lib-kind", "plain"}, err) == cli::exit_usage);
+    CHECK(status({"--append", case_path("leakage_reasons/run_cases.sh")}, err) == cli::exit_failed);
+    CHECK_THAT(err, Catch::Matchers::ContainsSubstring("does not begin with a section heading"));
+    CHECK(status({"--append", case_path("nokit.md")}, err) == cli::exit_failed);
 }

@@ -73,7 +73,9 @@ std::vector<std::string> report_words(const fs::path& root, const fs::path& out)
             "--hd-errors", (root / "errors/hd_extracted.tsv").string(),
             "--hdll-errors", (root / "errors/hdll_plain.tsv").string(),
             "--plots",     (out / "plots").string(),
-            "--report",    (out / "twins_leakage.md").string()};
+            "--report",    (out / "twins_leakage.md").string(),
+            "--kit-sections", "tt,ss",
+            "--kit-elsewhere", "make full compares them"};
 }
 
 void replace_in_file(const fs::path& path, const std::string& from, const std::string& to)
@@ -249,6 +251,10 @@ TEST_CASE("the twin report pairs every fixture state and its hand calculation pa
     CHECK(report.find("| ss_n40C_1v44 | 0 |") != std::string::npos);
     CHECK(file_exists((out / "plots/tt_025C_1v80.png").string()));
     CHECK(file_exists((out / "plots/tt_100C_1v80.png").string()));
+    CHECK(report.find("| ss_100C_1v60 |") != std::string::npos);
+    CHECK(report.find("| ff_100C_1v95 |") == std::string::npos);
+    CHECK_THAT(report, ContainsSubstring("other shipped corners (hd ff_100C_1v65"));
+    CHECK_THAT(report, ContainsSubstring("hdll ff_100C_1v95) is not part of this report's runs; make full compares them."));
 
     const std::string path = (out / "twins_leakage.md").string();
     CHECK(run_omber({"check", "twins", "--report", path, "--cell", "a21oi_2", "--state", "B1&!A2&!A1", "--corner",
@@ -257,6 +263,28 @@ TEST_CASE("the twin report pairs every fixture state and its hand calculation pa
     CHECK(run_omber({"check", "twins", "--report", path, "--cell", "xnor2_1", "--state", "A&!B", "--corner",
                      "ss_150C_1v44"},
                     err) == cli::exit_done);
+}
+
+TEST_CASE("the twin report counts kit errors at the compared sections only", "[twins][kit]")
+{
+    pdk_root_for_tests();
+    const auto out = scratch("sections");
+    std::string err;
+
+    // The tt corners alone, though the file holds an ss row
+    auto words = report_words(fs::path(case_path("twins")), out);
+    words[words.size() - 3] = "tt";
+    REQUIRE(run_omber(words, err) == cli::exit_done);
+    const std::string report = read_file((out / "twins_leakage.md").string());
+    CHECK(report.find("| tt_025C_1v80 | 3 |") != std::string::npos);
+    CHECK(report.find("| ss_100C_1v60 |") == std::string::npos);
+    CHECK(report.find("| ss_n40C_1v44 |") == std::string::npos);
+    CHECK_THAT(report, ContainsSubstring("at each shipped corner of section tt of the library"));
+
+    // A section that neither library ships
+    words[words.size() - 3] = "nokit";
+    CHECK(run_omber(words, err) == cli::exit_failed);
+    CHECK_THAT(err, ContainsSubstring("holds no shipped hd corner"));
 }
 
 TEST_CASE("the twin report fails on a missing, zero or one-sided state, and on mismatched kit errors", "[twins][kit]")
@@ -437,4 +465,57 @@ TEST_CASE("omber check twins sets the printed ratio against single devices, in b
     write_file_atomic((garbled / "OMBER_DEVICE.tsv").string(), "name\ti_drain\ti_source\ti_bulk\noff\t1e-09\tx\t0\n");
     CHECK(run_omber(words(garbled.string(), four), err) == cli::exit_failed);
     CHECK(run_omber(words(device_run(out, "zero", "0"), four), err) == cli::exit_failed);
+}
+
+TEST_CASE("the target report prints the families run, at the conditions asked, as a report or a section",
+          "[twins][kit]")
+{
+    pdk_root_for_tests();
+    const auto out = scratch("targets");
+    const std::string report = (out / "leakage.md").string();
+
+    // Import the two netlists into the scratch folder, where the report reads them
+    struct Back {
+        fs::path from = fs::current_path();
+        ~Back() { fs::current_path(from); }
+    } back;
+    fs::current_path(out);
+    std::string err;
+    REQUIRE(run_omber({"netlist", "--library", "hdll", "--kind", "plain", "--cells", "a21oi_2,xnor2_1", "--out-dir",
+                       "build/netlist/hdll/plain"},
+                      err) == cli::exit_done);
+    const std::vector<std::string> base = {"report", "targets", "--library", "hdll", "--kind", "plain", "--cells",
+                                           "a21oi_2,xnor2_1", "--runs", case_path("twins/runs/hdll/plain"),
+                                           "--report", report};
+    const auto with = [&](const std::vector<std::string>& extra) {
+        auto words = base;
+        words.insert(words.end(), extra.begin(), extra.end());
+        return words;
+    };
+
+    // The leakage corner alone, at all four hdll targets
+    REQUIRE(run_omber(with({"--elsewhere", "the study prints them"}), err) == cli::exit_done);
+    std::string text = read_file(report);
+    CHECK(starts_with(text, "# Leakage of the hdll twins at the target corners\n"));
+    CHECK_THAT(text, ContainsSubstring("The combined library is not run here; the study prints them."));
+    CHECK_THAT(text, ContainsSubstring("\n## sky130_fd_sc_hdll__a21oi_2\n"));
+    CHECK_THAT(text, ContainsSubstring("| tt_125C_1v80 leakage corner | tt_150C_1v80 leakage corner | ss_125C_1v44 "
+                                       "leakage corner | ss_150C_1v44 leakage corner |"));
+    CHECK(text.find("combined |") == std::string::npos);
+
+    // One condition as a section of another report
+    REQUIRE(run_omber(with({"--elsewhere", "elsewhere", "--conditions", "ss_1v44", "--as-section"}), err) ==
+            cli::exit_done);
+    text = read_file(report);
+    CHECK(starts_with(text, "## Leakage of the hdll twins at the target corners\n"));
+    CHECK_THAT(text, ContainsSubstring("\n### sky130_fd_sc_hdll__xnor2_1\n"));
+    CHECK(text.find("tt_125C_1v80") == std::string::npos);
+
+    // The combined library asked for but not run, families out of order, no word on where the combined figures are,
+    // and a condition with no target
+    CHECK(run_omber(with({"--families", "leakage_corner,combined"}), err) == cli::exit_failed);
+    CHECK(run_omber(with({"--families", "combined,leakage_corner"}), err) == cli::exit_failed);
+    CHECK(run_omber(base, err) == cli::exit_usage);
+    CHECK(run_omber(with({"--elsewhere", "x", "--conditions", "tt_1v28"}), err) == cli::exit_failed);
+    CHECK_THAT(err, ContainsSubstring("tt_1v28 gives no target corner of hdll"));
 }

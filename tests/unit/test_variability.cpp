@@ -11,7 +11,9 @@
 #include "deck/decks.hpp"
 #include "flow/characterise.hpp"
 #include "helpers.hpp"
+#include "model/table.hpp"
 #include "netlist/netlist.hpp"
+#include "report/variability_report.hpp"
 #include "run/parse.hpp"
 
 using namespace omber;
@@ -98,6 +100,18 @@ TEST_CASE("the full grid has six poly and five active offsets, the centre one po
     CHECK(full.back().dpoly_nm == 5.5);
     CHECK(full.back().dactive_nm == 22.5);
     CHECK(std::count_if(full.begin(), full.end(), [](const deck::GridPoint& p) { return p.dpoly_nm == -4.125; }) == 5);
+    CHECK(full[5].dpoly_nm == -4.125);
+    CHECK(full[10].dpoly_nm == -2.75);
+
+    // The specification's 5 by 5 in equal steps, and the one offset added with its reason
+    const auto& specified = deck::specified_grid();
+    CHECK(specified.dpoly_nm == std::vector<double>{-5.5, -2.75, 0, 2.75, 5.5});
+    CHECK(specified.dactive_nm == std::vector<double>{-22.5, -11.25, 0, 11.25, 22.5});
+    REQUIRE(specified.added.size() == 1);
+    CHECK(specified.added[0].axis == "dpoly");
+    CHECK(specified.added[0].offset_nm == -4.125);
+    CHECK(specified.added[0].reason.find("+7.0%") != std::string::npos);
+
     const auto centre = deck::cd_grid("centre");
     REQUIRE(centre.size() == 1);
     CHECK(centre.front().dpoly_nm == 0);
@@ -384,4 +398,26 @@ TEST_CASE("a grid table must match the grid points of the results", "[variabilit
     CHECK_THROWS_AS(run::check_grid(garbled, "grid.tsv", results({"0", "1"}), "run.log"), Error);
     CHECK_THROWS_AS(run::check_grid(parse_tsv("grid\tdpoly_nm\tdactive_nm\n", "empty"), "empty", results({}), "run.log"),
                     Error);
+}
+
+TEST_CASE("the variability report names each offset added to the specification's grid with its reason", "[variability]")
+{
+    std::vector<model::ModelRow> rows;
+    for (double dpoly : {-5.5, -4.125, -2.75, 0.0, 1.0, 2.75, 5.5})
+        for (double dactive : {-22.5, -11.25, 0.0, 11.25, 22.5}) {
+            model::ModelRow row;
+            row.dpoly_nm = dpoly;
+            row.dactive_nm = dactive;
+            rows.push_back(row);
+        }
+    const auto added = report::added_grid_points(rows);
+    REQUIRE(added.size() == 2);
+    CHECK(added[0].rfind("dpoly -4.125 nm, because log10 leakage", 0) == 0);
+    CHECK(added[1] == "dpoly 1 nm, for which no reason is recorded");
+    CHECK(report::missing_grid_points(rows).empty());
+
+    // The grid without the centre column of dactive
+    rows.erase(std::remove_if(rows.begin(), rows.end(), [](const model::ModelRow& row) { return row.dactive_nm == 0; }),
+               rows.end());
+    CHECK(report::missing_grid_points(rows) == std::vector<std::string>{"dactive 0 nm"});
 }
