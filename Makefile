@@ -485,9 +485,11 @@ pending:
 # and report, and the sign-off; the pending list is printed whatever happens. The model comes first, because make
 # starts the goals in order and the full grid is the longest script
 test: setup
-	$(MAKE) unit
-	$(MAKE) -j $(JOBS) model liberty reports checks variability-cases anchor-cases sigma-cases check-unseen \
-	    variability-report GRID=full SAMPLES=100
+	@start=$$(date +%s); $(MAKE) unit; status=$$?; echo "make: unit tests took $$(( $$(date +%s) - start )) s"; \
+	    exit $$status
+	@start=$$(date +%s); $(MAKE) -j $(JOBS) model liberty reports checks variability-cases anchor-cases sigma-cases \
+	    check-unseen variability-report GRID=full SAMPLES=100; status=$$?; \
+	    echo "make: flow and checks took $$(( $$(date +%s) - start )) s"; exit $$status
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # The study outside CI: the combined library beside the leakage corner at every shipped corner and at the twin
@@ -547,6 +549,8 @@ HD_ERRORS ?= build/checks/hd/kit/errors/extracted.tsv
 HDLL_ERRORS ?= build/checks/hdll/kit/errors/plain.tsv
 TWIN_CELLS ?= $(TWINS)
 TWIN_REPORT ?= reports/twins_leakage.md
+TWIN_KIT_ELSEWHERE := make full compares them on the leakage corner (reports/hd/kit_leakage_full.md, \
+    reports/hdll/kit_leakage_full.md)
 
 HD_TWIN_RUNS := $(foreach cell,$(TWINS),$(foreach condition,$(TWIN_CONDITIONS),\
     build/runs/hd/extracted/sky130_fd_sc_hd__$(cell)/$(condition)/leakage_corner/done))
@@ -558,9 +562,7 @@ twins-report: $(if $(filter hd,$(LIBRARY)),$(HD_TWIN_RUNS) check-kit hdll) $(OMB
 	    exit 2; }
 	$(OMBER) report twins --hd-runs $(HD_RUNS) --hdll-runs $(HDLL_RUNS) --cells $(call join_commas,$(TWIN_CELLS)) \
 	    --conditions $(call join_commas,$(TWIN_CONDITIONS)) --hd-errors $(HD_ERRORS) --hdll-errors $(HDLL_ERRORS) \
-	    --kit-sections tt --kit-elsewhere "make full compares them on the leakage corner \
-	    (reports/hd/kit_leakage_full.md, reports/hdll/kit_leakage_full.md)" \
-	    --plots build/checks/twins --report $(TWIN_REPORT)
+	    --kit-sections tt --kit-elsewhere "$(TWIN_KIT_ELSEWHERE)" --plots build/checks/twins --report $(TWIN_REPORT)
 
 # State !A1&!A2&B1 of a21oi_2 leaks through its two off B1 pull-ups in either library, drawn at L 0.15 um in
 # hd and 0.18 um in hdll, so the off pull-ups of each, run alone at the check copy's corner, give the ratio.

@@ -112,6 +112,23 @@ for a cache miss and 4 for a run folder that has nothing to run.
 `make sample` copies the built Liberty to `liberty/`, where the committed sample lies; the sign-off
 checks that the two agree.
 
+## CI sample, study and full run
+
+The work is split three ways, so that CI stays well inside its hour on two cores as the library
+grows. Each run writes its own reports, and each report says which run made it and where the other
+figures are.
+
+| run | command | what it runs | reports |
+|---|---|---|---|
+| CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
+| study | `make study` | the combined library beside the leakage corner at every shipped corner and at the twin report's target corners, and the measured-reason probes (`make reasons`) | `reports/hd/kit_leakage_study.md`, `reports/hdll/kit_leakage_study.md`, `reports/hd/leakage_reasons.md` |
+| full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending` | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md` |
+
+The study and the full run name the commit and the command that made their reports, so you can tell
+how old a committed one is. The study judges no gate. The full run fails as CI does when a miss is
+not listed in `signoff/pending` or a listed one passes. `KIT_RUN=ci`, `full` or `study` selects the
+kit comparison of one run for `make check-kit`, and `ci` is the default.
+
 ## The hdll library
 
 The hdll twins are characterised for leakage only. Run the kit comparison and the leakage at the
@@ -120,9 +137,10 @@ target corners with:
     make LIBRARY=hdll check-kit
     make LIBRARY=hdll hdll-leakage
 
-The first writes `reports/hdll/kit_leakage.md`. The second runs every twin at both hdll target
-supplies (tt at 1.80 V, ss at 1.44 V) at `TEMPS` on both model families and writes
-`reports/hdll/leakage.md`. `make hdll` runs both, and `make target-runs` and `make kit-runs` run the
+The first writes `reports/hdll/kit_leakage.md` (tt_025C_1v80, the one tt corner hdll ships). The
+second runs every twin at both hdll target supplies (tt at 1.80 V, ss at 1.44 V) at `TEMPS` on the
+leakage corner and writes `reports/hdll/leakage.md`; `make study` prints the combined library
+beside it. `make hdll` runs both, and `make target-runs` and `make kit-runs` run the
 same scripts for the `LIBRARY` and `KIND` given, without a report.
 
 `omber netlist` turns each MOS device of the CDL into an instance of the kit's device subcircuit with
@@ -157,7 +175,7 @@ gate's edge to the end of its active strip, through any gate on the way, and whe
 ragged BSIM4's average of 1 / (s + L/2) is taken over the width. Each device is found by the point
 inside its gate that Magic's `.ext` file gives. With sa and sb, 83 of the 96 cell corners of the
 extracted kit comparison met the 10% bound in the `make reasons` run at commit 16f0838, against 51 without
-(`reports/hd/kit_leakage.md`, section Measured reasons).
+(`reports/hd/leakage_reasons.md`, which the study appends to `reports/hd/kit_leakage_study.md`).
 The plain netlists carry no junction areas, so ngspice's BSIM4 gives each junction a fixed
 saturation current of 1e-14 A that does not follow temperature. They are still characterised, for
 the plain kit comparison.
@@ -232,9 +250,13 @@ and writes `build/model/LIB__SECTION_SUPPLY.leakvar.tsv`, with normal quantile p
 of the grid centre under `build/model/plots/`.
 
 The script (`omber deck variability`) loads the combined library's `_mm` section once and loops over
-grid points, samples, temperatures (125, 137.5 and 150 C) and states. The grid runs dpoly over
--5.5, -4.125, -2.75, 0, 2.75 and 5.5 nm and dactive over -22.5, -11.25, 0, 11.25 and 22.5 nm (30
-points; `GRID=centre` runs the centre alone, and `--grid DPOLY:DACTIVE` one point). Each sample
+grid points, samples, temperatures (125, 137.5 and 150 C) and states. The specification's grid is
+5 by 5 in equal steps, dpoly -5.5 to 5.5 nm by dactive -22.5 to 22.5 nm (25 points). A sixth poly
+offset at -4.125 nm was added because the check between points needed it: over the interval from
+-5.5 to -2.75 nm the interpolation of !A1&!A2&B1 at 125 C reached +7.0% against a direct run at
+-4.125 nm. The grid therefore runs dpoly over -5.5, -4.125, -2.75, 0, 2.75 and 5.5 nm and dactive
+over -22.5, -11.25, 0, 11.25 and 22.5 nm (30 points; `GRID=centre` runs the centre alone, and
+`--grid DPOLY:DACTIVE` one point). Each sample
 starts from one `reset`, seeded with 1000 + k, so every grid point draws the same standard normals,
 and sample 0 is the nominal device (`MC_MM_SWITCH=0`). After the reset every device's own model card
 gets lint and wint by `altermod`, one parameter a line, and both are read back; the parser fails the
@@ -339,7 +361,7 @@ cell carries the nominal device, as `signoff/pending` states.
 
 | check | compares | bound |
 |---|---|---|
-| kit leakage | every state of all six twins at every shipped corner, on plain and extracted netlists, on the leakage corner and the combined library, against the kit's tables (`reports/hd/kit_leakage.md`, and for hdll's plain netlists `reports/hdll/kit_leakage.md`) | median absolute error 25% (plain netlists) or 10% (extracted), per cell and corner and over every state of a corner, on the leakage corner |
+| kit leakage | every state of all six twins at every shipped corner, on plain and extracted netlists, on the leakage corner, against the kit's tables: the tt corners in CI (`reports/hd/kit_leakage.md`, and for hdll's plain netlists `reports/hdll/kit_leakage.md`), the others in `make full` (`reports/LIB/kit_leakage_full.md`) | median absolute error 25% (plain netlists) or 10% (extracted), per cell and corner and over every state of a corner, on the leakage corner |
 | leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the leakage corner at the library's own temperature, on the library's own kind of netlist: the kit's netlist file as it is for a plain library, and for an extracted one a Magic extraction that the check makes itself under `build/checks/` and includes as Magic wrote it, without the import. Sample 0 is compared with `nominal_value` where the group carries one and with `value` otherwise. For the state with the greatest value among those with a `nominal_value`, one a cell, `value` is compared with the mean of 100 fresh samples seeded 1000 + k | 5% or 1 pA at the supply |
 | single device | state !A1&!A2&B1 of a21oi_2 (its `nominal_value` where the group carries one) against its two off B1 pull-ups (pfet_01v8_hvt) run alone on the leakage corner, on an extracted library each with the sa and sb that the playback's own measurement found | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |

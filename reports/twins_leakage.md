@@ -290,26 +290,12 @@ The median, least and greatest hd/hdll ratio over the states of each cell and co
 
 ## Error against the kit
 
-States per bin of signed error against the kit's own table at each shipped corner of the library, on the leakage corner, pooled over the cells of this report. The error is ours less the kit's, over the kit's. The files also hold the combined library's errors, which are not counted here. A corner with no state had nothing compared, because the kit ships no leakage group for the cells there or no state was solved. gnuplot draws the same counts into build/checks/twins/CORNER.png.
+States per bin of signed error against the kit's own table at each shipped corner of section tt of the library, on the leakage corner, pooled over the cells of this report. The error is ours less the kit's, over the kit's. A corner with no state had nothing compared, because the kit ships no leakage group for the cells there or no state was solved. gnuplot draws the same counts into build/checks/twins/CORNER.png. The kit comparison of the other shipped corners (hd ff_100C_1v65, hd ff_100C_1v95, hd ff_n40C_1v56, hd ff_n40C_1v65, hd ff_n40C_1v76, hd ff_n40C_1v95, hd ss_100C_1v40, hd ss_100C_1v60, hd ss_n40C_1v28, hd ss_n40C_1v35, hd ss_n40C_1v40, hd ss_n40C_1v44, hd ss_n40C_1v60, hd ss_n40C_1v76, hdll ff_100C_1v95, hdll ss_n40C_1v44) is not part of this report's runs; make full compares them on the leakage corner     (reports/hd/kit_leakage_full.md, reports/hdll/kit_leakage_full.md).
 
 ### hd, extracted netlists
 
 | corner | states | below -90.0% | -90.0% to -50.0% | -50.0% to -25.0% | -25.0% to -10.0% | -10.0% to -5.0% | -5.0% to 0.0% | 0.0% to 5.0% | 5.0% to 10.0% | 10.0% to 25.0% | 25.0% to 50.0% | 50.0% to 100.0% | 100.0% and above |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_100C_1v65 | 52 | 0 | 0 | 0 | 3 | 7 | 34 | 5 | 3 | 0 | 0 | 0 | 0 |
-| ff_100C_1v95 | 52 | 0 | 0 | 0 | 3 | 8 | 33 | 5 | 3 | 0 | 0 | 0 | 0 |
-| ff_n40C_1v56 | 52 | 5 | 2 | 3 | 5 | 3 | 31 | 2 | 0 | 0 | 0 | 0 | 1 |
-| ff_n40C_1v65 | 52 | 6 | 3 | 2 | 5 | 3 | 28 | 3 | 0 | 1 | 0 | 0 | 1 |
-| ff_n40C_1v76 | 52 | 6 | 3 | 3 | 5 | 2 | 27 | 4 | 0 | 0 | 0 | 1 | 1 |
-| ff_n40C_1v95 | 52 | 5 | 2 | 0 | 4 | 6 | 28 | 3 | 1 | 0 | 2 | 1 | 0 |
-| ss_100C_1v40 | 52 | 0 | 0 | 0 | 3 | 6 | 35 | 5 | 3 | 0 | 0 | 0 | 0 |
-| ss_100C_1v60 | 52 | 0 | 0 | 0 | 3 | 7 | 34 | 5 | 3 | 0 | 0 | 0 | 0 |
-| ss_n40C_1v28 | 52 | 6 | 5 | 2 | 4 | 6 | 23 | 5 | 0 | 0 | 0 | 0 | 1 |
-| ss_n40C_1v35 | 52 | 6 | 4 | 3 | 2 | 3 | 22 | 10 | 0 | 2 | 0 | 0 | 0 |
-| ss_n40C_1v40 | 52 | 6 | 3 | 6 | 2 | 5 | 25 | 4 | 0 | 0 | 0 | 0 | 1 |
-| ss_n40C_1v44 | 52 | 8 | 4 | 2 | 0 | 5 | 24 | 5 | 1 | 2 | 0 | 0 | 1 |
-| ss_n40C_1v60 | 51 | 6 | 1 | 5 | 4 | 2 | 25 | 6 | 0 | 0 | 1 | 0 | 1 |
-| ss_n40C_1v76 | 52 | 6 | 1 | 2 | 7 | 3 | 27 | 3 | 0 | 1 | 1 | 0 | 1 |
 | tt_025C_1v80 | 52 | 2 | 0 | 0 | 4 | 2 | 36 | 4 | 3 | 1 | 0 | 0 | 0 |
 | tt_100C_1v80 | 52 | 0 | 0 | 0 | 4 | 18 | 26 | 2 | 2 | 0 | 0 | 0 | 0 |
 
@@ -317,6 +303,4 @@ States per bin of signed error against the kit's own table at each shipped corne
 
 | corner | states | below -90.0% | -90.0% to -50.0% | -50.0% to -25.0% | -25.0% to -10.0% | -10.0% to -5.0% | -5.0% to 0.0% | 0.0% to 5.0% | 5.0% to 10.0% | 10.0% to 25.0% | 25.0% to 50.0% | 50.0% to 100.0% | 100.0% and above |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_100C_1v95 | 52 | 0 | 17 | 8 | 13 | 3 | 5 | 2 | 0 | 1 | 1 | 2 | 0 |
-| ss_n40C_1v44 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | tt_025C_1v80 | 52 | 9 | 11 | 10 | 4 | 3 | 2 | 1 | 2 | 2 | 2 | 5 | 1 |
