@@ -485,8 +485,12 @@ std::vector<Command> build_commands()
         {{"leakage"},
          {required("library", "hd"), optional("kind", "plain|extracted"), required("cell", "a21oi_2"),
           required("corner", "tt_1v80"), required("temp", "C"), required("dl", "M"), required("dw", "M"),
-          required("state", "WHEN"), required("model", "FILE")},
-         "", "Interpolate a state's leakage statistics at any offset and temperature inside the model's ranges.",
+          required("state", "WHEN"), required("model", "FILE"), required("anchor", "FILE")},
+         "",
+         "Interpolate a state's leakage statistics at any offset and temperature inside the model's ranges, "
+         "anchored on the leakage corner: the anchor table's figures at the grid centre, moved by the model's "
+         "change from its grid centre to the point. The raw model figures at the point and at the centre and the "
+         "anchor's are printed below.",
          model::leakage_command},
         {{"liberty", "cell"},
 

@@ -126,21 +126,28 @@ void draw_plots(const std::vector<Statistics>& statistics, const std::string& di
     std::cerr << "omber: drew " << pictures.size() << " plots in " << dir << "\n";
 }
 
-std::string answer_text(const Query& query, const Answer& answer, const std::string& model_file)
+std::string figures_text(const Answer& answer)
 {
-    std::string text = "model: " + model_file + " (combined library variability grid)\n";
-    text += "cell: " + query.cell + " (" + query.library + ", " + answer.kind + " netlist), " + query.section + " at " +
-            format_number(query.supply) + " V, state " + query.state + "\n";
+    return "nominal_w " + format_general(answer.nominal_watts, 7) + " W, mean_w " +
+           format_general(answer.mean_watts, 7) + " W, mean_log10 " + format_general(answer.mean_log10, 7) +
+           ", sigma_log10 " + format_general(answer.sigma_log10, 7) + ", skewness_log10 " +
+           format_general(answer.skewness_log10, 7) + "\n";
+}
+
+std::string answer_text(const Query& query, const AnchoredAnswer& answer, const std::string& model_file,
+                        const std::string& anchor_file)
+{
+    std::string text = "model: " + model_file + " (combined library, CD grid)\n";
+    text += "anchor: " + anchor_file + " (leakage corner, grid centre)\n";
+    text += "cell: " + query.cell + " (" + query.library + ", " + answer.raw.kind + " netlist), " + query.section +
+            " at " + format_number(query.supply) + " V, state " + query.state + "\n";
     text += "query: " + format_number(query.temp) + " C, dL " + format_general(query.dl_nm, 6) + " nm, dW " +
-            format_general(query.dw_nm, 6) + " nm, between the characterised " + format_number(answer.temp_low) +
-            " C and " + format_number(answer.temp_high) + " C\n";
-    text += "10^mean_log10 (median-like, from interpolated mean_log10): " + format_general(std::pow(10.0, answer.mean_log10), 6) + " W\n";
-    text += "mean_w (interpolated as log10 of mean_w, bilinear, linear in 1/T): " + format_general(answer.mean_watts, 6) + " W\n";
-    text += "nominal_w (sample 0, interpolated as log10, bilinear, linear in 1/T): " +
-            format_general(answer.nominal_watts, 6) + " W\n";
-    text += "mean_log10: " + format_general(answer.mean_log10, 6) + "\n";
-    text += "sigma_log10: " + format_general(answer.sigma_log10, 6) + " decades\n";
-    text += "skewness_log10: " + format_general(answer.skewness_log10, 6) + "\n";
+            format_general(query.dw_nm, 6) + " nm, between the model's " + format_number(answer.raw.temp_low) +
+            " C and " + format_number(answer.raw.temp_high) + " C\n";
+    text += "anchored: " + figures_text(answer.anchored);
+    text += "raw: " + figures_text(answer.raw);
+    text += "raw at centre: " + figures_text(answer.raw_centre);
+    text += "anchor at centre: " + figures_text(answer.anchor_centre);
     return text;
 }
 
@@ -192,10 +199,15 @@ int leakage_command(const Args& args)
     query.dl_nm = parse_number(args.get("dl"), "--dl") * 1e9;
     query.dw_nm = parse_number(args.get("dw"), "--dw") * 1e9;
 
+    // Read the model and the anchor
     const std::string path = args.get("model");
     if (!file_exists(path)) throw Error(path + " is missing");
     const auto rows = read_model_table(read_tsv(path), path);
-    std::cout << answer_text(query, interpolate(rows, query), path);
+    const std::string anchor_path = args.get("anchor");
+    if (!file_exists(anchor_path)) throw Error("anchor " + anchor_path + " is missing");
+    const auto anchor = read_model_table(read_tsv(anchor_path), anchor_path);
+
+    std::cout << answer_text(query, interpolate_anchored(rows, anchor, query, anchor_path), path, anchor_path);
     return 0;
 }
 

@@ -16,8 +16,13 @@ std::string state_file_name(const std::string& state);
 void draw_plots(const std::vector<Statistics>& statistics, const std::string& dir, const std::string& prefix,
                 const std::string& title);
 
-// What omber leakage prints
-std::string answer_text(const Query& query, const Answer& answer, const std::string& model_file);
+// One line of figures, with seven significant digits so that the anchored line can be recomputed
+std::string figures_text(const Answer& answer);
+
+// What omber leakage prints: the anchored figures, then the raw figures at the point and at the grid centre and
+// the anchor's at the grid centre
+std::string answer_text(const Query& query, const AnchoredAnswer& answer, const std::string& model_file,
+                        const std::string& anchor_file);
 
 int model_command(const Args& args);
 int leakage_command(const Args& args);

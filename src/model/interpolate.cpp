@@ -151,6 +151,102 @@ Answer interpolate(const std::vector<ModelRow>& rows, const Query& query)
     return answer;
 }
 
+Answer anchor_at(const std::vector<ModelRow>& anchor, const Query& query, const std::vector<double>& model_temps,
+                 const std::string& source)
+{
+    const std::string where = query.cell + " (" + query.library + ", " + query.kind + " netlist) at " + query.section +
+                              " " + format_number(query.supply) + " V";
+
+    // Gather the state's rows at the grid centre, one a temperature
+    std::map<double, const ModelRow*> by_temp;
+    bool cell_found = false;
+    for (const auto& row : anchor) {
+        if (!same_cell(row, query)) continue;
+        cell_found = true;
+        if (row.state != query.state) continue;
+        if (row.dpoly_nm != 0 || row.dactive_nm != 0)
+            throw Error(source + ": state " + query.state + " of " + where + " has a row at dpoly " +
+                        format_number(row.dpoly_nm) + " nm, dactive " + format_number(row.dactive_nm) +
+                        " nm, where the anchor holds the grid centre alone");
+        if (!by_temp.emplace(row.temp, &row).second)
+            throw Error(source + ": state " + query.state + " of " + where + " at " + format_number(row.temp) +
+                        " C is given twice");
+    }
+    if (!cell_found) throw Error(source + " holds no anchor rows for " + where);
+    if (by_temp.empty()) throw Error(source + " holds no state " + query.state + " of " + where);
+    for (double temp : model_temps) {
+        const bool held = std::any_of(by_temp.begin(), by_temp.end(),
+                                      [&](const auto& entry) { return std::fabs(entry.first - temp) < 1e-9; });
+        if (!held)
+            throw Error(source + " lacks state " + query.state + " of " + where + " at " + format_number(temp) +
+                        " C, which the model holds");
+    }
+
+    // Take a held temperature as it is
+    Answer answer;
+    answer.kind = query.kind;
+    for (const auto& [temp, row] : by_temp)
+        if (std::fabs(temp - query.temp) < 1e-9) {
+            answer.mean_log10 = row->mean_log10;
+            answer.sigma_log10 = row->sigma_log10;
+            answer.skewness_log10 = row->skewness_log10;
+            answer.mean_watts = row->mean_watts;
+            answer.nominal_watts = row->nominal_watts;
+            answer.temp_low = answer.temp_high = temp;
+            return answer;
+        }
+
+    // Interpolate between the two held temperatures around the query
+    std::vector<double> temps;
+    for (const auto& entry : by_temp) temps.push_back(entry.first);
+    double temp = query.temp;
+    const size_t k = find_interval(temps, temp, "anchor temperature (C)");
+    const ModelRow& low = *by_temp.at(temps[k]);
+    const ModelRow& high = *by_temp.at(temps[k + 1]);
+    answer.mean_log10 = linear_in_inverse_kelvin(low.temp, low.mean_log10, high.temp, high.mean_log10, temp);
+    answer.sigma_log10 = linear_in_temperature(low.temp, low.sigma_log10, high.temp, high.sigma_log10, temp);
+    answer.skewness_log10 = linear_in_temperature(low.temp, low.skewness_log10, high.temp, high.skewness_log10, temp);
+    answer.mean_watts = std::pow(10.0, linear_in_inverse_kelvin(low.temp, std::log10(low.mean_watts), high.temp,
+                                                                std::log10(high.mean_watts), temp));
+    answer.nominal_watts = std::pow(10.0, linear_in_inverse_kelvin(low.temp, std::log10(low.nominal_watts), high.temp,
+                                                                   std::log10(high.nominal_watts), temp));
+    answer.temp_low = low.temp;
+    answer.temp_high = high.temp;
+    return answer;
+}
+
+AnchoredAnswer interpolate_anchored(const std::vector<ModelRow>& model, const std::vector<ModelRow>& anchor,
+                                    const Query& query, const std::string& anchor_source)
+{
+    // The model at the point and at the grid centre
+    AnchoredAnswer answer;
+    answer.raw = interpolate(model, query);
+    Query centre = query;
+    centre.kind = answer.raw.kind;
+    centre.dl_nm = 0;
+    centre.dw_nm = 0;
+    answer.raw_centre = interpolate(model, centre);
+
+    // The anchor at the model's temperatures of the state
+    std::set<double> model_temps;
+    for (const auto& row : model)
+        if (same_cell(row, centre) && row.state == query.state) model_temps.insert(row.temp);
+    answer.anchor_centre = anchor_at(anchor, centre, {model_temps.begin(), model_temps.end()}, anchor_source);
+
+    // Move the anchor by the model's change, as a factor so that the centre keeps the anchor's own figures
+    Answer& anchored = answer.anchored;
+    anchored = answer.anchor_centre;
+    anchored.nominal_watts *= answer.raw.nominal_watts / answer.raw_centre.nominal_watts;
+    anchored.mean_watts *= answer.raw.mean_watts / answer.raw_centre.mean_watts;
+    anchored.mean_log10 += answer.raw.mean_log10 - answer.raw_centre.mean_log10;
+    anchored.sigma_log10 += answer.raw.sigma_log10 - answer.raw_centre.sigma_log10;
+    anchored.skewness_log10 += answer.raw.skewness_log10 - answer.raw_centre.skewness_log10;
+    anchored.temp_low = answer.raw.temp_low;
+    anchored.temp_high = answer.raw.temp_high;
+    anchored.kind = answer.raw.kind;
+    return answer;
+}
+
 const ModelRow& worst_state(const std::vector<ModelRow>& rows, double dpoly_nm, double dactive_nm, double temp)
 {
     const ModelRow* worst = nullptr;

@@ -44,6 +44,23 @@ struct Answer {
 // A query outside the characterised offsets or temperatures fails
 Answer interpolate(const std::vector<ModelRow>& rows, const Query& query);
 
+struct AnchoredAnswer {
+    Answer anchored;       // the anchor at the grid centre, moved by the model's change from its centre
+    Answer raw;            // the model at the queried point
+    Answer raw_centre;     // the model at the grid centre at the query temperature
+    Answer anchor_centre;  // the anchor at the query temperature
+};
+
+// The anchor's figures at the grid centre at any temperature between its own. A held temperature's figures are
+// taken as they are, and between them the model's temperature rules apply
+Answer anchor_at(const std::vector<ModelRow>& anchor, const Query& query, const std::vector<double>& model_temps,
+                 const std::string& source);
+
+// Nominal and mean leakage scale by the model's ratio of the point to the grid centre, and mean_log10, sigma and
+// skewness move by its difference. The anchor must hold the state at every temperature the model holds for it
+AnchoredAnswer interpolate_anchored(const std::vector<ModelRow>& model, const std::vector<ModelRow>& anchor,
+                                    const Query& query, const std::string& anchor_source);
+
 // Rows of one cell: the state with the highest mean_watts at a grid point and temperature, the first of equal ones
 const ModelRow& worst_state(const std::vector<ModelRow>& rows, double dpoly_nm, double dactive_nm, double temp);
 

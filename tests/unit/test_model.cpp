@@ -5,6 +5,8 @@
 
 #include <cmath>
 #include <filesystem>
+#include <functional>
+#include <iostream>
 #include <limits>
 #include <sstream>
 
@@ -121,6 +123,54 @@ int run_omber(const std::vector<std::string>& words, std::string& err)
     const int status = cli::run(words, out, errors);
     err = errors.str();
     return status;
+}
+
+// omber run with its standard output, which the commands write to std::cout
+int run_omber_output(const std::vector<std::string>& words, std::string& out, std::string& err)
+{
+    std::ostringstream captured;
+    std::streambuf* const saved = std::cout.rdbuf(captured.rdbuf());
+    int status = 0;
+    try {
+        status = run_omber(words, err);
+    } catch (...) {
+        std::cout.rdbuf(saved);
+        throw;
+    }
+    std::cout.rdbuf(saved);
+    out = captured.str();
+    return status;
+}
+
+// One figure of a labelled line of omber leakage, as "LABEL: ... NAME VALUE ..."
+double printed_figure(const std::string& text, const std::string& label, const std::string& name)
+{
+    for (const auto& line : split_lines(text)) {
+        if (!starts_with(line, label + ": ")) continue;
+        const auto words = split_whitespace(replace_all(line.substr(label.size() + 2), ",", " "));
+        for (size_t i = 0; i + 1 < words.size(); ++i)
+            if (words[i] == name) return parse_number(words[i + 1], label + " " + name);
+        throw Error("line '" + line + "' has no " + name);
+    }
+    throw Error("no line labelled " + label + " in:\n" + text);
+}
+
+// The anchor of two_temperatures at three temperatures, every figure different at each
+std::vector<ModelRow> three_anchor_temperatures()
+{
+    std::vector<ModelRow> rows;
+    const double temps[] = {125, 137.5, 150};
+    const double mean_watts[] = {3e-9, 5e-9, 9e-9}, nominal_watts[] = {2.5e-9, 4e-9, 7e-9};
+    const double mean_log10[] = {-8.6, -8.4, -8.1}, sigma[] = {0.12, 0.13, 0.15}, skewness[] = {0.3, 0.25, 0.1};
+    for (size_t t = 0; t < 3; ++t) {
+        ModelRow row = model_row("A1&!A2&B1", temps[t], 0, 0, mean_watts[t]);
+        row.nominal_watts = nominal_watts[t];
+        row.mean_log10 = mean_log10[t];
+        row.sigma_log10 = sigma[t];
+        row.skewness_log10 = skewness[t];
+        rows.push_back(row);
+    }
+    return rows;
 }
 
 // omber model on the made-up runs and anchor, into a fresh folder of that name under the temporary folder
@@ -418,7 +468,8 @@ TEST_CASE("omber model and omber leakage run on the made-up runs", "[model][cli]
     // Query inside and just outside
     const std::vector<std::string> query = {"leakage", "--library", "hd", "--cell", "sky130_fd_sc_hd__a21oi_2",
                                             "--corner", "tt_1v80", "--dl", "3e-9", "--dw", "-1e-8", "--state",
-                                            "A1&!A2&B1", "--model", out + "/hd__tt_1v80.leakvar.tsv", "--temp"};
+                                            "A1&!A2&B1", "--model", out + "/hd__tt_1v80.leakvar.tsv", "--anchor",
+                                            out + "/anchor.tsv", "--temp"};
     auto inside = query;
     inside.push_back("140");
     CHECK(run_omber(inside, err) == 0);
@@ -456,23 +507,183 @@ TEST_CASE("omber model and omber leakage run on the made-up runs", "[model][cli]
     std::filesystem::remove_all(out);
 }
 
-TEST_CASE("the leakage answer says which figure is which and names the model file", "[model]")
+TEST_CASE("the leakage answer prints the anchored, raw, raw centre and anchor lines and names both files", "[model]")
 {
-    Answer answer;
-    answer.mean_log10 = -9;
-    answer.mean_watts = 1.2e-9;
-    answer.nominal_watts = 1.1e-9;
-    answer.sigma_log10 = 0.09;
-    answer.skewness_log10 = 0.1;
-    answer.temp_low = 137.5;
-    answer.temp_high = 150;
-    answer.kind = "extracted";
-    const std::string text = answer_text(query_at(140, 3, -10), answer, "build/model/nokit.tsv");
-    CHECK_THAT(text, ContainsSubstring("build/model/nokit.tsv"));
-    CHECK_THAT(text, ContainsSubstring("10^mean_log10 (median-like, from interpolated mean_log10): 1e-09 W"));
-    CHECK_THAT(text, ContainsSubstring("mean_w (interpolated as log10 of mean_w"));
-    CHECK_THAT(text, ContainsSubstring("sigma_log10: 0.09"));
-    CHECK_THAT(text, ContainsSubstring("nominal_w (sample 0, interpolated as log10, bilinear, linear in 1/T): 1.1e-09 W"));
+    AnchoredAnswer answer;
+    answer.anchored.nominal_watts = 4.5904e-9;
+    answer.anchored.mean_watts = 4.8123456e-9;
+    answer.anchored.sigma_log10 = 0.09;
+    answer.raw.kind = "extracted";
+    answer.raw.temp_low = 137.5;
+    answer.raw.temp_high = 150;
+    answer.raw.mean_log10 = -9.123456789;
+    answer.raw_centre.skewness_log10 = 0.1;
+    answer.anchor_centre.mean_watts = 1.23456789e-8;
+    const std::string text =
+        answer_text(query_at(140, 3, -10), answer, "build/model/nokit.tsv", "build/model/nokit.anchor.tsv");
+    CHECK_THAT(text, ContainsSubstring("model: build/model/nokit.tsv"));
+    CHECK_THAT(text, ContainsSubstring("anchor: build/model/nokit.anchor.tsv"));
+    CHECK_THAT(text, ContainsSubstring("between the model's 137.5 C and 150 C"));
+    CHECK_THAT(text, ContainsSubstring("\nanchored: nominal_w 4.5904e-09 W, mean_w 4.812346e-09 W, mean_log10 0, "
+                                       "sigma_log10 0.09, skewness_log10 0\n"));
+    CHECK_THAT(text, ContainsSubstring("\nraw: nominal_w 0 W, mean_w 0 W, mean_log10 -9.123457,"));
+    CHECK_THAT(text, ContainsSubstring("\nraw at centre: nominal_w 0 W,"));
+    CHECK_THAT(text, ContainsSubstring("skewness_log10 0.1\n"));
+    CHECK_THAT(text, ContainsSubstring("\nanchor at centre: nominal_w 0 W, mean_w 1.234568e-08 W,"));
+    CHECK(printed_figure(text, "anchor at centre", "mean_w") == 1.234568e-08);
+}
+
+TEST_CASE("the anchored answer moves the anchor by the model's change, off the grid and in the last interval",
+          "[model]")
+{
+    const auto model = two_temperatures();
+    const auto anchor = three_anchor_temperatures();
+
+    // 140 C lies in the anchor's last interval, 137.5 to 150 C, and dL 9 nm, dW -40 nm off both axes of the model
+    const Query query = query_at(140, 9, -40);
+    const auto answer = interpolate_anchored(model, anchor, query, "case");
+    const auto raw = interpolate(model, query);
+    const auto centre = interpolate(model, query_at(140, 0, 0));
+    const double weight = (1 / 413.15 - 1 / 410.65) / (1 / 423.15 - 1 / 410.65);
+    const auto between = [&](double low, double high) { return low + weight * (high - low); };
+    const double anchor_mean = std::pow(10.0, between(std::log10(5e-9), std::log10(9e-9)));
+    const double anchor_nominal = std::pow(10.0, between(std::log10(4e-9), std::log10(7e-9)));
+    CHECK(answer.anchor_centre.mean_watts == Approx(anchor_mean));
+    CHECK(answer.anchor_centre.nominal_watts == Approx(anchor_nominal));
+    CHECK(answer.anchor_centre.mean_log10 == Approx(between(-8.4, -8.1)));
+    CHECK(answer.anchor_centre.sigma_log10 == Approx(0.13 + 0.2 * 0.02));
+    CHECK(answer.anchor_centre.skewness_log10 == Approx(0.25 - 0.2 * 0.15));
+    CHECK(answer.anchor_centre.temp_low == 137.5);
+
+    // The raw figures are the model's own, and the grid's change is large
+    CHECK(answer.raw.mean_watts == raw.mean_watts);
+    CHECK(answer.raw_centre.sigma_log10 == centre.sigma_log10);
+    REQUIRE(raw.mean_watts / centre.mean_watts > 1.5);
+    CHECK(answer.anchored.mean_watts == Approx(anchor_mean * raw.mean_watts / centre.mean_watts));
+    CHECK(answer.anchored.nominal_watts == Approx(anchor_nominal * raw.nominal_watts / centre.nominal_watts));
+    CHECK(answer.anchored.mean_log10 == Approx(between(-8.4, -8.1) + raw.mean_log10 - centre.mean_log10));
+    CHECK(answer.anchored.sigma_log10 == Approx(0.134 + raw.sigma_log10 - centre.sigma_log10));
+    CHECK(answer.anchored.skewness_log10 == Approx(0.22 + raw.skewness_log10 - centre.skewness_log10));
+    CHECK(answer.anchored.skewness_log10 != Approx(0.22));
+    CHECK(answer.anchored.temp_low == 125);
+    CHECK(answer.anchored.temp_high == 150);
+
+    // At 137.5 C, which the anchor holds and the model does not, the anchor's figure is taken as it is
+    const auto held = interpolate_anchored(model, anchor, query_at(137.5, -7, -20), "case");
+    CHECK(held.anchor_centre.mean_watts == 5e-9);
+    CHECK(held.anchored.mean_watts == Approx(5e-9 * held.raw.mean_watts / held.raw_centre.mean_watts));
+
+    // Outside the model's ranges, and an anchor of another netlist kind
+    CHECK_THROWS_WITH(interpolate_anchored(model, anchor, query_at(150.01, 0, 0), "case"), ContainsSubstring("temperature"));
+    CHECK_THROWS_WITH(interpolate_anchored(model, anchor, query_at(140, 11.01, 0), "case"), ContainsSubstring("dL"));
+    auto plain = anchor;
+    for (auto& row : plain) row.identity.kind = "plain";
+    CHECK_THROWS_WITH(interpolate_anchored(model, plain, query, "case"), ContainsSubstring("no anchor rows"));
+
+    // An anchor off the grid centre, or with a temperature twice
+    auto moved = anchor;
+    moved[1].dpoly_nm = 5.5;
+    CHECK_THROWS_WITH(interpolate_anchored(model, moved, query, "case"), ContainsSubstring("grid centre alone"));
+    auto twice = anchor;
+    twice.push_back(anchor[2]);
+    CHECK_THROWS_WITH(interpolate_anchored(model, twice, query, "case"), ContainsSubstring("given twice"));
+}
+
+TEST_CASE("the anchored figures equal the anchor's exactly at the grid centre at 125, 137.5 and 150 C", "[model]")
+{
+    const std::string out = model_of_fixture("omber_anchored_centre_case", "model.tsv");
+    const auto model = read_model_table(read_tsv(out + "/model.tsv"), "model");
+    const auto anchor = read_model_table(read_tsv(out + "/anchor.tsv"), "anchor");
+    REQUIRE(anchor.size() == 2 * 3);
+    for (const auto& row : anchor) {
+        INFO(row.state << " at " << row.temp << " C");
+        Query query = query_at(row.temp, 0, 0);
+        query.state = row.state;
+        const auto answer = interpolate_anchored(model, anchor, query, "anchor");
+
+        // The made-up anchor lies well away from the grid centre, so the raw figures cannot stand in for it
+        CHECK(std::fabs(std::log10(answer.raw.mean_watts / row.mean_watts)) > 0.3);
+        CHECK(answer.anchored.nominal_watts == row.nominal_watts);
+        CHECK(answer.anchored.mean_watts == row.mean_watts);
+        CHECK(answer.anchored.mean_log10 == row.mean_log10);
+        CHECK(answer.anchored.sigma_log10 == row.sigma_log10);
+        CHECK(answer.anchored.skewness_log10 == row.skewness_log10);
+    }
+    std::filesystem::remove_all(out);
+}
+
+TEST_CASE("omber leakage prints an anchored mean_w that recomputes from its own raw and anchor lines", "[model][cli]")
+{
+    const std::string out = model_of_fixture("omber_anchored_print_case", "model.tsv");
+    std::string text, err;
+
+    // dL 3 nm and dW -10 nm lie in the last interval of both axes, and 140 C is no model temperature
+    const std::vector<std::string> query = {"leakage", "--library", "hd", "--cell", "a21oi_2", "--corner", "tt_1v80",
+                                            "--temp", "140", "--dl", "3e-9", "--dw", "-1e-8", "--state",
+                                            "!A1&!A2&!B1", "--model", out + "/model.tsv", "--anchor",
+                                            out + "/anchor.tsv"};
+    REQUIRE(run_omber_output(query, text, err) == 0);
+    INFO(text);
+    const double anchored = printed_figure(text, "anchored", "mean_w");
+    const double raw = printed_figure(text, "raw", "mean_w");
+    const double centre = printed_figure(text, "raw at centre", "mean_w");
+    const double anchor = printed_figure(text, "anchor at centre", "mean_w");
+    CHECK(raw != Approx(centre).epsilon(0.01));
+    CHECK(anchored != Approx(raw).epsilon(0.1));
+    CHECK(anchored == Approx(anchor * raw / centre).epsilon(1e-4));
+    CHECK(printed_figure(text, "anchored", "sigma_log10") ==
+          Approx(printed_figure(text, "anchor at centre", "sigma_log10") + printed_figure(text, "raw", "sigma_log10") -
+                 printed_figure(text, "raw at centre", "sigma_log10"))
+              .margin(1e-6));
+    std::filesystem::remove_all(out);
+}
+
+TEST_CASE("omber leakage refuses a missing anchor, and one without the cell, the state or a temperature", "[model][cli]")
+{
+    const std::string out = model_of_fixture("omber_anchored_refusal_case", "model.tsv");
+    const std::string anchor_text = read_file(out + "/anchor.tsv");
+    std::string text, err;
+    const auto query = [&](const std::string& anchor) {
+        return std::vector<std::string>{"leakage", "--library", "hd", "--cell", "a21oi_2", "--corner", "tt_1v80",
+                                        "--temp", "131", "--dl", "-2e-9", "--dw", "4e-9", "--state", "A1&!A2&B1",
+                                        "--model", out + "/model.tsv", "--anchor", anchor};
+    };
+    REQUIRE(run_omber_output(query(out + "/anchor.tsv"), text, err) == 0);
+
+    // The anchor option is required, and its file must exist
+    auto without = query(out + "/anchor.tsv");
+    without.resize(without.size() - 2);
+    CHECK(run_omber_output(without, text, err) == 2);
+    CHECK(run_omber_output(query(out + "/none.tsv"), text, err) == 1);
+    CHECK_THAT(err, ContainsSubstring("anchor " + out + "/none.tsv is missing"));
+
+    // Edited copies: another cell, no rows of the state, no rows at 137.5 C for the state
+    const auto edited = [&](const std::string& name, const std::function<bool(const std::string&)>& keep,
+                            const std::string& from = "", const std::string& to = "") {
+        std::string kept;
+        for (const auto& line : split_lines(anchor_text))
+            if (keep(line)) kept += (from.empty() ? line : replace_all(line, from, to)) + "\n";
+        write_file_atomic(out + "/" + name, kept);
+        return out + "/" + name;
+    };
+    const auto all = [](const std::string&) { return true; };
+    CHECK(run_omber_output(query(edited("other_cell.tsv", all, "sky130_fd_sc_hd__a21oi_2", "nokit__a21oi_2")), text,
+                           err) == 1);
+    CHECK_THAT(err, ContainsSubstring("holds no anchor rows for sky130_fd_sc_hd__a21oi_2"));
+    CHECK(run_omber_output(query(edited("no_state.tsv",
+                                        [](const std::string& line) {
+                                            return line.find("\tA1&!A2&B1\t") == std::string::npos;
+                                        })),
+                           text, err) == 1);
+    CHECK_THAT(err, ContainsSubstring("holds no state A1&!A2&B1"));
+    CHECK(run_omber_output(query(edited("no_temperature.tsv",
+                                        [](const std::string& line) {
+                                            return line.find("\tA1&!A2&B1\t137.5\t") == std::string::npos;
+                                        })),
+                           text, err) == 1);
+    CHECK_THAT(err, ContainsSubstring("lacks state A1&!A2&B1"));
+    CHECK_THAT(err, ContainsSubstring("at 137.5 C, which the model holds"));
+    std::filesystem::remove_all(out);
 }
 
 TEST_CASE("omber report variability writes the centre, corners, anchor and one small plot a state", "[model][cli]")
