@@ -24,10 +24,14 @@ struct UnseenPoint {
     double dpoly_nm = 0;
     double dactive_nm = 0;
     double temp = 0;  // C
+    bool anchored = false;  // the grid centre, compared with the anchored model and a direct anchor run
 };
 
 // NAME:DPOLY:DACTIVE:TEMP,... with offsets in nm and the temperature in C
 std::vector<UnseenPoint> parse_unseen_points(const std::string& text);
+
+// NAME:TEMP,... in C, each at the grid centre
+std::vector<UnseenPoint> parse_anchored_points(const std::string& text);
 
 struct ModelAxes {
     std::vector<double> dpoly_nm, dactive_nm, temps;  // rising
@@ -43,6 +47,10 @@ std::vector<std::string> point_kinds(const UnseenPoint& point, const ModelAxes& 
 // one point of each kind: the first poly interval at the lowest temperature, the last interval of both axes, a
 // temperature the model does not hold, and off both axes in a cell next to a grid corner
 void check_unseen_cover(const std::vector<UnseenPoint>& points, const ModelAxes& axes);
+
+// At least one anchored point, none at a temperature the anchor holds or outside its range, each at 10% to 90% of its
+// interval, and a point in every interval of the anchor's temperatures
+void check_anchored_cover(const std::vector<UnseenPoint>& points, const std::vector<double>& anchor_temps);
 
 // Leakage in amps against the direct run's, and sigma in decades
 bool leakage_within(double model_amps, double direct_amps);
@@ -63,6 +71,12 @@ std::vector<UnseenRow> compare_point(const UnseenPoint& point, const std::vector
                                      const std::vector<model::Statistics>& direct, const model::Query& base,
                                      const std::string& source);
 
+// The same rows against the anchored model at the grid centre, from a direct run of the anchor script
+std::vector<UnseenRow> compare_anchored_point(const UnseenPoint& point, const std::vector<model::ModelRow>& model_rows,
+                                              const std::vector<model::ModelRow>& anchor_rows,
+                                              const std::vector<model::Statistics>& direct, const model::Query& base,
+                                              const std::string& anchor_source, const std::string& source);
+
 // Relative errors of a row, model over direct less 1, and the sigma difference in decades
 double nominal_error(const UnseenRow& row);
 double mean_error(const UnseenRow& row);
@@ -71,16 +85,19 @@ double sigma_difference(const UnseenRow& row);
 // Index of the row of largest absolute figure, the first of equal ones
 size_t worst_row(const std::vector<UnseenRow>& rows, double (*figure)(const UnseenRow&));
 
-// The device models and netlist that a run's deck loads (its .lib and .include lines), and its seed base
+// The device models and netlist that a run's deck loads (its .lib and .include lines), its seed base, and the
+// count of mismatch samples in its sample loops (0 without a loop)
 struct RunSetup {
     std::vector<std::string> sources;
     long seed_base = 0;
+    long samples = 0;
 };
 
 RunSetup run_setup(const std::string& deck_text, const std::string& source);
 
-// A direct run must load what the grid run loads and seed as it does
-void check_same_setup(const RunSetup& grid, const RunSetup& direct, const std::string& source);
+// A direct run must load what its reference run loads, seed as it does and draw as many samples
+void check_same_setup(const RunSetup& reference, const RunSetup& direct, const std::string& source,
+                      const std::string& reference_name = "the grid run");
 
 int unseen_command(const Args& args);
 

@@ -568,12 +568,15 @@ std::vector<Command> build_commands()
          check::sigma_compare_command},
         {{"check", "unseen"},
          {required("model", "FILE"), required("points", "NAME:DPOLY:DACTIVE:TEMP,..."), required("runs", "DIR"),
-          required("grid-run", "DIR"),
+          required("grid-run", "DIR"), required("anchor", "FILE"), optional("anchor-points", "NAME:TEMP,..."),
+          required("anchor-runs", "DIR"), required("anchor-run", "DIR"),
           required("library", "hd"), required("kind", "extracted"), required("cell", "a21oi_2"),
           required("corner", "tt_1v80"), optional("report", "FILE")},
          "",
          "Compare the interpolated model with direct runs at points it never held, one run folder DIR/NAME a point: "
-         "nominal and mean leakage within 5% or 1 pA, whichever is larger, and sigma_log10 within 0.02 decades.",
+         "nominal and mean leakage within 5% or 1 pA, whichever is larger, and sigma_log10 within 0.02 decades. "
+         "The anchored points compare the anchored model at the grid centre, at temperatures the anchor never held, "
+         "with direct runs of the anchor script, one folder a point under --anchor-runs; a list without them fails.",
          check::unseen_command},
         {{"check", "sta", "design"}, {required("lib", "FILE"), required("cell", "NAME"), required("out-dir", "DIR")},
          "", "Write the one-instance design of the OpenSTA leakage check.", check::sta_design},
