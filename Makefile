@@ -213,6 +213,20 @@ $(UNSEEN_RUNS)/%/done: build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(MODEL_CELL)
 	scripts/run-deck $(@D)
 	touch $@
 
+# Anchored points: the grid centre at temperatures that the anchor never held, run directly by the anchor script
+# with the anchor's seeds and sample count. An entry is NAME:TEMP in C, and the runs share the unseen run folder
+ANCHORED_POINTS := anchored_131:131 anchored_143:143
+ANCHORED_NAMES := $(foreach point,$(ANCHORED_POINTS),$(word 1,$(subst :, ,$(point))))
+anchored_temp = $(word 2,$(subst :, ,$(filter $(1):%,$(ANCHORED_POINTS))))
+
+$(foreach name,$(ANCHORED_NAMES),$(UNSEEN_RUNS)/$(name)/done): $(UNSEEN_RUNS)/%/done: \
+    build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(MODEL_CELL).spice $(TEMPLATES) $(OMBER) $(VARIABILITY_STAMP)
+	$(OMBER) deck variability --library $(LIBRARY) --kind $(KIND) --cell $(MODEL_CELL) --corner $(CORNER) \
+	    --models leakage_corner --grid centre --samples $(SAMPLES) --temps $(call anchored_temp,$*) \
+	    --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
 # The variability report of the model cell, with one small plot a state beside it
 VARIABILITY_REPORT := reports/$(LIBRARY)/$(MODEL_CELL)_variability.md
 
@@ -223,9 +237,11 @@ variability-report: model
 	    --images reports/$(LIBRARY)/$(MODEL_CELL)_variability
 
 .PHONY: check-unseen
-check-unseen: model $(foreach name,$(UNSEEN_NAMES),$(UNSEEN_RUNS)/$(name)/done)
+check-unseen: model $(foreach name,$(UNSEEN_NAMES) $(ANCHORED_NAMES),$(UNSEEN_RUNS)/$(name)/done)
 	$(OMBER) check unseen --model $(MODEL_FILE) --points "$(call join_commas,$(UNSEEN_POINTS))" \
-	    --runs $(UNSEEN_RUNS) --grid-run $(MODEL_RUNS)/variability --library $(LIBRARY) --kind $(KIND) \
+	    --runs $(UNSEEN_RUNS) --grid-run $(MODEL_RUNS)/variability --anchor $(ANCHOR_FILE) \
+	    --anchor-points "$(call join_commas,$(ANCHORED_POINTS))" --anchor-runs $(UNSEEN_RUNS) \
+	    --anchor-run $(MODEL_RUNS)/anchor --library $(LIBRARY) --kind $(KIND) \
 	    --cell $(MODEL_CELL) --corner $(SECTION)_$(SUPPLY) \
 	    --report reports/$(LIBRARY)/$(MODEL_CELL)_unseen.md
 
