@@ -583,5 +583,16 @@ TEST_CASE("omber check unseen compares raw and anchored points, and an anchored 
     words[17] = out + "/runs/none";
     CHECK(run_check(words, text, err) == 1);
     CHECK_THAT(err, ContainsSubstring("anchor run " + out + "/runs/none/deck.sp is missing"));
+
+    // A missing or garbled anchor table
+    words = made_check_words(out);
+    words[11] = out + "/none.tsv";
+    CHECK(run_check(words, text, err) == 1);
+    CHECK_THAT(err, ContainsSubstring("anchor file " + out + "/none.tsv is missing"));
+    const std::string anchor_text = read_file(out + "/anchor.tsv");
+    write_file_atomic(out + "/anchor.tsv", replace_all(anchor_text, "\t137.5\t", "\t137.5x\t"));
+    REQUIRE(read_file(out + "/anchor.tsv") != anchor_text);
+    CHECK(run_check(made_check_words(out), text, err) == 1);
+    CHECK_THAT(err, ContainsSubstring("137.5x"));
     std::filesystem::remove_all(out);
 }
