@@ -17,7 +17,8 @@ compared with the kit's tables at its three shipped corners on both model famili
 characterised for leakage at its four target corners. The twin report sets every hd state against
 its hdll twin. The variability model of hd a21oi_2 (tt, 1.80 V) covers the full CD grid with 100
 Monte Carlo samples a grid point on the combined library and the anchor on the leakage corner, is
-checked at six unseen points, and gives the a21oi_2 Liberty its leakage statistics. Everything else
+checked at six unseen points of the grid and two anchored points, and gives the a21oi_2 Liberty its
+leakage statistics. Everything else
 of the specification stands in `signoff/pending`.
 
 ## Quick start
@@ -249,13 +250,37 @@ centre the largest move at 1e-16 S was 0.0195%.
 
 `omber model` gives per state, temperature and grid point the nominal leakage, the mean and sample
 standard deviation (n - 1) of log10 leakage, its adjusted Fisher-Pearson skewness, the mean leakage
-in watts and the sorted values against normal quantiles. `omber leakage` interpolates a model file:
-bilinear in (dL, dW) on log10 leakage, on log10 of the nominal and mean leakage, on sigma and on
-skewness, linear in 1/T for the logarithms and in T for sigma and skewness, and a query outside the
-characterised ranges is an error. For example:
+in watts and the sorted values against normal quantiles.
+
+`omber leakage` answers anchored on the leakage corner. The grid is interpolated bilinearly in
+(dL, dW) on log10 leakage, on log10 of the nominal and mean leakage, on sigma and on skewness,
+linearly in 1/T for the logarithms and in T for sigma and skewness, and a query outside the
+characterised ranges is an error. The anchored figures are the anchor table's figures at the grid
+centre at the query temperature (see Anchor on the leakage corner), moved by the grid's change from
+its own centre to the queried point at that temperature. Nominal and mean leakage are multiplied by
+the grid's ratio of the point to the centre, and mean_log10, sigma_log10 and skewness_log10 are
+shifted by the grid's difference. Between the anchor's temperatures the grid's temperature rules
+apply, and at a temperature the anchor holds its figures are taken as they are. At the grid centre
+at 125, 137.5 and 150 C the anchored figures are therefore exactly those of the anchor table, which
+the Liberty carries. A query fails when the anchor file named by `--anchor` is missing, has no rows
+for the cell, netlist kind, section and supply, or lacks the state or any temperature that the
+model holds for it. For example, on the model that `make test` builds:
 
     build/bin/omber leakage --library hd --cell sky130_fd_sc_hd__a21oi_2 --corner tt_1v80 --temp 140 \
-        --dl 3e-9 --dw -1e-8 --state 'A1&!A2&B1' --model build/model/hd__tt_1v80.leakvar.tsv
+        --dl 3e-9 --dw -1e-8 --state 'A1&!A2&B1' --model build/model/hd__tt_1v80.leakvar.tsv \
+        --anchor build/model/hd__tt_1v80.anchor.tsv
+
+prints, below four lines that name the files, the cell and the query, the anchored figures and the
+raw grid figures at the point:
+
+    anchored: nominal_w 6.81823e-09 W, mean_w 7.085714e-09 W, mean_log10 -8.160158, sigma_log10 0.09660504, skewness_log10 -0.1989324
+    raw: nominal_w 3.086938e-10 W, mean_w 3.232948e-10 W, mean_log10 -9.49943, sigma_log10 0.0884425, skewness_log10 0.1939124
+
+Two further lines give the raw grid figures at the grid centre (`raw at centre`) and the anchor's
+figures at the grid centre at the query temperature (`anchor at centre`). Every figure is printed
+to seven significant digits, so you can recompute the anchored line from the other three. Off the grid centre
+the anchored level rests on the assumption that the leakage corner changes with CD as the combined
+library does (see Unseen points).
 
 `make test` runs the full grid of a21oi_2 with 100 samples a grid point. `make variability-report`
 writes `reports/hd/a21oi_2_variability.md`: the grid centre and corners, the anchor beside the
@@ -286,6 +311,31 @@ first poly interval at the lowest temperature, the last interval of both axes, a
 temperature, and a cell next to a grid corner, where a coordinate counts only at 10% to 90% of its
 interval. It also refuses a direct run that loads other models or another netlist than the grid
 run, is seeded from another base or holds another sample count than the model.
+
+The anchored points test the anchored answer of `omber leakage` at the grid centre, where the grid's
+change is nil, so they test the anchor's interpolation in temperature. Each is a direct run of the
+anchor script on the leakage corner at one temperature that the anchor never held, in the unseen run
+folder, with the anchor run's models, netlist, seeds and sample count. Its rows are held to the
+bounds of the six points above, and a miss fails the check in the same way. The report gives them a
+section of their own, and its summary counts both kinds.
+
+| point | temperature (C) | anchor interval (C) |
+|---|---|---|
+| anchored_131 | 131 | 125 to 137.5 |
+| anchored_143 | 143 | 137.5 to 150 |
+
+`omber check unseen` takes the anchor table (`--anchor`), the anchored points
+(`--anchor-points NAME:TEMP,...`), the folder of their runs (`--anchor-runs`, one folder a point)
+and the anchor run that made the table (`--anchor-run`). It refuses a list without anchored points,
+a point at a temperature the anchor holds or outside its range, a point within 10% of either end of
+its interval, and a list that leaves an interval of the anchor's temperatures without a point. It
+also refuses a direct anchor run that loads other models or another netlist than the anchor run, is
+seeded from another base or draws another sample count.
+
+Off the grid centre the anchored level rests on the assumption that the leakage corner changes with
+CD as the combined library does. No direct run can test that there, because the leakage corner's
+micro-binned cards fail under CD offsets: +1 nm of lint doubles the current of one pull-up, and
++6.07 nm is a BSIM4 fatal error.
 
 The offsets follow the kit's own definition of a CD shift: the combined library's ss and ff sections
 move sw_polycd by +5.5 and -5.5 nm and sw_activecd by +22.5 and -22.5 nm, and the variability cases
@@ -347,7 +397,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
-| unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
+| unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, and of the anchored model at the grid centre against direct runs of the anchor script at two temperatures the anchor never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`

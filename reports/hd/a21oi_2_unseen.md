@@ -62,4 +62,36 @@ Written by `omber check unseen` from the model build/model/hd__tt_1v80.leakvar.t
 | inner_125 | A1&A2&!B1 | 209.63 | +1.28% | 215.4 | +1.28% | 0.0399 | 0.0028 | 0.0399 | +0.0000 | pass |
 | inner_125 | A1&A2&B1 | 59.062 | +0.39% | 60.171 | +0.39% | 0.0432 | 0.0031 | 0.0430 | -0.0002 | pass |
 
-48 of 48 rows pass over 6 points. Worst nominal +3.00% (inner_143, !A1&!A2&B1), worst mean +2.98% (inner_143, !A1&!A2&B1), worst sigma difference -0.0005 decades (temp_131, A1&A2&B1).
+## Anchored points
+
+`omber leakage` answers with the anchor's figures at the grid centre, moved by the model's change from the grid centre to the point. At the grid centre that change is nil, so the anchored points test the anchor's interpolation in temperature there. Each is a direct run of the anchor script on the leakage corner at a temperature that the anchor build/model/hd__tt_1v80.anchor.tsv never held, under build/checks/hd/extracted/tt_1v80/unseen, loading the same models and netlist with the same seeds (sample k seeded with 1000 + k) and sample count (100) as the anchor run build/runs/hd/extracted/sky130_fd_sc_hd__a21oi_2/tt_1v80/anchor. The bounds are those of the raw points. Off the grid centre the anchored level rests on the assumption that the leakage corner changes with CD as the combined library does. No direct run can test that there, because the leakage corner's micro-binned cards fail under CD offsets (Design review findings, V1): +1 nm of lint doubles one pull-up's current, and +6.07 nm is a BSIM4 fatal error.
+
+| point | temperature (C) | anchor interval (C) | position in the interval |
+|---|---|---|---|
+| anchored_131 | 131 | 125 to 137.5 | 48.0% |
+| anchored_143 | 143 | 137.5 to 150 | 44.0% |
+
+| point | state | nominal, direct (pW) | nominal, model | mean, direct (pW) | mean, model | sigma_log10, direct | standard error | sigma_log10, model | difference | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| anchored_131 | !A1&!A2&!B1 | 274.73 | +0.29% | 299.03 | +0.29% | 0.1035 | 0.0074 | 0.1035 | -0.0001 | pass |
+| anchored_131 | !A1&!A2&B1 | 5926.6 | -0.14% | 6204.5 | -0.11% | 0.1063 | 0.0076 | 0.1065 | +0.0002 | pass |
+| anchored_131 | !A1&A2&!B1 | 439.16 | +0.16% | 493.42 | +0.15% | 0.0927 | 0.0066 | 0.0926 | -0.0001 | pass |
+| anchored_131 | !A1&A2&B1 | 5926.2 | -0.14% | 6204.1 | -0.11% | 0.1063 | 0.0076 | 0.1065 | +0.0002 | pass |
+| anchored_131 | A1&!A2&!B1 | 412.19 | +0.29% | 452.9 | +0.27% | 0.0886 | 0.0063 | 0.0885 | -0.0001 | pass |
+| anchored_131 | A1&!A2&B1 | 5926.2 | -0.14% | 6204.1 | -0.11% | 0.1063 | 0.0076 | 0.1065 | +0.0002 | pass |
+| anchored_131 | A1&A2&!B1 | 8171.3 | -0.13% | 8575 | -0.10% | 0.0755 | 0.0054 | 0.0757 | +0.0001 | pass |
+| anchored_131 | A1&A2&B1 | 1821.2 | -0.16% | 1942.9 | -0.13% | 0.0828 | 0.0059 | 0.0829 | +0.0001 | pass |
+| anchored_143 | !A1&!A2&!B1 | 463.57 | +0.30% | 498.85 | +0.31% | 0.0924 | 0.0066 | 0.0924 | -0.0000 | pass |
+| anchored_143 | !A1&!A2&B1 | 10584 | -0.12% | 10984 | -0.09% | 0.0959 | 0.0068 | 0.0961 | +0.0002 | pass |
+| anchored_143 | !A1&A2&!B1 | 703.68 | +0.19% | 782.77 | +0.19% | 0.0868 | 0.0062 | 0.0868 | -0.0001 | pass |
+| anchored_143 | !A1&A2&B1 | 10583 | -0.12% | 10983 | -0.09% | 0.0959 | 0.0068 | 0.0961 | +0.0002 | pass |
+| anchored_143 | A1&!A2&!B1 | 685.24 | +0.33% | 744.6 | +0.32% | 0.0803 | 0.0057 | 0.0802 | -0.0001 | pass |
+| anchored_143 | A1&!A2&B1 | 10583 | -0.12% | 10983 | -0.09% | 0.0959 | 0.0068 | 0.0961 | +0.0002 | pass |
+| anchored_143 | A1&A2&!B1 | 14883 | -0.11% | 15434 | -0.08% | 0.0683 | 0.0049 | 0.0684 | +0.0001 | pass |
+| anchored_143 | A1&A2&B1 | 3552.4 | -0.15% | 3731.2 | -0.12% | 0.0748 | 0.0053 | 0.0749 | +0.0001 | pass |
+
+16 of 16 anchored rows pass. Worst nominal +0.33% (anchored_143, A1&!A2&!B1), worst mean +0.32% (anchored_143, A1&!A2&!B1), worst sigma difference 0.0002 decades (anchored_131, !A1&!A2&B1).
+
+## Summary
+
+64 of 64 rows pass over 6 raw and 2 anchored points (48 of 48 raw rows, 16 of 16 anchored rows). Worst nominal +3.00% (inner_143, !A1&!A2&B1), worst mean +2.98% (inner_143, !A1&!A2&B1), worst sigma difference -0.0005 decades (temp_131, A1&A2&B1).
