@@ -290,7 +290,7 @@ The median, least and greatest hd/hdll ratio over the states of each cell and co
 
 ## Error against the kit
 
-States per bin of signed error against the kit's own table at each shipped corner of section tt of the library, on the leakage corner, pooled over the cells of this report. The error is ours less the kit's, over the kit's. A corner with no state had nothing compared, because the kit ships no leakage group for the cells there or no state was solved. gnuplot draws the same counts into build/checks/twins/CORNER.png. The kit comparison of the other shipped corners (hd ff_100C_1v65, hd ff_100C_1v95, hd ff_n40C_1v56, hd ff_n40C_1v65, hd ff_n40C_1v76, hd ff_n40C_1v95, hd ss_100C_1v40, hd ss_100C_1v60, hd ss_n40C_1v28, hd ss_n40C_1v35, hd ss_n40C_1v40, hd ss_n40C_1v44, hd ss_n40C_1v60, hd ss_n40C_1v76, hdll ff_100C_1v95, hdll ss_n40C_1v44) is not part of this report's runs; make full compares them on the leakage corner     (reports/hd/kit_leakage_full.md, reports/hdll/kit_leakage_full.md).
+States per bin of signed error against the kit's own table at each shipped corner of section tt of the library, on the leakage corner, pooled over the cells of this report. The error is ours less the kit's, over the kit's. A corner with no state had nothing compared, because the kit ships no leakage group for the cells there or no state was solved. gnuplot draws the same counts into build/checks/twins/CORNER.png. The kit comparison of the other shipped corners (hd ff_100C_1v65, hd ff_100C_1v95, hd ff_n40C_1v56, hd ff_n40C_1v65, hd ff_n40C_1v76, hd ff_n40C_1v95, hd ss_100C_1v40, hd ss_100C_1v60, hd ss_n40C_1v28, hd ss_n40C_1v35, hd ss_n40C_1v40, hd ss_n40C_1v44, hd ss_n40C_1v60, hd ss_n40C_1v76, hdll ff_100C_1v95, hdll ss_n40C_1v44) is not part of this report's runs; make full compares them on the leakage corner (reports/hd/kit_leakage_full.md, reports/hdll/kit_leakage_full.md).
 
 ### hd, extracted netlists
 
