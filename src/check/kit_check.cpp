@@ -206,6 +206,12 @@ bool runs_family(const std::vector<std::string>& families, const std::string& fa
     return std::find(families.begin(), families.end(), family) != families.end();
 }
 
+std::string sections_text(const std::vector<std::string>& sections)
+{
+    if (sections.size() == 1) return "section " + sections.front();
+    return "sections " + join({sections.begin(), sections.end() - 1}, ", ") + " and " + sections.back();
+}
+
 std::string summary_cells(const KitResult& result)
 {
     if (!result.compared || result.errors.empty()) return "not compared | - | - ";
@@ -427,7 +433,7 @@ std::string report_text(const ReportInputs& inputs, const std::vector<KitResult>
                       " netlists\n\n";
     out += inputs.note + "\n\n";
     out += "Written by omber check kit from the nominal leakage runs under " + inputs.runs +
-           "/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of section " + join(inputs.sections, ", ") +
+           "/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of " + sections_text(inputs.sections) +
            ". Each script loads its models once and runs every shipped corner of one section, for one cell, netlist "
            "kind and model family.\n\n";
     out += "Each state is one operating point of the nominal device with static inputs, at the corner's own "
@@ -581,11 +587,12 @@ int kit_command(const Args& args)
     const auto compared = static_cast<size_t>(
         std::count_if(results.begin(), results.end(), [](const KitResult& r) { return r.compared; }));
     const size_t families = inputs.families.size();
-    std::cout << "kit: " << compared / families << " cells, corners and netlist kinds compared at section "
-              << join(inputs.sections, ", ") << ", ";
-    if (compared < results.size()) std::cout << (results.size() - compared) / families << " without a kit table, ";
+    std::string summary = "kit: " + std::to_string(compared / families) +
+                          " cells, corners and netlist kinds compared at " + sections_text(inputs.sections) + ", ";
+    if (compared < results.size()) summary += std::to_string((results.size() - compared) / families) + " without a kit table, ";
+    summary += std::to_string(misses.size()) + " misses, ";
     if (!inputs.judged) {
-        std::cout << misses.size() << " misses, no gate judged here\n";
+        std::cout << summary << "no gate judged here\n";
         return 0;
     }
 
@@ -626,7 +633,7 @@ int kit_command(const Args& args)
     }
 
     for (const auto& problem : problems) std::cout << "kit: " << problem << "\n";
-    std::cout << "kit: " << misses.size() << " misses, " << (problems.empty() ? "all listed" : "FAIL") << "\n";
+    std::cout << summary << (problems.empty() ? "all listed" : "FAIL") << "\n";
     return problems.empty() ? 0 : 1;
 }
 
