@@ -1,8 +1,8 @@
 # Leakage against the kit's tables, hdll plain netlists
 
-Made by `make full` at commit ccf921b, at the shipped corners other than tt, on the leakage corner. The tt shipped corners are compared in CI (reports/hdll/kit_leakage.md), and the combined library at every shipped corner in `make study` (reports/hdll/kit_leakage_study.md).
+Made by `make full` at commit eeed813, at the shipped corners other than tt, on the leakage corner. The tt shipped corners are compared in CI (reports/hdll/kit_leakage.md), and the combined library at every shipped corner in `make study` (reports/hdll/kit_leakage_study.md).
 
-Written by omber check kit from the nominal leakage runs under build/runs/hdll/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of section ff, ss. Each script loads its models once and runs every shipped corner of one section, for one cell, netlist kind and model family.
+Written by omber check kit from the nominal leakage runs under build/runs/hdll/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of sections ff and ss. Each script loads its models once and runs every shipped corner of one section, for one cell, netlist kind and model family.
 
 Each state is one operating point of the nominal device with static inputs, at the corner's own temperature and supply. Its value is the power drawn from VPWR and VPB, together with the power of the source that holds a latch node of dfrtp_4. The states are the when strings of the kit's own leakage groups at that corner, and the error of a state is ours less the kit's, over the kit's.
 
