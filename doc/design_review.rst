@@ -948,3 +948,125 @@ and still did with the temperatures and the states in reverse order.
      - minor
      - Mended, with the reports committed and the CI budget measured again.
      - This document; ``README.md``; ``reports/ci_budget.md``.
+
+Third review: the CI sample, the anchored query and the grid
+------------------------------------------------------------
+
+A review of main at commit da4ab41 ran the project as a new user would and changed the plan on
+what it found (the design review of the architecture, third round). The findings that this work
+mends are below; A2 and T3 (the rescue of aided operating points) and A4 and A5 (the timing gates)
+belong to the parts that are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - ``omber leakage`` answered from the combined grid alone, so at the grid centre it gave
+       172.7 pW for a21oi_2 !A1&!A2&B1 at 125 C where the Liberty carries the anchor's 4590 pW.
+     - serious
+     - The answer is anchored: the anchor's figures at the grid centre moved by the grid's change
+       from its own centre to the point (a ratio for the leakage figures, a difference for
+       mean_log10, sigma_log10 and skewness), with the raw grid, the raw centre and the anchor
+       printed on labelled lines below it. A held temperature's anchor figures are taken as they
+       are, so the centre returns them bit for bit. A missing anchor, or one without the cell, the
+       state or a temperature of the model, is refused.
+     - Unit tests "the anchored figures equal the anchor's exactly at the grid centre at 125, 137.5
+       and 150 C", "omber leakage prints an anchored mean_w that recomputes from its own raw and
+       anchor lines", "the anchored answer moves the anchor by the model's change, off the grid and
+       in the last interval" and "omber leakage refuses a missing anchor, and one without the cell,
+       the state or a temperature". On the model of ``make test``, !A1&!A2&B1 at the centre at
+       125 C answers 4.58954e-09 W anchored against 1.726609e-10 W raw.
+   * - T2
+     - The anchored answer was tested nowhere, and the two families' temperature slopes differ.
+     - serious
+     - ``omber check unseen`` also compares the anchored answer at the grid centre at 131 and
+       143 C with direct runs of the anchor script there, under the raw points' bounds, and
+       refuses a list that leaves an interval of the anchor's temperatures without such a point or
+       puts one within 10% of an interval's end. Each direct run must load the anchor run's models
+       and netlist, seed as it does and draw as many samples. The report states that off the
+       centre the anchored level rests on an assumption that no run of the leakage corner can test.
+     - Unit tests "an anchored point at a held temperature or outside the anchor, or a list missing
+       an interval, fails", "an anchored row passes just inside the leakage and sigma bounds and
+       fails just past", "a direct anchor run must load the anchor run's models and netlist, seed
+       as it does and draw as many samples" and "omber check unseen compares raw and anchored
+       points, and an anchored miss fails it"; ``reports/hd/a21oi_2_unseen.md`` (16 of 16 anchored
+       rows pass, worst +0.33%). The off-centre assumption is measured in the issue of the other
+       combinational twins and stands in ``signoff/pending`` until then.
+   * - A3
+     - CI ran every study column: the kit leakage scripts took 1265 s of core time for hd alone,
+       half of it on the combined library, and CI took 1992 to 2563 s on two cores before any new
+       cell.
+     - serious
+     - ``make test`` runs the kit gate at the tt shipped corners and the twin report's target
+       scripts on the leakage corner only. ``make full`` gates the ss and ff shipped corners and
+       holds their rows of ``signoff/pending``, and ``make study`` runs the combined library at
+       every shipped corner and at the twin report's target corners with the measured-reason
+       probes. The kit check judges only the pending rows of the corners it compared, and its
+       report names the run that made it and where the other figures are; the study's and the full
+       run's reports name their commit. ``make test`` starts the full grid first.
+     - Unit tests "pending kit rows are judged at the compared corners only", "the kit check
+       refuses unknown sections and families, a library gate without the pending list, and an
+       appended file without a heading", "the twin report counts kit errors at the compared
+       sections only" and "the target report prints the families run, at the conditions asked, as
+       a report or a section"; ``reports/ci_budget.md``.
+   * - R10 (report)
+     - The variability report said that no point was added to the specification's 30, where the
+       specification's grid is 5 by 5 and the poly point at -4.125 nm was added for R10.
+     - minor
+     - The grid is built from the specification's 5 by 5 axes and a list of added offsets, each
+       with its reason, and the report names each added offset with that reason.
+     - Unit tests "the full grid has six poly and five active offsets, the centre one point" and
+       "the variability report names each offset added to the specification's grid with its
+       reason"; ``reports/hd/a21oi_2_variability.md``.
+
+Third random fault draw
+-----------------------
+
+Ten compiled mutants of product lines, drawn with seed 20261220 on main at commit da4ab41, were
+each applied to a copy that then ran ``make unit`` and ``make test``. Seven were caught. The three
+that survived get a case each, and each case was run on a copy with its mutant and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - With the ``return`` of ``file_name`` in src/flow/target_report.cpp deleted, the function ran
+       off its end and a sentence of ``reports/hdll/leakage.md`` was lost, and nothing failed.
+     - serious
+     - The product and the tests are built with ``-Werror=return-type`` beside ``-Wall -Wextra
+       -Wpedantic``, and the one warning the build printed (a copied loop variable) was mended.
+       ``.ci/run`` compares every committed report and Liberty sample with what the run made and
+       fails on a difference or a file the run wrote that is not committed.
+     - The build itself (the mutant stops it with "no return statement in function returning
+       non-void"); the comparison at the end of ``.ci/run``.
+   * - D2
+     - ``lower_pct < 0 || upper_pct > 100`` made ``&&`` in ``ramp_time`` accepted a slew threshold
+       with one end outside 0 to 100%.
+     - minor
+     - A test of each end outside alone.
+     - Unit test "ramp time refuses a slew threshold with one end outside 0 to 100%" (four of its
+       six checks fail on the mutant).
+   * - D3
+     - ``if (!errors.empty())`` negated in ``build_cell`` meant that no arc could be left out of the
+       Liberty as a miss, and the worst-error columns read "-".
+     - serious
+     - The decision is one function, ``judge_arc``, which picks the error that uses most of its
+       allowance and fails on an arc with no decided error; ``build_cell`` leaves out and lists the
+       arc it judges missed.
+     - Unit tests "an arc error just past the sign-off bound misses, and one just inside it stays",
+       "the worst arc error is the one that uses most of its allowance, in both orders", "an arc
+       without a between-point error, or with a figure that is not finite, fails", "an arc just
+       past the sign-off bound is left out of the written cell and listed as a miss" and "an arc
+       just inside the sign-off bound stays in the written cell".

@@ -1,6 +1,6 @@
 ## Measured reasons
 
-`make reasons` generated this section with the probe driver probes/leakage_reasons/run at commit 16f0838. It made 252 ngspice runs, at most 2 at once and one thread each, which took 1937 s of ngspice time and 1008 s in all. Each probe changes one thing against the baseline and runs the same states at the same corners. The baseline is omber's own kit deck (`omber deck kit`, leakage corner `tt_leak` at tt and `leak` at ss and ff) with its netlist include swapped to a fresh Magic C-only extraction made by extract/magic_extract.tcl. Only the supply blocks of the probed corners are kept, and the whole decks, run at all 16 shipped corners, gave the same value to 1e-5 in every probed state. An error is ours less the kit's, over the kit's, with the power drawn from VPWR and VPB as omber counts it. Each entry gives the cell's median signed error over its states, then its worst state's error, in percent.
+`make reasons` generated this section with the probe driver probes/leakage_reasons/run at commit 40b8e91. It made 252 ngspice runs, at most 5 at once and one thread each, which took 3957 s of ngspice time and 861 s in all. Each probe changes one thing against the baseline and runs the same states at the same corners. The baseline is omber's own kit deck (`omber deck kit`, leakage corner `tt_leak` at tt and `leak` at ss and ff) with its netlist include swapped to a fresh Magic C-only extraction made by extract/magic_extract.tcl. Only the supply blocks of the probed corners are kept, and the whole decks, run at all 16 shipped corners, gave the same value to 1e-5 in every probed state. An error is ours less the kit's, over the kit's, with the power drawn from VPWR and VPB as omber counts it. Each entry gives the cell's median signed error over its states, then its worst state's error, in percent.
 
 | probe | cell | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ff_100C_1v95 |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Every card sets tnom=30.0 (C), and ngspice's tnom option does not reach a card t
 
 The tt_leak cards carry the same lint and wint as the legacy tt cards, so at tt the legacy probe repeats the baseline. At ss and ff it takes them from the legacy ss and ff cards of the same bin, and BSIM4 stopped some ops with `Fatal: Dsub = -0.175284 is negative.`. With lint and wint at 0, BSIM4 stopped ops with `Fatal: Dsub = -1.08439 is negative.`, `Fatal: Vsat at current temperature = -136170 is not positive.`, `Fatal: Vsat at current temperature = -146223 is not positive.` and 2 more.
 
-In probe 7 the ngspice log reads `Note: Compatibility modes selected: hs`, and the deck's echo of the variable printed `ngbehavior=hs`. With hsa the log reads `Note: Compatibility modes selected: hs a`. The hs and hsa runs took 29 and 29 s of ngspice time, where the baseline took 117 s.
+In probe 7 the ngspice log reads `Note: Compatibility modes selected: hs`, and the deck's echo of the variable printed `ngbehavior=hs`. With hsa the log reads `Note: Compatibility modes selected: hs a`. The hs and hsa runs took 60 and 63 s of ngspice time, where the baseline took 238 s.
 
 With the legacy lint and wint, ngspice warned `Warning: Eta0 = -0.000511893 is negative.`, `Warning: Eta0 = -3.07299e-05 is negative.`, `Warning: Eta0 = -8.68152e-05 is negative.` and 2 more. With lint and wint at 0, ngspice warned `Warning: A2 = 1.17029 is larger than 1. A2 is set to 1 and A1 is set to 0.`, `Warning: A2 = 1.32337 is larger than 1. A2 is set to 1 and A1 is set to 0.`, `Warning: Eta0 = -0.211854 is negative.` and 13 more. With ngbehavior=hs, ngspice warned `Warning: m=xx on .subckt line will override multiplier m hierarchy!`. With ngbehavior=hsa, ngspice warned `Warning: m=xx on .subckt line will override multiplier m hierarchy!`.
 
