@@ -122,7 +122,7 @@ void sequential_leakage(const CellContext& context, const std::vector<logic::Ass
     for (const auto& device : subckt.devices)
         for (const auto& node : device.nodes)
             if (std::find(subckt.ports.begin(), subckt.ports.end(), node) == subckt.ports.end()) nets.insert(node);
-    for (const std::string node : {hold.node_clock_high, hold.node_clock_low})
+    for (const auto& node : {hold.node_clock_high, hold.node_clock_low})
         if (!nets.count(node)) throw Error(context.netlist_path + ": no internal net " + node + " to hold");
     std::vector<std::string> probes;
     for (const auto& net : nets) probes.push_back("x1." + net);
