@@ -113,6 +113,16 @@ TEST_CASE("ramp time follows the thresholds and the derate", "[deck]")
     CHECK_THROWS_AS(deck::ramp_time(1e-9, 80, 20, 1.0), Error);
 }
 
+TEST_CASE("ramp time refuses a slew threshold with one end outside 0 to 100%", "[deck]")
+{
+    CHECK(deck::ramp_time(0.5e-9, 0, 100, 1.0) == Approx(0.5e-9));
+    CHECK(deck::ramp_time(0.3e-9, 30, 90, 1.0) == Approx(0.5e-9));
+    CHECK_THROWS_AS(deck::ramp_time(0.6e-9, -10, 50, 1.0), Error);
+    CHECK_THROWS_AS(deck::ramp_time(0.6e-9, 50, 110, 1.0), Error);
+    CHECK_THROWS_AS(deck::ramp_time(0.6e-9, -0.01, 60, 1.0), Error);
+    CHECK_THROWS_AS(deck::ramp_time(0.6e-9, 40, 100.01, 1.0), Error);
+}
+
 TEST_CASE("timing deck measures both output edges at the library thresholds", "[deck]")
 {
     deck::TimingDeck deck;
