@@ -463,6 +463,34 @@ std::map<std::string, liberty::LeakageStatistics> read_anchor(const CellContext&
     return figures;
 }
 
+ArcVerdict judge_arc(const std::vector<timing::BetweenError>& errors, const timing::Limits& limits)
+{
+    if (errors.empty()) throw Error("no between-point error to judge the arc by");
+    if (!(limits.absolute > 0)) throw Error("the sign-off bound needs a positive floor in seconds");
+
+    // Rank each error by the share of its allowance that it uses
+    std::vector<double> shares;
+    for (const auto& error : errors) {
+        if (!std::isfinite(error.model) || !std::isfinite(error.simulated))
+            throw Error(error.table + " at " + format_number(error.slew) + " s, " + format_number(error.load) +
+                        " F has no finite between-point error");
+        const double allowed = std::max(std::fabs(error.simulated) * limits.pct / 100.0, limits.absolute);
+        shares.push_back(std::fabs(error.model - error.simulated) / allowed);
+    }
+    const size_t index = timing::greatest(shares);
+    const auto& worst = errors[index];
+
+    ArcVerdict verdict;
+    verdict.share = shares[index];
+    verdict.missed = verdict.share > 1.0;
+    verdict.error = ps(worst.model - worst.simulated) + " ps (" +
+                    format_fixed(100.0 * (worst.model - worst.simulated) / worst.simulated, 2) + "%)";
+    verdict.at = worst.table + " at " + format_general(worst.slew * 1e9, 4) + " ns, " +
+                 format_general(worst.load * 1e15, 4) + " fF";
+    if (verdict.missed) verdict.miss = verdict.error + " " + verdict.at;
+    return verdict;
+}
+
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
                       const std::vector<std::string>& timing_dirs, const std::string& anchor_path)
 {
@@ -556,38 +584,16 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
         written.fall_transition = tables.fall_transition;
 
         const auto errors = timing::between_errors(arc, grid.slews, grid.loads, measured, signoff_limits());
-        // Pick the error that uses most of its allowance
-        const timing::BetweenError* worst = nullptr;
-        double worst_excess = 0;
-        if (!errors.empty()) {
-            std::vector<double> excesses;
-            for (const auto& error : errors) {
-                const double allowed = std::max(std::fabs(error.simulated) * signoff_limits().pct / 100.0,
-                                                signoff_limits().absolute);
-                excesses.push_back(std::fabs(error.model - error.simulated) / allowed);
-            }
-            const size_t index = timing::greatest(excesses);
-            worst = &errors[index];
-            worst_excess = excesses[index];
-        }
+        const auto verdict = judge_arc(errors, signoff_limits());
         const std::string name = arc.pin + " to " + context.output + (arc.only_state ? "" : " when " + arc.side_text);
-        std::string worst_text = "-", worst_at = "-";
-        bool missed = false;
-        if (worst) {
-            worst_text = ps(worst->model - worst->simulated) + " ps (" +
-                         format_fixed(100.0 * (worst->model - worst->simulated) / worst->simulated, 2) + "%)";
-            worst_at = worst->table + " at " + format_general(worst->slew * 1e9, 4) + " ns, " +
-                       format_general(worst->load * 1e15, 4) + " fF";
-            missed = worst_excess > 1.0;
-        }
         report += "| " + name + " | " + written.sense + " | " + list_ns(grid.slews) + " | " + list_ff(grid.loads) +
                   " | " + added(arc.slews, grid.slews, 1e9) + " | " + added(arc.loads, grid.loads, 1e15) + " | " +
-                  worst_text + " | " + worst_at + (missed ? ", left out" : "") + " |\n";
+                  verdict.error + " | " + verdict.at + (verdict.missed ? ", left out" : "") + " |\n";
         // An arc that misses the sign-off bound after the last round is left out and listed
-        if (missed) {
+        if (verdict.missed) {
             const std::string key = "missed:" + context.cell + "/" + context.corner + "/" + arc.pin + "-" +
                                     context.output + (arc.only_state ? "" : "@" + arc.side_text);
-            result.misses.push_back({key, worst_text + " " + worst_at});
+            result.misses.push_back({key, verdict.miss});
             continue;
         }
         // Rank the side states of a pin by their delay at the middle of the kit's index

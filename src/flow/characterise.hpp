@@ -88,6 +88,17 @@ struct Miss {
     std::string error;  // the measured error and where
 };
 
+// Worst between-point error of an arc, ranked by the share of its allowance that it uses, and whether it misses
+// the bound. An empty list or a figure that is not finite fails, because the arc then has no decided error
+struct ArcVerdict {
+    double share = 0;    // the worst error over its allowance; above 1 misses
+    bool missed = false;
+    std::string error;   // the worst error in ps and in percent of the simulated value
+    std::string at;      // its table, slew and load
+    std::string miss;    // the text that the misses list carries, empty where the arc stays in
+};
+ArcVerdict judge_arc(const std::vector<timing::BetweenError>& errors, const timing::Limits& limits);
+
 struct CellResult {
     liberty::CellModel model;
     std::string report;          // markdown body for the cell report
