@@ -34,8 +34,10 @@ Run the unit tests, the characterisation, the project's own checks and the sign-
 
 Both commands first run `scripts/setup`, which installs the Debian packages that building `omber`
 needs and then checks that the tools which come with the machine are on PATH and that the kit lies
-under `PDK_ROOT` (default /opt/pdk). The program itself is built to `build/bin/omber`. CI runs
-`bash .ci/run`, which calls `make test`.
+under `PDK_ROOT` (default /opt/pdk). The program itself is built to `build/bin/omber`. It and its
+unit tests are compiled as C++17 with `-Wall -Wextra -Wpedantic -Werror=return-type`, so a function
+that can end without returning its value fails the build, and the build must print no warning. CI
+runs `bash .ci/run`, which calls `make test`.
 
 Note that `make` and `make test` rewrite the committed reports (`reports/corners.md`,
 `reports/twins.md` and `reports/hd/CELL.md` of each twin, and with `make test` also
