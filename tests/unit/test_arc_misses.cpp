@@ -40,7 +40,7 @@ TEST_CASE("an arc error just past the sign-off bound misses, and one just inside
 {
     const auto limits = flow::signoff_limits();
 
-    // 5% of 100 ps, either side of the simulated value
+    // Cross 5% of 100 ps on either side of the simulated value
     const auto over = flow::judge_arc({between("cell_rise", 100e-12, 105.01e-12)}, limits);
     CHECK(over.missed);
     CHECK(over.share == Approx(1.002));
@@ -54,7 +54,7 @@ TEST_CASE("an arc error just past the sign-off bound misses, and one just inside
     CHECK(inside.miss.empty());
     CHECK_FALSE(flow::judge_arc({between("cell_rise", 100e-12, 95.01e-12)}, limits).missed);
 
-    // 2 ps floor, which is larger than 5% of 10 ps
+    // Cross the 2 ps floor, which is larger than 5% of 10 ps
     CHECK(flow::judge_arc({between("rise_transition", 10e-12, 12.01e-12)}, limits).missed);
     CHECK_FALSE(flow::judge_arc({between("rise_transition", 10e-12, 11.99e-12)}, limits).missed);
     CHECK(flow::judge_arc({between("rise_transition", 10e-12, 7.99e-12)}, limits).missed);
@@ -65,7 +65,7 @@ TEST_CASE("the worst arc error is the one that uses most of its allowance, in bo
 {
     const auto limits = flow::signoff_limits();
 
-    // 4 ps of a 5 ps allowance against 1.9 ps of a 2 ps allowance, both inside
+    // Rank 4 ps of a 5 ps allowance below 1.9 ps of a 2 ps allowance, both inside
     const auto large = between("cell_rise", 100e-12, 104e-12);
     const auto small = between("fall_transition", 10e-12, 11.9e-12);
     for (const auto& errors : {std::vector<timing::BetweenError>{large, small}, {small, large}}) {
@@ -76,7 +76,7 @@ TEST_CASE("the worst arc error is the one that uses most of its allowance, in bo
         CHECK(verdict.error == "1.90 ps (19.00%)");
     }
 
-    // Both past the bound, and the miss names the one further past
+    // Name the one further past the bound when both miss
     const auto first = between("cell_fall", 100e-12, 106e-12);
     const auto second = between("rise_transition", 10e-12, 12.6e-12);
     for (const auto& errors : {std::vector<timing::BetweenError>{first, second}, {second, first}}) {
