@@ -76,6 +76,7 @@ unit: $(OMBER)
 	bash tests/cases/cli/run_cases.sh
 	bash tests/cases/extract/run_cases.sh
 	bash tests/cases/leakage_reasons/run_cases.sh
+	bash tests/cases/ci_budget/run_cases.sh
 
 # Corners, twins and netlists. The corner lists come from the shipped headers, so the goals that only set
 # up or clean read them in the sub-make that does the work

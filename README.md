@@ -54,9 +54,11 @@ there that is not committed. The reports of `make study` and `make full` are not
 itself exits non-zero on a failed unit test, check or build step and on `SIGNOFF FAIL`, and 0 on
 `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-On a clean clone of commit 4a70c2d, held to two cores of this machine by `taskset` with an empty
-HOME, `bash .ci/run`, which runs `make test`, took 1992 s (`reports/ci_budget.md` breaks it down).
-`make` alone took 352 s on a clean clone of commit 2d3054a, before the extracted netlists.
+`reports/ci_budget.md` gives the time of `bash .ci/run` on a clean clone held to two cores of this
+machine with an empty HOME, phase by phase and in ngspice core-seconds per group of scripts.
+`scripts/ci-budget` writes it from the saved output of one or more such runs and takes the slowest
+of them for the budget. `make` alone took 352 s on a clean clone of commit 2d3054a, before the
+extracted netlists.
 
 ## Tools
 
