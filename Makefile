@@ -95,7 +95,7 @@ SHIPPED_SECTIONS := $(sort $(foreach corner,$(SHIPPED_$(LIBRARY)),$(word 1,$(sub
 # The commit of a full or study run, named in its reports, taken once by the make that starts the run
 ifndef RUN_COMMIT
 RUN_COMMIT := $(shell git rev-parse --short=7 HEAD 2>/dev/null || echo unknown)$(if $(shell git status --porcelain \
-    --untracked-files=no 2>/dev/null),$(space)with uncommitted changes)
+    --untracked-files=no -- . ':!reports' ':!liberty' 2>/dev/null),$(space)with uncommitted changes)
 endif
 export RUN_COMMIT
 
@@ -103,15 +103,18 @@ export RUN_COMMIT
 KIT_REPORT_CI := reports/$(LIBRARY)/kit_leakage.md
 KIT_REPORT_FULL := reports/$(LIBRARY)/kit_leakage_full.md
 KIT_REPORT_STUDY := reports/$(LIBRARY)/kit_leakage_study.md
+sections_text = $(if $(word 2,$(1)),sections $(subst $(space),$(comma)$(space),$(strip $(wordlist 2,$(words $(1)),x \
+    $(1)))) and $(lastword $(1)),section $(1))
 ifeq ($(KIT_RUN),ci)
-KIT_SECTIONS := $(filter tt,$(SHIPPED_SECTIONS))
+# The tt corners, and the section of the corner whose library this run writes, which that library's gate needs
+KIT_SECTIONS := $(filter tt $(NEAREST_SECTION),$(SHIPPED_SECTIONS))
 KIT_FAMILIES := leakage_corner
 KIT_REPORT := $(KIT_REPORT_CI)
-KIT_NOTE := Made by \`make check-kit\`, part of \`make test\` (the CI sample), at the tt shipped corners on the leakage \
-    corner. \`make full\` compares the other shipped corners on the leakage corner and holds their rows of \
-    signoff/pending ($(KIT_REPORT_FULL)). \`make study\` runs the combined library at every shipped corner beside \
-    the leakage corner$(if $(filter hd,$(LIBRARY)),$(comma) with the measured reasons for the gaps,) \
-    ($(KIT_REPORT_STUDY)).
+KIT_NOTE := Made by \`make check-kit\` (CORNER=$(CORNER)), which \`make test\` runs in the CI sample, at \
+    the shipped corners of $(call sections_text,$(KIT_SECTIONS)) on the leakage corner. \`make full\` compares the \
+    shipped corners other than tt on the leakage corner and holds their rows of signoff/pending ($(KIT_REPORT_FULL)). \
+    \`make study\` runs the combined library at every shipped corner beside the leakage corner$(if $(filter \
+    hd,$(LIBRARY)),$(comma) with the measured reasons for the gaps,) ($(KIT_REPORT_STUDY)).
 else ifeq ($(KIT_RUN),full)
 KIT_SECTIONS := $(filter-out tt,$(SHIPPED_SECTIONS))
 KIT_FAMILIES := leakage_corner
@@ -386,9 +389,13 @@ sample: $(LIB_FILE)
 LEAKAGE_ONLY := $(filter-out $(CELLS),$(TWINS))
 STUDY_POINTER = the study prints its figures beside the leakage corner's at the twin report's target corners \
     ($(KIT_REPORT_STUDY))
-reports/$(LIBRARY)/%.md: $(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/leakage_corner/done $(OMBER) $(SETTINGS)
+# At a section and supply that the study does not run, the report runs the combined library itself
+REPORT_FAMILIES := $(if $(filter $(SECTION)_$(SUPPLY),$(TWIN_CONDITIONS)),leakage_corner,$(FAMILIES))
+reports/$(LIBRARY)/%.md: $(foreach family,$(REPORT_FAMILIES),$(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/$(family)/done) \
+    $(OMBER) $(SETTINGS)
 	$(OMBER) report leakage --library $(LIBRARY) --kind $(KIND) --cell $* --corner $(CORNER) \
-	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner --combined-elsewhere "$(STUDY_POINTER)" --report $@
+	    --leakage $(call CELL_LEAKAGE,$*)/leakage_corner $(if $(filter combined,$(REPORT_FAMILIES)),--combined \
+	    $(call CELL_LEAKAGE,$*)/combined,--combined-elsewhere "$(STUDY_POINTER)") --report $@
 
 reports: reports/corners.md reports/twins.md $(foreach cell,$(LEAKAGE_ONLY),reports/$(LIBRARY)/$(cell).md)
 
@@ -466,7 +473,7 @@ check-misses: $(LIB_FILE)
 	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
 
 # Every state of every twin at the run's shipped corners against the kit's tables. CI and make full hold the misses to
-# signoff/pending, and CI also gates the written library, whose nearest shipped corner is a tt one
+# signoff/pending and gate the written library of CORNER where they compare its nearest shipped corner
 GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(if $(filter $(NEAREST_SECTION),$(KIT_SECTIONS)),$(LIB_FILE)))
 REASONS_hd := reports/hd/leakage_reasons.md
 STUDY_TARGETS := build/checks/$(LIBRARY)/kit_study/targets.md
@@ -477,9 +484,9 @@ check-kit: $(KIT_RUNS) $(if $(filter study,$(KIT_RUN)),$(KIT_APPEND),$(GATED_LIB
 	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) --sections $(call join_commas,$(KIT_SECTIONS)) \
 	    --families $(call join_commas,$(KIT_FAMILIES)) --note "$(KIT_NOTE)" --report $(KIT_REPORT) \
 	    --plots build/checks/$(LIBRARY)/kit$(if $(filter-out ci,$(KIT_RUN)),_$(KIT_RUN)) \
-	    $(if $(filter-out study,$(KIT_RUN)),--pending signoff/pending) \
-	    $(if $(filter ci,$(KIT_RUN)),$(if $(GATED_LIB),--lib $(GATED_LIB) --lib-kind $(KIND)) \
-	    --errors build/checks/$(LIBRARY)/kit/errors) $(if $(KIT_APPEND),--append $(call join_commas,$(KIT_APPEND)))
+	    $(if $(filter-out study,$(KIT_RUN)),--pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) \
+	    --lib-kind $(KIND))) $(if $(filter ci,$(KIT_RUN)),--errors build/checks/$(LIBRARY)/kit/errors) \
+	    $(if $(KIT_APPEND),--append $(call join_commas,$(KIT_APPEND)))
 
 # The twin report's hand calculations run at the target corners that both libraries have
 TWIN_CORNERS := tt_125C_1v80 tt_150C_1v80 ss_125C_1v44 ss_150C_1v44
@@ -541,7 +548,7 @@ hdll-leakage: $(TARGET_RUNS) $(OMBER)
 	    --runs $(LIBRARY_RUNS)/$(KIND) --elsewhere "$(STUDY_POINTER)" --report reports/$(LIBRARY)/leakage.md
 
 # The study's section of the twin report's target corners, on both families
-$(STUDY_TARGETS): $(TARGET_RUNS) $(OMBER)
+$(STUDY_TARGETS): $(TARGET_RUNS) $(OMBER) FORCE
 	@mkdir -p $(@D)
 	$(OMBER) report targets --library $(LIBRARY) --kind $(KIND) --cells $(call join_commas,$(TWINS)) \
 	    --runs $(LIBRARY_RUNS)/$(KIND) --families $(call join_commas,$(KIT_FAMILIES)) \

@@ -178,7 +178,8 @@ std::vector<KitMiss> kit_misses(const std::string& library, const std::string& k
 
 std::vector<std::string> compare_kit_misses(const std::vector<PendingRow>& pending, const std::vector<KitMiss>& misses,
                                             const std::string& library, const std::string& kind,
-                                            const std::vector<std::string>& compared_corners)
+                                            const std::vector<std::string>& compared_corners,
+                                            const std::vector<std::string>& shipped_corners)
 {
     std::vector<std::string> problems;
     for (const auto& miss : misses) {
@@ -192,6 +193,11 @@ std::vector<std::string> compare_kit_misses(const std::vector<PendingRow>& pendi
     for (const auto& row : pending) {
         if (!starts_with(row.key, prefix)) continue;
         const std::string corner = split(row.key.substr(prefix.size()), '/').front();
+        if (std::find(shipped_corners.begin(), shipped_corners.end(), corner) == shipped_corners.end()) {
+            problems.push_back(row.key + " names " + corner + ", which is no shipped " + library +
+                               " corner, so no run judges it");
+            continue;
+        }
         if (std::find(compared_corners.begin(), compared_corners.end(), corner) == compared_corners.end()) continue;
         const bool missed = std::any_of(misses.begin(), misses.end(), [&](const KitMiss& m) { return m.key == row.key; });
         if (!missed) problems.push_back(row.key + " is listed in signoff/pending but passes now; remove the row");
@@ -603,7 +609,9 @@ int kit_command(const Args& args)
         std::vector<KitMiss> of_kind;
         for (const auto& miss : misses)
             if (starts_with(miss.key, "own:kit_leakage:" + inputs.library + "/" + kind + "/")) of_kind.push_back(miss);
-        const auto found = compare_kit_misses(pending, of_kind, inputs.library, kind, corners);
+        std::vector<std::string> shipped;
+        for (const auto& corner : read_shipped_corners(inputs.library)) shipped.push_back(corner.name);
+        const auto found = compare_kit_misses(pending, of_kind, inputs.library, kind, corners, shipped);
         problems.insert(problems.end(), found.begin(), found.end());
     }
 

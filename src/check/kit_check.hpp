@@ -49,12 +49,13 @@ struct KitMiss {
 std::vector<KitMiss> kit_misses(const std::string& library, const std::string& kind,
                                 const std::vector<KitResult>& results, double bound);
 
-// Problems between the misses and the own:kit_leakage rows of the pending list for this library and kind. Only the
-// rows of the compared corners are judged, because a row of a corner that this run did not compare stands for the
-// run that does
+// Problems between the misses and the own:kit_leakage rows of the pending list for this library and kind. A row of a
+// shipped corner that this run did not compare is left to the run that does; a row of a corner that the kit does not
+// ship is a problem, because no run would ever judge it
 std::vector<std::string> compare_kit_misses(const std::vector<PendingRow>& pending, const std::vector<KitMiss>& misses,
                                             const std::string& library, const std::string& kind,
-                                            const std::vector<std::string>& compared_corners);
+                                            const std::vector<std::string>& compared_corners,
+                                            const std::vector<std::string>& shipped_corners);
 
 std::string percent(double fraction);
 

@@ -397,24 +397,33 @@ TEST_CASE("pending kit rows are judged at the compared corners only", "[kit][mis
         {"own:kit_leakage:hd/plain/ss_100C_1v60", "median 12.0% against the kit"},
         {"own:kit_leakage:hd/extracted/tt_100C_1v80", "median 11.0% against the kit"}};
     const std::vector<check::KitMiss> tt_miss = {{"own:kit_leakage:hd/plain/tt_100C_1v80/nokit__inv_1", "median 31.2%"}};
+    const std::vector<std::string> shipped = {"tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60"};
 
     // The tt run leaves the ss rows to the run that compares ss
-    CHECK(check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_025C_1v80", "tt_100C_1v80"}).empty());
+    CHECK(check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_025C_1v80", "tt_100C_1v80"}, shipped).empty());
 
     // Compared at ss too, the ss rows that no longer miss must go
-    const auto both = check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_100C_1v80", "ss_100C_1v60"});
+    const auto both = check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_100C_1v80", "ss_100C_1v60"}, shipped);
     REQUIRE(both.size() == 2);
     CHECK_THAT(both[0], Catch::Matchers::ContainsSubstring("ss_100C_1v60/nokit__inv_1 is listed"));
     CHECK_THAT(both[1], Catch::Matchers::ContainsSubstring("ss_100C_1v60 is listed"));
 
     // A tt row that passes now, a miss that is not listed, and a row without its figure
-    CHECK(check::compare_kit_misses(pending, {}, "hd", "plain", {"tt_100C_1v80"}).size() == 1);
-    CHECK(check::compare_kit_misses({}, tt_miss, "hd", "plain", {"tt_100C_1v80"}).size() == 1);
-    CHECK(check::compare_kit_misses(pending, {{tt_miss[0].key, "median 31.3%"}}, "hd", "plain", {"tt_100C_1v80"})
+    CHECK(check::compare_kit_misses(pending, {}, "hd", "plain", {"tt_100C_1v80"}, shipped).size() == 1);
+    CHECK(check::compare_kit_misses({}, tt_miss, "hd", "plain", {"tt_100C_1v80"}, shipped).size() == 1);
+    CHECK(check::compare_kit_misses(pending, {{tt_miss[0].key, "median 31.3%"}}, "hd", "plain", {"tt_100C_1v80"},
+                                    shipped)
               .size() == 1);
 
     // The other kind's rows are not this run's
-    CHECK(check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_100C_1v80"}).empty());
+    CHECK(check::compare_kit_misses(pending, tt_miss, "hd", "plain", {"tt_100C_1v80"}, shipped).empty());
+
+    // A row of a corner that the kit does not ship, as a mistyped one, fails whatever the run compares
+    auto mistyped = pending;
+    mistyped.push_back({"own:kit_leakage:hd/plain/tt_100C_1v8/nokit__inv_1", "median 31.2% against the kit"});
+    const auto stray = check::compare_kit_misses(mistyped, tt_miss, "hd", "plain", {"tt_100C_1v80"}, shipped);
+    REQUIRE(stray.size() == 1);
+    CHECK_THAT(stray[0], Catch::Matchers::ContainsSubstring("names tt_100C_1v8, which is no shipped hd corner"));
 }
 
 TEST_CASE("the kit check refuses unknown sections and families, a library gate without the pending list, and an "
