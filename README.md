@@ -45,12 +45,13 @@ Note that `make` and `make test` rewrite the committed reports (`reports/corners
 `reports/hd/checks_tt_150C_1v80.md`, `reports/hd/kit_leakage.md`, `reports/hdll/kit_leakage.md`,
 `reports/hdll/leakage.md`, `reports/twins_leakage.md`, `reports/hd/a21oi_2_unseen.md`,
 `reports/hd/a21oi_2_variability.md` and its plots). On an unchanged checkout they come out
-equal to the committed files, and after `make test` `bash .ci/run` compares every file under
-`reports/` and `liberty/` with its committed version and the Liberty sample with the library just
-built, byte for byte. It prints the difference and fails on any change, and on a file written
-there that is not committed. The reports of `make study` and `make full` are not rewritten by CI.
+equal to the committed files. After `make test`, `bash .ci/run` compares every committed file with
+the commit it runs on and the Liberty sample with the library just built, byte for byte. It prints
+the difference (plots by name and size only) and fails on any change, and on any file the run wrote
+outside the ignored build folders that is not committed, so it must start from a clean clone. The
+reports of `make study` and `make full` are not rewritten by CI.
 
-`bash .ci/run` exits 0 when `make test` and the comparison pass and 1 otherwise; `make test`
+`bash .ci/run` exits 0 when `make test` and the comparison pass and non-zero otherwise. `make test`
 itself exits non-zero on a failed unit test, check or build step and on `SIGNOFF FAIL`, and 0 on
 `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
