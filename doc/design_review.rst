@@ -1070,3 +1070,78 @@ that survived get a case each, and each case was run on a copy with its mutant a
        without a between-point error, or with a figure that is not finite, fails", "an arc just
        past the sign-off bound is left out of the written cell and listed as a miss" and "an arc
        just inside the sign-off bound stays in the written cell".
+
+Fresh review of the CI split and the anchored query
+---------------------------------------------------
+
+One reviewer who had no part in the work read the plan, the earlier findings and the change above,
+and confirmed each finding below with a probe on a copy of the change (W1 and W8 with make's dry
+run, W7 on reading and the history). The reviewer also reran the CI sample's flow on that copy:
+every committed report and the Liberty sample came out byte for byte, the unseen check passed 64 of
+64 rows, and the README's ``omber leakage`` example printed as documented.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - ``make check-kit CORNER=ss_150C_1v60`` compared the tt corners only and passed no written
+       library to the gate, and ``KIT_RUN=full`` built that library and never gated it.
+     - serious
+     - CI compares the tt corners and the section of the written library's nearest shipped corner,
+       and both CI and the full run gate the written library wherever they compare that corner.
+     - ``make -n check-kit`` with ``CORNER=ss_150C_1v60`` now passes ``--sections ss,tt`` and
+       ``--lib`` of the ss library, and with ``KIT_RUN=full`` too.
+   * - W2
+     - A pending row of a corner that no run compares, such as a mistyped ``tt_100C_1v8``, was
+       judged by neither run.
+     - minor
+     - A row of a corner that the kit does not ship fails the check in every run.
+     - Unit test "pending kit rows are judged at the compared corners only".
+   * - W3
+     - The comparison in ``.ci/run`` printed changed plots as raw bytes, died of SIGPIPE in
+       ``git diff | head`` before listing new files and the Liberty sample, and the README gave an
+       exit status of 1 where a failed ``make test`` exits 2.
+     - minor
+     - The difference goes to a file first, plots are named with their sizes only, and the README
+       says non-zero.
+     - The comparison run on a copy with a changed report, a changed plot, an uncommitted file, a
+       staged change, a changed file outside ``reports/``, a changed and a missing built Liberty:
+       each failed with its file named, and the unchanged copy passed.
+   * - W4
+     - The comparison read the index, so a staged change to a report passed.
+     - minor
+     - Every committed file is compared with the commit (``git diff HEAD``), and any file the run
+       left that is not committed or ignored fails.
+     - The same runs of the comparison.
+   * - W5
+     - The study's target section kept the commit of the run that first made it.
+     - minor
+     - It is written again on every study run.
+     - ``reports/hd/kit_leakage_study.md`` and ``reports/hdll/kit_leakage_study.md``, each naming
+       one commit.
+   * - W6
+     - A report written by one run made the next run's commit read "with uncommitted changes".
+     - minor
+     - The test of a dirty checkout leaves ``reports/`` and ``liberty/`` out.
+     - ``reports/hd/kit_leakage_full.md`` and the study reports.
+   * - W7
+     - ``reports/ci_budget.md`` still described the run before the split.
+     - minor
+     - Measured again on clean clones of the landing commit and written by ``scripts/ci-budget``.
+     - ``reports/ci_budget.md``; the cases of ``tests/cases/ci_budget/run_cases.sh``.
+   * - W8
+     - At a section and supply that the study does not run, the leakage-only cell reports pointed at
+       combined figures that no run made.
+     - minor
+     - There the report runs the combined library itself, as before the split.
+     - ``make -n reports CORNER=ss_150C_1v60`` runs the combined scripts of the five other twins.
+
+The reviewer also noted, on reading alone, that an anchored sigma_log10 could fall below zero if the
+grid's sigma dropped by more than the anchor's; on a21oi_2 the smallest anchored sigma is 0.0525
+decades, and no case of it was found.

@@ -1,6 +1,6 @@
 # Leakage against the kit's tables, hdll plain netlists
 
-Made by `make check-kit`, part of `make test` (the CI sample), at the tt shipped corners on the leakage corner. `make full` compares the other shipped corners on the leakage corner and holds their rows of signoff/pending (reports/hdll/kit_leakage_full.md). `make study` runs the combined library at every shipped corner beside the leakage corner (reports/hdll/kit_leakage_study.md).
+Made by `make check-kit` (CORNER=tt_150C_1v80), which `make test` runs in the CI sample, at the shipped corners of section tt on the leakage corner. `make full` compares the shipped corners other than tt on the leakage corner and holds their rows of signoff/pending (reports/hdll/kit_leakage_full.md). `make study` runs the combined library at every shipped corner beside the leakage corner (reports/hdll/kit_leakage_study.md).
 
 Written by omber check kit from the nominal leakage runs under build/runs/hdll/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of section tt. Each script loads its models once and runs every shipped corner of one section, for one cell, netlist kind and model family.
 
