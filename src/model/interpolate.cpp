@@ -240,6 +240,12 @@ AnchoredAnswer interpolate_anchored(const std::vector<ModelRow>& model, const st
     anchored.mean_watts *= answer.raw.mean_watts / answer.raw_centre.mean_watts;
     anchored.mean_log10 += answer.raw.mean_log10 - answer.raw_centre.mean_log10;
     anchored.sigma_log10 += answer.raw.sigma_log10 - answer.raw_centre.sigma_log10;
+    if (!(anchored.sigma_log10 > 0))
+        throw Error(anchor_source + ": the anchored sigma_log10 of " + query.state + " is " +
+                    format_general(anchored.sigma_log10, 4) + " decades, the anchor's " +
+                    format_general(answer.anchor_centre.sigma_log10, 4) + " moved by the model's " +
+                    format_general(answer.raw.sigma_log10 - answer.raw_centre.sigma_log10, 4) +
+                    ", so no spread can be given there");
     anchored.skewness_log10 += answer.raw.skewness_log10 - answer.raw_centre.skewness_log10;
     anchored.temp_low = answer.raw.temp_low;
     anchored.temp_high = answer.raw.temp_high;

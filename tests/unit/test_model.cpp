@@ -587,6 +587,15 @@ TEST_CASE("the anchored answer moves the anchor by the model's change, off the g
     auto twice = anchor;
     twice.push_back(anchor[2]);
     CHECK_THROWS_WITH(interpolate_anchored(model, twice, query, "case"), ContainsSubstring("given twice"));
+
+    // The model's sigma falls by 0.015 decades from the centre to dL -11 nm, dW 45 nm at 125 C, so an anchor sigma
+    // just above that stays positive and one below it fails
+    auto narrow = anchor;
+    narrow[0].sigma_log10 = 0.016;
+    CHECK(interpolate_anchored(model, narrow, query_at(125, -11, 45), "case").anchored.sigma_log10 == Approx(0.001));
+    narrow[0].sigma_log10 = 0.014;
+    CHECK_THROWS_WITH(interpolate_anchored(model, narrow, query_at(125, -11, 45), "case"),
+                      ContainsSubstring("so no spread can be given there"));
 }
 
 TEST_CASE("the anchored figures equal the anchor's exactly at the grid centre at 125, 137.5 and 150 C", "[model]")
