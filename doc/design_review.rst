@@ -1143,5 +1143,7 @@ every committed report and the Liberty sample came out byte for byte, the unseen
      - ``make -n reports CORNER=ss_150C_1v60`` runs the combined scripts of the five other twins.
 
 The reviewer also noted, on reading alone, that an anchored sigma_log10 could fall below zero if the
-grid's sigma dropped by more than the anchor's; on a21oi_2 the smallest anchored sigma is 0.0525
-decades, and no case of it was found.
+grid's sigma dropped by more than the anchor's (on a21oi_2 the smallest anchored sigma is 0.0525
+decades). ``omber leakage`` now refuses such a point rather than print a spread that is not
+positive, as the unit test "the anchored answer moves the anchor by the model's change, off the grid
+and in the last interval" checks just either side of zero.
