@@ -1147,3 +1147,25 @@ grid's sigma dropped by more than the anchor's (on a21oi_2 the smallest anchored
 decades). ``omber leakage`` now refuses such a point rather than print a spread that is not
 positive, as the unit test "the anchored answer moves the anchor by the model's change, off the grid
 and in the last interval" checks just either side of zero.
+
+Findings while measuring CI
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - Two runs of ``.ci/run`` on clean clones of commit 0ee8ce1, started together on separate
+       cores of this machine, both failed the unit test "the target report prints the families
+       run, at the conditions asked, as a report or a section": the unit tests named their scratch
+       folders under the temporary folder without the process, so each run removed the other's.
+     - minor
+     - Every scratch folder of the unit tests carries the id of its process (``scratch_path``).
+     - The two runs of ``.ci/run`` on the landing commit, started together, that
+       ``reports/ci_budget.md`` gives.

@@ -130,7 +130,7 @@ flow::CellContext nand_context()
 
 fs::path scratch(const std::string& name)
 {
-    const auto path = fs::temp_directory_path() / ("omber_test_arc_misses_" + name);
+    const auto path = scratch_path("omber_test_arc_misses_" + name);
     fs::remove_all(path);
     fs::create_directories(path);
     return path;

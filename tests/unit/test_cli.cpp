@@ -140,7 +140,7 @@ TEST_CASE("a corner that is neither shipped nor a target is refused, naming the 
 TEST_CASE("a deck for an unknown corner fails before any file is written", "[cli][kit]")
 {
     pdk_root_for_tests();
-    const auto dir = std::filesystem::temp_directory_path() / "omber_test_unknown_corner";
+    const auto dir = scratch_path("omber_test_unknown_corner");
     std::filesystem::remove_all(dir);
     const std::string deck = (dir / "deck.sp").string();
     for (const std::string kind : {"leakage", "timing"}) {
@@ -179,7 +179,7 @@ TEST_CASE("a table column that is not there is an error", "[tsv]")
 
 TEST_CASE("the device deck gives each sa:sb pair its own instance, and a garbled pair fails", "[cli][check]")
 {
-    const auto dir = std::filesystem::temp_directory_path() / "omber_device_deck";
+    const auto dir = scratch_path("omber_device_deck");
     std::filesystem::create_directories(dir);
     const std::string deck = (dir / "deck.sp").string();
     const std::vector<std::string> base = {"check", "device", "deck", "--lib", case_path("sta/test_cell.lib"),

@@ -176,7 +176,7 @@ std::vector<ModelRow> three_anchor_temperatures()
 // omber model on the made-up runs and anchor, into a fresh folder of that name under the temporary folder
 std::string model_of_fixture(const std::string& folder, const std::string& model_name)
 {
-    const std::string out = (std::filesystem::temp_directory_path() / folder).string();
+    const std::string out = scratch_path(folder).string();
     std::filesystem::remove_all(out);
     const std::string runs = case_path("model/runs/low") + "," + case_path("model/runs/high");
     std::string err;

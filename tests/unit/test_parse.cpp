@@ -135,7 +135,7 @@ namespace {
 
 std::filesystem::path scratch(const std::string& name)
 {
-    const auto path = std::filesystem::temp_directory_path() / ("omber_test_" + name);
+    const auto path = scratch_path("omber_test_" + name);
     std::filesystem::remove_all(path);
     std::filesystem::create_directories(path / "models" / "inner");
     write_file_atomic((path / "models/top.lib").string(), "* models\n.lib tt\n.include \"inner/fet.spice\"\n.endl tt\n");

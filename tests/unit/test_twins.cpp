@@ -49,7 +49,7 @@ int run_omber(const std::vector<std::string>& words, std::string& err)
 
 fs::path scratch(const std::string& name)
 {
-    const auto path = fs::temp_directory_path() / ("omber_test_twins_" + name);
+    const auto path = scratch_path("omber_test_twins_" + name);
     fs::remove_all(path);
     fs::create_directories(path);
     return path;

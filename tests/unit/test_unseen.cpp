@@ -14,6 +14,7 @@
 #include "common/files.hpp"
 #include "common/text.hpp"
 #include "common/tsv.hpp"
+#include "helpers.hpp"
 
 using namespace omber;
 using namespace omber::check;
@@ -216,7 +217,7 @@ void write_made_run(const std::string& dir, bool anchor, double dpoly, double da
 // anchored points, in a fresh folder of that name under the temporary folder
 std::string made_check(const std::string& folder)
 {
-    const std::string out = (std::filesystem::temp_directory_path() / folder).string();
+    const std::string out = scratch_path(folder).string();
     std::filesystem::remove_all(out);
     const auto axes = grid_axes();
     std::vector<std::pair<double, double>> grid;

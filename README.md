@@ -368,8 +368,11 @@ seeded from another base or draws another sample count.
 
 Off the grid centre the anchored level rests on the assumption that the leakage corner changes with
 CD as the combined library does. No direct run can test that there, because the leakage corner's
-micro-binned cards fail under CD offsets: +1 nm of lint doubles the current of one pull-up, and
-+6.07 nm is a BSIM4 fatal error.
+micro-binned cards fail under CD offsets: in the plan's probe of the `tt_leak` pfet_01v8_hvt card
+(W 1 um, L 0.15 um, 150 C; design review of the plan, finding V1) +1 nm of lint took the current
+from 3.57 to 7.30 nA, and +6.07 nm was a BSIM4 fatal error. The measurement of that assumption at
+small offsets where the cards still hold is not built yet and stands in `signoff/pending`
+(`spec:check:anchored_offsets`).
 
 The offsets follow the kit's own definition of a CD shift: the combined library's ss and ff sections
 move sw_polycd by +5.5 and -5.5 nm and sw_activecd by +22.5 and -22.5 nm, and the variability cases
