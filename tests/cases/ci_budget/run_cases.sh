@@ -15,25 +15,29 @@ fail() {
 # Sum the groups and take the slowest run, in either order
 for order in "fast slow" "slow fast"; do
     set -- $order
-    out=$(budget "$here/$1.log" "$here/$2.log") || fail "the pair $order was refused"
+    out=$(budget "$here/$1.txt" "$here/$2.txt") || fail "the pair $order was refused"
     echo "$out" | grep -q "The slowest took 1700 s, which leaves 1900 s of the hour" || fail "the slowest of $order is not 1700 s"
     echo "$out" | grep -q "^| timing rounds | 1 | 30.0 | 30.0 |$" || fail "the timing group of $order"
     echo "$out" | grep -q "^| set-up and build | 100 | 300 |$\|^| set-up and build | 300 | 100 |$" || fail "the set-up time of $order"
     echo "$out" | grep -q "^| build/runs/hd/extracted/sky130_fd_sc_hd__a21oi_2/tt_1v80/variability | 350.5 |$" || fail "the longest run of $order"
 done
-out=$(budget "$here/fast.log")
+out=$(budget "$here/fast.txt")
 for line in "| hd kit scripts, plain netlists | 1 | 5.5 |" "| hd kit scripts, extracted netlists | 1 | 6.5 |" \
     "| hdll kit scripts | 1 | 2.0 |" "| hd target scripts | 1 | 4.0 |" "| hdll target scripts | 1 | 3.0 |" \
     "| raw unseen points | 1 | 8.0 |" "| anchored unseen points | 1 | 7.0 |" "| single-device runs | 2 | 0.9 |" \
     "| all timed runs | 14 | 424.4 |" "| whole of .ci/run | 1500 |"; do
     echo "$out" | grep -qxF "$line" || fail "no line '$line'"
 done
-echo "ci-budget: sums and the slowest run as expected"
+[ "$failures" -eq 0 ] && echo "ci-budget: sums and the slowest run as expected"
 
-# A log without a phase, with a garbled time, without the comparison, or missing, fails
-for name in no_signoff garbled not_compared missing; do
-    if budget "$here/$name.log" > /dev/null 2> "$err"; then
+# A log without a phase, with a garbled time, without the comparison, or missing, fails with its reason
+for case in "no_signoff:lacks the signoff time" "garbled:garbled line" "not_compared:lacks the comparison" \
+    "missing:is missing"; do
+    name=${case%%:*}
+    if budget "$here/$name.txt" > /dev/null 2> "$err"; then
         fail "the $name log was accepted"
+    elif ! grep -q "${case#*:}" "$err"; then
+        fail "the $name log failed for another reason: $(head -1 "$err")"
     else
         echo "ci-budget: the $name log fails as it must: $(head -1 "$err")"
     fi
