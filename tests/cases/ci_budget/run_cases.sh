@@ -16,9 +16,11 @@ fail() {
 for order in "fast slow" "slow fast"; do
     set -- $order
     out=$(budget "$here/$1.txt" "$here/$2.txt") || fail "the pair $order was refused"
-    echo "$out" | grep -q "The slowest took 1700 s, which leaves 1900 s of the hour" || fail "the slowest of $order is not 1700 s"
+    echo "$out" | grep -q "The slowest took 1700 s of" || fail "the slowest of $order is not 1700 s"
+    echo "$out" | grep -q "at most 3400 core-seconds on its two cores, which leaves 1900 s of the hour" ||
+        fail "the core-seconds and the time left of $order"
     echo "$out" | grep -q "^| timing rounds | 1 | 30.0 | 30.0 |$" || fail "the timing group of $order"
-    echo "$out" | grep -q "^| set-up and build | 100 | 300 |$\|^| set-up and build | 300 | 100 |$" || fail "the set-up time of $order"
+    echo "$out" | grep -q "^| set-up and comparison | 100 | 300 |$\|^| set-up and comparison | 300 | 100 |$" || fail "the set-up time of $order"
     echo "$out" | grep -q "^| build/runs/hd/extracted/sky130_fd_sc_hd__a21oi_2/tt_1v80/variability | 350.5 |$" || fail "the longest run of $order"
 done
 out=$(budget "$here/fast.txt")
