@@ -35,11 +35,12 @@ proc extract_cell {} {
     }
     select top cell
 
-    # Extract capacitance to substrate only
+    # Extract capacitance to substrate and between nets. The coupling capacitors carry the input to output
+    # (Miller) charge, which moves the delay and slew at light loads
     extract path $out_dir
     extract do local
     extract do capacitance
-    extract no coupling
+    extract do coupling
     extract no resistance
     extract no length
     extract all
