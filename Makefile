@@ -12,6 +12,8 @@ CORNER ?= tt_150C_1v80
 CELLS ?= a21oi_2
 TEMPS ?= 125,150
 ROUNDS ?= 3
+# The shipped corners of the validation library, which CI writes at tt_025C_1v80
+VALIDATION_CORNERS ?= tt_025C_1v80
 JOBS ?= $(shell nproc)
 
 # The six twins, compared with the kit; the slowest decks first, because make starts them in this order
@@ -67,10 +69,12 @@ $(OMBER): $(SOURCES)
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_DIR)/CMakeCache.txt; then \
 	    echo "make: $(CMAKE_DIR) belongs to another checkout, configuring again"; rm -rf $(CMAKE_DIR); fi
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS) --target omber omber_tests
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target omber
 	install -D $(CMAKE_DIR)/omber $@
 
+# The unit tests are built here, so that a fault copy, which remakes the program alone, never compiles them
 unit: $(OMBER)
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target omber_tests
 	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
 	bash tests/cases/sta/run_cases.sh
 	bash tests/cases/cli/run_cases.sh
@@ -318,17 +322,18 @@ $(foreach kind,$(KIT_KINDS),$(foreach section,$(SHIPPED_SECTIONS),$(foreach fami
 KIT_RUNS := $(foreach kind,$(KIT_KINDS),$(foreach cell,$(TWINS),$(foreach section,$(KIT_SECTIONS),\
     $(foreach family,$(KIT_FAMILIES),$(LIBRARY_RUNS)/$(kind)/$(PREFIX)__$(cell)/kit/$(section)/$(family)/done))))
 
-# Timing, one script per cell, corner and refinement round
+# Timing, one script per cell, corner and refinement round, at the corner and at the validation corners
 define timing_round
-$(RUNS)/%/$(CORNER)/timing$(1)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
-    $(foreach r,$(filter-out $(1) $(shell seq $(1) $(ROUNDS)),$(ROUND_LIST)),$(RUNS)/%/$(CORNER)/timing$(r)/done)
-	$(OMBER) deck timing --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(CORNER) --round $(1) \
-	    --previous "$(call join_commas,$(foreach r,$(filter-out $(1) $(shell seq $(1) $(ROUNDS)),$(ROUND_LIST)),$(RUNS)/$$*/$(CORNER)/timing$(r)))" \
+$(RUNS)/%/$(2)/timing$(1)/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
+    $(foreach r,$(filter-out $(1) $(shell seq $(1) $(ROUNDS)),$(ROUND_LIST)),$(RUNS)/%/$(2)/timing$(r)/done)
+	$(OMBER) deck timing --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(2) --round $(1) \
+	    --previous "$(call join_commas,$(foreach r,$(filter-out $(1) $(shell seq $(1) $(ROUNDS)),$(ROUND_LIST)),$(RUNS)/$$*/$(2)/timing$(r)))" \
 	    --out $$(@D)/deck.sp
 	scripts/run-deck $$(@D)
 	touch $$@
 endef
-$(foreach r,$(ROUND_LIST),$(eval $(call timing_round,$(r))))
+$(foreach corner,$(sort $(CORNER) $(VALIDATION_CORNERS)),$(foreach r,$(ROUND_LIST),\
+    $(eval $(call timing_round,$(r),$(corner)))))
 
 # Settings that the Liberty depends on, rewritten only when they change
 SETTINGS := build/settings/$(LIBRARY)_$(CORNER)
@@ -379,10 +384,60 @@ $(CHECK_LIB): $(CHECK_CELL_FILES) $(OMBER) $(SETTINGS)
 	$(OMBER) liberty merge --library $(LIBRARY) --corner $(CORNER) $(ANCHOR_ARGS) --check-copy --out $@ \
 	    $(CHECK_CELL_FILES)
 
+# The product library is written at target corners only; a shipped corner gets the validation library below
+ifneq ($(filter $(CORNER),$(SHIPPED_$(LIBRARY))),)
+liberty checks sample:
+	@echo "make: $(CORNER) is a shipped corner of $(LIBRARY), and the product library is written at target corners only \
+	    (reports/corners.md); make validation VALIDATION_CORNERS=$(CORNER) writes the validation library there"; exit 2
+else
 liberty: $(LIB_FILE) $(CHECK_LIB)
 
 sample: $(LIB_FILE)
 	install -D -m 644 $(LIB_FILE) $(SAMPLE_FILE)
+endif
+
+# The validation library: the product's flow, netlist kind and model family at a shipped corner, whose timing
+# signoff's reference check compares with the kit's own tables (signoff/LIBRARY-kit.toml in CI, LIBRARY-kit-full.toml
+# in make full). Its leakage comes from the kit comparison's run at that corner, and a cell whose leakage misses the
+# kit there keeps its timing and loses only its leakage groups. A cell left out for a missed kit median stands in
+# signoff/pending as NAME:liberty:CELL/CORNER/present and is not written
+VALIDATION_DIR := build/lib/$(LIBRARY)/validation
+validation_lib = $(VALIDATION_DIR)/omber_$(PREFIX)__$(1).lib
+validation_left_out = $(shell sed -n 's|^$(LIBRARY)-kit[-a-z]*:liberty:$(PREFIX)__\([^/]*\)/$(1)/present[[:space:]].*|\1|p' \
+    signoff/pending)
+validation_cells = $(filter-out $(call validation_left_out,$(1)),$(CELLS))
+validation_section = $(word 1,$(subst _, ,$(1)))
+VALIDATION_ELSEWHERE := the combined library's figures at the shipped corners are in make study \
+    ($(KIT_REPORT_STUDY))
+
+define validation_corner
+$(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/kit/$(call validation_section,$(1))/leakage_corner/done \
+    $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(1)/timing$(r)/done) $(OMBER)
+	$(OMBER) liberty cell --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(1) \
+	    --leakage $(RUNS)/$(PREFIX)__$$*/kit/$(call validation_section,$(1))/leakage_corner \
+	    --combined-elsewhere "$(VALIDATION_ELSEWHERE)" \
+	    --gate-run $(RUNS)/$(PREFIX)__$$*/kit/$(call validation_section,$(1))/leakage_corner --gate-corner $(1) \
+	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$$*/$(1)/timing$(r))) \
+	    --out $$@ --check-out $$(@D)/check/$(PREFIX)__$$*.lib --misses $$(@D)/$(PREFIX)__$$*.misses \
+	    --report $$(@D)/$(PREFIX)__$$*.md
+
+$(call validation_lib,$(1)): $(foreach cell,$(call validation_cells,$(1)),$(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__$(cell).lib) \
+    $(OMBER)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(1) --validation --out $$@ $$(filter %.lib,$$^)
+	$(OMBER) check misses --pending signoff/pending $$(patsubst %.lib,%.misses,$$(filter %.lib,$$^))
+endef
+ifneq ($(SHIPPED_$(LIBRARY)),)
+$(foreach corner,$(VALIDATION_CORNERS),$(if $(filter $(corner),$(SHIPPED_$(LIBRARY))),\
+    $(eval $(call validation_corner,$(corner))),$(error $(corner) is not a shipped corner of $(LIBRARY), so it takes \
+    no validation library)))
+endif
+
+.PHONY: validation validation-sample
+validation: $(foreach corner,$(VALIDATION_CORNERS),$(call validation_lib,$(corner)))
+
+validation-sample: validation
+	$(foreach corner,$(VALIDATION_CORNERS),install -D -m 644 $(call validation_lib,$(corner)) \
+	    liberty/$(LIBRARY)/validation/$(notdir $(call validation_lib,$(corner)));)
 
 # Leakage reports of the twins whose timing is not characterised yet, on the leakage corner; make study prints the
 # combined library beside it

@@ -498,8 +498,11 @@ ArcVerdict judge_arc(const std::vector<timing::BetweenError>& errors, const timi
 }
 
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
-                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path)
+                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path,
+                      const std::string& elsewhere)
 {
+    if (combined_dir.empty() == elsewhere.empty())
+        throw Error("give either the combined library's leakage run or where its figures are");
     if (timing_dirs.empty()) throw Error("no timing rounds given");
     CellResult result;
     liberty::CellModel& model = result.model;
@@ -512,8 +515,18 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
     std::string& report = result.report;
 
     // Leakage at the corner from the leakage corner, the combined library's beside it in the report
-    const auto leakage = read_leakage(context, leakage_dir);
-    const auto combined = read_leakage(context, combined_dir);
+    const double corner_supply = context.corner_name.voltage;
+    const auto reported = [&](const std::vector<LeakageRow>& rows) {
+        std::vector<LeakageRow> kept;
+        for (const auto& row : rows)
+            if (std::fabs(row.supply - corner_supply) < 1e-9 &&
+                (!context.shipped_corner || row.temperature == corner_temperature))
+                kept.push_back(row);
+        return kept;
+    };
+    const auto leakage = reported(read_leakage(context, leakage_dir));
+    std::optional<std::vector<LeakageRow>> combined;
+    if (!combined_dir.empty()) combined = reported(read_leakage(context, combined_dir));
     bool extrapolated = context.corner_name.temperature > model_temperature_limit;
     for (const auto& row : leakage) {
         extrapolated = extrapolated || parse_number(row.temperature, "leakage temperature") > model_temperature_limit;
@@ -538,7 +551,7 @@ CellResult build_cell(const CellContext& context, const std::string& leakage_dir
             group.statistics = figures;
         }
     }
-    report += leakage_section(context, leakage, combined);
+    report += leakage_section(context, leakage, combined, elsewhere);
     if (!anchor_path.empty()) {
         report += "### Anchor\n\nThe Liberty value of each state is mean_w of the anchor table " + anchor_path +
                   ", the mean over local mismatch on " + leakage_models(context, "leakage_corner").description() +

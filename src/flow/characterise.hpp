@@ -112,10 +112,13 @@ std::map<std::string, liberty::LeakageStatistics> read_anchor(const CellContext&
 // Anchor nominal and the leakage run's nominal may differ by this much, relative
 constexpr double anchor_nominal_tolerance = 1e-3;
 
-// Cell model: leakage from the leakage corner's run, or the anchor's statistics where an anchor table is given,
-// timing from the rounds; the report also prints the combined library's leakage
+// Cell model: leakage from the leakage corner's run at the corner's supply and temperature, or the anchor's
+// statistics where an anchor table is given, timing from the rounds. The report prints the combined library's
+// leakage beside it where combined_dir is given, and otherwise the sentence elsewhere. At a shipped corner the run
+// may hold other corners of the section, and the report prints the corner's own rows alone
 CellResult build_cell(const CellContext& context, const std::string& leakage_dir, const std::string& combined_dir,
-                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path = "");
+                      const std::vector<std::string>& timing_dirs, const std::string& anchor_path = "",
+                      const std::string& elsewhere = "");
 
 // Report section of the leakage at every temperature run, with the combined library's figures beside where it was
 // run, or a sentence that says where they are
