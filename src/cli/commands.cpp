@@ -10,6 +10,7 @@
 
 #include "check/checks.hpp"
 #include "check/kit_check.hpp"
+#include "check/mapping_check.hpp"
 #include "check/sigma_check.hpp"
 #include "check/twin_check.hpp"
 #include "check/unseen_check.hpp"
@@ -630,6 +631,21 @@ std::vector<Command> build_commands()
          "Recompute one printed hd/hdll ratio of the twin report from its two printed values, and set it against "
          "single off devices of each library.",
          check::twins_command},
+        {{"check", "mapping", "techmap"},
+         {required("lib", "FILE"), required("out", "FILE"), required("settings", "FILE")},
+         "",
+         "Write the Yosys techmap of a Liberty's cells from their functions: each of Yosys's gate types and LUT "
+         "masks onto a cell that computes it, pin for pin, and the settings of the mapping script (LUT size, the "
+         "abc -g gate types and the flops for dfflibmap).",
+         check::mapping_techmap_command},
+        {{"check", "mapping", "compare"},
+         {required("lib", "FILE"), required("log", "FILE"), required("status", "N"), optional("made", "TEXT"),
+          optional("report", "FILE")},
+         "",
+         "Judge the log of the Yosys mapping script: it fails on a non-zero status, any warning or error line, a "
+         "missing equivalence proof, a missing or unreadable stat -liberty section, a cell that is not a cell of "
+         "the Liberty, and a design mapped to no cell.",
+         check::mapping_compare_command},
         {{"check", "misses"}, {required("pending", "signoff/pending")}, "MISSES_FILE...",
          "Check that every arc left out stands in the pending list.", check::misses_command},
     };
