@@ -468,6 +468,34 @@ check-capacitance: $(LIB_FILE)
 	    --netlist build/netlist/$(LIBRARY)/$(KIND)/$(HAND_CELL).spice --tox-n $(TOX_N) --tox-p $(TOX_P) \
 	    --report $(CHECKS)/capacitance.md
 
+# Yosys maps the design under synth/ onto the cells of MAPPING_LIB, and the report takes the corner from the
+# file name. MAPPER=gates runs abc -g on the gate types that the cells implement instead of LUT mapping, and
+# reports under build/ only
+MAPPING_LIB ?= $(LIB_FILE)
+MAPPING_CORNER ?= $(or $(patsubst omber_$(PREFIX)__%.lib,%,$(filter omber_$(PREFIX)__%.lib,$(notdir $(MAPPING_LIB)))),\
+    $(CORNER))
+MAPPER ?= luts
+MAPPING_DIR := build/checks/$(LIBRARY)/$(MAPPING_CORNER)/mapping_$(MAPPER)
+MAPPING_REPORT := $(if $(filter luts,$(MAPPER)),reports/$(LIBRARY)/mapping_$(MAPPING_CORNER).md,$(MAPPING_DIR)/mapping.md)
+MAPPING_MADE := Made by \`make check-mapping\` (MAPPER=$(MAPPER)), which ran synth/mapping.tcl on synth/aoi_tree.v \
+    with the techmap that \`omber check mapping techmap\` wrote from the Liberty's cell functions.
+
+.PHONY: check-mapping
+check-mapping: $(MAPPING_LIB) $(OMBER) synth/mapping.tcl synth/aoi_tree.v
+	@mkdir -p $(MAPPING_DIR)
+	$(OMBER) check mapping techmap --lib $(MAPPING_LIB) --out $(MAPPING_DIR)/techmap.v \
+	    --settings $(MAPPING_DIR)/settings.tcl
+	status=0; OMBER_LIB=$(MAPPING_LIB) OMBER_TECHMAP=$(MAPPING_DIR)/techmap.v \
+	    OMBER_SETTINGS=$(MAPPING_DIR)/settings.tcl OMBER_NETLIST=$(MAPPING_DIR)/mapped.v OMBER_MAPPER=$(MAPPER) \
+	    yosys -c synth/mapping.tcl > $(MAPPING_DIR)/yosys.log 2>&1 || status=$$?; \
+	    $(OMBER) check mapping compare --lib $(MAPPING_LIB) --log $(MAPPING_DIR)/yosys.log --status $$status \
+	    --made "$(MAPPING_MADE)" --report $(MAPPING_REPORT)
+
+# The mapping script on a made-up two-cell Liberty
+.PHONY: mapping-cases
+mapping-cases: $(OMBER)
+	bash tests/cases/mapping/run_cases.sh
+
 # Every arc left out of the Liberty stands in the pending list, and no listed arc passes
 check-misses: $(LIB_FILE)
 	$(OMBER) check misses --pending signoff/pending $(CELL_FILES:.lib=.misses)
