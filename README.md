@@ -68,7 +68,7 @@ extracted netlists.
 | ngspice 45 | the machine | every simulation, one thread a run (`set num_threads=1`) |
 | OpenSTA (`sta`) | the machine | the leakage check on `report_power` |
 | `signoff` | the machine | the project's sign-off, `signoff run signoff/hd.toml` |
-| Yosys (`yosys`) | the machine | the mapping check of the written Liberty (not built yet, see `signoff/pending`) |
+| Yosys (`yosys`) | the machine | the mapping check of the written Liberty (`make check-mapping`) |
 | Magic (`magic`) | the machine | C-only extraction of the hd layouts (`extract/magic_extract.tcl`) |
 | sky130A kit | the machine, under `PDK_ROOT` | device models, cell netlists, layouts and the shipped Liberty files |
 | cmake, g++, make, Catch2, OpenSSL, zlib | `scripts/setup` (apt) | building `omber` and its unit tests |
@@ -433,6 +433,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
+| Yosys mapping | the design `synth/aoi_tree.v` mapped by Yosys onto the cells of the written library, counted by `stat -liberty` (`make check-mapping`, not run by `make test` yet) | no warning or error line, every cell a cell of the library, the mapped netlist proven equal to the design |
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
 | unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, and of the anchored model at the grid centre against direct runs of the anchor script at two temperatures the anchor never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
@@ -503,3 +504,82 @@ build would fail instead of the check.
 `tests/cases/sigma/run_cases.sh` (`make sigma-cases`) runs the check on edited copies of the model
 and the run: the bound just inside and just past either end, a collapse of either side, and missing
 or garbled inputs.
+
+### Yosys mapping
+
+`make check-mapping` has Yosys map a small design onto the cells of a written Liberty and count
+them with `stat -liberty`. The design, `synth/aoi_tree.v`, is a three-level tree of six AOI
+functions written as Verilog expressions, each on inputs of its own, which the one-cell library
+(a21oi_2) can express. No other cell is added and no shipped library is read. The target works in
+`build/checks/LIB/CORNER/mapping_luts/`:
+
+| step | command | writes |
+|---|---|---|
+| techmap | `omber check mapping techmap --lib FILE --out FILE --settings FILE` | `techmap.v`, `settings.tcl` |
+| mapping | `yosys -c synth/mapping.tcl` | `yosys.log`, `mapped.v` |
+| judgement | `omber check mapping compare --lib FILE --log FILE --status N` | `reports/LIB/mapping_CORNER.md` |
+
+| variable | default | meaning |
+|---|---|---|
+| `MAPPING_LIB` | `LIB_FILE` | the Liberty to map onto; make builds the default one first |
+| `MAPPING_CORNER` | the corner in a file name `omber_PREFIX__CORNER.lib`, else `CORNER` | the corner in the report's name |
+| `MAPPER` | luts | `luts` for ABC's LUT mapper, `gates` for `abc -g`, whose report stays under `build/` |
+
+The techmap is written from the cells' functions. Every cell with one output, a function and no
+`three_state` is compared by truth table, over every order of its inputs, with each of Yosys's
+fine-grained gate types (`$_AOI3_`, `$_NMUX_`, `$_XNOR_` and so on) and with every LUT mask of as
+many inputs. A gate type or mask that a cell computes is mapped onto it pin for pin, and where two
+cells compute it the one of least area takes it. Cells with an `ff` group are left to
+`dfflibmap`. Three-state, latch and multi-output cells are not mapped, and the head of the techmap
+names them. `settings.tcl` gives the script the LUT size (the most inputs of any mapped cell), the
+`abc -g` names of the gate types that some cell implements and the flops.
+
+The script reads the Liberty with `read_liberty -lib`, synthesises the design to Yosys's gates
+(`synth -flatten -noabc`), calls `dfflibmap -liberty` when the library holds a flop and maps the
+logic with `abc -lut K -script +strash;if,-K,K`. It then replaces the LUTs with cells by the
+techmap and writes `mapped.v`. The mapped netlist is proven equal to the design with `equiv_make`,
+`equiv_simple -seq 2` and `equiv_induct` on the cells' own functions (`read_liberty` without
+`-lib`), after `async2sync`, because the SAT solver cannot model an asynchronous clear. The script
+ends with `stat -liberty`. In five runs on this machine with Yosys 0.69+post the target took 0.22
+to 0.28 s, and the Yosys run alone 0.16 to 0.20 s.
+
+`omber check mapping compare` writes the cell name, count and area of every cell that the last
+`stat -liberty` section counts. It exits 1 when Yosys exits non-zero, when any line of the log holds
+"warning" or "error" in any case, when the log does not reach Yosys's end of script or holds no
+equivalence proof, when the statistics section is missing, garbled or holds more than one module,
+when a counted cell is not a cell of the Liberty (a `$lut`, `$_NOT_` or `$_AOI3_` left) or has
+another area than the Liberty's, and when the design maps to no cell. A missing log or Liberty is
+an error.
+
+ABC's standard-cell mappers cannot map onto a library without a 2-input gate, so the check maps to
+LUTs. Each mapping was tried on `synth/aoi_tree.v` and the a21oi_2 library at tt_150C_1v80 with
+Yosys 0.69+post:
+
+| mapping | what Yosys printed | cells |
+|---|---|---|
+| `abc -liberty` | "Library with only 1 cell classes cannot be used.", "ABC: Error: Current library is not available." | none |
+| `abc -g AOI3` (ABC's `&nf`) | an assertion in `giaNf.c` (`Nf_ManCutMatch`), "ERROR: ABC failed with status 6"; the same with `-g AOI3,NMUX,XNOR` | none |
+| `abc -g AOI3` with ABC's `map` | "genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate", "Could not match both phases of AIG node 13" | none |
+| `abc -g AOI3` with ABC's `amap`, and `abc -genlib` with the cell alone | "ERROR: ABC failed with status B" | none |
+| `abc -lut 3` with ABC's own script | "ABC: Warning: The network is combinational"; ABC restructures the tree | 4 a21oi_2 and 3 LUTs that no cell computes |
+| `abc -lut 3 -script +strash;if,-K,3` | nothing | 6 a21oi_2 |
+| `extract -map` on the cell's function | nothing; the match is structural, so it finds the cell only where the map writes the function as the design does | 6 where written as the design, none as the Liberty writes it |
+
+`MAPPER=gates` repeats the `abc -g` attempt with the same techmap, which holds a module for each
+gate type that a cell implements (`$_AOI3_` onto a21oi_2 today), and fails at ABC.
+
+Because the LUT mapper takes any cut of K or fewer inputs, the design must give every function
+inputs of its own, so that no two of them fit one cut. When the library gains cells, extend the
+design with functions that they compute and that keep this rule: `s ? ~b : ~a` for mux2i_1,
+`~(a ^ b)` for xnor2_1, `~(a & b & c & d)` for nand4_4, and a register with an active-low
+asynchronous reset for dfrtp_4. A three-state driver (einvp_8) is not mapped yet, so a `$_TBUF_`
+in the design fails the check. With no flop in the library the script skips `dfflibmap`. Called on
+this library, `dfflibmap` lists every flop type as unmapped and changes a combinational design in
+no way. On a design with a flop, `dfflegalize` then stops with "ERROR: FF ... (type `$_DFF_PN0_`)
+cannot be legalized: dffs with async set or reset are not supported".
+
+`tests/cases/mapping/run_cases.sh` (`make mapping-cases`) runs the script on a made-up two-cell
+library, an AOI whose pins run in another order than `$_AOI3_` and a flop with an active-low clear.
+The AOI tree and a flop design map onto it. A copy without the flop leaves a `$_DFF_PN0_`, a copy
+whose AOI is an OAI leaves LUTs, `abc -g` fails, and a techmap with its LUT inputs rotated fails the
+equivalence proof, and each of these must fail the check.
