@@ -12,8 +12,12 @@ CORNER ?= tt_150C_1v80
 CELLS ?= a21oi_2
 TEMPS ?= 125,150
 ROUNDS ?= 3
-# The shipped corners of the validation library, which CI writes at tt_025C_1v80
-VALIDATION_CORNERS ?= tt_025C_1v80
+# The shipped corners of the validation library: CI writes it at tt_025C_1v80, and make full (VALIDATION_RUN=full)
+# at the shipped corners it adds
+VALIDATION_RUN ?= ci
+VALIDATION_CORNERS_ci := tt_025C_1v80
+VALIDATION_CORNERS_full := ss_100C_1v60
+VALIDATION_CORNERS ?= $(VALIDATION_CORNERS_$(VALIDATION_RUN))
 JOBS ?= $(shell nproc)
 
 # The six twins, compared with the kit; the slowest decks first, because make starts them in this order
@@ -432,6 +436,56 @@ $(foreach corner,$(VALIDATION_CORNERS),$(if $(filter $(corner),$(SHIPPED_$(LIBRA
     no validation library)))
 endif
 
+# Yosys maps the design under synth/ onto the cells of every library written: the product library at a target
+# CORNER and the validation library at each of VALIDATION_CORNERS. MAPPER=gates runs abc -g on the gate types that
+# the cells implement instead of LUT mapping, and reports under build/ only
+MAPPER ?= luts
+mapping_dir = build/checks/$(LIBRARY)/$(1)/mapping_$(MAPPER)
+mapping_report = $(if $(filter luts,$(MAPPER)),reports/$(LIBRARY)/mapping_$(1).md,$(call mapping_dir,$(1))/mapping.md)
+MAPPING_MADE := Made by \`make check-mapping\` (MAPPER=$(MAPPER)), which ran synth/mapping.tcl on synth/aoi_tree.v \
+    with the techmap that \`omber check mapping techmap\` wrote from the Liberty's cell functions.
+
+define mapping_check
+.PHONY: check-mapping-$(1)
+check-mapping-$(1): $(2) $(OMBER) synth/mapping.tcl synth/aoi_tree.v
+	@mkdir -p $(call mapping_dir,$(1))
+	$(OMBER) check mapping techmap --lib $(2) --out $(call mapping_dir,$(1))/techmap.v \
+	    --settings $(call mapping_dir,$(1))/settings.tcl
+	status=0; OMBER_LIB=$(2) OMBER_TECHMAP=$(call mapping_dir,$(1))/techmap.v \
+	    OMBER_SETTINGS=$(call mapping_dir,$(1))/settings.tcl OMBER_NETLIST=$(call mapping_dir,$(1))/mapped.v \
+	    OMBER_MAPPER=$(MAPPER) yosys -c synth/mapping.tcl > $(call mapping_dir,$(1))/yosys.log 2>&1 || status=$$$$?; \
+	    $(OMBER) check mapping compare --lib $(2) --log $(call mapping_dir,$(1))/yosys.log --status $$$$status \
+	    --made "$(MAPPING_MADE)" --report $(call mapping_report,$(1))
+endef
+MAPPED := $(if $(filter $(CORNER),$(SHIPPED_$(LIBRARY))),,$(CORNER):$(LIB_FILE)) \
+    $(foreach corner,$(VALIDATION_CORNERS),$(corner):$(call validation_lib,$(corner)))
+ifneq ($(SHIPPED_$(LIBRARY)),)
+$(foreach entry,$(MAPPED),$(eval $(call mapping_check,$(word 1,$(subst :, ,$(entry))),$(word 2,$(subst :, ,$(entry))))))
+endif
+
+.PHONY: check-mapping
+check-mapping: $(foreach entry,$(MAPPED),check-mapping-$(word 1,$(subst :, ,$(entry))))
+
+# Sign-off of the validation library, whose reference check is the kit timing gate, and the kit timing report
+# from its reference tables. CI signs off signoff/LIBRARY-kit.toml, and make full LIBRARY-kit-full.toml
+VALIDATION_CONFIG ?= $(LIBRARY)-kit
+KIT_TIMING_REPORT ?= reports/$(LIBRARY)/kit_timing.md
+KIT_TIMING_MADE ?= Made by \`make signoff-validation\`, which \`make test\` runs in the CI sample, from the signoff run \
+    of signoff/$(VALIDATION_CONFIG).toml on the validation library at $(VALIDATION_CORNERS).
+KIT_TIMING_ELSEWHERE ?= \`make full\` writes the validation library at ss_100C_1v60 and its figures in \
+    reports/$(LIBRARY)/kit_timing_full.md, which names its commit.
+KIT_TIMING_ARGS ?=
+
+.PHONY: signoff-validation
+signoff-validation: validation
+	@start=$$(date +%s); signoff run signoff/$(VALIDATION_CONFIG).toml; status=$$?; \
+	    echo "make: signoff run of $(VALIDATION_CONFIG) took $$(( $$(date +%s) - start )) s"; \
+	    $(OMBER) report kit-timing --signoff build/signoff/$(VALIDATION_CONFIG) \
+	    --corners $(call join_commas,$(VALIDATION_CORNERS)) --library $(LIBRARY) --kind $(KIND) \
+	    --config $(VALIDATION_CONFIG) --pending signoff/pending --made "$(KIT_TIMING_MADE)" \
+	    --elsewhere "$(KIT_TIMING_ELSEWHERE)" $(KIT_TIMING_ARGS) --report $(KIT_TIMING_REPORT) || status=1; \
+	    exit $$status
+
 .PHONY: validation validation-sample
 validation: $(foreach corner,$(VALIDATION_CORNERS),$(call validation_lib,$(corner)))
 
@@ -523,31 +577,9 @@ check-capacitance: $(LIB_FILE)
 	    --netlist build/netlist/$(LIBRARY)/$(KIND)/$(HAND_CELL).spice --tox-n $(TOX_N) --tox-p $(TOX_P) \
 	    --report $(CHECKS)/capacitance.md
 
-# Yosys maps the design under synth/ onto the cells of MAPPING_LIB, and the report takes the corner from the
-# file name. MAPPER=gates runs abc -g on the gate types that the cells implement instead of LUT mapping, and
-# reports under build/ only
-MAPPING_LIB ?= $(LIB_FILE)
-MAPPING_CORNER ?= $(or $(patsubst omber_$(PREFIX)__%.lib,%,$(filter omber_$(PREFIX)__%.lib,$(notdir $(MAPPING_LIB)))),\
-    $(CORNER))
-MAPPER ?= luts
-MAPPING_DIR := build/checks/$(LIBRARY)/$(MAPPING_CORNER)/mapping_$(MAPPER)
-MAPPING_REPORT := $(if $(filter luts,$(MAPPER)),reports/$(LIBRARY)/mapping_$(MAPPING_CORNER).md,$(MAPPING_DIR)/mapping.md)
-MAPPING_MADE := Made by \`make check-mapping\` (MAPPER=$(MAPPER)), which ran synth/mapping.tcl on synth/aoi_tree.v \
-    with the techmap that \`omber check mapping techmap\` wrote from the Liberty's cell functions.
-
-.PHONY: check-mapping
-check-mapping: $(MAPPING_LIB) $(OMBER) synth/mapping.tcl synth/aoi_tree.v
-	@mkdir -p $(MAPPING_DIR)
-	$(OMBER) check mapping techmap --lib $(MAPPING_LIB) --out $(MAPPING_DIR)/techmap.v \
-	    --settings $(MAPPING_DIR)/settings.tcl
-	status=0; OMBER_LIB=$(MAPPING_LIB) OMBER_TECHMAP=$(MAPPING_DIR)/techmap.v \
-	    OMBER_SETTINGS=$(MAPPING_DIR)/settings.tcl OMBER_NETLIST=$(MAPPING_DIR)/mapped.v OMBER_MAPPER=$(MAPPER) \
-	    yosys -c synth/mapping.tcl > $(MAPPING_DIR)/yosys.log 2>&1 || status=$$?; \
-	    $(OMBER) check mapping compare --lib $(MAPPING_LIB) --log $(MAPPING_DIR)/yosys.log --status $$status \
-	    --made "$(MAPPING_MADE)" --report $(MAPPING_REPORT)
-
 # The mapping script on a made-up two-cell Liberty
 .PHONY: mapping-cases
+unit: mapping-cases
 mapping-cases: $(OMBER)
 	bash tests/cases/mapping/run_cases.sh
 
@@ -557,7 +589,9 @@ check-misses: $(LIB_FILE)
 
 # Every state of every twin at the run's shipped corners against the kit's tables. CI and make full hold the misses to
 # signoff/pending and gate the written library of CORNER where they compare its nearest shipped corner
-GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(if $(filter $(NEAREST_SECTION),$(KIT_SECTIONS)),$(LIB_FILE)))
+GATED_LIB := $(if $(filter hd,$(LIBRARY)),$(if $(filter $(NEAREST_SECTION),$(KIT_SECTIONS)),$(if $(filter $(CORNER),\
+    $(SHIPPED_$(LIBRARY))),,$(LIB_FILE))) $(foreach corner,$(VALIDATION_CORNERS),$(if $(filter \
+    $(call validation_section,$(corner)),$(KIT_SECTIONS)),$(call validation_lib,$(corner)))))
 REASONS_hd := reports/hd/leakage_reasons.md
 STUDY_TARGETS := build/checks/$(LIBRARY)/kit_study/targets.md
 KIT_APPEND := $(if $(filter study,$(KIT_RUN)),$(STUDY_TARGETS) $(REASONS_$(LIBRARY)))
@@ -567,8 +601,9 @@ check-kit: $(KIT_RUNS) $(if $(filter study,$(KIT_RUN)),$(KIT_APPEND),$(GATED_LIB
 	    --cells $(call join_commas,$(TWINS)) --runs $(LIBRARY_RUNS) --sections $(call join_commas,$(KIT_SECTIONS)) \
 	    --families $(call join_commas,$(KIT_FAMILIES)) --note "$(KIT_NOTE)" --report $(KIT_REPORT) \
 	    --plots build/checks/$(LIBRARY)/kit$(if $(filter-out ci,$(KIT_RUN)),_$(KIT_RUN)) \
-	    $(if $(filter-out study,$(KIT_RUN)),--pending signoff/pending $(if $(GATED_LIB),--lib $(GATED_LIB) \
-	    --lib-kind $(KIND))) $(if $(filter ci,$(KIT_RUN)),--errors build/checks/$(LIBRARY)/kit/errors) \
+	    $(if $(filter-out study,$(KIT_RUN)),--pending signoff/pending $(if $(strip $(GATED_LIB)),--lib \
+	    $(call join_commas,$(GATED_LIB)) --lib-kind $(KIND))) $(if $(filter ci,$(KIT_RUN)),--errors \
+	    build/checks/$(LIBRARY)/kit/errors) \
 	    $(if $(KIT_APPEND),--append $(call join_commas,$(KIT_APPEND)))
 
 # The twin report's hand calculations run at the target corners that both libraries have
@@ -595,9 +630,10 @@ test: setup
 	@start=$$(date +%s); $(MAKE) unit; status=$$?; echo "make: unit tests took $$(( $$(date +%s) - start )) s"; \
 	    exit $$status
 	@start=$$(date +%s); $(MAKE) -j $(JOBS) model liberty reports checks variability-cases anchor-cases sigma-cases \
-	    check-unseen variability-report GRID=full SAMPLES=100; status=$$?; \
+	    check-unseen variability-report validation check-mapping GRID=full SAMPLES=100; status=$$?; \
 	    echo "make: flow and checks took $$(( $$(date +%s) - start )) s"; exit $$status
-	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) signoff; status=$$?; $(MAKE) signoff-validation || status=1; $(MAKE) --no-print-directory pending; \
+	    exit $$status
 
 # The study outside CI: the combined library beside the leakage corner at every shipped corner and at the twin
 # report's target corners, and the measured-reason probes, each report naming the commit of the run

@@ -96,6 +96,8 @@ one make target in its own run folder under `build/runs/`, so `make -j N` shares
 | timing | `omber deck timing`, `scripts/run-deck` | one control script per cell, corner and refinement round |
 | parse and cache | `omber parse`, `omber cache fetch` | `build/cache/KEY/run.log`, keyed by the deck, the content of every file it reaches, ngspice's spinit and its version |
 | Liberty | `omber liberty cell`, `omber liberty merge` | `build/lib/LIB/omber_PREFIX__CORNER.lib`, its check copy under `build/checks/LIB/CORNER/`, `reports/LIB/CELL.md` |
+| validation library | `omber liberty cell`, `omber liberty merge --validation` | `build/lib/LIB/validation/omber_PREFIX__CORNER.lib` at a shipped corner |
+| kit timing | `signoff run signoff/LIB-kit.toml`, `omber report kit-timing` | `reports/LIB/kit_timing.md` |
 | leakage reports | `omber report leakage` | `reports/LIB/CELL.md` of the twins whose timing is not characterised yet |
 | twin report | `omber report twins` | `reports/twins_leakage.md`, its histograms under `build/checks/twins/` |
 | target leakage | `omber report targets` | `reports/hdll/leakage.md`, every state of the hdll twins at the four hdll target corners |
@@ -108,7 +110,8 @@ The make variables are:
 |---|---|---|
 | `LIBRARY` | hd | the cell library |
 | `KIND` | extracted (hd), plain (hdll) | the netlist kind of the written Liberty; plain is the kit's own netlist, extracted a Magic extraction of the layout |
-| `CORNER` | tt_150C_1v80 | the corner; it must be a shipped or a target corner of the library (`reports/corners.md`), and a target corner for `make`, `make liberty` and `make checks`, which write Liberty at target corners only |
+| `CORNER` | tt_150C_1v80 | the corner; it must be a shipped or a target corner of the library (`reports/corners.md`), and a target corner for `make`, `make liberty`, `make sample` and `make checks`, which write the product library at target corners only and refuse a shipped corner |
+| `VALIDATION_CORNERS` | tt_025C_1v80 (ss_100C_1v60 with `VALIDATION_RUN=full`) | the shipped corners of the validation library |
 | `CELLS` | a21oi_2 | the cells, separated by spaces |
 | `TEMPS` | 125,150 | the leakage temperatures |
 | `ROUNDS` | 3 | timing refinement rounds |
@@ -122,8 +125,34 @@ that lists the known corners, so the result cache never holds a run of it.
 failure (bad input, a failed run or check), 2 on a usage error, and `omber cache fetch` alone uses 3
 for a cache miss and 4 for a run folder that has nothing to run.
 
-`make sample` copies the built Liberty to `liberty/`, where the committed sample lies; the sign-off
-checks that the two agree.
+`make sample` copies the built Liberty to `liberty/`, where the committed sample lies, and
+`make validation-sample` copies the validation library to `liberty/LIB/validation/`; the sign-off
+checks that each pair agrees.
+
+## Validation library
+
+The product library is written at target corners, where the kit ships no table. To hold its timing
+to the kit's own tables, the same flow, netlist kind and model families also write a validation
+library at a shipped corner: `make validation` writes
+`build/lib/hd/validation/omber_sky130_fd_sc_hd__tt_025C_1v80.lib`, which CI signs off, and
+`make full` adds ss_100C_1v60. It is not a product library, and its header says so. Its timing
+comes from the timing scripts at that corner, exactly as at a target corner. Its leakage comes from
+the kit comparison's run at the same corner on the leakage corner, and a cell carries leakage
+groups only while its kit leakage median there passes. A cell that misses keeps its timing and
+loses only its leakage groups, so a leakage miss never takes a cell out of the timing gate.
+
+`make signoff-validation` signs the library off with `signoff/hd-kit.toml` (`signoff/hd-kit-full.toml`
+in the full run). Its `reference` check is the kit timing gate: the median of the absolute errors
+of every delay and slew table entry against the kit's tables at that corner must be at most 10% on
+extracted netlists (25% on plain ones), and its `arcs` check holds the tables to signoff's own
+simulation as at the product corner. A cell whose median misses is left out of the validation
+library and listed in `signoff/pending` as `hd-kit:liberty:CELL/CORNER/present` with its measured
+median. `make validation` reads those rows and leaves the cell out, and CI fails when a cell that
+is written misses. `omber report kit-timing` then writes `reports/hd/kit_timing.md` from signoff's
+reference table (`build/signoff/hd-kit/models/reference.CORNER.csv`): the median and signed median
+of each cell, the worst entry of each table and a histogram of the signed errors. It computes the
+median again from the table and fails when it differs from signoff's figure by more than 0.01
+points.
 
 ## CI sample, study and full run
 
@@ -177,8 +206,9 @@ dfrtp_4 the held latch nodes are M1 (CLK high) and s0 (CLK low).
 The hd Liberty is characterised on Magic C-only extractions of the kit's layouts.
 `extract/magic_extract.tcl` runs in a folder of its own under `build/extract/`, because Magic
 otherwise writes its `.ext` file beside the layout, inside the kit. It extracts with
-`extract do local` and capacitance to substrate, without coupling, resistance or length, and writes
-an ngspice subcircuit with `ext2spice` (`subcircuit top on`, `cthresh 0`, `scale off`).
+`extract do local`, capacitance to substrate and the coupling capacitors between nets, without
+resistance or length, and writes an ngspice subcircuit with `ext2spice` (`subcircuit top on`,
+`cthresh 0`, `scale off`).
 `omber netlist --kind extracted` takes the extraction only when its ports are those of the kit's
 netlist and its devices match the kit's netlist by model, width, length and count. It keeps the
 junction areas and perimeters (ad, as, pd, ps) and the capacitors, and writes the kit's port order.
@@ -433,7 +463,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
-| Yosys mapping | the design `synth/aoi_tree.v` mapped by Yosys onto the cells of the written library, counted by `stat -liberty` (`make check-mapping`, not run by `make test` yet) | no warning or error line, every cell a cell of the library, the mapped netlist proven equal to the design |
+| Yosys mapping | the design `synth/aoi_tree.v` mapped by Yosys onto the cells of each written library, counted by `stat -liberty` (`make check-mapping`) | no warning or error line, every cell a cell of the library, the mapped netlist proven equal to the design |
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
 | unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, and of the anchored model at the grid centre against direct runs of the anchor script at two temperatures the anchor never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
@@ -449,10 +479,15 @@ kit comparison stand in.
 `signoff/hd.toml` sets `parasitics = "c"`, so `signoff` simulates its own Magic extraction of each
 layout. Timing is therefore characterised on the extraction without sa and sb, as signoff
 simulates it. In a `signoff run` of a working build whose timing netlist carried them (not
-committed), the tables of a21oi_2 lay up to 6.9% below signoff's delays, outside its 5% bound. Signoff's extraction keeps the coupling capacitors between nets, which the project's
-C-only extraction leaves out. In the `signoff run` of commit 0a75482, the tables of a21oi_2 lay a median of
-2.6% below signoff's simulation of its extraction (40 delay and slew items), the worst by 4.7%
-(A1 to Y rise, 100.9 ps against 106.0 ps), and every item passed.
+committed), the tables of a21oi_2 lay up to 6.9% below signoff's delays, outside its 5% bound.
+Signoff's extraction keeps the coupling capacitors between nets, and so does the project's: with
+them kept, Magic's capacitors are those of signoff's netlist value for value. Before they were
+kept, the tables at tt_150C_1v80 passed every item of `arcs` with a median 2.6% below signoff's
+simulation (commit 0a75482), but at tt_100C_1v80 six timing items failed, the worst the B1 to Y
+fall with !A1&A2 at 28.9 ps against 32.8 ps (-11.8%), and at tt_025C_1v80 three, because at
+light loads the input-to-output (Miller) capacitance that the coupling capacitors carry is a large
+share of the output's charge. In signoff runs of libraries built with the coupling capacitors at
+tt_025C_1v80 and tt_100C_1v80 (not committed), every timing item of `arcs` passed.
 
 A check that cannot run fails. The parser of `run.log` fails the run with its line number on a
 garbled, missing, repeated or non-finite result line, and on any ngspice error, warning or failed
@@ -507,10 +542,12 @@ or garbled inputs.
 
 ### Yosys mapping
 
-`make check-mapping` has Yosys map a small design onto the cells of a written Liberty and count
-them with `stat -liberty`. The design, `synth/aoi_tree.v`, is a three-level tree of six AOI
-functions written as Verilog expressions, each on inputs of its own, which the one-cell library
-(a21oi_2) can express. No other cell is added and no shipped library is read. The target works in
+`make check-mapping`, which `make test` runs, has Yosys map a small design onto the cells of every
+Liberty written (the product library at `CORNER` and the validation library at each of
+`VALIDATION_CORNERS`) and count them with `stat -liberty`. `make check-mapping-CORNER` maps one of
+them. The design, `synth/aoi_tree.v`, is a three-level tree of six AOI functions written as
+Verilog expressions, each on inputs of its own, which the one-cell library (a21oi_2) can express.
+No other cell is added and no shipped library is read. The target works in
 `build/checks/LIB/CORNER/mapping_luts/`:
 
 | step | command | writes |
@@ -519,11 +556,8 @@ functions written as Verilog expressions, each on inputs of its own, which the o
 | mapping | `yosys -c synth/mapping.tcl` | `yosys.log`, `mapped.v` |
 | judgement | `omber check mapping compare --lib FILE --log FILE --status N` | `reports/LIB/mapping_CORNER.md` |
 
-| variable | default | meaning |
-|---|---|---|
-| `MAPPING_LIB` | `LIB_FILE` | the Liberty to map onto; make builds the default one first |
-| `MAPPING_CORNER` | the corner in a file name `omber_PREFIX__CORNER.lib`, else `CORNER` | the corner in the report's name |
-| `MAPPER` | luts | `luts` for ABC's LUT mapper, `gates` for `abc -g`, whose report stays under `build/` |
+`MAPPER=luts` (the default) maps with ABC's LUT mapper, and `MAPPER=gates` with `abc -g`, whose
+report stays under `build/`.
 
 The techmap is written from the cells' functions. Every cell with one output, a function and no
 `three_state` is compared by truth table, over every order of its inputs, with each of Yosys's
