@@ -1,0 +1,2 @@
+* {{title}}
+V1 a 0 {{supply
