@@ -76,6 +76,7 @@ unit: $(OMBER)
 	bash tests/cases/cli/run_cases.sh
 	bash tests/cases/extract/run_cases.sh
 	bash tests/cases/leakage_reasons/run_cases.sh
+	bash tests/cases/kit_timing_ss/run_cases.sh
 	bash tests/cases/ci_budget/run_cases.sh
 
 # Corners, twins and netlists. The corner lists come from the shipped headers, so the goals that only set
@@ -517,10 +518,12 @@ test: setup
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 # The study outside CI: the combined library beside the leakage corner at every shipped corner and at the twin
-# report's target corners, and the measured-reason probes, each report naming the commit of the run
+# report's target corners, and the measured-reason probes of leakage and timing, each report naming the commit of
+# the run
 .PHONY: study full
 study: setup
 	$(MAKE) LIBRARY=hd reasons
+	$(MAKE) LIBRARY=hd timing-reasons
 	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=study check-kit
 	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=study check-kit
 
@@ -615,3 +618,9 @@ REASON_NETLISTS := $(foreach cell,$(TWINS),build/netlist/hd/plain/sky130_fd_sc_h
 reasons: $(OMBER) $(REASON_NETLISTS)
 	bash tests/cases/leakage_reasons/run_cases.sh
 	JOBS=$(JOBS) OMBER=$(OMBER) bash probes/leakage_reasons/run
+
+# Measured reasons for the kit timing gap of hd a21oi_2 at ss, outside CI
+.PHONY: timing-reasons
+timing-reasons:
+	bash tests/cases/kit_timing_ss/run_cases.sh
+	JOBS=$(JOBS) PROBE_COMMAND="make timing-reasons" bash probes/kit_timing_ss/run
