@@ -134,7 +134,7 @@ figures are.
 | run | command | what it runs | reports |
 |---|---|---|---|
 | CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
-| study | `make study` | the combined library beside the leakage corner at every shipped corner and at the twin report's target corners, and the measured-reason probes (`make reasons`) | `reports/hd/kit_leakage_study.md`, `reports/hdll/kit_leakage_study.md`, `reports/hd/leakage_reasons.md` |
+| study | `make study` | the combined library beside the leakage corner at every shipped corner and at the twin report's target corners, and the measured-reason probes of leakage (`make reasons`) and of ss timing (`make timing-reasons`) | `reports/hd/kit_leakage_study.md`, `reports/hdll/kit_leakage_study.md`, `reports/hd/leakage_reasons.md`, `reports/hd/kit_timing_reasons.md` |
 | full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending` | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md` |
 
 The study and the full run name the commit and the command that made their reports, so you can tell
@@ -235,6 +235,16 @@ and a point is added wherever bilinear interpolation misses 2.5% or 1 ps. The wr
 then hold 5% or 2 ps everywhere between points. An arc that does not is left out of the written
 Liberty and must stand in `signoff/pending` by its `missed:` key (`make check-misses`). Pin
 capacitance is the charge drawn from the input source over an edge, divided by the swing.
+
+Timing is simulated on the combined library, whose ss section is stronger than the legacy ss corner
+of the kit's ngspice library (libs.tech/ngspice/sky130.lib.spice, whose corner file includes the
+`__ss.pm3` model cards). `make timing-reasons`, which `make study` runs, measures this with one
+nfet_01v8 and the A1 to Y arc of a21oi_2 on both families at tt and ss, beside the kit's own tables,
+and writes `reports/hd/kit_timing_reasons.md`. In its run at commit a364076 the nfet_01v8 (W 0.65 um,
+L 0.15 um, Vgs = Vds = 1.6 V, 100 C) drew 172.9 uA on the combined ss section against 161.8 uA on
+the legacy ss corner, and the ss/tt delay ratio of the arc at 0.01 ns and 0.5 fF was 1.87 (fall) and
+1.80 (rise) in the kit's tables, 1.85 and 1.90 on the legacy family, and 1.36 and 1.58 on the
+combined library.
 
 Every figure at 150 C extrapolates the device models.
 
