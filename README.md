@@ -240,7 +240,7 @@ Timing is simulated on the combined library, whose ss section is stronger than t
 of the kit's ngspice library (libs.tech/ngspice/sky130.lib.spice, whose corner file includes the
 `__ss.pm3` model cards). `make timing-reasons`, which `make study` runs, measures this with one
 nfet_01v8 and the A1 to Y arc of a21oi_2 on both families at tt and ss, beside the kit's own tables,
-and writes `reports/hd/kit_timing_reasons.md`. In its run at commit a364076 the nfet_01v8 (W 0.65 um,
+and writes `reports/hd/kit_timing_reasons.md`. In its run at commit 09d16a4 the nfet_01v8 (W 0.65 um,
 L 0.15 um, Vgs = Vds = 1.6 V, 100 C) drew 172.9 uA on the combined ss section against 161.8 uA on
 the legacy ss corner, and the ss/tt delay ratio of the arc at 0.01 ns and 0.5 fF was 1.87 (fall) and
 1.80 (rise) in the kit's tables, 1.85 and 1.90 on the legacy family, and 1.36 and 1.58 on the

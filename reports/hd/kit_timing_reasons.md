@@ -1,6 +1,6 @@
 # Timing against the kit at ss, measured reasons
 
-Made by `make timing-reasons` at commit a364076 with the probe driver probes/kit_timing_ss/run, which `make study` also runs. It made 8 ngspice runs (none kept from an earlier invocation), at most 2 at once and one thread each, which took 171 s of ngspice time and 93 s in all, on ngspice-45.
+Made by `make timing-reasons` at commit 09d16a4 with the probe driver probes/kit_timing_ss/run, which `make study` also runs. It made 8 ngspice runs (none kept from an earlier invocation), at most 2 at once and one thread each, which took 161 s of ngspice time and 85 s in all, on ngspice-45.
 A run is kept from an earlier invocation only where its deck, the ngspice version, the cell netlist of a delay run and every model and parameter file listed below are unchanged.
 
 The kit ships two model families for sky130 devices. The combined library (sky130A/libs.tech/combined/sky130.lib.spice), which omber's timing and signoff simulate, holds continuous models whose sections shift their parameters. The legacy library (sky130A/libs.tech/ngspice/sky130.lib.spice) includes one corner file a section, which in turn includes the binned model cards of each device. The probe runs one nfet_01v8 alone and the A1 to Y arc of sky130_fd_sc_hd__a21oi_2 on the ss and tt sections of each family, and sets the ss/tt delay ratio of each beside the kit's own tables. Every deck loads its family with `.lib FILE SECTION` and is run by ngspice with `-n`, so no init file is read, as in omber's own runs.
