@@ -341,9 +341,10 @@ and worked each case with a short probe. Each finding is entered here with what 
      - Yosys's ``abc -liberty`` refuses a library with a single combinational cell class, which is
        what the CI sample gives.
      - minor
-     - Mapping waits for a second combinational cell, or uses the kit library with the
-       characterised cells put in.
-     - Not built yet: ``spec:check:yosys_mapping``.
+     - ABC maps the design to LUTs of as many inputs as the largest cell, and a techmap written
+       from the cells' functions turns each LUT into the cell that computes it (K3). No cell is
+       added and no shipped library is read.
+     - ``make check-mapping`` in ``make test``; ``make mapping-cases``.
 
 Second round: the leakage model source
 --------------------------------------
@@ -598,8 +599,9 @@ Findings while building the extracted netlists
        of 2.6% below signoff's simulation over 40 delay and slew items, the worst by 4.7% (A1 to Y
        rise, 100.9 ps against 106.0 ps), close to the 5% bound.
      - serious
-     - None in the method, because the specification fixes the extraction settings (no coupling).
-       Every item passed, and the margin is stated in the README. A probe by the fresh review below
+     - The extraction keeps the coupling capacitors (K1). The reason once given for none, that the
+       specification fixes the extraction without coupling, was wrong: the plan's table of netlist
+       kinds lists the extracted netlist's coupling capacitors. A probe by the fresh review below
        with the coupling kept gave Magic's coupling values equal to signoff's and a median of -0.17%
        (worst -1.23%) over the same items.
      - ``signoff run signoff/hd.toml`` (``arcs``, 43 of 43 items).
@@ -1169,3 +1171,53 @@ Findings while measuring CI
      - Every scratch folder of the unit tests carries the id of its process (``scratch_path``).
      - The two runs of ``.ci/run`` on the landing commit, started together, that
        ``reports/ci_budget.md`` gives.
+
+Findings while building the timing gates
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - The extraction left out the coupling capacitors between nets, which signoff's own extraction
+       keeps, so at light loads the tables missed the input-to-output charge. signoff's ``arcs``
+       failed six timing items at tt_100C_1v80 (B1 to Y fall with !A1&A2, 28.9 ps against 32.8 ps,
+       -11.8%) and three at tt_025C_1v80 (A1 to Y rise slew, 38.6 ps against 41.3 ps).
+     - serious
+     - ``extract/magic_extract.tcl`` keeps the coupling capacitors (``extract do coupling``), and
+       Magic's values then equal those of signoff's netlist. In signoff runs of libraries built so
+       at tt_025C_1v80 and tt_100C_1v80 every timing item of ``arcs`` passed. Leakage is a DC
+       figure and does not change.
+     - ``signoff run signoff/hd.toml`` and ``signoff/hd-kit.toml`` (``arcs``) in CI.
+   * - K2
+     - ``make CORNER=tt_100C_1v80 TEMPS=100 liberty`` wrote a product library at a shipped corner,
+       although the README said that Liberty is written at target corners only.
+     - minor
+     - ``make liberty``, ``make sample`` and ``make checks`` refuse a shipped corner, and
+       ``omber liberty merge`` refuses one without ``--validation``. The validation library is
+       written deliberately (``make validation``), in a folder of its own, with a header that says
+       what it is.
+     - ``make validation`` and the validation library's sign-off in CI.
+   * - K3
+     - ABC's standard-cell mappers cannot map onto the one-cell library: ``abc -liberty`` refuses it,
+       ``abc -g AOI3`` asserts inside ABC, and ABC's ``map`` and ``amap`` cannot match both phases of
+       a node.
+     - serious
+     - LUT mapping with ABC's ``if`` mapper at the largest cell's input count, then a techmap from
+       every LUT mask that a cell computes onto that cell, and an equivalence proof of the mapped
+       netlist against the design. The design gives every function inputs of its own, so that no
+       cut covers two of them.
+     - ``make check-mapping``; ``tests/cases/mapping/run_cases.sh``.
+   * - K4
+     - Each planted fault of ``signoff run`` rebuilt the unit tests with the program, because the
+       program's make rule built both, which cost the fault phase most of its time on two cores.
+     - minor
+     - The program's rule builds the program alone, and ``make unit`` builds the unit tests. The
+       unit tests are now also rebuilt after a change to the tests alone, which the old rule missed.
+     - ``make unit`` in CI; the fault phase's time in ``reports/ci_budget.md``.
