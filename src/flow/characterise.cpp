@@ -182,6 +182,17 @@ std::string anchor_deck_text(const CellContext& context, const std::string& deck
     return deck::variability_deck(deck);
 }
 
+deck::CellSetup timing_setup(const CellContext& context, const std::string& deck_dir, const std::string& title)
+{
+    auto setup = cell_setup(context, deck_dir, title, combined_models(context.corner_name.process + "_mm"));
+    if (!file_exists(context.timing_netlist_path))
+        throw Error("timing netlist " + context.timing_netlist_path + " is missing; run omber netlist first");
+    setup.netlist = std::filesystem::relative(std::filesystem::absolute(context.timing_netlist_path),
+                                              std::filesystem::absolute(deck_dir))
+                        .string();
+    return setup;
+}
+
 std::string timing_deck_text(const CellContext& context, const std::string& deck_dir, size_t round,
                              const std::vector<std::string>& previous_dirs)
 {
@@ -192,14 +203,8 @@ std::string timing_deck_text(const CellContext& context, const std::string& deck
     const auto grids = grids_after(arcs, measured, round, refinement_limits());
 
     deck::TimingDeck deck;
-    deck.setup = cell_setup(context, deck_dir,
-                            "omber timing " + context.cell + " " + context.corner + " round " + std::to_string(round),
-                            combined_models(context.corner_name.process + "_mm"));
-    if (!file_exists(context.timing_netlist_path))
-        throw Error("timing netlist " + context.timing_netlist_path + " is missing; run omber netlist first");
-    deck.setup.netlist = std::filesystem::relative(std::filesystem::absolute(context.timing_netlist_path),
-                                                   std::filesystem::absolute(deck_dir))
-                             .string();
+    deck.setup = timing_setup(context, deck_dir,
+                              "omber timing " + context.cell + " " + context.corner + " round " + std::to_string(round));
     deck.output = context.output;
     deck.temperature = context.corner_name.temperature;
     deck.thresholds = thresholds_of(context.shipped);

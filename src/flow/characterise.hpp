@@ -44,6 +44,9 @@ std::vector<deck::CdCard> cd_cards(const netlist::Subckt& cell, const std::strin
                                    const std::string& models_name, const std::string& parameters_text,
                                    const std::string& parameters_name);
 
+// Setup of a timing deck: the combined library's _mm section and the cell's timing netlist
+deck::CellSetup timing_setup(const CellContext& context, const std::string& deck_dir, const std::string& title);
+
 // Deck of one refinement round, or an empty string when the round adds no point
 std::string timing_deck_text(const CellContext& context, const std::string& deck_dir, size_t round,
                              const std::vector<std::string>& previous_dirs);
