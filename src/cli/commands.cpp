@@ -10,6 +10,7 @@
 
 #include "check/checks.hpp"
 #include "check/kit_check.hpp"
+#include "check/paths.hpp"
 #include "check/sigma_check.hpp"
 #include "check/twin_check.hpp"
 #include "check/unseen_check.hpp"
@@ -606,6 +607,23 @@ std::vector<Command> build_commands()
          {required("lib", "FILE"), required("cell", "NAME"), required("duties", "\"A1 0.2 ...\""),
           required("sta-log", "FILE"), optional("report", "FILE")},
          "", "Compare OpenSTA's report_power with the state-weighted sum.", check::sta_compare_command},
+        {{"check", "paths", "design"},
+         {required("lib", "FILE"), required("library", "hd"), required("kind", "extracted"),
+          required("corner", "tt_150C_1v80"), required("stages", "\"CELL:PIN:SIDE ...\""), required("slew", "T"),
+          required("load", "C"), required("verilog", "FILE"), required("out", "DIR/deck.sp")},
+         "",
+         "Write the timed path's gate-level netlist for OpenSTA, with the side inputs tied to constants, and its "
+         "ngspice deck on the cells' timing netlists: one transient for each input edge, from the input's threshold "
+         "crossing to the output's. Each stage is CELL:PIN:SIDE (SIDE - where the cell has no other input), and "
+         "the slew and load are in the library's units.",
+         check::paths_design_command},
+        {{"check", "paths", "compare"},
+         {required("lib", "FILE"), required("stages", "\"CELL:PIN:SIDE ...\""), required("slew", "T"),
+          required("load", "C"), required("sta-log", "FILE"), required("run", "DIR"), optional("report", "FILE")},
+         "",
+         "Compare OpenSTA's path delay with ngspice's, rise and fall, within 10%, check that OpenSTA took each "
+         "stage's arc by its when, and recompute stage 1 from its table within 1%.",
+         check::paths_compare_command},
         {{"check", "capacitance", "compare"},
          {required("lib", "FILE"), required("cell", "NAME"), required("netlist", "FILE"), required("tox-n", "M"),
           required("tox-p", "M"), optional("report", "FILE")},
