@@ -1,0 +1,497 @@
+// Timed-path check
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <cmath>
+
+#include "check/paths.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "helpers.hpp"
+#include "liberty/parser.hpp"
+#include "run/parse.hpp"
+
+using namespace omber;
+using namespace omber::check;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::string chain = "a21oi_1:A1:A2&!B1 a21oi_1:B1:!A1&A2 inv_1:A:-";
+const double chain_slew = 0.055;
+const double chain_load = 0.0125;
+
+std::string library_text()
+{
+    return read_file(case_path("paths/nokit_path.lib"));
+}
+
+TimedPath path_of(const std::string& text, const std::string& stages = chain, double slew = chain_slew,
+                  double load = chain_load)
+{
+    return resolve_path(liberty::parse_library(text, "nokit_path.lib"), "nokit_path.lib", parse_path_stages(stages),
+                        slew, load);
+}
+
+std::string sta_when_text(const std::string& when)
+{
+    return when.empty() ? "-" : replace_all(when, "&", "*");
+}
+
+// OpenSTA's report as the script prints it, each increment taken from its own arc's table at the given inner slew
+StaPath consistent_sta(const TimedPath& path, double inner_slew = 0.08e-9)
+{
+    StaPath sta;
+    sta.seconds_per_time_unit = 1e-9;
+    sta.farads_per_capacitance_unit = 1e-12;
+    for (const bool rising : {true, false}) {
+        StaEdge edge;
+        for (size_t k = 0; k < path.stages.size(); ++k) {
+            const auto& stage = path.stages[k];
+            StaStage got;
+            got.instance = "stage" + std::to_string(k + 1);
+            got.cell = stage.cell;
+            got.from = stage.stage.pin;
+            got.to = stage.output;
+            got.from_rises = input_rises_at(path, k, rising);
+            got.to_rises = output_rises(path, k, rising);
+            got.slew = k == 0 ? path.slew * 1e-9 : inner_slew;
+            const auto& table = got.to_rises ? stage.arc.cell_rise : stage.arc.cell_fall;
+            got.increment = table.interpolate(got.slew * 1e9, stage_load(path, k, got.to_rises)) * 1e-9;
+            got.arcs.push_back({sta_when_text(stage.arc.when), true});
+            for (const auto& other : stage.other_arcs) got.arcs.push_back({sta_when_text(other.when), false});
+            edge.arrival += got.increment;
+            edge.stages.push_back(got);
+        }
+        sta.edges[rising ? "rise" : "fall"] = edge;
+    }
+    return sta;
+}
+
+// ngspice's results at the given ratio to OpenSTA's arrival, each edge settled at its rail
+std::map<std::string, SpiceEdge> spice_at(const StaPath& sta, double rise_ratio, double fall_ratio)
+{
+    std::map<std::string, SpiceEdge> spice;
+    for (const auto& [edge, ratio] : {std::make_pair(std::string("rise"), rise_ratio), std::make_pair(std::string("fall"), fall_ratio)}) {
+        SpiceEdge result;
+        const auto& found = sta.edges.at(edge);
+        result.delay = found.arrival * ratio;
+        double sum = 0;
+        for (size_t k = 0; k + 1 < found.stages.size(); ++k) {
+            sum += found.stages[k].increment;
+            result.arrivals.push_back(sum * ratio);
+        }
+        // The chain inverts three times, so a rising input leaves the output low
+        result.settled = edge == "rise" ? 0.0 : 1.8;
+        spice[edge] = result;
+    }
+    return spice;
+}
+
+std::string log_text()
+{
+    return read_file(case_path("paths/sta_nokit.log"));
+}
+
+}  // namespace
+
+TEST_CASE("path stages read as CELL:PIN:SIDE and garbled stages fail", "[paths]")
+{
+    const auto stages = parse_path_stages("  a21oi_1:A1:A2&!B1   inv_1:A:- ");
+    REQUIRE(stages.size() == 2);
+    CHECK(stages[0].cell == "a21oi_1");
+    CHECK(stages[0].pin == "A1");
+    CHECK(stages[0].side_text == "A2&!B1");
+    CHECK(stage_text(stages[1]) == "inv_1:A:-");
+    CHECK_THROWS_WITH(parse_path_stages("a21oi_1:A1"), ContainsSubstring("CELL:PIN:SIDE"));
+    CHECK_THROWS_WITH(parse_path_stages("a21oi_1::A2&!B1"), ContainsSubstring("CELL:PIN:SIDE"));
+    CHECK_THROWS_WITH(parse_path_stages("a21oi_1:A1:A2:B1"), ContainsSubstring("CELL:PIN:SIDE"));
+    CHECK_THROWS_WITH(parse_path_stages("  "), ContainsSubstring("no stages"));
+}
+
+TEST_CASE("stages resolve against the library by cell, pin and when", "[paths]")
+{
+    const auto path = path_of(library_text());
+    REQUIRE(path.stages.size() == 3);
+    CHECK(path.library_name == "nokit__tt_150C_1v80");
+    CHECK(path.seconds_per_time_unit == Approx(1e-9));
+    CHECK(path.farads_per_capacitance_unit == Approx(1e-12));
+    CHECK(path.vdd == Approx(1.8));
+    CHECK(path.stages[0].cell == "nokit__a21oi_1");
+    CHECK(path.stages[0].arc.when.empty());
+    CHECK(path.stages[0].other_arcs.empty());
+    CHECK_FALSE(path.stages[0].positive);
+    CHECK(path.stages[1].arc.when == "!A1&A2");
+    CHECK(path.stages[1].other_arcs.size() == 2);
+    CHECK(path.stages[1].rise_capacitance == Approx(0.0024));
+    CHECK(path.stages[1].fall_capacitance == Approx(0.0025));
+    CHECK(path.stages[2].cell == "nokit__inv_1");
+    CHECK(path.stages[2].side.empty());
+
+    // The full name resolves as well as the short one
+    CHECK(path_of(library_text(), "nokit__inv_1:A:-").stages.front().cell == "nokit__inv_1");
+}
+
+TEST_CASE("a stage that the library cannot time fails", "[paths]")
+{
+    const std::string text = library_text();
+    CHECK_THROWS_WITH(path_of(text, "nand2_1:A:B"), ContainsSubstring("no cell nand2_1"));
+    CHECK_THROWS_WITH(path_of(text, "a21oi_1:C1:A2&!B1"), ContainsSubstring("C1 is not an input"));
+    CHECK_THROWS_WITH(path_of(text, "a21oi_1:A1:A2"), ContainsSubstring("names 1 of 2 inputs"));
+    CHECK_THROWS_WITH(path_of(text, "a21oi_1:A1:A1&!B1"), ContainsSubstring("side inputs"));
+    CHECK_THROWS_WITH(path_of(text, "inv_1:A:A"), ContainsSubstring("no side input"));
+
+    // B1 high holds the output low, so A1 cannot toggle it
+    CHECK_THROWS_WITH(path_of(text, "a21oi_1:A1:A2&B1"), ContainsSubstring("does not toggle"));
+
+    // A library that lost the group of the side state
+    const std::string lost = replace_all(text, "when : \"!A1&A2\";", "when : \"A1&A2\";");
+    CHECK_THROWS_WITH(path_of(lost, "a21oi_1:B1:!A1&A2"), ContainsSubstring("no timing group of B1 with when !A1&A2"));
+
+    // Two groups of one side state
+    const std::string repeated = replace_all(text, "when : \"A1&!A2\";", "when : \"!A1&A2\";");
+    REQUIRE(repeated != text);
+    CHECK_THROWS_WITH(path_of(repeated, "a21oi_1:B1:!A1&A2"), ContainsSubstring("repeats the when"));
+
+    // A group whose sense disagrees with the function
+    const std::string sensed = replace_all(text, "related_pin : \"A\";\n        timing_sense : \"negative_unate\"",
+                                           "related_pin : \"A\";\n        timing_sense : \"positive_unate\"");
+    REQUIRE(sensed != text);
+    CHECK_THROWS_WITH(path_of(sensed, "inv_1:A:-"), ContainsSubstring("positive_unate"));
+
+    // The slew and the load must lie inside the tables that take them
+    CHECK_THROWS_WITH(path_of(text, chain, 0.6, chain_load), ContainsSubstring("slew"));
+    CHECK_THROWS_WITH(path_of(text, chain, chain_slew, 0.03), ContainsSubstring("load"));
+    CHECK_THROWS_WITH(path_of(text, chain, chain_slew, 0), ContainsSubstring("positive"));
+}
+
+TEST_CASE("a Liberty table reads by its axes and interpolates off the grid in both axes and in the last interval",
+          "[paths][interpolation]")
+{
+    const std::string text = library_text();
+    const auto library = liberty::parse_library(text, "nokit_path.lib");
+    const auto* cell = library.child("cell", "nokit__inv_1");
+    REQUIRE(cell);
+    const auto* timing = cell->child("pin", "Y")->children("timing").front();
+    const auto table = read_table(library, *timing, "cell_rise", "inv_1 A");
+
+    // Corners all differ: 0.035, 0.049, 0.056, 0.0728 in the first cell, 0.0728, 0.147, 0.119, 0.203 in the last
+    CHECK(table.values[0][0] == Approx(0.035));
+    CHECK(table.values[2][1] == Approx(0.119));
+    CHECK(table.interpolate(0.055, 0.003) == Approx(0.25 * (0.035 + 0.049 + 0.056 + 0.0728)));
+    CHECK(table.interpolate(0.3, 0.0125) == Approx(0.25 * (0.0728 + 0.147 + 0.119 + 0.203)));
+    CHECK(table.interpolate(0.3, 0.003) == Approx(0.25 * (0.049 + 0.091 + 0.0728 + 0.119)));
+    // u = 0.75 in the last slew interval, v = 0.2 in the last load interval
+    CHECK(table.interpolate(0.4, 0.008) ==
+          Approx(0.25 * 0.8 * 0.0728 + 0.75 * 0.8 * 0.119 + 0.25 * 0.2 * 0.147 + 0.75 * 0.2 * 0.203));
+
+    // A template indexed by load first would swap the axes, so it fails
+    const std::string swapped = replace_all(text, "variable_1 : \"input_net_transition\";\n    variable_2 : "
+                                                  "\"total_output_net_capacitance\";",
+                                            "variable_1 : \"total_output_net_capacitance\";\n    variable_2 : "
+                                            "\"input_net_transition\";");
+    REQUIRE(swapped != text);
+    const auto other = liberty::parse_library(swapped, "swapped.lib");
+    const auto* other_timing = other.child("cell", "nokit__inv_1")->child("pin", "Y")->children("timing").front();
+    CHECK_THROWS_WITH(read_table(other, *other_timing, "cell_rise", "inv_1 A"), ContainsSubstring("not indexed"));
+
+    // A row short of its loads fails
+    const std::string short_row = replace_all(text, "\"0.035, 0.056, 0.126\"", "\"0.035, 0.056\"");
+    REQUIRE(short_row != text);
+    const auto shorter = liberty::parse_library(short_row, "short.lib");
+    const auto* short_timing = shorter.child("cell", "nokit__inv_1")->child("pin", "Y")->children("timing").front();
+    CHECK_THROWS_WITH(read_table(shorter, *short_timing, "cell_rise", "inv_1 A"), ContainsSubstring("2 values for 3"));
+}
+
+TEST_CASE("edges and loads follow the chain", "[paths]")
+{
+    const auto path = path_of(library_text());
+    // Three inverting stages
+    CHECK_FALSE(output_rises(path, 0, true));
+    CHECK(output_rises(path, 1, true));
+    CHECK_FALSE(output_rises(path, 2, true));
+    CHECK(output_rises(path, 2, false));
+    CHECK(input_rises_at(path, 0, true));
+    CHECK_FALSE(input_rises_at(path, 1, true));
+    // A falling stage 1 output loads B1 by its fall capacitance, a rising one by its rise capacitance
+    CHECK(stage_load(path, 0, false) == Approx(0.0025));
+    CHECK(stage_load(path, 0, true) == Approx(0.0024));
+    CHECK(stage_load(path, 1, true) == Approx(0.0030));
+    CHECK(stage_load(path, 2, true) == Approx(chain_load));
+    CHECK(stage_input_net(path, 0) == "path_in");
+    CHECK(stage_output_net(path, 0) == "node1");
+    CHECK(stage_output_net(path, 2) == "path_out");
+}
+
+TEST_CASE("the netlist for OpenSTA ties the side inputs to constants", "[paths]")
+{
+    const auto path = path_of(library_text());
+    // The shell cases time this file with OpenSTA
+    CHECK(path_verilog(path, path_module) == read_file(case_path("paths/nokit_path.v")));
+}
+
+TEST_CASE("the path deck wires each stage to the next and measures both edges", "[paths]")
+{
+    PathDeck deck;
+    deck.path = path_of(library_text());
+    for (const auto& stage : deck.path.stages) {
+        deck::CellSetup setup;
+        setup.title = "omber timed path of 3 stages at tt_150C_1v80 on nokit models";
+        setup.models = ".lib \"/nokit/models.lib\" tt_mm";
+        setup.netlist = stage.cell + ".spice";
+        setup.cell = stage.cell;
+        setup.inputs = stage.inputs;
+        setup.outputs = {stage.output};
+        setup.ports = stage.inputs;
+        for (const auto& port : {"VGND", "VNB", "VPB", "VPWR"}) setup.ports.push_back(port);
+        setup.ports.push_back(stage.output);
+        setup.vdd = 1.8;
+        deck.setups.push_back(setup);
+        deck.netlists.push_back("build/netlist/" + stage.cell + ".spice");
+    }
+    deck.temperature = 150;
+    deck.description = path_description(parse_path_stages(chain), chain_slew, chain_load);
+    const std::string text = path_deck(deck);
+
+    CHECK_THAT(text, ContainsSubstring("Xstage1 path_in side_high side_low VGND VNB VPB VPWR node1 nokit__a21oi_1\n"));
+    CHECK_THAT(text, ContainsSubstring("Xstage2 side_low side_high node1 VGND VNB VPB VPWR node2 nokit__a21oi_1\n"));
+    CHECK_THAT(text, ContainsSubstring("Xstage3 node2 VGND VNB VPB VPWR path_out nokit__inv_1\n"));
+    CHECK_THAT(text, ContainsSubstring("CLOAD path_out 0 1.25e-14\n"));
+    CHECK_THAT(text, ContainsSubstring(".include \"nokit__a21oi_1.spice\"\n.include \"nokit__inv_1.spice\"\n"));
+    CHECK_THAT(text, ContainsSubstring("alterparam MC_MM_SWITCH=0\n"));
+    CHECK_THAT(text, ContainsSubstring("option temp=150\n"));
+    CHECK_THAT(text, ContainsSubstring("* path " + deck.description + "\n"));
+
+    // The ramp runs 0 to 100% in the slew over the 20% to 80% span, after 0.1 ns
+    const double ramp = chain_slew * 1e-9 / 0.6;
+    CHECK_THAT(text, ContainsSubstring("alter @VIN[pwl] = [ 0 0 1e-10 0 " + format_general(1e-10 + ramp, 10) + " 1.8 ]"));
+    CHECK_THAT(text, ContainsSubstring("alter @VIN[pwl] = [ 0 1.8 1e-10 1.8 " + format_general(1e-10 + ramp, 10) + " 0 ]"));
+
+    // A rising input crosses 50% up, and the inverting chain's nodes fall, rise and fall
+    CHECK_THAT(text, ContainsSubstring("meas tran delay trig v(path_in) val=0.9 rise=1 targ v(path_out) val=0.9 fall=1\n"));
+    CHECK_THAT(text, ContainsSubstring("meas tran arrival_node1 trig v(path_in) val=0.9 rise=1 targ v(node1) val=0.9 fall=1\n"));
+    CHECK_THAT(text, ContainsSubstring("meas tran arrival_node2 trig v(path_in) val=0.9 rise=1 targ v(node2) val=0.9 rise=1\n"));
+    CHECK_THAT(text, ContainsSubstring("meas tran delay trig v(path_in) val=0.9 fall=1 targ v(path_out) val=0.9 rise=1\n"));
+    CHECK_THAT(text, ContainsSubstring("stop when v(path_out) < 0.018\n"));
+    CHECK_THAT(text, ContainsSubstring("stop when v(path_out) > 1.782\n"));
+    CHECK_THAT(text, ContainsSubstring("echo \"OMBER_PATH rise $&delay $&arrival_node1 $&arrival_node2 $&settled\""));
+
+    // The parser expects one line for each edge
+    const auto expectations = run::read_expectations(text);
+    REQUIRE(expectations.count(path_tag));
+    CHECK(expectations.at(path_tag).values ==
+          std::vector<std::string>{"delay", "arrival_node1", "arrival_node2", "v_end"});
+    CHECK(expectations.at(path_tag).order.size() == 2);
+
+    // A netlist whose inputs differ from the library's fails
+    auto wrong = deck;
+    wrong.setups[2].inputs = {"B"};
+    CHECK_THROWS_WITH(path_deck(wrong), ContainsSubstring("inputs differ"));
+    auto extra = deck;
+    extra.setups[2].ports.push_back("KAPWR");
+    CHECK_THROWS_WITH(path_deck(extra), ContainsSubstring("port KAPWR"));
+}
+
+TEST_CASE("OpenSTA's lines read back, and missing or garbled lines fail", "[paths]")
+{
+    const std::string text = log_text();
+    const auto sta = read_sta_path(text, "sta.log");
+    CHECK(sta.seconds_per_time_unit == Approx(1e-9));
+    REQUIRE(sta.edges.at("rise").stages.size() == 3);
+    const auto& stage = sta.edges.at("rise").stages[1];
+    CHECK(stage.instance == "stage2");
+    CHECK(stage.from == "B1");
+    CHECK_FALSE(stage.from_rises);
+    CHECK(stage.to_rises);
+    CHECK(stage.increment == Approx(1.114791592e-10));
+    REQUIRE(stage.arcs.size() == 3);
+    CHECK(stage.arcs[1].when == "!A1*A2");
+    CHECK(stage.arcs[1].enabled);
+    CHECK(sta.edges.at("fall").arrival == Approx(2.149849743e-10));
+
+    const auto drop = [&](const std::string& line) {
+        const std::string changed = replace_all(text, line + "\n", "");
+        REQUIRE(changed != text);
+        return changed;
+    };
+    const auto swap = [&](const std::string& from, const std::string& to) {
+        const std::string changed = replace_all(text, from, to);
+        REQUIRE(changed != text);
+        return changed;
+    };
+    CHECK_THROWS_WITH(read_sta_path("", "sta.log"), ContainsSubstring("no OMBER_STA_UNITS"));
+    CHECK_THROWS_WITH(read_sta_path(drop("OMBER_STA_PATH fall 2.149849743e-10 3"), "sta.log"),
+                      ContainsSubstring("no OMBER_STA_PATH line of the fall edge"));
+    CHECK_THROWS_WITH(read_sta_path(drop("OMBER_STA_STAGE rise 2 stage2 nokit__a21oi_1 B1 Y fall rise 4.812499704e-11 "
+                                         "1.114791592e-10"),
+                                    "sta.log"),
+                      ContainsSubstring("3 stages"));
+    CHECK_THROWS_WITH(read_sta_path(drop("OMBER_STA_ARC fall 3 - enabled"), "sta.log"),
+                      ContainsSubstring("no OMBER_STA_ARC line of stage 3"));
+    CHECK_THROWS_WITH(read_sta_path(swap("1.114791592e-10", "1.1147x1592e-10"), "sta.log"), ContainsSubstring("increment"));
+    CHECK_THROWS_WITH(read_sta_path(swap("OMBER_STA_PATH rise 2.226649420e-10 3", "OMBER_STA_PATH rise 2.226649420e-10"),
+                                    "sta.log"),
+                      ContainsSubstring("3 fields where 4 belong"));
+    CHECK_THROWS_WITH(read_sta_path(swap("OMBER_STA_ARC rise 2 !A1*A2 enabled", "OMBER_STA_ARC rise 2 !A1*A2 on"),
+                                    "sta.log"),
+                      ContainsSubstring("neither enabled nor disabled"));
+    CHECK_THROWS_WITH(read_sta_path(swap("OMBER_STA_STAGE rise 3 stage3", "OMBER_STA_STAGE up 3 stage3"), "sta.log"),
+                      ContainsSubstring("neither rise nor fall"));
+    CHECK_THROWS_WITH(read_sta_path(swap("OMBER_STA_PATH rise", "OMBER_STA_PATHS rise"), "sta.log"),
+                      ContainsSubstring("unknown line"));
+    CHECK_THROWS_WITH(read_sta_path(text + "OMBER_STA_PATH rise 2.226649420e-10 3\n", "sta.log"),
+                      ContainsSubstring("given twice"));
+    CHECK_THROWS_WITH(read_sta_path(text + "Warning: nokit.lib line 3, unknown attribute\n", "sta.log"),
+                      ContainsSubstring("OpenSTA reports"));
+    CHECK_THROWS_WITH(read_sta_path(text + "timed_path: error: set_load failed\n", "sta.log"),
+                      ContainsSubstring("OpenSTA reports"));
+}
+
+TEST_CASE("ngspice's path results read back, and a missing measure fails", "[paths]")
+{
+    Tsv table;
+    table.header = {"edge", "delay", "arrival_node1", "arrival_node2", "v_end"};
+    table.rows = {{"rise", "2.2e-10", "4e-11", "1.5e-10", "0.01"}, {"fall", "2.1e-10", "7e-11", "1.1e-10", "1.79"}};
+    const auto spice = read_spice_path(table, "OMBER_PATH.tsv", 3);
+    CHECK(spice.at("fall").delay == Approx(2.1e-10));
+    CHECK(spice.at("rise").arrivals == std::vector<double>{4e-11, 1.5e-10});
+
+    auto one_edge = table;
+    one_edge.rows.pop_back();
+    CHECK_THROWS_WITH(read_spice_path(one_edge, "OMBER_PATH.tsv", 3), ContainsSubstring("no fall edge"));
+    auto no_node = table;
+    no_node.header.erase(no_node.header.begin() + 3);
+    for (auto& row : no_node.rows) row.erase(row.begin() + 3);
+    CHECK_THROWS_WITH(read_spice_path(no_node, "OMBER_PATH.tsv", 3), ContainsSubstring("header"));
+    auto garbled = table;
+    garbled.rows[0][1] = "2.2e-1O";
+    CHECK_THROWS_AS(read_spice_path(garbled, "OMBER_PATH.tsv", 3), Error);
+    auto twice = table;
+    twice.rows[1][0] = "rise";
+    CHECK_THROWS_WITH(read_spice_path(twice, "OMBER_PATH.tsv", 3), ContainsSubstring("given twice"));
+    CHECK_THROWS_WITH(parse_tsv("edge\tdelay\nrise\n", "OMBER_PATH.tsv"), ContainsSubstring("OMBER_PATH.tsv"));
+}
+
+TEST_CASE("the path delay must lie within 10% of ngspice's, on either side and for both edges", "[paths]")
+{
+    for (const std::string edge : {"rise", "fall"}) {
+        CHECK(judge_path_delay(edge, 109.99e-12, 100e-12).passes);
+        CHECK_FALSE(judge_path_delay(edge, 110.01e-12, 100e-12).passes);
+        CHECK(judge_path_delay(edge, 90.01e-12, 100e-12).passes);
+        CHECK_FALSE(judge_path_delay(edge, 89.99e-12, 100e-12).passes);
+        CHECK(judge_path_delay(edge, 110.01e-12, 100e-12).error_pct == Approx(10.01));
+        CHECK_FALSE(judge_path_delay(edge, 100e-12, 0).passes);
+        CHECK_FALSE(judge_path_delay(edge, 0, 100e-12).passes);
+        CHECK_FALSE(judge_path_delay(edge, NAN, 100e-12).passes);
+    }
+
+    // The whole check on a consistent OpenSTA report, one edge just past the bound and the other just inside
+    const auto path = path_of(library_text());
+    const auto sta = consistent_sta(path);
+    CHECK(judge_path(path, sta, spice_at(sta, 1.0, 1.0)).passes);
+    CHECK(judge_path(path, sta, spice_at(sta, 1 / 1.0999, 1 / 0.9001)).passes);
+    CHECK_FALSE(judge_path(path, sta, spice_at(sta, 1 / 1.1001, 1.0)).passes);
+    CHECK_FALSE(judge_path(path, sta, spice_at(sta, 1.0, 1 / 1.1001)).passes);
+    CHECK_FALSE(judge_path(path, sta, spice_at(sta, 1 / 0.8999, 1.0)).passes);
+    CHECK_FALSE(judge_path(path, sta, spice_at(sta, 1.0, 1 / 0.8999)).passes);
+
+    // An output that did not settle at its rail fails
+    auto unsettled = spice_at(sta, 1.0, 1.0);
+    unsettled.at("fall").settled = 1.7;
+    CHECK_THROWS_WITH(judge_path(path, sta, unsettled), ContainsSubstring("not within 2%"));
+}
+
+TEST_CASE("stage 1 from its table meets OpenSTA, and a swapped edge fails", "[paths]")
+{
+    const std::string text = library_text();
+    const auto path = path_of(text);
+    const auto sta = read_sta_path(log_text(), "sta.log");
+
+    // Rising input, stage 1 output falls: cell_fall of A1 at slew 0.055 (u = 0.5) and B1's fall capacitance
+    // 0.0025 (v = 0.375); the other edge takes cell_rise at B1's rise capacitance 0.0024 (v = 0.35)
+    const auto rise = hand_stage_one(path, sta, true);
+    CHECK(rise.table == "cell_fall");
+    CHECK(rise.load == Approx(0.0025));
+    CHECK(rise.hand == Approx((0.3125 * (0.030 + 0.046) + 0.1875 * (0.052 + 0.071)) * 1e-9));
+    CHECK(rise.other == Approx((0.325 * (0.05 + 0.07) + 0.175 * (0.08 + 0.104)) * 1e-9));
+    CHECK(rise.passes);
+    const auto fall = hand_stage_one(path, sta, false);
+    CHECK(fall.table == "cell_rise");
+    CHECK(fall.passes);
+
+    // OpenSTA's stage 1 with its edges swapped
+    auto swapped = sta;
+    std::swap(swapped.edges.at("rise").stages[0].increment, swapped.edges.at("fall").stages[0].increment);
+    CHECK_FALSE(hand_stage_one(path, swapped, true).passes);
+    CHECK_FALSE(hand_stage_one(path, swapped, false).passes);
+    CHECK_THAT(hand_stage_one(path, swapped, true).problem, ContainsSubstring("misses"));
+
+    // A library whose A1 tables agree within 1% cannot tell a swapped edge, so it fails too
+    const std::string close = replace_all(text, "\"0.03, 0.052, 0.12\", \\\n            \"0.046, 0.071, 0.141\"",
+                                          "\"0.0498, 0.0798, 0.12\", \\\n            \"0.0698, 0.1038, 0.141\"");
+    REQUIRE(close != text);
+    const auto close_path = path_of(close);
+    auto close_sta = sta;
+    close_sta.edges.at("rise").stages[0].increment = hand_stage_one(close_path, sta, true).hand;
+    const auto untold = hand_stage_one(close_path, close_sta, true);
+    CHECK_FALSE(untold.passes);
+    CHECK_THAT(untold.problem, ContainsSubstring("cannot tell"));
+}
+
+TEST_CASE("OpenSTA's path must be the chain, with each stage's own arc left enabled", "[paths]")
+{
+    const auto path = path_of(library_text());
+    const auto sta = read_sta_path(log_text(), "sta.log");
+    const auto spice = spice_at(sta, 1.0, 1.0);
+    const auto verdict = judge_path(path, sta, spice);
+    CHECK(verdict.passes);
+    REQUIRE(verdict.stages.size() == 6);
+    CHECK(verdict.stages[1].arc == "B1 when !A1&A2");
+    CHECK(verdict.stages[1].passes);
+    CHECK_THAT(verdict.stages[1].nearest_other, ContainsSubstring("A1&!A2"));
+
+    // A slower side state enabled in place of the stage's own
+    auto other_arc = sta;
+    for (auto& arc : other_arc.edges.at("rise").stages[1].arcs) arc.enabled = arc.when == "A1*!A2";
+    CHECK_THROWS_WITH(judge_path(path, other_arc, spice), ContainsSubstring("when A1*!A2 enabled"));
+    auto two_arcs = sta;
+    for (auto& arc : two_arcs.edges.at("fall").stages[1].arcs) arc.enabled = arc.when != "!A1*!A2";
+    CHECK_THROWS_WITH(judge_path(path, two_arcs, spice), ContainsSubstring("when A1*!A2 enabled"));
+    auto none = sta;
+    for (auto& arc : none.edges.at("fall").stages[1].arcs) arc.enabled = false;
+    CHECK_THROWS_WITH(judge_path(path, none, spice), ContainsSubstring("left 0 arcs"));
+    auto garbled_when = sta;
+    garbled_when.edges.at("rise").stages[1].arcs[1].when = "!A1+A2";
+    CHECK_THROWS_WITH(judge_path(path, garbled_when, spice), ContainsSubstring("cannot be read"));
+
+    // An increment taken from the wrong arc misses its own table
+    auto slower = sta;
+    slower.edges.at("rise").stages[1].increment *= 1.3 / 1.5;
+    slower.edges.at("rise").arrival = 0;
+    for (const auto& stage : slower.edges.at("rise").stages) slower.edges.at("rise").arrival += stage.increment;
+    const auto missed = judge_path(path, slower, spice_at(slower, 1.0, 1.0));
+    CHECK_FALSE(missed.passes);
+    CHECK_FALSE(missed.stages[1].passes);
+
+    // Another stage, edge, unit or slew than the chain's, and increments that do not sum to the arrival
+    auto renamed = sta;
+    renamed.edges.at("fall").stages[2].instance = "stage4";
+    CHECK_THROWS_WITH(judge_path(path, renamed, spice), ContainsSubstring("not stage3"));
+    auto flipped = sta;
+    flipped.edges.at("rise").stages[0].to_rises = true;
+    CHECK_THROWS_WITH(judge_path(path, flipped, spice), ContainsSubstring("edges"));
+    auto units = sta;
+    units.farads_per_capacitance_unit = 1e-15;
+    CHECK_THROWS_WITH(judge_path(path, units, spice), ContainsSubstring("units"));
+    auto slew = sta;
+    slew.edges.at("rise").stages[0].slew = 0.06e-9;
+    CHECK_THROWS_WITH(judge_path(path, slew, spice), ContainsSubstring("input slew"));
+    auto sum = sta;
+    sum.edges.at("fall").arrival *= 1.01;
+    CHECK_THROWS_WITH(judge_path(path, sum, spice), ContainsSubstring("sum"));
+    const auto shorter = path_of(library_text(), "a21oi_1:A1:A2&!B1 a21oi_1:B1:!A1&A2");
+    CHECK_THROWS_WITH(judge_path(shorter, sta, spice), ContainsSubstring("3 stages, the chain 2"));
+}
