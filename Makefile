@@ -459,6 +459,38 @@ check-sta: $(CHECK_LIB)
 	$(OMBER) check sta compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
 	    --sta-log $(CHECKS)/sta/sta.log --report $(CHECKS)/sta.md
 
+# Timed path: a chain of cells of the product library timed by OpenSTA, against the same chain simulated as one
+# ngspice transient. A stage is CELL:PIN:SIDE, the side inputs held so that the stage is sensitised, and the slew and
+# load are in the library's units
+PATH_STAGES ?= a21oi_2:A1:A2&!B1 a21oi_2:B1:!A1&A2 a21oi_2:A2:A1&!B1
+PATH_SLEW ?= 0.1
+PATH_LOAD ?= 0.01
+PATH_RUN := $(CHECKS)/paths
+PATH_CELLS := $(sort $(foreach stage,$(PATH_STAGES),$(word 1,$(subst :, ,$(stage)))))
+PATH_NETLISTS := $(foreach cell,$(PATH_CELLS),build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(cell).spice \
+    $(if $(filter extracted,$(KIND)),build/netlist/$(LIBRARY)/extracted-timing/$(PREFIX)__$(cell).spice))
+PATH_STAMP := build/settings/paths_$(LIBRARY)_$(CORNER)
+PATH_ARGS = --lib $(LIB_FILE) --stages "$(PATH_STAGES)" --slew $(PATH_SLEW) --load $(PATH_LOAD)
+
+$(PATH_STAMP): FORCE
+	@mkdir -p $(@D); echo "PATH_STAGES=$(PATH_STAGES) PATH_SLEW=$(PATH_SLEW) PATH_LOAD=$(PATH_LOAD)" > $@.new; \
+	    if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(PATH_RUN)/done: $(LIB_FILE) templates/timed_path.sp templates/timed_path_edge.sp $(PATH_NETLISTS) $(OMBER) \
+    $(PATH_STAMP)
+	$(OMBER) check paths design $(PATH_ARGS) --library $(LIBRARY) --kind $(KIND) --corner $(CORNER) \
+	    --verilog $(@D)/path.v --out $(@D)/deck.sp
+	scripts/run-deck $(@D)
+	touch $@
+
+.PHONY: check-paths
+check-paths: $(PATH_RUN)/done sta/timed_path.tcl
+	OMBER_LIB=$(LIB_FILE) OMBER_VERILOG=$(PATH_RUN)/path.v OMBER_TOP=timed_path OMBER_SLEW=$(PATH_SLEW) \
+	    OMBER_LOAD=$(PATH_LOAD) sta -no_init -no_splash -exit sta/timed_path.tcl > $(PATH_RUN)/sta.log 2>&1 || \
+	    { cat $(PATH_RUN)/sta.log; exit 1; }
+	$(OMBER) check paths compare $(PATH_ARGS) --sta-log $(PATH_RUN)/sta.log --run $(PATH_RUN) \
+	    --report reports/$(LIBRARY)/timed_paths_$(CORNER).md
+
 # The toxe of the kit's nshort and phighvt model cards, for the oxide estimate of pin capacitance
 TOX_N := 4.148e-9
 TOX_P := 4.23e-9
