@@ -66,7 +66,7 @@ extracted netlists.
 | tool | comes from | used for |
 |---|---|---|
 | ngspice 45 | the machine | every simulation, one thread a run (`set num_threads=1`) |
-| OpenSTA (`sta`) | the machine | the leakage check on `report_power` |
+| OpenSTA (`sta`) | the machine | the leakage check on `report_power` and the timed-path check |
 | `signoff` | the machine | the project's sign-off, `signoff run signoff/hd.toml` |
 | Yosys (`yosys`) | the machine | the mapping check of the written Liberty (not built yet, see `signoff/pending`) |
 | Magic (`magic`) | the machine | C-only extraction of the hd layouts (`extract/magic_extract.tcl`) |
@@ -432,6 +432,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
+| timed path | OpenSTA's path delay through a chain of cells of the product library against the same chain simulated as one ngspice transient, rise and fall; each stage's increment against its own arc's table; stage 1 recomputed from its table (`make check-paths`, not yet in `make test`) | 10%; 1% |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
 | unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, and of the anchored model at the grid centre against direct runs of the anchor script at two temperatures the anchor never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
@@ -503,3 +504,53 @@ build would fail instead of the check.
 `tests/cases/sigma/run_cases.sh` (`make sigma-cases`) runs the check on edited copies of the model
 and the run: the bound just inside and just past either end, a collapse of either side, and missing
 or garbled inputs.
+
+### Timed path
+
+`make check-paths` times a short chain of cells from the product library (`LIB_FILE` at `CORNER`)
+with OpenSTA and simulates the same chain as one ngspice transient. Each stage drives only the next
+stage's pin, and the last one drives the load. You describe the chain with three make variables:
+
+| variable | default | meaning |
+|---|---|---|
+| `PATH_STAGES` | `a21oi_2:A1:A2&!B1 a21oi_2:B1:!A1&A2 a21oi_2:A2:A1&!B1` | the stages in order, each `CELL:PIN:SIDE`, where PIN is the input the path enters and SIDE the other inputs held constant (`-` for a cell without one) |
+| `PATH_SLEW` | 0.1 | input transition, in the library's time unit |
+| `PATH_LOAD` | 0.01 | load on the last output, in the library's capacitance unit |
+
+`omber check paths design` reads the stages against the Liberty. Each cell, pin and side state
+must exist, the side state must sensitise the pin, and the pin must have a timing group whose
+`when` is that side state, or a single group without one. The slew must lie inside the first
+stage's tables and the load inside the last stage's. The command writes the gate-level netlist for
+OpenSTA, with the side inputs tied to 1'b0 and 1'b1, and the deck from `templates/timed_path.sp`.
+The deck sets each cell up as `omber deck timing` does: the timing netlist (the extraction without
+sa and sb for hd), the combined library's `_mm` section with `MC_MM_SWITCH` at 0, the corner's
+temperature and one thread. The input is a straight ramp built from `PATH_SLEW` with the library's
+slew thresholds and slew derate, as in the timing decks. The rising and the falling input edge each
+run as a transient of their own from the DC operating point, and each measures the delay from the
+input's threshold crossing to the output's and the arrival at every inner node. `scripts/run-deck`
+runs the deck through the result cache, and a measure that fails is a parse error.
+
+`sta/timed_path.tcl` runs with `sta -no_init -no_splash -exit` and takes `OMBER_LIB`,
+`OMBER_VERILOG`, `OMBER_TOP`, `OMBER_SLEW` and `OMBER_LOAD` from the environment. It sets the input
+transition and the output load and prints, for each input edge, one `OMBER_STA_STAGE` line per
+stage (edges, input slew and increment), one `OMBER_STA_ARC` line per arc of the entered pin (its
+`when` and whether the constants left it enabled) and one `OMBER_STA_PATH` line with the arrival, all
+in seconds. Like the leakage script, it fails on any warning or error that OpenSTA prints.
+
+`omber check paths compare` writes `reports/LIB/timed_paths_CORNER.md` and fails when any of these
+misses, or when a line of either tool is missing or cannot be read:
+
+| item | bound |
+|---|---|
+| OpenSTA's path delay against ngspice's, each input edge, relative to ngspice | 10% |
+| each stage's increment against its own arc's table at OpenSTA's slew and the load of its output edge | 1% |
+| the one arc of each entered pin that OpenSTA leaves enabled | the stage's own `when` |
+| stage 1 from its table at `PATH_SLEW` and the next pin's rise or fall capacitance, against OpenSTA | 1% |
+| the other edge's table at the same point, against OpenSTA | must miss 1% |
+
+The last row makes sure that the check can tell a swapped edge. At the defaults, at commit 8ca1931,
+OpenSTA gave 244.04 ps for the rising input against 241.99 ps from ngspice (+0.84%) and 296.81 ps for
+the falling input against 293.23 ps (+1.22%). The ngspice run took 6.8 to 9.2 s of one core in three
+runs on a shared machine. `make check-paths` is not
+part of `make test` or `make checks` yet. Its cases are `tests/unit/test_paths.cpp` (`[paths]`) and
+`tests/cases/paths/run_cases.sh`, which times a made-up library with OpenSTA.
