@@ -398,6 +398,13 @@ TEST_CASE("the path delay must lie within 10% of ngspice's, on either side and f
     CHECK_FALSE(judge_path(path, sta, spice_at(sta, 1 / 0.8999, 1.0)).passes);
     CHECK_FALSE(judge_path(path, sta, spice_at(sta, 1.0, 1 / 0.8999)).passes);
 
+    // A chain of one stage, whose load is the path load
+    const auto single = path_of(library_text(), "inv_1:A:-");
+    const auto single_sta = consistent_sta(single);
+    CHECK(stage_load(single, 0, true) == Approx(chain_load));
+    CHECK(judge_path(single, single_sta, spice_at(single_sta, 1.0, 1.0)).passes);
+    CHECK_FALSE(judge_path(single, single_sta, spice_at(single_sta, 1.0, 1 / 1.1001)).passes);
+
     // An output that did not settle at its rail fails
     auto unsettled = spice_at(sta, 1.0, 1.0);
     unsettled.at("fall").settled = 1.7;
