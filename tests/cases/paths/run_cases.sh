@@ -70,10 +70,10 @@ if ! run_sta "$here/nokit_path.v" "$scratch/sta.log"; then
   cat "$scratch/sta.log"
   exit 1
 fi
-if diff <(grep '^OMBER_STA_' "$scratch/sta.log") <(grep '^OMBER_STA_' "$here/sta_nokit.log") > "$scratch/diff"; then
-  echo "PASS OpenSTA's result lines equal sta_nokit.log"
+if diff <(grep '^OMBER_STA_' "$scratch/sta.log") <(grep '^OMBER_STA_' "$here/sta_nokit.txt") > "$scratch/diff"; then
+  echo "PASS OpenSTA's result lines equal sta_nokit.txt"
 else
-  echo "FAIL OpenSTA's result lines differ from sta_nokit.log"
+  echo "FAIL OpenSTA's result lines differ from sta_nokit.txt"
   cat "$scratch/diff"
   failures=$((failures + 1))
 fi
