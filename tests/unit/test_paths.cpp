@@ -93,7 +93,7 @@ std::map<std::string, SpiceEdge> spice_at(const StaPath& sta, double rise_ratio,
 
 std::string log_text()
 {
-    return read_file(case_path("paths/sta_nokit.log"));
+    return read_file(case_path("paths/sta_nokit.txt"));
 }
 
 }  // namespace
