@@ -12,7 +12,10 @@ which the kit's own leakage tables follow; timing and pin capacitance come from 
 What is built so far: the leakage of every state of all six hd twins on the kit's plain netlists and
 on Magic extractions of their layouts, compared with the kit's tables at all 16 shipped hd corners
 on both model families, and one Liberty cell with timing, hd sky130_fd_sc_hd__a21oi_2, at
-tt_150C_1v80 on its extracted netlist. For hdll, the six twins are imported from the kit's CDL,
+tt_150C_1v80 on its extracted netlist. The same cell is written into a validation library at the
+shipped corners tt_025C_1v80 (CI) and ss_100C_1v60 (`make full`), whose timing is held to the kit's
+own tables; a chain of three a21oi_2 is timed by OpenSTA against one ngspice transient; and Yosys
+maps a small design onto every library written. For hdll, the six twins are imported from the kit's CDL,
 compared with the kit's tables at its three shipped corners on both model families, and
 characterised for leakage at its four target corners. The twin report sets every hd state against
 its hdll twin. The variability model of hd a21oi_2 (tt, 1.80 V) covers the full CD grid with 100
@@ -44,7 +47,9 @@ Note that `make` and `make test` rewrite the committed reports (`reports/corners
 `reports/twins.md` and `reports/hd/CELL.md` of each twin, and with `make test` also
 `reports/hd/checks_tt_150C_1v80.md`, `reports/hd/kit_leakage.md`, `reports/hdll/kit_leakage.md`,
 `reports/hdll/leakage.md`, `reports/twins_leakage.md`, `reports/hd/a21oi_2_unseen.md`,
-`reports/hd/a21oi_2_variability.md` and its plots). On an unchanged checkout they come out
+`reports/hd/a21oi_2_variability.md` and its plots, `reports/hd/kit_timing.md`,
+`reports/hd/timed_paths_tt_150C_1v80.md`, `reports/hd/mapping_tt_150C_1v80.md` and
+`reports/hd/mapping_tt_025C_1v80.md`). On an unchanged checkout they come out
 equal to the committed files. After `make test`, `bash .ci/run` compares every committed file with
 the commit it runs on and the Liberty sample with the library just built, byte for byte. It prints
 the difference (plots by name and size only) and fails on any change, and on any file the run wrote
@@ -162,9 +167,9 @@ figures are.
 
 | run | command | what it runs | reports |
 |---|---|---|---|
-| CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
+| CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the validation library at tt_025C_1v80 with its sign-off (`signoff/hd-kit.toml`), whose reference check is the kit timing gate; the timed path; the Yosys mapping of both libraries; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
 | study | `make study` | the combined library beside the leakage corner at every shipped corner and at the twin report's target corners, and the measured-reason probes of leakage (`make reasons`) and of ss timing (`make timing-reasons`) | `reports/hd/kit_leakage_study.md`, `reports/hdll/kit_leakage_study.md`, `reports/hd/leakage_reasons.md`, `reports/hd/kit_timing_reasons.md` |
-| full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending` | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md` |
+| full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending`; the validation library at ss_100C_1v60 with its sign-off (`signoff/hd-kit-full.toml`) and the own kit timing check at the wider ss figure | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md`, `reports/hd/kit_timing_full.md` |
 
 The study and the full run name the commit and the command that made their reports, so you can tell
 how old a committed one is. The study judges no gate. The full run fails as CI does when a miss is
