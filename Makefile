@@ -392,15 +392,16 @@ $(CHECK_LIB): $(CHECK_CELL_FILES) $(OMBER) $(SETTINGS)
 
 # The product library is written at target corners only; a shipped corner gets the validation library below
 ifneq ($(filter $(CORNER),$(SHIPPED_$(LIBRARY))),)
-liberty checks sample:
-	@echo "make: $(CORNER) is a shipped corner of $(LIBRARY), and the product library is written at target corners only \
-	    (reports/corners.md); make validation VALIDATION_CORNERS=$(CORNER) writes the validation library there"; exit 2
-else
+ifneq ($(filter liberty sample checks,$(MAKECMDGOALS)),)
+$(error $(CORNER) is a shipped corner of $(LIBRARY), and the product library is written at target corners only \
+    (reports/corners.md); make validation VALIDATION_CORNERS=$(CORNER) writes the validation library there)
+endif
+endif
+
 liberty: $(LIB_FILE) $(CHECK_LIB)
 
 sample: $(LIB_FILE)
 	install -D -m 644 $(LIB_FILE) $(SAMPLE_FILE)
-endif
 
 # The validation library: the product's flow, netlist kind and model family at a shipped corner, whose timing
 # signoff's reference check compares with the kit's own tables (signoff/LIBRARY-kit.toml in CI, LIBRARY-kit-full.toml

@@ -48,5 +48,34 @@ else
 fi
 rm -f build/settings/*_tt_150C_9v99
 
+# A shipped corner takes no product library, and neither make nor omber liberty merge writes one there
+before=$(list_cache)
+make --no-print-directory CORNER=tt_025C_1v80 liberty > "$scratch/shipped.out" 2>&1
+expect_status "make CORNER=tt_025C_1v80 liberty" 2 $?
+if grep -q "tt_025C_1v80 is a shipped corner of hd" "$scratch/shipped.out" && [ "$(list_cache)" = "$before" ] &&
+    [ ! -e build/lib/hd/omber_sky130_fd_sc_hd__tt_025C_1v80.lib ]; then
+  echo "PASS make CORNER=tt_025C_1v80 liberty is refused before any run"
+else
+  echo "FAIL make CORNER=tt_025C_1v80 liberty was not refused as it must be"
+  cat "$scratch/shipped.out"
+  failures=$((failures + 1))
+fi
+make --no-print-directory CORNER=tt_100C_1v80 checks > /dev/null 2>&1
+expect_status "make CORNER=tt_100C_1v80 checks" 2 $?
+make --no-print-directory -n validation VALIDATION_CORNERS=tt_150C_1v80 > /dev/null 2>&1
+expect_status "make validation at the target corner tt_150C_1v80" 2 $?
+echo "cell (x) { }" > "$scratch/cell.lib"
+"$omber" liberty merge --library hd --corner tt_025C_1v80 --out "$scratch/merged.lib" "$scratch/cell.lib" \
+    > /dev/null 2> "$scratch/merge.err"
+expect_status "omber liberty merge at a shipped corner without --validation" 2 $?
+grep -q "only a validation library is written" "$scratch/merge.err" ||
+    { echo "FAIL the shipped corner's refusal names another reason: $(head -1 "$scratch/merge.err")"; failures=$((failures + 1)); }
+"$omber" liberty merge --library hd --corner tt_150C_1v80 --validation --out "$scratch/merged.lib" "$scratch/cell.lib" \
+    > /dev/null 2> "$scratch/merge.err"
+expect_status "omber liberty merge --validation at a target corner" 2 $?
+grep -q "takes no validation library" "$scratch/merge.err" ||
+    { echo "FAIL the target corner's refusal names another reason: $(head -1 "$scratch/merge.err")"; failures=$((failures + 1)); }
+[ ! -e "$scratch/merged.lib" ] || { echo "FAIL a refused merge wrote a library"; failures=$((failures + 1)); }
+
 echo "cli cases: $failures failed"
 [ "$failures" -eq 0 ]
