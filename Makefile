@@ -410,8 +410,9 @@ sample: $(LIB_FILE)
 # signoff/pending as NAME:liberty:CELL/CORNER/present and is not written
 VALIDATION_DIR := build/lib/$(LIBRARY)/validation
 validation_lib = $(VALIDATION_DIR)/omber_$(PREFIX)__$(1).lib
+VALIDATION_PENDING ?= signoff/pending
 validation_left_out = $(shell sed -n 's|^$(LIBRARY)-kit[-a-z]*:liberty:$(PREFIX)__\([^/]*\)/$(1)/present[[:space:]].*|\1|p' \
-    signoff/pending)
+    $(VALIDATION_PENDING))
 validation_cells = $(filter-out $(call validation_left_out,$(1)),$(CELLS))
 validation_section = $(word 1,$(subst _, ,$(1)))
 VALIDATION_ELSEWHERE := the combined library's figures at the shipped corners are in make study \

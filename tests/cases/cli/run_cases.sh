@@ -77,5 +77,18 @@ grep -q "takes no validation library" "$scratch/merge.err" ||
     { echo "FAIL the target corner's refusal names another reason: $(head -1 "$scratch/merge.err")"; failures=$((failures + 1)); }
 [ ! -e "$scratch/merged.lib" ] || { echo "FAIL a refused merge wrote a library"; failures=$((failures + 1)); }
 
+# A cell listed as left out of the validation library is not written, and the others are
+printf 'hd-kit:liberty:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/present   median 12%% against the kit\n' \
+    > "$scratch/pending"
+make --no-print-directory -n -B validation CELLS="a21oi_2 xnor2_1" VALIDATION_PENDING="$scratch/pending" \
+    > "$scratch/validation.out" 2>&1
+merge=$(grep "liberty merge" "$scratch/validation.out")
+if [[ $merge == *"tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.lib"* && $merge != *xnor2_1* ]]; then
+  echo "PASS make validation leaves the listed xnor2_1 out and writes a21oi_2"
+else
+  echo "FAIL make validation did not leave out the listed cell alone: $merge"
+  failures=$((failures + 1))
+fi
+
 echo "cli cases: $failures failed"
 [ "$failures" -eq 0 ]
