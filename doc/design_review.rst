@@ -1221,3 +1221,14 @@ Findings while building the timing gates
      - The program's rule builds the program alone, and ``make unit`` builds the unit tests. The
        unit tests are now also rebuilt after a change to the tests alone, which the old rule missed.
      - ``make unit`` in CI; the fault phase's time in ``reports/ci_budget.md``.
+   * - K5
+     - With the coupling capacitors kept, the A2 pin capacitance of a21oi_2 at tt_150C_1v80 rose to
+       5.32 fF, 1.31 times the oxide estimate of 4.07 fF, so the pin capacitance check failed its
+       bound of 0.8 to 1.25. The estimate counted the gate oxide alone, and the extraction now
+       places part of the pin's wiring capacitance on the neighbouring nets instead of the
+       substrate.
+     - minor
+     - The estimate adds every extracted capacitor with one end on the pin, counted once (0.90 fF on
+       A2), and the bound stays. The ratios are then 1.06 to 1.08 on the three pins.
+     - ``make check-capacitance`` in CI; the case "extracted capacitance of a pin counts each
+       capacitor on it once".

@@ -568,6 +568,17 @@ int sta_compare_command(const Args& args)
     return row.passes ? 0 : 1;
 }
 
+double wiring_capacitance(const std::vector<netlist::Capacitor>& capacitors, const std::string& node)
+{
+    double total = 0;
+    for (const auto& capacitor : capacitors) {
+        if (!std::isfinite(capacitor.farads) || capacitor.farads < 0)
+            throw Error("capacitor " + capacitor.name + " has no finite, non-negative value");
+        if ((capacitor.first == node) != (capacitor.second == node)) total += capacitor.farads;
+    }
+    return total;
+}
+
 int capacitance_command(const Args& args)
 {
     const std::string lib = args.get("lib");
@@ -591,7 +602,8 @@ int capacitance_command(const Args& args)
             gates.push_back({device.model, {device.param("w"), device.param("l"), count}});
         }
         rows.push_back(ratio_compare(cell_name + " " + pin->name(), pin->number("capacitance") * scale,
-                                     gate_oxide_capacitance(gates, tox_n, tox_p)));
+                                     gate_oxide_capacitance(gates, tox_n, tox_p) +
+                                         wiring_capacitance(subckt.capacitors, pin->name())));
     }
     if (rows.empty()) throw Error(cell_name + " has no input pin");
     bool passes = true;
@@ -603,9 +615,10 @@ int capacitance_command(const Args& args)
                   "## Pin capacitance against the gate oxide\n\nEach input's Liberty capacitance against the oxide "
                   "capacitance of every gate on the pin in the imported netlist, 3.9 eps0 W L / tox, with tox " +
                       args.get("tox-n") + " m for nfets and " + args.get("tox-p") +
-                      " m for pfets (the toxe of the kit's nshort and phighvt model cards). Overlap, fringe and "
-                      "Miller charge are left out, so the Liberty value should lie a little above. The ratio must "
-                      "lie within 0.8 to 1.25.\n\n" + table);
+                      " m for pfets (the toxe of the kit's nshort and phighvt model cards), plus every extracted "
+                      "capacitor with one end on the pin, counted once. Overlap, fringe and the Miller charge of "
+                      "the capacitors to nodes that swing against the pin are left out, so the Liberty value should "
+                      "lie a little above. The ratio must lie within 0.8 to 1.25.\n\n" + table);
     std::cout << (passes ? "capacitance: pass\n" : "capacitance: FAIL\n");
     return passes ? 0 : 1;
 }

@@ -7,6 +7,7 @@
 
 #include "common/args.hpp"
 #include "logic/function.hpp"
+#include "netlist/netlist.hpp"
 
 namespace omber::check {
 
@@ -54,6 +55,9 @@ Comparison ratio_compare(const std::string& name, double model, double reference
 // Oxide capacitance of every gate on a pin, eps_ox W L / tox, with W and L in microns
 double gate_oxide_capacitance(const std::vector<std::pair<std::string, std::vector<double>>>& gates, double tox_n,
                               double tox_p);
+// Extracted capacitance on a node: the sum of every capacitor with one end on it and the other elsewhere
+double wiring_capacitance(const std::vector<netlist::Capacitor>& capacitors, const std::string& node);
+
 // STA bound: 0.1%, far below a lost VPB part or a factor of 2
 Comparison sta_compare(const std::string& name, double sta_watts, double expected_watts);
 

@@ -152,3 +152,15 @@ TEST_CASE("gate oxide capacitance of a pin", "[checks]")
     CHECK_THROWS_AS(check::gate_oxide_capacitance({{"nokit_device", {1, 1, 1}}}, 4.148e-9, 4.23e-9), Error);
     CHECK_THROWS_AS(check::gate_oxide_capacitance({{"sky130_fd_pr__nfet_01v8", {0.65, 0.15, 1}}}, 0, 4.23e-9), Error);
 }
+
+TEST_CASE("extracted capacitance of a pin counts each capacitor on it once", "[checks]")
+{
+    const std::vector<netlist::Capacitor> capacitors = {
+        {"C0", "A", "VNB", 1e-16}, {"C1", "Y", "A", 2e-16}, {"C2", "B", "Y", 4e-16}, {"C3", "A", "A", 8e-16}};
+    CHECK(check::wiring_capacitance(capacitors, "A") == Approx(3e-16));
+    CHECK(check::wiring_capacitance(capacitors, "B") == Approx(4e-16));
+    CHECK(check::wiring_capacitance(capacitors, "Y") == Approx(6e-16));
+    CHECK(check::wiring_capacitance(capacitors, "nokit_node") == 0);
+    CHECK(check::wiring_capacitance({}, "A") == 0);
+    CHECK_THROWS_AS(check::wiring_capacitance({{"C4", "A", "B", -1e-16}}, "A"), Error);
+}

@@ -475,7 +475,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | leakage playback | every `when` string of the check copy, turned back into an input vector and simulated on the leakage corner at the library's own temperature, on the library's own kind of netlist: the kit's netlist file as it is for a plain library, and for an extracted one a Magic extraction that the check makes itself under `build/checks/` and includes as Magic wrote it, without the import. Sample 0 is compared with `nominal_value` where the group carries one and with `value` otherwise. For the state with the greatest value among those with a `nominal_value`, one a cell, `value` is compared with the mean of 100 fresh samples seeded 1000 + k | 5% or 1 pA at the supply |
 | single device | state !A1&!A2&B1 of a21oi_2 (its `nominal_value` where the group carries one) against its two off B1 pull-ups (pfet_01v8_hvt) run alone on the leakage corner, on an extracted library each with the sa and sb that the playback's own measurement found | ratio 0.8 to 1.25 |
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
-| pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox | ratio 0.8 to 1.25 |
+| pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox, plus every extracted capacitor with one end on the pin | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
 | timed path | OpenSTA's path delay through a chain of cells of the product library against the same chain simulated as one ngspice transient, rise and fall; each stage's increment against its own arc's table; stage 1 recomputed from its table (`make check-paths`) | 10%; 1% |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
