@@ -55,10 +55,10 @@ OpenSTA's report_power on one instance of sky130_fd_sc_hd__a21oi_2 at input duti
 | sky130_fd_sc_hd__a21oi_2 at duties A1 0.2 A2 0.5 B1 0.7 | 10.729 | 10.729 | -0.00% | 0.0107 nW | pass |
 ## Pin capacitance against the gate oxide
 
-Each input's Liberty capacitance against the oxide capacitance of every gate on the pin in the imported netlist, 3.9 eps0 W L / tox, with tox 4.148e-9 m for nfets and 4.23e-9 m for pfets (the toxe of the kit's nshort and phighvt model cards). Overlap, fringe and Miller charge are left out, so the Liberty value should lie a little above. The ratio must lie within 0.8 to 1.25.
+Each input's Liberty capacitance against the oxide capacitance of every gate on the pin in the imported netlist, 3.9 eps0 W L / tox, with tox 4.148e-9 m for nfets and 4.23e-9 m for pfets (the toxe of the kit's nshort and phighvt model cards), plus every extracted capacitor with one end on the pin, counted once. Overlap, fringe and the Miller charge of the capacitors to nodes that swing against the pin are left out, so the Liberty value should lie a little above. The ratio must lie within 0.8 to 1.25.
 
 | item | model (fF) | reference (fF) | error | allowed | result |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 A1 | 4.6344 | 4.0724 | 13.80% | 1.02 fF | pass |
-| sky130_fd_sc_hd__a21oi_2 A2 | 4.7637 | 4.0724 | 16.98% | 1.02 fF | pass |
-| sky130_fd_sc_hd__a21oi_2 B1 | 4.7276 | 4.0724 | 16.09% | 1.02 fF | pass |
+| sky130_fd_sc_hd__a21oi_2 A1 | 4.902 | 4.6061 | 6.42% | 1.15 fF | pass |
+| sky130_fd_sc_hd__a21oi_2 A2 | 5.3162 | 4.9712 | 6.94% | 1.24 fF | pass |
+| sky130_fd_sc_hd__a21oi_2 B1 | 5.039 | 4.6602 | 8.13% | 1.17 fF | pass |

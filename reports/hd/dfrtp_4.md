@@ -10,21 +10,21 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 
 | state | temperature (C) | VPWR (nW) | VPB (fW) | held node (nW) | sum (nW) | gmin |
 |---|---|---|---|---|---|---|
-| RESET_B&CLK&D&!Q | 125 | 21.52 | 72820.440 | -0 | 21.59 | -0.00% |
+| RESET_B&CLK&D&!Q | 125 | 21.52 | 72820.980 | -0 | 21.59 | -0.00% |
 | RESET_B&!CLK&!D&!Q | 125 | 18.62 | 65761.740 | -0 | 18.68 | -0.00% |
-| !RESET_B&CLK&!D&!Q | 125 | 17.88 | 63725.760 | -0 | 17.94 | -0.00% |
-| RESET_B&CLK&!D&Q | 125 | 11.04 | 64708.920 | 0.07718 | 11.19 | -0.00% |
-| RESET_B&!CLK&D&Q | 125 | 9.503 | 58791.600 | 0.05639 | 9.618 | -0.00% |
-| !RESET_B&CLK&D&!Q | 125 | 21.47 | 72817.380 | -0 | 21.54 | -0.00% |
-| RESET_B&!CLK&D&!Q | 125 | 18.92 | 82954.260 | -0 | 19 | -0.00% |
-| RESET_B&CLK&!D&!Q | 125 | 17.93 | 63725.760 | -0 | 17.99 | -0.00% |
-| !RESET_B&!CLK&!D&!Q | 125 | 18.59 | 65761.740 | -0 | 18.66 | -0.00% |
-| RESET_B&CLK&D&Q | 125 | 11.64 | 73772.640 | 0.07718 | 11.79 | -0.00% |
-| RESET_B&!CLK&!D&Q | 125 | 10.76 | 41621.400 | 1.445 | 12.24 | -0.00% |
-| !RESET_B&!CLK&D&!Q | 125 | 19.54 | 68182.020 | -0 | 19.61 | -0.00% |
-| RESET_B&CLK&D&!Q | 150 | 72.48 | 422371.800 | -0 | 72.9 | -0.00% |
+| !RESET_B&CLK&!D&!Q | 125 | 17.88 | 63725.940 | -0 | 17.94 | -0.00% |
+| RESET_B&CLK&!D&Q | 125 | 11.04 | 64710.360 | 0.07718 | 11.19 | -0.00% |
+| RESET_B&!CLK&D&Q | 125 | 9.503 | 58796.280 | 0.05639 | 9.618 | -0.00% |
+| !RESET_B&CLK&D&!Q | 125 | 21.47 | 72818.280 | -0 | 21.54 | -0.00% |
+| RESET_B&!CLK&D&!Q | 125 | 18.92 | 82955.340 | -0 | 19 | -0.00% |
+| RESET_B&CLK&!D&!Q | 125 | 17.93 | 63729.000 | -0 | 17.99 | -0.00% |
+| !RESET_B&!CLK&!D&!Q | 125 | 18.59 | 65762.100 | -0 | 18.66 | -0.00% |
+| RESET_B&CLK&D&Q | 125 | 11.64 | 73774.620 | 0.07718 | 11.79 | -0.00% |
+| RESET_B&!CLK&!D&Q | 125 | 10.76 | 41622.480 | 1.445 | 12.24 | -0.00% |
+| !RESET_B&!CLK&D&!Q | 125 | 19.54 | 68183.640 | -0 | 19.61 | -0.00% |
+| RESET_B&CLK&D&!Q | 150 | 72.48 | 422373.600 | -0 | 72.9 | -0.00% |
 | RESET_B&!CLK&!D&!Q | 150 | 62.22 | 381495.600 | -0 | 62.6 | -0.00% |
-| !RESET_B&CLK&!D&!Q | 150 | 59.62 | 369178.200 | -0 | 59.99 | -0.00% |
+| !RESET_B&CLK&!D&!Q | 150 | 59.62 | 369180.000 | -0 | 59.99 | -0.00% |
 | RESET_B&CLK&!D&Q | 150 | 38.01 | 378091.800 | 0.2597 | 38.65 | -0.00% |
 | RESET_B&!CLK&D&Q | 150 | 32.3 | 341262.000 | 0.1942 | 32.84 | -0.00% |
 | !RESET_B&CLK&D&!Q | 150 | 72.38 | 422303.400 | -0 | 72.8 | -0.00% |
@@ -32,8 +32,8 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 | RESET_B&CLK&!D&!Q | 150 | 59.71 | 369183.600 | -0 | 60.08 | -0.00% |
 | !RESET_B&!CLK&!D&!Q | 150 | 62.18 | 381495.600 | -0 | 62.56 | -0.00% |
 | RESET_B&CLK&D&Q | 150 | 39.9 | 431015.400 | 0.2597 | 40.59 | -0.00% |
-| RESET_B&!CLK&!D&Q | 150 | 37.15 | 240615.000 | 5.24 | 42.63 | -0.00% |
-| !RESET_B&!CLK&D&!Q | 150 | 65.23 | 398138.400 | -0 | 65.63 | -0.00% |
+| RESET_B&!CLK&!D&Q | 150 | 37.15 | 240613.200 | 5.24 | 42.63 | -0.00% |
+| !RESET_B&!CLK&D&!Q | 150 | 65.23 | 398136.600 | -0 | 65.63 | -0.00% |
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 

@@ -66,8 +66,8 @@ The gmin column counts the states whose leakage on the leakage corner moves by m
 
 | corner | cell | states | leakage corner: median abs | signed | worst state | within 10.0% | unsolved | gmin |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 12 | 4.0% | -4.0% | !RESET_B&CLK&!D&!Q (-4.6%) | yes | 0 | 0 |
-| tt_025C_1v80 | sky130_fd_sc_hd__einvp_8 | 4 | 5.7% | -5.7% | !A&TE (-9.8%) | yes | 0 | 2 (-5.4%) |
+| tt_025C_1v80 | sky130_fd_sc_hd__dfrtp_4 | 12 | 4.1% | -4.1% | !RESET_B&CLK&!D&!Q (-4.7%) | yes | 0 | 0 |
+| tt_025C_1v80 | sky130_fd_sc_hd__einvp_8 | 4 | 5.7% | -5.7% | !A&TE (-9.8%) | yes | 0 | 2 (-5.3%) |
 | tt_025C_1v80 | sky130_fd_sc_hd__nand4_4 | 16 | 1.3% | -1.3% | !A&!B&!C&!D (-99.6%) | yes | 0 | 14 (-26.9%) |
 | tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | 8 | 9.7% | -7.3% | !A0&!A1&S (-12.0%) | yes | 0 | 2 (-1.8%) |
 | tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | 8 | 2.0% | -2.0% | A1&A2&B1 (-2.9%) | yes | 0 | 3 (-2.4%) |

@@ -11,21 +11,21 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 | state | temperature (C) | VPWR (nW) | VPB (fW) | sum (nW) | gmin |
 |---|---|---|---|---|---|
 | !A0&!A1&S | 125 | 6.485 | 23110.920 | 6.508 | -0.00% |
-| !A0&!A1&!S | 125 | 0.1512 | 0.375 | 0.1512 | -0.01% |
+| !A0&!A1&!S | 125 | 0.1512 | 0.425 | 0.1512 | -0.01% |
 | !A0&A1&S | 125 | 10.75 | 77052.960 | 10.82 | -0.00% |
-| !A0&A1&!S | 125 | 0.2045 | 0.687 | 0.2045 | -0.01% |
+| !A0&A1&!S | 125 | 0.2045 | 0.550 | 0.2045 | -0.01% |
 | A0&!A1&S | 125 | 6.538 | 23110.920 | 6.561 | -0.00% |
 | A0&!A1&!S | 125 | 4.477 | 20644.740 | 4.498 | -0.00% |
 | A0&A1&S | 125 | 8.894 | 68205.600 | 8.962 | -0.00% |
-| A0&A1&!S | 125 | 3.441 | 18609.840 | 3.46 | -0.00% |
+| A0&A1&!S | 125 | 3.441 | 18610.020 | 3.46 | -0.00% |
 | !A0&!A1&S | 150 | 18.93 | 134954.100 | 19.07 | -0.00% |
-| !A0&!A1&!S | 150 | 0.4886 | 6.957 | 0.4886 | -0.00% |
+| !A0&!A1&!S | 150 | 0.4886 | 6.807 | 0.4886 | -0.00% |
 | !A0&A1&S | 150 | 33.09 | 450221.400 | 33.54 | -0.00% |
-| !A0&A1&!S | 150 | 0.6972 | 9.792 | 0.6972 | -0.00% |
+| !A0&A1&!S | 150 | 0.6972 | 9.730 | 0.6972 | -0.00% |
 | A0&!A1&S | 150 | 19.14 | 134954.100 | 19.28 | -0.00% |
-| A0&!A1&!S | 150 | 14.74 | 120637.260 | 14.86 | -0.00% |
+| A0&!A1&!S | 150 | 14.74 | 120637.080 | 14.86 | -0.00% |
 | A0&A1&S | 150 | 27.35 | 393480.000 | 27.75 | -0.00% |
-| A0&A1&!S | 150 | 11.27 | 107686.440 | 11.38 | -0.00% |
+| A0&A1&!S | 150 | 11.27 | 107686.260 | 11.38 | -0.00% |
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 

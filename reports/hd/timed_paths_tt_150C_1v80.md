@@ -18,8 +18,8 @@ The error is OpenSTA's path delay less ngspice's, relative to ngspice's. Bound: 
 
 | input edge | OpenSTA (ps) | ngspice (ps) | error | bound | result |
 |---|---|---|---|---|---|
-| rise | 244.04 | 241.99 | 0.84% | 10% | pass |
-| fall | 296.81 | 293.23 | 1.22% | 10% | pass |
+| rise | 258.47 | 254.8 | 1.44% | 10% | pass |
+| fall | 312.23 | 307.64 | 1.49% | 10% | pass |
 
 ## Stage increments
 
@@ -27,12 +27,12 @@ OpenSTA must take each stage's arc by its when from the constant side inputs. Th
 
 | input edge | stage | arc | output edge | slew (ps) | load (fF) | table (ps) | OpenSTA (ps) | error | nearest other arc | ngspice (ps) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| rise | 1 | A1 | fall | 100 | 4.7264 | 76.721 | 76.721 | 0.00% | - | 73.818 | pass |
-| rise | 2 | B1 when !A1&A2 | rise | 56.815 | 4.7777 | 73.634 | 73.634 | -0.00% | !A1&!A2 62.421 ps (17.96%) | 71.993 | pass |
-| rise | 3 | A2 | fall | 92.144 | 10 | 93.682 | 93.682 | 0.00% | - | 96.183 | pass |
-| fall | 1 | A1 | rise | 100 | 4.7289 | 110.82 | 110.82 | -0.00% | - | 106.97 | pass |
-| fall | 2 | B1 when !A1&A2 | fall | 79.09 | 4.7497 | 42.188 | 42.188 | -0.00% | A1&!A2 42.72 ps (-1.24%) | 42.187 | pass |
-| fall | 3 | A2 | rise | 36.541 | 10 | 143.8 | 143.8 | -0.00% | - | 144.08 | pass |
+| rise | 1 | A1 | fall | 100 | 5.0372 | 79.657 | 79.657 | -0.00% | - | 76.243 | pass |
+| rise | 2 | B1 when !A1&A2 | rise | 59.384 | 5.3164 | 80.742 | 80.742 | -0.00% | !A1&!A2 68.087 ps (18.59%) | 78.116 | pass |
+| rise | 3 | A2 | fall | 99.748 | 10 | 98.07 | 98.07 | 0.00% | - | 100.44 | pass |
+| fall | 1 | A1 | rise | 100 | 5.0408 | 116.65 | 116.65 | 0.00% | - | 111.84 | pass |
+| fall | 2 | B1 when !A1&A2 | fall | 84.053 | 5.316 | 46.224 | 46.224 | -0.00% | !A1&!A2 45.723 ps (1.09%) | 45.751 | pass |
+| fall | 3 | A2 | rise | 39.385 | 10 | 149.35 | 149.35 | 0.00% | - | 150.05 | pass |
 
 ## Stage 1 from its table
 
@@ -40,7 +40,7 @@ Stage 1 is recomputed from the library by bilinear interpolation of the table th
 
 | input edge | table | load (fF) | from the table (ps) | OpenSTA (ps) | error | other table | its load (fF) | its value (ps) | its error | result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| rise | cell_fall | 4.7264 | 76.721 | 76.721 | -0.00% | cell_rise | 4.7289 | 110.82 | 44.45% | pass |
-| fall | cell_rise | 4.7289 | 110.82 | 110.82 | 0.00% | cell_fall | 4.7264 | 76.721 | -30.77% | pass |
+| rise | cell_fall | 5.0372 | 79.657 | 79.657 | 0.00% | cell_rise | 5.0408 | 116.65 | 46.44% | pass |
+| fall | cell_rise | 5.0408 | 116.65 | 116.65 | -0.00% | cell_fall | 5.0372 | 79.657 | -31.71% | pass |
 
 The timed path passes.

@@ -10,14 +10,14 @@ Each state is one operating point of the nominal device (sample 0, mismatch off)
 
 | state | temperature (C) | VPWR (nW) | VPB (fW) | sum (nW) | gmin |
 |---|---|---|---|---|---|
-| !A&B | 125 | 4.383 | 9752.814 | 4.393 | -0.00% |
+| !A&B | 125 | 4.383 | 9753.012 | 4.393 | -0.00% |
 | !A&!B | 125 | 0.1641 | 0.187 | 0.1641 | -0.01% |
 | A&B | 125 | 4.775 | 7990.182 | 4.783 | -0.00% |
-| A&!B | 125 | 3.831 | 15925.860 | 3.847 | -0.00% |
-| !A&B | 150 | 14.64 | 56906.640 | 14.7 | -0.00% |
-| !A&!B | 150 | 0.61 | 3.347 | 0.61 | -0.00% |
+| A&!B | 125 | 3.831 | 15925.752 | 3.847 | -0.00% |
+| !A&B | 150 | 14.64 | 56906.460 | 14.7 | -0.00% |
+| !A&!B | 150 | 0.61 | 3.247 | 0.61 | -0.00% |
 | A&B | 150 | 15.74 | 46584.000 | 15.79 | -0.00% |
-| A&!B | 150 | 12.89 | 92992.500 | 12.98 | -0.00% |
+| A&!B | 150 | 12.89 | 92992.680 | 12.98 | -0.00% |
 
 The VPB part is the n-well current times the supply, printed in fW. A part of a few fW or less, of either sign, can be rounding noise of the solver rather than current. The models give every pfet 50 ohm body resistors, so the VPB source current is the difference of terms near 0.036 A, which double precision resolves only in steps of 2^-57 A (0.0125 fW at 1.8 V). A probe of a21oi_2 at 125 and 150 C, on tt_mm nominal and on tt_leak with Sparse 1.3 at abstol 1e-20 A and reltol 1e-6, found every negative or near-zero part an exact multiple of that step. abstol (1e-22 to 1e-18 A) and reltol left it unchanged to the last digit, while gmin and the KLU solver moved it to other multiples. With 1 Gohm body resistors the same states drew 0.3 to 3 aW from VPB, positive, because Y and the internal nodes sit 0.06 to 1.5 uV below the well and no p+ node lies above it.
 
