@@ -12,12 +12,12 @@ CORNER ?= tt_150C_1v80
 CELLS ?= a21oi_2
 TEMPS ?= 125,150
 ROUNDS ?= 3
-# The shipped corners of the validation library: CI writes it at tt_025C_1v80, and make full (VALIDATION_RUN=full)
-# at the shipped corners it adds
+# The shipped corners of the validation library: CI writes the hd one at tt_025C_1v80, and make full
+# (VALIDATION_RUN=full) at the shipped corners it adds. hdll has no timing yet, so it takes none
 VALIDATION_RUN ?= ci
-VALIDATION_CORNERS_ci := tt_025C_1v80
-VALIDATION_CORNERS_full := ss_100C_1v60
-VALIDATION_CORNERS ?= $(VALIDATION_CORNERS_$(VALIDATION_RUN))
+VALIDATION_CORNERS_ci_hd := tt_025C_1v80
+VALIDATION_CORNERS_full_hd := ss_100C_1v60
+VALIDATION_CORNERS ?= $(VALIDATION_CORNERS_$(VALIDATION_RUN)_$(LIBRARY))
 JOBS ?= $(shell nproc)
 
 # The six twins, compared with the kit; the slowest decks first, because make starts them in this order
@@ -414,23 +414,37 @@ VALIDATION_PENDING ?= signoff/pending
 validation_left_out = $(shell sed -n 's|^$(LIBRARY)-kit[-a-z]*:liberty:$(PREFIX)__\([^/]*\)/$(1)/present[[:space:]].*|\1|p' \
     $(VALIDATION_PENDING))
 validation_cells = $(filter-out $(call validation_left_out,$(1)),$(CELLS))
+# A corner whose pooled kit leakage median misses stands in the pending list, and its library carries no leakage
+validation_pooled_miss = $(shell grep -q '^own:kit_leakage:$(LIBRARY)/$(KIND)/$(1)[[:space:]]' $(VALIDATION_PENDING) && \
+    echo yes)
 validation_section = $(word 1,$(subst _, ,$(1)))
 VALIDATION_ELSEWHERE := the combined library's figures at the shipped corners are in make study \
     ($(KIT_REPORT_STUDY))
 
 define validation_corner
+# The settings and left-out cells of the corner, rewritten only when they change
+build/settings/validation_$(LIBRARY)_$(1): FORCE
+	@mkdir -p $$(@D); echo "KIND=$(KIND) CELLS=$(CELLS) ROUNDS=$(ROUNDS) LEFT_OUT=$(call validation_left_out,$(1))\
+	    POOLED_MISS=$(call validation_pooled_miss,$(1))" \
+	    > $$@.new; if cmp -s $$@.new $$@; then rm $$@.new; else mv $$@.new $$@; fi
+
 $(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/kit/$(call validation_section,$(1))/leakage_corner/done \
-    $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(1)/timing$(r)/done) $(OMBER)
+    $(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__%/$(1)/timing$(r)/done) build/settings/validation_$(LIBRARY)_$(1) $(OMBER)
 	$(OMBER) liberty cell --library $(LIBRARY) --kind $(KIND) --cell $$* --corner $(1) \
 	    --leakage $(RUNS)/$(PREFIX)__$$*/kit/$(call validation_section,$(1))/leakage_corner \
 	    --combined-elsewhere "$(VALIDATION_ELSEWHERE)" \
 	    --gate-run $(RUNS)/$(PREFIX)__$$*/kit/$(call validation_section,$(1))/leakage_corner --gate-corner $(1) \
 	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$$*/$(1)/timing$(r))) \
+	    $(if $(call validation_pooled_miss,$(1)),--no-leakage "The pooled median of every twin's states at $(1) on \
+	    $(KIND) netlists misses the kit (signoff/pending).") \
 	    --out $$@ --check-out $$(@D)/check/$(PREFIX)__$$*.lib --misses $$(@D)/$(PREFIX)__$$*.misses \
 	    --report $$(@D)/$(PREFIX)__$$*.md
 
 $(call validation_lib,$(1)): $(foreach cell,$(call validation_cells,$(1)),$(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__$(cell).lib) \
-    $(OMBER)
+    build/settings/validation_$(LIBRARY)_$(1) $(OMBER)
+	$(if $(call validation_cells,$(1)),,@echo "make: every cell of the validation library at $(1) is left out"; \
+	    echo "make: drop the corner's lib from its signoff configuration and list $(LIBRARY)-kit:liberty:$(1)/present"; \
+	    exit 2)
 	$(OMBER) liberty merge --library $(LIBRARY) --corner $(1) --validation --out $$@ $$(filter %.lib,$$^)
 	$(OMBER) check misses --pending signoff/pending $$(patsubst %.lib,%.misses,$$(filter %.lib,$$^))
 endef

@@ -94,6 +94,20 @@ bool leakage_may_be_written(const KitResult& nearest, double bound)
            kit::within(nearest.summary.absolute_median, bound);
 }
 
+bool pooled_leakage_passes(const std::vector<KitResult>& results, const std::string& kind, const std::string& corner,
+                           double bound)
+{
+    size_t unsolved = 0;
+    std::vector<kit::StateError> errors;
+    for (const auto& result : results) {
+        if (result.kind != kind || result.corner != corner || result.family != "leakage_corner") continue;
+        unsolved += result.unsolved;
+        if (result.compared) errors.insert(errors.end(), result.errors.begin(), result.errors.end());
+    }
+    if (unsolved > 0 || errors.empty()) return false;
+    return kit::within(kit::summarise(errors, corner).absolute_median, bound);
+}
+
 std::string percent(double fraction)
 {
     return format_fixed(100.0 * fraction, 1) + "%";
@@ -624,6 +638,12 @@ int kit_command(const Args& args)
             const LibertyFacts facts = read_liberty_facts(read_file(lib), lib, false);
             const auto shipped = read_shipped_corners(inputs.library);
             const std::string nearest = nearest_shipped(shipped, inputs.library, parse_corner_name(facts.corner)).name;
+            // A library at a shipped corner whose pooled median misses carries no leakage at all
+            const bool carries = std::any_of(facts.cells.begin(), facts.cells.end(),
+                                             [](const LibertyCell& cell) { return !cell.leakage.empty(); });
+            if (carries && facts.corner == nearest && !pooled_leakage_passes(results, lib_kind, nearest, kit_bound(lib_kind)))
+                problems.push_back(lib + " carries leakage although the pooled median of " + nearest + " on " +
+                                   lib_kind + " netlists misses");
             for (const auto& cell : facts.cells) {
                 if (cell.leakage.empty()) continue;
                 const auto found = std::find_if(results.begin(), results.end(), [&](const KitResult& r) {

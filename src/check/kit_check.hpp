@@ -40,6 +40,11 @@ KitResult compare_with_kit(const std::string& library, const std::string& kind, 
 // the leakage corner, and their median within the kind's bound
 bool leakage_may_be_written(const KitResult& nearest, double bound);
 
+// Whether every solved state of every cell at a shipped corner, pooled, lies within the bound on the leakage corner;
+// an unsolved state or a corner with no compared state fails
+bool pooled_leakage_passes(const std::vector<KitResult>& results, const std::string& kind, const std::string& corner,
+                           double bound);
+
 struct KitMiss {
     std::string key;     // own:kit_leakage:LIB/KIND/CORNER[/CELL]
     std::string figure;  // "median 31.2%", which the pending row must quote

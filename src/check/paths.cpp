@@ -739,6 +739,8 @@ std::vector<StageRow> judge_stages(const TimedPath& path, const StaPath& sta,
             const double before = k == 0 ? 0.0 : simulated.arrivals.at(k - 1);
             const double after = k + 1 == path.stages.size() ? simulated.delay : simulated.arrivals.at(k);
             row.spice = after - before;
+            row.spice_error_pct = error_pct(row.sta, row.spice);
+            row.passes = row.passes && within_pct(row.sta, row.spice, stage_bound_pct);
             rows.push_back(row);
         }
     }
@@ -837,16 +839,19 @@ std::string path_report(const TimedPath& path, const PathVerdict& verdict, const
             "inputs. The log names the one arc of the entered pin that OpenSTA left enabled, which must be the "
             "stage's own, and each increment must lie within " + format_number(table_bound_pct) + "% of that arc's "
             "table at OpenSTA's slew and the load of the stage's output edge. The nearest other arc of the pin is "
-            "shown at the same point, with OpenSTA's error against it, and ngspice's increment between threshold "
-            "crossings beside it.\n\n";
+            "shown at the same point, with OpenSTA's error against it. Each increment must also lie within " +
+            format_number(stage_bound_pct) + "% of ngspice's increment between the same threshold crossings, so that "
+            "errors of opposite sign in two stages cannot hide in the path delay.\n\n";
     text += "| input edge | stage | arc | output edge | slew (ps) | load (fF) | table (ps) | OpenSTA (ps) | error | "
-            "nearest other arc | ngspice (ps) | result |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+            "nearest other arc | ngspice (ps) | against ngspice | result |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& row : verdict.stages)
         text += "| " + row.edge + " | " + std::to_string(row.stage) + " | " + row.arc + " | " +
                 edge_name(row.output_rises) + " | " + picoseconds(row.slew * path.seconds_per_time_unit) + " | " +
                 format_general(row.load * path.farads_per_capacitance_unit * 1e15, 5) + " | " + picoseconds(row.table) +
                 " | " + picoseconds(row.sta) + " | " + percent(row.error_pct) + " | " + row.nearest_other + " | " +
-                picoseconds(row.spice) + " | " + verdict_word(row.passes) + " |\n";
+                picoseconds(row.spice) + " | " + percent(row.spice_error_pct) + " | " + verdict_word(row.passes) +
+                " |\n";
 
     text += "\n## Stage 1 from its table\n\nStage 1 is recomputed from the library by bilinear interpolation of "
             "the table that its output edge takes, at the chain's slew and the load that OpenSTA sees (the next "
@@ -946,7 +951,8 @@ int paths_compare_command(const Args& args)
     for (const auto& row : verdict.stages)
         if (!row.passes)
             std::cout << "paths: " << row.edge << " input edge, stage " << row.stage << ": OpenSTA's increment "
-                      << picoseconds(row.sta) << " ps misses its arc's table " << picoseconds(row.table) << " ps\n";
+                      << picoseconds(row.sta) << " ps against its arc's table " << picoseconds(row.table)
+                      << " ps and ngspice's increment " << picoseconds(row.spice) << " ps, FAIL\n";
     for (const auto& row : verdict.hand)
         std::cout << "paths: stage 1 from " << row.table << " on the " << row.edge << " input edge: "
                   << picoseconds(row.hand) << " ps against OpenSTA's " << picoseconds(row.sta) << " ps, "

@@ -135,6 +135,9 @@ std::map<std::string, SpiceEdge> read_spice_path(const Tsv& table, const std::st
 
 // Bounds of the path delay against ngspice and of a table value against OpenSTA's increment
 constexpr double path_bound_pct = 10.0;
+// Each stage's increment against ngspice's between the same threshold crossings, so that an error in one stage
+// cannot hide behind another of opposite sign
+constexpr double stage_bound_pct = 10.0;
 constexpr double table_bound_pct = 1.0;
 
 struct DelayRow {
@@ -172,6 +175,7 @@ struct StageRow {
     double error_pct = 0;
     std::string nearest_other;        // the closest other arc of the pin and its value, or -
     double spice = 0;                 // ngspice's increment, seconds
+    double spice_error_pct = 0;       // OpenSTA's increment against ngspice's
     bool passes = false;
 };
 

@@ -300,7 +300,9 @@ int liberty_cell(const Args& args)
     const auto gate = check::compare_with_kit(context.library.key, context.kind, context.cell, args.get("gate-corner"),
                                               "leakage_corner", args.get("gate-run"));
     const double bound = check::kit_bound(context.kind);
-    const bool written = check::leakage_may_be_written(gate, bound);
+    // A corner whose pooled median misses the kit carries no leakage groups, whatever the cell's own median
+    const std::string pooled_miss = args.get_or("no-leakage", "");
+    const bool written = check::leakage_may_be_written(gate, bound) && pooled_miss.empty();
 
     if (args.given("combined") == args.given("combined-elsewhere"))
         throw UsageError("give either --combined or --combined-elsewhere");
@@ -327,6 +329,7 @@ int liberty_cell(const Args& args)
         verdict += "the median absolute error of the cell's " + std::to_string(gate.summary.count) +
                    " states against the kit is " + check::percent(gate.summary.absolute_median) + " on " + gate.models +
                    " (bound " + check::percent(bound) + ", " + context.kind + " netlist). ";
+    if (!pooled_miss.empty()) verdict += pooled_miss + " ";
     verdict += written ? "The product library carries the cell's leakage groups.\n\n"
                        : "The product library carries no leakage groups for the cell, and the check copy under "
                          "build/checks/ holds them for the own checks.\n\n";
@@ -535,13 +538,15 @@ std::vector<Command> build_commands()
          {required("library", "hd"), required("kind", "plain"), required("cell", "a21oi_2"),
           required("corner", "tt_150C_1v80"), required("leakage", "DIR"), optional("combined", "DIR"),
           optional("combined-elsewhere", "TEXT"), required("gate-run", "DIR"), required("gate-corner", "tt_100C_1v80"),
-          required("timing", "DIR,..."), optional("anchor", "FILE"), required("out", "FILE"),
-          required("check-out", "FILE"), required("misses", "FILE"), optional("report", "FILE")},
+          required("timing", "DIR,..."), optional("anchor", "FILE"), optional("no-leakage", "REASON"),
+          required("out", "FILE"), required("check-out", "FILE"), required("misses", "FILE"),
+          optional("report", "FILE")},
          "",
          "Write the Liberty cell group of one cell and corner, for the product library and for the check copy. "
          "With --anchor, each leakage value is the anchor's mean_w at the corner's temperature, and the group "
          "carries nominal_value, sigma_log10 and skewness_log10. The report prints the combined library's leakage "
-         "run beside the leakage corner's, or with --combined-elsewhere a sentence that says where it is.",
+         "run beside the leakage corner's, or with --combined-elsewhere a sentence that says where it is. "
+         "--no-leakage leaves the leakage groups out of the product library for the reason given.",
          liberty_cell},
         {{"liberty", "merge"},
          {required("library", "hd"), required("corner", "tt_150C_1v80"), optional("anchor", "FILE"),

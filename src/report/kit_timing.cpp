@@ -184,6 +184,12 @@ int kit_timing_command(const Args& args)
         const double corner_bound = wider.count(corner) ? wider.at(corner) : bound;
         const std::string bound_text = absolute_text(corner_bound) + (wider.count(corner) ? " (wider figure)" : "");
         for (const auto& cell : summarise_cells(entries)) {
+            // A written cell that misses must be left out and listed, because signoff judges the corner alone
+            if (cell.absolute_median > corner_bound)
+                problems.push_back(corner + ": " + cell.cell + " is written and misses the kit, median " +
+                                   absolute_text(cell.absolute_median) + " against " + absolute_text(corner_bound) +
+                                   "; leave it out and list " + config + ":liberty:" + cell.cell + "/" + corner +
+                                   "/present with its median");
             medians += "| " + corner + " | " + cell.cell + " | " + std::to_string(cell.count) + " | " +
                        absolute_text(cell.absolute_median) + " | " + signed_text(cell.signed_median) + " | " +
                        bound_text + " | " + (cell.absolute_median <= corner_bound ? "yes" : "no") + " | - |\n";
@@ -202,8 +208,10 @@ int kit_timing_command(const Args& args)
 
     std::string left_out;
     for (const auto& row : pending)
-        if (starts_with(row.key, config + ":liberty:") && ends_with(row.key, "/present"))
-            left_out += "| " + row.key + " | " + row.reason + " |\n";
+        for (const auto& corner : args.list("corners"))
+            if (starts_with(row.key, config + ":liberty:") &&
+                (ends_with(row.key, "/" + corner + "/present") || row.key == config + ":liberty:" + corner + "/present"))
+                left_out += "| " + row.key + " | " + row.reason + " |\n";
 
     std::string text = "# Kit timing of the " + args.get("library") + " validation library\n\n" + args.get("made") +
                        " " + args.get("elsewhere") + "\n\n";

@@ -452,3 +452,38 @@ TEST_CASE("the kit check refuses unknown sections and families, a library gate w
     CHECK_THAT(err, Catch::Matchers::ContainsSubstring("does not begin with a section heading"));
     CHECK(status({"--append", case_path("nokit.md")}, err) == cli::exit_failed);
 }
+
+TEST_CASE("the pooled median of a corner gates a library there, just inside and just past the bound", "[kit]")
+{
+    const auto result = [](const std::string& cell, const std::string& corner, std::vector<double> errors) {
+        check::KitResult made;
+        made.kind = "extracted";
+        made.cell = cell;
+        made.corner = corner;
+        made.family = "leakage_corner";
+        made.compared = true;
+        for (double error : errors) made.errors.push_back({"S", 1 + error, 1, error});
+        return made;
+    };
+    // Two cells at one corner: the pooled median of 0.05, 0.0999 and 0.2 is 0.0999, in either order
+    std::vector<check::KitResult> results = {result("a", "tt_025C_1v80", {0.05, 0.2}), result("b", "tt_025C_1v80", {-0.0999})};
+    CHECK(check::pooled_leakage_passes(results, "extracted", "tt_025C_1v80", 0.10));
+    std::swap(results[0], results[1]);
+    CHECK(check::pooled_leakage_passes(results, "extracted", "tt_025C_1v80", 0.10));
+    results[0].errors[0].error = -0.1001;
+    CHECK_FALSE(check::pooled_leakage_passes(results, "extracted", "tt_025C_1v80", 0.10));
+
+    // Another corner, kind or family does not count, and a corner with nothing compared or an unsolved state fails
+    results[0].errors[0].error = -0.0999;
+    results.push_back(result("c", "tt_100C_1v80", {0.5, 0.5, 0.5}));
+    auto other_family = result("d", "tt_025C_1v80", {0.5, 0.5, 0.5});
+    other_family.family = "combined";
+    results.push_back(other_family);
+    CHECK(check::pooled_leakage_passes(results, "extracted", "tt_025C_1v80", 0.10));
+    CHECK_FALSE(check::pooled_leakage_passes(results, "extracted", "tt_100C_1v80", 0.10));
+    CHECK(check::pooled_leakage_passes({result("a", "tt_025C_1v80", {0.01})}, "extracted", "tt_025C_1v80", 0.10));
+    CHECK_FALSE(check::pooled_leakage_passes({result("a", "tt_025C_1v80", {0.01})}, "plain", "tt_025C_1v80", 0.10));
+    auto unsolved = result("a", "tt_025C_1v80", {0.01});
+    unsolved.unsolved = 1;
+    CHECK_FALSE(check::pooled_leakage_passes({unsolved}, "extracted", "tt_025C_1v80", 0.10));
+}

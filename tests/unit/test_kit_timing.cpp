@@ -36,7 +36,8 @@ fs::path signoff_folder(const std::string& name, const std::string& table, doubl
     std::ostringstream json;
     json << "{\"figures\": {\"kit_median_error_tt_025C_1v80_extracted_pct\": " << figure_pct << "}}\n";
     write_file_atomic((dir / "report.json").string(), json.str());
-    write_file_atomic((dir / "pending").string(), "hd-kit:liberty:cellB/tt_025C_1v80/present  median 12%\n");
+    write_file_atomic((dir / "pending").string(), "hd-kit:liberty:cellB/tt_025C_1v80/present  median 12%\n"
+                                                  "hd-kit:liberty:cellC/ss_100C_1v60/present  median 25%\n");
     return dir;
 }
 
@@ -125,6 +126,10 @@ TEST_CASE("the report agrees with signoff's figure, and fails just past the roun
     const std::string text = read_file((good / "kit_timing.md").string());
     CHECK(text.find("| tt_025C_1v80 | every cell | 3 | 5.00% | +4.00% | 10.00% | yes | 5.01% |") != std::string::npos);
     CHECK(text.find("hd-kit:liberty:cellB/tt_025C_1v80/present") != std::string::npos);
+    // Rows of corners that the report does not hold are not its cells left out
+    CHECK(text.find("cellC") == std::string::npos);
+    // Three entries: +4% and +6% in the bin from 0% to 5% and from 5% to 10%, -5% in the bin from -5% to 0%
+    CHECK(text.find("| tt_025C_1v80 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |") != std::string::npos);
 
     const auto off = signoff_folder("kit_timing_off", table, 5.011);
     CHECK(run_report(off, output) == 1);
@@ -137,4 +142,24 @@ TEST_CASE("the report agrees with signoff's figure, and fails just past the roun
     fs::remove(no_json / "report.json");
     CHECK(run_report(no_json, output) == 1);
     for (const auto& dir : {good, off, missing, no_json}) fs::remove_all(dir);
+}
+
+TEST_CASE("a written cell that misses the kit fails the report, though the corner's median passes", "[kit_timing]")
+{
+    // cellA has five entries at 3% and cellB three at 12%, so the corner's median is 3%
+    std::string table = header;
+    for (int i = 0; i < 5; ++i) table += row("cellA", "cell_rise", 103, 100);
+    for (int i = 0; i < 3; ++i) table += row("cellB", "cell_rise", 112, 100);
+    std::string output;
+    const auto dir = signoff_folder("kit_timing_cell_miss", table, 3.0);
+    CHECK(run_report(dir, output) == 1);
+
+    // Just inside the bound passes
+    std::string inside = header;
+    for (int i = 0; i < 5; ++i) inside += row("cellA", "cell_rise", 103, 100);
+    for (int i = 0; i < 3; ++i) inside += row("cellB", "cell_rise", 109.99, 100);
+    const auto good = signoff_folder("kit_timing_cell_inside", inside, 3.0);
+    CHECK(run_report(good, output) == 0);
+    fs::remove_all(dir);
+    fs::remove_all(good);
 }

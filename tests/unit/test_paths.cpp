@@ -405,6 +405,24 @@ TEST_CASE("the path delay must lie within 10% of ngspice's, on either side and f
     CHECK(judge_path(single, single_sta, spice_at(single_sta, 1.0, 1.0)).passes);
     CHECK_FALSE(judge_path(single, single_sta, spice_at(single_sta, 1.0, 1 / 1.1001)).passes);
 
+    // A stage that misses ngspice's increment just past 10% fails, though the path delay is unchanged
+    for (const std::string edge : {"rise", "fall"}) {
+        for (const double factor : {1.1001, 0.8999}) {
+            auto shifted = spice_at(sta, 1.0, 1.0);
+            const double first = shifted.at(edge).arrivals.at(0);
+            const double moved = sta.edges.at(edge).stages.at(0).increment / factor;
+            shifted.at(edge).arrivals.at(0) = moved;
+            CHECK(shifted.at(edge).arrivals.at(0) != first);
+            CHECK_FALSE(judge_path(path, sta, shifted).passes);
+        }
+        // Stage 1 just inside, the later arrivals moved with it so that the other stages keep their increments
+        auto inside = spice_at(sta, 1.0, 1.0);
+        const double shift = sta.edges.at(edge).stages.at(0).increment / 1.0999 - inside.at(edge).arrivals.at(0);
+        for (auto& arrival : inside.at(edge).arrivals) arrival += shift;
+        inside.at(edge).delay += shift;
+        CHECK(judge_path(path, sta, inside).passes);
+    }
+
     // An output that did not settle at its rail fails
     auto unsettled = spice_at(sta, 1.0, 1.0);
     unsettled.at("fall").settled = 1.7;

@@ -90,5 +90,17 @@ else
   failures=$((failures + 1))
 fi
 
+# A pending row that leaves a cell out rewrites the library, and leaving out every cell stops make
+cp build/settings/validation_hd_tt_025C_1v80 "$scratch/stamp" 2> /dev/null
+printf 'hd-kit:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present   median 12%% against the kit\n' \
+    > "$scratch/pending_all"
+make --no-print-directory validation VALIDATION_PENDING="$scratch/pending_all" > "$scratch/all.out" 2>&1
+status=$?
+expect_status "make validation with every cell left out" 2 $status
+grep -q "every cell of the validation library at tt_025C_1v80 is left out" "$scratch/all.out" ||
+    { echo "FAIL make validation stopped for another reason: $(tail -1 "$scratch/all.out")"; failures=$((failures + 1)); }
+if [ -f "$scratch/stamp" ]; then cp "$scratch/stamp" build/settings/validation_hd_tt_025C_1v80; else
+    rm -f build/settings/validation_hd_tt_025C_1v80; fi
+
 echo "cli cases: $failures failed"
 [ "$failures" -eq 0 ]
