@@ -10,6 +10,7 @@
 
 #include "check/checks.hpp"
 #include "check/kit_check.hpp"
+#include "check/kit_timing_check.hpp"
 #include "check/mapping_check.hpp"
 #include "check/paths.hpp"
 #include "check/sigma_check.hpp"
@@ -678,6 +679,18 @@ std::vector<Command> build_commands()
          "the misses are held to the pending list and --lib to the gate; without it nothing is judged. --note is "
          "written under the title, and each --append file, which must begin with a ## heading, after the report.",
          check::kit_command},
+        {{"check", "kit-timing"},
+         {required("lib", "FILE"), required("kit-lib", "FILE"), required("cells", "CELL,..."),
+          required("corner", "tt_025C_1v80"), required("kind", "plain|extracted"), required("bound", "PCT"),
+          required("report", "FILE"), optional("reference-csv", "FILE")},
+         "",
+         "Compare the delay and slew tables of a validation library with the kit's Liberty of the same corner: "
+         "every entry of the kit's tables against the validation table interpolated at its index point. It fails "
+         "when the median of the absolute errors exceeds --bound, when a kit group has no counterpart or a kit "
+         "point lies outside the validation table, and when the units differ. With --reference-csv it also fails "
+         "when signoff's reference table gives a median more than 0.05 points away, or a row's own_ps that misses "
+         "the validation table by more than 0.5% and 0.05 ps.",
+         check::kit_timing_command},
         {{"check", "twins"},
          {required("report", "FILE"), required("cell", "a21oi_2"), required("state", "WHEN"),
           required("corner", "tt_150C_1v80"), optional("device-hd", "DIR"), optional("device-hdll", "DIR"),

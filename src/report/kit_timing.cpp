@@ -40,6 +40,7 @@ std::vector<ReferenceEntry> read_reference(const std::string& text, const std::s
         ReferenceEntry entry;
         entry.cell = fields[0];
         entry.arc = fields[1];
+        entry.timing_type = fields[2];
         entry.table = fields[3];
         entry.index = fields[4];
         entry.own_ps = parse_number(fields[5], where + " own_ps");

@@ -12,6 +12,7 @@ namespace omber::report {
 struct ReferenceEntry {
     std::string cell;
     std::string arc;
+    std::string timing_type;
     std::string table;
     std::string index;
     double own_ps = 0;
