@@ -495,6 +495,32 @@ validation-sample: validation
 	$(foreach corner,$(VALIDATION_CORNERS),install -D -m 644 $(call validation_lib,$(corner)) \
 	    liberty/$(LIBRARY)/validation/$(notdir $(call validation_lib,$(corner)));)
 
+# The kit timing check of the validation library at each of VALIDATION_CORNERS: every entry of the kit's delay and
+# slew tables against the validation table interpolated at its index point. It stands in for signoff's reference
+# check at a corner that signoff/LIBRARY-kit-full.toml marks unlike_kit, where signoff judges nothing.
+# KIT_TIMING_BOUND_CORNER sets a corner's bound in percent, and any other corner takes the bound of its netlist kind
+KIT_TIMING_BOUND_extracted := 10
+KIT_TIMING_BOUND_plain := 25
+KIT_TIMING_BOUND_ss_100C_1v60 := 20
+kit_timing_bound = $(or $(KIT_TIMING_BOUND_$(1)),$(KIT_TIMING_BOUND_$(KIND)))
+kit_liberty_hd = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(1).lib
+kit_liberty_hdll = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__$(1).lib.gz
+
+define kit_timing_check
+.PHONY: check-kit-timing-$(1)
+check-kit-timing-$(1): $(call validation_lib,$(1)) $(OMBER)
+	@mkdir -p build/checks/$(LIBRARY)/$(1)
+	$(OMBER) check kit-timing --lib $(call validation_lib,$(1)) --kit-lib $(call kit_liberty_$(LIBRARY),$(1)) \
+	    --cells "$(call join_commas,$(call validation_cells,$(1)))" --corner $(1) --kind $(KIND) \
+	    --bound $(call kit_timing_bound,$(1)) --report build/checks/$(LIBRARY)/$(1)/kit_timing.md
+endef
+ifneq ($(SHIPPED_$(LIBRARY)),)
+$(foreach corner,$(VALIDATION_CORNERS),$(eval $(call kit_timing_check,$(corner))))
+endif
+
+.PHONY: check-kit-timing
+check-kit-timing: $(foreach corner,$(VALIDATION_CORNERS),check-kit-timing-$(corner))
+
 # Leakage reports of the twins whose timing is not characterised yet, on the leakage corner; make study prints the
 # combined library beside it
 LEAKAGE_ONLY := $(filter-out $(CELLS),$(TWINS))
