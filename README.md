@@ -478,6 +478,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
 | unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, and of the anchored model at the grid centre against direct runs of the anchor script at two temperatures the anchor never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
+| kit timing | every entry of the kit's delay and slew tables at each of `VALIDATION_CORNERS` against the validation library's table interpolated at the kit's index point (`make check-kit-timing`, not part of `make test`) | median absolute error 10% (extracted) or 25% (plain), or `KIT_TIMING_BOUND_CORNER` (20% at ss_100C_1v60) |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
 key with its measured median, and `make check-kit` fails when one is missing or when a listed one
@@ -678,3 +679,45 @@ figures of the last CI run. The ngspice run took 6.8 to 9.2 s of one core in thr
 machine. Its cases are `tests/unit/test_paths.cpp` (`[paths]`) and
 `tests/cases/paths/run_cases.sh`, which `make unit` runs and which times a made-up library with
 OpenSTA.
+
+### Kit timing
+
+`make check-kit-timing` holds the validation library at each of `VALIDATION_CORNERS` to the kit's Liberty of the
+same corner and writes `build/checks/LIB/CORNER/kit_timing.md`. It stands in for signoff's `reference` check at a
+corner that `signoff/hd-kit-full.toml` marks `unlike_kit` (ss_100C_1v60), where signoff records no figure. Run it
+with `VALIDATION_RUN=full` for the ss corner. `make test` does not run it.
+
+`omber check kit-timing` takes every entry of the cell_rise, cell_fall, rise_transition and fall_transition tables
+of each timing group on the outputs of the kit's cell and interpolates the validation library's table of the
+matching group bilinearly at the kit's index point. The error of an entry is (validation - kit) / |kit|, and the
+median of the absolute errors over every entry of the corner must not exceed the bound. The bound is 10% on
+extracted netlists and 25% on plain ones, and `KIT_TIMING_BOUND_CORNER` sets it for one corner, 20% at ss_100C_1v60.
+The report gives the entry count, both medians, the group that each kit group was set against and the worst entry of
+each table.
+
+A kit group with a `when` takes the validation group of the same related pin and timing type whose `when` is the same
+logic function of the cell's inputs. A kit group without one takes the validation group without one, or, where the
+validation library splits the pin by side state, the state whose cell_rise and cell_fall summed over the kit's index
+points are the greatest. For a21oi_2 that is A1&!A2 for B1 at both corners.
+
+The check fails when the median exceeds the bound, when a kit group has no counterpart, when a kit point lies outside
+the validation table (it never extrapolates), when a kit value is zero, when the two libraries differ in corner, time
+or capacitance unit, slew thresholds or slew derate, and when a file is missing or garbled. A run that stops on an
+error leaves no report.
+
+With `--reference-csv`, the check also reads signoff's `models/reference.CORNER.csv` of the same library. It fails
+when the table's median lies more than 0.05 points from its own, or when a row's own_ps misses the validation
+library's table at the row's index by more than 0.5% and 0.05 ps. Note that signoff's reference check does not take
+the kit's entries. It takes every entry of the validation library's own tables that lies inside the kit's index
+range, interpolates the kit's table there, and sets each side state of a split pin against the kit's one group, so
+its median is taken over other entries:
+
+| corner | this check | signoff's reference table |
+|---|---|---|
+| tt_025C_1v80 | 3.595% over 588 entries | 5.828% over 2928 rows |
+| ss_100C_1v60 | 13.662% over 588 entries | 14.688% over 3484 rows, in a signoff run without `unlike_kit` (not committed) |
+
+Every own_ps of both tables matches the validation library within 1e-12 ps, so each table came from the library it
+was set against. The tt comparison is a listed miss in `signoff/pending`. Its case and the others, on the made-up
+libraries in `tests/cases/kit_timing/`, are in `tests/unit/test_kit_timing_check.cpp` (`[kit_timing_check]`), and
+the signoff table it reads is `tests/fixtures/kit_timing/`.
