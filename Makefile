@@ -392,15 +392,16 @@ $(CHECK_LIB): $(CHECK_CELL_FILES) $(OMBER) $(SETTINGS)
 
 # The product library is written at target corners only; a shipped corner gets the validation library below
 ifneq ($(filter $(CORNER),$(SHIPPED_$(LIBRARY))),)
-liberty checks sample:
-	@echo "make: $(CORNER) is a shipped corner of $(LIBRARY), and the product library is written at target corners only \
-	    (reports/corners.md); make validation VALIDATION_CORNERS=$(CORNER) writes the validation library there"; exit 2
-else
+ifneq ($(filter liberty sample checks,$(MAKECMDGOALS)),)
+$(error $(CORNER) is a shipped corner of $(LIBRARY), and the product library is written at target corners only \
+    (reports/corners.md); make validation VALIDATION_CORNERS=$(CORNER) writes the validation library there)
+endif
+endif
+
 liberty: $(LIB_FILE) $(CHECK_LIB)
 
 sample: $(LIB_FILE)
 	install -D -m 644 $(LIB_FILE) $(SAMPLE_FILE)
-endif
 
 # The validation library: the product's flow, netlist kind and model family at a shipped corner, whose timing
 # signoff's reference check compares with the kit's own tables (signoff/LIBRARY-kit.toml in CI, LIBRARY-kit-full.toml
@@ -409,8 +410,9 @@ endif
 # signoff/pending as NAME:liberty:CELL/CORNER/present and is not written
 VALIDATION_DIR := build/lib/$(LIBRARY)/validation
 validation_lib = $(VALIDATION_DIR)/omber_$(PREFIX)__$(1).lib
+VALIDATION_PENDING ?= signoff/pending
 validation_left_out = $(shell sed -n 's|^$(LIBRARY)-kit[-a-z]*:liberty:$(PREFIX)__\([^/]*\)/$(1)/present[[:space:]].*|\1|p' \
-    signoff/pending)
+    $(VALIDATION_PENDING))
 validation_cells = $(filter-out $(call validation_left_out,$(1)),$(CELLS))
 validation_section = $(word 1,$(subst _, ,$(1)))
 VALIDATION_ELSEWHERE := the combined library's figures at the shipped corners are in make study \
