@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <set>
 #include <utility>
 
 #include "check/paths.hpp"
@@ -28,7 +29,8 @@ const std::vector<std::string>& table_kinds()
     return kinds;
 }
 
-// Agreement with signoff's reference table: the medians within 0.05 points, each own_ps within 0.5% or 0.05 ps
+// Agreement with signoff's reference table: the medians within 0.05 points, each own and kit value within 0.5% or
+// 0.05 ps, whichever is larger
 constexpr double median_tolerance_pct = 0.05;
 constexpr double entry_tolerance_pct = 0.5;
 constexpr double entry_tolerance_ps = 0.05;
@@ -115,54 +117,53 @@ struct Counterpart {
     std::string rule;
 };
 
-// The validation group that stands for one kit group
-Counterpart find_counterpart(const liberty::Group& validation_library, const liberty::Group& kit_library,
-                             const liberty::Group& kit_group, const std::vector<const liberty::Group*>& candidates,
+// The kit group that one validation group is set against
+Counterpart find_counterpart(const liberty::Group& own_group, const std::vector<const liberty::Group*>& candidates,
                              const std::vector<std::string>& inputs, const std::string& where)
 {
-    const std::string kit_when = when_of(kit_group);
-    if (!kit_when.empty()) {
-        const auto wanted = when_table(kit_when, inputs, where);
-        Counterpart found;
-        for (const auto* group : candidates) {
-            if (when_of(*group).empty() || when_table(when_of(*group), inputs, where) != wanted) continue;
-            if (found.group)
-                throw Error(where + ": the validation library holds two groups whose when is " + kit_when);
-            found = {group, "the same when"};
-        }
-        if (!found.group) throw Error(where + " has no counterpart: the validation library holds no group of " +
-                                      "the same related pin and timing type whose when is " + kit_when);
-        return found;
-    }
+    const std::string own_when = when_of(own_group);
+    const auto wanted = when_table(own_when, inputs, where);
 
-    std::vector<const liberty::Group*> whenless;
-    for (const auto* group : candidates)
-        if (when_of(*group).empty()) whenless.push_back(group);
-    if (candidates.empty())
-        throw Error(where + " has no counterpart: the validation library holds no group of the same related pin " +
-                    "and timing type");
-    if (whenless.size() == 1 && candidates.size() == 1) return {whenless.front(), "neither has a when"};
-    if (!whenless.empty())
-        throw Error(where + ": the validation library holds a group without when beside " +
-                    std::to_string(candidates.size() - 1) + " others of the same pin");
-
-    // Rank the side states by their delay over the kit's own index points
-    std::vector<std::string> delays;
-    for (const std::string kind : {"cell_rise", "cell_fall"})
-        if (!kit_group.children(kind).empty()) delays.push_back(kind);
-    if (delays.empty()) throw Error(where + " holds no delay table to rank the validation library's side states by");
-    std::vector<double> sums;
+    // Take the kit group whose when is the same logic function first
+    Counterpart found;
     for (const auto* group : candidates) {
-        double sum = 0;
-        for (const auto& kind : delays) {
-            const auto kit_table = read_table(kit_library, kit_group, kind, where);
-            const auto own_table = read_table(validation_library, *group, kind, where + " counterpart");
-            for (double slew : kit_table.index_1)
-                for (double load : kit_table.index_2) sum += own_table.interpolate(slew, load);
-        }
-        sums.push_back(sum);
+        if (when_table(when_of(*group), inputs, where) != wanted) continue;
+        if (found.group)
+            throw Error(where + ": the kit holds two groups of the same related pin and timing type whose when is " +
+                        (own_when.empty() ? "absent" : own_when));
+        found = {group, own_when.empty() && when_of(*group).empty() ? "neither has a when" : "the same when"};
     }
-    return {candidates[slowest_state(sums)], "the slowest of " + std::to_string(candidates.size()) + " side states"};
+    if (found.group) return found;
+
+    // Fall back on the kit's one group of the pin where its when holds in every state of the validation group's
+    if (candidates.size() == 1) {
+        const std::string kit_when = when_of(*candidates.front());
+        const auto covering = when_table(kit_when, inputs, where);
+        bool covers = true;
+        for (size_t state = 0; state < wanted.size(); ++state)
+            if (wanted[state] && !covering[state]) covers = false;
+        if (covers)
+            return {candidates.front(), kit_when.empty() ? "the kit's one group of the pin"
+                                                         : "the kit's one group of the pin, whose when covers it"};
+    }
+    if (candidates.empty())
+        throw Error(where + " has no counterpart: the kit holds no group of the same related pin and timing type");
+    throw Error(where + " has no counterpart: the kit holds " + std::to_string(candidates.size()) +
+                (candidates.size() == 1 ? " group" : " groups") + " of the same related pin and timing type, and " +
+                "none whose when is the same logic function" + (candidates.size() == 1 ? " or covers it" : ""));
+}
+
+// Key of an entry or reference row: cell, arc, table and index of the validation table
+std::string entry_key(const std::string& cell, const std::string& arc, const std::string& table, size_t row,
+                      size_t column)
+{
+    return cell + " " + arc + " " + table + " (" + std::to_string(row) + ", " + std::to_string(column) + ")";
+}
+
+std::string point_text(const std::string& table, size_t row, size_t column, double slew, double load)
+{
+    return table + " (" + std::to_string(row) + ", " + std::to_string(column) + ") at slew " +
+           format_general(slew, 7) + ", load " + format_general(load, 7);
 }
 
 }  // namespace
@@ -170,11 +171,6 @@ Counterpart find_counterpart(const liberty::Group& validation_library, const lib
 double KitTimingEntry::error() const
 {
     return (own - kit) / std::fabs(kit);
-}
-
-size_t slowest_state(const std::vector<double>& delay_sums)
-{
-    return timing::greatest(delay_sums);
 }
 
 size_t worst_kit_entry(const std::vector<KitTimingEntry>& entries)
@@ -191,7 +187,7 @@ std::vector<KitTimingEntry> worst_of_each_table(const std::vector<KitTimingEntry
     std::vector<std::string> order;
     std::map<std::string, std::vector<KitTimingEntry>> tables;
     for (const auto& entry : entries) {
-        const std::string key = entry.cell + " " + entry.arc + " " + entry.table;
+        const std::string key = entry.cell + " " + entry.arc + " " + entry.timing_type + " " + entry.table;
         if (!tables.count(key)) order.push_back(key);
         tables[key].push_back(entry);
     }
@@ -218,137 +214,152 @@ KitTimingComparison compare_kit_timing(const liberty::Group& validation, const s
     for (const auto& name : cells) {
         const liberty::Group& kit_cell = find_cell(kit, name, kit_source);
         const liberty::Group& own_cell = find_cell(validation, kit_cell.name(), validation_source);
+        const std::string cell = own_cell.name();
         auto inputs = pins_of(kit_cell, "input");
         auto own_inputs = pins_of(own_cell, "input");
         std::sort(inputs.begin(), inputs.end());
         std::sort(own_inputs.begin(), own_inputs.end());
         if (inputs != own_inputs)
-            throw Error(kit_cell.name() + " has the inputs " + join(inputs, ", ") + " in " + kit_source + " and " +
+            throw Error(cell + " has the inputs " + join(inputs, ", ") + " in " + kit_source + " and " +
                         join(own_inputs, ", ") + " in " + validation_source);
-        const size_t count_before = comparison.entries.size();
+        const size_t entries_before = comparison.entries.size();
+        const size_t outside_before = comparison.outside.size();
+        std::set<const liberty::Group*> taken;
 
-        for (const auto& output : pins_of(kit_cell, "output")) {
-            const liberty::Group* own_pin = own_cell.child("pin", output);
-            if (!own_pin) throw Error(validation_source + ": " + kit_cell.name() + " has no output " + output);
-            for (const auto* kit_group : kit_cell.child("pin", output)->children("timing")) {
-                const std::string related = kit_group->simple("related_pin");
-                const std::string kit_arc = arc_name(related, output, when_of(*kit_group));
-                const std::string where = kit_source + ": " + kit_cell.name() + " timing group " + kit_arc +
-                                          " at line " + std::to_string(kit_group->line);
+        for (const auto& output : pins_of(own_cell, "output")) {
+            const liberty::Group* kit_pin = kit_cell.child("pin", output);
+            if (!kit_pin) throw Error(kit_source + ": " + cell + " has no output " + output);
+            for (const auto* own_group : own_cell.child("pin", output)->children("timing")) {
+                const std::string related = own_group->simple("related_pin");
+                const std::string arc = arc_name(related, output, when_of(*own_group));
+                const std::string where = validation_source + ": " + cell + " timing group " + arc + " at line " +
+                                          std::to_string(own_group->line);
 
-                // Find the counterpart among the groups of the same related pin and timing type
+                // Find the counterpart among the kit groups of the same related pin and timing type
                 std::vector<const liberty::Group*> candidates;
-                for (const auto* group : own_pin->children("timing"))
-                    if (group->simple("related_pin") == related && type_of(*group) == type_of(*kit_group))
+                for (const auto* group : kit_pin->children("timing"))
+                    if (group->simple("related_pin") == related && type_of(*group) == type_of(*own_group))
                         candidates.push_back(group);
-                const auto counterpart = find_counterpart(validation, kit, *kit_group, candidates, inputs, where);
-                const std::string arc = arc_name(related, output, when_of(*counterpart.group));
-                comparison.matches.push_back({kit_cell.name(), kit_arc, arc, counterpart.rule});
+                const auto counterpart = find_counterpart(*own_group, candidates, inputs, where);
+                const std::string kit_arc = arc_name(related, output, when_of(*counterpart.group));
+                const std::string kit_where = kit_source + ": " + cell + " timing group " + kit_arc + " at line " +
+                                              std::to_string(counterpart.group->line);
+                comparison.matches.push_back({cell, arc, kit_arc, counterpart.rule});
+                taken.insert(counterpart.group);
 
-                // Interpolate the counterpart at every index point of each kit table
+                // Interpolate the kit's table at every grid point of each validation table
                 size_t tables = 0;
                 for (const auto& kind : table_kinds()) {
-                    if (kit_group->children(kind).empty()) continue;
+                    const bool own_has = !own_group->children(kind).empty();
+                    const bool kit_has = !counterpart.group->children(kind).empty();
+                    if (!own_has && !kit_has) continue;
+                    if (!own_has) throw Error(where + " holds no " + kind + ", which " + kit_where + " holds");
+                    if (!kit_has) throw Error(where + " holds a " + kind + ", which " + kit_where + " lacks");
                     ++tables;
-                    const auto kit_table = read_table(kit, *kit_group, kind, where);
-                    const auto own_table = read_table(validation, *counterpart.group, kind,
-                                                      validation_source + ": " + kit_cell.name() + " " + arc);
-                    for (size_t i = 0; i < kit_table.index_1.size(); ++i)
-                        for (size_t j = 0; j < kit_table.index_2.size(); ++j) {
-                            KitTimingEntry entry{kit_cell.name(), arc, kind, i, j, kit_table.index_1[i],
-                                                 kit_table.index_2[j], 0, kit_table.values[i][j]};
-                            const std::string at = where + " " + kind + " entry (" + std::to_string(i) + ", " +
-                                                   std::to_string(j) + ")";
-                            if (entry.kit == 0) throw Error(at + " is zero, so it has no relative error");
+                    const auto own_table = read_table(validation, *own_group, kind, where);
+                    const auto kit_table = read_table(kit, *counterpart.group, kind, kit_where);
+                    for (size_t i = 0; i < own_table.index_1.size(); ++i)
+                        for (size_t j = 0; j < own_table.index_2.size(); ++j) {
+                            KitTimingEntry entry{cell, arc, type_of(*own_group), kind, i, j, own_table.index_1[i],
+                                                 own_table.index_2[j], own_table.values[i][j], 0};
+                            const std::string point = cell + " " + arc + " " +
+                                                      point_text(kind, i, j, entry.slew, entry.load);
                             try {
-                                entry.own = own_table.interpolate(entry.slew, entry.load);
+                                entry.kit = kit_table.interpolate(entry.slew, entry.load);
                             } catch (const Error& error) {
-                                throw Error(at + " lies outside the validation table of " + arc + ": " +
-                                            error.what());
+                                comparison.outside.push_back(point + " lies outside the kit's table of " + kit_arc +
+                                                             " (" + error.what() + ")");
+                                continue;
                             }
+                            if (entry.kit == 0)
+                                throw Error(where + " " + point_text(kind, i, j, entry.slew, entry.load) +
+                                            ": the kit's table gives zero there, so it has no relative error");
                             comparison.entries.push_back(entry);
                         }
                 }
                 if (tables == 0) throw Error(where + " holds none of " + join(table_kinds(), ", "));
             }
         }
-        if (comparison.entries.size() == count_before)
-            throw Error(kit_source + ": " + kit_cell.name() + " has no timing group on an output, so nothing of it "
-                                     "can be compared");
+
+        // Refuse a kit group that no validation group took, whose arc would be missing from the median
+        for (const auto& output : pins_of(kit_cell, "output"))
+            for (const auto* kit_group : kit_cell.child("pin", output)->children("timing"))
+                if (!taken.count(kit_group))
+                    throw Error(kit_source + ": " + cell + " timing group " +
+                                arc_name(kit_group->simple("related_pin"), output, when_of(*kit_group)) +
+                                " at line " + std::to_string(kit_group->line) +
+                                " is not the counterpart of any timing group of the validation library");
+        if (comparison.entries.size() == entries_before && comparison.outside.size() == outside_before)
+            throw Error(validation_source + ": " + cell + " has no timing group on an output, so nothing of it "
+                        "can be compared");
     }
     return comparison;
 }
 
-ReferenceAgreement compare_reference(const liberty::Group& validation, const std::string& validation_source,
-                                     const std::vector<report::ReferenceEntry>& rows,
-                                     const std::vector<std::string>& cells)
+ReferenceAgreement compare_reference(const KitTimingComparison& comparison,
+                                     const std::vector<report::ReferenceEntry>& rows)
 {
-    const auto facts = liberty::header_facts(validation, validation_source);
-    const double ps_per_time_unit = facts.seconds_per_time_unit() * 1e12;
-    std::vector<const liberty::Group*> own_cells;
-    for (const auto& name : cells) own_cells.push_back(&find_cell(validation, name, validation_source));
+    if (rows.empty()) throw Error("the reference table holds no entry");
+
+    // Index the entries by key
+    std::map<std::string, const KitTimingEntry*> entries;
+    for (const auto& entry : comparison.entries) {
+        const auto key = entry_key(entry.cell, entry.arc, entry.table, entry.row, entry.column);
+        if (!entries.emplace(key, &entry).second) throw Error("two entries share the key " + key);
+    }
 
     ReferenceAgreement agreement;
+    agreement.rows = rows.size();
+    agreement.entries = comparison.entries.size();
+    std::set<std::string> paired;
     std::vector<double> errors;
-    std::map<std::pair<const liberty::Group*, std::string>, timing::Table2D> tables;
+    std::vector<ReferenceDifference> own_differences, kit_differences;
     for (const auto& row : rows) {
         const std::string where = "reference row " + row.cell + " " + row.arc + " " + row.table + " " + row.index;
-        const auto cell = std::find_if(own_cells.begin(), own_cells.end(),
-                                       [&](const liberty::Group* group) { return group->name() == row.cell; });
-        if (cell == own_cells.end()) throw Error(where + ": the cell is not one of --cells");
-        if (std::find(table_kinds().begin(), table_kinds().end(), row.table) == table_kinds().end())
-            throw Error(where + ": " + row.table + " is not a delay or slew table");
-
-        // Find the validation group that the arc names, RELATED-OUTPUT or RELATED-OUTPUT@WHEN
-        const size_t at_sign = row.arc.find('@');
-        const std::string pins = row.arc.substr(0, at_sign);
-        const std::string when = at_sign == std::string::npos ? "" : row.arc.substr(at_sign + 1);
-        const size_t dash = pins.find('-');
-        if (dash == std::string::npos || dash == 0 || dash + 1 == pins.size())
-            throw Error(where + ": the arc is not RELATED-OUTPUT");
-        const liberty::Group* pin = (*cell)->child("pin", pins.substr(dash + 1));
-        if (!pin) throw Error(where + ": " + row.cell + " has no pin " + pins.substr(dash + 1));
-        const auto inputs = pins_of(**cell, "input");
-        const auto wanted = when_table(when, inputs, where);
-        const liberty::Group* group = nullptr;
-        for (const auto* timing : pin->children("timing")) {
-            if (timing->simple("related_pin") != pins.substr(0, dash) || type_of(*timing) != row.timing_type) continue;
-            if (when_of(*timing).empty() != when.empty()) continue;
-            if (when_table(when_of(*timing), inputs, where) != wanted) continue;
-            if (group) throw Error(where + ": the validation library holds two groups of this arc");
-            group = timing;
-        }
-        if (!group) throw Error(where + ": the validation library holds no group of this arc");
-
-        // Read the validation table at the row's index
-        const auto key = std::make_pair(group, row.table);
-        if (!tables.count(key)) tables[key] = read_table(validation, *group, row.table, validation_source);
-        const auto& table = tables.at(key);
         const auto index = split_whitespace(row.index);
         if (index.size() != 2) throw Error(where + ": the index is not two numbers");
         const long i = parse_integer(index[0], where + " index");
         const long j = parse_integer(index[1], where + " index");
-        if (i < 0 || j < 0 || static_cast<size_t>(i) >= table.index_1.size() ||
-            static_cast<size_t>(j) >= table.index_2.size())
-            throw Error(where + ": the index lies outside the validation table of " +
-                        std::to_string(table.index_1.size()) + " by " + std::to_string(table.index_2.size()));
-        const double own_ps = table.values[static_cast<size_t>(i)][static_cast<size_t>(j)] * ps_per_time_unit;
-
-        const double difference = std::fabs(own_ps - row.own_ps);
-        if (difference > std::max(entry_tolerance_pct / 100 * std::fabs(row.own_ps), entry_tolerance_ps))
-            ++agreement.beyond;
-        if (agreement.count == 0 || difference > agreement.largest_ps) {
-            agreement.largest_ps = difference;
-            agreement.largest_pct = 100 * difference / std::fabs(row.own_ps);
-            agreement.largest_at = row.cell + " " + row.arc + " " + row.table + " (" + row.index + "), " +
-                                   format_general(row.own_ps, 6) + " ps in the table, " +
-                                   format_general(own_ps, 6) + " ps in the validation library";
-        }
+        if (i < 0 || j < 0) throw Error(where + ": a negative index");
+        const auto key = entry_key(row.cell, row.arc, row.table, static_cast<size_t>(i), static_cast<size_t>(j));
+        if (!paired.insert(key).second) throw Error(where + ": a second row of " + key);
         errors.push_back(std::fabs(row.error()));
-        ++agreement.count;
+
+        // Pair the row with its entry
+        const auto found = entries.find(key);
+        if (found == entries.end()) {
+            agreement.rows_without_entry.push_back(key);
+            continue;
+        }
+        const KitTimingEntry& entry = *found->second;
+        if (entry.timing_type != row.timing_type)
+            agreement.other_timing_type.push_back(key + " is " + row.timing_type + " in the table and " +
+                                                  entry.timing_type + " in the validation library");
+
+        // Set both values against the row's
+        const double own_ps = entry.own * comparison.ps_per_time_unit;
+        const double kit_ps = entry.kit * comparison.ps_per_time_unit;
+        if (!timing::within(own_ps, row.own_ps, entry_tolerance_pct, entry_tolerance_ps)) ++agreement.own_beyond;
+        if (!timing::within(kit_ps, row.kit_ps, entry_tolerance_pct, entry_tolerance_ps)) ++agreement.kit_beyond;
+        own_differences.push_back({std::fabs(own_ps - row.own_ps), 100 * std::fabs(own_ps - row.own_ps) /
+                                   std::fabs(row.own_ps), key + ", " + format_general(row.own_ps, 6) +
+                                   " ps in the table and " + format_general(own_ps, 6) + " ps here"});
+        kit_differences.push_back({std::fabs(kit_ps - row.kit_ps), 100 * std::fabs(kit_ps - row.kit_ps) /
+                                   std::fabs(row.kit_ps), key + ", " + format_general(row.kit_ps, 6) +
+                                   " ps in the table and " + format_general(kit_ps, 6) + " ps here"});
     }
-    if (errors.empty()) throw Error("the reference table holds no entry");
+    for (const auto& [key, entry] : entries)
+        if (!paired.count(key)) agreement.entries_without_row.push_back(key);
     agreement.median = kit::median(errors);
+
+    // Pick the largest differences, the first of equals
+    const auto largest = [](const std::vector<ReferenceDifference>& differences) {
+        std::vector<double> sizes;
+        for (const auto& difference : differences) sizes.push_back(difference.ps);
+        return sizes.empty() ? ReferenceDifference{} : differences[timing::greatest(sizes)];
+    };
+    agreement.largest_own = largest(own_differences);
+    agreement.largest_kit = largest(kit_differences);
     return agreement;
 }
 
@@ -392,11 +403,22 @@ int kit_timing_command(const Args& args)
     const auto cells = args.list("cells");
     if (cells.empty()) throw UsageError("--cells names no cell");
 
+    // Read every input before comparing
     const std::string validation_path = args.get("lib");
     const std::string kit_path = args.get("kit-lib");
     const auto validation = read_library_file(validation_path);
     const auto kit = read_library_file(kit_path);
+    std::string csv_path;
+    std::vector<report::ReferenceEntry> rows;
+    if (args.given("reference-csv")) {
+        csv_path = args.get("reference-csv");
+        if (!file_exists(csv_path)) throw Error(csv_path + " is missing");
+        rows = report::read_reference(read_file(csv_path), csv_path);
+    }
     const auto comparison = compare_kit_timing(validation, validation_path, kit, kit_path, cells, corner);
+    if (comparison.entries.empty())
+        throw Error("every grid point of the validation tables lies outside the kit's tables, the first " +
+                    comparison.outside.front());
 
     std::vector<double> absolute, signed_errors;
     for (const auto& entry : comparison.entries) {
@@ -408,34 +430,42 @@ int kit_timing_command(const Args& args)
     std::vector<std::string> problems;
     if (100 * median > bound_pct)
         problems.push_back("the median " + absolute_pct(median) + " exceeds the bound " + format_number(bound_pct) + "%");
+    if (!comparison.outside.empty())
+        problems.push_back(std::to_string(comparison.outside.size()) + " grid points of the validation tables lie "
+                           "outside the kit's tables and were not compared, the first " + comparison.outside.front());
 
     std::cout << "kit timing: " << corner << ", " << comparison.entries.size() << " entries of " << cells.size()
-              << (cells.size() == 1 ? " cell" : " cells") << ", median " << absolute_pct(median) << " (signed " << signed_pct(signed_median)
-              << "), bound " << format_number(bound_pct) << "% on " << kind << " netlists\n";
+              << (cells.size() == 1 ? " cell" : " cells") << ", median " << absolute_pct(median) << " (signed "
+              << signed_pct(signed_median) << "), bound " << format_number(bound_pct) << "% on " << kind
+              << " netlists\n";
 
     // Text of the report
     std::string text = "# Kit timing of the validation library at " + corner + "\n\n";
     text += "Made by `omber check kit-timing`, which read the validation library " + validation_path +
-            " and the kit's Liberty " + kit_path + ". Each entry is one value of a cell_rise, cell_fall, "
-            "rise_transition or fall_transition table of the kit's cells (" + join(cells, ", ") + "), set against "
-            "the validation library's table of the same arc interpolated bilinearly at the kit's index point. A kit "
-            "point outside the validation table fails. The error is (validation - kit) / |kit|, and the median of "
-            "the absolute errors over every entry must be at most " + format_number(bound_pct) + "% on " + kind +
-            " netlists. Index values are in the libraries' units (" + comparison.time_unit + ", " +
-            comparison.load_unit + ").\n\n";
+            " and the kit's Liberty " + kit_path + ". Each entry is one grid point of a cell_rise, cell_fall, "
+            "rise_transition or fall_transition table of the validation library's cells (" + join(cells, ", ") +
+            "), set against the kit's table of the matching group interpolated bilinearly at that point, as "
+            "signoff's reference check does. A point outside the kit's table is never extrapolated and fails. The "
+            "error is (validation - kit) / |kit|, and the median of the absolute errors over every entry must be at "
+            "most " + format_number(bound_pct) + "% on " + kind + " netlists. Index values are in the libraries' "
+            "units (" + comparison.time_unit + ", " + comparison.load_unit + ").\n\n";
     text += "## Median\n\n| corner | entries | median of absolute errors | signed median | bound | within |\n"
             "|---|---|---|---|---|---|\n| " + corner + " | " + std::to_string(comparison.entries.size()) + " | " +
             absolute_pct(median) + " | " + signed_pct(signed_median) + " | " + format_number(bound_pct) + "% | " +
             (100 * median <= bound_pct ? "yes" : "no") + " |\n\n";
-    text += "## Timing groups\n\nA kit group with a when takes the validation group whose when is the same logic "
-            "function of the cell's inputs. A kit group without one takes the validation group without one, or "
-            "where the validation library splits the pin by side state, the state with the greatest sum of "
-            "cell_rise and cell_fall over the kit's index points.\n\n| cell | kit group | validation group | "
-            "chosen as |\n|---|---|---|---|\n";
+    text += "## Timing groups\n\nEach validation group takes the kit group of the same related pin, timing type "
+            "and logic function of its when. Where the kit holds one group for the pin, without when or with a "
+            "when that holds in every state of the validation group's, each side state of the pin takes that "
+            "group.\n\n| cell | validation group | kit group | set against as |\n|---|---|---|---|\n";
     for (const auto& match : comparison.matches)
-        text += "| " + match.cell + " | " + match.kit_group + " | " + match.arc + " | " + match.rule + " |\n";
-    text += "\n## Worst entries\n\nThe entry of the largest absolute error in each table.\n\n| cell | arc | table | "
-            "slew | load | validation (ps) | kit (ps) | error |\n|---|---|---|---|---|---|---|---|\n";
+        text += "| " + match.cell + " | " + match.arc + " | " + match.kit_group + " | " + match.rule + " |\n";
+    if (!comparison.outside.empty()) {
+        text += "\n## Points outside the kit's tables\n\nThese grid points have no entry, and each fails the "
+                "check.\n\n";
+        for (const auto& point : comparison.outside) text += "- " + point + "\n";
+    }
+    text += "\n## Worst entries\n\nThe entry of the largest absolute error in each validation table.\n\n| cell | arc "
+            "| table | slew | load | validation (ps) | kit (ps) | error |\n|---|---|---|---|---|---|---|---|\n";
     for (const auto& entry : worst_of_each_table(comparison.entries)) {
         const std::string own_ps = format_general(entry.own * comparison.ps_per_time_unit, 5);
         const std::string kit_ps = format_general(entry.kit * comparison.ps_per_time_unit, 5);
@@ -447,34 +477,60 @@ int kit_timing_command(const Args& args)
                   << " ps against the kit's " << kit_ps << " ps, " << signed_pct(entry.error()) << "\n";
     }
 
-    // Compare with signoff's reference table where one is given
-    if (args.given("reference-csv")) {
-        const std::string csv_path = args.get("reference-csv");
-        if (!file_exists(csv_path)) throw Error(csv_path + " is missing");
-        const auto rows = report::read_reference(read_file(csv_path), csv_path);
-        const auto agreement = compare_reference(validation, validation_path, rows, cells);
+    // Pair the entries with signoff's reference table where one is given
+    if (!csv_path.empty()) {
+        const auto agreement = compare_reference(comparison, rows);
         const double gap = 100 * std::fabs(median - agreement.median);
+        const auto count_of = [](const std::vector<std::string>& keys) {
+            return std::to_string(keys.size()) + (keys.empty() ? "" : ", the first " + keys.front());
+        };
+        if (agreement.rows != agreement.entries)
+            problems.push_back("the reference table holds " + std::to_string(agreement.rows) + " rows and the "
+                               "check " + std::to_string(agreement.entries) + " entries");
+        if (!agreement.rows_without_entry.empty())
+            problems.push_back(std::to_string(agreement.rows_without_entry.size()) + " rows of the reference table "
+                               "have no entry, the first " + agreement.rows_without_entry.front());
+        if (!agreement.entries_without_row.empty())
+            problems.push_back(std::to_string(agreement.entries_without_row.size()) + " entries have no row in the "
+                               "reference table, the first " + agreement.entries_without_row.front());
+        if (!agreement.other_timing_type.empty())
+            problems.push_back(std::to_string(agreement.other_timing_type.size()) + " rows differ in timing type, "
+                               "the first " + agreement.other_timing_type.front());
+        if (agreement.own_beyond > 0)
+            problems.push_back(std::to_string(agreement.own_beyond) + " own values differ from the reference "
+                               "table's by more than 0.5% and 0.05 ps");
+        if (agreement.kit_beyond > 0)
+            problems.push_back(std::to_string(agreement.kit_beyond) + " kit values differ from the reference "
+                               "table's by more than 0.5% and 0.05 ps");
         if (gap > median_tolerance_pct)
             problems.push_back("the median " + absolute_pct(median) + " differs from the reference table's " +
                                absolute_pct(agreement.median) + " by " + format_fixed(gap, 3) + " points");
-        if (agreement.beyond > 0)
-            problems.push_back(std::to_string(agreement.beyond) + " rows of the reference table differ from the " +
-                               "validation library by more than 0.5% and 0.05 ps");
-        std::cout << "kit timing: reference table " << csv_path << ", " << agreement.count << " entries, median "
+
+        const auto difference_text = [](const ReferenceDifference& difference) {
+            if (difference.at.empty()) return std::string("no pair");
+            return format_general(difference.ps, 3) + " ps (" + format_general(difference.pct, 3) + "%) at " +
+                   difference.at;
+        };
+        std::cout << "kit timing: reference table " << csv_path << ", " << agreement.rows << " rows, median "
                   << absolute_pct(agreement.median) << ", " << format_fixed(gap, 3) << " points from this median\n"
-                  << "kit timing: largest own_ps difference " << format_general(agreement.largest_ps, 3) << " ps ("
-                  << format_general(agreement.largest_pct, 3) << "%) at " << agreement.largest_at << "\n";
-        text += "\n## Signoff's reference table\n\nThe reference table " + csv_path + " holds signoff's entries, "
-                "each at an index point of the validation library's own table with the kit's table interpolated "
-                "there. Its median must lie within " + format_fixed(median_tolerance_pct, 2) + " points of the "
-                "median above, and each row's own_ps within 0.5% or 0.05 ps, whichever is larger, of the validation "
-                "library's table at the row's index.\n\n| figure | value |\n|---|---|\n| entries | " +
-                std::to_string(agreement.count) + " |\n| median of absolute errors | " +
+                  << "kit timing: largest own difference " << difference_text(agreement.largest_own) << "\n"
+                  << "kit timing: largest kit difference " << difference_text(agreement.largest_kit) << "\n";
+        text += "\n## Signoff's reference table\n\nThe reference table " + csv_path + " holds signoff's entries. "
+                "Each row is paired with the entry of the same cell, arc, table and index of the validation table. "
+                "The counts must be equal and every row and entry paired, each own and kit value must lie within "
+                "0.5% or 0.05 ps of the row's, whichever is larger, and the table's median within " +
+                format_fixed(median_tolerance_pct, 2) + " points of the median above.\n\n| figure | value |\n"
+                "|---|---|\n| rows | " + std::to_string(agreement.rows) + " |\n| entries | " +
+                std::to_string(agreement.entries) + " |\n| rows without entry | " +
+                count_of(agreement.rows_without_entry) + " |\n| entries without row | " +
+                count_of(agreement.entries_without_row) + " |\n| rows of another timing type | " +
+                count_of(agreement.other_timing_type) + " |\n| median of absolute errors | " +
                 absolute_pct(agreement.median) + " |\n| difference from this check's median | " +
-                format_fixed(gap, 3) + " points |\n| rows whose own_ps misses | " +
-                std::to_string(agreement.beyond) + " |\n| largest own_ps difference | " +
-                format_general(agreement.largest_ps, 3) + " ps (" + format_general(agreement.largest_pct, 3) +
-                "%), " + agreement.largest_at + " |\n";
+                format_fixed(gap, 3) + " points |\n| own values beyond 0.5% and 0.05 ps | " +
+                std::to_string(agreement.own_beyond) + " |\n| kit values beyond 0.5% and 0.05 ps | " +
+                std::to_string(agreement.kit_beyond) + " |\n| largest own difference | " +
+                difference_text(agreement.largest_own) + " |\n| largest kit difference | " +
+                difference_text(agreement.largest_kit) + " |\n";
     }
 
     text += "\n## Verdict\n\n";

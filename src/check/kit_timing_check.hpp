@@ -10,24 +10,25 @@
 
 namespace omber::check {
 
-// One value of a kit table, against the validation library's table interpolated at the kit's index point
+// One grid point of a validation table, against the kit's table of the matching group interpolated there
 struct KitTimingEntry {
     std::string cell;
-    std::string arc;    // A1-Y, or B1-Y@A1&!A2 with the when of the validation group
-    std::string table;  // cell_rise, cell_fall, rise_transition or fall_transition
-    size_t row = 0, column = 0;  // position in the kit's table
-    double slew = 0, load = 0;   // the kit's index values, library units
+    std::string arc;          // A1-Y, or B1-Y@A1&!A2 with the when of the validation group
+    std::string timing_type;  // combinational
+    std::string table;        // cell_rise, cell_fall, rise_transition or fall_transition
+    size_t row = 0, column = 0;  // position in the validation table
+    double slew = 0, load = 0;   // the validation library's index values, library units
     double own = 0, kit = 0;     // library time unit
 
     // (own - kit) / |kit|, a fraction
     double error() const;
 };
 
-// How one timing group of the kit found its counterpart in the validation library
+// The kit group that one timing group of the validation library was set against
 struct KitTimingMatch {
     std::string cell;
-    std::string kit_group;  // A1-Y, or B1-Y@... with the kit's when
     std::string arc;        // the validation group
+    std::string kit_group;  // A1-Y, or B1-Y@... with the kit's when
     std::string rule;
 };
 
@@ -38,42 +39,49 @@ struct KitTimingComparison {
     double ps_per_time_unit = 0;
     std::vector<KitTimingEntry> entries;
     std::vector<KitTimingMatch> matches;
+    std::vector<std::string> outside;  // validation grid points outside the kit's table, which have no entry
 };
 
-// Every entry of the kit's delay and slew tables of the cells. Both libraries must be of the corner and share
-// their time and capacitance units, slew thresholds and slew derate. A kit group with a when takes the validation
-// group of the same related pin, timing type and logic function of its when. A kit group without one takes the
-// validation group without one, or where the validation library splits the pin by side state, the slowest state.
-// A kit group without a counterpart, a kit point outside the validation table or a kit value of zero fails
+// Every grid point of the validation library's delay and slew tables of the cells, with the kit's table
+// interpolated there. Both libraries must be of the corner and share their time and capacitance units, slew
+// thresholds and slew derate. A validation group takes the kit group of the same related pin, timing type and
+// logic function of its when. Where the kit holds one group for the pin, without when or with a when that holds
+// in every state of the validation group's, each side state of the pin takes that group. A validation group
+// without a counterpart, a kit group that no validation group takes, a table that only one side holds or a kit
+// value of zero fails. A point outside the kit's table is listed in outside and never extrapolated
 KitTimingComparison compare_kit_timing(const liberty::Group& validation, const std::string& validation_source,
                                        const liberty::Group& kit, const std::string& kit_source,
                                        const std::vector<std::string>& cells, const std::string& corner);
 
-// The slowest of a pin's side states: the greatest sum of its cell_rise and cell_fall over the kit's index
-// points, the first of equals
-size_t slowest_state(const std::vector<double>& delay_sums);
-
 // Index of the entry with the largest absolute error, the first of equals
 size_t worst_kit_entry(const std::vector<KitTimingEntry>& entries);
 
-// The worst entry of each table of each kit group, in the order the tables first appear
+// The worst entry of each table of each validation group, in the order the tables first appear
 std::vector<KitTimingEntry> worst_of_each_table(const std::vector<KitTimingEntry>& entries);
 
-// Signoff's reference table set against the validation library: each row's own_ps against the validation
-// table at the row's index, which indexes the validation library's own table
-struct ReferenceAgreement {
-    size_t count = 0;
-    double median = 0;  // of the table's absolute errors, a fraction
-    size_t beyond = 0;  // rows whose own_ps misses the validation table by more than 0.5% and 0.05 ps
-    double largest_ps = 0;
-    double largest_pct = 0;
-    std::string largest_at;
+// The largest difference of one value between the entries and signoff's reference table
+struct ReferenceDifference {
+    double ps = 0;
+    double pct = 0;  // of the reference table's value
+    std::string at;
 };
 
-// A row of another cell, an arc or table that the validation library lacks, or an index outside its table fails
-ReferenceAgreement compare_reference(const liberty::Group& validation, const std::string& validation_source,
-                                     const std::vector<report::ReferenceEntry>& rows,
-                                     const std::vector<std::string>& cells);
+// Signoff's reference table paired one to one with the entries by cell, arc, table and index
+struct ReferenceAgreement {
+    size_t rows = 0;
+    size_t entries = 0;
+    double median = 0;  // of the table's absolute errors, a fraction
+    std::vector<std::string> rows_without_entry;
+    std::vector<std::string> entries_without_row;
+    std::vector<std::string> other_timing_type;
+    size_t own_beyond = 0;  // pairs whose own value differs by more than 0.5% and 0.05 ps
+    size_t kit_beyond = 0;  // the same of the kit value
+    ReferenceDifference largest_own, largest_kit;  // the first of equals
+};
+
+// A row whose index is not two whole numbers, and a key that two rows or two entries share, fail
+ReferenceAgreement compare_reference(const KitTimingComparison& comparison,
+                                     const std::vector<report::ReferenceEntry>& rows);
 
 int kit_timing_command(const Args& args);
 

@@ -684,12 +684,13 @@ std::vector<Command> build_commands()
           required("corner", "tt_025C_1v80"), required("kind", "plain|extracted"), required("bound", "PCT"),
           required("report", "FILE"), optional("reference-csv", "FILE")},
          "",
-         "Compare the delay and slew tables of a validation library with the kit's Liberty of the same corner: "
-         "every entry of the kit's tables against the validation table interpolated at its index point. It fails "
-         "when the median of the absolute errors exceeds --bound, when a kit group has no counterpart or a kit "
-         "point lies outside the validation table, and when the units differ. With --reference-csv it also fails "
-         "when signoff's reference table gives a median more than 0.05 points away, or a row's own_ps that misses "
-         "the validation table by more than 0.5% and 0.05 ps.",
+         "Compare the delay and slew tables of a validation library with the kit's Liberty of the same corner, as "
+         "signoff's reference check does: every grid point of the validation tables against the kit's table of the "
+         "matching group interpolated there. It fails when the median of the absolute errors exceeds --bound, when "
+         "a validation group has no counterpart, when a validation point lies outside the kit's table and when the "
+         "units differ. With --reference-csv it pairs the entries one to one with signoff's reference table and "
+         "also fails when a row or entry is unpaired, when an own or kit value differs by more than 0.5% and "
+         "0.05 ps, or when the medians lie more than 0.05 points apart.",
          check::kit_timing_command},
         {{"check", "twins"},
          {required("report", "FILE"), required("cell", "a21oi_2"), required("state", "WHEN"),

@@ -1,4 +1,4 @@
-/* Made-up kit library: A1 to Y and B1 to Y without when, on index points off the validation grid */
+/* Made-up kit library: A1 to Y and B1 to Y without when */
 library ("nokit__tt_025C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -27,11 +27,11 @@ library ("nokit__tt_025C_1v80") {
   default_operating_conditions : "tt_025C_1v80";
   voltage_map ("VPWR", 1.8);
   voltage_map ("VGND", 0);
-  lu_table_template ("kit_2x2") {
+  lu_table_template ("kit_3x3") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.04, 0.3");
-    index_2 ("0.007, 0.04");
+    index_1 ("0.01, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.05");
   }
   cell ("nokit__aoi21") {
     area : 5;
@@ -54,42 +54,50 @@ library ("nokit__tt_025C_1v80") {
         related_pin : "A1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("kit_2x2") {
-          values ("0.0407827, 0.138491", \
-            "0.128157, 0.226436");
+        cell_rise ("kit_3x3") {
+          values ("0.02062, 0.04411, 0.1486", \
+            "0.04821, 0.0726, 0.181", \
+            "0.1806, 0.209, 0.335");
         }
-        cell_fall ("kit_2x2") {
-          values ("0.0273234, 0.0862206", \
-            "0.0619278, 0.148706");
+        cell_fall ("kit_3x3") {
+          values ("0.01301, 0.02927, 0.1016", \
+            "0.02387, 0.0407, 0.1155", \
+            "0.07215, 0.0915, 0.1775");
         }
-        rise_transition ("kit_2x2") {
-          values ("0.0529365, 0.217559", \
-            "0.0760463, 0.22902");
+        rise_transition ("kit_3x3") {
+          values ("0.0255, 0.06603, 0.2462", \
+            "0.03453, 0.0753, 0.2565", \
+            "0.07465, 0.1165, 0.3025");
         }
-        fall_transition ("kit_2x2") {
-          values ("0.0297204, 0.119207", \
-            "0.0452752, 0.153061");
+        fall_transition ("kit_3x3") {
+          values ("0.007705, 0.03385, 0.15", \
+            "0.01495, 0.0415, 0.1595", \
+            "0.04715, 0.0755, 0.2015");
         }
       }
       timing () {
         related_pin : "B1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("kit_2x2") {
-          values ("0.0469605, 0.153914", \
-            "0.132008, 0.244243");
+        cell_rise ("kit_3x3") {
+          values ("0.01855, 0.0397, 0.1337", \
+            "0.04339, 0.06534, 0.1629", \
+            "0.1626, 0.1881, 0.3015");
         }
-        cell_fall ("kit_2x2") {
-          values ("0.0329976, 0.0912476", \
-            "0.0635513, 0.156274");
+        cell_fall ("kit_3x3") {
+          values ("0.01171, 0.02634, 0.0914", \
+            "0.02148, 0.03663, 0.104", \
+            "0.06493, 0.08235, 0.1598");
         }
-        rise_transition ("kit_2x2") {
-          values ("0.0599412, 0.214245", \
-            "0.0971613, 0.242456");
+        rise_transition ("kit_3x3") {
+          values ("0.02295, 0.05943, 0.2215", \
+            "0.03108, 0.06777, 0.2308", \
+            "0.06719, 0.1049, 0.2723");
         }
-        fall_transition ("kit_2x2") {
-          values ("0.0278962, 0.137814", \
-            "0.0509734, 0.152812");
+        fall_transition ("kit_3x3") {
+          values ("0.004, 0.009, 0.135", \
+            "0.006, 0.012, 0.1436", \
+            "0.04244, 0.06795, 0.1814");
         }
       }
     }

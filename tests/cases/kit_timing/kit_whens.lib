@@ -27,11 +27,11 @@ library ("nokit__tt_025C_1v80") {
   default_operating_conditions : "tt_025C_1v80";
   voltage_map ("VPWR", 1.8);
   voltage_map ("VGND", 0);
-  lu_table_template ("kit_2x2") {
+  lu_table_template ("kit_3x3") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.04, 0.3");
-    index_2 ("0.007, 0.04");
+    index_1 ("0.01, 0.1, 0.5");
+    index_2 ("0.001, 0.01, 0.05");
   }
   cell ("nokit__aoi21") {
     area : 5;
@@ -54,21 +54,25 @@ library ("nokit__tt_025C_1v80") {
         related_pin : "A1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("kit_2x2") {
-          values ("0.0407827, 0.138491", \
-            "0.128157, 0.226436");
+        cell_rise ("kit_3x3") {
+          values ("0.02062, 0.04411, 0.1486", \
+            "0.04821, 0.0726, 0.181", \
+            "0.1806, 0.209, 0.335");
         }
-        cell_fall ("kit_2x2") {
-          values ("0.0273234, 0.0862206", \
-            "0.0619278, 0.148706");
+        cell_fall ("kit_3x3") {
+          values ("0.01301, 0.02927, 0.1016", \
+            "0.02387, 0.0407, 0.1155", \
+            "0.07215, 0.0915, 0.1775");
         }
-        rise_transition ("kit_2x2") {
-          values ("0.0529365, 0.217559", \
-            "0.0760463, 0.22902");
+        rise_transition ("kit_3x3") {
+          values ("0.0255, 0.06603, 0.2462", \
+            "0.03453, 0.0753, 0.2565", \
+            "0.07465, 0.1165, 0.3025");
         }
-        fall_transition ("kit_2x2") {
-          values ("0.0297204, 0.119207", \
-            "0.0452752, 0.153061");
+        fall_transition ("kit_3x3") {
+          values ("0.007705, 0.03385, 0.15", \
+            "0.01495, 0.0415, 0.1595", \
+            "0.04715, 0.0755, 0.2015");
         }
       }
       timing () {
@@ -76,21 +80,25 @@ library ("nokit__tt_025C_1v80") {
         when : "!A2&A1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("kit_2x2") {
-          values ("0.0469605, 0.153914", \
-            "0.132008, 0.244243");
+        cell_rise ("kit_3x3") {
+          values ("0.02003, 0.04288, 0.1444", \
+            "0.04686, 0.07057, 0.1759", \
+            "0.1756, 0.2031, 0.3256");
         }
-        cell_fall ("kit_2x2") {
-          values ("0.0329976, 0.0912476", \
-            "0.0635513, 0.156274");
+        cell_fall ("kit_3x3") {
+          values ("0.01265, 0.02845, 0.09871", \
+            "0.0232, 0.03956, 0.1123", \
+            "0.07012, 0.08894, 0.1726");
         }
-        rise_transition ("kit_2x2") {
-          values ("0.0599412, 0.214245", \
-            "0.0971613, 0.242456");
+        rise_transition ("kit_3x3") {
+          values ("0.02479, 0.06418, 0.2392", \
+            "0.03357, 0.07319, 0.2493", \
+            "0.07257, 0.1133, 0.2941");
         }
-        fall_transition ("kit_2x2") {
-          values ("0.0278962, 0.137814", \
-            "0.0509734, 0.152812");
+        fall_transition ("kit_3x3") {
+          values ("0.00432, 0.00972, 0.1458", \
+            "0.00648, 0.01296, 0.1551", \
+            "0.04584, 0.07339, 0.1959");
         }
       }
       timing () {
@@ -98,21 +106,25 @@ library ("nokit__tt_025C_1v80") {
         when : "A2&!A1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("kit_2x2") {
-          values ("0.0384185, 0.125933", \
-            "0.108011, 0.199835");
+        cell_rise ("kit_3x3") {
+          values ("0.01855, 0.0397, 0.1337", \
+            "0.04339, 0.06534, 0.1629", \
+            "0.1626, 0.1881, 0.3015");
         }
-        cell_fall ("kit_2x2") {
-          values ("0.0269952, 0.0746627", \
-            "0.0519824, 0.127862");
+        cell_fall ("kit_3x3") {
+          values ("0.01171, 0.02634, 0.0914", \
+            "0.02148, 0.03663, 0.104", \
+            "0.06493, 0.08235, 0.1598");
         }
-        rise_transition ("kit_2x2") {
-          values ("0.0490458, 0.17524", \
-            "0.0795, 0.198346");
+        rise_transition ("kit_3x3") {
+          values ("0.02295, 0.05943, 0.2215", \
+            "0.03108, 0.06777, 0.2308", \
+            "0.06719, 0.1049, 0.2723");
         }
-        fall_transition ("kit_2x2") {
-          values ("0.0228196, 0.112716", \
-            "0.0417042, 0.125035");
+        fall_transition ("kit_3x3") {
+          values ("0.004, 0.009, 0.135", \
+            "0.006, 0.012, 0.1436", \
+            "0.04244, 0.06795, 0.1814");
         }
       }
       timing () {
@@ -120,21 +132,25 @@ library ("nokit__tt_025C_1v80") {
         when : "!A2&!A1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("kit_2x2") {
-          values ("0.0341506, 0.111918", \
-            "0.0960045, 0.177631");
+        cell_rise ("kit_3x3") {
+          values ("0.01707, 0.03652, 0.123", \
+            "0.03992, 0.06011, 0.1499", \
+            "0.1496, 0.1731, 0.2774");
         }
-        cell_fall ("kit_2x2") {
-          values ("0.024, 0.0663553", \
-            "0.0462083, 0.113618");
+        cell_fall ("kit_3x3") {
+          values ("0.01077, 0.02423, 0.08409", \
+            "0.01976, 0.0337, 0.09568", \
+            "0.05974, 0.07576, 0.147");
         }
-        rise_transition ("kit_2x2") {
-          values ("0.0435926, 0.155784", \
-            "0.0706487, 0.176302");
+        rise_transition ("kit_3x3") {
+          values ("0.02111, 0.05468, 0.2038", \
+            "0.02859, 0.06235, 0.2123", \
+            "0.06181, 0.09651, 0.2505");
         }
-        fall_transition ("kit_2x2") {
-          values ("0.0202862, 0.100182", \
-            "0.0370704, 0.111111");
+        fall_transition ("kit_3x3") {
+          values ("0.00368, 0.00828, 0.1242", \
+            "0.00552, 0.01104, 0.1321", \
+            "0.03904, 0.06251, 0.1669");
         }
       }
     }

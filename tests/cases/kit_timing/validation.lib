@@ -1,4 +1,4 @@
-/* Made-up validation library: A1 to Y, and B1 to Y split by side state, slowest last */
+/* Made-up validation library: A1 to Y, and B1 to Y split by side state, on index points off the kit's grid */
 library ("nokit__tt_025C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -27,11 +27,11 @@ library ("nokit__tt_025C_1v80") {
   default_operating_conditions : "tt_025C_1v80";
   voltage_map ("VPWR", 1.8);
   voltage_map ("VGND", 0);
-  lu_table_template ("validation_3x3") {
+  lu_table_template ("validation_2x2") {
     variable_1 : "input_net_transition";
     variable_2 : "total_output_net_capacitance";
-    index_1 ("0.01, 0.1, 0.5");
-    index_2 ("0.001, 0.01, 0.05");
+    index_1 ("0.04, 0.3");
+    index_2 ("0.007, 0.04");
   }
   cell ("nokit__aoi21") {
     area : 5;
@@ -54,25 +54,21 @@ library ("nokit__tt_025C_1v80") {
         related_pin : "A1";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("validation_3x3") {
-          values ("0.02062, 0.04411, 0.1486", \
-            "0.04821, 0.0726, 0.181", \
-            "0.1806, 0.209, 0.335");
+        cell_rise ("validation_2x2") {
+          values ("0.05115787, 0.1369402", \
+            "0.1293616, 0.237848");
         }
-        cell_fall ("validation_3x3") {
-          values ("0.01301, 0.02927, 0.1016", \
-            "0.02387, 0.0407, 0.1155", \
-            "0.07215, 0.0915, 0.1775");
+        cell_fall ("validation_2x2") {
+          values ("0.0289765, 0.08706555", \
+            "0.0612714, 0.10744");
         }
-        rise_transition ("validation_3x3") {
-          values ("0.0255, 0.06603, 0.2462", \
-            "0.03453, 0.0753, 0.2565", \
-            "0.07465, 0.1165, 0.3025");
+        rise_transition ("validation_2x2") {
+          values ("0.06026821, 0.214174", \
+            "0.08008332, 0.243841");
         }
-        fall_transition ("validation_3x3") {
-          values ("0.007705, 0.03385, 0.15", \
-            "0.01495, 0.0415, 0.1595", \
-            "0.04715, 0.0755, 0.2015");
+        fall_transition ("validation_2x2") {
+          values ("0.02304485, 0.1332288", \
+            "0.0496461, 0.1662589");
         }
       }
       timing () {
@@ -80,25 +76,21 @@ library ("nokit__tt_025C_1v80") {
         when : "!A1&!A2";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("validation_3x3") {
-          values ("0.01649, 0.03529, 0.1188", \
-            "0.03857, 0.05808, 0.1448", \
-            "0.1445, 0.1672, 0.268");
+        cell_rise ("validation_2x2") {
+          values ("0.03467001, 0.1246758", \
+            "0.1351271, 0.2106053");
         }
-        cell_fall ("validation_3x3") {
-          values ("0.01041, 0.02342, 0.08124", \
-            "0.0191, 0.03256, 0.0924", \
-            "0.05772, 0.0732, 0.142");
+        cell_fall ("validation_2x2") {
+          values ("0.02532631, 0.08179536", \
+            "0.04377064, 0.1244863");
         }
-        rise_transition ("validation_3x3") {
-          values ("0.0204, 0.05282, 0.1969", \
-            "0.02762, 0.06024, 0.2052", \
-            "0.05972, 0.0932, 0.242");
+        rise_transition ("validation_2x2") {
+          values ("0.0519617, 0.2101571", \
+            "0.08836553, 0.1854297");
         }
-        fall_transition ("validation_3x3") {
-          values ("0.006164, 0.02708, 0.12", \
-            "0.01196, 0.0332, 0.1276", \
-            "0.03772, 0.0604, 0.1612");
+        fall_transition ("validation_2x2") {
+          values ("0.008511973, 0.08880471", \
+            "0.03982642, 0.1093098");
         }
       }
       timing () {
@@ -106,25 +98,21 @@ library ("nokit__tt_025C_1v80") {
         when : "!A1&A2";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("validation_3x3") {
-          values ("0.01855, 0.0397, 0.1337", \
-            "0.04339, 0.06534, 0.1629", \
-            "0.1626, 0.1881, 0.3015");
+        cell_rise ("validation_2x2") {
+          values ("0.04001267, 0.1049384", \
+            "0.1271073, 0.207419");
         }
-        cell_fall ("validation_3x3") {
-          values ("0.01171, 0.02634, 0.0914", \
-            "0.02148, 0.03663, 0.104", \
-            "0.06493, 0.08235, 0.1598");
+        cell_fall ("validation_2x2") {
+          values ("0.02575348, 0.0728535", \
+            "0.064874, 0.1172205");
         }
-        rise_transition ("validation_3x3") {
-          values ("0.02295, 0.05943, 0.2215", \
-            "0.03108, 0.06777, 0.2308", \
-            "0.06719, 0.1049, 0.2723");
+        rise_transition ("validation_2x2") {
+          values ("0.05092915, 0.1560735", \
+            "0.08337492, 0.1884707");
         }
-        fall_transition ("validation_3x3") {
-          values ("0.006935, 0.03046, 0.135", \
-            "0.01345, 0.03735, 0.1436", \
-            "0.04244, 0.06795, 0.1814");
+        fall_transition ("validation_2x2") {
+          values ("0.009747738, 0.1025324", \
+            "0.02861575, 0.1397809");
         }
       }
       timing () {
@@ -132,25 +120,21 @@ library ("nokit__tt_025C_1v80") {
         when : "A1&!A2";
         timing_sense : "negative_unate";
         timing_type : "combinational";
-        cell_rise ("validation_3x3") {
-          values ("0.02268, 0.04853, 0.1634", \
-            "0.05303, 0.07986, 0.1991", \
-            "0.1987, 0.2299, 0.3685");
+        cell_rise ("validation_2x2") {
+          values ("0.03843577, 0.11789", \
+            "0.1199332, 0.1999927");
         }
-        cell_fall ("validation_3x3") {
-          values ("0.01431, 0.0322, 0.1117", \
-            "0.02626, 0.04477, 0.1271", \
-            "0.07936, 0.1007, 0.1953");
+        cell_fall ("validation_2x2") {
+          values ("0.02704858, 0.06484032", \
+            "0.06018222, 0.1189821");
         }
-        rise_transition ("validation_3x3") {
-          values ("0.02805, 0.07263, 0.2708", \
-            "0.03798, 0.08283, 0.2822", \
-            "0.08212, 0.1282, 0.3328");
+        rise_transition ("validation_2x2") {
+          values ("0.0508431, 0.1658323", \
+            "0.07488728, 0.2078999");
         }
-        fall_transition ("validation_3x3") {
-          values ("0.008476, 0.03724, 0.1651", \
-            "0.01645, 0.04565, 0.1755", \
-            "0.05187, 0.08305, 0.2217");
+        fall_transition ("validation_2x2") {
+          values ("0.009311667, 0.1110891", \
+            "0.03546919, 0.1371962");
         }
       }
     }
