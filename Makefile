@@ -497,8 +497,8 @@ validation-sample: validation
 	$(foreach corner,$(VALIDATION_CORNERS),install -D -m 644 $(call validation_lib,$(corner)) \
 	    liberty/$(LIBRARY)/validation/$(notdir $(call validation_lib,$(corner)));)
 
-# The kit timing check of the validation library at each of VALIDATION_CORNERS: every entry of the kit's delay and
-# slew tables against the validation table interpolated at its index point. It stands in for signoff's reference
+# The kit timing check of the validation library at each of VALIDATION_CORNERS: every grid point of the validation
+# library's delay and slew tables against the kit's table interpolated there. It stands in for signoff's reference
 # check at a corner that signoff/LIBRARY-kit-full.toml marks unlike_kit, where signoff judges nothing.
 # KIT_TIMING_BOUND_CORNER sets a corner's bound in percent, and any other corner takes the bound of its netlist kind
 KIT_TIMING_BOUND_extracted := 10

@@ -483,7 +483,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
 | unseen points | nominal leakage, mean leakage and sigma_log10 of the interpolated model against direct runs of the variability script at six points the grid never held, and of the anchored model at the grid centre against direct runs of the anchor script at two temperatures the anchor never held, every state (`make check-unseen`) | 5% or 1 pA, whichever is larger; 0.02 decades |
 | twin ratio against single devices | the same printed ratio against the two off B1 pfet_01v8_hvt pull-ups of each library (W 1 um, L 0.15 um for hd and 0.18 um for hdll), run alone on the leakage corner at the check copy's corner; the hd ones carry the sa and sb that the playback's own measurement found, the hdll ones none | ratio 0.8 to 1.25 |
-| kit timing | every entry of the kit's delay and slew tables at each of `VALIDATION_CORNERS` against the validation library's table interpolated at the kit's index point (`make check-kit-timing`, not part of `make test`) | median absolute error 10% (extracted) or 25% (plain), or `KIT_TIMING_BOUND_CORNER` (20% at ss_100C_1v60) |
+| kit timing | every grid point of the validation library's delay and slew tables at each of `VALIDATION_CORNERS` against the kit's table of the matching group interpolated there, as signoff's reference check computes it (`make check-kit-timing`, not part of `make test`) | median absolute error 10% (extracted) or 25% (plain), or `KIT_TIMING_BOUND_CORNER` (20% at ss_100C_1v60) |
 
 A cell or corner whose kit median misses stands in `signoff/pending` under its `own:kit_leakage:`
 key with its measured median, and `make check-kit` fails when one is missing or when a listed one
@@ -689,40 +689,45 @@ OpenSTA.
 
 `make check-kit-timing` holds the validation library at each of `VALIDATION_CORNERS` to the kit's Liberty of the
 same corner and writes `build/checks/LIB/CORNER/kit_timing.md`. It stands in for signoff's `reference` check at a
-corner that `signoff/hd-kit-full.toml` marks `unlike_kit` (ss_100C_1v60), where signoff records no figure. Run it
-with `VALIDATION_RUN=full` for the ss corner. `make test` does not run it.
+corner that `signoff/hd-kit-full.toml` marks `unlike_kit` (ss_100C_1v60), where signoff records no figure, so it
+computes the same figure as that check. Run it with `VALIDATION_RUN=full` for the ss corner. `make test` does not
+run it.
 
-`omber check kit-timing` takes every entry of the cell_rise, cell_fall, rise_transition and fall_transition tables
-of each timing group on the outputs of the kit's cell and interpolates the validation library's table of the
-matching group bilinearly at the kit's index point. The error of an entry is (validation - kit) / |kit|, and the
-median of the absolute errors over every entry of the corner must not exceed the bound. The bound is 10% on
-extracted netlists and 25% on plain ones, and `KIT_TIMING_BOUND_CORNER` sets it for one corner, 20% at ss_100C_1v60.
-The report gives the entry count, both medians, the group that each kit group was set against and the worst entry of
-each table.
+`omber check kit-timing` takes every grid point (i, j) of the cell_rise, cell_fall, rise_transition and
+fall_transition tables of each timing group on the outputs of the validation library's cells. At each point it
+interpolates the kit's table of the matching group bilinearly at (index_1[i], index_2[j]). The error of an entry is
+(validation - kit) / |kit|, and the median of the absolute errors over every entry of the corner must not exceed
+the bound. The bound is 10% on extracted netlists and 25% on plain ones, and `KIT_TIMING_BOUND_CORNER` sets it for
+one corner, 20% at ss_100C_1v60. The report gives the entry count, both medians, the kit group that each validation
+group was set against and the worst entry of each table.
 
-A kit group with a `when` takes the validation group of the same related pin and timing type whose `when` is the same
-logic function of the cell's inputs. A kit group without one takes the validation group without one, or, where the
-validation library splits the pin by side state, the state whose cell_rise and cell_fall summed over the kit's index
-points are the greatest. For a21oi_2 that is A1&!A2 for B1 at both corners.
+A validation group takes the kit group of the same related pin and timing type whose `when` is the same logic
+function of the cell's inputs. Where the kit holds a single group for the pin, without `when` or with a `when` that
+holds in every state of the validation group's, each side state of the pin is set against that one group. For
+a21oi_2 the three side states of B1 are each set against the kit's B1 group, which has no `when`.
 
-The check fails when the median exceeds the bound, when a kit group has no counterpart, when a kit point lies outside
-the validation table (it never extrapolates), when a kit value is zero, when the two libraries differ in corner, time
-or capacitance unit, slew thresholds or slew derate, and when a file is missing or garbled. A run that stops on an
-error leaves no report.
+The check fails when the median exceeds the bound, when a validation group has no counterpart or a kit group is the
+counterpart of none, when a table is held by only one of the two groups, when the kit's table gives zero at a grid
+point, when the two libraries differ in corner, time or capacitance unit, slew thresholds or slew derate, and when a
+file is missing or garbled. A grid point outside the kit's table is never extrapolated. The report lists it, and
+the check fails. A run that stops on an error leaves no report.
 
-With `--reference-csv`, the check also reads signoff's `models/reference.CORNER.csv` of the same library. It fails
-when the table's median lies more than 0.05 points from its own, or when a row's own_ps misses the validation
-library's table at the row's index by more than 0.5% and 0.05 ps. Note that signoff's reference check does not take
-the kit's entries. It takes every entry of the validation library's own tables that lies inside the kit's index
-range, interpolates the kit's table there, and sets each side state of a split pin against the kit's one group, so
-its median is taken over other entries:
+With `--reference-csv`, the check also reads signoff's `models/reference.CORNER.csv` of the same library and pairs
+each row with the entry of the same cell, arc (`B1-Y@A1&!A2` as signoff writes it), table and index. It fails when
+the counts differ, when a row or an entry is left unpaired, when a pair differs in timing type, when an own or kit
+value differs from the row's by more than 0.5% and 0.05 ps, and when the two medians lie more than 0.05 points
+apart. The report gives the largest own and kit differences.
 
-| corner | this check | signoff's reference table |
-|---|---|---|
-| tt_025C_1v80 | 3.595% over 588 entries | 5.828% over 2928 rows |
-| ss_100C_1v60 | 13.662% over 588 entries | 14.688% over 3484 rows, in a signoff run without `unlike_kit` (not committed) |
+The figures below come from `make check-kit-timing` on the validation libraries that `make validation` wrote
+(`VALIDATION_RUN=full` for ss), and at tt from the same check with `--reference-csv` on signoff's reference table
+of the committed library (`tests/fixtures/kit_timing/`, signoff 1.6c). The ss table of signoff comes from a signoff
+run without `unlike_kit`, which is not committed, so only its median was compared.
 
-Every own_ps of both tables matches the validation library within 1e-12 ps, so each table came from the library it
-was set against. The tt comparison is a listed miss in `signoff/pending`. Its case and the others, on the made-up
-libraries in `tests/cases/kit_timing/`, are in `tests/unit/test_kit_timing_check.cpp` (`[kit_timing_check]`), and
-the signoff table it reads is `tests/fixtures/kit_timing/`.
+| corner | this check | signoff's reference table | largest own difference | largest kit difference |
+|---|---|---|---|---|
+| tt_025C_1v80 | 5.828% over 2928 entries | 5.828% over 2928 rows | 2.3e-13 ps | 0.005 ps (0.0004%) |
+| ss_100C_1v60 | 14.688% over 3484 entries | 14.688% over 3484 rows | not compared | not compared |
+
+Every row of signoff's tt table pairs with one entry. The tt comparison runs with the unit tests on the committed
+library, with the cases on the made-up libraries in `tests/cases/kit_timing/`, in
+`tests/unit/test_kit_timing_check.cpp` (`[kit_timing_check]`).
