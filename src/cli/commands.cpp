@@ -10,6 +10,7 @@
 
 #include "check/checks.hpp"
 #include "check/kit_check.hpp"
+#include "check/kit_timing_check.hpp"
 #include "check/mapping_check.hpp"
 #include "check/paths.hpp"
 #include "check/sigma_check.hpp"
@@ -683,6 +684,19 @@ std::vector<Command> build_commands()
          "the misses are held to the pending list and --lib to the gate; without it nothing is judged. --note is "
          "written under the title, and each --append file, which must begin with a ## heading, after the report.",
          check::kit_command},
+        {{"check", "kit-timing"},
+         {required("lib", "FILE"), required("kit-lib", "FILE"), required("cells", "CELL,..."),
+          required("corner", "tt_025C_1v80"), required("kind", "plain|extracted"), required("bound", "PCT"),
+          required("report", "FILE"), optional("reference-csv", "FILE")},
+         "",
+         "Compare the delay and slew tables of a validation library with the kit's Liberty of the same corner, as "
+         "signoff's reference check does: every grid point of the validation tables against the kit's table of the "
+         "matching group interpolated there. It fails when the median of the absolute errors exceeds --bound, when "
+         "a validation group has no counterpart, when a validation point lies outside the kit's table and when the "
+         "units differ. With --reference-csv it pairs the entries one to one with signoff's reference table and "
+         "also fails when a row or entry is unpaired, when an own or kit value differs by more than 0.5% and "
+         "0.05 ps, or when the medians lie more than 0.05 points apart.",
+         check::kit_timing_command},
         {{"check", "twins"},
          {required("report", "FILE"), required("cell", "a21oi_2"), required("state", "WHEN"),
           required("corner", "tt_150C_1v80"), optional("device-hd", "DIR"), optional("device-hdll", "DIR"),
