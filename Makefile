@@ -486,22 +486,22 @@ check-mapping: $(foreach entry,$(MAPPED),check-mapping-$(word 1,$(subst :, ,$(en
 
 # Sign-off of the validation library, whose reference check is the kit timing gate, and the kit timing report
 # from its reference tables. CI signs off signoff/LIBRARY-kit.toml, and make full LIBRARY-kit-full.toml
-VALIDATION_CONFIG ?= $(LIBRARY)-kit
+VALIDATION_CONFIG ?= $(LIBRARY)-kit$(if $(filter full,$(VALIDATION_RUN)),-full)
 KIT_TIMING_REPORT ?= reports/$(LIBRARY)/kit_timing.md
 KIT_TIMING_MADE ?= Made by \`make signoff-validation\`, which \`make test\` runs in the CI sample, from the signoff run \
     of signoff/$(VALIDATION_CONFIG).toml on the validation library at $(VALIDATION_CORNERS).
 KIT_TIMING_ELSEWHERE ?= \`make full\` writes the validation library at ss_100C_1v60 and its figures in \
-    reports/$(LIBRARY)/kit_timing_full.md, which names its commit.
+    reports/$(LIBRARY)/kit_timing_ss_100C_1v60.md, which names its commit.
 KIT_TIMING_ARGS ?=
 
 .PHONY: signoff-validation
 signoff-validation: validation
 	@start=$$(date +%s); signoff run signoff/$(VALIDATION_CONFIG).toml; status=$$?; \
 	    echo "make: signoff run of $(VALIDATION_CONFIG) took $$(( $$(date +%s) - start )) s"; \
-	    $(OMBER) report kit-timing --signoff build/signoff/$(VALIDATION_CONFIG) \
+	    $(if $(filter full,$(VALIDATION_RUN)),,$(OMBER) report kit-timing --signoff build/signoff/$(VALIDATION_CONFIG) \
 	    --corners $(call join_commas,$(VALIDATION_CORNERS)) --library $(LIBRARY) --kind $(KIND) \
 	    --config $(VALIDATION_CONFIG) --pending signoff/pending --made "$(KIT_TIMING_MADE)" \
-	    --elsewhere "$(KIT_TIMING_ELSEWHERE)" $(KIT_TIMING_ARGS) --report $(KIT_TIMING_REPORT) || status=1; \
+	    --elsewhere "$(KIT_TIMING_ELSEWHERE)" $(KIT_TIMING_ARGS) --report $(KIT_TIMING_REPORT) || status=1;) \
 	    exit $$status
 
 .PHONY: validation validation-sample
@@ -528,8 +528,20 @@ check-kit-timing-$(1): $(call validation_lib,$(1)) $(OMBER)
 	@mkdir -p build/checks/$(LIBRARY)/$(1)
 	$(OMBER) check kit-timing --lib $(call validation_lib,$(1)) --kit-lib $(call kit_liberty_$(LIBRARY),$(1)) \
 	    --cells "$(call join_commas,$(call validation_cells,$(1)))" --corner $(1) --kind $(KIND) \
-	    --bound $(call kit_timing_bound,$(1)) --report build/checks/$(LIBRARY)/$(1)/kit_timing.md
+	    --bound $(call kit_timing_bound,$(1)) $(if $(filter full,$(VALIDATION_RUN)),--made "$(call kit_timing_full_made,$(1))" \
+	    --note "$(KIT_TIMING_FULL_NOTE)" --report reports/$(LIBRARY)/kit_timing_$(1).md,--report \
+	    build/checks/$(LIBRARY)/$(1)/kit_timing.md)
 endef
+# The full run's report of each corner, which names its commit
+kit_timing_full_made = Made by \`make full\` at commit $(RUN_COMMIT), which signs the validation library at $(1) \
+    off with signoff/$(LIBRARY)-kit-full.toml. That configuration marks the corner unlike_kit, so signoff's reference \
+    check is not applicable there and records no figure, and this check stands in with the corner's bound of \
+    $(call kit_timing_bound,$(1))%. CI judges tt_025C_1v80 with signoff's own reference check \
+    (reports/$(LIBRARY)/kit_timing.md).
+KIT_TIMING_FULL_NOTE := The kit's ss tables follow the legacy ss corner of libs.tech/ngspice, and the combined \
+    library's ss section, which omber and signoff simulate, is stronger. \`make study\` measures that reason with \
+    probes/kit_timing_ss (reports/$(LIBRARY)/kit_timing_reasons.md).
+
 ifneq ($(SHIPPED_$(LIBRARY)),)
 $(foreach corner,$(VALIDATION_CORNERS),$(eval $(call kit_timing_check,$(corner))))
 endif
@@ -721,10 +733,13 @@ study: setup
 	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=study check-kit
 	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=study check-kit
 
-# The full run outside CI, which later work extends: the kit gate at the shipped corners that CI leaves out
+# The full run outside CI, which later work extends: the kit gate at the shipped corners that CI leaves out, and the
+# validation library at the shipped corners that CI leaves out, with the own kit timing check and its sign-off
 full: setup
-	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=full check-kit
+	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=full VALIDATION_RUN=full check-kit
 	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=full check-kit
+	$(MAKE) -j $(JOBS) LIBRARY=hd VALIDATION_RUN=full check-kit-timing
+	$(MAKE) LIBRARY=hd VALIDATION_RUN=full signoff-validation
 
 clean:
 	rm -rf build

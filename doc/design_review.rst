@@ -1193,7 +1193,8 @@ Findings while building the timing gates
      - ``extract/magic_extract.tcl`` keeps the coupling capacitors (``extract do coupling``), and
        Magic's values then equal those of signoff's netlist. In signoff runs of libraries built so
        at tt_025C_1v80 and tt_100C_1v80 every timing item of ``arcs`` passed. Leakage is a DC
-       figure and does not change.
+       figure and moves only at the solver's rounding (the dfrtp_4 median at tt_025C_1v80 from 4.0%
+       to 4.1%, VPB parts of a few fW by fractions of a fW).
      - ``signoff run signoff/hd.toml`` and ``signoff/hd-kit.toml`` (``arcs``) in CI.
    * - K2
      - ``make CORNER=tt_100C_1v80 TEMPS=100 liberty`` wrote a product library at a shipped corner,
@@ -1232,3 +1233,105 @@ Findings while building the timing gates
        A2), and the bound stays. The ratios are then 1.06 to 1.08 on the three pins.
      - ``make check-capacitance`` in CI; the case "extracted capacitance of a pin counts each
        capacitor on it once".
+
+Fresh review of the timing gates
+--------------------------------
+
+One reviewer who had no part in the work read the plan, the earlier findings and the change that
+adds the validation library, the kit timing report, the timed path, the Yosys mapping, the ss probe
+and the coupling capacitors, and probed it on a copy. Each finding was then mended or answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R19-1
+     - The pin capacitance check failed on A2 (5.32 fF against an oxide estimate of 4.07 fF) once the
+       coupling capacitors were kept, so ``make test`` failed.
+     - serious
+     - K5.
+     - ``make check-capacitance`` in CI.
+   * - R19-2
+     - The committed sample and eight reports had not been rebuilt after the extraction changed, and
+       two new reports were not committed.
+     - serious
+     - Rebuilt by ``make test`` and committed; the sentence of K1 on leakage was corrected.
+     - The comparison of committed files in ``.ci/run``.
+   * - R19-3
+     - A written cell whose own kit median misses passed, because signoff judges only the corner's
+       median over every cell (a made-up table with one cell at 12% and another at 3%).
+     - serious
+     - ``omber report kit-timing`` fails on a written cell whose median misses and names the row
+       that would leave it out.
+     - The case "a written cell that misses the kit fails the report, though the corner's median
+       passes".
+   * - R19-4
+     - ``make checks`` at a shipped corner was not refused and started the timing runs.
+     - minor
+     - ``make liberty``, ``sample`` and ``checks`` stop at parse time at a shipped corner.
+     - ``tests/cases/cli/run_cases.sh``.
+   * - R19-5
+     - The validation library did not follow a new pending row that leaves a cell out, nor a change
+       of KIND, because nothing recorded them.
+     - minor
+     - A settings file per corner holds KIND, CELLS, ROUNDS, the cells left out and the pooled miss,
+       rewritten only when they change, and the cells and the library depend on it.
+     - ``tests/cases/cli/run_cases.sh`` (a cell left out, every cell left out).
+   * - R19-6
+     - Leaving out every cell stopped make with a usage error of ``omber liberty merge``.
+     - minor
+     - make stops with a message that says to drop the corner's lib and list the corner.
+     - ``tests/cases/cli/run_cases.sh``.
+   * - R19-7
+     - A validation library on plain netlists at tt_025C_1v80 carried leakage groups although the
+       corner's pooled median misses (42.4%).
+     - minor
+     - The corner's pooled miss row in ``signoff/pending`` makes ``omber liberty cell --no-leakage``
+       drop every cell's leakage groups there, and ``omber check kit --lib`` fails on a library at a
+       shipped corner that carries leakage while the pooled median misses.
+     - The case "the pooled median of a corner gates a library there, just inside and just past the
+       bound"; ``make check-kit`` in CI.
+   * - R19-8
+     - ``VALIDATION_RUN=full`` stopped every hdll make, because ss_100C_1v60 is no hdll corner.
+     - minor
+     - The validation corners are set per library, and hdll, which has no timing yet, takes none.
+     - ``make full``, which runs the hdll kit gate.
+   * - R19-9
+     - The ss part of ``make full`` was claimed but not built, and the reviewer held that the ss
+       median of 14.7% should leave a21oi_2 out of the ss validation library rather than use a
+       wider figure.
+     - serious
+     - ``make full`` now builds and signs off the ss library. The specification allows one wider
+       figure for the ss class, at most twice the bound, with a measured reason, which
+       ``make timing-reasons`` gives. signoff records no figure under ``unlike_kit``, so the goal of
+       20% stands as a ``tool:`` row and ``omber check kit-timing`` judges it, failing
+       ``make full`` above 20%. The gate itself is not on the pending list.
+     - ``make full`` (``reports/hd/kit_timing_ss_100C_1v60.md``).
+   * - R19-10
+     - The timed path passed a library with rise_transition and fall_transition exchanged (stage 3
+       at 83.3 ps against ngspice's 100.4 ps), because the stage errors cancelled in the path.
+     - minor
+     - Each stage's increment must also lie within 10% of ngspice's between the same crossings.
+     - The stage cases in "the path delay must lie within 10% of ngspice's, on either side and for
+       both edges".
+   * - R19-11
+     - The CI budget had not been measured for this change.
+     - minor
+     - Measured on clean clones of the landing commit.
+     - ``reports/ci_budget.md``.
+   * - R19-12
+     - The cells-left-out table of the kit timing report listed rows of other corners.
+     - minor
+     - Only the rows of the reported corners are listed.
+     - The report case in ``tests/unit/test_kit_timing.cpp``.
+   * - R19-13
+     - No case covered the refusals of ``--validation``, make's refusal at a shipped corner, the
+       left-out rows or the histogram of the kit timing report.
+     - minor
+     - Cases added for each.
+     - ``tests/cases/cli/run_cases.sh``; ``tests/unit/test_kit_timing.cpp``.

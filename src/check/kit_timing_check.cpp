@@ -9,6 +9,7 @@
 #include <set>
 #include <utility>
 
+#include "check/kit_check.hpp"
 #include "check/paths.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -441,6 +442,7 @@ int kit_timing_command(const Args& args)
 
     // Text of the report
     std::string text = "# Kit timing of the validation library at " + corner + "\n\n";
+    if (!args.get_or("made", "").empty()) text += args.get("made") + "\n\n";
     text += "Made by `omber check kit-timing`, which read the validation library " + validation_path +
             " and the kit's Liberty " + kit_path + ". Each entry is one grid point of a cell_rise, cell_fall, "
             "rise_transition or fall_transition table of the validation library's cells (" + join(cells, ", ") +
@@ -453,6 +455,19 @@ int kit_timing_command(const Args& args)
             "|---|---|---|---|---|---|\n| " + corner + " | " + std::to_string(comparison.entries.size()) + " | " +
             absolute_pct(median) + " | " + signed_pct(signed_median) + " | " + format_number(bound_pct) + "% | " +
             (100 * median <= bound_pct ? "yes" : "no") + " |\n\n";
+    if (!args.get_or("note", "").empty()) text += args.get("note") + "\n\n";
+    text += "## Error histogram\n\nEntries per bin of signed error.\n\n| corner |";
+    std::string rule = "|---|";
+    const auto edges = kit::histogram_edges();
+    for (const auto& bin : kit::histogram({}, edges)) {
+        text += " " + (std::isinf(bin.low) ? "below " + percent(bin.high)
+                       : std::isinf(bin.high) ? percent(bin.low) + " and above"
+                                              : percent(bin.low) + " to " + percent(bin.high)) + " |";
+        rule += "---|";
+    }
+    text += "\n" + rule + "\n| " + corner + " |";
+    for (const auto& bin : kit::histogram(signed_errors, edges)) text += " " + std::to_string(bin.count) + " |";
+    text += "\n\n";
     text += "## Timing groups\n\nEach validation group takes the kit group of the same related pin, timing type "
             "and logic function of its when. Where the kit holds one group for the pin, without when or with a "
             "when that holds in every state of the validation group's, each side state of the pin takes that "

@@ -687,7 +687,8 @@ std::vector<Command> build_commands()
         {{"check", "kit-timing"},
          {required("lib", "FILE"), required("kit-lib", "FILE"), required("cells", "CELL,..."),
           required("corner", "tt_025C_1v80"), required("kind", "plain|extracted"), required("bound", "PCT"),
-          required("report", "FILE"), optional("reference-csv", "FILE")},
+          required("report", "FILE"), optional("reference-csv", "FILE"), optional("made", "TEXT"),
+          optional("note", "TEXT")},
          "",
          "Compare the delay and slew tables of a validation library with the kit's Liberty of the same corner, as "
          "signoff's reference check does: every grid point of the validation tables against the kit's table of the "

@@ -157,7 +157,22 @@ is written misses. `omber report kit-timing` then writes `reports/hd/kit_timing.
 reference table (`build/signoff/hd-kit/models/reference.CORNER.csv`): the median and signed median
 of each cell, the worst entry of each table and a histogram of the signed errors. It computes the
 median again from the table and fails when it differs from signoff's figure by more than 0.01
-points.
+points, and it fails when a written cell's own median misses, because signoff judges only the
+corner's median over every cell.
+
+At the ss corners the kit's tables follow the legacy ss corner of `libs.tech/ngspice`, while the
+combined library's ss section, which omber and signoff simulate, is stronger. `make timing-reasons`
+(part of `make study`) measures that reason in `reports/hd/kit_timing_reasons.md`: the nfet_01v8
+drain current and the ss/tt delay ratio of a21oi_2 on both families beside the kit's tables. The
+specification allows one wider figure for the class there, at most twice the bound, with such a
+reason, so the ss bound is 20%. `signoff/hd-kit-full.toml` marks ss_100C_1v60 `unlike_kit` with the
+reason and sets a goal of 20% on signoff's median figure. signoff then judges no reference check at
+that corner and records no figure, so the goal has nothing to judge, and it stands in
+`signoff/pending` as a `tool:` row. `make check-kit-timing` (`omber check kit-timing`, described
+under Checks of the project's own) stands in for it. It computes signoff's median from the
+validation library and the kit's tables and fails `make full` above 20%, and
+`reports/hd/kit_timing_ss_100C_1v60.md` gives its figures with the commit of the full run that made
+them.
 
 ## CI sample, study and full run
 
@@ -169,7 +184,7 @@ figures are.
 |---|---|---|---|
 | CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the validation library at tt_025C_1v80 with its sign-off (`signoff/hd-kit.toml`), whose reference check is the kit timing gate; the timed path; the Yosys mapping of both libraries; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
 | study | `make study` | the combined library beside the leakage corner at every shipped corner and at the twin report's target corners, and the measured-reason probes of leakage (`make reasons`) and of ss timing (`make timing-reasons`) | `reports/hd/kit_leakage_study.md`, `reports/hdll/kit_leakage_study.md`, `reports/hd/leakage_reasons.md`, `reports/hd/kit_timing_reasons.md` |
-| full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending`; the validation library at ss_100C_1v60 with its sign-off (`signoff/hd-kit-full.toml`) and the own kit timing check at the wider ss figure | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md`, `reports/hd/kit_timing_full.md` |
+| full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending`; the validation library at ss_100C_1v60 with its sign-off (`signoff/hd-kit-full.toml`) and the own kit timing check at the wider ss figure | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md`, `reports/hd/kit_timing_ss_100C_1v60.md` |
 
 The study and the full run name the commit and the command that made their reports, so you can tell
 how old a committed one is. The study judges no gate. The full run fails as CI does when a miss is
