@@ -442,13 +442,13 @@ $(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/kit/$(call v
 
 $(call validation_lib,$(1)): $(foreach cell,$(call validation_cells,$(1)),$(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__$(cell).lib) \
     build/settings/validation_$(LIBRARY)_$(1) $(OMBER)
-	$(if $(call validation_cells,$(1)),,@echo "make: every cell of the validation library at $(1) is left out"; \
-	    echo "make: drop the corner's lib from its signoff configuration and list $(LIBRARY)-kit:liberty:$(1)/present"; \
-	    exit 2)
 	$(OMBER) liberty merge --library $(LIBRARY) --corner $(1) --validation --out $$@ $$(filter %.lib,$$^)
 	$(OMBER) check misses --pending signoff/pending $$(patsubst %.lib,%.misses,$$(filter %.lib,$$^))
 endef
 ifneq ($(SHIPPED_$(LIBRARY)),)
+$(foreach corner,$(VALIDATION_CORNERS),$(if $(call validation_cells,$(corner)),,$(error every cell of the validation \
+    library at $(corner) is left out; drop the corner's lib from its signoff configuration, list \
+    $(LIBRARY)-kit:liberty:$(corner)/present and take the corner out of VALIDATION_CORNERS)))
 $(foreach corner,$(VALIDATION_CORNERS),$(if $(filter $(corner),$(SHIPPED_$(LIBRARY))),\
     $(eval $(call validation_corner,$(corner))),$(error $(corner) is not a shipped corner of $(LIBRARY), so it takes \
     no validation library)))

@@ -80,7 +80,7 @@ grep -q "takes no validation library" "$scratch/merge.err" ||
 # A cell listed as left out of the validation library is not written, and the others are
 printf 'hd-kit:liberty:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/present   median 12%% against the kit\n' \
     > "$scratch/pending"
-make --no-print-directory -n -B validation CELLS="a21oi_2 xnor2_1" VALIDATION_PENDING="$scratch/pending" \
+make --no-print-directory -n validation CELLS="a21oi_2 xnor2_1" VALIDATION_PENDING="$scratch/pending" \
     > "$scratch/validation.out" 2>&1
 merge=$(grep "liberty merge" "$scratch/validation.out")
 if [[ $merge == *"tt_025C_1v80/sky130_fd_sc_hd__a21oi_2.lib"* && $merge != *xnor2_1* ]]; then
@@ -90,17 +90,19 @@ else
   failures=$((failures + 1))
 fi
 
-# A pending row that leaves a cell out rewrites the library, and leaving out every cell stops make
-cp build/settings/validation_hd_tt_025C_1v80 "$scratch/stamp" 2> /dev/null
+# Leaving out every cell of a validation corner stops make before any rule runs
 printf 'hd-kit:liberty:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/present   median 12%% against the kit\n' \
     > "$scratch/pending_all"
+before=$(list_cache)
 make --no-print-directory validation VALIDATION_PENDING="$scratch/pending_all" > "$scratch/all.out" 2>&1
-status=$?
-expect_status "make validation with every cell left out" 2 $status
-grep -q "every cell of the validation library at tt_025C_1v80 is left out" "$scratch/all.out" ||
-    { echo "FAIL make validation stopped for another reason: $(tail -1 "$scratch/all.out")"; failures=$((failures + 1)); }
-if [ -f "$scratch/stamp" ]; then cp "$scratch/stamp" build/settings/validation_hd_tt_025C_1v80; else
-    rm -f build/settings/validation_hd_tt_025C_1v80; fi
+expect_status "make validation with every cell left out" 2 $?
+if grep -q "every cell of the validation library at tt_025C_1v80 is left out" "$scratch/all.out" &&
+    [ "$(list_cache)" = "$before" ]; then
+  echo "PASS make validation with every cell left out stops before any run"
+else
+  echo "FAIL make validation with every cell left out: $(tail -1 "$scratch/all.out")"
+  failures=$((failures + 1))
+fi
 
 echo "cli cases: $failures failed"
 [ "$failures" -eq 0 ]
