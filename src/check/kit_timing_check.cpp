@@ -15,6 +15,7 @@
 #include "common/files.hpp"
 #include "common/text.hpp"
 #include "corners/corners.hpp"
+#include "corners/kits.hpp"
 #include "kit/leakage.hpp"
 #include "liberty/header.hpp"
 #include "logic/function.hpp"
@@ -417,6 +418,10 @@ int kit_timing_command(const Args& args)
         rows = report::read_reference(read_file(csv_path), csv_path);
     }
     const auto comparison = compare_kit_timing(validation, validation_path, kit, kit_path, cells, corner);
+
+    // Name the kit's file below the kit's root, which differs between machines
+    const std::string root = pdk_root() + "/";
+    const std::string kit_name = starts_with(kit_path, root) ? kit_path.substr(root.size()) : kit_path;
     if (comparison.entries.empty())
         throw Error("every grid point of the validation tables lies outside the kit's tables, the first " +
                     comparison.outside.front());
@@ -444,7 +449,7 @@ int kit_timing_command(const Args& args)
     std::string text = "# Kit timing of the validation library at " + corner + "\n\n";
     if (!args.get_or("made", "").empty()) text += args.get("made") + "\n\n";
     text += "Made by `omber check kit-timing`, which read the validation library " + validation_path +
-            " and the kit's Liberty " + kit_path + ". Each entry is one grid point of a cell_rise, cell_fall, "
+            " and the kit's Liberty " + kit_name + ". Each entry is one grid point of a cell_rise, cell_fall, "
             "rise_transition or fall_transition table of the validation library's cells (" + join(cells, ", ") +
             "), set against the kit's table of the matching group interpolated bilinearly at that point, as "
             "signoff's reference check does. A point outside the kit's table is never extrapolated and fails. The "
