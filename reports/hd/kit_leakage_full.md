@@ -1,6 +1,6 @@
 # Leakage against the kit's tables, hd plain and extracted netlists
 
-Made by `make full` at commit eeed813, at the shipped corners other than tt, on the leakage corner. The tt shipped corners are compared in CI (reports/hd/kit_leakage.md), and the combined library at every shipped corner in `make study` (reports/hd/kit_leakage_study.md).
+Made by `make full` at commit 826c781, at the shipped corners other than tt, on the leakage corner. The tt shipped corners are compared in CI (reports/hd/kit_leakage.md), and the combined library at every shipped corner in `make study` (reports/hd/kit_leakage_study.md).
 
 Written by omber check kit from the nominal leakage runs under build/runs/hd/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of sections ff and ss. Each script loads its models once and runs every shipped corner of one section, for one cell, netlist kind and model family.
 
@@ -26,10 +26,10 @@ Every state of every cell at the corner, pooled, on each netlist kind. The media
 | ff_n40C_1v95 | 52 | 1.6% | +1.1% | yes | 1.0% | -0.1% | yes |
 | ss_100C_1v40 | 52 | 18.3% | -14.9% | yes | 1.8% | -1.5% | yes |
 | ss_100C_1v60 | 52 | 17.8% | -15.0% | yes | 1.8% | -1.5% | yes |
-| ss_n40C_1v28 | 52 | 111.1% | +111.1% | no | 4.5% | -4.4% | yes |
+| ss_n40C_1v28 | 52 | 111.1% | +111.1% | no | 4.5% | -4.5% | yes |
 | ss_n40C_1v35 | 52 | 94.3% | +70.2% | no | 3.0% | -2.1% | yes |
-| ss_n40C_1v40 | 52 | 70.4% | +48.5% | no | 2.9% | -2.7% | yes |
-| ss_n40C_1v44 | 52 | 51.8% | +31.8% | no | 4.0% | -1.3% | yes |
+| ss_n40C_1v40 | 52 | 70.4% | +48.5% | no | 2.8% | -2.7% | yes |
+| ss_n40C_1v44 | 52 | 51.8% | +31.8% | no | 3.9% | -1.3% | no |
 | ss_n40C_1v60 | 52 | 16.6% | +10.7% | yes | 2.6% | -0.5% | no |
 | ss_n40C_1v76 | 52 | 5.3% | +3.7% | yes | 1.8% | -0.3% | yes |
 
@@ -184,26 +184,26 @@ The gmin column counts the states whose leakage on the leakage corner moves by m
 | ff_100C_1v95 | sky130_fd_sc_hd__mux2i_1 | 8 | 9.2% | -6.3% | !A0&!A1&S (-11.2%) | yes | 0 | 0 |
 | ff_100C_1v95 | sky130_fd_sc_hd__a21oi_2 | 8 | 1.6% | -1.6% | A1&!A2&B1 (-1.8%) | yes | 0 | 0 |
 | ff_100C_1v95 | sky130_fd_sc_hd__xnor2_1 | 4 | 1.4% | -1.0% | !A&!B (+5.9%) | yes | 0 | 0 |
-| ff_n40C_1v56 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | -0.1% | RESET_B&CLK&D&Q (-36.7%) | yes | 0 | 12 (-6.1%) |
-| ff_n40C_1v56 | sky130_fd_sc_hd__einvp_8 | 4 | 1.5% | -1.5% | !A&!TE (-22.5%) | yes | 0 | 3 (-48.6%) |
+| ff_n40C_1v56 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | -0.0% | RESET_B&CLK&D&Q (-36.8%) | yes | 0 | 12 (-6.2%) |
+| ff_n40C_1v56 | sky130_fd_sc_hd__einvp_8 | 4 | 1.3% | -1.3% | !A&!TE (-22.5%) | yes | 0 | 3 (-48.6%) |
 | ff_n40C_1v56 | sky130_fd_sc_hd__nand4_4 | 16 | 19.8% | -16.5% | A&!B&C&!D (+148.3%) | no | 0 | 15 (-85.5%) |
-| ff_n40C_1v56 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.8% | -0.8% | !A0&!A1&!S (-6.6%) | yes | 0 | 6 (-36.3%) |
+| ff_n40C_1v56 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.8% | -0.8% | !A0&!A1&!S (-6.7%) | yes | 0 | 6 (-36.3%) |
 | ff_n40C_1v56 | sky130_fd_sc_hd__a21oi_2 | 8 | 1.8% | -1.8% | !A1&!A2&!B1 (-5.6%) | yes | 0 | 4 (-26.8%) |
 | ff_n40C_1v56 | sky130_fd_sc_hd__xnor2_1 | 4 | 0.4% | -0.4% | !A&!B (-85.0%) | yes | 0 | 3 (-46.4%) |
-| ff_n40C_1v65 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | -0.0% | RESET_B&!CLK&D&Q (-26.4%) | yes | 0 | 4 (-3.6%) |
-| ff_n40C_1v65 | sky130_fd_sc_hd__einvp_8 | 4 | 2.6% | -0.5% | !A&!TE (+10.2%) | yes | 0 | 3 (-49.4%) |
+| ff_n40C_1v65 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | -0.1% | RESET_B&!CLK&D&Q (-26.2%) | yes | 0 | 4 (-3.6%) |
+| ff_n40C_1v65 | sky130_fd_sc_hd__einvp_8 | 4 | 2.6% | -0.4% | !A&!TE (+10.2%) | yes | 0 | 3 (-48.7%) |
 | ff_n40C_1v65 | sky130_fd_sc_hd__nand4_4 | 16 | 84.2% | -51.9% | A&!B&C&!D (+147.5%) | no | 0 | 15 (-85.7%) |
-| ff_n40C_1v65 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.4% | -0.4% | !A0&!A1&!S (-6.2%) | yes | 0 | 4 (-33.8%) |
+| ff_n40C_1v65 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.5% | -0.5% | !A0&!A1&!S (-6.2%) | yes | 0 | 4 (-33.7%) |
 | ff_n40C_1v65 | sky130_fd_sc_hd__a21oi_2 | 8 | 1.2% | -1.2% | !A1&!A2&!B1 (-6.0%) | yes | 0 | 4 (-25.1%) |
 | ff_n40C_1v65 | sky130_fd_sc_hd__xnor2_1 | 4 | 0.2% | -0.2% | !A&!B (-84.2%) | yes | 0 | 2 (-43.8%) |
-| ff_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.0% | -0.0% | RESET_B&!CLK&D&Q (-16.2%) | yes | 0 | 4 (-2.0%) |
-| ff_n40C_1v76 | sky130_fd_sc_hd__einvp_8 | 4 | 2.6% | +2.5% | A&!TE (+121.3%) | yes | 0 | 3 (-46.3%) |
+| ff_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.0% | +0.0% | RESET_B&!CLK&D&Q (-16.2%) | yes | 0 | 4 (-2.0%) |
+| ff_n40C_1v76 | sky130_fd_sc_hd__einvp_8 | 4 | 2.6% | +2.5% | A&!TE (+121.3%) | yes | 0 | 3 (-46.8%) |
 | ff_n40C_1v76 | sky130_fd_sc_hd__nand4_4 | 16 | 83.7% | -57.5% | !A&!B&!C&!D (-99.9%) | no | 0 | 15 (-108.0%) |
-| ff_n40C_1v76 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.3% | -0.3% | !A0&!A1&!S (-4.6%) | yes | 0 | 2 (-32.5%) |
+| ff_n40C_1v76 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.3% | -0.3% | !A0&!A1&!S (-4.7%) | yes | 0 | 2 (-32.4%) |
 | ff_n40C_1v76 | sky130_fd_sc_hd__a21oi_2 | 8 | 0.7% | -0.7% | !A1&!A2&!B1 (-5.2%) | yes | 0 | 4 (-23.8%) |
 | ff_n40C_1v76 | sky130_fd_sc_hd__xnor2_1 | 4 | 0.1% | -0.1% | !A&!B (-83.9%) | yes | 0 | 1 (-42.4%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.0% | -0.0% | RESET_B&CLK&D&Q (-6.7%) | yes | 0 | 0 |
-| ff_n40C_1v95 | sky130_fd_sc_hd__einvp_8 | 4 | 2.4% | +2.3% | A&!TE (+56.2%) | yes | 0 | 2 (-54.6%) |
+| ff_n40C_1v95 | sky130_fd_sc_hd__einvp_8 | 4 | 2.4% | +2.3% | A&!TE (+56.2%) | yes | 0 | 2 (-53.8%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__nand4_4 | 16 | 36.9% | -14.0% | !A&!B&!C&!D (-99.9%) | no | 0 | 15 (-85.2%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.1% | -0.1% | !A0&!A1&!S (-5.1%) | yes | 0 | 2 (-28.9%) |
 | ff_n40C_1v95 | sky130_fd_sc_hd__a21oi_2 | 8 | 0.3% | -0.3% | !A1&!A2&!B1 (-5.5%) | yes | 0 | 4 (-20.7%) |
@@ -220,40 +220,40 @@ The gmin column counts the states whose leakage on the leakage corner moves by m
 | ss_100C_1v60 | sky130_fd_sc_hd__mux2i_1 | 8 | 9.2% | -6.2% | !A0&!A1&S (-11.1%) | yes | 0 | 0 |
 | ss_100C_1v60 | sky130_fd_sc_hd__a21oi_2 | 8 | 1.6% | -1.6% | A1&!A2&B1 (-1.8%) | yes | 0 | 0 |
 | ss_100C_1v60 | sky130_fd_sc_hd__xnor2_1 | 4 | 1.3% | -0.9% | !A&!B (+5.9%) | yes | 0 | 0 |
-| ss_n40C_1v28 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.4% | -0.4% | RESET_B&CLK&D&Q (-66.0%) | yes | 0 | 12 (-20.5%) |
-| ss_n40C_1v28 | sky130_fd_sc_hd__einvp_8 | 4 | 14.4% | -14.4% | !A&!TE (-25.1%) | no | 0 | 4 (-66.6%) |
+| ss_n40C_1v28 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.7% | -0.7% | RESET_B&CLK&D&Q (-65.8%) | yes | 0 | 12 (-20.5%) |
+| ss_n40C_1v28 | sky130_fd_sc_hd__einvp_8 | 4 | 14.4% | -14.4% | !A&!TE (-25.7%) | no | 0 | 4 (-66.3%) |
 | ss_n40C_1v28 | sky130_fd_sc_hd__nand4_4 | 16 | 84.8% | -57.8% | A&!B&C&!D (+134.4%) | no | 0 | 16 (-92.2%) |
 | ss_n40C_1v28 | sky130_fd_sc_hd__mux2i_1 | 8 | 4.6% | -4.6% | !A0&!A1&!S (-8.2%) | yes | 0 | 8 (-42.6%) |
 | ss_n40C_1v28 | sky130_fd_sc_hd__a21oi_2 | 8 | 3.9% | -3.9% | A1&A2&!B1 (-11.5%) | yes | 0 | 8 (-71.8%) |
 | ss_n40C_1v28 | sky130_fd_sc_hd__xnor2_1 | 4 | 3.7% | -3.7% | !A&!B (-84.9%) | yes | 0 | 4 (-52.1%) |
-| ss_n40C_1v35 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.3% | +0.1% | RESET_B&CLK&D&Q (-60.5%) | yes | 0 | 12 (-16.4%) |
+| ss_n40C_1v35 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.2% | -0.1% | RESET_B&CLK&D&Q (-60.7%) | yes | 0 | 12 (-16.2%) |
 | ss_n40C_1v35 | sky130_fd_sc_hd__einvp_8 | 4 | 6.2% | -1.0% | A&!TE (+12.3%) | yes | 0 | 4 (-57.2%) |
 | ss_n40C_1v35 | sky130_fd_sc_hd__nand4_4 | 16 | 55.3% | -55.3% | A&!B&!C&!D (-99.9%) | no | 0 | 16 (-81.8%) |
 | ss_n40C_1v35 | sky130_fd_sc_hd__mux2i_1 | 8 | 3.0% | -3.0% | !A0&!A1&!S (-8.7%) | yes | 0 | 8 (-40.9%) |
 | ss_n40C_1v35 | sky130_fd_sc_hd__a21oi_2 | 8 | 3.2% | -3.2% | A1&A2&!B1 (-10.8%) | yes | 0 | 8 (-60.7%) |
-| ss_n40C_1v35 | sky130_fd_sc_hd__xnor2_1 | 4 | 2.0% | -2.0% | !A&!B (-29.0%) | yes | 0 | 4 (-50.8%) |
-| ss_n40C_1v40 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | -0.1% | RESET_B&CLK&D&Q (-56.0%) | yes | 0 | 12 (-13.4%) |
-| ss_n40C_1v40 | sky130_fd_sc_hd__einvp_8 | 4 | 2.0% | -2.0% | !A&!TE (-10.8%) | yes | 0 | 4 (-55.4%) |
+| ss_n40C_1v35 | sky130_fd_sc_hd__xnor2_1 | 4 | 2.0% | -2.0% | !A&!B (-29.0%) | yes | 0 | 4 (-50.9%) |
+| ss_n40C_1v40 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.2% | +0.0% | RESET_B&CLK&D&Q (-56.0%) | yes | 0 | 12 (-13.6%) |
+| ss_n40C_1v40 | sky130_fd_sc_hd__einvp_8 | 4 | 1.9% | -1.9% | !A&!TE (-10.8%) | yes | 0 | 4 (-56.1%) |
 | ss_n40C_1v40 | sky130_fd_sc_hd__nand4_4 | 16 | 84.9% | -59.0% | A&!B&C&!D (+112.9%) | no | 0 | 16 (-99.6%) |
-| ss_n40C_1v40 | sky130_fd_sc_hd__mux2i_1 | 8 | 2.2% | -2.2% | !A0&!A1&!S (-9.0%) | yes | 0 | 8 (-40.6%) |
+| ss_n40C_1v40 | sky130_fd_sc_hd__mux2i_1 | 8 | 2.2% | -2.2% | !A0&!A1&!S (-8.6%) | yes | 0 | 8 (-40.8%) |
 | ss_n40C_1v40 | sky130_fd_sc_hd__a21oi_2 | 8 | 2.7% | -2.7% | A1&A2&!B1 (-7.5%) | yes | 0 | 8 (-51.3%) |
 | ss_n40C_1v40 | sky130_fd_sc_hd__xnor2_1 | 4 | 1.5% | -1.5% | !A&!B (-27.2%) | yes | 0 | 4 (-51.1%) |
-| ss_n40C_1v44 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.2% | -0.1% | RESET_B&!CLK&D&Q (-99.1%) | yes | 0 | 12 (-11.5%) |
-| ss_n40C_1v44 | sky130_fd_sc_hd__einvp_8 | 4 | 10.8% | +9.5% | A&!TE (+22.9%) | no | 0 | 4 (-63.7%) |
+| ss_n40C_1v44 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.2% | -0.2% | RESET_B&!CLK&D&Q (-99.1%) | yes | 0 | 12 (-11.6%) |
+| ss_n40C_1v44 | sky130_fd_sc_hd__einvp_8 | 3 | 2.2% | -0.5% | A&!TE (+22.9%) | no | 1 | 3 (-45.2%) |
 | ss_n40C_1v44 | sky130_fd_sc_hd__nand4_4 | 16 | 84.6% | -55.9% | A&!B&C&!D (+137.4%) | no | 0 | 16 (-83.3%) |
-| ss_n40C_1v44 | sky130_fd_sc_hd__mux2i_1 | 8 | 1.6% | -1.6% | !A0&!A1&!S (-8.4%) | yes | 0 | 8 (-38.8%) |
+| ss_n40C_1v44 | sky130_fd_sc_hd__mux2i_1 | 8 | 1.7% | -1.7% | !A0&!A1&!S (-8.4%) | yes | 0 | 8 (-38.9%) |
 | ss_n40C_1v44 | sky130_fd_sc_hd__a21oi_2 | 8 | 2.6% | -2.6% | A1&A2&!B1 (-7.7%) | yes | 0 | 8 (-40.9%) |
-| ss_n40C_1v44 | sky130_fd_sc_hd__xnor2_1 | 4 | 1.1% | -1.1% | !A&!B (-84.4%) | yes | 0 | 4 (-49.0%) |
-| ss_n40C_1v60 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | -0.0% | RESET_B&CLK&D&Q (-31.6%) | yes | 0 | 12 (-4.9%) |
-| ss_n40C_1v60 | sky130_fd_sc_hd__einvp_8 | 3 | 0.5% | -0.1% | !A&!TE (+4.1%) | no | 1 | 2 (-48.3%) |
+| ss_n40C_1v44 | sky130_fd_sc_hd__xnor2_1 | 4 | 1.0% | -1.0% | !A&!B (-84.4%) | yes | 0 | 4 (-49.0%) |
+| ss_n40C_1v60 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.1% | +0.0% | RESET_B&CLK&D&Q (-31.7%) | yes | 0 | 12 (-4.9%) |
+| ss_n40C_1v60 | sky130_fd_sc_hd__einvp_8 | 3 | 0.5% | -0.1% | !A&!TE (+2.9%) | no | 1 | 2 (-47.7%) |
 | ss_n40C_1v60 | sky130_fd_sc_hd__nand4_4 | 16 | 65.4% | -32.2% | A&!B&C&!D (+131.7%) | no | 0 | 15 (-96.1%) |
 | ss_n40C_1v60 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.6% | -0.6% | !A0&!A1&!S (-5.1%) | yes | 0 | 5 (-35.1%) |
 | ss_n40C_1v60 | sky130_fd_sc_hd__a21oi_2 | 8 | 1.4% | -1.4% | !A1&!A2&!B1 (-4.6%) | yes | 0 | 4 (-26.0%) |
 | ss_n40C_1v60 | sky130_fd_sc_hd__xnor2_1 | 4 | 0.3% | -0.3% | !A&!B (-24.9%) | yes | 0 | 3 (-45.0%) |
-| ss_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.0% | -0.0% | RESET_B&CLK&D&Q (-15.9%) | yes | 0 | 4 (-2.0%) |
-| ss_n40C_1v76 | sky130_fd_sc_hd__einvp_8 | 4 | 3.9% | -3.9% | !A&!TE (-16.3%) | yes | 0 | 3 (-46.3%) |
+| ss_n40C_1v76 | sky130_fd_sc_hd__dfrtp_4 | 12 | 0.0% | +0.0% | RESET_B&CLK&D&Q (-15.9%) | yes | 0 | 4 (-2.0%) |
+| ss_n40C_1v76 | sky130_fd_sc_hd__einvp_8 | 4 | 3.9% | -3.9% | !A&!TE (-16.3%) | yes | 0 | 3 (-46.8%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__nand4_4 | 16 | 58.5% | -32.1% | A&!B&C&!D (+124.4%) | no | 0 | 15 (-108.0%) |
-| ss_n40C_1v76 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.3% | -0.3% | !A0&!A1&!S (-4.6%) | yes | 0 | 2 (-32.5%) |
+| ss_n40C_1v76 | sky130_fd_sc_hd__mux2i_1 | 8 | 0.3% | -0.3% | !A0&!A1&!S (-4.7%) | yes | 0 | 2 (-32.4%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__a21oi_2 | 8 | 0.7% | -0.7% | !A1&!A2&!B1 (-5.2%) | yes | 0 | 4 (-23.8%) |
 | ss_n40C_1v76 | sky130_fd_sc_hd__xnor2_1 | 4 | 0.1% | -0.1% | !A&!B (+20.7%) | yes | 0 | 1 (-42.4%) |
 
@@ -286,18 +286,18 @@ States per bin of signed error, every cell of a corner pooled. gnuplot draws the
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ff_100C_1v65 | 0 | 0 | 0 | 3 | 7 | 34 | 5 | 3 | 0 | 0 | 0 | 0 |
 | ff_100C_1v95 | 0 | 0 | 0 | 3 | 8 | 33 | 5 | 3 | 0 | 0 | 0 | 0 |
-| ff_n40C_1v56 | 5 | 2 | 3 | 5 | 3 | 31 | 2 | 0 | 0 | 0 | 0 | 1 |
-| ff_n40C_1v65 | 6 | 3 | 2 | 5 | 3 | 28 | 3 | 0 | 1 | 0 | 0 | 1 |
-| ff_n40C_1v76 | 6 | 3 | 3 | 5 | 2 | 27 | 4 | 0 | 0 | 0 | 1 | 1 |
+| ff_n40C_1v56 | 5 | 2 | 3 | 5 | 3 | 27 | 6 | 0 | 0 | 0 | 0 | 1 |
+| ff_n40C_1v65 | 6 | 3 | 2 | 5 | 3 | 29 | 2 | 0 | 1 | 0 | 0 | 1 |
+| ff_n40C_1v76 | 6 | 3 | 3 | 5 | 2 | 24 | 7 | 0 | 0 | 0 | 1 | 1 |
 | ff_n40C_1v95 | 5 | 2 | 0 | 4 | 6 | 28 | 3 | 1 | 0 | 2 | 1 | 0 |
 | ss_100C_1v40 | 0 | 0 | 0 | 3 | 6 | 35 | 5 | 3 | 0 | 0 | 0 | 0 |
 | ss_100C_1v60 | 0 | 0 | 0 | 3 | 7 | 34 | 5 | 3 | 0 | 0 | 0 | 0 |
-| ss_n40C_1v28 | 6 | 5 | 2 | 4 | 6 | 23 | 5 | 0 | 0 | 0 | 0 | 1 |
-| ss_n40C_1v35 | 6 | 4 | 3 | 2 | 3 | 22 | 10 | 0 | 2 | 0 | 0 | 0 |
-| ss_n40C_1v40 | 6 | 3 | 6 | 2 | 5 | 25 | 4 | 0 | 0 | 0 | 0 | 1 |
-| ss_n40C_1v44 | 8 | 4 | 2 | 0 | 5 | 24 | 5 | 1 | 2 | 0 | 0 | 1 |
-| ss_n40C_1v60 | 6 | 1 | 5 | 4 | 2 | 25 | 6 | 0 | 0 | 1 | 0 | 1 |
-| ss_n40C_1v76 | 6 | 1 | 2 | 7 | 3 | 27 | 3 | 0 | 1 | 1 | 0 | 1 |
+| ss_n40C_1v28 | 6 | 5 | 2 | 4 | 6 | 27 | 1 | 0 | 0 | 0 | 0 | 1 |
+| ss_n40C_1v35 | 6 | 4 | 3 | 2 | 3 | 24 | 8 | 0 | 2 | 0 | 0 | 0 |
+| ss_n40C_1v40 | 6 | 3 | 6 | 2 | 5 | 22 | 7 | 0 | 0 | 0 | 0 | 1 |
+| ss_n40C_1v44 | 8 | 4 | 2 | 0 | 5 | 26 | 3 | 1 | 1 | 0 | 0 | 1 |
+| ss_n40C_1v60 | 6 | 1 | 5 | 4 | 2 | 23 | 8 | 0 | 0 | 1 | 0 | 1 |
+| ss_n40C_1v76 | 6 | 1 | 2 | 7 | 3 | 24 | 6 | 0 | 1 | 1 | 0 | 1 |
 
 ## Model warnings
 
@@ -372,8 +372,9 @@ Each stands in signoff/pending under its key.
 | own:kit_leakage:hd/extracted/ss_n40C_1v28/sky130_fd_sc_hd__nand4_4 | median 84.8% |
 | own:kit_leakage:hd/extracted/ss_n40C_1v35/sky130_fd_sc_hd__nand4_4 | median 55.3% |
 | own:kit_leakage:hd/extracted/ss_n40C_1v40/sky130_fd_sc_hd__nand4_4 | median 84.9% |
-| own:kit_leakage:hd/extracted/ss_n40C_1v44/sky130_fd_sc_hd__einvp_8 | median 10.8% |
+| own:kit_leakage:hd/extracted/ss_n40C_1v44/sky130_fd_sc_hd__einvp_8 | median 2.2%, 1 states without an operating point |
 | own:kit_leakage:hd/extracted/ss_n40C_1v44/sky130_fd_sc_hd__nand4_4 | median 84.6% |
+| own:kit_leakage:hd/extracted/ss_n40C_1v44 | median 3.9%, 1 states without an operating point |
 | own:kit_leakage:hd/extracted/ss_n40C_1v60/sky130_fd_sc_hd__einvp_8 | median 0.5%, 1 states without an operating point |
 | own:kit_leakage:hd/extracted/ss_n40C_1v60/sky130_fd_sc_hd__nand4_4 | median 65.4% |
 | own:kit_leakage:hd/extracted/ss_n40C_1v60 | median 2.6%, 1 states without an operating point |

@@ -1,6 +1,6 @@
 # Leakage against the kit's tables, hdll plain netlists
 
-Made by `make full` at commit eeed813, at the shipped corners other than tt, on the leakage corner. The tt shipped corners are compared in CI (reports/hdll/kit_leakage.md), and the combined library at every shipped corner in `make study` (reports/hdll/kit_leakage_study.md).
+Made by `make full` at commit 826c781, at the shipped corners other than tt, on the leakage corner. The tt shipped corners are compared in CI (reports/hdll/kit_leakage.md), and the combined library at every shipped corner in `make study` (reports/hdll/kit_leakage_study.md).
 
 Written by omber check kit from the nominal leakage runs under build/runs/hdll/KIND/CELL/kit/SECTION/FAMILY, at the shipped corners of sections ff and ss. Each script loads its models once and runs every shipped corner of one section, for one cell, netlist kind and model family.
 
