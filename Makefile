@@ -72,7 +72,7 @@ $(OMBER): $(SOURCES)
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_DIR)/CMakeCache.txt; then \
 	    echo "make: $(CMAKE_DIR) belongs to another checkout, configuring again"; rm -rf $(CMAKE_DIR); fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=RelWithDebInfo > /dev/null
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target omber
 	install -D $(CMAKE_DIR)/omber $@
 
