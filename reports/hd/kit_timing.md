@@ -1,6 +1,6 @@
 # Kit timing of the hd validation library
 
-Made by `make signoff-validation`, which `make test` runs in the CI sample, from the signoff run of signoff/hd-kit.toml on the validation library at tt_025C_1v80. `make full` writes the validation library at ss_100C_1v60 and its figures in reports/hd/kit_timing_full.md, which names its commit.
+Made by `make signoff-validation`, which `make test` runs in the CI sample, from the signoff run of signoff/hd-kit.toml on the validation library at tt_025C_1v80. `make full` writes the validation library at ss_100C_1v60 and its figures in reports/hd/kit_timing_ss_100C_1v60.md, which names its commit.
 
 Each entry is one value of a delay or slew table (cell_rise, cell_fall, rise_transition, fall_transition) of the kit's own Liberty at the corner, set against the validation library's table at the same index, as signoff's reference check writes them in build/signoff/hd-kit/models/reference.CORNER.csv. The error is (validation - kit) / |kit|. The gate is signoff's: the median of the absolute errors over every entry of the corner, at most 10.00% on extracted netlists. The median is computed here again from the table and must agree with signoff's figure within 0.01 points.
 

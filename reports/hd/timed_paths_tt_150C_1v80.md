@@ -23,16 +23,16 @@ The error is OpenSTA's path delay less ngspice's, relative to ngspice's. Bound: 
 
 ## Stage increments
 
-OpenSTA must take each stage's arc by its when from the constant side inputs. The log names the one arc of the entered pin that OpenSTA left enabled, which must be the stage's own, and each increment must lie within 1% of that arc's table at OpenSTA's slew and the load of the stage's output edge. The nearest other arc of the pin is shown at the same point, with OpenSTA's error against it, and ngspice's increment between threshold crossings beside it.
+OpenSTA must take each stage's arc by its when from the constant side inputs. The log names the one arc of the entered pin that OpenSTA left enabled, which must be the stage's own, and each increment must lie within 1% of that arc's table at OpenSTA's slew and the load of the stage's output edge. The nearest other arc of the pin is shown at the same point, with OpenSTA's error against it. Each increment must also lie within 10% of ngspice's increment between the same threshold crossings, so that errors of opposite sign in two stages cannot hide in the path delay.
 
-| input edge | stage | arc | output edge | slew (ps) | load (fF) | table (ps) | OpenSTA (ps) | error | nearest other arc | ngspice (ps) | result |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| rise | 1 | A1 | fall | 100 | 5.0372 | 79.657 | 79.657 | -0.00% | - | 76.243 | pass |
-| rise | 2 | B1 when !A1&A2 | rise | 59.384 | 5.3164 | 80.742 | 80.742 | -0.00% | !A1&!A2 68.087 ps (18.59%) | 78.116 | pass |
-| rise | 3 | A2 | fall | 99.748 | 10 | 98.07 | 98.07 | 0.00% | - | 100.44 | pass |
-| fall | 1 | A1 | rise | 100 | 5.0408 | 116.65 | 116.65 | 0.00% | - | 111.84 | pass |
-| fall | 2 | B1 when !A1&A2 | fall | 84.053 | 5.316 | 46.224 | 46.224 | -0.00% | !A1&!A2 45.723 ps (1.09%) | 45.751 | pass |
-| fall | 3 | A2 | rise | 39.385 | 10 | 149.35 | 149.35 | 0.00% | - | 150.05 | pass |
+| input edge | stage | arc | output edge | slew (ps) | load (fF) | table (ps) | OpenSTA (ps) | error | nearest other arc | ngspice (ps) | against ngspice | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 1 | A1 | fall | 100 | 5.0372 | 79.657 | 79.657 | -0.00% | - | 76.243 | 4.48% | pass |
+| rise | 2 | B1 when !A1&A2 | rise | 59.384 | 5.3164 | 80.742 | 80.742 | -0.00% | !A1&!A2 68.087 ps (18.59%) | 78.116 | 3.36% | pass |
+| rise | 3 | A2 | fall | 99.748 | 10 | 98.07 | 98.07 | 0.00% | - | 100.44 | -2.36% | pass |
+| fall | 1 | A1 | rise | 100 | 5.0408 | 116.65 | 116.65 | 0.00% | - | 111.84 | 4.30% | pass |
+| fall | 2 | B1 when !A1&A2 | fall | 84.053 | 5.316 | 46.224 | 46.224 | -0.00% | !A1&!A2 45.723 ps (1.09%) | 45.751 | 1.03% | pass |
+| fall | 3 | A2 | rise | 39.385 | 10 | 149.35 | 149.35 | 0.00% | - | 150.05 | -0.47% | pass |
 
 ## Stage 1 from its table
 
