@@ -72,7 +72,7 @@ extracted netlists.
 |---|---|---|
 | ngspice 45 | the machine | every simulation, one thread a run (`set num_threads=1`) |
 | OpenSTA (`sta`) | the machine | the leakage check on `report_power` and the timed-path check |
-| `signoff` | the machine | the project's sign-off, `signoff run signoff/hd.toml` |
+| `signoff` | the machine | the project's sign-off: `signoff run signoff/hd.toml` (product library) and `signoff/hd-kit.toml` (validation library) in CI, `signoff/hd-kit-full.toml` in `make full` |
 | Yosys (`yosys`) | the machine | the mapping check of the written Liberty (`make check-mapping`) |
 | Magic (`magic`) | the machine | C-only extraction of the hd layouts (`extract/magic_extract.tcl`) |
 | sky130A kit | the machine, under `PDK_ROOT` | device models, cell netlists, layouts and the shipped Liberty files |
