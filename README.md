@@ -144,7 +144,10 @@ library at a shipped corner: `make validation` writes
 comes from the timing scripts at that corner, exactly as at a target corner. Its leakage comes from
 the kit comparison's run at the same corner on the leakage corner, and a cell carries leakage
 groups only while its kit leakage median there passes. A cell that misses keeps its timing and
-loses only its leakage groups, so a leakage miss never takes a cell out of the timing gate.
+loses only its leakage groups, so a leakage miss never takes a cell out of the timing gate. Where
+the corner's pooled median misses (its row in `signoff/pending`), no cell carries leakage groups,
+and `make check-kit` fails a library at a shipped corner that carries them while the pooled median
+misses.
 
 `make signoff-validation` signs the library off with `signoff/hd-kit.toml` (`signoff/hd-kit-full.toml`
 in the full run). Its `reference` check is the kit timing gate: the median of the absolute errors
