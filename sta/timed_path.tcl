@@ -1,35 +1,7 @@
 # Arrival of a timed path for a rising and a falling input
 
-# Report an error and stop
-# OpenSTA routes the Tcl stderr channel into its report, so these messages
-# appear on stdout after the progress lines.
-proc fail {message {details ""}} {
-  puts -nonewline stderr $details
-  puts stderr "timed_path: error: $message"
-  exit 1
-}
-
-# Print a progress line
-proc note {message} {
-  puts "timed_path: $message"
-}
-
-# Fetch a required variable
-proc require_env {name} {
-  if {![info exists ::env($name)] || [string trim $::env($name)] eq ""} {
-    fail "environment variable $name is not set"
-  }
-  return $::env($name)
-}
-
-# Fetch a required file path
-proc require_file {name} {
-  set path [require_env $name]
-  if {![file isfile $path] || ![file readable $path]} {
-    fail "$name names $path, which is not a readable file"
-  }
-  return $path
-}
+set script_name timed_path
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # Fetch a required positive number
 proc require_positive {name} {
@@ -38,24 +10,6 @@ proc require_positive {name} {
     fail "$name must be a positive number, got '$value'"
   }
   return $value
-}
-
-# Run a step and return what it printed
-# OpenSTA reports most Liberty and Verilog problems as warnings and carries
-# on, so any Warning or Error line in the captured output fails the run.
-proc run_checked {label body} {
-  sta::redirect_string_begin
-  set code [catch {uplevel 1 $body} result]
-  set output [sta::redirect_string_end]
-
-  if {$code != 0} {
-    fail "$label failed: $result" $output
-  }
-  set problems [regexp -all -line -inline {^(?:Warning|Error).*$} $output]
-  if {[llength $problems] > 0} {
-    fail "$label reported [llength $problems] warning(s) or error(s)" $output
-  }
-  return [list $result $output]
 }
 
 # Name an edge as the result lines write it

@@ -10,31 +10,7 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 failures=0
 
-# Compare a command's output with the expected text
-expect_output() {
-  local name=$1 expected=$2
-  shift 2
-  local actual
-  if actual=$("$@" 2> "$scratch/stderr") && [ "$actual" = "$expected" ]; then
-    echo "PASS $name"
-  else
-    echo "FAIL $name: got '$actual', expected '$expected'"
-    cat "$scratch/stderr"
-    failures=$((failures + 1))
-  fi
-}
-
-# A command that must fail
-expect_failure() {
-  local name=$1
-  shift
-  if "$@" > /dev/null 2>&1; then
-    echo "FAIL $name: it succeeded"
-    failures=$((failures + 1))
-  else
-    echo "PASS $name: it failed"
-  fi
-}
+source tests/cases/expect.sh
 
 # Kit tables
 expect_output "kit states in W, value before or after when" $'A\t2.000000e-12\n!A\t1.000000e-12' \
