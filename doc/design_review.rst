@@ -24,7 +24,7 @@ Findings of the first review
        misses 8 of the 12 cards of a21oi_2.
      - serious
      - Card names are built from the bin table of continuous/models_fet.spice (a device on a shared
-       bin edge takes the later card, as ngspice does), and lint and wint are read back after every
+       bin edge takes the later card, as ``ngspice -n`` does), and lint and wint are read back after every
        ``altermod``; a card that ngspice did not pick fails the read-back by name.
      - Unit tests "a device on a shared bin edge takes the later card, whichever comes first" and
        "a21oi_2 devices take bin 40 of the kit's continuous models, the pull-ups on their width
@@ -1335,3 +1335,22 @@ and the coupling capacitors, and probed it on a copy. Each finding was then mend
      - minor
      - Cases added for each.
      - ``tests/cases/cli/run_cases.sh``; ``tests/unit/test_kit_timing.cpp``.
+
+Findings after the timing gates landed
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The bin rule held only for ``ngspice -n``; the kit's spinit takes another card, moving dpoly
+       -5.5 nm figures.
+     - minor
+     - The README names both modes.
+     - A document change, no test.

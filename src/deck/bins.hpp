@@ -18,9 +18,9 @@ struct ModelBin {
 // Bins of every device subcircuit of a model file, in file order
 std::map<std::string, std::vector<ModelBin>> read_bins(const std::string& text, const std::string& source);
 
-// The bin that ngspice gives a device of length and width in metres. ngspice counts both bounds in, within a
-// relative 1e-9, and takes the last card of the file that holds the device, so a width on a shared edge goes
-// to the later card
+// The bin that ngspice -n gives a device of length and width in metres. ngspice counts both bounds in, within a
+// relative 1e-9, and in its default compatibility mode takes the last card of the file that holds the device,
+// so a width on a shared edge goes to the later card
 const ModelBin& pick_bin(const std::vector<ModelBin>& bins, double length, double width, const std::string& where);
 
 // The card's lint with sw_polycd at zero, from the form constant - sw_polycd, and its wint from

@@ -341,7 +341,11 @@ state by `alter` of the input sources, one operating point each, without a furth
 convergence aid would leave its gmin on every later operating point of that reset, the script
 carries a `*@direct` line, and the parser then fails the run on any note or warning of gmin stepping,
 source stepping or the transient operating point. Card names come from the bin table of the model
-file, and a device on a shared bin edge takes the later card, as ngspice does. `SAMPLES` sets the
+file, and a device on a shared bin edge takes the later card, as ngspice does in its default
+compatibility mode, which every omber run uses (`ngspice -n`). Under the kit's spinit
+(`ngbehavior=hsa`) ngspice takes the card whose range starts at the edge (phighvt_model.32, not .40,
+for the W 1 um pfet_01v8_hvt of a21oi_2), and the grid's figures at the short-length end
+(dpoly -5.5 nm) then differ in the states that the off pull-ups set. `SAMPLES` sets the
 count (default 100). The gmin rerun is made for sample 0 only: over 2424 pairs of a run at the grid
 centre the largest move at 1e-16 S was 0.0195%.
 
