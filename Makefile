@@ -67,12 +67,17 @@ all: setup
 setup:
 	bash scripts/setup
 
-# Program and unit tests
+# Program and unit tests. The compiler cache lies in the build folder and is keyed on paths relative to the checkout,
+# so that a copy of the project, as signoff makes for each planted fault, compiles only the files its patch changes
+CCACHE := $(shell command -v ccache 2> /dev/null)
+export CCACHE_DIR := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+
 $(OMBER): $(SOURCES)
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' $(CMAKE_DIR)/CMakeCache.txt; then \
 	    echo "make: $(CMAKE_DIR) belongs to another checkout, configuring again"; rm -rf $(CMAKE_DIR); fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE) > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target omber
 	install -D $(CMAKE_DIR)/omber $@
 

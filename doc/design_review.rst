@@ -1354,3 +1354,9 @@ Findings after the timing gates landed
      - minor
      - The README names both modes.
      - A document change, no test.
+   * - L2
+     - CI took 2788 s on two cores against the 2700 s limit, because each fault copy compiled omber
+       from scratch (about 6 minutes each).
+     - serious
+     - A compiler cache under ``build/ccache``, keyed on paths within the checkout.
+     - ``reports/ci_budget.md``; the faults of ``signoff/hd.toml`` in CI.

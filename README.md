@@ -78,6 +78,7 @@ extracted netlists.
 | sky130A kit | the machine, under `PDK_ROOT` | device models, cell netlists, layouts and the shipped Liberty files |
 | cmake, g++, make, Catch2, OpenSSL, zlib | `scripts/setup` (apt) | building `omber` and its unit tests |
 | gnuplot | `scripts/setup` (apt) | the error histograms of the kit comparison, drawn under `build/checks/` |
+| ccache | `scripts/setup` (apt) | the compiler cache under `build/ccache`, so that signoff's copy of the project for a planted fault compiles only the files that the fault's patch changes |
 
 `scripts/setup` stops with a message when a tool that comes with the machine is missing, because
 it cannot install those. `signoff` is a tool the project needs and does not contain. Only a run
