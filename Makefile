@@ -192,8 +192,11 @@ GRID ?= full
 SAMPLES ?= 100
 VARIABILITY_TEMPS := 125,137.5,150
 VARIABILITY_STAMP := build/settings/variability
-$(VARIABILITY_STAMP): FORCE
-	@mkdir -p $(@D); echo "GRID=$(GRID) SAMPLES=$(SAMPLES)" > $@.new; if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+# Write the grid settings as make reads this file rather than by a rule, so that the full grid, whose deck waits for
+# nothing else, is the first job that the flow's make starts
+$(shell mkdir -p $(dir $(VARIABILITY_STAMP)) && if [ "$$(cat $(VARIABILITY_STAMP) 2> /dev/null)" != \
+    "GRID=$(GRID) SAMPLES=$(SAMPLES)" ]; then echo "GRID=$(GRID) SAMPLES=$(SAMPLES)" > $(VARIABILITY_STAMP); fi)
 
 $(RUNS)/%/$(SECTION)_$(SUPPLY)/variability/done: build/netlist/$(LIBRARY)/$(KIND)/%.spice $(TEMPLATES) $(OMBER) \
     $(VARIABILITY_STAMP)

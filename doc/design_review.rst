@@ -1360,3 +1360,9 @@ Findings after the timing gates landed
      - serious
      - A compiler cache under ``build/ccache``, keyed on paths within the checkout.
      - ``reports/ci_budget.md``; the faults of ``signoff/hd.toml`` in CI.
+   * - L3
+     - The full grid, the flow's longest run, started about 11 minutes into CI's flow, after runs of later
+       goals, because its settings stamp was a forced rule that make ran first.
+     - minor
+     - The stamp is written as make reads the Makefile, and the grid is the first job started.
+     - ``reports/ci_budget.md``.
