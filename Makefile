@@ -352,12 +352,18 @@ $(foreach corner,$(sort $(CORNER) $(VALIDATION_CORNERS)),$(foreach r,$(ROUND_LIS
 # Settings that the Liberty depends on, rewritten only when they change
 SETTINGS := build/settings/$(LIBRARY)_$(CORNER)
 $(SETTINGS): FORCE
-	@mkdir -p $(@D); echo "KIND=$(KIND) CELLS=$(CELLS) ROUNDS=$(ROUNDS) TEMPS=$(TEMPS)" > $@.new; \
+	@mkdir -p $(@D); echo "KIND=$(KIND) CELLS=$(CELLS) ROUNDS=$(ROUNDS) TEMPS=$(TEMPS)\
+	    PATH_LEFT_OUT=$(foreach cell,$(CELLS),$(cell):$(call path_left_out,$(cell),$(CORNER)))" > $@.new; \
 	    if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
 FORCE:
 
-# Liberty, one file per cell for the product library and one for the check copy, merged per corner
+# Liberty, one file per cell for the product library and one for the check copy, merged per corner. The pins whose
+# timed paths miss stand in signoff/pending as missed-path:CELL/CORNER/PIN-OUTPUT, and the written library leaves
+# their timing groups out while the check copy keeps them
+path_left_out = $(call join_commas,$(shell sed -n \
+    's|^missed-path:$(PREFIX)__$(1)/$(2)/\([A-Za-z0-9_]*\)-[A-Za-z0-9_]*[[:space:]].*|\1|p' signoff/pending))
+left_out_args = $(if $(call path_left_out,$(1),$(2)),--left-out-pins $(call path_left_out,$(1),$(2)))
 CELL_LEAKAGE = $(RUNS)/$(PREFIX)__$(1)/$(SECTION)_$(SUPPLY)
 $(CELL_DIR)/$(PREFIX)__%.lib $(CELL_DIR)/check/$(PREFIX)__%.lib: \
     $(foreach family,$(FAMILIES),$(RUNS)/$(PREFIX)__%/$(SECTION)_$(SUPPLY)/$(family)/done) \
@@ -369,7 +375,7 @@ $(CELL_DIR)/$(PREFIX)__%.lib $(CELL_DIR)/check/$(PREFIX)__%.lib: \
 	    --timing $(call join_commas,$(foreach r,$(ROUND_LIST),$(RUNS)/$(PREFIX)__$*/$(CORNER)/timing$(r))) \
 	    $(if $(filter $(ANCHOR_CELL),$*),--anchor $(ANCHOR_FILE)) \
 	    --out $(CELL_DIR)/$(PREFIX)__$*.lib --check-out $(CELL_DIR)/check/$(PREFIX)__$*.lib \
-	    --misses $(CELL_DIR)/$(PREFIX)__$*.misses --report reports/$(LIBRARY)/$*.md
+	    $(call left_out_args,$*,$(CORNER)) --misses $(CELL_DIR)/$(PREFIX)__$*.misses --report reports/$(LIBRARY)/$*.md
 
 # The model cell takes its leakage statistics from the anchor where the corner's temperature is one of the anchor's
 CORNER_TEMP := $(patsubst %C,%,$(word 2,$(subst _, ,$(CORNER))))
@@ -418,6 +424,7 @@ sample: $(LIB_FILE)
 # signoff/pending as NAME:liberty:CELL/CORNER/present and is not written
 VALIDATION_DIR := build/lib/$(LIBRARY)/validation
 validation_lib = $(VALIDATION_DIR)/omber_$(PREFIX)__$(1).lib
+validation_check_lib = build/checks/$(LIBRARY)/$(1)/omber_$(PREFIX)__$(1).lib
 VALIDATION_PENDING ?= signoff/pending
 validation_left_out = $(shell sed -n 's|^$(LIBRARY)-kit[-a-z]*:liberty:$(PREFIX)__\([^/]*\)/$(1)/present[[:space:]].*|\1|p' \
     $(VALIDATION_PENDING))
@@ -433,7 +440,8 @@ define validation_corner
 # The settings and left-out cells of the corner, rewritten only when they change
 build/settings/validation_$(LIBRARY)_$(1): FORCE
 	@mkdir -p $$(@D); echo "KIND=$(KIND) CELLS=$(CELLS) ROUNDS=$(ROUNDS) LEFT_OUT=$(call validation_left_out,$(1))\
-	    POOLED_MISS=$(call validation_pooled_miss,$(1))" \
+	    POOLED_MISS=$(call validation_pooled_miss,$(1))\
+	    PATH_LEFT_OUT=$(foreach cell,$(CELLS),$(cell):$(call path_left_out,$(cell),$(1)))" \
 	    > $$@.new; if cmp -s $$@.new $$@; then rm $$@.new; else mv $$@.new $$@; fi
 
 $(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/kit/$(call validation_section,$(1))/leakage_corner/done \
@@ -446,12 +454,20 @@ $(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__%.lib: $(RUNS)/$(PREFIX)__%/kit/$(call v
 	    $(if $(call validation_pooled_miss,$(1)),--no-leakage "The pooled median of every twin's states at $(1) on \
 	    $(KIND) netlists misses the kit (signoff/pending).") \
 	    --out $$@ --check-out $$(@D)/check/$(PREFIX)__$$*.lib --misses $$(@D)/$(PREFIX)__$$*.misses \
-	    --report $$(@D)/$(PREFIX)__$$*.md
+	    $$(call left_out_args,$$*,$(1)) --report $$(@D)/$(PREFIX)__$$*.md
+
+$(VALIDATION_DIR)/cells/$(1)/check/$(PREFIX)__%.lib: $(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__%.lib ;
 
 $(call validation_lib,$(1)): $(foreach cell,$(call validation_cells,$(1)),$(VALIDATION_DIR)/cells/$(1)/$(PREFIX)__$(cell).lib) \
     build/settings/validation_$(LIBRARY)_$(1) $(OMBER)
 	$(OMBER) liberty merge --library $(LIBRARY) --corner $(1) --validation --out $$@ $$(filter %.lib,$$^)
 	$(OMBER) check misses --pending signoff/pending $$(patsubst %.lib,%.misses,$$(filter %.lib,$$^))
+
+# Its check copy, which keeps the timing groups that the validation library leaves out
+$(call validation_check_lib,$(1)): $(foreach cell,$(call validation_cells,$(1)),\
+    $(VALIDATION_DIR)/cells/$(1)/check/$(PREFIX)__$(cell).lib) build/settings/validation_$(LIBRARY)_$(1) $(OMBER)
+	$(OMBER) liberty merge --library $(LIBRARY) --corner $(1) --validation --check-copy --out $$@ \
+	    $$(filter %.lib,$$^)
 endef
 ifneq ($(SHIPPED_$(LIBRARY)),)
 $(foreach corner,$(VALIDATION_CORNERS),$(if $(call validation_cells,$(corner)),,$(error every cell of the validation \
@@ -535,6 +551,7 @@ define kit_timing_check
 check-kit-timing-$(1): $(call validation_lib,$(1)) $(OMBER)
 	@mkdir -p build/checks/$(LIBRARY)/$(1)
 	$(OMBER) check kit-timing --lib $(call validation_lib,$(1)) --kit-lib $(call kit_liberty_$(LIBRARY),$(1)) \
+	    --pending signoff/pending \
 	    --cells "$(call join_commas,$(call validation_cells,$(1)))" --corner $(1) --kind $(KIND) \
 	    --bound $(call kit_timing_bound,$(1)) $(if $(filter full,$(VALIDATION_RUN)),--made "$(call kit_timing_full_made,$(1))" \
 	    --note "$(KIT_TIMING_FULL_NOTE)" --report reports/$(LIBRARY)/kit_timing_$(1).md,--report \
@@ -632,37 +649,79 @@ check-sta: $(CHECK_LIB)
 	$(OMBER) check sta compare --lib $(CHECK_LIB) --cell $(HAND_CELL) --duties "$(STA_DUTIES)" \
 	    --sta-log $(CHECKS)/sta/sta.log --report $(CHECKS)/sta.md
 
-# Timed path: a chain of cells of the product library timed by OpenSTA, against the same chain simulated as one
-# ngspice transient. A stage is CELL:PIN:SIDE, the side inputs held so that the stage is sensitised, and the slew and
-# load are in the library's units
-PATH_STAGES ?= a21oi_2:A1:A2&!B1 a21oi_2:B1:!A1&A2 a21oi_2:A2:A1&!B1
-PATH_SLEW ?= 0.1
+# Timed paths: chains of cells timed by OpenSTA against the same chain simulated as one ngspice transient, at the
+# product CORNER and at each of VALIDATION_CORNERS. A stage is CELL:PIN:SIDE, the side inputs held so that the stage
+# is sensitised, and the slews and load are in the library's units. Each chain runs at every slew of PATH_SLEWS, which
+# span the tables' index, as the case CHAIN_SLEW. A chain times the written library, which is the gate, unless its
+# arcs are left out at that corner (a missed-path row of signoff/pending for the cell and pin of PATH_LISTED_CHAIN):
+# then it times the check copy, and some case of the row must still miss. A case that stands in signoff/pending as
+# own:paths:LIBRARY/CORNER/CASE is a listed miss of the stage bound, whose path delay still gates
+PATH_CHAIN_a1a2 := a21oi_2:A1:A2&!B1 a21oi_2:A2:A1&!B1 a21oi_2:A1:A2&!B1
+PATH_CHAIN_a2a1 := a21oi_2:A2:A1&!B1 a21oi_2:A1:A2&!B1 a21oi_2:A2:A1&!B1
+PATH_CHAIN_b1 := a21oi_2:B1:!A1&!A2 a21oi_2:B1:!A1&!A2 a21oi_2:B1:!A1&!A2
+# The arc of each chain that a missed-path row may leave out, CELL:PIN:OUTPUT; the other chains' arcs are never so
+PATH_LISTED_CHAIN_b1 := a21oi_2:B1:Y
+PATH_CHAINS ?= a1a2 a2a1 b1
+PATH_SLEWS ?= 0.01 0.1 0.3 0.9 1.5
+# The ss tables of the validation library run to 5 ns
+PATH_SLEWS_ss_100C_1v60 ?= 0.01 0.1 0.3 0.9 1.5 5
+path_slews = $(or $(PATH_SLEWS_$(1)),$(PATH_SLEWS))
 PATH_LOAD ?= 0.01
-PATH_RUN := $(CHECKS)/paths
-PATH_CELLS := $(sort $(foreach stage,$(PATH_STAGES),$(word 1,$(subst :, ,$(stage)))))
+PATH_CORNERS := $(if $(filter $(CORNER),$(SHIPPED_$(LIBRARY))),,$(CORNER)) $(VALIDATION_CORNERS)
+PATH_CELLS := $(sort $(foreach chain,$(PATH_CHAINS),$(foreach stage,$(PATH_CHAIN_$(chain)),\
+    $(word 1,$(subst :, ,$(stage))))))
 PATH_NETLISTS := $(foreach cell,$(PATH_CELLS),build/netlist/$(LIBRARY)/$(KIND)/$(PREFIX)__$(cell).spice \
     $(if $(filter extracted,$(KIND)),build/netlist/$(LIBRARY)/extracted-timing/$(PREFIX)__$(cell).spice))
-PATH_STAMP := build/settings/paths_$(LIBRARY)_$(CORNER)
-PATH_ARGS = --lib $(LIB_FILE) --stages "$(PATH_STAGES)" --slew $(PATH_SLEW) --load $(PATH_LOAD)
+PATH_STAMP := build/settings/paths_$(LIBRARY)
+path_written = $(if $(filter $(1),$(CORNER)),$(LIB_FILE),$(call validation_lib,$(1)))
+path_check_copy = $(if $(filter $(1),$(CORNER)),$(CHECK_LIB),$(call validation_check_lib,$(1)))
+# The missed-path key of a chain at a corner when signoff/pending lists it, else nothing
+path_key = $(if $(PATH_LISTED_CHAIN_$(2)),$(shell grep -o '^missed-path:$(PREFIX)__$(word 1,$(subst :, ,$(PATH_LISTED_CHAIN_$(2))))/$(1)/$(word \
+    2,$(subst :, ,$(PATH_LISTED_CHAIN_$(2))))-$(word 3,$(subst :, ,$(PATH_LISTED_CHAIN_$(2))))' signoff/pending))
+path_dir = build/checks/$(LIBRARY)/$(1)/paths/$(2)_$(3)
 
 $(PATH_STAMP): FORCE
-	@mkdir -p $(@D); echo "PATH_STAGES=$(PATH_STAGES) PATH_SLEW=$(PATH_SLEW) PATH_LOAD=$(PATH_LOAD)" > $@.new; \
-	    if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+	@mkdir -p $(@D); echo "$(foreach chain,$(PATH_CHAINS),$(chain)=$(PATH_CHAIN_$(chain))) PATH_LOAD=$(PATH_LOAD)" \
+	    > $@.new; if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
 
-$(PATH_RUN)/done: $(LIB_FILE) templates/timed_path.sp templates/timed_path_edge.sp $(PATH_NETLISTS) $(OMBER) \
-    $(PATH_STAMP)
-	$(OMBER) check paths design $(PATH_ARGS) --library $(LIBRARY) --kind $(KIND) --corner $(CORNER) \
-	    --verilog $(@D)/path.v --out $(@D)/deck.sp
-	scripts/run-deck $(@D)
-	touch $@
+# One case: corner, chain and slew, the library it times and its label
+define path_case
+$(call path_dir,$(1),$(2),$(3))/done: $(4) templates/timed_path.sp templates/timed_path_edge.sp $(PATH_NETLISTS) \
+    $(OMBER) $(PATH_STAMP)
+	$(OMBER) check paths design --lib $(4) --stages "$(PATH_CHAIN_$(2))" --slew $(3) --load $(PATH_LOAD) \
+	    --library $(LIBRARY) --kind $(KIND) --corner $(1) --verilog $$(@D)/path.v --out $$(@D)/deck.sp
+	scripts/run-deck $$(@D)
+	touch $$@
+
+$(call path_dir,$(1),$(2),$(3))/row.tsv: $(call path_dir,$(1),$(2),$(3))/done sta/timed_path.tcl signoff/pending
+	OMBER_LIB=$(4) OMBER_VERILOG=$$(@D)/path.v OMBER_TOP=timed_path OMBER_SLEW=$(3) OMBER_LOAD=$(PATH_LOAD) \
+	    sta -no_init -no_splash -exit sta/timed_path.tcl > $$(@D)/sta.log 2>&1 || { cat $$(@D)/sta.log; exit 1; }
+	$(OMBER) check paths compare --lib $(4) --stages "$(PATH_CHAIN_$(2))" --slew $(3) --load $(PATH_LOAD) \
+	    --sta-log $$(@D)/sta.log --run $$(@D) --report $$(@D)/report.md --case $(2)_$(3) --label "$(5)" \
+	    --pending signoff/pending $(if $(call path_key,$(1),$(2)),--listed-path $(call path_key,$(1),$(2)),\
+	    --stage-key own:paths:$(LIBRARY)/$(1)/$(2)_$(3)) --row $$@
+endef
+$(foreach corner,$(PATH_CORNERS),$(foreach chain,$(PATH_CHAINS),$(foreach slew,$(call path_slews,$(corner)),$(eval $(call \
+    path_case,$(corner),$(chain),$(slew),$(if $(call path_key,$(corner),$(chain)),$(call \
+    path_check_copy,$(corner)),$(call path_written,$(corner))),$(if $(call path_key,$(corner),$(chain)),check \
+    copy,written))))))
+
+PATH_MADE = Made by $(if $(filter $(1),$(VALIDATION_CORNERS_full_$(LIBRARY))),\`make full\` at commit $(RUN_COMMIT)$(comma) \
+    which runs \`make check-paths-$(1) VALIDATION_RUN=full\`,\`make check-paths\`$(comma) which \`make test\` runs in \
+    the CI sample$(comma)) from the cases under build/checks/$(LIBRARY)/$(1)/paths/, one run folder and full report \
+    (report.md) each.
+define path_report
+.PHONY: check-paths-$(1)
+check-paths-$(1): $(foreach chain,$(PATH_CHAINS),$(foreach slew,$(call path_slews,$(1)),\
+    $(call path_dir,$(1),$(chain),$(slew))/row.tsv))
+	$(OMBER) check paths report --pending signoff/pending --corner $(1) --title "$(2)" --made "$(PATH_MADE)" \
+	    --report reports/$(LIBRARY)/timed_paths_$(1).md $$^
+endef
+$(foreach corner,$(PATH_CORNERS),$(eval $(call path_report,$(corner),Timed paths of $(if $(filter $(corner),\
+    $(CORNER)),the product library,the validation library) at $(corner))))
 
 .PHONY: check-paths
-check-paths: $(PATH_RUN)/done sta/timed_path.tcl
-	OMBER_LIB=$(LIB_FILE) OMBER_VERILOG=$(PATH_RUN)/path.v OMBER_TOP=timed_path OMBER_SLEW=$(PATH_SLEW) \
-	    OMBER_LOAD=$(PATH_LOAD) sta -no_init -no_splash -exit sta/timed_path.tcl > $(PATH_RUN)/sta.log 2>&1 || \
-	    { cat $(PATH_RUN)/sta.log; exit 1; }
-	$(OMBER) check paths compare $(PATH_ARGS) --sta-log $(PATH_RUN)/sta.log --run $(PATH_RUN) \
-	    --report reports/$(LIBRARY)/timed_paths_$(CORNER).md
+check-paths: $(foreach corner,$(PATH_CORNERS),check-paths-$(corner))
 
 # The toxe of the kit's nshort and phighvt model cards, for the oxide estimate of pin capacitance
 TOX_N := 4.148e-9
@@ -742,11 +801,13 @@ study: setup
 	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=study check-kit
 
 # The full run outside CI, which later work extends: the kit gate at the shipped corners that CI leaves out, and the
-# validation library at the shipped corners that CI leaves out, with the own kit timing check and its sign-off
+# validation library at the shipped corners that CI leaves out, with the own kit timing check, its timed paths and
+# its sign-off
 full: setup
 	$(MAKE) -j $(JOBS) LIBRARY=hd KIT_RUN=full VALIDATION_RUN=full check-kit
 	$(MAKE) -j $(JOBS) LIBRARY=hdll KIND=plain KIT_RUN=full check-kit
 	$(MAKE) -j $(JOBS) LIBRARY=hd VALIDATION_RUN=full check-kit-timing
+	$(MAKE) -j $(JOBS) LIBRARY=hd VALIDATION_RUN=full $(foreach corner,$(VALIDATION_CORNERS_full_hd),check-paths-$(corner))
 	$(MAKE) LIBRARY=hd VALIDATION_RUN=full signoff-validation
 
 clean:

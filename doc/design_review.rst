@@ -1366,3 +1366,8 @@ Findings after the timing gates landed
      - minor
      - The stamp is written as make reads the Makefile, and the grid is the first job started.
      - ``reports/ci_budget.md``.
+   * - L4
+     - Paths through a21oi_2's B1 missed 10% (+15.0% at 0.9 ns), unlisted.
+     - serious
+     - B1 to Y left out of both libraries and listed; chains span the tables' slews.
+     - ``make check-paths``, case ``b1``.

@@ -198,9 +198,25 @@ std::vector<KitTimingEntry> worst_of_each_table(const std::vector<KitTimingEntry
     return worst;
 }
 
+std::set<std::pair<std::string, std::string>> left_out_pins(const std::vector<PendingRow>& pending,
+                                                            const std::string& corner)
+{
+    std::set<std::pair<std::string, std::string>> pins;
+    for (const auto& row : pending) {
+        if (!starts_with(row.key, "missed-path:")) continue;
+        const auto parts = split(row.key.substr(std::string("missed-path:").size()), '/');
+        const auto arc = parts.size() == 3 ? split(parts[2], '-') : std::vector<std::string>{};
+        if (parts.size() != 3 || arc.size() != 2 || parts[0].empty() || arc[0].empty() || arc[1].empty())
+            throw Error("pending row " + row.key + " is not missed-path:CELL/CORNER/PIN-OUTPUT");
+        if (parts[1] == corner) pins.insert({parts[0], arc[0]});
+    }
+    return pins;
+}
+
 KitTimingComparison compare_kit_timing(const liberty::Group& validation, const std::string& validation_source,
                                        const liberty::Group& kit, const std::string& kit_source,
-                                       const std::vector<std::string>& cells, const std::string& corner)
+                                       const std::vector<std::string>& cells, const std::string& corner,
+                                       const std::set<std::pair<std::string, std::string>>& left_out)
 {
     const auto validation_facts = liberty::header_facts(validation, validation_source);
     const auto kit_facts = liberty::header_facts(kit, kit_source);
@@ -236,6 +252,8 @@ KitTimingComparison compare_kit_timing(const liberty::Group& validation, const s
                 const std::string arc = arc_name(related, output, when_of(*own_group));
                 const std::string where = validation_source + ": " + cell + " timing group " + arc + " at line " +
                                           std::to_string(own_group->line);
+                if (left_out.count({cell, related}))
+                    throw Error(where + " is of " + related + ", whose groups the pending list leaves out");
 
                 // Find the counterpart among the kit groups of the same related pin and timing type
                 std::vector<const liberty::Group*> candidates;
@@ -286,7 +304,7 @@ KitTimingComparison compare_kit_timing(const liberty::Group& validation, const s
         // Refuse a kit group that no validation group took, whose arc would be missing from the median
         for (const auto& output : pins_of(kit_cell, "output"))
             for (const auto* kit_group : kit_cell.child("pin", output)->children("timing"))
-                if (!taken.count(kit_group))
+                if (!taken.count(kit_group) && !left_out.count({cell, kit_group->simple("related_pin")}))
                     throw Error(kit_source + ": " + cell + " timing group " +
                                 arc_name(kit_group->simple("related_pin"), output, when_of(*kit_group)) +
                                 " at line " + std::to_string(kit_group->line) +
@@ -417,7 +435,12 @@ int kit_timing_command(const Args& args)
         if (!file_exists(csv_path)) throw Error(csv_path + " is missing");
         rows = report::read_reference(read_file(csv_path), csv_path);
     }
-    const auto comparison = compare_kit_timing(validation, validation_path, kit, kit_path, cells, corner);
+    std::set<std::pair<std::string, std::string>> left_out;
+    if (args.given("pending")) {
+        const std::string pending_path = args.get("pending");
+        left_out = left_out_pins(parse_pending(read_file(pending_path), pending_path), corner);
+    }
+    const auto comparison = compare_kit_timing(validation, validation_path, kit, kit_path, cells, corner, left_out);
 
     // Name the kit's file below the kit's root, which differs between machines
     const std::string root = pdk_root() + "/";
@@ -456,6 +479,13 @@ int kit_timing_command(const Args& args)
             "error is (validation - kit) / |kit|, and the median of the absolute errors over every entry must be at "
             "most " + format_number(bound_pct) + "% on " + kind + " netlists. Index values are in the libraries' "
             "units (" + comparison.time_unit + ", " + comparison.load_unit + ").\n\n";
+    if (!left_out.empty()) {
+        std::vector<std::string> names;
+        for (const auto& [cell, pin] : left_out) names.push_back(pin + " of " + cell);
+        text += "The validation library leaves out the timing groups of " + join(names, ", ") + ", whose timed "
+                "paths miss (the missed-path rows of signoff/pending), so the kit's groups of those pins are not "
+                "compared.\n\n";
+    }
     text += "## Median\n\n| corner | entries | median of absolute errors | signed median | bound | within |\n"
             "|---|---|---|---|---|---|\n| " + corner + " | " + std::to_string(comparison.entries.size()) + " | " +
             absolute_pct(median) + " | " + signed_pct(signed_median) + " | " + format_number(bound_pct) + "% | " +

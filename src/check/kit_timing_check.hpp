@@ -1,9 +1,11 @@
 // Kit timing check of a validation library
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
+#include "check/checks.hpp"
 #include "common/args.hpp"
 #include "liberty/parser.hpp"
 #include "report/kit_timing.hpp"
@@ -48,10 +50,17 @@ struct KitTimingComparison {
 // logic function of its when. Where the kit holds one group for the pin, without when or with a when that holds
 // in every state of the validation group's, each side state of the pin takes that group. A validation group
 // without a counterpart, a kit group that no validation group takes, a table that only one side holds or a kit
-// value of zero fails. A point outside the kit's table is listed in outside and never extrapolated
+// value of zero fails. A point outside the kit's table is listed in outside and never extrapolated. left_out
+// names the related pins, by cell, whose groups the validation library leaves out for their timed paths: the kit's
+// groups of such a pin go untaken, and a validation group of one fails
 KitTimingComparison compare_kit_timing(const liberty::Group& validation, const std::string& validation_source,
                                        const liberty::Group& kit, const std::string& kit_source,
-                                       const std::vector<std::string>& cells, const std::string& corner);
+                                       const std::vector<std::string>& cells, const std::string& corner,
+                                       const std::set<std::pair<std::string, std::string>>& left_out = {});
+
+// The cell and pin of every missed-path row of the corner, missed-path:CELL/CORNER/PIN-OUTPUT
+std::set<std::pair<std::string, std::string>> left_out_pins(const std::vector<PendingRow>& pending,
+                                                            const std::string& corner);
 
 // Index of the entry with the largest absolute error, the first of equals
 size_t worst_kit_entry(const std::vector<KitTimingEntry>& entries);

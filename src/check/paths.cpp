@@ -7,6 +7,7 @@
 #include <iostream>
 #include <set>
 
+#include "check/checks.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -714,13 +715,13 @@ std::vector<StageRow> judge_stages(const TimedPath& path, const StaPath& sta,
             row.slew = got.slew / path.seconds_per_time_unit;
             row.load = stage_load(path, k, row.output_rises);
             const auto value_of = [&](const ArcTables& arc) {
-                return (row.output_rises ? arc.cell_rise : arc.cell_fall).interpolate(row.slew, row.load) *
-                       path.seconds_per_time_unit;
+                const auto& table = row.output_rises ? arc.cell_rise : arc.cell_fall;
+                return table.interpolate(snap_to_axis(row.slew, table.index_1), row.load) * path.seconds_per_time_unit;
             };
             row.table = value_of(stage.arc);
             row.sta = got.increment;
             row.error_pct = error_pct(row.sta, row.table);
-            row.passes = within_pct(row.sta, row.table, table_bound_pct);
+            row.table_passes = within_pct(row.sta, row.table, table_bound_pct);
 
             // Find the nearest other arc of the pin
             double nearest = NAN;
@@ -740,11 +741,20 @@ std::vector<StageRow> judge_stages(const TimedPath& path, const StaPath& sta,
             const double after = k + 1 == path.stages.size() ? simulated.delay : simulated.arrivals.at(k);
             row.spice = after - before;
             row.spice_error_pct = error_pct(row.sta, row.spice);
-            row.passes = row.passes && within_pct(row.sta, row.spice, stage_bound_pct);
+            row.spice_passes = within_pct(row.sta, row.spice, stage_bound_pct);
+            row.passes = row.table_passes && row.spice_passes;
             rows.push_back(row);
         }
     }
     return rows;
+}
+
+double snap_to_axis(double value, const std::vector<double>& axis)
+{
+    if (axis.empty()) throw Error("an empty table index");
+    for (const double end : {axis.front(), axis.back()})
+        if (value != end && std::fabs(value - end) <= axis_end_share * std::fabs(end)) return end;
+    return value;
 }
 
 PathVerdict judge_path(const TimedPath& path, const StaPath& sta, const std::map<std::string, SpiceEdge>& spice)
@@ -874,6 +884,196 @@ std::string path_report(const TimedPath& path, const PathVerdict& verdict, const
 
 }  // namespace
 
+CaseResult judge_case(const PathVerdict& verdict, const CaseListing& listing)
+{
+    bool delays = true, tables = true, stages = true;
+    for (const auto& row : verdict.delays) delays = delays && row.passes;
+    for (const auto& row : verdict.hand) tables = tables && row.passes;
+    for (const auto& row : verdict.stages) {
+        tables = tables && row.table_passes;
+        stages = stages && row.spice_passes;
+    }
+    const auto fail = [](const std::string& problem) { return CaseResult{false, "FAIL", problem}; };
+    const CaseResult listed{true, "listed miss", ""};
+
+    // The characterised model of arcs that the written library leaves out; the report requires that some case of
+    // the key still misses
+    if (!listing.path_key.empty()) {
+        if (!listing.path_listed)
+            return fail(listing.path_key + " times arcs left out of the written library, but it is not listed in "
+                        "signoff/pending");
+        if (!tables) return fail("OpenSTA's increments or stage 1 do not follow the library's tables");
+        return delays ? CaseResult{true, "pass", ""} : listed;
+    }
+
+    // A path that the written library times is the gate, and never a listed miss
+    if (!delays) return fail("the path delay misses the " + format_number(path_bound_pct) + "% bound");
+    if (!tables) return fail("OpenSTA's increments or stage 1 do not follow the library's tables");
+    if (stages) {
+        if (listing.stage_listed)
+            return fail(listing.stage_key + " is listed in signoff/pending, but every stage lies within " +
+                        format_number(stage_bound_pct) + "% of ngspice now; remove the row");
+        return {true, "pass", ""};
+    }
+    if (!listing.stage_listed)
+        return fail("a stage misses ngspice's increment by more than " + format_number(stage_bound_pct) + "%");
+    return listed;
+}
+
+CaseRow case_row(const std::string& name, const std::string& library, const TimedPath& path,
+                 const std::vector<PathStage>& stages, const PathVerdict& verdict, const std::string& key,
+                 const CaseResult& result)
+{
+    CaseRow row;
+    row.name = name;
+    row.library = library;
+    std::vector<std::string> words;
+    for (const auto& stage : stages) words.push_back(stage_text(stage));
+    row.stages = join(words, " ");
+    row.key = key.empty() ? "-" : key;
+    row.result = result.result;
+    row.slew = path.slew * path.seconds_per_time_unit;
+    row.load = path.load * path.farads_per_capacitance_unit;
+    const auto& first = path.stages.front().arc;
+    row.first_slew = std::max(first.cell_rise.index_1.front(), first.cell_fall.index_1.front()) *
+                     path.seconds_per_time_unit;
+    row.last_slew = std::min(first.cell_rise.index_1.back(), first.cell_fall.index_1.back()) *
+                    path.seconds_per_time_unit;
+    for (const auto& delay : verdict.delays) {
+        if (delay.edge == "rise") {
+            row.rise_sta = delay.sta;
+            row.rise_spice = delay.spice;
+        } else {
+            row.fall_sta = delay.sta;
+            row.fall_spice = delay.spice;
+        }
+    }
+    const StageRow* worst = nullptr;
+    for (const auto& stage : verdict.stages)
+        if (!worst || std::fabs(stage.spice_error_pct) > std::fabs(worst->spice_error_pct)) worst = &stage;
+    row.worst_stage = worst ? worst->edge + " " + std::to_string(worst->stage) + " " +
+                                  format_fixed(worst->spice_error_pct, 2) + "%"
+                            : "-";
+    return row;
+}
+
+namespace {
+
+const std::vector<std::string>& case_header()
+{
+    static const std::vector<std::string> header = {"case", "library", "stages", "slew_s", "load_f", "first_slew_s", "last_slew_s", "rise_sta_s",
+                                                    "rise_spice_s", "fall_sta_s", "fall_spice_s", "worst_stage",
+                                                    "key", "result"};
+    return header;
+}
+
+std::string full_number(double value)
+{
+    return format_general(value, 10);
+}
+
+}  // namespace
+
+Tsv case_rows_table(const std::vector<CaseRow>& rows)
+{
+    Tsv table;
+    table.header = case_header();
+    for (const auto& row : rows)
+        table.rows.push_back({row.name, row.library, row.stages, full_number(row.slew), full_number(row.load),
+                              full_number(row.first_slew), full_number(row.last_slew), full_number(row.rise_sta), full_number(row.rise_spice), full_number(row.fall_sta),
+                              full_number(row.fall_spice), row.worst_stage, row.key, row.result});
+    return table;
+}
+
+std::vector<CaseRow> read_case_rows(const Tsv& table, const std::string& source)
+{
+    if (table.header != case_header()) throw Error(source + ": header must be " + join(case_header(), ", "));
+    std::vector<CaseRow> rows;
+    for (size_t r = 0; r < table.rows.size(); ++r) {
+        CaseRow row;
+        row.name = table.at(r, "case");
+        row.library = table.at(r, "library");
+        row.stages = table.at(r, "stages");
+        row.slew = table.number(r, "slew_s");
+        row.load = table.number(r, "load_f");
+        row.first_slew = table.number(r, "first_slew_s");
+        row.last_slew = table.number(r, "last_slew_s");
+        row.rise_sta = table.number(r, "rise_sta_s");
+        row.rise_spice = table.number(r, "rise_spice_s");
+        row.fall_sta = table.number(r, "fall_sta_s");
+        row.fall_spice = table.number(r, "fall_spice_s");
+        row.worst_stage = table.at(r, "worst_stage");
+        row.key = table.at(r, "key");
+        row.result = table.at(r, "result");
+        const std::string where = source + " row " + std::to_string(r + 1);
+        if (row.name.empty() || row.stages.empty()) throw Error(where + ": no case name or stages");
+        if (row.result != "pass" && row.result != "listed miss" && row.result != "FAIL")
+            throw Error(where + ": result '" + row.result + "' is neither pass, listed miss nor FAIL");
+        if (row.result == "listed miss" && row.key == "-") throw Error(where + ": a listed miss names no key");
+        for (const double value : {row.slew, row.load, row.first_slew, row.last_slew, row.rise_sta, row.rise_spice,
+                                   row.fall_sta, row.fall_spice})
+            if (!(value > 0)) throw Error(where + ": slews, loads and delays must be positive");
+        if (!(row.first_slew < row.last_slew)) throw Error(where + ": the table's first slew is not below its last");
+        rows.push_back(row);
+    }
+    if (rows.empty()) throw Error(source + ": no cases");
+    return rows;
+}
+
+std::string cases_report(const std::vector<CaseRow>& rows, const std::vector<std::string>& corner_keys,
+                         const std::string& title, const std::string& made)
+{
+    // Every path miss that leaves arcs out must be shown by a case that still misses
+    for (const auto& key : corner_keys) {
+        const bool shown = std::any_of(rows.begin(), rows.end(), [&](const CaseRow& row) {
+            return row.key == key && row.result == "listed miss";
+        });
+        if (!shown) throw Error(key + " is listed in signoff/pending, but no case of this corner shows the miss");
+    }
+    // Each chain must span its first stage's slews, from the first index value to the last
+    std::map<std::string, std::pair<bool, bool>> spans;
+    for (const auto& row : rows) {
+        auto& span = spans[row.stages];
+        span.first = span.first || std::fabs(row.slew - row.first_slew) <= axis_end_share * row.first_slew;
+        span.second = span.second || std::fabs(row.slew - row.last_slew) <= axis_end_share * row.last_slew;
+    }
+    for (const auto& [stages, span] : spans)
+        if (!span.first || !span.second)
+            throw Error("the cases of " + stages + " do not run at the " +
+                        std::string(!span.first ? "first" : "last") + " slew of its first stage's tables");
+    std::string text = "# " + title + "\n\n" + made + "\n\n";
+    text += "Each case is a chain of cells timed by OpenSTA (sta/timed_path.tcl) and simulated as one ngspice "
+            "transient, each input edge from its own operating point, with a straight-ramp input at the library's "
+            "slew thresholds and derate, the side inputs tied to constants and the load on the last output. A case "
+            "times the written library, which is the gate: its path delay must lie within " +
+            format_number(path_bound_pct) + "% of ngspice's on both edges, each stage's increment within " +
+            format_number(table_bound_pct) + "% of its own arc's table, stage 1 within " +
+            format_number(table_bound_pct) + "% of its table and the other edge's table not, and each stage's "
+            "increment within " + format_number(stage_bound_pct) + "% of ngspice's. A case whose stages miss "
+            "the last bound while the rest passes is a listed miss of that bound under its key in signoff/pending. "
+            "A case on the check copy times arcs that the written library leaves out, and is judged by its tables "
+            "and path delay alone: its key stands in signoff/pending, and some case of the key must still miss the "
+            "path bound, as a listed miss, or the arcs go back into the written library. The error is OpenSTA's delay less ngspice's, "
+            "relative to ngspice's, and the worst stage is the stage increment farthest from ngspice's.\n\n";
+    text += "| case | library | stages | slew (ps) | load (fF) | rise: OpenSTA (ps) | ngspice (ps) | error | fall: "
+            "OpenSTA (ps) | ngspice (ps) | error | worst stage against ngspice | key | result |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    size_t failed = 0, listed = 0;
+    for (const auto& row : rows) {
+        if (row.result == "FAIL") ++failed;
+        if (row.result == "listed miss") ++listed;
+        text += "| " + row.name + " | " + row.library + " | " + row.stages + " | " +
+                picoseconds(row.slew) + " | " + format_general(row.load * 1e15, 5) + " | " +
+                picoseconds(row.rise_sta) + " | " + picoseconds(row.rise_spice) + " | " +
+                percent(error_pct(row.rise_sta, row.rise_spice)) + " | " + picoseconds(row.fall_sta) + " | " +
+                picoseconds(row.fall_spice) + " | " + percent(error_pct(row.fall_sta, row.fall_spice)) + " | " +
+                row.worst_stage + " | " + (row.key == "-" ? "-" : "`" + row.key + "`") + " | " + row.result + " |\n";
+    }
+    text += "\n" + std::to_string(rows.size()) + " cases: " + std::to_string(rows.size() - failed - listed) +
+            " pass, " + std::to_string(listed) + " listed misses, " + std::to_string(failed) + " fail.\n";
+    return text;
+}
+
 int paths_design_command(const Args& args)
 {
     const std::string lib = args.get("lib");
@@ -962,8 +1162,64 @@ int paths_compare_command(const Args& args)
         write_file_atomic(args.get("report"), path_report(path, verdict, run, lib, sta_log, run_dir));
         std::cerr << "omber: wrote " << args.get("report") << "\n";
     }
-    std::cout << (verdict.passes ? "paths: pass\n" : "paths: FAIL\n");
-    return verdict.passes ? 0 : 1;
+
+    // Judge the case: a gate, a listed miss of the stage bound, or arcs left out of the written library
+    CaseListing listing;
+    listing.path_key = args.get_or("listed-path", "");
+    listing.stage_key = args.get_or("stage-key", "");
+    if (!listing.path_key.empty() && !listing.stage_key.empty())
+        throw UsageError("give --listed-path or --stage-key, not both");
+    if (!listing.path_key.empty() || !listing.stage_key.empty()) {
+        const std::string pending_path = args.get("pending");
+        const auto pending = parse_pending(read_file(pending_path), pending_path);
+        const auto listed = [&](const std::string& key) {
+            return std::any_of(pending.begin(), pending.end(), [&](const PendingRow& row) { return row.key == key; });
+        };
+        listing.path_listed = !listing.path_key.empty() && listed(listing.path_key);
+        listing.stage_listed = !listing.stage_key.empty() && listed(listing.stage_key);
+    }
+    const CaseResult result = judge_case(verdict, listing);
+    const std::string key = !listing.path_key.empty() ? listing.path_key
+                                                      : (listing.stage_listed ? listing.stage_key : "");
+    if (!args.get_or("row", "").empty()) {
+        const CaseRow row = case_row(args.get("case"), args.get("label"), path, stages, verdict, key, result);
+        write_file_atomic(args.get("row"), format_tsv(case_rows_table({row}),
+                                                      "One case of the timed-path check, written by omber check paths "
+                                                      "compare"));
+        std::cerr << "omber: wrote " << args.get("row") << "\n";
+    }
+    if (result.result == "listed miss") std::cout << "paths: listed miss under " << key << "\n";
+    if (!result.problem.empty()) std::cout << "paths: " << result.problem << "\n";
+    std::cout << "paths: " << (result.ok ? result.result : "FAIL") << "\n";
+    return result.ok ? 0 : 1;
+}
+
+int paths_report_command(const Args& args)
+{
+    std::vector<CaseRow> rows;
+    for (const auto& file : args.positional()) {
+        if (!file_exists(file)) throw Error(file + " is missing; the case did not run");
+        for (auto& row : read_case_rows(read_tsv(file), file)) rows.push_back(row);
+    }
+    if (rows.empty()) throw Error("check paths report needs the row files of the cases");
+    const std::string pending_path = args.get("pending");
+    const auto pending = parse_pending(read_file(pending_path), pending_path);
+    const std::string corner = args.get("corner");
+    std::vector<std::string> corner_keys;
+    for (const auto& row : pending)
+        if (starts_with(row.key, "missed-path:") && row.key.find("/" + corner + "/") != std::string::npos)
+            corner_keys.push_back(row.key);
+    std::string made = args.get("made");
+    if (parse_corner_name(corner).temperature > model_temperature_limit)
+        made += "\n\n" + extrapolation_note();
+    write_file_atomic(args.get("report"), cases_report(rows, corner_keys, args.get("title"), made));
+    std::cerr << "omber: wrote " << args.get("report") << "\n";
+    size_t failed = 0;
+    for (const auto& row : rows)
+        if (row.result == "FAIL") ++failed;
+    std::cout << "paths: " << rows.size() << " cases, " << (failed ? std::to_string(failed) + " FAIL" : "none fails")
+              << "\n";
+    return failed ? 1 : 0;
 }
 
 }  // namespace omber::check

@@ -176,7 +176,9 @@ struct StageRow {
     std::string nearest_other;        // the closest other arc of the pin and its value, or -
     double spice = 0;                 // ngspice's increment, seconds
     double spice_error_pct = 0;       // OpenSTA's increment against ngspice's
-    bool passes = false;
+    bool table_passes = false;        // OpenSTA's increment within the table bound of its own arc's table
+    bool spice_passes = false;        // OpenSTA's increment within the stage bound of ngspice's
+    bool passes = false;              // both
 };
 
 std::vector<StageRow> judge_stages(const TimedPath& path, const StaPath& sta,
@@ -191,8 +193,55 @@ struct PathVerdict {
 
 PathVerdict judge_path(const TimedPath& path, const StaPath& sta, const std::map<std::string, SpiceEdge>& spice);
 
+// OpenSTA prints a slew at the end of a table's index with a rounding error in the last digits, 0.00999999996 for
+// 0.01; a value within this share of an end of the axis is taken as that end, and one further out stays outside
+constexpr double axis_end_share = 1e-6;
+double snap_to_axis(double value, const std::vector<double>& axis);
+
+// How a case of the path check is judged. A gate case must pass every item. A case whose stage_key stands in the
+// pending list is a listed miss of the stage bound: its path delay, tables and stage 1 must still pass, and at least
+// one stage must miss ngspice by more than the stage bound, or the row must go. A case with a path_key times the
+// characterised model of arcs that the written library leaves out: the key must stand in the pending list, the
+// tables must be followed, and a path delay that misses makes it a listed miss; the report requires one such
+// case for each key
+struct CaseListing {
+    std::string path_key;
+    bool path_listed = false;
+    std::string stage_key;
+    bool stage_listed = false;
+};
+
+struct CaseResult {
+    bool ok = false;
+    std::string result;   // pass, listed miss, FAIL
+    std::string problem;  // why it failed, or empty
+};
+
+CaseResult judge_case(const PathVerdict& verdict, const CaseListing& listing);
+
+// One case's line of the summary: the path delays of both edges and the worst stage against ngspice
+struct CaseRow {
+    std::string name, library, stages, key, result;
+    double slew = 0, load = 0;  // seconds and farads
+    double first_slew = 0, last_slew = 0;  // seconds, the first and last index value of stage 1's tables
+    double rise_sta = 0, rise_spice = 0, fall_sta = 0, fall_spice = 0;  // seconds
+    std::string worst_stage;  // edge, stage and error of the stage farthest from ngspice
+};
+
+CaseRow case_row(const std::string& name, const std::string& library, const TimedPath& path,
+                 const std::vector<PathStage>& stages, const PathVerdict& verdict, const std::string& key,
+                 const CaseResult& result);
+Tsv case_rows_table(const std::vector<CaseRow>& rows);
+std::vector<CaseRow> read_case_rows(const Tsv& table, const std::string& source);
+
+// The summary of one corner's cases; every missed-path row of the corner must be the key of a listed case, and
+// the cases of each chain must run at the first and at the last index value of its first stage's tables
+std::string cases_report(const std::vector<CaseRow>& rows, const std::vector<std::string>& corner_keys,
+                         const std::string& title, const std::string& made);
+
 // Subcommands of omber check paths
 int paths_design_command(const Args& args);
 int paths_compare_command(const Args& args);
+int paths_report_command(const Args& args);
 
 }  // namespace omber::check

@@ -313,6 +313,14 @@ int liberty_cell(const Args& args)
     write_out(args.get("check-out"), liberty::write_cell(result.model, context.shipped));
     liberty::CellModel product = result.model;
     if (!written) product.leakage.clear();
+
+    // Arcs whose timed paths miss stand in the pending list and are left out of the written library only
+    const auto left_out = args.given("left-out-pins") ? args.list("left-out-pins") : std::vector<std::string>{};
+    std::string left_out_text;
+    const auto removed = liberty::leave_out_arcs(product, left_out);
+    for (size_t k = 0; k < left_out.size(); ++k)
+        left_out_text += "- " + left_out[k] + " to " + context.output + ": " + std::to_string(removed[k]) +
+                         " timing group" + (removed[k] == 1 ? "" : "s") + "\n";
     write_out(args.get("out"), liberty::write_cell(product, context.shipped));
 
     Tsv misses;
@@ -344,7 +352,14 @@ int liberty_cell(const Args& args)
                                  context.library.key + ", " + context.kind + " netlist). Timing and pin capacitance "
                                  "come from " + combined_models(context.corner_name.process + "_mm").description() +
                                  " with mismatch off.";
-        write_out(args.get("report"), cell_report_head(context, made) + verdict + result.report);
+        std::string paths;
+        if (!left_out_text.empty())
+            paths = "## Arcs left out for timed paths\n\nThe written Liberty leaves out the timing groups below, "
+                    "because timed paths through them miss the specification's 10% bound on whole paths. Each stands "
+                    "in signoff/pending as a missed-path row with its measured error, and a case of `make "
+                    "check-paths` times it on the check copy, which keeps the groups, and must still miss.\n\n" +
+                    left_out_text + "\n";
+        write_out(args.get("report"), cell_report_head(context, made) + verdict + result.report + paths);
     }
     return exit_done;
 }
@@ -438,13 +453,14 @@ int liberty_merge(const Args& args)
             "This is a validation library at a shipped corner: the product's flow, netlist kind and model families, "
             "written so that its timing can be compared with the kit's own tables. It is not a product library. A "
             "cell carries leakage groups only while it passes the kit comparison at this corner.");
-    else
+    if (args.flag("check-copy"))
         spec.comments.push_back(
-            args.flag("check-copy")
-                ? "This is the check copy: it holds every characterised leakage group, including those that the "
-                  "product library leaves out, for the own checks."
-                : "A cell carries leakage groups only while it passes the kit comparison at the nearest shipped corner "
-                  "of the same section; reports/" + library_key + "/kit_leakage.md gives each cell's figure.");
+            "This is the check copy: it holds every characterised leakage group and timing group, including those "
+            "that the written library leaves out, for the own checks.");
+    else if (!validation)
+        spec.comments.push_back(
+            "A cell carries leakage groups only while it passes the kit comparison at the nearest shipped corner of "
+            "the same section; reports/" + library_key + "/kit_leakage.md gives each cell's figure.");
     if (corner.temperature > model_temperature_limit) spec.comments.push_back(extrapolation_note());
     const std::string text = liberty::merge(spec, cells);
     liberty::parse_library(text, args.get("out"));
@@ -541,13 +557,14 @@ std::vector<Command> build_commands()
           optional("combined-elsewhere", "TEXT"), required("gate-run", "DIR"), required("gate-corner", "tt_100C_1v80"),
           required("timing", "DIR,..."), optional("anchor", "FILE"), optional("no-leakage", "REASON"),
           required("out", "FILE"), required("check-out", "FILE"), required("misses", "FILE"),
-          optional("report", "FILE")},
+          optional("left-out-pins", "PIN,..."), optional("report", "FILE")},
          "",
          "Write the Liberty cell group of one cell and corner, for the product library and for the check copy. "
          "With --anchor, each leakage value is the anchor's mean_w at the corner's temperature, and the group "
          "carries nominal_value, sigma_log10 and skewness_log10. The report prints the combined library's leakage "
          "run beside the leakage corner's, or with --combined-elsewhere a sentence that says where it is. "
-         "--no-leakage leaves the leakage groups out of the product library for the reason given.",
+         "--no-leakage leaves the leakage groups out of the product library for the reason given, and "
+         "--left-out-pins the timing groups of the pins given, whose timed paths miss; the check copy keeps both.",
          liberty_cell},
         {{"liberty", "merge"},
          {required("library", "hd"), required("corner", "tt_150C_1v80"), optional("anchor", "FILE"),
@@ -663,11 +680,25 @@ std::vector<Command> build_commands()
          check::paths_design_command},
         {{"check", "paths", "compare"},
          {required("lib", "FILE"), required("stages", "\"CELL:PIN:SIDE ...\""), required("slew", "T"),
-          required("load", "C"), required("sta-log", "FILE"), required("run", "DIR"), optional("report", "FILE")},
+          required("load", "C"), required("sta-log", "FILE"), required("run", "DIR"), optional("report", "FILE"),
+          optional("listed-path", "KEY"), optional("stage-key", "KEY"), optional("pending", "signoff/pending"),
+          optional("row", "FILE"), optional("case", "NAME"), optional("label", "TEXT")},
          "",
          "Compare OpenSTA's path delay with ngspice's, rise and fall, within 10%, check that OpenSTA took each "
-         "stage's arc by its when, and recompute stage 1 from its table within 1%.",
+         "stage's arc by its when, recompute stage 1 from its table within 1%, and hold each stage within 10% of "
+         "ngspice. With --stage-key, a key that stands in --pending makes a stage miss a listed miss, while the "
+         "rest must pass and some stage must still miss. With --listed-path the library is the check copy of arcs "
+         "that the written library leaves out: the key must stand in --pending and the path delay must miss. "
+         "--row writes the case's summary line for check paths report, named by --case and --label.",
          check::paths_compare_command},
+        {{"check", "paths", "report"},
+         {required("pending", "signoff/pending"), required("corner", "tt_150C_1v80"), required("title", "TEXT"),
+          required("made", "TEXT"), required("report", "FILE")},
+         "ROW_FILE...",
+         "Write one corner's summary of the timed-path cases from their row files. It fails on a case that failed, "
+         "on a missing or garbled row file, and on a missed-path row of the corner in --pending that no listed "
+         "case shows.",
+         check::paths_report_command},
         {{"check", "capacitance", "compare"},
          {required("lib", "FILE"), required("cell", "NAME"), required("netlist", "FILE"), required("tox-n", "M"),
           required("tox-p", "M"), optional("report", "FILE")},
@@ -688,7 +719,7 @@ std::vector<Command> build_commands()
          {required("lib", "FILE"), required("kit-lib", "FILE"), required("cells", "CELL,..."),
           required("corner", "tt_025C_1v80"), required("kind", "plain|extracted"), required("bound", "PCT"),
           required("report", "FILE"), optional("reference-csv", "FILE"), optional("made", "TEXT"),
-          optional("note", "TEXT")},
+          optional("note", "TEXT"), optional("pending", "signoff/pending")},
          "",
          "Compare the delay and slew tables of a validation library with the kit's Liberty of the same corner, as "
          "signoff's reference check does: every grid point of the validation tables against the kit's table of the "
@@ -696,7 +727,8 @@ std::vector<Command> build_commands()
          "a validation group has no counterpart, when a validation point lies outside the kit's table and when the "
          "units differ. With --reference-csv it pairs the entries one to one with signoff's reference table and "
          "also fails when a row or entry is unpaired, when an own or kit value differs by more than 0.5% and "
-         "0.05 ps, or when the medians lie more than 0.05 points apart.",
+         "0.05 ps, or when the medians lie more than 0.05 points apart. With --pending, the kit's groups of a pin "
+         "that a missed-path row of the corner leaves out are not compared, and a validation group of one fails.",
          check::kit_timing_command},
         {{"check", "twins"},
          {required("report", "FILE"), required("cell", "a21oi_2"), required("state", "WHEN"),

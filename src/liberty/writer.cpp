@@ -60,6 +60,26 @@ const std::vector<std::string>& statistics_attributes()
     return names;
 }
 
+std::vector<size_t> leave_out_arcs(CellModel& cell, const std::vector<std::string>& pins)
+{
+    std::vector<size_t> removed;
+    for (const auto& pin : pins) {
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+            throw Error("cannot leave out the arcs of " + pin + ", which is not an input of " + cell.name);
+        const auto before = cell.arcs.size();
+        cell.arcs.erase(std::remove_if(cell.arcs.begin(), cell.arcs.end(),
+                                       [&](const TimingArc& arc) { return arc.related_pin == pin; }),
+                        cell.arcs.end());
+        if (cell.arcs.size() == before) throw Error("cannot leave out the arcs of " + pin + ", which has no timing "
+                                                    "group in " + cell.name);
+        removed.push_back(before - cell.arcs.size());
+    }
+    if (!pins.empty() && cell.arcs.empty())
+        throw Error("leaving out the arcs of " + join(pins, ", ") + " leaves " + cell.name +
+                    " with no timing group; leave the cell out instead");
+    return removed;
+}
+
 std::string write_cell(const CellModel& cell, const HeaderFacts& units)
 {
     const double time_scale = units.seconds_per_time_unit();

@@ -58,6 +58,10 @@ struct CellModel {
 
 std::string template_name(size_t slews, size_t loads);
 
+// Take the timing groups of the given pins out of a cell, and return how many each pin lost. A pin that is no
+// input, a pin without a timing group and a cell left with none fail
+std::vector<size_t> leave_out_arcs(CellModel& cell, const std::vector<std::string>& pins);
+
 // One cell group in the units of the header
 std::string write_cell(const CellModel& cell, const HeaderFacts& units);
 

@@ -214,6 +214,13 @@ int kit_timing_command(const Args& args)
                 (ends_with(row.key, "/" + corner + "/present") || row.key == config + ":liberty:" + corner + "/present"))
                 left_out += "| " + row.key + " | " + row.reason + " |\n";
 
+    // Arcs that the validation library leaves out for their timed paths have no entries here
+    std::string arcs_out;
+    for (const auto& row : pending)
+        for (const auto& corner : args.list("corners"))
+            if (starts_with(row.key, "missed-path:") && row.key.find("/" + corner + "/") != std::string::npos)
+                arcs_out += "| " + row.key + " | " + row.reason + " |\n";
+
     std::string text = "# Kit timing of the " + args.get("library") + " validation library\n\n" + args.get("made") +
                        " " + args.get("elsewhere") + "\n\n";
     text += "Each entry is one value of a delay or slew table (cell_rise, cell_fall, rise_transition, "
@@ -231,6 +238,11 @@ int kit_timing_command(const Args& args)
     text += left_out.empty() ? "No cell is left out of the validation library.\n"
                              : "These cells are left out of the validation library and stand in signoff/pending.\n\n"
                                "| key | reason |\n|---|---|\n" + left_out;
+    text += "\n## Arcs left out\n\n";
+    text += arcs_out.empty() ? "No arc is left out of the validation library for its timed paths.\n"
+                             : "These arcs are left out of the validation library for their timed paths and stand in "
+                               "signoff/pending, so their entries are not compared.\n\n| key | reason |\n|---|---|\n" +
+                                   arcs_out;
     write_file_atomic(args.get("report"), text);
     std::cerr << "omber: wrote " << args.get("report") << "\n";
     for (const auto& problem : problems) std::cout << "kit timing: " << problem << "\n";

@@ -88,7 +88,8 @@ struct Run {
 
 Run run_check(const std::string& validation, const std::string& kit, const fs::path& dir,
               const std::string& bound = "10", const std::string& reference = "",
-              const std::string& run_corner = corner, const std::string& cells = "aoi21")
+              const std::string& run_corner = corner, const std::string& cells = "aoi21",
+              const std::string& pending = "")
 {
     std::vector<std::string> words = {"check",  "kit-timing", "--lib",    validation, "--kit-lib", kit,
                                       "--cells", cells,       "--corner", run_corner, "--kind",    "extracted",
@@ -96,6 +97,10 @@ Run run_check(const std::string& validation, const std::string& kit, const fs::p
     if (!reference.empty()) {
         words.push_back("--reference-csv");
         words.push_back(reference);
+    }
+    if (!pending.empty()) {
+        words.push_back("--pending");
+        words.push_back(pending);
     }
     // Catch what the check prints to standard output as well
     std::ostringstream out, err, printed;
@@ -335,6 +340,38 @@ TEST_CASE("a validation group without a counterpart fails, and so does a kit gro
                                            "(\"0.05115787", dir);
     CHECK_THROWS_WITH(compare_files(validation_without, case_file("kit.lib")),
                       ContainsSubstring("holds no cell_rise, which"));
+    fs::remove_all(dir);
+}
+
+TEST_CASE("a pin that the pending list leaves out goes uncompared, and a validation group of it fails",
+          "[kit_timing_check]")
+{
+    std::cout << "kit timing check: pins left out\n";
+    const auto dir = scratch("left_out");
+    const std::string kit = case_file("kit.lib");
+    // The made-up validation library without its A1 group, as a library that leaves A1 out
+    const auto no_a1 = edited("validation.lib", "related_pin : \"A1\";", "related_pin : \"B1\";\n        when : \"A1&A2\";", dir);
+    const auto pending = parse_pending("missed-path:nokit__aoi21/tt_025C_1v80/A1-Y   made up for the case\n"
+                                       "missed-path:nokit__aoi21/tt_100C_1v80/A2-Y   another corner\n", "pending");
+    const auto left_out = left_out_pins(pending, corner);
+    REQUIRE(left_out.size() == 1);
+    CHECK(left_out.count({"nokit__aoi21", "A1"}) == 1);
+    CHECK_THROWS_WITH(compare_files(no_a1, kit), ContainsSubstring("is not the counterpart"));
+    const auto compared = compare_kit_timing(library_of(no_a1), no_a1, library_of(kit), kit, {"aoi21"}, corner,
+                                             left_out);
+    for (const auto& entry : compared.entries) CHECK(entry.arc.rfind("A1-", 0) != 0);
+    CHECK_FALSE(compared.entries.empty());
+
+    // A validation group of a left-out pin fails
+    const auto full = case_file("validation.lib");
+    CHECK_THROWS_WITH(compare_kit_timing(library_of(full), full, library_of(kit), kit, {"aoi21"}, corner, left_out),
+                      ContainsSubstring("whose groups the pending list leaves out"));
+
+    // A garbled missed-path key fails
+    for (const std::string key : {"missed-path:aoi21/tt_025C_1v80/A1", "missed-path:aoi21/A1-Y",
+                                  "missed-path:/tt_025C_1v80/A1-Y"})
+        CHECK_THROWS_WITH(left_out_pins(parse_pending(key + "   reason\n", "pending"), corner),
+                          ContainsSubstring("is not missed-path:CELL/CORNER/PIN-OUTPUT"));
     fs::remove_all(dir);
 }
 
@@ -592,25 +629,31 @@ TEST_CASE("the committed validation library agrees with signoff's own reference 
     const std::string reference = root + "/tests/fixtures/kit_timing/reference." + corner + ".csv";
     const auto dir = scratch("signoff");
 
-    // Every grid point of a21oi_2's validation tables, B1's three side states each against the kit's one B1 group
+    // Every grid point of a21oi_2's validation tables; the library leaves out B1's groups, so the kit's B1 group is
+    // compared with none, and without the pending list's row that fails
+    const auto pending = parse_pending(read_file(root + "/signoff/pending"), "signoff/pending");
+    const auto left_out = left_out_pins(pending, corner);
+    REQUIRE(left_out.count({"sky130_fd_sc_hd__a21oi_2", "B1"}) == 1);
+    CHECK_THROWS_WITH(compare_kit_timing(library_of(validation), validation, library_of(kit), kit, {"a21oi_2"}, corner),
+                      ContainsSubstring("B1-Y at line") && ContainsSubstring("is not the counterpart"));
     const auto comparison = compare_kit_timing(library_of(validation), validation, library_of(kit), kit,
-                                               {"a21oi_2"}, corner);
-    CHECK(comparison.entries.size() == 2928);
+                                               {"a21oi_2"}, corner, left_out);
+    CHECK(comparison.entries.size() == 952);
     CHECK(comparison.outside.empty());
-    CHECK(median_of(comparison) == Approx(0.05828046867612).epsilon(1e-10));
+    CHECK(median_of(comparison) == Approx(0.05642220153078).epsilon(1e-10));
 
     // Each entry pairs with one row of signoff's table, both values agree and so do the medians
-    const auto against = run_check(validation, kit, dir, "10", reference, corner, "a21oi_2");
+    const auto against = run_check(validation, kit, dir, "10", reference, corner, "a21oi_2", root + "/signoff/pending");
     INFO(against.output);
     CHECK(against.status == 0);
     const std::string report = read_file((dir / "kit_timing.md").string());
-    CHECK_THAT(report, ContainsSubstring("| rows | 2928 |"));
-    CHECK_THAT(report, ContainsSubstring("| entries | 2928 |"));
-    CHECK_THAT(report, ContainsSubstring("| median of absolute errors | 5.828% |"));
+    CHECK_THAT(report, ContainsSubstring("| rows | 952 |"));
+    CHECK_THAT(report, ContainsSubstring("| entries | 952 |"));
+    CHECK_THAT(report, ContainsSubstring("| median of absolute errors | 5.642% |"));
+    CHECK_THAT(report, ContainsSubstring("leaves out the timing groups of B1 of sky130_fd_sc_hd__a21oi_2"));
     CHECK_THAT(report, ContainsSubstring("| difference from this check's median | 0.000 points |"));
 
     // The former listed miss of this comparison must not stand in signoff/pending any more
-    const auto pending = parse_pending(read_file(root + "/signoff/pending"), "signoff/pending");
     for (const auto& row : pending) CHECK(row.key != "own:kit_timing:hd/" + corner + "/reference_table");
     fs::remove_all(dir);
 }

@@ -1,6 +1,7 @@
 // Liberty reader, header facts and writer
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "check/checks.hpp"
 #include "common/files.hpp"
@@ -13,6 +14,7 @@
 
 using namespace omber;
 using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
 
 TEST_CASE("header facts of a small library", "[liberty]")
 {
@@ -221,4 +223,35 @@ TEST_CASE("cell text is found without parsing the library", "[liberty]")
     CHECK(liberty::list_cells(text) == std::vector<std::string>{"nokit_lib__inv_1"});
     CHECK(liberty::extract_cell_text(text, "nokit_lib__inv_1").find("area") != std::string::npos);
     CHECK_THROWS_AS(liberty::extract_cell_text(text, "nokit_lib__inv_2"), Error);
+}
+
+TEST_CASE("the arcs of a pin are left out of a cell, and a pin that cannot be left out fails", "[liberty]")
+{
+    liberty::CellModel cell;
+    cell.name = "nokit__a21oi_1";
+    cell.inputs = {"A1", "A2", "B1"};
+    cell.output = "Y";
+    for (const auto& [pin, when] : std::vector<std::pair<std::string, std::string>>{
+             {"A1", ""}, {"B1", "!A1&!A2"}, {"A2", ""}, {"B1", "A1&!A2"}, {"B1", "!A1&A2"}}) {
+        liberty::TimingArc arc;
+        arc.related_pin = pin;
+        arc.when = when;
+        cell.arcs.push_back(arc);
+    }
+    auto left = cell;
+    const auto removed = liberty::leave_out_arcs(left, {"B1"});
+    REQUIRE(removed.size() == 1);
+    CHECK(removed.front() == 3);
+    REQUIRE(left.arcs.size() == 2);
+    CHECK(left.arcs.at(0).related_pin == "A1");
+    CHECK(left.arcs.at(1).related_pin == "A2");
+    CHECK(liberty::leave_out_arcs(left, {}).empty());
+
+    // A pin that is no input, one without arcs, and leaving every arc out fail
+    auto copy = cell;
+    CHECK_THROWS_WITH(liberty::leave_out_arcs(copy, {"C1"}), ContainsSubstring("not an input"));
+    copy = left;
+    CHECK_THROWS_WITH(liberty::leave_out_arcs(copy, {"B1"}), ContainsSubstring("no timing group"));
+    copy = cell;
+    CHECK_THROWS_WITH(liberty::leave_out_arcs(copy, {"A1", "A2", "B1"}), ContainsSubstring("leave the cell out"));
 }

@@ -520,3 +520,219 @@ TEST_CASE("OpenSTA's path must be the chain, with each stage's own arc left enab
     const auto shorter = path_of(library_text(), "a21oi_1:A1:A2&!B1 a21oi_1:B1:!A1&A2");
     CHECK_THROWS_WITH(judge_path(shorter, sta, spice), ContainsSubstring("3 stages, the chain 2"));
 }
+
+TEST_CASE("a slew within a millionth of a table's end is taken as the end, and one further out is not", "[paths]")
+{
+    const std::vector<double> axis = {0.01, 0.1, 1.5};
+    // OpenSTA prints 0.01 as 0.00999999996
+    CHECK(snap_to_axis(0.00999999996, axis) == 0.01);
+    CHECK(snap_to_axis(0.01 * (1 - 0.99e-6), axis) == 0.01);
+    CHECK(snap_to_axis(0.01 * (1 - 1.01e-6), axis) == 0.01 * (1 - 1.01e-6));
+    CHECK(snap_to_axis(1.5 * (1 + 0.99e-6), axis) == 1.5);
+    CHECK(snap_to_axis(1.5 * (1 + 1.01e-6), axis) == 1.5 * (1 + 1.01e-6));
+    CHECK(snap_to_axis(0.1 * (1 + 1e-9), axis) == 0.1 * (1 + 1e-9));
+    CHECK_THROWS(snap_to_axis(0.01, {}));
+
+    // The stage rows of a chain whose inner slew OpenSTA printed just below the first index value
+    const auto path = path_of(library_text());
+    const double first = path.stages.at(1).arc.cell_rise.index_1.front();
+    REQUIRE(first == path.stages.at(1).arc.cell_fall.index_1.front());
+    const auto sta = consistent_sta(path, first * 1e-9);
+    const auto spice = spice_at(sta, 1.0, 1.0);
+    const auto printed = [&](double share) {
+        auto moved = sta;
+        for (auto& [edge, found] : moved.edges) found.stages.at(1).slew = first * 1e-9 * (1 - share);
+        return moved;
+    };
+    const auto verdict = judge_path(path, printed(4e-9), spice);
+    CHECK(verdict.passes);
+    CHECK_THROWS_WITH(judge_path(path, printed(2e-6), spice), ContainsSubstring("outside"));
+}
+
+namespace {
+
+// A verdict with one row of each kind, each passing unless told
+PathVerdict verdict_of(bool delays, bool tables, bool stages, bool hand = true)
+{
+    PathVerdict verdict;
+    DelayRow delay;
+    delay.edge = "rise";
+    delay.sta = 110e-12;
+    delay.spice = 100e-12;
+    delay.passes = delays;
+    verdict.delays = {delay};
+    StageRow stage;
+    stage.edge = "rise";
+    stage.stage = 2;
+    stage.spice_error_pct = 11.2;
+    stage.table_passes = tables;
+    stage.spice_passes = stages;
+    stage.passes = tables && stages;
+    StageRow other = stage;
+    other.stage = 1;
+    other.spice_error_pct = -3.0;
+    other.table_passes = true;
+    other.spice_passes = true;
+    other.passes = true;
+    verdict.stages = {other, stage};
+    HandRow row;
+    row.passes = hand;
+    verdict.hand = {row};
+    verdict.passes = delays && tables && stages && hand;
+    return verdict;
+}
+
+CaseListing stage_listing(bool listed)
+{
+    CaseListing listing;
+    listing.stage_key = "own:paths:hd/nokit/a1a2_1.5";
+    listing.stage_listed = listed;
+    return listing;
+}
+
+CaseListing path_listing(bool listed)
+{
+    CaseListing listing;
+    listing.path_key = "missed-path:nokit__a21oi_1/nokit/B1-Y";
+    listing.path_listed = listed;
+    return listing;
+}
+
+}  // namespace
+
+TEST_CASE("a gate case passes only whole, and a stage miss is a listed miss only while its key stands", "[paths]")
+{
+    CHECK(judge_case(verdict_of(true, true, true), {}).result == "pass");
+    CHECK(judge_case(verdict_of(true, true, true), stage_listing(false)).result == "pass");
+    CHECK(judge_case(verdict_of(true, true, false), {}).result == "FAIL");
+    CHECK(judge_case(verdict_of(true, true, false), stage_listing(false)).result == "FAIL");
+    const auto listed = judge_case(verdict_of(true, true, false), stage_listing(true));
+    CHECK(listed.ok);
+    CHECK(listed.result == "listed miss");
+    // A listed case whose stages all pass now must lose its row
+    const auto mended = judge_case(verdict_of(true, true, true), stage_listing(true));
+    CHECK_FALSE(mended.ok);
+    CHECK_THAT(mended.problem, ContainsSubstring("remove the row"));
+    // The path delay, the tables and stage 1 still gate a listed case
+    CHECK_FALSE(judge_case(verdict_of(false, true, false), stage_listing(true)).ok);
+    CHECK_FALSE(judge_case(verdict_of(false, true, true), stage_listing(true)).ok);
+    CHECK_FALSE(judge_case(verdict_of(true, false, false), stage_listing(true)).ok);
+    CHECK_FALSE(judge_case(verdict_of(true, true, false, false), stage_listing(true)).ok);
+    CHECK_FALSE(judge_case(verdict_of(false, true, true), {}).ok);
+}
+
+TEST_CASE("a case on the check copy needs its key listed, follows its tables, and misses as a listed miss",
+          "[paths]")
+{
+    const auto unlisted = judge_case(verdict_of(false, true, true), path_listing(false));
+    CHECK_FALSE(unlisted.ok);
+    CHECK_THAT(unlisted.problem, ContainsSubstring("not listed"));
+    CHECK(judge_case(verdict_of(false, true, false), path_listing(true)).result == "listed miss");
+    // Within the path bound, it is a case of the key that passes; the stage bound does not judge it
+    const auto within = judge_case(verdict_of(true, true, false), path_listing(true));
+    CHECK(within.ok);
+    CHECK(within.result == "pass");
+    CHECK_FALSE(judge_case(verdict_of(false, false, true), path_listing(true)).ok);
+    CHECK_FALSE(judge_case(verdict_of(false, true, true, false), path_listing(true)).ok);
+}
+
+namespace {
+
+CaseRow row_of(const std::string& name, const std::string& key, const std::string& result)
+{
+    CaseRow row;
+    row.name = name;
+    row.library = "written";
+    row.stages = chain;
+    row.key = key;
+    row.result = result;
+    row.slew = 1.5e-9;
+    row.load = 10e-15;
+    row.first_slew = 0.01e-9;
+    row.last_slew = 1.5e-9;
+    row.rise_sta = 115e-12;
+    row.rise_spice = 100e-12;
+    row.fall_sta = 99e-12;
+    row.fall_spice = 100e-12;
+    row.worst_stage = "rise 2 11.21%";
+    return row;
+}
+
+}  // namespace
+
+TEST_CASE("case rows read back, garbled rows fail, and each missed-path key needs a case that misses", "[paths]")
+{
+    const std::string key = "missed-path:nokit__a21oi_1/nokit/B1-Y";
+    std::vector<CaseRow> rows = {row_of("a1a2_1.5", "-", "pass"), row_of("b1_0.3", key, "pass"),
+                                 row_of("b1_0.9", key, "listed miss"), row_of("a1a2_0.01", "-", "pass")};
+    rows.at(1).slew = 0.01e-9 * (1 - 0.99e-6);
+    rows.at(2).slew = 1.5e-9;
+    rows.at(3).slew = 0.01e-9;
+    rows.at(1).stages = rows.at(2).stages = "a21oi_1:B1:!A1&!A2";
+    const auto back = read_case_rows(case_rows_table(rows), "rows.tsv");
+    REQUIRE(back.size() == 4);
+    CHECK(back.at(2).key == key);
+    CHECK(back.at(1).last_slew == Approx(1.5e-9));
+    CHECK(back.at(2).result == "listed miss");
+    CHECK(back.at(0).rise_sta == Approx(115e-12));
+
+    // The report computes each edge's error from the delays, and counts the results
+    const std::string text = cases_report(back, {key}, "Timed paths of nokit", "Made by a test.");
+    CHECK_THAT(text, ContainsSubstring("| 15.00% |"));
+    CHECK_THAT(text, ContainsSubstring("| -1.00% |"));
+    CHECK_THAT(text, ContainsSubstring("4 cases: 3 pass, 1 listed misses, 0 fail."));
+
+    // A key whose cases all pass now, and a key with no case at all, fail
+    CHECK_THROWS_WITH(cases_report({rows.at(0), rows.at(1), rows.at(3)}, {key}, "t", "m"), ContainsSubstring("no case"));
+    CHECK_THROWS_WITH(cases_report({rows.at(0), rows.at(3)}, {key}, "t", "m"), ContainsSubstring("no case"));
+
+    // A chain must run at the first and the last slew of its tables, within a millionth
+    CHECK_THROWS_WITH(cases_report({rows.at(0)}, {}, "t", "m"), ContainsSubstring("first slew"));
+    CHECK_THROWS_WITH(cases_report({rows.at(3)}, {}, "t", "m"), ContainsSubstring("last slew"));
+    CHECK_NOTHROW(cases_report({rows.at(1), rows.at(2)}, {}, "t", "m"));
+    auto short_of = rows.at(1);
+    short_of.slew = 0.01e-9 * (1 + 1.01e-6);
+    CHECK_THROWS_WITH(cases_report({short_of, rows.at(2)}, {}, "t", "m"), ContainsSubstring("first slew"));
+
+    // Garbled rows fail
+    auto table = case_rows_table(rows);
+    table.rows.at(0).at(13) = "passed";
+    CHECK_THROWS_WITH(read_case_rows(table, "rows.tsv"), ContainsSubstring("neither pass"));
+    table = case_rows_table(rows);
+    table.rows.at(2).at(12) = "-";
+    CHECK_THROWS_WITH(read_case_rows(table, "rows.tsv"), ContainsSubstring("names no key"));
+    table = case_rows_table(rows);
+    table.rows.at(1).at(8) = "0";
+    CHECK_THROWS_WITH(read_case_rows(table, "rows.tsv"), ContainsSubstring("positive"));
+    table = case_rows_table(rows);
+    table.rows.at(1).at(5) = table.rows.at(1).at(6);
+    CHECK_THROWS_WITH(read_case_rows(table, "rows.tsv"), ContainsSubstring("not below"));
+    table = case_rows_table(rows);
+    table.rows.at(1).at(7) = "fast";
+    CHECK_THROWS(read_case_rows(table, "rows.tsv"));
+    table = case_rows_table(rows);
+    table.header.at(3) = "slew";
+    CHECK_THROWS_WITH(read_case_rows(table, "rows.tsv"), ContainsSubstring("header"));
+    table = case_rows_table(rows);
+    table.rows.clear();
+    CHECK_THROWS_WITH(read_case_rows(table, "rows.tsv"), ContainsSubstring("no cases"));
+}
+
+TEST_CASE("a case row names the stage farthest from ngspice, whichever sign it has", "[paths]")
+{
+    const auto path = path_of(library_text());
+    const auto stages = parse_path_stages(chain);
+    for (const double second : {11.2, -11.2}) {
+        auto verdict = verdict_of(true, true, false);
+        verdict.stages.at(1).spice_error_pct = second;
+        // The farther stage first and last
+        for (const bool reverse : {false, true}) {
+            auto ordered = verdict;
+            if (reverse) std::swap(ordered.stages.at(0), ordered.stages.at(1));
+            const auto row = case_row("a1a2_1.5", "written", path, stages, ordered, "", {true, "pass", ""});
+            CHECK_THAT(row.worst_stage, ContainsSubstring("rise 2 " + format_fixed(second, 2) + "%"));
+            CHECK(row.key == "-");
+            CHECK(row.slew == Approx(chain_slew * 1e-9));
+        }
+    }
+}

@@ -27,7 +27,7 @@ out=$(budget "$here/fast.txt")
 for line in "| hd kit scripts, plain netlists | 1 | 5.5 |" "| hd kit scripts, extracted netlists | 1 | 6.5 |" \
     "| hdll kit scripts | 1 | 2.0 |" "| hd target scripts | 1 | 4.0 |" "| hdll target scripts | 1 | 3.0 |" \
     "| raw unseen points | 1 | 8.0 |" "| anchored unseen points | 1 | 7.0 |" "| single-device runs | 2 | 0.9 |" \
-    "| timing rounds, validation library | 1 | 40.0 |" "| timed path | 1 | 6.0 |" \
+    "| timing rounds, validation library | 1 | 40.0 |" "| timed paths | 1 | 6.0 |" \
     "| signoff run of the validation library and the kit timing report | 50 |" \
     "Verdicts: SIGNOFF OPEN (hd) and SIGNOFF OPEN (hd-kit)." \
     "| all timed runs | 16 | 470.4 |" "| whole of .ci/run | 1500 |"; do

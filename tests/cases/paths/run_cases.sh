@@ -156,5 +156,92 @@ expect_sta_failure "side input as a port" "$scratch/side_port.v" "$scratch/refus
 sed 's/nokit__inv_1 stage3/nokit__buf_1 stage3/' "$here/nokit_path.v" > "$scratch/unknown_cell.v"
 expect_sta_failure "unknown cell" "$scratch/unknown_cell.v" "$scratch/refused.log"
 
+echo "Checking listed misses and the corner's report"
+# Run the comparison with more options and check the exit status and the last line
+expect_listed() {
+  local name=$1 expected=$2 last=$3 log=$4 dir=$5
+  shift 5
+  "$omber" check paths compare --lib "$here/nokit_path.lib" --stages "$stages" --slew $slew --load $load \
+    --sta-log "$log" --run "$dir" "$@" > "$scratch/listed.out" 2>&1
+  local status=$?
+  if [ "$status" -eq "$expected" ] && grep -qxF "$last" "$scratch/listed.out"; then
+    echo "PASS $name: exit $status ($last)"
+  else
+    echo "FAIL $name: exit $status, expected $expected and the line '$last'"
+    cat "$scratch/listed.out"
+    failures=$((failures + 1))
+  fi
+}
+stage_key='own:paths:hd/tt_025C_1v80/nokit_0.055'
+path_key='missed-path:nokit__a21oi_1/tt_025C_1v80/B1-Y'
+printf '%s   listed miss of the stage bound, made up for the cases\n%s   left out, made up for the cases\n' \
+  "$stage_key" "$path_key" > "$scratch/pending"
+: > "$scratch/empty_pending"
+# Stage 1 ends 11% early in ngspice, so stages 1 and 2 miss while the path delay is unchanged
+make_run "$scratch/stage_past" "$scratch/sta.log" 1 1
+awk -F'\t' -v OFS='\t' 'NR > 1 { $3 = $3 / 1.11 } { print }' "$scratch/equal/OMBER_PATH.tsv" \
+  > "$scratch/stage_past/OMBER_PATH.tsv"
+expect_listed "stage past the bound, no key" 1 "paths: FAIL" "$scratch/sta.log" "$scratch/stage_past"
+expect_listed "stage past the bound, key not listed" 1 "paths: FAIL" "$scratch/sta.log" "$scratch/stage_past" \
+  --stage-key "$stage_key" --pending "$scratch/empty_pending"
+expect_listed "stage past the bound, key listed" 0 "paths: listed miss" "$scratch/sta.log" "$scratch/stage_past" \
+  --stage-key "$stage_key" --pending "$scratch/pending" --case nokit_0.055 --label written \
+  --row "$scratch/stage_row.tsv"
+expect_listed "stages within the bound, key listed" 1 "paths: FAIL" "$scratch/sta.log" "$scratch/equal" \
+  --stage-key "$stage_key" --pending "$scratch/pending"
+expect_listed "path past the bound, stage key listed" 1 "paths: FAIL" "$scratch/sta.log" "$scratch/rise_past" \
+  --stage-key "$stage_key" --pending "$scratch/pending"
+expect_listed "stage key without a pending list" 2 "omber: usage error: option --pending is required" "$scratch/sta.log" \
+  "$scratch/stage_past" --stage-key "$stage_key"
+expect_listed "left-out arcs past the bound" 0 "paths: listed miss" "$scratch/sta.log" "$scratch/rise_past" \
+  --listed-path "$path_key" --pending "$scratch/pending" --case b1_0.055 --label "check copy" \
+  --row "$scratch/miss_row.tsv"
+expect_listed "left-out arcs within the bound" 0 "paths: pass" "$scratch/sta.log" "$scratch/equal" \
+  --listed-path "$path_key" --pending "$scratch/pending" --case b1_0.05 --label "check copy" \
+  --row "$scratch/within_row.tsv"
+expect_listed "left-out arcs not listed" 1 "paths: FAIL" "$scratch/sta.log" "$scratch/rise_past" \
+  --listed-path "$path_key" --pending "$scratch/empty_pending"
+expect_listed "both keys" 2 "omber: usage error: give --listed-path or --stage-key, not both" "$scratch/sta.log" "$scratch/rise_past" \
+  --listed-path "$path_key" --stage-key "$stage_key" --pending "$scratch/pending"
+
+# The corner's report needs one case that misses for each missed-path row of the corner
+expect_report() {
+  local name=$1 expected=$2
+  shift 2
+  "$omber" check paths report --pending "$scratch/pending" --corner tt_025C_1v80 --title "Timed paths of nokit" \
+    --made "Made by the cases." --report "$scratch/report.md" "$@" > "$scratch/report.out" 2>&1
+  local status=$?
+  if [ "$status" -eq "$expected" ]; then
+    echo "PASS $name: exit $status ($(tail -n 1 "$scratch/report.out"))"
+  else
+    echo "FAIL $name: exit $status, expected $expected"
+    cat "$scratch/report.out"
+    failures=$((failures + 1))
+  fi
+}
+# Rows of the same chain moved to the first and the last slew of its tables, so that the chain spans them
+awk -F'\t' -v OFS='\t' '/^#/ || $1 == "case" { print; next } { $1 = "nokit_first"; $4 = $6; print }' \
+  "$scratch/stage_row.tsv" > "$scratch/first_row.tsv"
+awk -F'\t' -v OFS='\t' '/^#/ || $1 == "case" { print; next } { $1 = "nokit_last"; $4 = $7; print }' \
+  "$scratch/stage_row.tsv" > "$scratch/last_row.tsv"
+expect_report "rows with a listed miss of each key" 0 "$scratch/stage_row.tsv" "$scratch/miss_row.tsv" \
+  "$scratch/within_row.tsv" "$scratch/first_row.tsv" "$scratch/last_row.tsv"
+if grep -q '^| b1_0.055 | check copy |.*| listed miss |$' "$scratch/report.md"; then
+  echo "PASS the report names the listed miss"
+else
+  echo "FAIL the report does not name the listed miss"
+  failures=$((failures + 1))
+fi
+expect_report "a missed-path key whose case passes" 1 "$scratch/stage_row.tsv" "$scratch/within_row.tsv" \
+  "$scratch/first_row.tsv" "$scratch/last_row.tsv"
+expect_report "a chain short of its tables' last slew" 1 "$scratch/stage_row.tsv" "$scratch/miss_row.tsv" \
+  "$scratch/first_row.tsv"
+expect_report "a missing row file" 1 "$scratch/stage_row.tsv" "$scratch/miss_row.tsv" "$scratch/first_row.tsv" \
+  "$scratch/last_row.tsv" "$scratch/none_row.tsv"
+sed 's/\tlisted miss$/\tlisted/' "$scratch/miss_row.tsv" > "$scratch/garbled_row.tsv"
+expect_report "a garbled row file" 1 "$scratch/stage_row.tsv" "$scratch/garbled_row.tsv" "$scratch/first_row.tsv" \
+  "$scratch/last_row.tsv"
+expect_report "no row files" 2
+
 echo "paths cases: $failures failed"
 [ "$failures" -eq 0 ]

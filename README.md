@@ -14,8 +14,9 @@ on Magic extractions of their layouts, compared with the kit's tables at all 16 
 on both model families, and one Liberty cell with timing, hd sky130_fd_sc_hd__a21oi_2, at
 tt_150C_1v80 on its extracted netlist. The same cell is written into a validation library at the
 shipped corners tt_025C_1v80 (CI) and ss_100C_1v60 (`make full`), whose timing is held to the kit's
-own tables; a chain of three a21oi_2 is timed by OpenSTA against one ngspice transient; and Yosys
-maps a small design onto every library written. For hdll, the six twins are imported from the kit's CDL,
+own tables; chains of three a21oi_2 are timed by OpenSTA against ngspice over the tables' slew
+range in both libraries; and Yosys maps a small design onto every library written. Both libraries
+leave out a21oi_2's B1 to Y arcs, whose timed paths miss the 10% path bound (section Timed paths). For hdll, the six twins are imported from the kit's CDL,
 compared with the kit's tables at its three shipped corners on both model families, and
 characterised for leakage at its four target corners. The twin report sets every hd state against
 its hdll twin. The variability model of hd a21oi_2 (tt, 1.80 V) covers the full CD grid with 100
@@ -48,7 +49,8 @@ Note that `make` and `make test` rewrite the committed reports (`reports/corners
 `reports/hd/checks_tt_150C_1v80.md`, `reports/hd/kit_leakage.md`, `reports/hdll/kit_leakage.md`,
 `reports/hdll/leakage.md`, `reports/twins_leakage.md`, `reports/hd/a21oi_2_unseen.md`,
 `reports/hd/a21oi_2_variability.md` and its plots, `reports/hd/kit_timing.md`,
-`reports/hd/timed_paths_tt_150C_1v80.md`, `reports/hd/mapping_tt_150C_1v80.md` and
+`reports/hd/timed_paths_tt_150C_1v80.md`, `reports/hd/timed_paths_tt_025C_1v80.md`,
+`reports/hd/mapping_tt_150C_1v80.md` and
 `reports/hd/mapping_tt_025C_1v80.md`). On an unchanged checkout they come out
 equal to the committed files. After `make test`, `bash .ci/run` compares every committed file with
 the commit it runs on and the Liberty sample with the library just built, byte for byte. It prints
@@ -148,7 +150,11 @@ groups only while its kit leakage median there passes. A cell that misses keeps 
 loses only its leakage groups, so a leakage miss never takes a cell out of the timing gate. Where
 the corner's pooled median misses (its row in `signoff/pending`), no cell carries leakage groups,
 and `make check-kit` fails a library at a shipped corner that carries them while the pooled median
-misses.
+misses. Like the product library, the validation library leaves out the timing groups that a
+missed-path row of its corner names (section Timed paths), and its check copy,
+`build/checks/LIB/CORNER/omber_PREFIX__CORNER.lib`, keeps them for the timed-path cases. The kit's
+groups of such a pin have no counterpart and are not compared, which `reports/hd/kit_timing.md`
+lists under Arcs left out.
 
 `make signoff-validation` signs the library off with `signoff/hd-kit.toml` (`signoff/hd-kit-full.toml`
 in the full run). Its `reference` check is the kit timing gate: the median of the absolute errors
@@ -186,7 +192,7 @@ figures are.
 
 | run | command | what it runs | reports |
 |---|---|---|---|
-| CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the validation library at tt_025C_1v80 with its sign-off (`signoff/hd-kit.toml`), whose reference check is the kit timing gate; the timed path; the Yosys mapping of both libraries; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
+| CI sample | `make test` (called by `bash .ci/run`) | unit tests; the hd library at tt_150C_1v80 with its checks and sign-off; the validation library at tt_025C_1v80 with its sign-off (`signoff/hd-kit.toml`), whose reference check is the kit timing gate; the timed paths of both libraries; the Yosys mapping of both libraries; the kit leakage gate of every twin at the tt shipped corners on the leakage corner, on plain and extracted netlists for hd and on the CDL for hdll; the twin report; the variability model of a21oi_2 on the full grid with its unseen points and sigma check | those listed above, which carry no commit because CI rewrites them |
 | study | `make study` | the combined library beside the leakage corner at every shipped corner and at the twin report's target corners, and the measured-reason probes of leakage (`make reasons`) and of ss timing (`make timing-reasons`) | `reports/hd/kit_leakage_study.md`, `reports/hdll/kit_leakage_study.md`, `reports/hd/leakage_reasons.md`, `reports/hd/kit_timing_reasons.md` |
 | full run | `make full` | the kit leakage gate on the leakage corner at the shipped corners other than tt, holding their rows of `signoff/pending`; the validation library at ss_100C_1v60 with its sign-off (`signoff/hd-kit-full.toml`) and the own kit timing check at the wider ss figure | `reports/hd/kit_leakage_full.md`, `reports/hdll/kit_leakage_full.md`, `reports/hd/kit_timing_ss_100C_1v60.md` |
 
@@ -500,7 +506,7 @@ cell carries the nominal device, as `signoff/pending` states.
 | OpenSTA leakage | `report_power` on one instance at duties 0.2, 0.5 and 0.7 against the state-weighted sum of the groups | 0.1% |
 | pin capacitance | each input's capacitance against the oxide capacitance of the gates on it, 3.9 eps0 W L / tox, plus every extracted capacitor with one end on the pin | ratio 0.8 to 1.25 |
 | arcs left out | every arc left out of the Liberty stands in `signoff/pending`, and no listed arc passes | exact |
-| timed path | OpenSTA's path delay through a chain of cells of the product library against the same chain simulated as one ngspice transient, rise and fall; each stage's increment against its own arc's table; stage 1 recomputed from its table (`make check-paths`) | 10%; 1% |
+| timed paths | OpenSTA's path delay through chains of cells of the product and the validation library against the same chains simulated as ngspice transients, rise and fall, at five slews across the tables' index; each stage's increment against its own arc's table and against ngspice's; stage 1 recomputed from its table (`make check-paths`) | 10%; 1%; 10% for each stage, where a miss may be listed |
 | twin ratio | the printed hd/hdll ratio of a21oi_2 in state !A1&!A2&B1 at `CORNER` in `reports/twins_leakage.md`, recomputed from the two printed values (`make check-twins`) | 0.5% |
 | Yosys mapping | the design `synth/aoi_tree.v` mapped by Yosys onto the cells of each written library, counted by `stat -liberty` (`make check-mapping`) | no warning or error line, every cell a cell of the library, the mapped netlist proven equal to the design |
 | sigma second simulation | sigma_log10 of the model at the grid centre against the sample sigma (n - 1) of log10 leakage over 100 copies of the cell in one deck (`make check-sigma`) | ratio 0.707 to 1.414 |
@@ -658,18 +664,28 @@ The AOI tree and a flop design map onto it. A copy without the flop leaves a `$_
 whose AOI is an OAI leaves LUTs, `abc -g` fails, and a techmap with its LUT inputs rotated fails the
 equivalence proof, and each of these must fail the check.
 
-### Timed path
+### Timed paths
 
-`make check-paths` times a short chain of cells from the product library (`LIB_FILE` at `CORNER`)
-with OpenSTA and simulates the same chain as one ngspice transient. Each stage drives only the next
-stage's pin, and the last one drives the load. You describe the chain with three make variables:
+`make check-paths` times chains of cells with OpenSTA and simulates the same chains with ngspice, at
+the product corner (`LIB_FILE` at `CORNER`) and at each of `VALIDATION_CORNERS`. Each stage drives
+only the next stage's pin, and the last one drives the load. The chains are make variables:
 
 | variable | default | meaning |
 |---|---|---|
-| `PATH_STAGES` | `a21oi_2:A1:A2&!B1 a21oi_2:B1:!A1&A2 a21oi_2:A2:A1&!B1` | the stages in order, each `CELL:PIN:SIDE`, where PIN is the input the path enters and SIDE the other inputs held constant (`-` for a cell without one) |
-| `PATH_SLEW` | 0.1 | input transition, in the library's time unit |
+| `PATH_CHAIN_a1a2` | `a21oi_2:A1:A2&!B1 a21oi_2:A2:A1&!B1 a21oi_2:A1:A2&!B1` | a chain of stages, each `CELL:PIN:SIDE`, where PIN is the input the path enters and SIDE the other inputs held constant (`-` for a cell without one) |
+| `PATH_CHAIN_a2a1` | `a21oi_2:A2:A1&!B1 a21oi_2:A1:A2&!B1 a21oi_2:A2:A1&!B1` | the same with the pins exchanged |
+| `PATH_CHAIN_b1` | `a21oi_2:B1:!A1&!A2` three times | the chain through the arcs that both libraries leave out |
+| `PATH_LISTED_CHAIN_b1` | `a21oi_2:B1:Y` | the cell, pin and output whose arcs a missed-path row may leave out for that chain |
+| `PATH_CHAINS` | `a1a2 a2a1 b1` | the chains run |
+| `PATH_SLEWS` | `0.01 0.1 0.3 0.9 1.5` | input transitions, in the library's time unit, from the first to the last index value of the tables; `PATH_SLEWS_CORNER` replaces them at one corner, and `PATH_SLEWS_ss_100C_1v60` adds 5, the end of the ss tables |
 | `PATH_LOAD` | 0.01 | load on the last output, in the library's capacitance unit |
 
+`make test` runs the cases at tt_150C_1v80 and tt_025C_1v80, and `make full` those of the ss validation library
+at ss_100C_1v60 (`make check-paths-ss_100C_1v60 VALIDATION_RUN=full`), whose report
+`reports/hd/timed_paths_ss_100C_1v60.md` names the commit of its run. The report of a corner fails unless each
+chain runs at the first and at the last index value of its first stage's tables.
+Each chain runs at each slew as one case, `CHAIN_SLEW`, in its own run folder
+`build/checks/LIB/CORNER/paths/CASE/` with its full report (`report.md`) there.
 `omber check paths design` reads the stages against the Liberty. Each cell, pin and side state
 must exist, the side state must sensitise the pin, and the pin must have a timing group whose
 `when` is that side state, or a single group without one. The slew must lie inside the first
@@ -677,11 +693,11 @@ stage's tables and the load inside the last stage's. The command writes the gate
 OpenSTA, with the side inputs tied to 1'b0 and 1'b1, and the deck from `templates/timed_path.sp`.
 The deck sets each cell up as `omber deck timing` does: the timing netlist (the extraction without
 sa and sb for hd), the combined library's `_mm` section with `MC_MM_SWITCH` at 0, the corner's
-temperature and one thread. The input is a straight ramp built from `PATH_SLEW` with the library's
-slew thresholds and slew derate, as in the timing decks. The rising and the falling input edge each
-run as a transient of their own from the DC operating point, and each measures the delay from the
-input's threshold crossing to the output's and the arrival at every inner node. `scripts/run-deck`
-runs the deck through the result cache, and a measure that fails is a parse error.
+temperature and one thread. The input is a straight ramp built from the case's slew with the
+library's slew thresholds and slew derate, as in the timing decks. The rising and the falling input
+edge each run as a transient of their own from the DC operating point, and each measures the delay
+from the input's threshold crossing to the output's and the arrival at every inner node.
+`scripts/run-deck` runs the deck through the result cache, and a measure that fails is a parse error.
 
 `sta/timed_path.tcl` runs with `sta -no_init -no_splash -exit` and takes `OMBER_LIB`,
 `OMBER_VERILOG`, `OMBER_TOP`, `OMBER_SLEW` and `OMBER_LOAD` from the environment. It sets the input
@@ -690,23 +706,55 @@ stage (edges, input slew and increment), one `OMBER_STA_ARC` line per arc of the
 `when` and whether the constants left it enabled) and one `OMBER_STA_PATH` line with the arrival, all
 in seconds. Like the leakage script, it fails on any warning or error that OpenSTA prints.
 
-`omber check paths compare` writes `reports/LIB/timed_paths_CORNER.md` and fails when any of these
-misses, or when a line of either tool is missing or cannot be read:
+`omber check paths compare` judges one case and writes its report and its summary line, and
+`omber check paths report` writes each corner's summary, `reports/LIB/timed_paths_CORNER.md`, and
+fails when any case failed or a line of either tool is missing or cannot be read. A case times the
+written library unless a missed-path row leaves its chain's arcs out at that corner, and then it
+times the check copy. The items are:
 
 | item | bound |
 |---|---|
 | OpenSTA's path delay against ngspice's, each input edge, relative to ngspice | 10% |
 | each stage's increment against its own arc's table at OpenSTA's slew and the load of its output edge | 1% |
 | the one arc of each entered pin that OpenSTA leaves enabled | the stage's own `when` |
-| stage 1 from its table at `PATH_SLEW` and the next pin's rise or fall capacitance, against OpenSTA | 1% |
+| stage 1 from its table at the case's slew and the next pin's rise or fall capacitance, against OpenSTA | 1% |
 | the other edge's table at the same point, against OpenSTA | must miss 1% |
+| each stage's increment against ngspice's between the same threshold crossings | 10% |
 
-The last row makes sure that the check can tell a swapped edge. `make test` runs
-`make check-paths` at the default corner, and `reports/hd/timed_paths_tt_150C_1v80.md` gives the
-figures of the last CI run. The ngspice run took 6.8 to 9.2 s of one core in three runs on a shared
-machine. Its cases are `tests/unit/test_paths.cpp` (`[paths]`) and
-`tests/cases/paths/run_cases.sh`, which `make unit` runs and which times a made-up library with
-OpenSTA.
+The fifth row makes sure that the check can tell a swapped edge, and the last that errors of
+opposite sign in two stages cannot hide in the path delay. A case on the written library is the
+specification's accuracy gate on whole timed paths: every item must pass, and its path delay can
+never be listed. Its stage rows alone may miss as a listed miss while `signoff/pending` holds the
+row `own:paths:LIB/CORNER/CASE`, and such a case fails as soon as every stage lies within the
+bound again, until the row goes. A slew within a millionth of a table's first or last index value
+is taken as that value, because OpenSTA prints 0.01 ns as 0.00999999996.
+
+**Arcs left out.** OpenSTA 3.1.0 takes each stage's delay from the timing group whose `when` holds
+under the constant side inputs, but sets the output's transition to the worst over every group of
+the pin, whatever its `when`. a21oi_2's three B1 to Y groups (when !A1&!A2, !A1&A2 and A1&!A2)
+differ by up to 1.6 times, so a path through B1 takes the next stage's delay at a slew that is too
+slow, and the case `b1` misses the 10% path bound on its rising edge from 0.3 ns at tt_150C_1v80 and
+from 0.1 ns at tt_025C_1v80 (`reports/hd/timed_paths_tt_150C_1v80.md` and
+`reports/hd/timed_paths_tt_025C_1v80.md`), and from 0.3 ns at ss_100C_1v60. No written form of the B1
+groups that was tried meets the bound, so the product library and both validation libraries leave the
+B1 to Y groups out. Each corner's row
+`missed-path:CELL/CORNER/PIN-OUTPUT` in `signoff/pending` names them with the measured error, and
+`omber liberty cell --left-out-pins` leaves out the pins that the rows name, while the check copy
+keeps them. The case `b1` then times the check copy: its key must stand in `signoff/pending`, its
+tables must be followed, and the report fails while no case of the key misses any more, so the row
+and the left-out arcs stand only as long as the miss. With the B1 arcs out, OpenSTA times no path
+that enters a21oi_2 at B1, and signoff's liberty check notes the arcs as left out.
+
+The stage rows of four cases on the written libraries of CI miss the 10% stage bound at the slowest
+slews (at most 12.7%, `a2a1_1.5` at tt_025C_1v80) while their path delays lie within 7.2%, and five
+cases of the ss library (at most 14.8%, `a1a2_5`) while their path delays lie within 9.1%; they stand
+in `signoff/pending` as listed misses. The tt figures above are from the `make check-paths` run that
+wrote the two committed reports, and the ss figures from `make check-paths-ss_100C_1v60
+VALIDATION_RUN=full` on the commit that added them, not from a whole `make full`. `make test` runs
+`make check-paths`, whose 30 cases took 31 s on eight cores of this machine (`make -j8
+check-paths`, 3 min 27 s of processor time with OpenSTA). The cases of the check are
+`tests/unit/test_paths.cpp` (`[paths]`) and `tests/cases/paths/run_cases.sh`, which `make unit` runs
+and which times a made-up library with OpenSTA.
 
 ### Kit timing
 

@@ -72,3 +72,9 @@ Charge drawn from the input source over a full edge, divided by the swing, avera
 | A2 | 5.316 | 5.316 | 1 |
 | B1 | 5.041 | 5.037 | 3 |
 
+## Arcs left out for timed paths
+
+The written Liberty leaves out the timing groups below, because timed paths through them miss the specification's 10% bound on whole paths. Each stands in signoff/pending as a missed-path row with its measured error, and a case of `make check-paths` times it on the check copy, which keeps the groups, and must still miss.
+
+- B1 to Y: 3 timing groups
+

@@ -8,8 +8,8 @@ Each entry is one value of a delay or slew table (cell_rise, cell_fall, rise_tra
 
 | corner | cell | entries | median of absolute errors | signed median | bound | within | signoff's figure |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | 2928 | 5.83% | -0.73% | 10.00% | yes | - |
-| tt_025C_1v80 | every cell | 2928 | 5.83% | -0.73% | 10.00% | yes | 5.83% |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | 952 | 5.64% | +2.19% | 10.00% | yes | - |
+| tt_025C_1v80 | every cell | 952 | 5.64% | +2.19% | 10.00% | yes | 5.64% |
 
 ## Worst entries
 
@@ -17,10 +17,10 @@ The worst entry of each table of each cell.
 
 | corner | cell | table | arc | index | validation (ps) | kit (ps) | error |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | cell_rise | B1-Y@!A1&!A2 | 0 0 | 31.311 | 61.619 | -49.19% |
-| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | cell_fall | B1-Y@A1&!A2 | 9 0 | 11.367 | 0.17553 | +6376.02% |
-| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | rise_transition | B1-Y@!A1&!A2 | 2 0 | 27.982 | 55.579 | -49.65% |
-| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | fall_transition | B1-Y@!A1&A2 | 6 0 | 42.563 | 58.422 | -27.15% |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | cell_rise | A1-Y | 1 9 | 1043 | 1133.3 | -7.97% |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | cell_fall | A1-Y | 12 0 | 75.353 | 43.033 | +75.11% |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | rise_transition | A1-Y | 11 8 | 978.59 | 1077.9 | -9.22% |
+| tt_025C_1v80 | sky130_fd_sc_hd__a21oi_2 | fall_transition | A2-Y | 0 8 | 479.26 | 430.98 | +11.20% |
 
 ## Error histogram
 
@@ -28,8 +28,16 @@ Entries per bin of signed error, every cell of the corner.
 
 | corner | below -90.0% | -90.0% to -50.0% | -50.0% to -25.0% | -25.0% to -10.0% | -10.0% to -5.0% | -5.0% to 0.0% | 0.0% to 5.0% | 5.0% to 10.0% | 10.0% to 25.0% | 25.0% to 50.0% | 50.0% to 100.0% | 100.0% and above |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 0 | 216 | 426 | 304 | 711 | 610 | 316 | 267 | 40 | 20 | 18 |
+| tt_025C_1v80 | 0 | 0 | 0 | 0 | 164 | 244 | 170 | 191 | 172 | 8 | 3 | 0 |
 
 ## Cells left out
 
 No cell is left out of the validation library.
+
+## Arcs left out
+
+These arcs are left out of the validation library for their timed paths and stand in signoff/pending, so their entries are not compared.
+
+| key | reason |
+|---|---|
+| missed-path:sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/B1-Y | left out of the validation library: as at tt_150C_1v80, the B1 to Y timing groups (when !A1&!A2, !A1&A2 and A1&!A2) time paths that miss the 10% path bound. On the check copy, the case b1 of make check-paths gives +10.6% at 0.1 ns, +13.1% at 0.3 ns, +18.8% at 0.9 ns and +23.8% at 1.5 ns on the rising input edge. The three groups as written are the best form tried |
