@@ -674,15 +674,16 @@ only the next stage's pin, and the last one drives the load. The chains are make
 |---|---|---|
 | `PATH_CHAIN_a1a2` | `a21oi_2:A1:A2&!B1 a21oi_2:A2:A1&!B1 a21oi_2:A1:A2&!B1` | a chain of stages, each `CELL:PIN:SIDE`, where PIN is the input the path enters and SIDE the other inputs held constant (`-` for a cell without one) |
 | `PATH_CHAIN_a2a1` | `a21oi_2:A2:A1&!B1 a21oi_2:A1:A2&!B1 a21oi_2:A2:A1&!B1` | the same with the pins exchanged |
-| `PATH_CHAIN_b1` | `a21oi_2:B1:!A1&!A2` three times | the chain through the arcs that both libraries leave out |
+| `PATH_CHAIN_b1` | `a21oi_2:B1:!A1&!A2` three times | the chain through the arcs that the written libraries leave out |
 | `PATH_LISTED_CHAIN_b1` | `a21oi_2:B1:Y` | the cell, pin and output whose arcs a missed-path row may leave out for that chain |
 | `PATH_CHAINS` | `a1a2 a2a1 b1` | the chains run |
 | `PATH_SLEWS` | `0.01 0.1 0.3 0.9 1.5` | input transitions, in the library's time unit, from the first to the last index value of the tables; `PATH_SLEWS_CORNER` replaces them at one corner, and `PATH_SLEWS_ss_100C_1v60` adds 5, the end of the ss tables |
 | `PATH_LOAD` | 0.01 | load on the last output, in the library's capacitance unit |
 
 `make test` runs the cases at tt_150C_1v80 and tt_025C_1v80, and `make full` those of the ss validation library
-at ss_100C_1v60 (`make check-paths-ss_100C_1v60 VALIDATION_RUN=full`), whose report
-`reports/hd/timed_paths_ss_100C_1v60.md` names the commit of its run. The report of a corner fails unless each
+at ss_100C_1v60 (`make check-paths-ss_100C_1v60 VALIDATION_RUN=full`) and writes their report,
+`reports/hd/timed_paths_ss_100C_1v60.md`, which names the commit of its run; no `make full` has run
+since the cases came, so that report is not committed yet. The report of a corner fails unless each
 chain runs at the first and at the last index value of its first stage's tables.
 Each chain runs at each slew as one case, `CHAIN_SLEW`, in its own run folder
 `build/checks/LIB/CORNER/paths/CASE/` with its full report (`report.md`) there.
@@ -751,8 +752,8 @@ cases of the ss library (at most 14.8%, `a1a2_5`) while their path delays lie wi
 in `signoff/pending` as listed misses. The tt figures above are from the `make check-paths` run that
 wrote the two committed reports, and the ss figures from `make check-paths-ss_100C_1v60
 VALIDATION_RUN=full` on the commit that added them, not from a whole `make full`. `make test` runs
-`make check-paths`, whose 30 cases took 31 s on eight cores of this machine (`make -j8
-check-paths`, 3 min 27 s of processor time with OpenSTA). The cases of the check are
+`make check-paths`, whose 30 ngspice runs took 181 and 228 core-seconds in the two CI runs of
+`reports/ci_budget.md`. The cases of the check are
 `tests/unit/test_paths.cpp` (`[paths]`) and `tests/cases/paths/run_cases.sh`, which `make unit` runs
 and which times a made-up library with OpenSTA.
 
