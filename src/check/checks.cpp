@@ -172,6 +172,22 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
     return rows;
 }
 
+std::vector<MissedPath> missed_paths(const std::vector<PendingRow>& pending, const std::string& corner)
+{
+    std::vector<MissedPath> rows;
+    const std::string prefix = "missed-path:";
+    for (const auto& row : pending) {
+        if (!starts_with(row.key, prefix)) continue;
+        const auto parts = split(row.key.substr(prefix.size()), '/');
+        const auto arc = parts.size() == 3 ? split(parts[2], '-') : std::vector<std::string>{};
+        if (parts.size() != 3 || arc.size() != 2 || parts[0].empty() || parts[1].empty() || arc[0].empty() ||
+            arc[1].empty())
+            throw Error("pending row " + row.key + " is not missed-path:CELL/CORNER/PIN-OUTPUT");
+        if (parts[1] == corner) rows.push_back({row.key, parts[0], parts[1], arc[0], arc[1]});
+    }
+    return rows;
+}
+
 std::vector<std::string> compare_misses(const std::vector<PendingRow>& pending,
                                         const std::vector<std::pair<std::string, std::string>>& misses)
 {

@@ -71,6 +71,15 @@ struct PendingRow {
 // signoff/pending: a key and a reason on each line; blank lines and # comments are skipped
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& source);
 
+// A missed-path:CELL/CORNER/PIN-OUTPUT row: the arcs of PIN that the written library of CORNER leaves out because
+// their timed paths miss
+struct MissedPath {
+    std::string key, cell, corner, pin, output;
+};
+
+// Every missed-path row of the corner; a garbled missed-path key fails
+std::vector<MissedPath> missed_paths(const std::vector<PendingRow>& pending, const std::string& corner);
+
 // Problems between the arcs left out of the written Liberty and the missed: rows of the pending list
 std::vector<std::string> compare_misses(const std::vector<PendingRow>& pending,
                                         const std::vector<std::pair<std::string, std::string>>& misses);

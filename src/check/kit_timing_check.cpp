@@ -202,14 +202,7 @@ std::set<std::pair<std::string, std::string>> left_out_pins(const std::vector<Pe
                                                             const std::string& corner)
 {
     std::set<std::pair<std::string, std::string>> pins;
-    for (const auto& row : pending) {
-        if (!starts_with(row.key, "missed-path:")) continue;
-        const auto parts = split(row.key.substr(std::string("missed-path:").size()), '/');
-        const auto arc = parts.size() == 3 ? split(parts[2], '-') : std::vector<std::string>{};
-        if (parts.size() != 3 || arc.size() != 2 || parts[0].empty() || arc[0].empty() || arc[1].empty())
-            throw Error("pending row " + row.key + " is not missed-path:CELL/CORNER/PIN-OUTPUT");
-        if (parts[1] == corner) pins.insert({parts[0], arc[0]});
-    }
+    for (const auto& row : missed_paths(pending, corner)) pins.insert({row.cell, row.pin});
     return pins;
 }
 

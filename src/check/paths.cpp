@@ -1206,9 +1206,7 @@ int paths_report_command(const Args& args)
     const auto pending = parse_pending(read_file(pending_path), pending_path);
     const std::string corner = args.get("corner");
     std::vector<std::string> corner_keys;
-    for (const auto& row : pending)
-        if (starts_with(row.key, "missed-path:") && row.key.find("/" + corner + "/") != std::string::npos)
-            corner_keys.push_back(row.key);
+    for (const auto& row : missed_paths(pending, corner)) corner_keys.push_back(row.key);
     std::string made = args.get("made");
     if (parse_corner_name(corner).temperature > model_temperature_limit)
         made += "\n\n" + extrapolation_note();

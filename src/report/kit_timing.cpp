@@ -216,10 +216,10 @@ int kit_timing_command(const Args& args)
 
     // Arcs that the validation library leaves out for their timed paths have no entries here
     std::string arcs_out;
-    for (const auto& row : pending)
-        for (const auto& corner : args.list("corners"))
-            if (starts_with(row.key, "missed-path:") && row.key.find("/" + corner + "/") != std::string::npos)
-                arcs_out += "| " + row.key + " | " + row.reason + " |\n";
+    for (const auto& corner : args.list("corners"))
+        for (const auto& missed : check::missed_paths(pending, corner))
+            for (const auto& row : pending)
+                if (row.key == missed.key) arcs_out += "| " + row.key + " | " + row.reason + " |\n";
 
     std::string text = "# Kit timing of the " + args.get("library") + " validation library\n\n" + args.get("made") +
                        " " + args.get("elsewhere") + "\n\n";

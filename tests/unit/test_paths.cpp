@@ -5,6 +5,7 @@
 
 #include <cmath>
 
+#include "check/checks.hpp"
 #include "check/paths.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -735,4 +736,22 @@ TEST_CASE("a case row names the stage farthest from ngspice, whichever sign it h
             CHECK(row.slew == Approx(chain_slew * 1e-9));
         }
     }
+}
+
+TEST_CASE("missed-path rows are read by cell, corner and pin, and a garbled one fails", "[paths]")
+{
+    const auto pending = parse_pending("missed-path:nokit__a21oi_1/tt_025C_1v80/B1-Y   made up\n"
+                                       "missed-path:nokit__a21oi_1/tt_025C_1v80x/A1-Y   another corner\n"
+                                       "own:paths:hd/tt_025C_1v80/a1a2_1.5   a stage row\n",
+                                       "pending");
+    const auto rows = missed_paths(pending, "tt_025C_1v80");
+    REQUIRE(rows.size() == 1);
+    CHECK(rows.front().cell == "nokit__a21oi_1");
+    CHECK(rows.front().pin == "B1");
+    CHECK(rows.front().output == "Y");
+    CHECK(missed_paths(pending, "tt_150C_1v80").empty());
+    for (const std::string key : {"missed-path:nokit__a21oi_1/tt_025C_1v80/B1", "missed-path:nokit__a21oi_1/B1-Y",
+                                  "missed-path:nokit__a21oi_1//B1-Y", "missed-path:nokit__a21oi_1/tt_025C_1v80/-Y"})
+        CHECK_THROWS_WITH(missed_paths(parse_pending(key + "   reason\n", "pending"), "tt_025C_1v80"),
+                          ContainsSubstring("is not missed-path:CELL/CORNER/PIN-OUTPUT"));
 }

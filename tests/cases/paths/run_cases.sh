@@ -242,6 +242,11 @@ sed 's/\tlisted miss$/\tlisted/' "$scratch/miss_row.tsv" > "$scratch/garbled_row
 expect_report "a garbled row file" 1 "$scratch/stage_row.tsv" "$scratch/garbled_row.tsv" "$scratch/first_row.tsv" \
   "$scratch/last_row.tsv"
 expect_report "no row files" 2
+cp "$scratch/pending" "$scratch/pending.kept"
+printf 'missed-path:nokit__a21oi_1/tt_025C_1v80/B1   garbled, made up for the cases\n' >> "$scratch/pending"
+expect_report "a garbled missed-path row" 1 "$scratch/stage_row.tsv" "$scratch/miss_row.tsv" \
+  "$scratch/first_row.tsv" "$scratch/last_row.tsv"
+mv "$scratch/pending.kept" "$scratch/pending"
 
 echo "paths cases: $failures failed"
 [ "$failures" -eq 0 ]
